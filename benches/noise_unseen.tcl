@@ -1,0 +1,221 @@
+# benches/noise_unseen.tcl: the command that signoff/noise.toml's [[bench]]
+# runs (architecture, section 6, Proof).  For each cell that signoff lists
+# (the .subckt cells of $SIGNOFF_NETLIST), every catalogue event must be in
+# FUGUE's noise Liberty or stand on signoff/pending as
+# left_out:noise/CELL/EVENT; else the bench gives no value and exits 1.
+# Each written event is judged at its unseen points, which characterisation
+# never simulates: the six diagonal third-points of the kit grid's log
+# intervals and one point at two thirds of the last interval in both axes
+# (non-switching events: the same slews at the smallest load).  There the
+# transistor netlist ($SIGNOFF_NETLIST with $SIGNOFF_HEADER) is simulated
+# and integrated over its whole transient less the state's leakage, and the
+# model read back from the Liberty is played back in ngspice between ideal
+# supplies.  Prints charge_ratio_worst (worst |Q_model - Q_transistor| /
+# max(0.05 |Q_transistor|, 0.1 fC) over every written event, rail and
+# unseen point) and events_judged; every row goes to
+# $SIGNOFF_DIR/noise_unseen.tsv.  Any failed run: exit 1, no figure.
+#
+# usage: bin/fugue benches/noise_unseen.tcl --lib LIBERTY [--pending FILE]
+
+package require fugue
+
+proc bench_fail {msg} {
+    puts stderr "noise_unseen: $msg"
+    exit 1
+}
+
+proc env_of {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { bench_fail "\$$name is not set (run by signoff)" }
+    return $::env($name)
+}
+
+# Unseen points of a grid (S x L; L of one point for non-switching events).
+proc unseen_points {s l} {
+    set out {}
+    set n [expr {[llength $s] - 1}]
+    for {set i 0} {$i < $n} {incr i} {
+        set sp [fugue::util::logpoint [lindex $s $i] [lindex $s [expr {$i + 1}]] [expr {1.0/3}]]
+        if {[llength $l] == 1} {
+            set lp [lindex $l 0]
+        } else {
+            set j [expr {min($i, [llength $l] - 2)}]
+            set lp [fugue::util::logpoint [lindex $l $j] [lindex $l [expr {$j + 1}]] [expr {1.0/3}]]
+        }
+        lappend out [list $sp $lp]
+    }
+    set sp [fugue::util::logpoint [lindex $s end-1] [lindex $s end] [expr {2.0/3}]]
+    set lp [expr {[llength $l] == 1 ? [lindex $l 0] : [fugue::util::logpoint [lindex $l end-1] [lindex $l end] [expr {2.0/3}]]}]
+    lappend out [list $sp $lp]
+    return $out
+}
+
+proc main {argv} {
+    set lib ""
+    set pending signoff/pending
+    foreach {k v} $argv {
+        switch -- $k {
+            --lib { set lib $v }
+            --pending { set pending $v }
+            default { bench_fail "unknown argument $k" }
+        }
+    }
+    if {$lib eq "" || ![file readable $lib]} { bench_fail "no Liberty '$lib' (--lib)" }
+    set header [env_of SIGNOFF_HEADER]
+    set netlist [env_of SIGNOFF_NETLIST]
+    set dir [env_of SIGNOFF_DIR]
+    set vdd [env_of SIGNOFF_VDD]
+    set temp [env_of SIGNOFF_TEMP]
+    set process [string toupper [env_of SIGNOFF_PROCESS]]
+    set ::env(FUGUE_RUNDIR) [file join $dir run]
+    set ::env(FUGUE_CACHEDIR) [file join $dir cache]
+    fugue::kit asap7 -corner $process -flavour R -temp $temp -vdd $vdd
+    # the cells signoff gives this bench
+    set cells {}
+    foreach l [split [fugue::util::read_file $netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c] && ![string match -nocase PM_* $c]} { lappend cells $c }
+    }
+    if {![llength $cells]} { bench_fail "no cell in $netlist" }
+    # left-out events on the pending list
+    set left [dict create]
+    if {[file exists $pending]} {
+        foreach l [split [fugue::util::read_file $pending] \n] {
+            if {[regexp {^left_out:noise/([^/\s]+)/(\S+)} $l -> c e]} { dict set left "$c $e" 1 }
+        }
+    }
+    fugue::cells $cells
+    set opts [dict create]
+    set ctx [dict create]
+    set models [dict create]
+    set judged {}
+    set pts {}
+    foreach cell $cells {
+        set opt [dict create header ".include $header" netlist $netlist options ""]
+        dict set opts $cell $opt
+        set m [fugue::libwrite::read_noise $lib $cell]
+        dict set models $cell $m
+        set seen {}
+        foreach ev [fugue::catalogue::events $cell] {
+            set en [dict get $ev name]
+            dict set ctx $cell events $en $ev
+            set key [list [dict get $ev pin] [dict get $ev edge] [dict get $ev when]]
+            if {[dict exists $m events $key]} {
+                lappend seen $key
+                if {[dict get $m events $key switching] != [dict get $ev switching]} {
+                    bench_fail "$cell $en: the Liberty's switching group disagrees with the catalogue"
+                }
+                if {[dict get $ev switching]} {
+                    lassign [fugue::noise::kit_grid $cell [dict get $ev pin] [dict get $ev out] [dict get $ev out_edge]] s l
+                } else {
+                    lassign [fugue::noise::kit_slews $cell [dict get $ev pin]] s cmin
+                    set l [list $cmin]
+                }
+                foreach u [unseen_points $s $l] {
+                    lappend pts [list $cell $en {*}$u]
+                }
+                lappend judged "$cell $en"
+            } elseif {[dict exists $left "$cell $en"]} {
+                continue
+            } else {
+                bench_fail "$cell $en: neither in $lib nor on $pending as left_out:noise/$cell/$en"
+            }
+        }
+        dict for {key ev} [dict get $m events] {
+            if {$key ni $seen} { bench_fail "$cell: the Liberty has an event {$key} that the catalogue does not" }
+        }
+    }
+    if {![llength $judged]} { bench_fail "no event to judge" }
+    # transistor runs at the unseen points
+    foreach cell $cells {
+        dict set ctx $cell states [fugue::noise::states $cell [dict get $opts $cell]]
+    }
+    set direct [fugue::noise::simulate $pts $opts $ctx]
+    # played-back model runs: instances split over the workers
+    set inst {}
+    set k 0
+    foreach p $pts {
+        lassign $p cell en s l
+        set ev [dict get $ctx $cell events $en]
+        set key [list [dict get $ev pin] [dict get $ev edge] [dict get $ev when]]
+        lassign [fugue::noise::model_at [dict get $models $cell events $key] $s $l] wvdd wvss outside
+        if {$outside} { bench_fail "$cell $en: unseen point outside the written grid" }
+        set when [fugue::catalogue::when_of $cell [dict get $ev before]]
+        if {![dict exists $models $cell states $when]} { bench_fail "$cell: no intrinsic_parasitic for '$when'" }
+        set par [dict get $models $cell states $when]
+        set tmin 0.0
+        foreach {t i} $wvdd { set tmin [expr {min($tmin, $t)}] }
+        foreach {t i} $wvss { set tmin [expr {min($tmin, $t)}] }
+        set tref [expr {20e-12 - $tmin}]
+        set tend 0.0
+        foreach {t i} [concat $wvdd $wvss] { set tend [expr {max($tend, $t + $tref)}] }
+        lappend inst [dict create k $k p $p sub [fugue::noise::subckt m$k $par $wvdd $wvss $tref] tend $tend]
+        incr k
+    }
+    set n [fugue::util::jobs]
+    set jobs {}
+    set groups {}
+    for {set g 0} {$g < $n} {incr g} {
+        set mine {}
+        for {set i $g} {$i < [llength $inst]} {incr i $n} { lappend mine [lindex $inst $i] }
+        if {![llength $mine]} { continue }
+        set subs {}
+        set insts {}
+        set meas {}
+        set keys {}
+        set tend 0.0
+        foreach it $mine {
+            set i [dict get $it k]
+            lappend subs [dict get $it sub]
+            lappend insts "vdd_$i vdd_$i 0 \{vdd\}" "vss_$i vss_$i 0 0" "x$i vdd_$i vss_$i m$i"
+            set tend [expr {max($tend, [dict get $it tend])}]
+        }
+        set tstop [expr {$tend + 100e-12}]
+        foreach it $mine {
+            set i [dict get $it k]
+            lappend meas "meas tran xd_$i integ i(vdd_$i) from=0 to=[fugue::util::num $tstop]" \
+                "meas tran xs_$i integ i(vss_$i) from=0 to=[fugue::util::num $tstop]" \
+                "echo \"@@ID@ qd_$i = \$&xd_$i\"" "echo \"@@ID@ qs_$i = \$&xs_$i\""
+            lappend keys qd_$i qs_$i
+        }
+        lassign [fugue::deck::template noise_model] circ point
+        set head [fugue::deck::fill $circ [dict create header ".include $header" \
+            subckts [join $subs \n] instances [join $insts \n]]]
+        set block [fugue::deck::fill $point [dict create tstop [fugue::util::num $tstop] measures [join $meas \n]]]
+        lappend jobs [dict create head $head points [list [dict create block $block keys $keys wave 0 \
+            label "played-back model, [llength $mine] instances"]]]
+        lappend groups $mine
+    }
+    set res [fugue::ngspice::run $jobs]
+    set mq [dict create]
+    foreach r $res mine $groups {
+        set v [dict get [lindex $r 0] values]
+        foreach it $mine {
+            set i [dict get $it k]
+            dict set mq [dict get $it p] [list [expr {-[dict get $v qd_$i]}] [dict get $v qs_$i]]
+        }
+    }
+    # compare
+    set rows [list "cell\tevent\tslew_ps\tload_fF\trail\tq_transistor_fC\tq_model_fC\tratio"]
+    set worst {}
+    foreach p $pts {
+        lassign $p cell en s l
+        set d [dict get $direct $p]
+        lassign [dict get $mq $p] qmv qms
+        foreach rail {vdd vss} qm [list $qmv $qms] {
+            set qt [dict get $d qwhole_$rail]
+            set r [expr {abs($qm - $qt) / [fugue::noise::bound $qt]}]
+            lappend worst [list $r "$cell $en $rail slew [format %.4g [expr {$s*1e12}]] ps load [format %.4g [expr {$l*1e15}]] fF"]
+            lappend rows [format "%s\t%s\t%.4g\t%.4g\t%s\t%.5g\t%.5g\t%.4f" $cell $en [expr {$s*1e12}] [expr {$l*1e15}] \
+                $rail [expr {$qt*1e15}] [expr {$qm*1e15}] $r]
+        }
+    }
+    fugue::util::write_file [file join $dir noise_unseen.tsv] "[join $rows \n]\n"
+    lassign [fugue::util::worst $worst] w at
+    puts "worst at: $at"
+    puts "points judged: [llength $pts] (two rails each), rows in [file join $dir noise_unseen.tsv]"
+    puts "charge_ratio_worst = [format %.4f $w]"
+    puts "events_judged = [llength $judged]"
+}
+
+if {[catch {main $argv} err]} {
+    bench_fail $err
+}

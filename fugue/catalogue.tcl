@@ -1,0 +1,249 @@
+# catalogue.tcl: the project's own description of each cell (architecture,
+# section 2): pins, function strings, ff group, the logic value of each
+# internal net of the kit netlist in each quiescent state (used for .ic),
+# arcs, and the switching events of section 6: every input edge in every
+# state of the other inputs and the stored value, whether or not the output
+# switches.  A test compares pin names and function strings with the kit
+# Liberty's.
+
+namespace eval fugue::catalogue {
+    variable cells [dict create]
+}
+
+# --- Liberty boolean expressions -----------------------------------------
+# Operators: ! (not), * & and space (and), + | (or), ^ (xor), parentheses.
+# Returns a Tcl expr string over variables named as the pins.
+proc fugue::catalogue::to_expr {s} {
+    set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!*&+|^()']|\S} $s]
+    set out {}
+    set prev ""
+    foreach t $toks {
+        set operand [regexp {^[A-Za-z_]} $t]
+        # juxtaposition means AND: an operand or '(' after an operand or ')'
+        if {($operand || $t eq "(" || $t eq "!") && ($prev eq "operand" || $prev eq ")")} {
+            append out " && "
+        }
+        switch -- $t {
+            "!" { append out "!" ; set prev "!" }
+            "*" - "&" { append out " && " ; set prev op }
+            "+" - "|" { append out " || " ; set prev op }
+            "^" { append out " ^ " ; set prev op }
+            "(" { append out "(" ; set prev "(" }
+            ")" { append out ")" ; set prev ")" }
+            default {
+                if {!$operand} { fugue::fail "boolean '$s': unexpected '$t'" }
+                if {$t in {0 1}} { append out $t } else { append out "\$v($t)" }
+                set prev operand
+            }
+        }
+    }
+    return $out
+}
+
+# Value (0/1) of Liberty boolean S under the assignment dict VALS.
+proc fugue::catalogue::eval_bool {s vals} {
+    array set v $vals
+    set e [to_expr $s]
+    if {[catch {expr "($e) ? 1 : 0"} r]} { fugue::fail "boolean '$s' under {$vals}: $r" }
+    return $r
+}
+
+# --- cell definitions ----------------------------------------------------
+
+proc fugue::catalogue::define {cell d} {
+    variable cells
+    dict set cells $cell $d
+}
+
+# The positive-edge D flop with inverted output (DFFHQN, x1 and x3 share the
+# netlist's net numbering).  Nets (kit extraction's names): 4 = !CLK, 6 = CLK
+# (local clocks); 8 master node, transparent to !D while CLK is low, holding
+# IQN while high; 7 its inverse; 10 slave node = !IQN; 9 = IQN; QN = IQN.
+foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
+    fugue::catalogue::define $_c {
+        kind flop
+        inputs {CLK D}
+        outputs {QN}
+        clock CLK
+        pins {
+            CLK {direction input clock true}
+            D   {direction input}
+            QN  {direction output function IQN}
+        }
+        ff {vars {IQN IQNN} clocked_on CLK next_state !D}
+        state {IQN}
+        nets {
+            4  {!CLK}
+            6  {CLK}
+            8  {(CLK * IQN) + (!CLK * !D)}
+            7  {(CLK * !IQN) + (!CLK * D)}
+            10 {!IQN}
+            9  {IQN}
+        }
+        arcs {{CLK QN rising_edge}}
+    }
+}
+unset _c
+
+proc fugue::catalogue::known {cell} {
+    variable cells
+    return [dict exists $cells $cell]
+}
+
+proc fugue::catalogue::get {cell {key ""}} {
+    variable cells
+    if {![dict exists $cells $cell]} { fugue::fail "cell $cell: not in FUGUE's catalogue" }
+    if {$key eq ""} { return [dict get $cells $cell] }
+    return [dict get $cells $cell $key]
+}
+
+# Outputs' values in the full assignment VALS (inputs and state variables).
+proc fugue::catalogue::outputs_of {cell vals} {
+    set c [get $cell]
+    set o {}
+    foreach p [dict get $c outputs] {
+        dict set o $p [eval_bool [dict get $c pins $p function] $vals]
+    }
+    return $o
+}
+
+# Every quiescent state: a dict of inputs and state variables.
+proc fugue::catalogue::states {cell} {
+    set c [get $cell]
+    set vars [concat [dict get $c inputs] [dict get $c state]]
+    set n [llength $vars]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set s {}
+        set i 0
+        foreach v $vars {
+            dict set s $v [expr {($k >> ($n - 1 - $i)) & 1}]
+            incr i
+        }
+        lappend out $s
+    }
+    return $out
+}
+
+# Liberty 'when' of a state over inputs (but EXCEPT) and outputs.
+proc fugue::catalogue::when_of {cell s {except {}}} {
+    set c [get $cell]
+    set terms {}
+    foreach p [dict get $c inputs] {
+        if {$p in $except} { continue }
+        lappend terms [expr {[dict get $s $p] ? $p : "!$p"}]
+    }
+    dict for {p v} [outputs_of $cell $s] {
+        lappend terms [expr {$v ? $p : "!$p"}]
+    }
+    return [join $terms " * "]
+}
+
+# Name of state S, e.g. CLK0_D1_QN1 (inputs and outputs).
+proc fugue::catalogue::state_name {cell s} {
+    set c [get $cell]
+    set parts {}
+    foreach p [dict get $c inputs] { lappend parts $p[dict get $s $p] }
+    dict for {p v} [outputs_of $cell $s] { lappend parts $p$v }
+    return [join $parts _]
+}
+
+# The state after PIN moves to level NEW from state S (the cell's logic).
+proc fugue::catalogue::next_state {cell s pin new} {
+    set c [get $cell]
+    set after $s
+    dict set after $pin $new
+    switch -- [dict get $c kind] {
+        flop {
+            set ff [dict get $c ff]
+            set clk [dict get $ff clocked_on]
+            if {$pin eq $clk && [dict get $s $pin] == 0 && $new == 1} {
+                # rising edge: IQN takes next_state evaluated before the edge
+                set q [lindex [dict get $ff vars] 0]
+                dict set after $q [eval_bool [dict get $ff next_state] $s]
+            }
+        }
+        default { fugue::fail "cell $cell: kind [dict get $c kind] has no logic in the catalogue" }
+    }
+    return $after
+}
+
+# The switching events of CELL (section 6).  Each is a dict: name, pin,
+# edge (rise/fall), before, after (states), when (other inputs and outputs
+# before the edge), switching (0/1), out, out_edge (for switching events).
+proc fugue::catalogue::events {cell} {
+    set c [get $cell]
+    set out {}
+    foreach s [states $cell] {
+        foreach pin [dict get $c inputs] {
+            set v [dict get $s $pin]
+            set edge [expr {$v ? "fall" : "rise"}]
+            set a [next_state $cell $s $pin [expr {!$v}]]
+            set ob [outputs_of $cell $s]
+            set oa [outputs_of $cell $a]
+            set sw 0
+            set o ""
+            set oe ""
+            dict for {p val} $ob {
+                if {[dict get $oa $p] != $val} {
+                    set sw 1
+                    set o $p
+                    set oe [expr {$val ? "fall" : "rise"}]
+                }
+            }
+            set others {}
+            foreach p [dict get $c inputs] {
+                if {$p ne $pin} { lappend others $p[dict get $s $p] }
+            }
+            dict for {p val} $ob { lappend others $p$val }
+            set name "${pin}_${edge}_[join $others _]"
+            lappend out [dict create name $name pin $pin edge $edge before $s after $a \
+                when [when_of $cell $s [list $pin]] switching $sw out $o out_edge $oe]
+        }
+    }
+    return $out
+}
+
+# The logic level (0/1) of each catalogued internal net in state S.
+proc fugue::catalogue::net_levels {cell s} {
+    set out {}
+    dict for {net e} [get $cell nets] {
+        dict set out $net [eval_bool $e $s]
+    }
+    return $out
+}
+
+# Liberty function strings and pins of CELL checked against the kit's.
+# Returns a list of mismatches (empty when they agree).
+proc fugue::catalogue::compare_kit {cell kc} {
+    set c [get $cell]
+    set bad {}
+    set mine [lsort [dict keys [dict get $c pins]]]
+    set kits [lsort [dict keys [dict get $kc pins]]]
+    if {$mine ne $kits} { lappend bad "pins: catalogue {$mine}, kit {$kits}" }
+    dict for {p d} [dict get $c pins] {
+        if {![dict exists $kc pins $p]} { continue }
+        set kd [dict get $kc pins $p]
+        if {[dict get $d direction] ne [dict get $kd direction]} {
+            lappend bad "$p direction: catalogue [dict get $d direction], kit [dict get $kd direction]"
+        }
+        set f [expr {[dict exists $d function] ? [dict get $d function] : ""}]
+        set kf [expr {[dict exists $kd function] ? [dict get $kd function] : ""}]
+        if {$f ne $kf} { lappend bad "$p function: catalogue '$f', kit '$kf'" }
+    }
+    if {[dict exists $c ff]} {
+        if {![dict exists $kc ff]} {
+            lappend bad "ff: kit has none"
+        } else {
+            foreach k {clocked_on next_state} {
+                set a [dict get $c ff $k]
+                set b [dict get $kc ff $k]
+                if {$a ne $b} { lappend bad "ff $k: catalogue '$a', kit '$b'" }
+            }
+            if {[dict get $c ff vars] ne [dict get $kc ff vars]} {
+                lappend bad "ff vars: catalogue {[dict get $c ff vars]}, kit {[dict get $kc ff vars]}"
+            }
+        }
+    }
+    return $bad
+}

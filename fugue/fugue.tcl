@@ -1,0 +1,18 @@
+# FUGUE: a cell characteriser for ngspice.  Package entry: sources one file
+# per part (architecture, section 2) and holds the session state.
+package require Tcl 8.6
+
+namespace eval fugue {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    # Session state: kit, cells, results of each stage.
+    variable S [dict create]
+    namespace export kit cells char_noise write_noise
+}
+
+foreach part {util kit libread catalogue netlist deck cache ngspice interp noise libwrite report} {
+    source [file join $fugue::here $part.tcl]
+}
+unset part
+
+package provide fugue 0.1

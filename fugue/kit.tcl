@@ -1,0 +1,116 @@
+# kit.tcl: the kit registry (architecture, section 3).  `fugue::kit asap7
+# -corner TT -flavour R -temp 25 [-vdd V]` resolves the model card, the OSDI
+# device model, the cell netlist, the kit NLDM Liberty files and the LEF, and
+# reads the kit Liberty header.  A kit, corner, flavour or file that is not
+# there is an error naming it.
+
+namespace eval fugue::kitdb {
+    # Only the kits on this machine are known.
+    variable kits {asap7}
+}
+
+proc fugue::kitdb::env_path {var default} {
+    if {[info exists ::env($var)] && $::env($var) ne ""} { return $::env($var) }
+    return $default
+}
+
+proc fugue::kit {name args} {
+    if {$name ni $fugue::kitdb::kits} {
+        fugue::fail "fugue::kit: no kit '$name' (known: [join $fugue::kitdb::kits {, }])"
+    }
+    set o [dict create -corner TT -flavour R -temp 25 -vdd ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { fugue::fail "fugue::kit: unknown option '$k' (known: [dict keys $o])" }
+        dict set o $k $v
+    }
+    set corner [dict get $o -corner]
+    set flavour [dict get $o -flavour]
+    set temp [dict get $o -temp]
+    if {$corner ni {TT FF SS}} { fugue::fail "fugue::kit $name: no corner '$corner' (TT FF SS)" }
+    set vt [dict get {R RVT L LVT SL SLVT} $flavour]
+    if {![string is double -strict $temp]} { fugue::fail "fugue::kit $name: -temp '$temp' is not a number" }
+    set pdk [fugue::kitdb::env_path PDK_ROOT /opt/pdk]
+    set flow [fugue::kitdb::env_path FLOW_HOME /opt/orfs/flow]
+    set k [dict create name $name corner $corner flavour $flavour vt $vt temp [expr {double($temp)}] \
+        suffix _ASAP7_75t_$flavour]
+    dict set k model [file join $pdk asap7 models ngspice 7nm_$corner.pm]
+    dict set k osdi [file join $pdk asap7 models osdi bsimcmg.osdi]
+    dict set k netlist [file join $pdk asap7 netlist asap7sc7p5t_28_$flavour.sp]
+    dict set k lef [file join $flow platforms asap7 lef asap7sc7p5t_28_${flavour}_1x_220121a.lef]
+    foreach f {model osdi netlist lef} {
+        if {![file readable [dict get $k $f]]} {
+            fugue::fail "fugue::kit $name -corner $corner -flavour $flavour: missing $f file [dict get $k $f]"
+        }
+    }
+    # Kit NLDM Liberty files of this corner and flavour, newest of each group.
+    set dir [file join $flow platforms asap7 lib NLDM]
+    set libs [dict create]
+    foreach f [lsort [glob -nocomplain -directory $dir asap7sc7p5t_*_${vt}_${corner}_nldm_*.lib*]] {
+        if {![regexp "asap7sc7p5t_(\[A-Z0-9\]+)_${vt}_${corner}_nldm_(\[0-9\]+)\\.lib(\\.gz)?\$" [file tail $f] -> grp date]} {
+            continue
+        }
+        if {![dict exists $libs $grp] || [lindex [dict get $libs $grp] 0] < $date} {
+            dict set libs $grp [list $date $f]
+        }
+    }
+    if {[dict size $libs] == 0} {
+        fugue::fail "fugue::kit $name -corner $corner -flavour $flavour: no kit Liberty asap7sc7p5t_*_${vt}_${corner}_nldm_*.lib under $dir"
+    }
+    set files {}
+    dict for {grp v} $libs { lappend files [lindex $v 1] }
+    dict set k libs $files
+    # The header is the same across the groups of one corner; read it from
+    # the first file, and check that the others agree on units and thresholds.
+    set h [fugue::libread::header [lindex $files 0]]
+    dict set k header $h
+    set vdd [dict get $o -vdd]
+    if {$vdd eq ""} {
+        set vdd [dict get $h nom_voltage]
+    } elseif {![string is double -strict $vdd] || $vdd <= 0} {
+        fugue::fail "fugue::kit $name: -vdd '$vdd' is not a voltage"
+    }
+    dict set k vdd [expr {double($vdd)}]
+    dict set k corner_name [string tolower "${corner}_${flavour}_[expr {int($temp)}]"]
+    dict set fugue::S kit $k
+    dict unset fugue::S cells
+    dict unset fugue::S noise
+    return $k
+}
+
+proc fugue::kitinfo {{key ""}} {
+    if {![dict exists $fugue::S kit]} { fugue::fail "no kit: call fugue::kit first" }
+    if {$key eq ""} { return [dict get $fugue::S kit] }
+    return [dict get $fugue::S kit $key]
+}
+
+# The kit Liberty file that holds CELL (by its group line), or an error.
+proc fugue::kitdb::lib_of {cell} {
+    foreach f [fugue::kitinfo libs] {
+        set t [fugue::libread::text_of $f]
+        if {[regexp "\n\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $t]} { return $f }
+    }
+    fugue::fail "cell $cell: not in the kit Liberty of corner [fugue::kitinfo corner] flavour [fugue::kitinfo flavour]"
+}
+
+# The kit's description of CELL: pins, functions, index grids (cached).
+proc fugue::kitdb::cell {cell} {
+    if {[dict exists $fugue::S kitcells $cell]} { return [dict get $fugue::S kitcells $cell] }
+    set f [lib_of $cell]
+    set h [fugue::libread::header $f]
+    set c [fugue::libread::cell $f $cell $h]
+    dict set fugue::S kitcells $cell $c
+    return $c
+}
+
+# Width and height (um) of CELL from the kit LEF's SIZE.
+proc fugue::kitdb::lef_size {cell} {
+    set t [fugue::util::read_file [fugue::kitinfo lef]]
+    set a [string first "MACRO $cell\n" $t]
+    set e [string first "END $cell" $t $a]
+    set s [string first "SIZE " $t $a]
+    if {$a < 0 || $s < 0 || $s > $e
+        || [scan [string range $t $s [expr {$s + 60}]] "SIZE %f BY %f" w h] != 2} {
+        fugue::fail "cell $cell: no MACRO with SIZE in [fugue::kitinfo lef]"
+    }
+    return [list $w $h]
+}

@@ -1,0 +1,102 @@
+# netlist.tcl: one cell's subcircuits out of the kit .sp (architecture,
+# section 3): the cell and its PM_* parasitic subcircuits, continuation lines
+# joined, M lines renamed N (OSDI devices), W= dropped (BSIM-CMG takes nfin).
+# This is the netlist that signoff simulates for ASAP7.
+
+namespace eval fugue::netlist {
+    variable kitlines   ;# kit netlist path -> joined lines
+    array set kitlines {}
+}
+
+# Joined logical lines of the kit netlist (continuations '+' folded).
+proc fugue::netlist::lines_of {path} {
+    variable kitlines
+    if {[info exists kitlines($path)]} { return $kitlines($path) }
+    set out {}
+    foreach l [split [fugue::util::read_file $path] \n] {
+        if {[string index $l 0] eq "+"} {
+            if {[llength $out] == 0} { fugue::fail "$path: continuation before any line" }
+            lset out end "[lindex $out end] [string trim [string range $l 1 end]]"
+        } else {
+            lappend out $l
+        }
+    }
+    set kitlines($path) $out
+    return $out
+}
+
+# Subcircuit NAME's lines (from .subckt to .ends) in LINES, or {}.
+proc fugue::netlist::subckt {lines name} {
+    set lname [string tolower $name]
+    set on 0
+    set out {}
+    foreach l $lines {
+        if {!$on} {
+            if {[string match -nocase ".subckt *" $l] && [string tolower [lindex $l 1]] eq $lname} {
+                set on 1
+                lappend out $l
+            }
+        } else {
+            lappend out $l
+            if {[string match -nocase ".ends*" $l]} { return $out }
+        }
+    }
+    if {$on} { fugue::fail "subcircuit $name: no .ends" }
+    return {}
+}
+
+# Device line rewrite: M -> N, W= dropped.
+proc fugue::netlist::rewrite {l} {
+    if {[regexp -nocase {^m} $l]} {
+        set l "N[string range $l 1 end]"
+        regsub -all -nocase {\s+w=\S+} $l "" l
+    }
+    return $l
+}
+
+# Text of CELL's netlist (its PM_* subcircuits first, then the cell), and
+# the map of its internal nets (extraction net name -> its nodes in the cell).
+proc fugue::netlist::extract {cell} {
+    set lines [lines_of [fugue::kitinfo netlist]]
+    set top [subckt $lines $cell]
+    if {![llength $top]} {
+        fugue::fail "cell $cell: no .subckt in [fugue::kitinfo netlist]"
+    }
+    set pms {}
+    set nets [dict create]
+    foreach l $top {
+        if {[string match -nocase "x*" $l]} {
+            set w [regexp -all -inline {\S+} $l]
+            set sub [lindex $w end]
+            if {[string match -nocase "PM_*" $sub] && $sub ni $pms} { lappend pms $sub }
+            if {[regexp {%(.+)$} $sub -> net]} {
+                # ports: vss, then the nodes of this net inside the cell
+                dict set nets $net [lrange $w 2 end-1]
+            }
+        }
+    }
+    set out [list "* $cell from [file tail [fugue::kitinfo netlist]]: PM_* subcircuits and the cell;" \
+        "* M renamed N, W= dropped (BSIM-CMG takes nfin), continuations joined"]
+    foreach pm $pms {
+        set s [subckt $lines $pm]
+        if {![llength $s]} { fugue::fail "cell $cell: subcircuit $pm missing in [fugue::kitinfo netlist]" }
+        foreach l $s { lappend out [rewrite $l] }
+    }
+    foreach l $top { lappend out [rewrite $l] }
+    set ports [lrange [regexp -all -inline {\S+} [lindex $top 0]] 2 end]
+    return [dict create text "[join $out \n]\n" nets $nets ports $ports]
+}
+
+# Write CELL's netlist under build/netlists/FLAVOUR/ (once per session) and
+# return {path nets ports}.
+proc fugue::netlist::of {cell} {
+    if {[dict exists $fugue::S netlists $cell]} { return [dict get $fugue::S netlists $cell] }
+    set d [extract $cell]
+    set path [fugue::build_dir netlists [fugue::kitinfo flavour] $cell.sp]
+    if {![file exists $path] || [fugue::util::read_file $path] ne [dict get $d text]} {
+        fugue::util::write_file $path [dict get $d text]
+    }
+    set r [dict create path $path nets [dict get $d nets] ports [dict get $d ports]]
+    dict set fugue::S netlists $cell $r
+    return $r
+}

@@ -1,0 +1,757 @@
+# noise.tcl: fugue::cells and fugue::char_noise, the supply-noise macromodel
+# of each switching event (architecture, section 6, after the thesis
+# "Substrate Noise Analysis and Techniques for Mitigation in Mixed-Signal RF
+# Systems", chapter 6, section 6.4).
+#
+# Per event: I_VDD(t) (out of the ideal VDD source into the VDD pin) and
+# I_VSS(t) (out of the VSS pin into the ideal VSS source), less the state's
+# leakage, from the start of the input ramp (0.625 slew before its 50 %
+# crossing) until both are back at leakage, reduced to at most 24 points
+# that keep the charge exactly; Q_VDD, Q_VSS, peaks and their times.  Per
+# quiescent state: leakage, and R_VDD, R_VSS, C_D from an AC run.
+# Switching events are simulated at every (slew, load) of the kit grid of
+# their arc, non-switching ones at every slew with the smallest load.  The
+# centre of every grid cell (for non-switching events, of every slew
+# interval) is simulated too; where the grid's interpolation misses there,
+# the interval's midpoints join the grid, up to 13 points per axis.  An
+# event still missing is left out of the written model, with its error.
+# ASAP7 ties each body to its rail, so bulk injection is part of I_VDD/I_VSS.
+
+namespace eval fugue::noise {
+    variable wave_points 24
+    variable axis_limit 13
+    # charge bound of the locked event_charge row: 5 % or 0.1 fC
+    variable bound_pct 0.05
+    variable bound_abs 0.1e-15
+    # centre check: a miss is more than half of the bound
+    variable centre_share 0.5
+    variable t0 30e-12
+    variable ac_freq 1e9
+    # a point not back at leakage is run again with its tail doubled, at most
+    # this many times (a count, not a time)
+    variable settle_retries 2
+    variable bulk_sentence "Bulk injection is folded into I_VDD and I_VSS: ASAP7 ties each transistor body to its rail (the netlist's fourth terminal is VDD or VSS), so body current is part of the rail currents."
+}
+
+# ---- fugue::cells --------------------------------------------------------
+
+proc fugue::cells {list} {
+    fugue::kitinfo
+    set out {}
+    foreach cell $list {
+        set kc [fugue::kitdb::cell $cell]
+        if {![fugue::catalogue::known $cell]} {
+            fugue::fail "cell $cell: in the kit, but not in FUGUE's catalogue (fugue/catalogue.tcl)"
+        }
+        set bad [fugue::catalogue::compare_kit $cell $kc]
+        if {[llength $bad]} { fugue::fail "cell $cell: catalogue disagrees with the kit Liberty: [join $bad {; }]" }
+        fugue::netlist::of $cell
+        set n [llength [fugue::catalogue::events $cell]]
+        set sw 0
+        foreach e [fugue::catalogue::events $cell] { incr sw [dict get $e switching] }
+        puts "cell $cell: [llength [fugue::catalogue::states $cell]] quiescent states, $n switching events ($sw switch an output)"
+        lappend out $cell
+    }
+    dict set fugue::S cells $out
+    return $out
+}
+
+proc fugue::noise::cells {} {
+    if {![dict exists $fugue::S cells]} { fugue::fail "no cells: call fugue::cells first" }
+    return [dict get $fugue::S cells]
+}
+
+# ---- times and grids -----------------------------------------------------
+
+# Full ramp of an input whose 10-90 % time (kit slew thresholds) is SLEW.
+proc fugue::noise::ramp {slew} {
+    set h [fugue::kitinfo header]
+    set lo [dict get $h slew_lower_threshold_pct_rise]
+    set hi [dict get $h slew_upper_threshold_pct_rise]
+    return [expr {$slew / (($hi - $lo) / 100.0)}]
+}
+
+# Transient end: the ramp, then a tail for the output to settle, doubled by
+# STRETCH for a point that was not back at leakage (see simulate).
+proc fugue::noise::tstop {tr cl {stretch 1}} {
+    variable t0
+    return [expr {$t0 + 1.5 * $tr + $stretch * (200e-12 + 30e-12 * ($cl / 1e-15))}]
+}
+
+proc fugue::noise::maxstep {tr} {
+    return [expr {max(0.2e-12, min(2e-12, $tr / 10.0))}]
+}
+
+# Kit grid of CELL's arc PIN -> OUT for output edge EDGE: {slews loads} in SI.
+proc fugue::noise::kit_grid {cell pin out edge} {
+    set kc [fugue::kitdb::cell $cell]
+    set h [fugue::kitinfo header]
+    set ts [dict get $h time_si]
+    set cs [dict get $h cap_si]
+    set kind [expr {$edge eq "rise" ? "cell_rise" : "cell_fall"}]
+    foreach t [dict get $kc tables] {
+        if {[dict get $t group] eq "timing" && [dict get $t pin] eq $out && [dict get $t related] eq $pin
+            && [dict get $t kind] eq $kind && [dict exists $t index_1] && [dict exists $t index_2]} {
+            set s {}
+            foreach x [dict get $t index_1] { lappend s [expr {$x * $ts}] }
+            set l {}
+            foreach x [dict get $t index_2] { lappend l [expr {$x * $cs}] }
+            return [list $s $l]
+        }
+    }
+    fugue::fail "cell $cell: the kit Liberty has no $kind table for $pin -> $out"
+}
+
+# Kit slews for a non-switching event on PIN (the pin's internal_power
+# index_1, else the cell's delay index_1) and the smallest load of the
+# output's delay grid.
+proc fugue::noise::kit_slews {cell pin} {
+    set kc [fugue::kitdb::cell $cell]
+    set h [fugue::kitinfo header]
+    set ts [dict get $h time_si]
+    set cs [dict get $h cap_si]
+    set slews {}
+    set loads {}
+    foreach t [dict get $kc tables] {
+        if {![llength $slews] && [dict get $t group] eq "internal_power" && [dict get $t pin] eq $pin
+            && [dict exists $t index_1] && ![dict exists $t index_2]} {
+            set slews [dict get $t index_1]
+        }
+        if {![llength $loads] && [dict get $t group] eq "timing" && [dict exists $t index_2]
+            && [dict get $t kind] in {cell_rise cell_fall}} {
+            set loads [dict get $t index_2]
+            set dslews [dict get $t index_1]
+        }
+    }
+    if {![llength $loads]} { fugue::fail "cell $cell: the kit Liberty has no delay table to take the smallest load from" }
+    if {![llength $slews]} { set slews $dslews }
+    set s {}
+    foreach x $slews { lappend s [expr {$x * $ts}] }
+    return [list $s [expr {[lindex [lsort -real $loads] 0] * $cs}]]
+}
+
+# ---- decks ---------------------------------------------------------------
+
+# Deck head for template TMPL of CELL.  OPT: header (lines), netlist (path
+# as included from the run folder), options (extra .option words).
+proc fugue::noise::head {tmpl cell opt} {
+    set c [fugue::catalogue::get $cell]
+    set ni [fugue::netlist::of $cell]
+    set params {}
+    set src {}
+    foreach p [dict get $c inputs] {
+        lappend params v0_$p v1_$p
+        if {$tmpl eq "noise_tran"} {
+            lappend src "v$p $p 0 pwl(0 \{v0_$p\} \{t0\} \{v0_$p\} \{t0+tr\} \{v1_$p\})"
+        } else {
+            lappend src "v$p $p 0 \{v0_$p\}"
+        }
+    }
+    set loads {}
+    foreach o [dict get $c outputs] { lappend loads "cl_$o $o 0 \{cl\}" }
+    lassign [fugue::deck::state_lines $cell $ni .ic] iclines icparams
+    foreach pp $icparams { lappend params [lindex $pp 0] }
+    set nslines ""
+    if {$tmpl eq "noise_ac"} {
+        lassign [fugue::deck::nodeset_lines $ni] nslines nsparams
+        lappend params {*}$nsparams
+    }
+    if {$tmpl ne "noise_tran"} { lappend params cl }
+    variable t0
+    set ports [dict get $ni ports]
+    set fields [dict create cell $cell corner [fugue::kitinfo corner_name] \
+        header [dict get $opt header] netlist [dict get $opt netlist] \
+        params [fugue::deck::param_line $params] sources [join $src \n] \
+        ports [join $ports " "] loads [join $loads \n] ic $iclines nodeset $nslines \
+        options [dict get $opt options] t0 [fugue::util::num $t0]]
+    lassign [fugue::deck::template $tmpl] circ point
+    return [list [fugue::deck::fill $circ $fields] $point]
+}
+
+# Default deck options for characterisation: kit header, netlist relative
+# to the run folder (build/run/wK -> build/netlists/...).
+proc fugue::noise::char_opt {cell} {
+    set np [dict get [fugue::netlist::of $cell] path]
+    set rel [file join .. .. netlists [fugue::kitinfo flavour] [file tail $np]]
+    return [dict create header [fugue::deck::header] netlist $rel options ""]
+}
+
+# alterparam values for the inputs (levels before/after) and the nets of
+# state BEFORE, for an edge on PIN (or none).
+proc fugue::noise::level_params {cell before after} {
+    set vdd [fugue::kitinfo vdd]
+    set c [fugue::catalogue::get $cell]
+    set v [dict create]
+    foreach p [dict get $c inputs] {
+        dict set v v0_$p [expr {[dict get $before $p] * $vdd}]
+        dict set v v1_$p [expr {[dict get $after $p] * $vdd}]
+    }
+    dict for {net lv} [fugue::catalogue::net_levels $cell $before] {
+        dict set v lv_$net [expr {$lv * $vdd}]
+    }
+    dict for {o lv} [fugue::catalogue::outputs_of $cell $before] {
+        dict set v lv_$o [expr {$lv * $vdd}]
+    }
+    return $v
+}
+
+# Measure lines of the nets and outputs at time AT (state checks), and the
+# keys they print.  Each catalogued net is read at its first node.
+proc fugue::noise::level_measures {cell at mode} {
+    set c [fugue::catalogue::get $cell]
+    set ni [fugue::netlist::of $cell]
+    set lines {}
+    set keys {}
+    set probes {}
+    dict for {net e} [dict get $c nets] {
+        lappend probes n_$net "v([fugue::deck::inner [lindex [dict get $ni nets $net] 0]])"
+    }
+    foreach o [dict get $c outputs] { lappend probes o_$o "v($o)" }
+    foreach {k pr} $probes {
+        if {$mode eq "tran"} {
+            lappend lines "meas tran x_$k find $pr at=[fugue::util::num $at]"
+        } else {
+            lappend lines "let x_$k = $pr"
+        }
+        lappend lines "echo \"@@ID@ $k = \$&x_$k\""
+        lappend keys $k
+    }
+    return [list [join $lines \n] $keys]
+}
+
+# Check printed levels VALS against state S; returns "" or a message.
+proc fugue::noise::check_levels {cell s vals {prefix ""}} {
+    set vdd [fugue::kitinfo vdd]
+    set bad {}
+    dict for {net lv} [fugue::catalogue::net_levels $cell $s] {
+        set v [dict get $vals ${prefix}n_$net]
+        if {abs($v - $lv * $vdd) > 0.1 * $vdd} { lappend bad "net $net at [format %.3f $v] V, not [expr {$lv ? {VDD} : {VSS}}]" }
+    }
+    dict for {o lv} [fugue::catalogue::outputs_of $cell $s] {
+        set v [dict get $vals ${prefix}o_$o]
+        if {abs($v - $lv * $vdd) > 0.1 * $vdd} { lappend bad "$o at [format %.3f $v] V, not [expr {$lv ? {VDD} : {VSS}}]" }
+    }
+    return [join $bad ", "]
+}
+
+# ---- quiescent states: leakage and the state check -------------------------
+
+proc fugue::noise::state_job {cell opt cl} {
+    lassign [head state $cell $opt] h point
+    lassign [level_measures $cell 190e-12 tran] mlines mkeys
+    set pts {}
+    foreach s [fugue::catalogue::states $cell] {
+        set alt [level_params $cell $s $s]
+        dict set alt cl $cl
+        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+            tstop 200p tfrom 100p measures $mlines]]
+        lappend pts [dict create block $block keys [concat ivdd ivss $mkeys] wave 0 \
+            label "$cell state [fugue::catalogue::state_name $cell $s]" state $s]
+    }
+    return [dict create head $h points $pts]
+}
+
+proc fugue::noise::states {cell opt} {
+    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
+    set job [state_job $cell $opt $cmin]
+    set res [lindex [fugue::ngspice::run [list $job]] 0]
+    set out [dict create]
+    foreach pt [dict get $job points] r $res {
+        set s [dict get $pt state]
+        set v [dict get $r values]
+        set bad [check_levels $cell $s $v]
+        if {$bad ne ""} {
+            fugue::fail "[dict get $pt label]: the state does not hold: $bad"
+        }
+        dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
+            ivdd [dict get $v ivdd] ivss [dict get $v ivss]]
+    }
+    return $out
+}
+
+# ---- parasitics: R_VDD, R_VSS, C_D per state from an AC run ---------------
+
+proc fugue::noise::ac_job {cell opt cl} {
+    variable ac_freq
+    lassign [head noise_ac $cell $opt] h point
+    lassign [level_measures $cell 0 op] mlines mkeys
+    set pts {}
+    foreach s [fugue::catalogue::states $cell] {
+        set alt [level_params $cell $s $s]
+        dict set alt cl $cl
+        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+            measures $mlines freq [fugue::util::num $ac_freq] \
+            copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]]
+        lappend pts [dict create block $block keys [concat ydd_re ydd_im yss_re yss_im $mkeys] wave 0 \
+            label "$cell AC [fugue::catalogue::state_name $cell $s]" state $s]
+    }
+    return [dict create head $h points $pts]
+}
+
+# R and C of a series R-C with admittance RE + j IM at angular frequency W.
+proc fugue::noise::series_rc {re im w what} {
+    set d [expr {$re * $re + $im * $im}]
+    if {$d <= 0} { fugue::fail "$what: zero admittance" }
+    set zr [expr {$re / $d}]
+    set zi [expr {-$im / $d}]
+    if {$zi >= 0} { fugue::fail "$what: admittance is not capacitive (Im Z = $zi)" }
+    return [list $zr [expr {-1.0 / ($w * $zi)}]]
+}
+
+proc fugue::noise::parasitics {cell opt} {
+    variable ac_freq
+    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
+    set job [ac_job $cell $opt $cmin]
+    set res [lindex [fugue::ngspice::run [list $job]] 0]
+    set w [expr {2 * acos(-1) * $ac_freq}]
+    set out [dict create]
+    foreach pt [dict get $job points] r $res {
+        set s [dict get $pt state]
+        set v [dict get $r values]
+        set bad [check_levels $cell $s $v]
+        if {$bad ne ""} { fugue::fail "[dict get $pt label]: the operating point is not the state: $bad" }
+        lassign [series_rc [dict get $v ydd_re] [dict get $v ydd_im] $w "[dict get $pt label] VDD"] rdd cdd
+        lassign [series_rc [dict get $v yss_re] [dict get $v yss_im] $w "[dict get $pt label] VSS"] rss css
+        dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
+            rvdd $rdd rvss $rss cd $cdd css $css]
+    }
+    return $out
+}
+
+# ---- event transients ------------------------------------------------------
+
+# The control block of one event point, and its keys.
+proc fugue::noise::event_block {cell point ev slew load {stretch 1}} {
+    set c [fugue::catalogue::get $cell]
+    variable t0
+    set tr [ramp $slew]
+    set ts [tstop $tr $load $stretch]
+    set alt [level_params $cell [dict get $ev before] [dict get $ev after]]
+    dict set alt slew $slew
+    dict set alt tr $tr
+    dict set alt cl $load
+    set m {}
+    set keys {}
+    foreach o [dict get $c outputs] {
+        lappend m "meas tran x_${o}_0 find v($o) at=[fugue::util::num $t0]"
+        lappend m "meas tran x_${o}_1 find v($o) at=[fugue::util::num [expr {$ts - 1e-12}]]"
+        lappend m "echo \"@@ID@ ${o}_0 = \$&x_${o}_0\""
+        lappend m "echo \"@@ID@ ${o}_1 = \$&x_${o}_1\""
+        lappend keys ${o}_0 ${o}_1
+    }
+    set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+        tstep 1p tstop [fugue::util::num $ts] maxstep [fugue::util::num [maxstep $tr]] \
+        measures [join $m \n] probes ""]]
+    return [list $block $keys $tr $ts]
+}
+
+# Rail currents of one run, less leakage LB (before the input's 50 %
+# crossing) and LA (after), from the start of the input ramp T0 to the
+# transient's end.  ROWS: {t ivdd ivss}.  The transient must be long enough
+# for both currents to be back at leakage: within max(1 % of the rail's
+# peak, 200 nA) of it for the last tenth of the transient at least (some
+# events leave a floating stack node that relaxes for nanoseconds, carrying
+# tens of nA; that tail stays in the window, which runs to the transient's
+# end).  Returns a dict: qvdd qvss (window charges), wvdd wvss (reduced
+# waveforms, time from the input's 50 % crossing), peaks and their times,
+# settled (time the currents came back), qwhole_vdd/vss (from time 0).
+proc fugue::noise::process {rows t0 tr tstop lb la what} {
+    variable wave_points
+    set t50 [expr {$t0 + $tr / 2.0}]
+    set out [dict create t50 $t50 tstop $tstop]
+    set ends {}
+    set waves {}
+    foreach rail {vdd vss} col {1 2} lbv [list [lindex $lb 0] [lindex $lb 1]] lav [list [lindex $la 0] [lindex $la 1]] {
+        set w {}
+        foreach r $rows {
+            set t [lindex $r 0]
+            set i [expr {[lindex $r $col] - ($t < $t50 ? $lbv : $lav)}]
+            lappend w $t $i
+        }
+        dict set out qwhole_$rail [fugue::interp::charge $w]
+        lappend waves $w
+        set pk 0.0
+        set tpk $t0
+        foreach {t i} $w {
+            if {$t >= $t0 && abs($i) > abs($pk)} { set pk $i; set tpk $t }
+        }
+        set thr [expr {max(1e-2 * abs($pk), 2e-7)}]
+        set last $t0
+        foreach {t i} $w {
+            if {$t >= $t0 && abs($i) > $thr} { set last $t }
+        }
+        lappend ends $last
+        dict set out peak_$rail $pk
+        dict set out tpeak_$rail [expr {$tpk - $t50}]
+    }
+    set te [tcl::mathfunc::max {*}$ends]
+    dict set out settled [expr {$te - $t50}]
+    if {$te > $tstop - 0.1 * ($tstop - $t0)} {
+        fugue::fail "$what: the rail currents are not back at leakage before the transient's end ([format %.1f [expr {$te*1e12}]] ps of [format %.1f [expr {$tstop*1e12}]] ps)"
+    }
+    foreach rail {vdd vss} w $waves {
+        set win [list $t0 [fugue::interp::value_at $w $t0]]
+        foreach {t i} $w {
+            if {$t > $t0} { lappend win $t $i }
+        }
+        set q [fugue::interp::charge $win]
+        set red [fugue::interp::reduce $win $wave_points]
+        set rel {}
+        foreach {t i} $red { lappend rel [expr {$t - $t50}] $i }
+        dict set out q$rail $q
+        dict set out w$rail $rel
+    }
+    return $out
+}
+
+# Simulate event points PTS (list of {cell ename slew load}) of all cells in
+# one pool run.  Returns a dict "cell ename slew load" -> processed point.
+# A point whose currents are not back at leakage by the transient's end is
+# run again with the settling tail doubled, at most settle_retries times.
+proc fugue::noise::simulate {pts opts ctx} {
+    variable settle_retries
+    set out [dict create]
+    set stretch 1
+    for {set k 0} {1} {incr k} {
+        lassign [simulate_once $pts $opts $ctx $stretch [expr {$k < $settle_retries}]] got again
+        set out [dict merge $out $got]
+        if {![llength $again]} { return $out }
+        set pts $again
+        set stretch [expr {$stretch * 2}]
+    }
+}
+
+proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
+    set jobs {}
+    set jidx [dict create]
+    set order {}
+    foreach p $pts {
+        lassign $p cell en slew load
+        if {![dict exists $jidx $cell]} {
+            lassign [head noise_tran $cell [dict get $opts $cell]] h point
+            dict set jidx $cell [llength $jobs]
+            lappend jobs [dict create head $h points {} point $point]
+        }
+        set j [dict get $jidx $cell]
+        set ev [dict get $ctx $cell events $en]
+        lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch] block keys tr ts
+        set job [lindex $jobs $j]
+        dict lappend job points [dict create block $block keys $keys wave 1 \
+            label "$cell $en slew=[format %.4g [expr {$slew*1e12}]]ps load=[format %.4g [expr {$load*1e15}]]fF"]
+        lset jobs $j $job
+        lappend order [list $j [expr {[llength [dict get $job points]] - 1}] $p $tr $ts]
+    }
+    set res [fugue::ngspice::run $jobs]
+    set out [dict create]
+    set again {}
+    variable t0
+    foreach o $order {
+        lassign $o j k p tr ts
+        lassign $p cell en slew load
+        set r [lindex $res $j $k]
+        set ev [dict get $ctx $cell events $en]
+        set label [dict get [lindex [dict get [lindex $jobs $j] points] $k] label]
+        # the event does what the catalogue says: outputs before and after
+        set vdd [fugue::kitinfo vdd]
+        dict for {o lv} [fugue::catalogue::outputs_of $cell [dict get $ev before]] {
+            set v0 [dict get $r values ${o}_0]
+            if {abs($v0 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $o starts at [format %.3f $v0] V, not at its state's level" }
+        }
+        dict for {o lv} [fugue::catalogue::outputs_of $cell [dict get $ev after]] {
+            set v1 [dict get $r values ${o}_1]
+            if {abs($v1 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $o ends at [format %.3f $v1] V, not at the level the catalogue gives" }
+        }
+        set sb [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev before]]]
+        set sa [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev after]]]
+        if {[catch {process [dict get $r wave] $t0 $tr $ts [list [dict get $sb ivdd] [dict get $sb ivss]] \
+            [list [dict get $sa ivdd] [dict get $sa ivss]] $label} d opt]} {
+            if {$retry && [string match "*not back at leakage*" $d]} {
+                lappend again $p
+                continue
+            }
+            return -options $opt $d
+        }
+        dict set out $p $d
+    }
+    return [list $out $again]
+}
+
+# Charge bound at Q.
+proc fugue::noise::bound {q} {
+    variable bound_pct
+    variable bound_abs
+    return [expr {max($bound_pct * abs($q), $bound_abs)}]
+}
+
+# Centres of the grid cells of axes S x L (non-switching: L has one point).
+proc fugue::noise::centres {s l} {
+    set out {}
+    foreach a [lrange $s 0 end-1] b [lrange $s 1 end] {
+        set sc [expr {($a + $b) / 2.0}]
+        if {[llength $l] == 1} {
+            lappend out [list $sc [lindex $l 0] [lsearch -exact $s $a] 0]
+        } else {
+            set j 0
+            foreach c [lrange $l 0 end-1] d [lrange $l 1 end] {
+                lappend out [list $sc [expr {($c + $d) / 2.0}] [lsearch -exact $s $a] $j]
+                incr j
+            }
+        }
+    }
+    return $out
+}
+
+# Table of figure KEY over the grid of event record E from simulated POINTS.
+proc fugue::noise::table {cell en e points key} {
+    set tab {}
+    foreach s [dict get $e slews] {
+        set row {}
+        foreach l [dict get $e loads] {
+            lappend row [dict get $points [list $cell $en $s $l] $key]
+        }
+        lappend tab $row
+    }
+    return $tab
+}
+
+# ---- fugue::char_noise -----------------------------------------------------
+
+proc fugue::char_noise {args} {
+    set o [dict create -grid kit -jobs ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { fugue::fail "fugue::char_noise: unknown option '$k'" }
+        dict set o $k $v
+    }
+    if {[dict get $o -grid] ne "kit"} { fugue::fail "fugue::char_noise: -grid [dict get $o -grid]: only the kit's grid is known" }
+    if {[dict get $o -jobs] ne ""} { fugue::jobs [dict get $o -jobs] }
+    set cells [fugue::noise::cells]
+    set opts [dict create]
+    foreach cell $cells { dict set opts $cell [fugue::noise::char_opt $cell] }
+    set ctx [fugue::noise::characterise $cells $opts]
+    dict set fugue::S noise $ctx
+    set left [fugue::noise::left_out_rows $ctx]
+    puts "noise: left out of the written model: [expr {[llength $left] ? "" : "none"}]"
+    foreach l $left { puts "  $l" }
+    return $ctx
+}
+
+# The characterisation proper (also used by tests and the bench with their
+# own deck options OPTS: cell -> {header netlist options}).
+proc fugue::noise::characterise {cells opts} {
+    variable axis_limit
+    variable centre_share
+    set ctx [dict create]
+    fugue::stage "noise states and leakage" {
+        foreach cell $cells {
+            dict set ctx $cell states [states $cell [dict get $opts $cell]]
+        }
+    }
+    fugue::stage "noise parasitics (AC)" {
+        foreach cell $cells {
+            dict set ctx $cell parasitics [parasitics $cell [dict get $opts $cell]]
+        }
+    }
+    # events and their grids
+    foreach cell $cells {
+        foreach ev [fugue::catalogue::events $cell] {
+            set en [dict get $ev name]
+            if {[dict get $ev switching]} {
+                lassign [kit_grid $cell [dict get $ev pin] [dict get $ev out] [dict get $ev out_edge]] s l
+            } else {
+                lassign [kit_slews $cell [dict get $ev pin]] s cmin
+                set l [list $cmin]
+            }
+            dict set ev slews $s
+            dict set ev loads $l
+            dict set ev kit_slews $s
+            dict set ev kit_loads $l
+            dict set ev status open
+            dict set ev added 0
+            dict set ctx $cell events $en $ev
+        }
+    }
+    set points [dict create]
+    set round 0
+    while {1} {
+        incr round
+        # points to simulate: grid and centres of every open event
+        set need {}
+        foreach cell $cells {
+            dict for {en e} [dict get $ctx $cell events] {
+                if {[dict get $e status] ne "open"} { continue }
+                foreach s [dict get $e slews] {
+                    foreach l [dict get $e loads] {
+                        set p [list $cell $en $s $l]
+                        if {![dict exists $points $p]} { lappend need $p }
+                    }
+                }
+                foreach c [centres [dict get $e slews] [dict get $e loads]] {
+                    set p [list $cell $en [lindex $c 0] [lindex $c 1]]
+                    if {![dict exists $points $p]} { lappend need $p }
+                }
+            }
+        }
+        if {![llength $need]} { break }
+        set nneed [llength $need]
+        fugue::stage "noise events round $round ($nneed points)" {
+            set points [dict merge $points [simulate $need $opts $ctx]]
+        }
+        # check each open event at its centres
+        foreach cell $cells {
+            dict for {en e} [dict get $ctx $cell events] {
+                if {[dict get $e status] ne "open"} { continue }
+                set s [dict get $e slews]
+                set l [dict get $e loads]
+                set tabs [dict create]
+                foreach rail {vdd vss} { dict set tabs $rail [table $cell $en $e $points q$rail] }
+                set miss_s {}
+                set miss_l {}
+                set worst 0.0
+                set worst_at ""
+                foreach c [centres $s $l] {
+                    lassign $c sc lc i j
+                    set pc [dict get $points [list $cell $en $sc $lc]]
+                    foreach rail {vdd vss} {
+                        set qi [lindex [fugue::interp::bilinear $s $l [dict get $tabs $rail] $sc $lc] 0]
+                        set qc [dict get $pc q$rail]
+                        set r [expr {abs($qi - $qc) / [bound $qc]}]
+                        if {$r > $worst} {
+                            set worst $r
+                            set worst_at [format "%s slew %.4g ps load %.4g fF" $rail [expr {$sc*1e12}] [expr {$lc*1e15}]]
+                        }
+                        if {$r > $centre_share} {
+                            lappend miss_s [list $r $i]
+                            if {[llength $l] > 1} { lappend miss_l [list $r $j] }
+                        }
+                    }
+                }
+                dict set e centre_worst $worst
+                dict set e centre_worst_at $worst_at
+                if {![llength $miss_s]} {
+                    dict set e status ok
+                } else {
+                    set ns [grow $s $miss_s]
+                    set nl [expr {[llength $l] > 1 ? [grow $l $miss_l] : $l}]
+                    if {$ns eq $s && $nl eq $l} {
+                        dict set e status left_out
+                    } else {
+                        dict set e added [expr {[dict get $e added] + [llength $ns] - [llength $s] + [llength $nl] - [llength $l]}]
+                        dict set e slews $ns
+                        dict set e loads $nl
+                    }
+                }
+                dict set ctx $cell events $en $e
+            }
+        }
+    }
+    # keep the simulated grid of each event
+    foreach cell $cells {
+        dict for {en e} [dict get $ctx $cell events] {
+            set grid {}
+            foreach s [dict get $e slews] {
+                foreach l [dict get $e loads] {
+                    dict set grid [list $s $l] [dict get $points [list $cell $en $s $l]]
+                }
+            }
+            dict set e grid $grid
+            dict set ctx $cell events $en $e
+        }
+    }
+    return $ctx
+}
+
+# Axis AX with the midpoints of the missing intervals MISS ({ratio index}
+# pairs) added, worst first, up to the axis limit.
+proc fugue::noise::grow {ax miss} {
+    variable axis_limit
+    set best [dict create]
+    foreach m $miss {
+        lassign $m r i
+        if {![dict exists $best $i] || [dict get $best $i] < $r} { dict set best $i $r }
+    }
+    set order [lsort -real -decreasing -index 1 [lmap {k v} $best {list $k $v}]]
+    set new $ax
+    foreach kv $order {
+        if {[llength $new] >= $axis_limit} { break }
+        set i [lindex $kv 0]
+        lappend new [expr {([lindex $ax $i] + [lindex $ax [expr {$i + 1}]]) / 2.0}]
+    }
+    return [lsort -real -unique $new]
+}
+
+# Own-key rows for the events left out, with their measured worst error.
+proc fugue::noise::left_out_rows {ctx} {
+    set out {}
+    dict for {cell c} $ctx {
+        dict for {en e} [dict get $c events] {
+            if {[dict get $e status] eq "left_out"} {
+                lappend out [format "left_out:noise/%s/%s  centre charge error %.2f of the bound at %s, with %d x %d grid points" \
+                    $cell $en [dict get $e centre_worst] [dict get $e centre_worst_at] \
+                    [llength [dict get $e slews]] [llength [dict get $e loads]]]
+            }
+        }
+    }
+    return $out
+}
+
+# Write the left-out set (one key per line) to PATH.
+proc fugue::noise::write_left_out {ctx path} {
+    set keys {}
+    foreach r [left_out_rows $ctx] { lappend keys [lindex $r 0] }
+    fugue::util::write_file $path "[join [lsort $keys] \n][expr {[llength $keys] ? "\n" : ""}]"
+}
+
+# ---- playback: the model read back from Liberty, as a SPICE subcircuit ------
+
+# Waveforms of event EV (as read by fugue::libwrite::read_noise) at (SLEW,
+# LOAD): interpolated on the event's grid (time normalised by each pulse's
+# 10-90 % charge width).  Returns {wvdd wvss outside}.
+proc fugue::noise::model_at {ev slew load} {
+    set s [dict get $ev slews]
+    set l [dict get $ev loads]
+    if {![dict get $ev switching]} { set load [lindex $l 0] }
+    lassign [fugue::interp::weights $s $l $slew $load] ws outside
+    set out {}
+    foreach rail {wvdd wvss} {
+        set waves {}
+        set ks {}
+        foreach w $ws {
+            lassign $w i j k
+            if {$k == 0.0} { continue }
+            lappend waves [dict get $ev grid [list [lindex $s $i] [lindex $l $j]] $rail]
+            lappend ks $k
+        }
+        lappend out [fugue::interp::blend $waves $ks]
+    }
+    lappend out $outside
+    return $out
+}
+
+# SPICE subcircuit NAME (ports VDD VSS) of one event instance: R_VDD from
+# VDD to p, R_VSS from VSS to n, C_D from p to n, I_VDD drawn from p to the
+# reference node 0, I_VSS driven from 0 into n; TREF is the time of the
+# input's 50 % crossing.  PAR: dict rvdd rvss cd (the state before the event).
+proc fugue::noise::subckt {name par wvdd wvss tref} {
+    set L [list ".subckt $name VDD VSS"]
+    lappend L "rvdd VDD p [fugue::util::num [dict get $par rvdd]]"
+    lappend L "rvss VSS n [fugue::util::num [dict get $par rvss]]"
+    lappend L "cd p n [fugue::util::num [dict get $par cd]]"
+    foreach src {ivdd ivss} nodes {"p 0" "0 n"} w [list $wvdd $wvss] {
+        set pts {}
+        foreach {t i} $w {
+            set ta [expr {$t + $tref}]
+            if {$ta < 0} { fugue::fail "subcircuit $name: waveform starts before time 0 ($ta s)" }
+            lappend pts [format %.9g $ta] [format %.9g $i]
+        }
+        set line "$src $nodes pwl("
+        set k 0
+        foreach {a b} $pts {
+            if {$k && $k % 6 == 0} { lappend L $line; set line "+" }
+            append line " $a $b"
+            incr k
+        }
+        lappend L "$line )"
+    }
+    lappend L ".ends $name"
+    return [join $L \n]
+}

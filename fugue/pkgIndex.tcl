@@ -1,0 +1,1 @@
+package ifneeded fugue 0.1 [list source [file join $dir fugue.tcl]]

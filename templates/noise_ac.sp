@@ -1,0 +1,45 @@
+* FUGUE admittance of {cell} at {corner} between its supply pins, per
+* quiescent state.  A short transient from the state's nets held by .ic
+* settles every node; each net's final voltage then becomes its .nodeset,
+* so the operating point of the AC runs is that state (checked).  Inputs are
+* held by ideal sources, the output carries the grid's smallest load.  Run 1
+* drives the VDD pin (VSS and all else at AC ground), run 2 the VSS pin.
+{header}
+.include {netlist}
+.param acd=1 acs=0
+{params}
+vdd VDD 0 dc {vdd} ac {acd}
+vss VSS 0 dc 0 ac {acs}
+{sources}
+xdut {ports} {cell}
+{loads}
+{ic}
+{nodeset}
+.option noinit klu {options}
+.control
+{points}
+.endc
+.end
+*@point
+{alter}
+alterparam acd=1
+alterparam acs=0
+reset
+tran 1p 100p 0 5p
+{copy}
+reset
+op
+{measures}
+ac lin 1 {freq} {freq}
+let ydd_re = real(-i(vdd))
+let ydd_im = imag(-i(vdd))
+echo "@@ID@ ydd_re = $&ydd_re"
+echo "@@ID@ ydd_im = $&ydd_im"
+alterparam acd=0
+alterparam acs=1
+reset
+ac lin 1 {freq} {freq}
+let yss_re = real(-i(vss))
+let yss_im = imag(-i(vss))
+echo "@@ID@ yss_re = $&yss_re"
+echo "@@ID@ yss_im = $&yss_im"

@@ -1,0 +1,28 @@
+* FUGUE quiescent state of {cell} at {corner}: leakage and a check that the
+* catalogue's state holds.  Storage nets start at their levels by .ic (held
+* for the initial solution); inputs are held; one point per state.
+{header}
+.include {netlist}
+{params}
+vdd VDD 0 {vdd}
+vss VSS 0 0
+{sources}
+xdut {ports} {cell}
+{loads}
+{ic}
+.option noinit klu {options}
+.control
+{points}
+.endc
+.end
+*@point
+{alter}
+reset
+tran 1p {tstop} 0 5p
+let ivdd = -i(vdd)
+let ivss = i(vss)
+meas tran x_ivdd avg ivdd from={tfrom} to={tstop}
+meas tran x_ivss avg ivss from={tfrom} to={tstop}
+echo "@@ID@ ivdd = $&x_ivdd"
+echo "@@ID@ ivss = $&x_ivss"
+{measures}
