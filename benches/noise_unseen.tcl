@@ -49,6 +49,26 @@ proc unseen_points {s l} {
     return $out
 }
 
+# Case 3 of the plan's second review: an unseen point is one that the
+# characterisation never simulated.  Its grid holds every point it
+# simulated, and its centre checks lie at midpoints of adjacent grid values
+# (a refined interval's midpoint becomes a grid value); so no coordinate of
+# an unseen point may equal, within 0.1 %, a value of the written axis or a
+# midpoint of two adjacent ones.
+proc simulated_values {axis} {
+    set out $axis
+    foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] { lappend out [expr {($a + $b) / 2.0}] }
+    return $out
+}
+
+proc check_unseen {what x axis} {
+    foreach v [simulated_values $axis] {
+        if {abs($x - $v) <= 1e-3 * abs($v)} {
+            bench_fail "$what: unseen value $x coincides with a characterised value $v"
+        }
+    }
+}
+
 proc main {argv} {
     set lib ""
     set pending signoff/pending
@@ -109,7 +129,12 @@ proc main {argv} {
                     lassign [fugue::noise::kit_slews $cell [dict get $ev pin]] s cmin
                     set l [list $cmin]
                 }
+                set mev [dict get $m events $key]
                 foreach u [unseen_points $s $l] {
+                    check_unseen "$cell $en slew" [lindex $u 0] [dict get $mev slews]
+                    if {[dict get $ev switching]} {
+                        check_unseen "$cell $en load" [lindex $u 1] [dict get $mev loads]
+                    }
                     lappend pts [list $cell $en {*}$u]
                 }
                 lappend judged "$cell $en"

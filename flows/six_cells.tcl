@@ -17,6 +17,6 @@ fugue::write_noise build/lib/fugue_noise_tt_r_25.lib
 # fugue::compare tt_r -change {option reltol 1e-4}             ;# unbuilt:compare
 
 # What the build left out (compared with signoff/pending by .ci/run), and
-# the noise report.
+# the summary that the noise report reads after signoff has run.
 fugue::noise::write_left_out [dict get $fugue::S noise] build/lib/left_out.txt
-fugue::report::noise reports/noise_tt_r_25.md
+fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary.tcl

@@ -10,7 +10,7 @@ namespace eval fugue {
     namespace export kit cells char_noise write_noise
 }
 
-foreach part {util kit libread catalogue netlist deck cache ngspice interp noise libwrite report} {
+foreach part {util kit libread catalogue netlist deck cache ngspice interp noise libwrite report pending} {
     source [file join $fugue::here $part.tcl]
 }
 unset part

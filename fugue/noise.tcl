@@ -318,6 +318,32 @@ proc fugue::noise::parasitics {cell opt} {
     return $out
 }
 
+# ---- second simulation of C_D: a 10 mV step on the VDD pin ----------------
+
+proc fugue::noise::cd_check {cell opt {dv 0.01}} {
+    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
+    lassign [head supply_step $cell $opt] h point
+    set h [fugue::deck::fill $h [dict create dv [fugue::util::num $dv]]]
+    set tstop 320e-12
+    set pts {}
+    foreach s [fugue::catalogue::states $cell] {
+        set alt [level_params $cell $s $s]
+        dict set alt cl $cmin
+        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+            tstop [fugue::util::num $tstop]]]
+        lappend pts [dict create block $block keys {ilk q} wave 0 \
+            label "$cell supply step [fugue::catalogue::state_name $cell $s]" state $s]
+    }
+    set res [lindex [fugue::ngspice::run [list [dict create head $h points $pts]]] 0]
+    set out [dict create]
+    foreach pt $pts r $res {
+        set v [dict get $r values]
+        set q [expr {[dict get $v q] - [dict get $v ilk] * ($tstop - 20e-12)}]
+        dict set out [fugue::catalogue::state_name $cell [dict get $pt state]] [expr {$q / $dv}]
+    }
+    return $out
+}
+
 # ---- event transients ------------------------------------------------------
 
 # The control block of one event point, and its keys.
@@ -549,6 +575,11 @@ proc fugue::noise::characterise {cells opts} {
     fugue::stage "noise parasitics (AC)" {
         foreach cell $cells {
             dict set ctx $cell parasitics [parasitics $cell [dict get $opts $cell]]
+        }
+    }
+    fugue::stage "noise C_D second simulation" {
+        foreach cell $cells {
+            dict set ctx $cell cd_step [cd_check $cell [dict get $opts $cell]]
         }
     }
     # events and their grids

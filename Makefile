@@ -1,0 +1,41 @@
+# FUGUE: a thin Makefile.  `make lib` is the main job, `make check` is what
+# CI runs (README).  Every target installs what is missing first (bin/deps)
+# and exits non-zero when any point or check failed.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+FUGUE := bin/fugue
+NOISE_LIB := build/lib/fugue_noise_tt_r_25.lib
+
+.PHONY: deps lib noise test check bench
+
+deps:
+	@bin/deps
+
+# The main job: the noise model of DFFHQNx1 and DFFHQNx3 at TT/R/25,
+# characterised, written, signed off, and its report.
+lib noise: deps
+	$(FUGUE) flows/six_cells.tcl
+	signoff run signoff/noise.toml
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	$(FUGUE) flows/noise_report.tcl reports/noise_tt_r_25.md make lib
+
+test: deps
+	$(FUGUE) tests/all.tcl
+
+# Every test, then the CI sample characterised afresh (empty cache), the
+# left-out set against signoff/pending, and signoff run whole.
+check: test
+	rm -rf build/cache build/lib build/run
+	$(FUGUE) flows/six_cells.tcl
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	signoff run signoff/noise.toml
+	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
+
+# Characterisation speed, cold (empty cache) and warm.
+bench: deps
+	rm -rf build/cache build/run
+	$(FUGUE) flows/six_cells.tcl
+	cp build/lib/noise_summary.tcl build/bench_cold.tcl
+	$(FUGUE) flows/six_cells.tcl
+	cp build/lib/noise_summary.tcl build/bench_warm.tcl
+	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench

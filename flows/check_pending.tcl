@@ -1,0 +1,14 @@
+# flows/check_pending.tcl: CI's check of signoff/pending against the build.
+# usage: bin/fugue flows/check_pending.tcl LEFT_OUT_FILE [PENDING]
+package require fugue
+lassign $argv left pending
+if {$pending eq ""} { set pending signoff/pending }
+if {[catch {fugue::pending::problems $pending $left} bad]} {
+    puts stderr "pending check: $bad"
+    exit 1
+}
+if {[llength $bad]} {
+    foreach b $bad { puts stderr "pending check: $b" }
+    exit 1
+}
+puts "pending check: left-out set equals the left_out rows of $pending; no accuracy gate stands on it"

@@ -1,0 +1,70 @@
+# CI's check of signoff/pending (fugue/pending.tcl; finding L1): the
+# left_out rows must equal the set the build left out, no accuracy gate may
+# stand on the list, and a garbled or missing input fails.
+package require tcltest
+namespace import ::tcltest::*
+package require fugue
+
+set dir [makeDirectory pending_cases]
+proc pf {name text} {
+    set p [file join $::dir $name]
+    set f [open $p w]; puts -nonewline $f $text; close $f
+    return $p
+}
+
+set good [pf good "# comment\n\nunbuilt:char_timing  not built\nleft_out:noise/C/E1  error 1.2 of the bound\nfugue:liberty:C/tt_r_25/present  left out\n"]
+set left1 [pf left1 "left_out:noise/C/E1\n"]
+set left0 [pf left0 ""]
+set left2 [pf left2 "left_out:noise/C/E1\nleft_out:noise/C/E2\n"]
+
+test pending-equal {equal sets and no gate: no problem} -body {
+    fugue::pending::problems $good $left1
+} -result {}
+
+test pending-build-left-more {the build left out an event that pending does not list} -body {
+    fugue::pending::problems $good $left2
+} -match glob -result {*left out left_out:noise/C/E2*}
+
+test pending-lists-more {pending lists an event that the build did not leave out} -body {
+    fugue::pending::problems $good $left0
+} -match glob -result {*lists left_out:noise/C/E1*}
+
+test pending-gate-noise {an accuracy row of the noise configuration is refused} -body {
+    fugue::pending::problems [pf g1 "noise:spec:event_charge  too far\n"] $left0
+} -match glob -result {*accuracy gate*}
+
+test pending-gate-reference {the kit median row is refused} -body {
+    fugue::pending::problems [pf g2 "fugue:reference:tt_r_25  median 30 %\n"] $left0
+} -match glob -result {*accuracy gate*}
+
+test pending-gate-wildcard {a wildcard configuration name is refused} -body {
+    fugue::pending::problems [pf g3 "*:spec  anything\n"] $left0
+} -match glob -result {*wildcard*}
+
+test pending-cell-left-out-allowed {a cell left out under signoff's key is allowed} -body {
+    fugue::pending::problems [pf g4 "fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present  delay 7 % off\n"] $left0
+} -result {}
+
+test pending-garbled-row {a row without a reason fails naming its line} -body {
+    fugue::pending::problems [pf bad "unbuilt:x  ok\nlonely_key\n"] $left0
+} -returnCodes error -match glob -result {*:2: a row needs a key and a reason*}
+
+test pending-missing {a missing pending file fails} -body {
+    fugue::pending::problems [file join $dir nothere] $left0
+} -returnCodes error -match glob -result {*missing*}
+
+test pending-left-garbled {a garbled left-out file fails} -body {
+    fugue::pending::problems $good [pf lbad "not a key\n"]
+} -returnCodes error -match glob -result {*not a left_out key*}
+
+test pending-left-missing {a missing left-out file fails} -body {
+    fugue::pending::problems $good [file join $dir nothere]
+} -returnCodes error -match glob -result {*missing*}
+
+test pending-committed {the committed signoff/pending reads and holds no accuracy gate} -body {
+    set rows [fugue::pending::rows [file join $fugue::root signoff pending]]
+    set bad [fugue::pending::problems [file join $fugue::root signoff pending] $left0]
+    list [expr {[llength $rows] > 20}] [lsearch -all -glob $bad *gate*]
+} -result {1 {}}
+
+cleanupTests
