@@ -27,6 +27,7 @@ proc fugue::kit {name args} {
     set flavour [dict get $o -flavour]
     set temp [dict get $o -temp]
     if {$corner ni {TT FF SS}} { fugue::fail "fugue::kit $name: no corner '$corner' (TT FF SS)" }
+    if {$flavour ni {R L SL}} { fugue::fail "fugue::kit $name: no flavour '$flavour' (R L SL)" }
     set vt [dict get {R RVT L LVT SL SLVT} $flavour]
     if {![string is double -strict $temp]} { fugue::fail "fugue::kit $name: -temp '$temp' is not a number" }
     set pdk [fugue::kitdb::env_path PDK_ROOT /opt/pdk]

@@ -100,12 +100,13 @@ proc fugue::libwrite::noise_cell {cell c} {
     set out1 [lindex [dict get $cat outputs] 0]
     dict for {sn st} [dict get $c states] {
         set when [fugue::catalogue::when_of $cell [dict get $st state]]
+        set p [dict get $c parasitics $sn]
+        # static leakage: the DC operating point of the state (checked)
         lappend L "    leakage_current () \{"
         lappend L "      when : \"$when\";"
-        lappend L "      pg_current (VDD) \{ value : [fmt [expr {[dict get $st ivdd] / $is}]]; \}"
-        lappend L "      pg_current (VSS) \{ value : [fmt [expr {-[dict get $st ivss] / $is}]]; \}"
+        lappend L "      pg_current (VDD) \{ value : [fmt [expr {[dict get $p iddc] / $is}]]; \}"
+        lappend L "      pg_current (VSS) \{ value : [fmt [expr {-[dict get $p issc] / $is}]]; \}"
         lappend L "    \}"
-        set p [dict get $c parasitics $sn]
         lappend L "    intrinsic_parasitic () \{"
         lappend L "      when : \"$when\";"
         lappend L "      intrinsic_resistance (VDD) \{"

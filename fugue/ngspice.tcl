@@ -43,8 +43,47 @@ proc fugue::ngspice::prepare_slot {k} {
     return $dir
 }
 
+# The run folders belong to one FUGUE process at a time: RUN/lock holds the
+# owner's pid.  Another process waits until it is free; a lock whose owner
+# is gone is taken over.
+proc fugue::ngspice::lock {} {
+    set dir [rundir]
+    file mkdir $dir
+    set lf [file join $dir lock]
+    while {1} {
+        if {![catch {open $lf {WRONLY CREAT EXCL}} ch]} {
+            puts $ch [pid]
+            close $ch
+            return $lf
+        }
+        set owner ""
+        catch {set owner [string trim [fugue::util::read_file $lf]]}
+        if {$owner eq [pid]} { return $lf }
+        if {$owner ne "" && ![file exists /proc/$owner]} {
+            file delete -force $lf
+            continue
+        }
+        after 500
+    }
+}
+
+proc fugue::ngspice::unlock {lf} {
+    catch {
+        if {[string trim [fugue::util::read_file $lf]] eq [pid]} { file delete -force $lf }
+    }
+}
+
 # Run JOBS; returns, per job, the list of point results (dict values wave).
 proc fugue::ngspice::run {jobs} {
+    set lf [lock]
+    try {
+        return [run_locked $jobs]
+    } finally {
+        unlock $lf
+    }
+}
+
+proc fugue::ngspice::run_locked {jobs} {
     set ::env(OMP_NUM_THREADS) 1
     set n [fugue::util::jobs]
     set base [prepare_slot 0]

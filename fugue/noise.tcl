@@ -169,10 +169,11 @@ proc fugue::noise::head {tmpl cell opt} {
 }
 
 # Default deck options for characterisation: kit header, netlist relative
-# to the run folder (build/run/wK -> build/netlists/...).
+# to the run folders (build/run/wK -> ../../netlists/...), so that a copy of
+# the project hits the same cache keys.
 proc fugue::noise::char_opt {cell} {
     set np [dict get [fugue::netlist::of $cell] path]
-    set rel [file join .. .. netlists [fugue::kitinfo flavour] [file tail $np]]
+    set rel [fugue::util::relpath $np [file join [fugue::ngspice::rundir] w0]]
     return [dict create header [fugue::deck::header] netlist $rel options ""]
 }
 
@@ -282,7 +283,7 @@ proc fugue::noise::ac_job {cell opt cl} {
         set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
             measures $mlines freq [fugue::util::num $ac_freq] \
             copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]]
-        lappend pts [dict create block $block keys [concat ydd_re ydd_im yss_re yss_im $mkeys] wave 0 \
+        lappend pts [dict create block $block keys [concat ydd_re ydd_im yss_re yss_im iddc issc $mkeys] wave 0 \
             label "$cell AC [fugue::catalogue::state_name $cell $s]" state $s]
     }
     return [dict create head $h points $pts]
@@ -313,7 +314,7 @@ proc fugue::noise::parasitics {cell opt} {
         lassign [series_rc [dict get $v ydd_re] [dict get $v ydd_im] $w "[dict get $pt label] VDD"] rdd cdd
         lassign [series_rc [dict get $v yss_re] [dict get $v yss_im] $w "[dict get $pt label] VSS"] rss css
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
-            rvdd $rdd rvss $rss cd $cdd css $css]
+            rvdd $rdd rvss $rss cd $cdd css $css iddc [dict get $v iddc] issc [dict get $v issc]]
     }
     return $out
 }
@@ -331,15 +332,18 @@ proc fugue::noise::cd_check {cell opt {dv 0.01}} {
         dict set alt cl $cmin
         set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
             tstop [fugue::util::num $tstop]]]
-        lappend pts [dict create block $block keys {ilk q} wave 0 \
+        lappend pts [dict create block $block keys {ilk q m1} wave 0 \
             label "$cell supply step [fugue::catalogue::state_name $cell $s]" state $s]
     }
     set res [lindex [fugue::ngspice::run [list [dict create head $h points $pts]]] 0]
     set out [dict create]
     foreach pt $pts r $res {
         set v [dict get $r values]
-        set q [expr {[dict get $v q] - [dict get $v ilk] * ($tstop - 20e-12)}]
-        dict set out [fugue::catalogue::state_name $cell [dict get $pt state]] [expr {$q / $dv}]
+        set q [dict get $v q]
+        set c [expr {$q / $dv}]
+        # mean time of the charging current after the ramp's middle
+        set tau [expr {[dict get $v m1] / $q}]
+        dict set out [fugue::catalogue::state_name $cell [dict get $pt state]] [dict create cd $c r [expr {$tau / $c}]]
     }
     return $out
 }

@@ -121,12 +121,13 @@ proc fugue::report::noise {summary report_json tsv out command} {
             lappend L "| $en | [expr {[dict get $e switching] ? "[dict get $e out] [dict get $e out_edge]" : "no"}] | [llength [dict get $e slews]] x [llength [dict get $e loads]] | [f $a 1e15]..[f $b 1e15] | [f $x 1e15]..[f $y 1e15] | [f [dict get $e peak] 1e6] | [format %.3f [dict get $e centre_worst]] |"
         }
         lappend L ""
-        lappend L "| state | I_VDD leak nA | I_VSS leak nA | R_VDD ohm | R_VSS ohm | C_D fF (AC, 1 GHz) | C_D fF (10 mV step) | step / AC |"
+        lappend L "| state | I_VDD nA (DC op; held start) | I_VSS nA (DC op; held start) | R_VDD ohm (AC; step) | R_VSS ohm | C_D fF (AC, 1 GHz) | C_D fF (10 mV step) | step / AC |"
         lappend L "|---|---|---|---|---|---|---|---|"
         dict for {sn st} [dict get $c states] {
             set p [dict get $c parasitics $sn]
-            set cs [dict get $c cd_step $sn]
-            lappend L "| $sn | [f [dict get $st ivdd] 1e9] | [f [dict get $st ivss] 1e9] | [f [dict get $p rvdd] 1 %.0f] | [f [dict get $p rvss] 1 %.0f] | [f [dict get $p cd] 1e15 %.4g] | [f $cs 1e15 %.4g] | [format %.4f [expr {$cs / [dict get $p cd]}]] |"
+            set cs [dict get $c cd_step $sn cd]
+            set rs [dict get $c cd_step $sn r]
+            lappend L "| $sn | [f [dict get $p iddc] 1e9]; [f [dict get $st ivdd] 1e9] | [f [dict get $p issc] 1e9]; [f [dict get $st ivss] 1e9] | [f [dict get $p rvdd] 1 %.0f]; [f $rs 1 %.0f] | [f [dict get $p rvss] 1 %.0f] | [f [dict get $p cd] 1e15 %.4g] | [f $cs 1e15 %.4g] | [format %.4f [expr {$cs / [dict get $p cd]}]] |"
         }
         lappend L ""
     }
@@ -134,9 +135,11 @@ proc fugue::report::noise {summary report_json tsv out command} {
     lappend L ""
     lappend L "- I_VDD(t): current out of the ideal VDD source into the VDD pin; I_VSS(t): current out of the VSS pin into the ideal VSS source; both less the state's leakage (the state's DC current, before the input's 50 % crossing that of the state before the event, after it that of the state after)."
     lappend L "- The waveform runs from the start of the input ramp (0.625 slew before its 50 % crossing) to the transient's end, which lies after both currents are back within max(1 % of their peak, 200 nA) of leakage; it is reduced to at most 24 points that keep its trapezoid charge exactly. Liberty's reference_time is the input's 50 % crossing."
-    lappend L "- Leakage: the supply currents of each quiescent state, its nets started at their levels by .ic (held for the initial solution), averaged over 100-200 ps."
+    lappend L "- Leakage written (leakage_current, first figure of each leakage column): the supply currents of the state's DC operating point, from the AC deck (its nets from a held .ic transient copied into .nodeset; every catalogued net and the output checked at its level)."
+    lappend L "- Current subtracted from the events (second figure): the supply currents of the state started from its levels by .ic (held for the initial solution), averaged over 100-200 ps, the same start as the event transients. It differs from the DC figure where a floating node of a transistor stack has not settled in 200 ps (it relaxes over nanoseconds and longer); 0.1 nA of difference over a 1 ns window is 1e-4 fC, below a thousandth of the charge bound's 0.1 fC floor."
     lappend L "- R_VDD, R_VSS, C_D (model: VDD - R_VDD - p, C_D from p to n, n - R_VSS - VSS; I_VDD from p to the reference, I_VSS from the reference into n): from AC runs at 1 GHz of each quiescent state, inputs held by ideal sources, the output loaded by the grid's smallest load, the operating point that state (its nets from a held .ic transient copied into .nodeset, then checked). With the VDD pin driven and everything else at AC ground, Z = 1/Y gives R_VDD = Re Z and C_D = -1/(2 pi f Im Z); with the VSS pin driven, R_VSS = Re Z the same way."
-    lappend L "- Second simulation of C_D: a 10 mV step on the VDD pin in 1 ps, inputs held; the charge drawn from VDD over 300 ps, less the leakage before the step, over 10 mV (column 'C_D fF (10 mV step)')."
+    lappend L "- Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin in 1 ps, inputs held; the charge drawn from VDD over 300 ps, less the leakage before the step, over 10 mV is C_D (column 'C_D fF (10 mV step)'); the mean time of that current after the ramp's middle, over that C_D, is R_VDD (the Elmore resistance, second figure of 'R_VDD ohm'). R_VSS is the same kind of figure, checked through R_VDD."
+    lappend L "- Second simulation of the written leakage: a second operating point started from the catalogue's levels alone (tests/cd_step.test, leakage-op-second-start)."
     lappend L "- Not in this report: the hand calculation of R and C on INVx1 named in the plan (section 6); INVx1 is not built yet (signoff/pending, unbuilt:cell/INVx1_ASAP7_75t_R)."
     lappend L ""
     lappend L "## Stages of the characterisation run"

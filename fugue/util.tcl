@@ -117,3 +117,13 @@ proc fugue::util::worst {pairs} {
     }
     return $best
 }
+
+# Path of TARGET relative to folder FROM (both made absolute).
+proc fugue::util::relpath {target from} {
+    set t [file split [file normalize $target]]
+    set f [file split [file normalize $from]]
+    set i 0
+    while {$i < [llength $t] && $i < [llength $f] && [lindex $t $i] eq [lindex $f $i]} { incr i }
+    set up [lrepeat [expr {[llength $f] - $i}] ..]
+    return [file join {*}$up {*}[lrange $t $i end]]
+}

@@ -29,6 +29,10 @@ tran 1p 100p 0 5p
 {copy}
 reset
 op
+let x_iddc = -i(vdd)
+let x_issc = i(vss)
+echo "@@ID@ iddc = $&x_iddc"
+echo "@@ID@ issc = $&x_issc"
 {measures}
 ac lin 1 {freq} {freq}
 let ydd_re = real(-i(vdd))

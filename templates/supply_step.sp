@@ -3,7 +3,8 @@
 * solution), inputs are held, the output carries the grid's smallest load;
 * the VDD pin steps by {dv} V in 1 ps at 20 ps.  The charge drawn from VDD
 * after the step, less the leakage before it, over the step is the
-* capacitance that the step charges.
+* capacitance that the step charges; the mean time of that current after
+* the ramp's middle, over the capacitance, is the series resistance.
 {header}
 .include {netlist}
 {params}
@@ -25,6 +26,10 @@ reset
 tran 0.5p {tstop} 0 1p
 let ivdd = -i(vdd)
 meas tran x_ilk avg ivdd from=10p to=20p
-meas tran x_q integ ivdd from=20p to={tstop}
+let ie = ivdd - x_ilk
+let te = ie * (time - 20.5p)
+meas tran x_q integ ie from=20p to={tstop}
+meas tran x_m1 integ te from=20p to={tstop}
 echo "@@ID@ ilk = $&x_ilk"
 echo "@@ID@ q = $&x_q"
+echo "@@ID@ m1 = $&x_m1"
