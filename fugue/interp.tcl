@@ -92,6 +92,26 @@ proc fugue::interp::abs_seg {t1 i1 t2 i2} {
     return [expr {0.5 * ($tz - $t1) * abs($i1) + 0.5 * ($t2 - $tz) * abs($i2)}]
 }
 
+# Time within the segment (t1, i1)-(t2, i2) at which the area of |i| from t1
+# reaches A: the current is linear in the segment, so the area is quadratic
+# in time (split at a sign change).
+proc fugue::interp::seg_time {t1 i1 t2 i2 a} {
+    if {($i1 > 0 && $i2 < 0) || ($i1 < 0 && $i2 > 0)} {
+        set tz [expr {$t1 + ($t2 - $t1) * $i1 / ($i1 - $i2)}]
+        set a1 [expr {0.5 * ($tz - $t1) * abs($i1)}]
+        if {$a <= $a1} { return [seg_time $t1 $i1 $tz 0.0 $a] }
+        return [seg_time $tz 0.0 $t2 $i2 [expr {$a - $a1}]]
+    }
+    set h [expr {$t2 - $t1}]
+    if {$h <= 0} { return $t1 }
+    set p [expr {abs($i1)}]
+    set s [expr {(abs($i2) - $p) / double($h)}]
+    # p x + s x^2 / 2 = a, in the form that is exact when s is 0
+    set d [expr {$p + sqrt(max(0.0, $p * $p + 2.0 * $s * $a))}]
+    set x [expr {$d > 0 ? 2.0 * $a / $d : 0.0}]
+    return [expr {$t1 + min($h, max(0.0, $x))}]
+}
+
 # Times at which the running charge of |i| reaches 10 % and 90 % of its total.
 proc fugue::interp::width {w} {
     set n [expr {[llength $w] / 2}]
@@ -107,12 +127,8 @@ proc fugue::interp::width {w} {
         set target [expr {$frac * $tot}]
         for {set k 1} {$k < $n} {incr k} {
             if {[lindex $cum $k] >= $target} {
-                set c0 [lindex $cum [expr {$k - 1}]]
-                set c1 [lindex $cum $k]
-                set t1 [lindex $w [expr {2*$k - 2}]]
-                set t2 [lindex $w [expr {2*$k}]]
-                set f [expr {$c1 > $c0 ? ($target - $c0) / ($c1 - $c0) : 0.0}]
-                lappend out [expr {$t1 + $f * ($t2 - $t1)}]
+                lassign [lrange $w [expr {2*$k - 2}] [expr {2*$k + 1}]] t1 i1 t2 i2
+                lappend out [seg_time $t1 $i1 $t2 $i2 [expr {$target - [lindex $cum [expr {$k - 1}]]}]]
                 break
             }
         }
@@ -239,7 +255,13 @@ proc fugue::interp::blend {waves ws} {
         lappend norm $g
     }
     if {$wd <= 0} { fugue::fail "interpolated pulse width is not positive ($wd s)" }
-    set taus [lsort -real -unique $taus]
+    # one time per normalised instant: instants equal up to rounding merge
+    set merged {}
+    foreach tau [lsort -real -unique $taus] {
+        if {[llength $merged] && $tau - [lindex $merged end] <= 1e-9 * max(1.0, abs($tau))} { continue }
+        lappend merged $tau
+    }
+    set taus $merged
     set out {}
     foreach tau $taus {
         set g 0.0

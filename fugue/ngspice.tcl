@@ -192,7 +192,8 @@ proc fugue::ngspice::start {slot chunk} {
     set deck [string map [list "{points}" [join $blocks \n]] [dict get $job head]]
     fugue::util::write_file [file join $dir deck.sp] $deck
     file delete -force [file join $dir deck.log]
-    set cmd [list sh -c "cd '$dir' && exec ngspice -b deck.sp > deck.log 2>&1"]
+    # line-buffered, so that echo lines and error lines keep their order
+    set cmd [list sh -c "cd '$dir' && exec stdbuf -oL ngspice -b deck.sp > deck.log 2>&1"]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
     incr running

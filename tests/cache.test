@@ -1,0 +1,80 @@
+# cache.test: finding B4 (fugue/cache.tcl).  The cache key of a point is
+# the same for the same deck in a copy of the project in another folder
+# (include lines are keyed by the digest of what they include, not by
+# path), and changes when an included file changes: a copy of the kit's
+# model card with one comment line added.
+
+source [file join [file dirname [info script]] common.tcl]
+
+set CELL DFFHQNx1_ASAP7_75t_R
+set SCRIPT [file join $::t::cases cache_key_point.tcl]
+
+fugue::kit asap7 -corner TT -flavour R -temp 25
+fugue::jobs 2
+fugue::cells [list $CELL]
+::t::private_rundir
+source $SCRIPT
+
+# Run the key script with the launcher of project ROOT; {root key}.
+proc key_in {root} {
+    set out [exec env -u TCLLIBPATH -u FUGUE_RUNDIR -u FUGUE_CACHEDIR -u FUGUE_ROOT \
+        sh [file join $root bin fugue] $::SCRIPT]
+    if {![regexp -line {^root (.*)$} $out -> r] || ![regexp -line {^key ([0-9a-f]{64})$} $out -> k]} {
+        error "key script in $root printed no root and key:\n$out"
+    }
+    return [list $r $k]
+}
+
+proc key_here {} {
+    return [point_key $::CELL CLK_rise_D0_QN0 20e-12 1.44e-15]
+}
+
+test cache-key-same-in-project-copy {a copy of fugue/, templates/, bin/ in another folder gives the same key for the same point} -body {
+    set copy [file join [::t::tmpdir copy] fugue-copy]
+    file mkdir $copy
+    foreach d {fugue templates bin} { file copy [file join $::t::root $d] [file join $copy $d] }
+    lassign [key_in $::t::root] r1 k1
+    lassign [key_in $copy] r2 k2
+    list [expr {$r1 eq [file normalize $::t::root]}] [expr {$r2 eq [file normalize $copy]}] \
+        [expr {$k1 eq $k2}] [expr {$k1 eq [key_here]}] \
+        [file exists [file join $copy build netlists R $CELL.sp]]
+} -result {1 1 1 1 1}
+
+test cache-key-differs-by-point {another load of the same event is another key} -body {
+    expr {[key_here] ne [point_key $CELL CLK_rise_D0_QN0 20e-12 2.88e-15]}
+} -result 1
+
+test cache-key-model-card-moved-same-key {the kit model card copied unchanged to another folder keeps the key} -setup {
+    set model [fugue::kitinfo model]
+} -body {
+    set k0 [key_here]
+    set m [file join [::t::tmpdir model] [file tail $model]]
+    file copy $model $m
+    dict set fugue::S kit model $m
+    set k1 [key_here]
+    list [expr {$k0 eq $k1}] [expr {[string first $m [fugue::deck::header]] >= 0}]
+} -cleanup {
+    dict set fugue::S kit model $model
+} -result {1 1}
+
+test cache-key-model-card-changed {the model card with one comment line added gives another key} -setup {
+    set model [fugue::kitinfo model]
+} -body {
+    set k0 [key_here]
+    set m [file join [::t::tmpdir model] [file tail $model]]
+    set f [open $model r]
+    set text [read $f]
+    close $f
+    set f [open $m w]
+    puts -nonewline $f "* FUGUE test: one comment line added\n$text"
+    close $f
+    dict set fugue::S kit model $m
+    set k1 [key_here]
+    dict set fugue::S kit model $model
+    set k2 [key_here]
+    list [expr {$k0 ne $k1}] [expr {$k0 eq $k2}]
+} -cleanup {
+    dict set fugue::S kit model $model
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,142 @@
+# faults.test: failures raise a clear FUGUE error and write nothing.
+#   - fugue::kit with an unknown kit, and with the kit's model card missing
+#   - fugue::cells with a cell that is not in the kit
+#   - fugue::ngspice::run on hand-written points (real ngspice) that print an
+#     Error line, a nan value, a failed measure, too few keys, an unparsed
+#     result line, or exit non-zero: the error names the point's label and
+#     the log line (or the log), and nothing of a failed run is cached
+#   - fugue::write_noise with nothing characterised
+
+source [file join [file dirname [info script]] common.tcl]
+
+fugue::kit asap7 -corner TT -flavour R -temp 25
+fugue::jobs 2
+set ::env(FUGUE_RUNDIR) [file join [::t::tmpdir run] run]
+set KIT [fugue::kitinfo]
+
+set f [open [file join $::t::cases fault_head.sp] r]
+set HEAD [read $f]
+close $f
+
+# ---- kit and cells -----------------------------------------------------------
+
+test faults-kit-unknown {fugue::kit nokit: an error naming the kit; the session's kit is unchanged} -body {
+    lassign [::t::outcome {fugue::kit nokit}] code msg ec
+    list $code $ec [string match "*no kit 'nokit'*" $msg] [expr {[fugue::kitinfo] eq $KIT}]
+} -result {1 FUGUE 1 1}
+
+test faults-kit-missing-model-card {PDK_ROOT without the kit files: an error naming the missing model card; nothing written} -setup {
+    set saved $::env(PDK_ROOT)
+    set empty [::t::tmpdir pdk]
+} -body {
+    set ::env(PDK_ROOT) $empty
+    lassign [::t::outcome {fugue::kit asap7 -corner TT -flavour R -temp 25}] code msg ec
+    list $code $ec \
+        [string match "*missing model file [file join $empty asap7 models ngspice 7nm_TT.pm]*" $msg] \
+        [expr {[fugue::kitinfo] eq $KIT}] [::t::files_under $empty]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result {1 FUGUE 1 1 {}}
+
+test faults-cells-not-in-kit {fugue::cells NOPE_ASAP7_75t_R: an error naming the cell; no netlist written, no cell list set} -body {
+    set before [dict exists $fugue::S cells]
+    lassign [::t::outcome {fugue::cells NOPE_ASAP7_75t_R}] code msg ec
+    list $code $ec [string match "*cell NOPE_ASAP7_75t_R*not in the kit*" $msg] \
+        [file exists [fugue::build_dir netlists R NOPE_ASAP7_75t_R.sp]] \
+        [expr {[dict exists $fugue::S cells] == $before}]
+} -result {1 FUGUE 1 0 1}
+
+# ---- ngspice runs ------------------------------------------------------------
+
+# Run one point (BLOCK, expected KEYS) labelled LABEL with a fresh cache;
+# returns {code errorcode message cachefiles}.
+proc run_point {label block keys} {
+    set cache [::t::fresh_cache]
+    set job [dict create head $::HEAD points [list [dict create block $block keys $keys wave 0 label $label]]]
+    lassign [::t::outcome {fugue::ngspice::run [list $job]}] code msg ec
+    return [list $code $ec $msg [::t::files_under $cache]]
+}
+
+# The log line that MSG names ("line N of LOG"): its text, or "".
+proc named_line {msg} {
+    if {![regexp {line (\d+) of (\S+deck\.log)} $msg -> n log]} { return "" }
+    return [::t::line_of_file $log $n]
+}
+
+test faults-run-good-point-cached {control: a good point returns its value and is cached (so an empty cache below means something)} -body {
+    lassign [run_point "fault good" {echo "@@ID@ x = $&v(a)"} {x}] code ec res cached
+    set hits0 $::fugue::cache::hits
+    set job [dict create head $HEAD points [list [dict create block {echo "@@ID@ x = $&v(a)"} keys {x} wave 0 label "fault good"]]]
+    set again [fugue::ngspice::run [list $job]]
+    list $code $res [llength $cached] [expr {$::fugue::cache::hits - $hits0}] $again
+} -result {0 {{{values {x 1} wave {}}}} 1 1 {{{values {x 1} wave {}}}}}
+
+test faults-run-error-line {an ngspice "Error" line fails the point: label and the log line named; nothing cached} -body {
+    lassign [run_point "fault error-line" "let z = ln(-1)\necho \"@@ID@ x = 1\"" {x}] code ec msg cached
+    list $code $ec [string match "*fault error-line: *" $msg] [string match "Error:*" [named_line $msg]] \
+        [string match "*[named_line $msg]*" $msg] $cached
+} -result {1 FUGUE 1 1 1 {}}
+
+test faults-run-nan-value {a printed nan value fails the point: label, the value and the log line named; nothing cached} -body {
+    lassign [run_point "fault nan" "let w = 1e308*10\nlet q = w - w\necho \"@@ID@ x = \$&q\"" {x}] code ec msg cached
+    list $code $ec [string match "*fault nan: *" $msg] [string match -nocase "*x = *nan*not a number*" $msg] \
+        [string match -nocase "@p*x = *nan*" [named_line $msg]] $cached
+} -result {1 FUGUE 1 1 1 {}}
+
+test faults-run-failed-measure {a failed measure fails the point: label and the measure's log line named; nothing cached} -body {
+    lassign [run_point "fault measure" "tran 1n 10n\nmeas tran zz when v(a)=5\necho \"@@ID@ x = 1\"" {x}] code ec msg cached
+    set l [named_line $msg]
+    list $code $ec [string match "*fault measure: *" $msg] \
+        [expr {[string match "*meas*zz*failed!*" $l] || [string match "*Error: measure*zz*" $l]}] $cached
+} -result {1 FUGUE 1 1 {}}
+
+test faults-run-missing-key {a point that prints fewer keys than it must fails: label, the missing key and the log named; nothing cached} -body {
+    lassign [run_point "fault missing-key" {echo "@@ID@ x = 1"} {x y}] code ec msg cached
+    list $code $ec [string match "*fault missing-key: missing key y (log *deck.log)*" $msg] $cached
+} -result {1 FUGUE 1 {}}
+
+test faults-run-unparsed-line {a result line with an empty value fails the point: label and the log line named; nothing cached} -body {
+    lassign [run_point "fault unparsed" {echo "@@ID@ x = "} {x}] code ec msg cached
+    list $code $ec [string match "*fault unparsed: unparsed result line *" $msg] \
+        [regexp {^@p\S+ x = $} [named_line $msg]] $cached
+} -result {1 FUGUE 1 1 {}}
+
+test faults-run-undefined-vector {an undefined vector (ngspice prints "@ID x = " and an error) fails the point; nothing cached} -body {
+    lassign [run_point "fault undefined" {echo "@@ID@ x = $&nosuch"} {x}] code ec msg cached
+    set l [named_line $msg]
+    list $code $ec [string match "*fault undefined: *" $msg] \
+        [expr {[regexp {^@p\S+ x = $} $l] || [string match "Error:*nosuch*" $l]}] $cached
+} -result {1 FUGUE 1 1 {}}
+
+test faults-run-nonzero-exit {a non-zero exit of ngspice fails the point: label, exit status and the log named; nothing cached} -body {
+    lassign [run_point "fault exit" "echo \"@@ID@ x = 1\"\nquit 3" {x}] code ec msg cached
+    list $code $ec [string match "*fault exit: ngspice exit status 3 (log *deck.log)*" $msg] $cached
+} -result {1 FUGUE 1 {}}
+
+# Four points in one job over 2 workers (points 0 and 2 share a deck); only
+# point 2 is bad.  The error must name point 2 and only point 2: ngspice
+# writes its Error lines to stderr unbuffered and its echo lines to a
+# buffered stdout, and the log must still tell which point a line belongs to.
+test faults-run-names-only-the-failing-point {one bad point among four: the error names it alone} -body {
+    ::t::fresh_cache
+    set pts {}
+    foreach k {0 1 2 3} {
+        set b "echo \"@@ID@ x = $k\""
+        if {$k == 2} { set b "let z = ln(-1)\n$b" }
+        lappend pts [dict create block $b keys {x} wave 0 label "fault point $k"]
+    }
+    lassign [::t::outcome {fugue::ngspice::run [list [dict create head $HEAD points $pts]]}] code msg ec
+    list $code [string match "1 of 4 ngspice points failed*" $msg] [string match "*fault point 2: *" $msg] \
+        [string match "*fault point 0:*" $msg]
+} -result {1 1 1 0}
+
+# ---- writing -----------------------------------------------------------------
+
+test faults-write-noise-without-model {fugue::write_noise before any characterisation: an error, and no file} -body {
+    set dir [::t::tmpdir lib]
+    set path [file join $dir fugue_noise.lib]
+    lassign [::t::outcome {fugue::write_noise $path}] code msg ec
+    list $code $ec [string match "*no noise model*" $msg] [file exists $path] [::t::files_under $dir]
+} -result {1 FUGUE 1 0 {}}
+
+cleanupTests
