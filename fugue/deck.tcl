@@ -79,17 +79,7 @@ proc fugue::deck::state_lines {cell netinfo {card .ic}} {
             }
         }
     }
-    set lines {}
-    set cur $card
-    foreach it $items {
-        if {[string length $cur] + [string length $it] > 180} {
-            lappend lines $cur
-            set cur "+"
-        }
-        append cur " $it"
-    }
-    lappend lines $cur
-    return [list [join $lines \n] $params]
+    return [list [wrap $card $items] $params]
 }
 
 # .param line declaring PARAMS (list of names) at 0.
