@@ -1,7 +1,7 @@
-# catalogue.test: fugue/catalogue.tcl against the kit and by hand.  The
+# catalogue.test: fugue/catalogue.tcl against the kit and against counts in closed form.  The
 # catalogue's pins, functions and ff group of DFFHQNx1 and DFFHQNx3 agree
 # with the kit Liberty (fugue::kitdb::cell); a changed entry is reported;
-# the event count of a D flop is derived by hand; the Liberty boolean
+# the event count of a D flop is derived in the test from the pins and states; the Liberty boolean
 # evaluator on a few expressions and assignments.
 
 source [file join [file dirname [info script]] common.tcl]
@@ -37,7 +37,7 @@ test catalogue-changed-function-reported {a copy with QN's function IQNN is repo
     dict unset fugue::catalogue::cells TEST_DFFHQNx1_QN_IQNN
 } -result {{QN function: catalogue 'IQNN', kit 'IQN'}}
 
-# By hand: an event is an edge of one input, so 2 inputs (CLK, D) x 2
+# The count: an event is an edge of one input, so 2 inputs (CLK, D) x 2
 # levels the input starts at x 2 levels of the other input x 2 stored
 # values (IQN) = 16.  Only a rising CLK edge with D != QN before it changes
 # QN (QN takes !D): CLK rises with D=0, QN=0 (QN rises) and with D=1, QN=1

@@ -176,7 +176,7 @@ test interp-reduce-short-waveform {a waveform of fewer than N points keeps its p
 # charge: t^2/2 while rising (0.5 at t = 1), 1.5 - (3-t)^2/4 while falling.
 #   10 % (0.15 C): t^2/2 = 0.15        -> t10 = sqrt(0.3)     = 0.547723
 #   90 % (1.35 C): (3-t)^2/4 = 0.15    -> t90 = 3 - sqrt(0.6) = 2.225403
-test interp-width-triangle {10-90 % charge times of a three-point triangle, by hand} -body {
+test interp-width-triangle {10-90 % charge times of a three-point triangle, against their closed form} -body {
     lassign [fugue::interp::width {0 0 1 1 3 0}] t10 t90
     list [::t::near $t10 [expr {sqrt(0.3)}] 1e-9] [::t::near $t90 [expr {3 - sqrt(0.6)}] 1e-9] \
         [format %.6f $t10] [format %.6f $t90]

@@ -1,4 +1,4 @@
-/* FUGUE test case: tests/fixtures/seq_header.lib with input_threshold_pct_rise garbled to "50%" (by hand). */
+/* FUGUE test case: tests/fixtures/seq_header.lib with input_threshold_pct_rise garbled to "50%" (edited for this test). */
 /*
 BSD 3-Clause License
 

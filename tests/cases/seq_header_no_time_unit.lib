@@ -1,4 +1,4 @@
-/* FUGUE test case: tests/fixtures/seq_header.lib with the time_unit line removed (by hand). */
+/* FUGUE test case: tests/fixtures/seq_header.lib with the time_unit line removed (edited for this test). */
 /*
 BSD 3-Clause License
 

@@ -21,7 +21,7 @@ whole.
 | L5 | refinement repeats on every new interval to the limit, then leaves the part out and lists it; the noise grid refines too | `tests/refine.test` (grow-limit-just-past, grow-limit-reached, loop-refines-until-pass, loop-left-out-at-limit) for the noise grids; the timing part waits for the timing Liberty | noise built; timing not built |
 | B1 | constraint searches within the budget | nothing yet | not built (`unbuilt:char_timing`) |
 | B2 | one transient per point serves delay, slew, energy and rail currents; centres only | the noise stage simulates each (event, slew, load) once and its centres once (`fugue/noise.tcl`); sharing with the timing stage waits for it | noise built; timing not built |
-| B3 | events counted from the catalogue; switching events on the kit grid, non-switching on slews; a named unseen set of seven points | `tests/catalogue.test` (catalogue-event-count-DFFHQNx1_ASAP7_75t_R and -DFFHQNx3_ASAP7_75t_R: 2 x 2 x 2 x 2 = 16 events per flop, derived by hand in the test, 2 of them switch QN); the bench's unseen set (six diagonal third-points and one last-interval point); counts in `reports/noise_tt_r_25.md` | built |
+| B3 | events counted from the catalogue; switching events on the kit grid, non-switching on slews; a named unseen set of seven points | `tests/catalogue.test` (catalogue-event-count-DFFHQNx1_ASAP7_75t_R and -DFFHQNx3_ASAP7_75t_R: 2 x 2 x 2 x 2 = 16 events per flop, derived in the test from the pins and states, 2 of them switch QN); the bench's unseen set (six diagonal third-points and one last-interval point); counts in `reports/noise_tt_r_25.md` | built |
 | B4 | each file hashed once by sha256sum; include lines replaced by digests; relative includes so a copy hits the same keys | `tests/cache.test` (cache-key-same-in-project-copy, cache-key-model-card-changed) | built |
 | B5 | storage nodes start from the catalogue's state, never a free operating point; a run at reltol 1e-4 | `tests/noise_sim.test` (noise-sim-b5-reltol-converges-same-qvss: one DFFHQNx1 switching point at reltol 1e-4 converges and its Q_VSS is within 1 % of the default run's) | built, with one change: the state is held by `.ic` for the initial solution rather than started with `uic` (below) |
 
@@ -30,7 +30,7 @@ whole.
 The plan starts storage nodes by `.ic` with `uic`.  With this OSDI
 BSIM-CMG build a `uic` start is not quiet: a DFFHQNx1 transient (CLK low,
 D high, QN high, every catalogued net set by `.ic`, `tran 1p 20n 0 20p
-uic`, run by hand on 2026-12-22 while this part was built) drew about
+uic`, a deck run outside the flow on 2026-12-22 while this part was built) drew about
 10 uA from VDD, still 6.5 uA after 20 ns, and an INVx1-sized inverter
 about 50 nA; the same DFFHQNx1 state started from the held `.ic` draws
 0.27 nA (its leakage in `reports/noise_tt_r_25.md`).  That current would

@@ -1,6 +1,6 @@
 # tests/cases
 
-Inputs that the project writes for its tests (by hand, not copied from elsewhere).
+Inputs that the project writes for its tests (edited copies of tests/fixtures and decks written for the tests).
 
 | file | what | used by |
 | --- | --- | --- |
