@@ -241,6 +241,10 @@ proc main {argv} {
     puts "events_judged = [llength $judged]"
 }
 
-if {[catch {main $argv} err]} {
-    bench_fail $err
+# Run when executed (bin/fugue benches/noise_unseen.tcl ...); a test that
+# sources this file gets the procedures alone.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {main $argv} err]} {
+        bench_fail $err
+    }
 }
