@@ -53,7 +53,9 @@ at two thirds of the last interval, which characterisation never simulates;
 a miss there fails ``event_charge`` and so CI (no accuracy row may stand on
 ``signoff/pending``; ``flows/check_pending.tcl``).  The case stays as a
 check in the bench: it fails when an unseen coordinate equals a value of
-the written grid or the midpoint of two adjacent ones.
+the written grid or the midpoint of two adjacent ones (tests/bench_unseen.test:
+unseen-not-simulated-grid-just-inside, -midpoint, -just-past, and
+unseen-kit-grid-clear).
 
 4. Liberty power counts clock energy twice and omits data-pin energy
 --------------------------------------------------------------------

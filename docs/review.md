@@ -14,7 +14,7 @@ whole.
 | O3 | INVx1 and NAND2xp33 in the library so ABC has two combinational classes | nothing yet | not built (`unbuilt:cell/INVx1_ASAP7_75t_R`, `unbuilt:cell/NAND2xp33_ASAP7_75t_R`, `unbuilt:yosys_map`) |
 | O4 | the noise waveform starts at the ramp's start, not at the 50 % crossing; the direct run is integrated over its whole transient | `tests/refine.test` window-starts-at-ramp (the window starts 0.625 slew before the crossing and keeps the charge); the bench `noise_unseen` integrates each transistor run from time 0 to its end less leakage (the CI run) | built |
 | O5 | shreg8 preamble with known data, same initial state in both runs | nothing yet | not built (`unbuilt:collapse/shreg8`) |
-| L1 | a failed point is a hard error; FUGUE never writes pending; CI compares the left-out set; benches print the count judged and fail on an unjudged event | `tests/faults.test` (faults-run-error-line, -nan-value, -failed-measure, -missing-key, -unparsed-line, -undefined-vector, -nonzero-exit: each raises, names the point and the log line, caches nothing; faults-run-names-only-the-failing-point); `tests/pending.test` (left-out set against pending both ways, accuracy gates refused, garbled input fails); the bench exits 1 when a catalogue event is neither in the Liberty nor a `left_out:` row; `make check` runs `flows/check_pending.tcl` | built |
+| L1 | a failed point is a hard error; FUGUE never writes pending; CI compares the left-out set; benches print the count judged and fail on an unjudged event | `tests/faults.test` (faults-run-error-line, -nan-value, -failed-measure, -missing-key, -unparsed-line, -undefined-vector, -nonzero-exit: each raises, names the point and the log line, caches nothing; faults-run-names-only-the-failing-point); `tests/pending.test` (left-out set against pending both ways, accuracy gates refused, garbled input fails); the bench exits 1 when a catalogue event is neither in the Liberty nor a `left_out:` row (`tests/bench_unseen.test`, bench-unjudged-event-fails); `make check` runs `flows/check_pending.tcl` | built |
 | L2 | compare keys and settings survive a change | nothing yet | not built (`unbuilt:compare`) |
 | L3 | latch and ICG constraints need their own criteria | nothing yet | not built (`unbuilt:cell/DLLx1_ASAP7_75t_R` and the other latch and ICG rows) |
 | L4 | the locked noise specification is run | `signoff/noise.toml` includes the locked `signoff/noise.limits.toml` and has the `noise_unseen` bench; the CI run runs it whole | built |
