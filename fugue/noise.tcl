@@ -483,13 +483,13 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
         set label [dict get [lindex [dict get [lindex $jobs $j] points] $k] label]
         # the event does what the catalogue says: outputs before and after
         set vdd [fugue::kitinfo vdd]
-        dict for {o lv} [fugue::catalogue::outputs_of $cell [dict get $ev before]] {
-            set v0 [dict get $r values ${o}_0]
-            if {abs($v0 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $o starts at [format %.3f $v0] V, not at its state's level" }
+        dict for {pin lv} [fugue::catalogue::outputs_of $cell [dict get $ev before]] {
+            set v0 [dict get $r values ${pin}_0]
+            if {abs($v0 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $pin starts at [format %.3f $v0] V, not at its state's level" }
         }
-        dict for {o lv} [fugue::catalogue::outputs_of $cell [dict get $ev after]] {
-            set v1 [dict get $r values ${o}_1]
-            if {abs($v1 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $o ends at [format %.3f $v1] V, not at the level the catalogue gives" }
+        dict for {pin lv} [fugue::catalogue::outputs_of $cell [dict get $ev after]] {
+            set v1 [dict get $r values ${pin}_1]
+            if {abs($v1 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $pin ends at [format %.3f $v1] V, not at the level the catalogue gives" }
         }
         set sb [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev before]]]
         set sa [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev after]]]
