@@ -23,9 +23,9 @@ proc fugue::deck::template {name} {
     return $r
 }
 
-# Fill {name} fields of TEXT from dict FIELDS.  A field that is given but
-# not used, and a {name} left that looks like a field of the template set
-# (a lower-case word given as a field elsewhere), are errors.
+# Fill {name} fields of TEXT from dict FIELDS.  Only the names given are
+# filled; any other {...} is left as it is (SPICE's own expressions), so a
+# template must not use a field name as a SPICE parameter.
 proc fugue::deck::fill {text fields} {
     set map {}
     dict for {k v} $fields {

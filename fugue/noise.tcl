@@ -221,72 +221,62 @@ proc fugue::noise::level_measures {cell at mode} {
 }
 
 # Check printed levels VALS against state S; returns "" or a message.
-proc fugue::noise::check_levels {cell s vals {prefix ""}} {
+proc fugue::noise::check_levels {cell s vals} {
     set vdd [fugue::kitinfo vdd]
     set bad {}
     dict for {net lv} [fugue::catalogue::net_levels $cell $s] {
-        set v [dict get $vals ${prefix}n_$net]
+        set v [dict get $vals n_$net]
         if {abs($v - $lv * $vdd) > 0.1 * $vdd} { lappend bad "net $net at [format %.3f $v] V, not [expr {$lv ? {VDD} : {VSS}}]" }
     }
     dict for {o lv} [fugue::catalogue::outputs_of $cell $s] {
-        set v [dict get $vals ${prefix}o_$o]
+        set v [dict get $vals o_$o]
         if {abs($v - $lv * $vdd) > 0.1 * $vdd} { lappend bad "$o at [format %.3f $v] V, not [expr {$lv ? {VDD} : {VSS}}]" }
     }
     return [join $bad ", "]
 }
 
-# ---- quiescent states: leakage and the state check -------------------------
+# ---- quiescent states: leakage, parasitics, the supply step ----------------
 
-proc fugue::noise::state_job {cell opt cl} {
-    lassign [head state $cell $opt] h point
-    lassign [level_measures $cell 190e-12 tran] mlines mkeys
+# Run one point of template part POINT per quiescent state of CELL, on deck
+# head HEAD: inputs and nets at the state's levels, the outputs loaded by
+# the grid's smallest load, the block filled with FIELDS; the point must
+# print KEYS.  WHAT names the runs in messages.  Returns a list of
+# {state values}, in the catalogue's order of states.
+proc fugue::noise::per_state {cell head point fields keys what} {
+    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
     set pts {}
     foreach s [fugue::catalogue::states $cell] {
         set alt [level_params $cell $s $s]
-        dict set alt cl $cl
-        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
-            tstop 200p tfrom 100p measures $mlines]]
-        lappend pts [dict create block $block keys [concat ivdd ivss $mkeys] wave 0 \
-            label "$cell state [fugue::catalogue::state_name $cell $s]" state $s]
+        dict set alt cl $cmin
+        set block [fugue::deck::fill $point [dict merge $fields [dict create alter [fugue::deck::alter_lines $alt]]]]
+        lappend pts [dict create block $block keys $keys wave 0 \
+            label "$cell $what [fugue::catalogue::state_name $cell $s]" state $s]
     }
-    return [dict create head $h points $pts]
+    set res [lindex [fugue::ngspice::run [list [dict create head $head points $pts]]] 0]
+    set out {}
+    foreach pt $pts r $res {
+        lappend out [list [dict get $pt state] [dict get $r values] [dict get $pt label]]
+    }
+    return $out
 }
 
+# Leakage of each state as the events see it (held start, 100-200 ps), and
+# the check that the catalogue's state holds.
 proc fugue::noise::states {cell opt} {
-    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
-    set job [state_job $cell $opt $cmin]
-    set res [lindex [fugue::ngspice::run [list $job]] 0]
+    lassign [head state $cell $opt] h point
+    lassign [level_measures $cell 190e-12 tran] mlines mkeys
     set out [dict create]
-    foreach pt [dict get $job points] r $res {
-        set s [dict get $pt state]
-        set v [dict get $r values]
+    foreach r [per_state $cell $h $point [dict create tstop 200p tfrom 100p measures $mlines] \
+            [concat ivdd ivss $mkeys] state] {
+        lassign $r s v label
         set bad [check_levels $cell $s $v]
         if {$bad ne ""} {
-            fugue::fail "[dict get $pt label]: the state does not hold: $bad"
+            fugue::fail "$label: the state does not hold: $bad"
         }
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
             ivdd [dict get $v ivdd] ivss [dict get $v ivss]]
     }
     return $out
-}
-
-# ---- parasitics: R_VDD, R_VSS, C_D per state from an AC run ---------------
-
-proc fugue::noise::ac_job {cell opt cl} {
-    variable ac_freq
-    lassign [head noise_ac $cell $opt] h point
-    lassign [level_measures $cell 0 op] mlines mkeys
-    set pts {}
-    foreach s [fugue::catalogue::states $cell] {
-        set alt [level_params $cell $s $s]
-        dict set alt cl $cl
-        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
-            measures $mlines freq [fugue::util::num $ac_freq] \
-            copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]]
-        lappend pts [dict create block $block keys [concat ydd_re ydd_im yss_re yss_im iddc issc $mkeys] wave 0 \
-            label "$cell AC [fugue::catalogue::state_name $cell $s]" state $s]
-    }
-    return [dict create head $h points $pts]
 }
 
 # R and C of a series R-C with admittance RE + j IM at angular frequency W.
@@ -299,51 +289,40 @@ proc fugue::noise::series_rc {re im w what} {
     return [list $zr [expr {-1.0 / ($w * $zi)}]]
 }
 
+# R_VDD, R_VSS, C_D per state from an AC run, and the state's DC leakage.
 proc fugue::noise::parasitics {cell opt} {
     variable ac_freq
-    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
-    set job [ac_job $cell $opt $cmin]
-    set res [lindex [fugue::ngspice::run [list $job]] 0]
+    lassign [head noise_ac $cell $opt] h point
+    lassign [level_measures $cell 0 op] mlines mkeys
+    set fields [dict create measures $mlines freq [fugue::util::num $ac_freq] \
+        copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]
     set w [expr {2 * acos(-1) * $ac_freq}]
     set out [dict create]
-    foreach pt [dict get $job points] r $res {
-        set s [dict get $pt state]
-        set v [dict get $r values]
+    foreach r [per_state $cell $h $point $fields [concat ydd_re ydd_im yss_re yss_im iddc issc $mkeys] AC] {
+        lassign $r s v label
         set bad [check_levels $cell $s $v]
-        if {$bad ne ""} { fugue::fail "[dict get $pt label]: the operating point is not the state: $bad" }
-        lassign [series_rc [dict get $v ydd_re] [dict get $v ydd_im] $w "[dict get $pt label] VDD"] rdd cdd
-        lassign [series_rc [dict get $v yss_re] [dict get $v yss_im] $w "[dict get $pt label] VSS"] rss css
+        if {$bad ne ""} { fugue::fail "$label: the operating point is not the state: $bad" }
+        lassign [series_rc [dict get $v ydd_re] [dict get $v ydd_im] $w "$label VDD"] rdd cdd
+        lassign [series_rc [dict get $v yss_re] [dict get $v yss_im] $w "$label VSS"] rss css
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
             rvdd $rdd rvss $rss cd $cdd css $css iddc [dict get $v iddc] issc [dict get $v issc]]
     }
     return $out
 }
 
-# ---- second simulation of C_D: a 10 mV step on the VDD pin ----------------
-
+# Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin.
 proc fugue::noise::cd_check {cell opt {dv 0.01}} {
-    lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
     lassign [head supply_step $cell $opt] h point
     set h [fugue::deck::fill $h [dict create dv [fugue::util::num $dv]]]
     set tstop 320e-12
-    set pts {}
-    foreach s [fugue::catalogue::states $cell] {
-        set alt [level_params $cell $s $s]
-        dict set alt cl $cmin
-        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
-            tstop [fugue::util::num $tstop]]]
-        lappend pts [dict create block $block keys {ilk q m1} wave 0 \
-            label "$cell supply step [fugue::catalogue::state_name $cell $s]" state $s]
-    }
-    set res [lindex [fugue::ngspice::run [list [dict create head $h points $pts]]] 0]
     set out [dict create]
-    foreach pt $pts r $res {
-        set v [dict get $r values]
+    foreach r [per_state $cell $h $point [dict create tstop [fugue::util::num $tstop]] {ilk q m1} "supply step"] {
+        lassign $r s v label
         set q [dict get $v q]
         set c [expr {$q / $dv}]
         # mean time of the charging current after the ramp's middle
         set tau [expr {[dict get $v m1] / $q}]
-        dict set out [fugue::catalogue::state_name $cell [dict get $pt state]] [dict create cd $c r [expr {$tau / $c}]]
+        dict set out [fugue::catalogue::state_name $cell $s] [dict create cd $c r [expr {$tau / $c}]]
     }
     return $out
 }
