@@ -123,12 +123,7 @@ proc main {argv} {
                 if {[dict get $m events $key switching] != [dict get $ev switching]} {
                     bench_fail "$cell $en: the Liberty's switching group disagrees with the catalogue"
                 }
-                if {[dict get $ev switching]} {
-                    lassign [fugue::noise::kit_grid $cell [dict get $ev pin] [dict get $ev out] [dict get $ev out_edge]] s l
-                } else {
-                    lassign [fugue::noise::kit_slews $cell [dict get $ev pin]] s cmin
-                    set l [list $cmin]
-                }
+                lassign [fugue::noise::kit_axes $cell $ev] s l
                 set mev [dict get $m events $key]
                 foreach u [unseen_points $s $l] {
                     check_unseen "$cell $en slew" [lindex $u 0] [dict get $mev slews]

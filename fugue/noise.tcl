@@ -130,6 +130,16 @@ proc fugue::noise::kit_slews {cell pin} {
     return [list $s [expr {[lindex [lsort -real $loads] 0] * $cs}]]
 }
 
+# The kit grid of event EV of CELL: {slews loads}; a non-switching event
+# has the slews of its pin and the one smallest load.
+proc fugue::noise::kit_axes {cell ev} {
+    if {[dict get $ev switching]} {
+        return [kit_grid $cell [dict get $ev pin] [dict get $ev out] [dict get $ev out_edge]]
+    }
+    lassign [kit_slews $cell [dict get $ev pin]] s cmin
+    return [list $s [list $cmin]]
+}
+
 # ---- decks ---------------------------------------------------------------
 
 # Deck head for template TMPL of CELL.  OPT: header (lines), netlist (path
@@ -569,12 +579,7 @@ proc fugue::noise::characterise {cells opts} {
     foreach cell $cells {
         foreach ev [fugue::catalogue::events $cell] {
             set en [dict get $ev name]
-            if {[dict get $ev switching]} {
-                lassign [kit_grid $cell [dict get $ev pin] [dict get $ev out] [dict get $ev out_edge]] s l
-            } else {
-                lassign [kit_slews $cell [dict get $ev pin]] s cmin
-                set l [list $cmin]
-            }
+            lassign [kit_axes $cell $ev] s l
             dict set ev slews $s
             dict set ev loads $l
             dict set ev kit_slews $s
