@@ -237,12 +237,11 @@ proc fugue::ngspice::finish {chan slot chunk ids dir} {
         }
         if {[string match "@*" $l]} {
             if {![regexp {^@(\S+) (\S+) = (\S+)\s*$} $l -> id name v] || ![dict exists $vals $id] || $id ne $cur} {
-                set target [expr {$cur eq "" ? "" : $cur}]
                 set msg "unparsed result line $ln of $log: $l"
-                if {$target eq ""} { set pre $msg } elseif {[dict get $why $target] eq ""} { dict set why $target $msg }
+                if {$cur eq ""} { set pre $msg } elseif {[dict get $why $cur] eq ""} { dict set why $cur $msg }
                 continue
             }
-            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            if {![fugue::util::finite $v]} {
                 if {[dict get $why $id] eq ""} { dict set why $id "$name = $v is not a number (log line $ln of $log)" }
                 continue
             }
@@ -304,7 +303,7 @@ proc fugue::ngspice::read_wave {path} {
         if {$width < 0} { set width [llength $f] }
         if {[llength $f] != $width} { fugue::fail "$path:$ln: row of [llength $f] columns, not $width" }
         foreach x $f {
-            if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
+            if {![fugue::util::finite $x]} {
                 fugue::fail "$path:$ln: '$x' is not a number"
             }
         }

@@ -79,9 +79,14 @@ proc fugue::util::num {x} {
     return [format %.6g $x]
 }
 
+# Is X a finite number (not nan, not inf)?
+proc fugue::util::finite {x} {
+    return [expr {[string is double -strict $x] && ![string match -nocase *nan* $x] && ![string match -nocase *inf* $x]}]
+}
+
 # Strict number check: a finite double, else an error naming WHAT.
 proc fugue::util::number {x what} {
-    if {![string is double -strict $x] || [string match -nocase *nan* $x] || [string match -nocase *inf* $x]} {
+    if {![finite $x]} {
         fugue::fail "$what: '$x' is not a finite number"
     }
     return [expr {double($x)}]
