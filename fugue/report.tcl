@@ -79,13 +79,11 @@ proc fugue::report::noise {summary report_json tsv out command} {
     }
     # worst row of the bench
     set rows [lrange [split [string trim [fugue::util::read_file $tsv]] \n] 1 end]
-    set worst ""
-    set wr -1
-    foreach r $rows {
-        set f [split $r \t]
-        if {[lindex $f 7] > $wr} { set wr [lindex $f 7]; set worst $f }
-    }
-    if {$worst ne ""} {
+    if {[llength $rows]} {
+        set worst [lindex [fugue::util::worst [lmap r $rows {
+            set f [split $r \t]
+            list [lindex $f 7] $f
+        }]] 1]
         lassign $worst c e s l rail qt qm r
         lappend L ""
         lappend L "Worst charge error of the bench noise_unseen: $r of the bound, $c $e, $rail rail, slew $s ps, load $l fF:"
