@@ -1,72 +1,238 @@
-Second review of the FUGUE plan
-===============================
+Design review
+=============
 
-Cases found by reading the plan ("FUGUE architecture") and the locked
-specification, without simulation.  Each entry says, in this project's
-words, what the case is, whether it held for the plan, and where it stands.
+The plan was reviewed before any design work, and again after its sections 5
+to 8, 11 and 12 changed. Each row below is one failing case that a review
+showed, with its severity, the fix (or the reason for none) and the test or
+run that covers it. Rows O1 to B5 come from the first round, S1 to S4 from
+the second, R1 to R5 from the third. A part that is not built yet names its
+row of ``signoff/pending``. Tests are tcltest cases under ``tests/`` (run by
+``make test``); "the CI run" is ``make check``, which characterises the CI
+sample afresh and runs ``signoff run signoff/noise.toml`` whole.
 
-1. No sign-off row holds collapse RMS, timed paths or logical effort
---------------------------------------------------------------------
+Severity is high where the case would ship a wrong model or let a failing
+gate pass, and medium where it costs time or blocks a later part.
 
-Held for the plan.  The locked ``fugue.limits.toml`` has corners and limits
-but no ``[[spec]]`` row, and ``noise.limits.toml`` has only the charge rows,
-so the collapse, timed-path and effort benches could print any figure and
-the run still end SIGNOFF PASS.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
 
-Status: not built yet, and listed.  None of the three parts exists.  The
-rule is written into their rows of ``signoff/pending``: each comes with a
-binding ``[[spec]]`` row in ``signoff/fugue.toml`` at the plan's bound
-(collapse RMS of each rail within 10 %, worst timed path within 10 %, effort
-error within its 5 % or 2 ps), each with a minimum judged count; the row
-``unbuilt:spec_rows/fugue.limits`` records that the locked file holds none.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - O1
+     - DLLx1 setup: D passes through the open latch before CLK rises, so no
+       CLK->Q edge follows and every point fails the flop criterion. ICGx2
+       disable gives no GCLK pulse to time. A flop hold test that reads only
+       the first crossing passes a late flip-back.
+     - high
+     - One constraint criterion per cell kind, given by the catalogue, each
+       with a passing and a failing simulated run.
+     - Not built (``unbuilt:char_timing``, ``unbuilt:cell/DLLx1_ASAP7_75t_R``
+       and the other latch and clock-gate rows).
+   * - O2
+     - An SDF-annotated Icarus run gives wrong event times: OpenSTA's default
+       SDF has an empty typ, COND lines are rejected, and vvp still exits 0.
+     - high
+     - Icarus at zero delay only finds which edges occur. Times and slews
+       come from OpenSTA arrivals. An x or an error line fails the schedule.
+     - Not built (``unbuilt:collapse/shreg8``).
+   * - O3
+     - ``abc`` stops with "Library with only 1 cell classes cannot be used"
+       when INVx1 is the only combinational cell.
+     - high
+     - NAND2xp33 joins INVx1 in the library, characterised and signed off.
+     - Not built (``unbuilt:cell/INVx1_ASAP7_75t_R``,
+       ``unbuilt:cell/NAND2xp33_ASAP7_75t_R``, ``unbuilt:yosys_map``).
+   * - O4
+     - D rising at 320 ps slew with CLK high: 48 % of Q_VSS flows before the
+       50 % crossing, and a proof that integrates the same window cannot see
+       the loss.
+     - high
+     - The waveform starts at the ramp's start (0.625 slew before the
+       crossing). The transistor run of the proof is integrated over its
+       whole transient less leakage.
+     - ``tests/refine.test`` window-starts-at-ramp; the bench
+       ``noise_unseen`` in the CI run.
+   * - O5
+     - shreg8 has no reset: Icarus shows x on flops not yet filled while
+       ngspice picks real states, so events go missing from the model.
+     - high
+     - A 9-cycle preamble with known data, the same initial state in both
+       runs, the RMS window after the preamble, any x fails.
+     - Not built (``unbuilt:collapse/shreg8``).
+   * - L1
+     - ngspice fails on every DFFHQNx3 point, the cell is put on pending,
+       signoff ends OPEN with exit 0, and an empty bench prints a worst of 0.
+     - high
+     - A failed point is a hard error. FUGUE never writes pending. CI fails
+       when the left-out set differs from pending. A bench prints the count
+       it judged and exits 1 on an event neither judged nor listed.
+     - ``tests/faults.test`` (faults-run-error-line, -nan-value,
+       -failed-measure, -missing-key, -unparsed-line, -undefined-vector,
+       -nonzero-exit, -names-only-the-failing-point); ``tests/pending.test``;
+       ``tests/bench_unseen.test`` bench-unjudged-event-fails;
+       ``flows/check_pending.tcl`` in the CI run.
+   * - L2
+     - ``{flavour L}`` renames every cell so no compare key matches;
+       refinement under SS adds other rows; a baseline at another VDD reads
+       as drift.
+     - medium
+     - The baseline records the whole state and every index. Compare reruns
+       at the baseline's points with refinement off, matches names without
+       the flavour suffix, and fails on an unmatched key.
+     - Not built (``unbuilt:compare``, ``unbuilt:baseline``).
+   * - L3
+     - Latch and clock-gate constraints cannot pass the flop criterion (O1
+       seen from the failure rule).
+     - high
+     - As O1.
+     - Not built (as O1).
+   * - L4
+     - The lock holds noise.limits.toml, but CI ran only fugue.toml.
+     - high
+     - ``signoff/noise.toml`` includes the locked file and has the
+       ``noise_unseen`` bench. CI runs it whole.
+     - The CI run.
+   * - L5
+     - After one round of refinement the new 160-240 ps and 240-320 ps
+       intervals are never checked, and the noise grid never gains points
+       before an event is dropped.
+     - medium
+     - Refinement repeats on every new interval up to 13 points per axis,
+       then leaves the part out and lists it. The noise grid refines the same
+       way.
+     - Noise: ``tests/refine.test`` (grow-limit-just-past,
+       grow-limit-reached, loop-refines-until-pass, loop-left-out-at-limit).
+       Timing: not built (``unbuilt:char_timing``).
+   * - B1
+     - 48 constraint tables of 49 points at about 9 bisection runs a point
+       take 53 minutes on 2 cores.
+     - medium
+     - Secant search seeded by the neighbour, both constrained edges in one
+       transient, relaxed delays from the delay runs, a named CI subset if
+       2-core CI still passes 55 minutes.
+     - Not built (``unbuilt:char_timing``, ``unbuilt:release``).
+   * - B2
+     - A 13x13 lattice per side state for the between-point check costs
+       4,700 runs against 1,200 budgeted.
+     - medium
+     - Grid-cell centres only, and one transient per point for delay, slew,
+       energy and rail currents.
+     - Noise: each (event, slew, load) and each centre is simulated once
+       (``reports/bench_noise.md``). Sharing with timing: not built
+       (``unbuilt:char_timing``).
+   * - B3
+     - SDFLx1 alone has 64 noise events, and the plan's unseen set was 38
+       points per event.
+     - medium
+     - Events counted from the catalogue, non-switching events on slews only,
+       an unseen set of seven points per event.
+     - ``tests/catalogue.test`` catalogue-event-count-DFFHQNx1_ASAP7_75t_R
+       and -DFFHQNx3_ASAP7_75t_R (16 events each); the bench
+       ``noise_unseen``; counts in ``reports/noise_tt_r_25.md``.
+   * - B4
+     - Pure-Tcl sha256 of bsimcmg.osdi takes 1.3 s a point, and an absolute
+       include path changes the key in signoff's project copy.
+     - medium
+     - Each file hashed once per session by sha256sum, include lines
+       replaced by digests, includes by relative paths.
+     - ``tests/cache.test`` (cache-key-same-in-project-copy,
+       cache-key-model-card-changed).
+   * - B5
+     - A DFFHQNx1 deck's operating point fails at reltol 1e-4.
+     - medium
+     - Storage nodes start from the catalogue's state by ``.ic``, held for
+       the initial solution (not ``uic``, see below).
+     - ``tests/noise_sim.test`` noise-sim-b5-reltol-converges-same-qvss.
+   * - S1
+     - No sign-off row held collapse RMS, timed paths or the effort error, so
+       their benches could print any figure and still pass.
+     - high
+     - The lock now holds ``effort.limits.toml`` (effort_error,
+       arcs_judged) and ``collapse.limits.toml`` (rms_vdd, rms_vss,
+       events_placed). The timed-path rows arrive with their part.
+     - Not built (``unbuilt:char_effort``, ``unbuilt:collapse/shreg8``,
+       ``unbuilt:timed_paths``).
+   * - S2
+     - On-die signal currents (GCLK into eight CLK pins) close through
+       node 0, outside the package.
+     - withdrawn
+     - Withdrawn by R1: the return rule cannot be built, and each bondwire
+       already carries its own rail's sum.
+     - None (see R1).
+   * - S3
+     - The unseen noise points steered refinement and omission, so the
+       event_charge row could not fail; the centre runs were counted as
+       unseen.
+     - high
+     - Only the centre runs steer refinement and omission. The bench judges
+       points that characterisation never simulates and refuses any that
+       coincide with a grid value or a midpoint.
+     - ``tests/bench_unseen.test`` (unseen-not-simulated-grid-just-inside,
+       -midpoint, -just-past, unseen-kit-grid-clear); the CI run.
+   * - S4
+     - Writing the event energy on both the clock pin and the output counts
+       the clock's part twice, and data pins get no table.
+     - replaced
+     - Replaced by R2, whose rule follows the kit's own convention.
+     - None (see R2).
+   * - R1
+     - ICGx2's CLK charge (1.53 fC an edge) is already inside its rail
+       currents; drawing both currents from p to n puts Q_VDD + Q_VSS on
+       each bondwire.
+     - high
+     - Every instance keeps the single-event wiring (I_VDD from p to node 0,
+       I_VSS from node 0 to n), each rail summed on its own. A two-cell case
+       (INVx1 into INVx1) compares each bondwire's charge.
+     - Not built (``unbuilt:collapse/shreg8``).
+   * - R2
+     - DFFHQNx1 at 10 ps and 1.44 fF: subtracting the clock's non-switching
+       energy leaves QN's table at half the 0.99 fJ drawn, a ratio of 2
+       where signoff allows 1.35.
+     - high
+     - The event is written whole on the output's table; input pins' tables
+       carry ``when`` conditions for the non-switching states, with 0 where
+       the output switches.
+     - Not built (``unbuilt:char_timing``).
+   * - R3
+     - (g h + p) tau is the same line whatever tau is, so a tau taken from
+       the FO1 delay still passes effort_error.
+     - high
+     - tau checked by (d(h=8) - d(h=2)) / 6 from two direct INVx1 runs,
+       within 5 %; a test feeds it the FO1 delay and must fail.
+     - Not built (``unbuilt:char_effort``).
+   * - R4
+     - With nom_* copied from the kit's FF header, a session at FF 125 C
+       writes 0 C and 0.77 V.
+     - high
+     - nom_voltage, nom_temperature and operating_conditions come from the
+       session's -vdd and -temp. The noise Liberty's header already does
+       so.
+     - A test at another temperature comes with the timing Liberty
+       (``unbuilt:char_timing``).
+   * - R5
+     - With compare, effort, collapse and timed paths, the CI sample takes
+       about 58 minutes on 2 cores.
+     - medium
+     - The CI compare runs on INVx1 and NAND2xp33 only, and the named CI
+       subset takes over once measured stage times pass 55 minutes.
+     - Not built (``unbuilt:compare``, ``unbuilt:release``).
 
-2. The collapsed model returns on-die signal currents through the bondwires
---------------------------------------------------------------------------
+Notes
+-----
 
-Held for the plan.  In the plan's topology every macromodel draws I_VDD to
-the reference node and injects I_VSS from it.  Where one cell drives
-another on the die (GCLK into eight CLK pins), the driver's load current and
-the receivers' input currents then close through node 0, outside the
-package, and cancel only if their waveforms match; the residue crosses both
-bondwires and shows as a bounce far above the real one.
+The state is held by ``.ic`` and not started with ``uic``. With this OSDI
+BSIM-CMG build a ``uic`` start draws a supply current that is not physical.
+A DFFHQNx1 transient (CLK low, D high, QN high, every catalogued net set by
+``.ic``, ``tran 1p 20n 0 20p uic``) drew about 10 uA from VDD and still
+6.5 uA after 20 ns, against 0.27 nA from the held start. That current would
+enter every event's charge and every leakage figure. The state is still
+imposed and checked (``fugue::noise::states`` fails when a net is not at its
+level), and it converges at reltol 1e-4 (B5).
 
-Status: not built yet, and listed (``unbuilt:collapse/shreg8``, whose row
-carries the rule: in the collapse, a current that flows between two
-instances on the die is drawn between the on-die rails, p to n; only pins
-driven from outside the die return to node 0).
-
-3. The unseen noise points chose the model, so their row could not fail
-----------------------------------------------------------------------
-
-Held for the plan.  The plan refined an event's grid where it missed at its
-unseen points and left it out when it still missed, judged again at the
-same points; so every event written had already passed there and the
-``event_charge`` row was met by construction.  The plan also counted the
-section 5 centre runs as unseen, though characterisation simulated them.
-
-Status: fixed in the design that was built.  Only the centre runs steer
-refinement and omission: the centre of every grid cell for switching
-events, and the midpoint of every slew interval for non-switching events
-(``fugue/noise.tcl``, ``characterise``).  The bench ``noise_unseen`` judges
-the six diagonal third-points of the kit grid's log intervals and one point
-at two thirds of the last interval, which characterisation never simulates;
-a miss there fails ``event_charge`` and so CI (no accuracy row may stand on
-``signoff/pending``; ``flows/check_pending.tcl``).  The case stays as a
-check in the bench: it fails when an unseen coordinate equals a value of
-the written grid or the midpoint of two adjacent ones (tests/bench_unseen.test:
-unseen-not-simulated-grid-just-inside, -midpoint, -just-past, and
-unseen-kit-grid-clear).
-
-4. Liberty power counts clock energy twice and omits data-pin energy
---------------------------------------------------------------------
-
-Held for the plan.  Writing the whole event energy both on the CLK pin
-(non-switching) and on the output (switching) makes OpenSTA add the clock
-pin's part twice for an edge that switches the output, and data, scan and
-enable pins got no table although their edges switch internal nodes.
-
-Status: not built yet, and listed (``unbuilt:char_timing``, whose row
-carries the rule: the output tables exclude the clock pin's non-switching
-energy for the same edge, data, scan and enable pins get internal_power
-from their non-switching events, and one cycle's summed energy is tested
-against SPICE).
+Each flop has 16 noise events rather than the plan's 8, because each edge
+direction of CLK and D is counted in each state of the other input and the
+stored value.
