@@ -1,15 +1,4 @@
-# ngspice.tcl: the worker pool (architecture, section 4).  N workers (default
-# nproc, `-jobs N`), each with its own run folder RUN/wK and .spiceinit
-# (osdi, num_threads=1), OMP_NUM_THREADS=1.  Points are split across workers
-# in a fixed order and results joined by point, never by arrival.  Only
-# "@ID name = value" lines are read as results.  A non-zero exit, an error
-# line, a failed measure, nan, a missing key or an unparsed result line fails
-# that point with the log's line; the caller gets an error and writes nothing.
-#
-# A job is a dict: head (deck text with a {points} field inside .control),
-# points (list of dicts: block = control lines of one point, with @ID@ where
-# its id goes; keys = names it must print; wave = 1 if it writes @ID@.w;
-# label = words naming the point in messages).
+# ngspice worker pool
 
 namespace eval fugue::ngspice {
     variable running 0
@@ -17,12 +6,15 @@ namespace eval fugue::ngspice {
     variable slots {}
     variable outcome
     array set outcome {}
-    # Lines that fail the point they occur in.
+    # pid of each running ngspice, by slot
+    variable children [dict create]
+    # progress of the current run
+    variable progress [dict create]
+    # lines that fail the point they occur in
     variable errpat {(?i)(^|[^a-z])error\M|\mfailed!|\mmeas\M.*\mfailed|timestep too small|singular matrix|source stepping failed|simulation\(s\) aborted|no such vector|segmentation fault|core dumped}
 }
 
-# Run folder base: build/run, or FUGUE_RUNDIR (a bench sets it to its
-# $SIGNOFF_DIR/run).
+# Run folder base
 proc fugue::ngspice::rundir {} {
     if {[info exists ::env(FUGUE_RUNDIR)] && $::env(FUGUE_RUNDIR) ne ""} { return $::env(FUGUE_RUNDIR) }
     return [fugue::build_dir run]
@@ -43,44 +35,56 @@ proc fugue::ngspice::prepare_slot {k} {
     return $dir
 }
 
-# The run folders belong to one FUGUE process at a time: RUN/lock holds the
-# owner's pid.  Another process waits until it is free; a lock whose owner
-# is gone is taken over.
+# Start time of a live process, or "" when it is gone
+proc fugue::ngspice::start_time {pid} {
+    if {![string is integer -strict $pid] || [catch {open /proc/$pid/stat r} f]} { return "" }
+    set s [read $f]
+    close $f
+    set fl [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
+    return [lindex $fl 19]
+}
+
+# Take the run folder for this process
+# The lock holds the owner's pid and start time, so a pid reused by another
+# process after the owner died is not taken for the owner.  The lock is kept
+# until the process ends, and a later process takes over a lock whose owner
+# is gone.
 proc fugue::ngspice::lock {} {
     set dir [rundir]
     file mkdir $dir
     set lf [file join $dir lock]
-    while {1} {
-        if {![catch {open $lf {WRONLY CREAT EXCL}} ch]} {
-            puts $ch [pid]
-            close $ch
-            return $lf
+    set me "[pid] [start_time [pid]]"
+    for {set tries 0} {$tries < 3} {incr tries} {
+        set tmp $lf.[pid]
+        fugue::util::write_file $tmp "$me\n"
+        set taken [expr {![catch {file link -hard $lf $tmp}]}]
+        file delete -force $tmp
+        if {$taken} { return $lf }
+        if {[catch {fugue::util::read_file $lf} text]} { continue }
+        set owner [string trim $text]
+        if {$owner eq $me} { return $lf }
+        if {![regexp {^(\d+) (\d+)$} $owner -> opid ostart]} {
+            fugue::fail "run folder $dir: lock file $lf holds '$owner', not a FUGUE owner (pid and start time)"
         }
-        set owner ""
-        catch {set owner [string trim [fugue::util::read_file $lf]]}
-        if {$owner eq [pid]} { return $lf }
-        if {$owner ne "" && ![file exists /proc/$owner]} {
+        if {[start_time $opid] eq $ostart} {
+            fugue::fail "run folder $dir is in use by FUGUE process $opid; this process stops and writes nothing"
+        }
+        # take over a dead owner's lock, unless it changed meanwhile
+        if {![catch {fugue::util::read_file $lf} again] && [string trim $again] eq $owner} {
             file delete -force $lf
-            continue
         }
-        after 500
     }
+    fugue::fail "run folder $dir: could not take its lock $lf"
 }
 
-proc fugue::ngspice::unlock {lf} {
-    catch {
-        if {[string trim [fugue::util::read_file $lf]] eq [pid]} { file delete -force $lf }
-    }
-}
-
-# Run JOBS; returns, per job, the list of point results (dict values wave).
+# Run jobs on the pool
+# A job is a dict: head (deck text with a {points} field inside .control)
+# and points (dicts: block with @ID@ where its id goes, keys it must print,
+# wave 1 when it writes @ID@.w, label for messages).  Returns, per job, the
+# list of point results (dicts: values wave).
 proc fugue::ngspice::run {jobs} {
-    set lf [lock]
-    try {
-        return [run_locked $jobs]
-    } finally {
-        unlock $lf
-    }
+    lock
+    return [run_locked $jobs]
 }
 
 proc fugue::ngspice::run_locked {jobs} {
@@ -88,7 +92,11 @@ proc fugue::ngspice::run_locked {jobs} {
     set n [fugue::util::jobs]
     set base [prepare_slot 0]
     set si [spiceinit]
-    # cache lookup, in the fixed order of jobs and points
+    set total 0
+    foreach job $jobs { incr total [llength [dict get $job points]] }
+    progress_start $total
+
+    # look up the cache in the fixed order of jobs and points
     set results {}
     set todo {}
     set ji 0
@@ -102,6 +110,7 @@ proc fugue::ngspice::run_locked {jobs} {
             set hit [fugue::cache::get $key]
             if {[llength $hit] && [complete $pt $hit]} {
                 lappend r $hit
+                progress_step 1 0
             } else {
                 lappend r {}
                 lappend todo [list $ji $pi $key]
@@ -112,7 +121,8 @@ proc fugue::ngspice::run_locked {jobs} {
         incr ji
     }
     if {![llength $todo]} { return $results }
-    # split the points to simulate: per job, round-robin over the workers
+
+    # split each job's points round-robin over the workers
     set chunks {}
     set byjob [dict create]
     foreach t $todo { dict lappend byjob [lindex $t 0] $t }
@@ -124,6 +134,8 @@ proc fugue::ngspice::run_locked {jobs} {
             lappend chunks [list $j $c]
         }
     }
+
+    # run the chunks
     variable queue $chunks
     variable running 0
     variable outcome
@@ -141,6 +153,7 @@ proc fugue::ngspice::run_locked {jobs} {
         }
         vwait ::fugue::ngspice::running
     }
+
     # join by point
     set fails {}
     foreach t $todo {
@@ -164,7 +177,7 @@ proc fugue::ngspice::run_locked {jobs} {
     return $results
 }
 
-# A cached result has every key the point expects, and its waveform.
+# Cached result with every key and its waveform
 proc fugue::ngspice::complete {pt hit} {
     foreach k [dict get $pt keys] {
         if {![dict exists $hit values $k]} { return 0 }
@@ -173,9 +186,51 @@ proc fugue::ngspice::complete {pt hit} {
     return 1
 }
 
+# ---- progress ----
+
+# Reset the progress count of a run
+proc fugue::ngspice::progress_start {total} {
+    variable progress
+    set progress [dict create total $total done 0 hits 0 runs 0 next 1]
+}
+
+# Count points done and print each tenth
+# Only runs of more than 50 points print.  CPU seconds include the ngspice
+# processes still running, whose time is not yet in this process's
+# children's time.
+proc fugue::ngspice::progress_step {hits runs} {
+    variable progress
+    variable children
+    dict incr progress done [expr {$hits + $runs}]
+    dict incr progress hits $hits
+    dict incr progress runs $runs
+    set total [dict get $progress total]
+    if {$total <= 50} { return }
+    set done [dict get $progress done]
+    set k [dict get $progress next]
+    if {$done * 10 < $k * $total} { return }
+    while {$k <= 10 && $done * 10 >= $k * $total} { incr k }
+    dict set progress next $k
+    set extra 0.0
+    dict for {slot child} $children { set extra [expr {$extra + [child_cpu $child]}] }
+    fugue::util::progress_line $done $total [dict get $progress hits] [dict get $progress runs] $extra
+}
+
+# CPU seconds of a running child
+proc fugue::ngspice::child_cpu {pid} {
+    if {[catch {open /proc/$pid/stat r} f]} { return 0.0 }
+    set s [read $f]
+    close $f
+    set fl [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
+    return [expr {([lindex $fl 11] + [lindex $fl 12]) / 100.0}]
+}
+
+# ---- one ngspice process ----
+
 proc fugue::ngspice::start {slot chunk} {
     variable jobsv
     variable running
+    variable children
     lassign $chunk j pts
     set job [lindex $jobsv $j]
     set dir [prepare_slot $slot]
@@ -191,23 +246,38 @@ proc fugue::ngspice::start {slot chunk} {
     }
     set deck [string map [list "{points}" [join $blocks \n]] [dict get $job head]]
     fugue::util::write_file [file join $dir deck.sp] $deck
-    file delete -force [file join $dir deck.log]
-    # line-buffered, so that echo lines and error lines keep their order
-    set cmd [list sh -c "cd '$dir' && exec stdbuf -oL ngspice -b deck.sp > deck.log 2>&1"]
+
+    # Read the output as it comes and copy it to deck.log, so that each
+    # point's end is counted while the process runs.  The output is line
+    # buffered, so echo lines and error lines keep their order.
+    set log [open [file join $dir deck.log] w]
+    set cmd [list sh -c "cd '$dir' && exec stdbuf -oL ngspice -b deck.sp 2>&1"]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
+    dict set children $slot [pid $chan]
     incr running
-    fileevent $chan readable [list ::fugue::ngspice::finish $chan $slot $chunk $ids $dir]
+    fileevent $chan readable [list ::fugue::ngspice::finish $chan $log $slot $chunk $ids $dir [dict create started 0]]
 }
 
-proc fugue::ngspice::finish {chan slot chunk ids dir} {
+proc fugue::ngspice::finish {chan log slot chunk ids dir state} {
     variable running
     variable slots
     variable outcome
     variable jobsv
     variable errpat
-    read $chan
-    if {![eof $chan]} { return }
+    variable children
+    while {[gets $chan line] >= 0} {
+        puts $log $line
+        if {[string match "@@point *" $line]} {
+            if {[dict get $state started]} { progress_step 0 1 }
+            dict incr state started
+        }
+    }
+    if {![eof $chan]} {
+        fileevent $chan readable [list ::fugue::ngspice::finish $chan $log $slot $chunk $ids $dir $state]
+        return
+    }
+    close $log
     fconfigure $chan -blocking 1
     set status 0
     if {[catch {close $chan} err opts]} {
@@ -217,9 +287,12 @@ proc fugue::ngspice::finish {chan slot chunk ids dir} {
             set exitmsg "ngspice exit status [lindex [dict get $opts -errorcode] 2]"
         }
     }
+    dict unset children $slot
     lassign $chunk j pts
+    if {[dict get $state started]} { progress_step 0 1 }
     set job [lindex $jobsv $j]
-    # per point: values, and the first failing line
+
+    # read values and the first failing line of each point
     set vals [dict create]
     set why [dict create]
     foreach id $ids { dict set vals $id [dict create]; dict set why $id "" }
@@ -287,8 +360,8 @@ proc fugue::ngspice::finish {chan slot chunk ids dir} {
     incr running -1
 }
 
-# Rows of a wrdata file (wr_singlescale): each row is numbers, all rows of
-# one width, time strictly rising.  Anything else is an error.
+# Rows of a wrdata file
+# Every row must be numbers of one width with time strictly rising.
 proc fugue::ngspice::read_wave {path} {
     if {![file exists $path]} { fugue::fail "no waveform file $path" }
     set rows {}

@@ -1,43 +1,46 @@
-# util.tcl: errors, stage accounting (CPU, wall, ngspice runs), small helpers.
+# Errors, stages and helpers
 
 namespace eval fugue::util {
     variable stage_runs 0
     variable stages {}
+    # stage in progress: name, CPU s and runs at its start
+    variable current {}
 }
 
-# A FUGUE error: a Tcl error with errorcode FUGUE and a message that names
-# what failed.  Nothing is written for what raised it.
+# Raise a FUGUE error
 proc fugue::fail {msg} {
     return -code error -errorcode {FUGUE} $msg
 }
 
-# CPU seconds of this process and of its waited-for children (ngspice runs),
-# from /proc/self/stat (utime stime cutime cstime, in clock ticks).
+# CPU seconds with waited-for children
 proc fugue::util::cpu_seconds {} {
     set f [open /proc/self/stat r]
     set s [read $f]
     close $f
-    # The command name in field 2 may hold spaces; fields start after ')'.
+    # The command name in field 2 may hold spaces, so fields start after ')'.
     set rest [string range $s [expr {[string last ")" $s] + 2}] end]
     set fl [split $rest " "]
-    # fields 14..17 of stat are indices 11..14 after the ')' (field 3 is index 0)
+    # utime stime cutime cstime
     set ticks [expr {[lindex $fl 11] + [lindex $fl 12] + [lindex $fl 13] + [lindex $fl 14]}]
     return [expr {$ticks / 100.0}]
 }
 
-# Count one ngspice process's points towards the current stage.
+# Count simulated points for the stage
 proc fugue::util::count_runs {n} {
     variable stage_runs
     incr stage_runs $n
 }
 
-# Run BODY in the caller as the stage NAME; print and record its CPU s, wall s
-# and ngspice runs (points simulated, cache hits not counted).
+# Run a timed stage
 proc fugue::stage {name body} {
+    variable util::current
+    set outer $current
     set c0 [fugue::util::cpu_seconds]
     set w0 [clock milliseconds]
     set r0 $fugue::util::stage_runs
+    set current [dict create name $name cpu $c0 runs $r0]
     set code [catch {uplevel 1 $body} res opts]
+    set current $outer
     set cpu [expr {[fugue::util::cpu_seconds] - $c0}]
     set wall [expr {([clock milliseconds] - $w0) / 1000.0}]
     set runs [expr {$fugue::util::stage_runs - $r0}]
@@ -48,14 +51,32 @@ proc fugue::stage {name body} {
     return -options $opts $res
 }
 
+# Print a progress line of the current stage
+# RUNS and EXTRA (CPU s of running children) belong to the run in progress,
+# which is not yet in the stage's counts.
+proc fugue::util::progress_line {done total hits runs extra} {
+    variable current
+    variable stage_runs
+    if {[dict size $current]} {
+        set name [dict get $current name]
+        set runs [expr {$stage_runs - [dict get $current runs] + $runs}]
+        set cpu [expr {[cpu_seconds] - [dict get $current cpu] + $extra}]
+    } else {
+        set name "ngspice"
+        set cpu [expr {[cpu_seconds] + $extra}]
+    }
+    puts [format "  %s: %d of %d points, %d cache hits, %d ngspice runs, cpu %.1f s" $name $done $total $hits $runs $cpu]
+    flush stdout
+}
+
 proc fugue::stages {} { return $fugue::util::stages }
 
-# Build folder of the project (everything written goes under it or -out).
+# Build folder path
 proc fugue::build_dir {args} {
     return [file join $fugue::root build {*}$args]
 }
 
-# Write TEXT to PATH through a temporary file, so a failure leaves no half file.
+# Write a file through a temporary
 proc fugue::util::write_file {path text} {
     file mkdir [file dirname $path]
     set tmp $path.tmp[pid]
@@ -74,17 +95,17 @@ proc fugue::util::read_file {path} {
     return $t
 }
 
-# A number for SPICE (SI, no unit letters).
+# Number for SPICE
 proc fugue::util::num {x} {
     return [format %.6g $x]
 }
 
-# Is X a finite number (not nan, not inf)?
+# Finite number test
 proc fugue::util::finite {x} {
     return [expr {[string is double -strict $x] && ![string match -nocase *nan* $x] && ![string match -nocase *inf* $x]}]
 }
 
-# Strict number check: a finite double, else an error naming WHAT.
+# Finite number or an error
 proc fugue::util::number {x what} {
     if {![finite $x]} {
         fugue::fail "$what: '$x' is not a finite number"
@@ -92,12 +113,12 @@ proc fugue::util::number {x what} {
     return [expr {double($x)}]
 }
 
-# Geometric point at fraction F of the log interval [a, b].
+# Point on a log interval
 proc fugue::util::logpoint {a b f} {
     return [expr {$a * pow(double($b) / $a, $f)}]
 }
 
-# Worker count: -jobs N, else FUGUE_JOBS, else nproc.
+# Worker count: -jobs, FUGUE_JOBS, nproc
 proc fugue::util::jobs {} {
     if {[dict exists $fugue::S jobs]} { return [dict get $fugue::S jobs] }
     if {[info exists ::env(FUGUE_JOBS)] && [string is integer -strict $::env(FUGUE_JOBS)]} {
@@ -112,8 +133,8 @@ proc fugue::jobs {n} {
     dict set fugue::S jobs $n
 }
 
-# Worst of a list of {value label} pairs: the pair with the greatest value.
-# An empty list is an error (a worst of nothing is not zero).
+# Greatest of {value label} pairs
+# An empty list is an error, because a worst of nothing is not zero.
 proc fugue::util::worst {pairs} {
     if {[llength $pairs] == 0} { fugue::fail "no value to take a worst of" }
     set best [lindex $pairs 0]
@@ -123,7 +144,7 @@ proc fugue::util::worst {pairs} {
     return $best
 }
 
-# Path of TARGET relative to folder FROM (both made absolute).
+# Relative path
 proc fugue::util::relpath {target from} {
     set t [file split [file normalize $target]]
     set f [file split [file normalize $from]]
