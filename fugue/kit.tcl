@@ -1,14 +1,11 @@
-# kit.tcl: the kit registry (architecture, section 3).  `fugue::kit asap7
-# -corner TT -flavour R -temp 25 [-vdd V]` resolves the model card, the OSDI
-# device model, the cell netlist, the kit NLDM Liberty files and the LEF, and
-# reads the kit Liberty header.  A kit, corner, flavour or file that is not
-# there is an error naming it.
+# Kit registry
 
 namespace eval fugue::kitdb {
-    # Only the kits on this machine are known.
+    # Kits installed on this machine
     variable kits {asap7}
 }
 
+# Read environment variable VAR, or DEFAULT when unset or empty
 proc fugue::kitdb::env_path {var default} {
     if {[info exists ::env($var)] && $::env($var) ne ""} { return $::env($var) }
     return $default
@@ -18,6 +15,7 @@ proc fugue::kit {name args} {
     if {$name ni $fugue::kitdb::kits} {
         fugue::fail "fugue::kit: no kit '$name' (known: [join $fugue::kitdb::kits {, }])"
     }
+    # Check the options
     set o [dict create -corner TT -flavour R -temp 25 -vdd ""]
     foreach {k v} $args {
         if {![dict exists $o $k]} { fugue::fail "fugue::kit: unknown option '$k' (known: [dict keys $o])" }
@@ -30,6 +28,8 @@ proc fugue::kit {name args} {
     if {$flavour ni {R L SL}} { fugue::fail "fugue::kit $name: no flavour '$flavour' (R L SL)" }
     set vt [dict get {R RVT L LVT SL SLVT} $flavour]
     if {![string is double -strict $temp]} { fugue::fail "fugue::kit $name: -temp '$temp' is not a number" }
+
+    # Resolve the kit files
     set pdk [fugue::kitdb::env_path PDK_ROOT /opt/pdk]
     set flow [fugue::kitdb::env_path FLOW_HOME /opt/orfs/flow]
     set k [dict create name $name corner $corner flavour $flavour vt $vt temp [expr {double($temp)}] \
@@ -43,7 +43,8 @@ proc fugue::kit {name args} {
             fugue::fail "fugue::kit $name -corner $corner -flavour $flavour: missing $f file [dict get $k $f]"
         }
     }
-    # Kit NLDM Liberty files of this corner and flavour, newest of each group.
+
+    # Pick the newest NLDM Liberty of each group
     set dir [file join $flow platforms asap7 lib NLDM]
     set libs [dict create]
     foreach f [lsort [glob -nocomplain -directory $dir asap7sc7p5t_*_${vt}_${corner}_nldm_*.lib*]] {
@@ -60,10 +61,13 @@ proc fugue::kit {name args} {
     set files {}
     dict for {grp v} $libs { lappend files [lindex $v 1] }
     dict set k libs $files
-    # The header is the same across the groups of one corner; read it from
-    # the first file, and check that the others agree on units and thresholds.
+
+    # Read the header from the first file only. The other groups are assumed
+    # to share it and are not checked against it.
     set h [fugue::libread::header [lindex $files 0]]
     dict set k header $h
+
+    # Take VDD from -vdd or the header's nom_voltage
     set vdd [dict get $o -vdd]
     if {$vdd eq ""} {
         set vdd [dict get $h nom_voltage]
@@ -72,19 +76,23 @@ proc fugue::kit {name args} {
     }
     dict set k vdd [expr {double($vdd)}]
     dict set k corner_name [string tolower "${corner}_${flavour}_[expr {int($temp)}]"]
+
+    # Set the session's kit and drop its cells and noise model
     dict set fugue::S kit $k
     dict unset fugue::S cells
     dict unset fugue::S noise
+    dict unset fugue::S kitcells
     return $k
 }
 
+# Return the session's kit, or one KEY of it
 proc fugue::kitinfo {{key ""}} {
     if {![dict exists $fugue::S kit]} { fugue::fail "no kit: call fugue::kit first" }
     if {$key eq ""} { return [dict get $fugue::S kit] }
     return [dict get $fugue::S kit $key]
 }
 
-# The kit Liberty file that holds CELL (by its group line), or an error.
+# Find the kit Liberty that holds CELL
 proc fugue::kitdb::lib_of {cell} {
     foreach f [fugue::kitinfo libs] {
         set t [fugue::libread::text_of $f]
@@ -93,7 +101,7 @@ proc fugue::kitdb::lib_of {cell} {
     fugue::fail "cell $cell: not in the kit Liberty of corner [fugue::kitinfo corner] flavour [fugue::kitinfo flavour]"
 }
 
-# The kit's description of CELL: pins, functions, index grids (cached).
+# Read CELL from the kit Liberty, once per session
 proc fugue::kitdb::cell {cell} {
     if {[dict exists $fugue::S kitcells $cell]} { return [dict get $fugue::S kitcells $cell] }
     set f [lib_of $cell]
@@ -103,7 +111,7 @@ proc fugue::kitdb::cell {cell} {
     return $c
 }
 
-# Width and height (um) of CELL from the kit LEF's SIZE.
+# Read CELL's width and height (um) from the LEF
 proc fugue::kitdb::lef_size {cell} {
     set t [fugue::util::read_file [fugue::kitinfo lef]]
     set a [string first "MACRO $cell\n" $t]

@@ -1,6 +1,4 @@
-# The kit registry (fugue/kit.tcl): every corner and flavour resolves to
-# files that exist, vdd defaults to the kit Liberty's nom_voltage, and a
-# wrong corner, flavour or option fails naming it.
+# Kit registry tests
 source [file join [file dirname [info script]] common.tcl]
 
 test kit-all-corners-flavours {TT FF SS x R L SL resolve to existing files} -body {
@@ -42,5 +40,15 @@ test kit-bad-option {an unknown option fails naming it} -body {
 test kit-bad-temp {a temperature that is not a number fails} -body {
     fugue::kit asap7 -temp hot
 } -returnCodes error -match glob -result {*-temp 'hot'*}
+
+test kit-corner-change-rereads-cells {a second fugue::kit at another corner reads the cell from that corner's Liberty} -body {
+    fugue::kit asap7 -corner TT -flavour R -temp 25
+    set tt [dict get [fugue::kitdb::cell DFFHQNx1_ASAP7_75t_R] file]
+    fugue::kit asap7 -corner SS -flavour R -temp 25
+    set ss [dict get [fugue::kitdb::cell DFFHQNx1_ASAP7_75t_R] file]
+    list [string match *_TT_* [file tail $tt]] [string match *_SS_* [file tail $ss]]
+} -cleanup {
+    fugue::kit asap7 -corner TT -flavour R -temp 25
+} -result {1 1}
 
 cleanupTests
