@@ -1,21 +1,4 @@
-# benches/noise_unseen.tcl: the command that signoff/noise.toml's [[bench]]
-# runs (architecture, section 6, Proof).  For each cell that signoff lists
-# (the .subckt cells of $SIGNOFF_NETLIST), every catalogue event must be in
-# FUGUE's noise Liberty or stand on signoff/pending as
-# left_out:noise/CELL/EVENT; else the bench gives no value and exits 1.
-# Each written event is judged at its unseen points, which characterisation
-# never simulates: the six diagonal third-points of the kit grid's log
-# intervals and one point at two thirds of the last interval in both axes
-# (non-switching events: the same slews at the smallest load).  There the
-# transistor netlist ($SIGNOFF_NETLIST with $SIGNOFF_HEADER) is simulated
-# and integrated over its whole transient less the state's leakage, and the
-# model read back from the Liberty is played back in ngspice between ideal
-# supplies.  Prints charge_ratio_worst (worst |Q_model - Q_transistor| /
-# max(0.05 |Q_transistor|, 0.1 fC) over every written event, rail and
-# unseen point) and events_judged; every row goes to
-# $SIGNOFF_DIR/noise_unseen.tsv.  Any failed run: exit 1, no figure.
-#
-# usage: bin/fugue benches/noise_unseen.tcl --lib LIBERTY [--pending FILE]
+# Noise bench at unseen points
 
 package require fugue
 
@@ -29,7 +12,7 @@ proc env_of {name} {
     return $::env($name)
 }
 
-# Unseen points of a grid (S x L; L of one point for non-switching events).
+# Unseen points of a grid
 proc unseen_points {s l} {
     set out {}
     set n [expr {[llength $s] - 1}]
@@ -49,12 +32,9 @@ proc unseen_points {s l} {
     return $out
 }
 
-# Case 3 of the plan's second review: an unseen point is one that the
-# characterisation never simulated.  Its grid holds every point it
-# simulated, and its centre checks lie at midpoints of adjacent grid values
-# (a refined interval's midpoint becomes a grid value); so no coordinate of
-# an unseen point may equal, within 0.1 %, a value of the written axis or a
-# midpoint of two adjacent ones.
+# Values the characterisation simulated on an axis
+# The centre checks lie at midpoints of adjacent grid values, so an unseen
+# coordinate must differ by more than 0.1 % from both kinds.
 proc simulated_values {axis} {
     set out $axis
     foreach a [lrange $axis 0 end-1] b [lrange $axis 1 end] { lappend out [expr {($a + $b) / 2.0}] }
@@ -145,12 +125,17 @@ proc main {argv} {
     }
     if {![llength $judged]} { bench_fail "no event to judge" }
     # transistor runs at the unseen points
-    foreach cell $cells {
-        dict set ctx $cell states [fugue::noise::states $cell [dict get $opts $cell]]
+    fugue::stage "bench states" {
+        foreach cell $cells {
+            dict set ctx $cell states [fugue::noise::states $cell [dict get $opts $cell]]
+        }
     }
-    set direct [fugue::noise::simulate $pts $opts $ctx]
+    fugue::stage "bench transistor runs" {
+        set direct [fugue::noise::simulate $pts $opts $ctx]
+    }
     # played-back model runs: instances split over the workers
     set inst {}
+    set mpeak [dict create]
     set k 0
     foreach p $pts {
         lassign $p cell en s l
@@ -158,6 +143,8 @@ proc main {argv} {
         set key [list [dict get $ev pin] [dict get $ev edge] [dict get $ev when]]
         lassign [fugue::noise::model_at [dict get $models $cell events $key] $s $l] wvdd wvss outside
         if {$outside} { bench_fail "$cell $en: unseen point outside the written grid" }
+        dict set mpeak $p [list [concat [fugue::interp::extremes $wvdd] [lindex [fugue::interp::peak $wvdd] 1]] \
+            [concat [fugue::interp::extremes $wvss] [lindex [fugue::interp::peak $wvss] 1]]]
         set when [fugue::catalogue::when_of $cell [dict get $ev before]]
         if {![dict exists $models $cell states $when]} { bench_fail "$cell: no intrinsic_parasitic for '$when'" }
         set par [dict get $models $cell states $when]
@@ -204,7 +191,9 @@ proc main {argv} {
             label "played-back model, [llength $mine] instances"]]]
         lappend groups $mine
     }
-    set res [fugue::ngspice::run $jobs]
+    fugue::stage "bench played-back model" {
+        set res [fugue::ngspice::run $jobs]
+    }
     set mq [dict create]
     foreach r $res mine $groups {
         set v [dict get [lindex $r 0] values]
@@ -213,31 +202,47 @@ proc main {argv} {
             dict set mq [dict get $it p] [list [expr {-[dict get $v qd_$i]}] [dict get $v qs_$i]]
         }
     }
-    # compare
-    set rows [list "cell\tevent\tslew_ps\tload_fF\trail\tq_transistor_fC\tq_model_fC\tratio"]
+    # compare charges and peaks
+    set rows [list [join {cell event slew_ps load_fF rail q_transistor_fC q_model_fC ratio max_transistor_uA max_model_uA min_transistor_uA min_model_uA peak_ratio extremes_ratio} \t]]
     set worst {}
+    set pworst {}
+    set eworst {}
     foreach p $pts {
         lassign $p cell en s l
         set d [dict get $direct $p]
         lassign [dict get $mq $p] qmv qms
-        foreach rail {vdd vss} qm [list $qmv $qms] {
+        foreach rail {vdd vss} qm [list $qmv $qms] ext [dict get $mpeak $p] {
+            set where "$cell $en $rail slew [format %.4g [expr {$s*1e12}]] ps load [format %.4g [expr {$l*1e15}]] fF"
             set qt [dict get $d qwhole_$rail]
             set r [expr {abs($qm - $qt) / [fugue::noise::bound $qt]}]
-            lappend worst [list $r "$cell $en $rail slew [format %.4g [expr {$s*1e12}]] ps load [format %.4g [expr {$l*1e15}]] fF"]
-            lappend rows [format "%s\t%s\t%.4g\t%.4g\t%s\t%.5g\t%.5g\t%.4f" $cell $en [expr {$s*1e12}] [expr {$l*1e15}] \
-                $rail [expr {$qt*1e15}] [expr {$qm*1e15}] $r]
+            lappend worst [list $r $where]
+            set mx [dict get $d max_$rail]
+            set mn [dict get $d min_$rail]
+            lassign $ext tmx mmx tmn mmn pm
+            set pt [dict get $d peak_$rail]
+            set pr [expr {abs($pm - $pt) / [fugue::noise::peak_bound $pt]}]
+            set er [expr {max(abs($mmx - $mx) / [fugue::noise::peak_bound $mx], abs($mmn - $mn) / [fugue::noise::peak_bound $mn])}]
+            lappend pworst [list $pr $where]
+            lappend eworst [list $er $where]
+            lappend rows [format "%s\t%s\t%.4g\t%.4g\t%s\t%.5g\t%.5g\t%.4f\t%.5g\t%.5g\t%.5g\t%.5g\t%.4f\t%.4f" $cell $en [expr {$s*1e12}] [expr {$l*1e15}] \
+                $rail [expr {$qt*1e15}] [expr {$qm*1e15}] $r [expr {$mx*1e6}] [expr {$mmx*1e6}] [expr {$mn*1e6}] [expr {$mmn*1e6}] $pr $er]
         }
     }
     fugue::util::write_file [file join $dir noise_unseen.tsv] "[join $rows \n]\n"
     lassign [fugue::util::worst $worst] w at
-    puts "worst at: $at"
+    lassign [fugue::util::worst $pworst] pw pat
+    lassign [fugue::util::worst $eworst] ew eat
+    puts "charge worst at: $at"
+    puts "peak worst at: $pat (the model's current source against the transistor run)"
+    puts "extremes worst at: $eat"
     puts "points judged: [llength $pts] (two rails each), rows in [file join $dir noise_unseen.tsv]"
     puts "charge_ratio_worst = [format %.4f $w]"
+    puts "peak_ratio_worst = [format %.4f $pw]"
+    puts "extremes_ratio_worst = [format %.4f $ew]"
     puts "events_judged = [llength $judged]"
 }
 
-# Run when executed (bin/fugue benches/noise_unseen.tcl ...); a test that
-# sources this file gets the procedures alone.
+# Run when executed, not when a test sources the file
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {main $argv} err]} {
         bench_fail $err

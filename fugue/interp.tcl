@@ -1,17 +1,10 @@
-# interp.tcl: 1-D and bilinear interpolation with linear extrapolation
-# (flagged), and the waveform operations of the noise model (architecture,
-# section 6): trapezoid charge, 10-90 % charge width, reduction to at most N
-# points keeping the charge exactly, and interpolation of waveforms after
-# normalising time by each pulse's 10-90 % charge width, so that the
-# interpolated charge equals the same interpolation of the grid charges.
-#
-# A waveform is a flat list {t0 i0 t1 i1 ...} with rising t.
+# Interpolation and waveforms
 
 namespace eval fugue::interp {}
 
-# Interval of X on AXIS (ascending, 1 or more points): {i f outside}, where
-# the value is (1-f)*v(i) + f*v(i+1).  Outside the axis f < 0 or f > 1
-# (linear extrapolation from the end interval) and outside is 1.
+# Locate X on an axis
+# Returns {i f outside}: the value is (1-f) v(i) + f v(i+1), with f outside
+# 0..1 when extrapolating from the end interval.
 proc fugue::interp::locate {axis x} {
     set n [llength $axis]
     if {$n == 0} { fugue::fail "interpolation on an empty axis" }
@@ -32,8 +25,7 @@ proc fugue::interp::locate {axis x} {
     return [list $i $f $out]
 }
 
-# Weights of the grid points for (X, Y) on XS x YS: list of {i j w}, and
-# the extrapolation flag.  A one-point YS gives 1-D weights along XS.
+# Grid weights of a point
 proc fugue::interp::weights {xs ys x y} {
     lassign [locate $xs $x] i fx ox
     lassign [locate $ys $y] j fy oy
@@ -56,8 +48,7 @@ proc fugue::interp::weights {xs ys x y} {
     return [list $out [expr {$ox || $oy}]]
 }
 
-# Bilinear (or 1-D) interpolation of TABLE (rows over XS, columns over YS).
-# Returns {value outside}.
+# Bilinear look-up
 proc fugue::interp::bilinear {xs ys table x y} {
     lassign [weights $xs $ys $x $y] ws out
     set v 0.0
@@ -68,7 +59,7 @@ proc fugue::interp::bilinear {xs ys table x y} {
     return [list $v $out]
 }
 
-# --- waveforms ------------------------------------------------------------
+# ---- waveforms: flat lists {t0 i0 t1 i1 ...}, t rising ----
 
 proc fugue::interp::charge {w} {
     set q 0.0
@@ -83,7 +74,7 @@ proc fugue::interp::charge {w} {
     return $q
 }
 
-# Area of |i| over one trapezoid segment (exact where i changes sign).
+# Area of |i| over a segment
 proc fugue::interp::abs_seg {t1 i1 t2 i2} {
     if {($i1 >= 0 && $i2 >= 0) || ($i1 <= 0 && $i2 <= 0)} {
         return [expr {0.5 * ($t2 - $t1) * abs($i1 + $i2)}]
@@ -92,9 +83,7 @@ proc fugue::interp::abs_seg {t1 i1 t2 i2} {
     return [expr {0.5 * ($tz - $t1) * abs($i1) + 0.5 * ($t2 - $tz) * abs($i2)}]
 }
 
-# Time within the segment (t1, i1)-(t2, i2) at which the area of |i| from t1
-# reaches A: the current is linear in the segment, so the area is quadratic
-# in time (split at a sign change).
+# Time at which the |i| area of a segment reaches A
 proc fugue::interp::seg_time {t1 i1 t2 i2 a} {
     if {($i1 > 0 && $i2 < 0) || ($i1 < 0 && $i2 > 0)} {
         set tz [expr {$t1 + ($t2 - $t1) * $i1 / ($i1 - $i2)}]
@@ -106,13 +95,13 @@ proc fugue::interp::seg_time {t1 i1 t2 i2 a} {
     if {$h <= 0} { return $t1 }
     set p [expr {abs($i1)}]
     set s [expr {(abs($i2) - $p) / double($h)}]
-    # p x + s x^2 / 2 = a, in the form that is exact when s is 0
+    # solve p x + s x^2 / 2 = a, exact when s is 0
     set d [expr {$p + sqrt(max(0.0, $p * $p + 2.0 * $s * $a))}]
     set x [expr {$d > 0 ? 2.0 * $a / $d : 0.0}]
     return [expr {$t1 + min($h, max(0.0, $x))}]
 }
 
-# Times at which the running charge of |i| reaches 10 % and 90 % of its total.
+# 10 % and 90 % charge times
 proc fugue::interp::width {w} {
     set n [expr {[llength $w] / 2}]
     set cum [list 0.0]
@@ -138,7 +127,18 @@ proc fugue::interp::width {w} {
     return [list $t10 $t90]
 }
 
-# Value of waveform W at time T (linear; 0 outside its span).
+# Peak sample: {t i} of the largest |i|, the first of equals
+proc fugue::interp::peak {w} {
+    if {[llength $w] < 2} { fugue::fail "peak of an empty waveform" }
+    set tp [lindex $w 0]
+    set ip [lindex $w 1]
+    foreach {t i} $w {
+        if {abs($i) > abs($ip)} { set tp $t; set ip $i }
+    }
+    return [list $tp $ip]
+}
+
+# Value at a time, 0 outside
 proc fugue::interp::value_at {w t} {
     set n [expr {[llength $w] / 2}]
     if {$t < [lindex $w 0] || $t > [lindex $w end-1]} { return 0.0 }
@@ -156,119 +156,284 @@ proc fugue::interp::value_at {w t} {
     return [expr {$i1 + ($i2 - $i1) * ($t - $t1) / ($t2 - $t1)}]
 }
 
-# Reduce W to at most N points: both ends, then repeatedly the sample that
-# lies farthest from the current piecewise-linear reduction; the ends are
-# set to zero current, and the inner values are then moved in proportion to
-# their size so that the trapezoid charge equals W's exactly.
-proc fugue::interp::reduce {w n} {
+# Reduce a waveform to N points or more
+# The ends are set to zero, and the greatest and the least sample and their
+# neighbours are kept as they are.  Knots are added where the filtered waveform lies
+# farthest from the reduction, weighted by the span they govern.  The other knots' values
+# are then the least-squares fit of the waveform with its charge kept
+# exactly, which averages out the simulator's trapezoidal ringing that raw
+# samples would carry into the reduction.  Where a fitted knot would pass
+# an extreme by more than 0.1 % of the peak, another knot is added, up to
+# LIMIT points.
+proc fugue::interp::reduce {w n {limit 0}} {
     set m [expr {[llength $w] / 2}]
     if {$m < 2} { fugue::fail "waveform of fewer than two points" }
+    if {$limit < $n} { set limit $n }
     set q0 [charge $w]
-    set keep [list 0 [expr {$m - 1}]]
-    if {$m > $n} {
-        while {[llength $keep] < $n} {
-            set keep [lsort -integer $keep]
-            set best -1
-            set bestd -1.0
-            foreach a [lrange $keep 0 end-1] b [lrange $keep 1 end] {
-                if {$b - $a < 2} { continue }
-                set ta [lindex $w [expr {2*$a}]]
-                set ia [lindex $w [expr {2*$a + 1}]]
-                set tb [lindex $w [expr {2*$b}]]
-                set ib [lindex $w [expr {2*$b + 1}]]
-                for {set k [expr {$a + 1}]} {$k < $b} {incr k} {
-                    set tk [lindex $w [expr {2*$k}]]
-                    set ik [lindex $w [expr {2*$k + 1}]]
-                    set il [expr {$ia + ($ib - $ia) * ($tk - $ta) / ($tb - $ta)}]
-                    # deviation weighted by the span it governs (an area)
-                    set d [expr {abs($ik - $il) * ($tb - $ta)}]
-                    if {$d > $bestd} { set bestd $d; set best $k }
-                }
-            }
+    lassign [extreme_index $w] ix in
+    set imax [expr {max(0.0, [lindex $w [expr {2*$ix + 1}]])}]
+    set imin [expr {min(0.0, [lindex $w [expr {2*$in + 1}]])}]
+    set ip [expr {$imax >= -$imin ? $ix : $in}]
+    set slack [expr {1e-3 * max($imax, -$imin)}]
+    set fixed [list 0 [expr {$m - 1}]]
+    foreach k [list $ix $in] {
+        lappend fixed $k [expr {max(0, $k - 1)}] [expr {min($m - 1, $k + 1)}]
+    }
+    set fixed [lsort -integer -unique $fixed]
+    set keep $fixed
+    set sm [smooth $w]
+    while {1} {
+        while {[llength $keep] < min($n, $m)} {
+            set best [lindex [farthest $sm $keep] 0]
             if {$best < 0} { break }
-            lappend keep $best
+            set keep [lsort -integer [linsert $keep 0 $best]]
         }
-        set keep [lsort -integer $keep]
-    } else {
-        set keep {}
-        for {set k 0} {$k < $m} {incr k} { lappend keep $k }
-    }
-    set r {}
-    foreach k $keep { lappend r [lindex $w [expr {2*$k}]] [lindex $w [expr {2*$k + 1}]] }
-    # ends at zero
-    lset r 1 0.0
-    lset r end 0.0
-    return [fix_charge $r $q0]
-}
-
-# Move the inner values of R in proportion to |value| so that its charge is Q.
-proc fugue::interp::fix_charge {r q} {
-    set m [expr {[llength $r] / 2}]
-    set dq [expr {$q - [charge $r]}]
-    if {$dq == 0.0} { return $r }
-    set s 0.0
-    for {set k 1} {$k < $m - 1} {incr k} {
-        set span [expr {([lindex $r [expr {2*$k + 2}]] - [lindex $r [expr {2*$k - 2}]]) / 2.0}]
-        set s [expr {$s + abs([lindex $r [expr {2*$k + 1}]]) * $span}]
-    }
-    if {$s <= 0} {
-        if {$m < 3} { fugue::fail "cannot keep the charge of a two-point waveform" }
-        # all inner values zero: spread evenly
-        set s 0.0
-        for {set k 1} {$k < $m - 1} {incr k} {
-            lset r [expr {2*$k + 1}] 1.0
-            set s [expr {$s + ([lindex $r [expr {2*$k + 2}]] - [lindex $r [expr {2*$k - 2}]]) / 2.0}]
+        # a short waveform frees the extremes' neighbours, then the extremes
+        set hold $fixed
+        foreach less [list [list 0 [expr {$m - 1}] $ix $in] [list 0 [expr {$m - 1}] $ip] [list 0 [expr {$m - 1}]]] {
+            if {[llength $keep] > [llength $hold]} { break }
+            set hold $less
         }
-        set c [expr {$dq / $s}]
-        for {set k 1} {$k < $m - 1} {incr k} { lset r [expr {2*$k + 1}] $c }
-        return $r
-    }
-    set c [expr {$dq / $s}]
-    for {set k 1} {$k < $m - 1} {incr k} {
-        set v [lindex $r [expr {2*$k + 1}]]
-        lset r [expr {2*$k + 1}] [expr {$v + $c * abs($v)}]
+        set r [fit $w $keep $hold $q0]
+        set over 0
+        foreach {t i} $r {
+            if {$i > $imax + $slack || $i < $imin - $slack} { set over 1 }
+        }
+        if {!$over || [llength $keep] >= min($limit, $m)} { break }
+        set n [expr {[llength $keep] + 1}]
     }
     return $r
 }
 
-# Interpolate waveforms WAVES (list) with weights WS (same length, summing
-# to 1; negative when extrapolating): time is normalised per waveform by
-# its 10-90 % charge width, the charge density per normalised time is
-# blended, and mapped back with the blended t10 and width.  The result's
-# charge is sum(w_k * charge_k).
+# Waveform filtered by 1/4, 1/2, 1/4 over neighbouring samples
+# The filter removes a current that alternates from sample to sample, which
+# is how trapezoidal ringing shows, so knots are not spent on it.
+proc fugue::interp::smooth {w} {
+    set m [expr {[llength $w] / 2}]
+    set out $w
+    for {set k 1} {$k < $m - 1} {incr k} {
+        lset out [expr {2*$k + 1}] [expr {0.25 * [lindex $w [expr {2*$k - 1}]] + 0.5 * [lindex $w [expr {2*$k + 1}]] + 0.25 * [lindex $w [expr {2*$k + 3}]]}]
+    }
+    return $out
+}
+
+# Indices of the greatest and the least sample, the first of equals
+proc fugue::interp::extreme_index {w} {
+    set ix 0
+    set in 0
+    set m [expr {[llength $w] / 2}]
+    for {set k 1} {$k < $m} {incr k} {
+        set i [lindex $w [expr {2*$k + 1}]]
+        if {$i > [lindex $w [expr {2*$ix + 1}]]} { set ix $k }
+        if {$i < [lindex $w [expr {2*$in + 1}]]} { set in $k }
+    }
+    return [list $ix $in]
+}
+
+# Greatest and least sample: {tmax imax tmin imin}
+proc fugue::interp::extremes {w} {
+    if {[llength $w] < 2} { fugue::fail "extremes of an empty waveform" }
+    lassign [extreme_index $w] ix in
+    return [concat [lrange $w [expr {2*$ix}] [expr {2*$ix + 1}]] [lrange $w [expr {2*$in}] [expr {2*$in + 1}]]]
+}
+
+# Sample farthest from the reduction KEEP, weighted by its span
+proc fugue::interp::farthest {w keep} {
+    set best -1
+    set bestd -1.0
+    foreach a [lrange $keep 0 end-1] b [lrange $keep 1 end] {
+        if {$b - $a < 2} { continue }
+        set ta [lindex $w [expr {2*$a}]]
+        set ia [lindex $w [expr {2*$a + 1}]]
+        set tb [lindex $w [expr {2*$b}]]
+        set ib [lindex $w [expr {2*$b + 1}]]
+        for {set k [expr {$a + 1}]} {$k < $b} {incr k} {
+            set tk [lindex $w [expr {2*$k}]]
+            set ik [lindex $w [expr {2*$k + 1}]]
+            set d [expr {abs($ik - ($ia + ($ib - $ia) * ($tk - $ta) / ($tb - $ta))) * ($tb - $ta)}]
+            if {$d > $bestd} { set bestd $d; set best $k }
+        }
+    }
+    return [list $best $bestd]
+}
+
+# Fit knot values on sample indices KEEP to waveform W
+# Knots in FIXED keep their samples (the ends are zero); the rest are the
+# least-squares fit of W by the piecewise-linear reduction, under the one
+# constraint that the reduction's charge is Q.
+proc fugue::interp::fit {w keep fixed q} {
+    set n [llength $keep]
+    set ts [lmap k $keep { lindex $w [expr {2*$k}] }]
+    set v [lmap k $keep { lindex $w [expr {2*$k + 1}] }]
+    lset v 0 0.0
+    lset v end 0.0
+
+    # mass matrix (tridiagonal), projections of W and charges of the hats
+    set diag [lrepeat $n 0.0]
+    set off [lrepeat $n 0.0]
+    set rhs [lrepeat $n 0.0]
+    set hat [lrepeat $n 0.0]
+    for {set s 0} {$s < $n - 1} {incr s} {
+        set a [lindex $keep $s]
+        set b [lindex $keep [expr {$s + 1}]]
+        set ta [lindex $ts $s]
+        set h [expr {[lindex $ts [expr {$s + 1}]] - $ta}]
+        lset diag $s [expr {[lindex $diag $s] + $h / 3.0}]
+        lset diag [expr {$s + 1}] [expr {[lindex $diag [expr {$s + 1}]] + $h / 3.0}]
+        lset off $s [expr {$h / 6.0}]
+        lset hat $s [expr {[lindex $hat $s] + $h / 2.0}]
+        lset hat [expr {$s + 1}] [expr {[lindex $hat [expr {$s + 1}]] + $h / 2.0}]
+
+        # exact integrals of W times the two hats over the segment
+        set pa 0.0
+        set pb 0.0
+        for {set k $a} {$k < $b} {incr k} {
+            set t1 [lindex $w [expr {2*$k}]]
+            set i1 [lindex $w [expr {2*$k + 1}]]
+            set t2 [lindex $w [expr {2*$k + 2}]]
+            set i2 [lindex $w [expr {2*$k + 3}]]
+            set d [expr {$t2 - $t1}]
+            set u1 [expr {($t1 - $ta) / $h}]
+            set u2 [expr {($t2 - $ta) / $h}]
+            set pb [expr {$pb + $d * ($i1 * $u1 / 3.0 + $i2 * $u2 / 3.0 + ($i1 * $u2 + $i2 * $u1) / 6.0)}]
+            set pa [expr {$pa + $d * ($i1 * (1 - $u1) / 3.0 + $i2 * (1 - $u2) / 3.0 + ($i1 * (1 - $u2) + $i2 * (1 - $u1)) / 6.0)}]
+        }
+        lset rhs $s [expr {[lindex $rhs $s] + $pa}]
+        lset rhs [expr {$s + 1}] [expr {[lindex $rhs [expr {$s + 1}]] + $pb}]
+    }
+
+    # free knots; the fixed ones move to the right-hand side
+    set free {}
+    set fpos [dict create]
+    for {set s 1} {$s < $n - 1} {incr s} {
+        if {[lindex $keep $s] ni $fixed} {
+            dict set fpos $s [llength $free]
+            lappend free $s
+        }
+    }
+    set qfix 0.0
+    for {set s 0} {$s < $n} {incr s} {
+        if {![dict exists $fpos $s]} { set qfix [expr {$qfix + [lindex $hat $s] * [lindex $v $s]}] }
+    }
+    if {![llength $free]} {
+        if {abs($qfix - $q) > 1e-9 * max(abs($q), 1e-30)} {
+            fugue::fail "cannot keep the charge of a waveform of [expr {[llength $w] / 2}] points"
+        }
+        return [interleave $ts $v]
+    }
+    set dd {}
+    set lo {}
+    set bb {}
+    set cc {}
+    foreach s $free {
+        set r [lindex $rhs $s]
+        foreach nb [list [expr {$s - 1}] [expr {$s + 1}]] {
+            if {![dict exists $fpos $nb]} {
+                set r [expr {$r - [lindex $off [expr {min($s, $nb)}]] * [lindex $v $nb]}]
+            }
+        }
+        lappend dd [lindex $diag $s]
+        lappend bb $r
+        lappend cc [lindex $hat $s]
+        set prev [expr {$s - 1}]
+        lappend lo [expr {[dict exists $fpos $prev] ? [lindex $off $prev] : 0.0}]
+    }
+
+    # minimise with the charge as a Lagrange condition: x = A^-1 b - mu A^-1 c
+    set xb [tridiag $lo $dd $bb]
+    set xc [tridiag $lo $dd $cc]
+    set num [expr {$qfix - $q}]
+    set den 0.0
+    foreach c $cc x $xb y $xc {
+        set num [expr {$num + $c * $x}]
+        set den [expr {$den + $c * $y}]
+    }
+    set mu [expr {$num / $den}]
+    foreach s $free x $xb y $xc {
+        lset v $s [expr {$x - $mu * $y}]
+    }
+    return [interleave $ts $v]
+}
+
+# Solve a symmetric tridiagonal system: LO (sub-diagonal, first unused), D, B
+proc fugue::interp::tridiag {lo d b} {
+    set n [llength $d]
+    set cp {}
+    set dp {}
+    for {set k 0} {$k < $n} {incr k} {
+        set a [expr {$k ? [lindex $lo $k] : 0.0}]
+        set c [expr {$k < $n - 1 ? [lindex $lo [expr {$k + 1}]] : 0.0}]
+        set den [expr {[lindex $d $k] - ($k ? $a * [lindex $cp end] : 0.0)}]
+        set bk [expr {([lindex $b $k] - ($k ? $a * [lindex $dp end] : 0.0)) / $den}]
+        lappend cp [expr {$c / $den}]
+        lappend dp $bk
+    }
+    set x [lrepeat $n 0.0]
+    lset x end [lindex $dp end]
+    for {set k [expr {$n - 2}]} {$k >= 0} {incr k -1} {
+        lset x $k [expr {[lindex $dp $k] - [lindex $cp $k] * [lindex $x [expr {$k + 1}]]}]
+    }
+    return $x
+}
+
+proc fugue::interp::interleave {ts vs} {
+    set out {}
+    foreach t $ts v $vs { lappend out $t $v }
+    return $out
+}
+
+# Blend waveforms on a normalised time axis
+# Time is measured from each pulse's extreme in units of its 10-90 % charge
+# width, so the blend's charge is the same weighted sum of the grid charges.
+# Every pulse is anchored on the extreme of the same sign, the sign whose
+# weighted extremes are larger, so that for weights in 0..1 the blend's
+# extreme of that sign lies between the grid pulses' extremes.
 proc fugue::interp::blend {waves ws} {
-    set t10 0.0
+    set up 0.0
+    set down 0.0
+    set ext {}
+    foreach w $waves k $ws {
+        set e [extremes $w]
+        lappend ext $e
+        set up [expr {$up + $k * max(0.0, [lindex $e 1])}]
+        set down [expr {$down - $k * min(0.0, [lindex $e 3])}]
+    }
+    set at [expr {$up >= $down ? 0 : 2}]
+    set tpk 0.0
     set wd 0.0
     set norm {}
     set taus {}
-    foreach w $waves k $ws {
+    foreach w $waves k $ws e $ext {
         lassign [width $w] a b
         set W [expr {$b - $a}]
-        set t10 [expr {$t10 + $k * $a}]
+        set p [lindex $e $at]
+        set tpk [expr {$tpk + $k * $p}]
         set wd [expr {$wd + $k * $W}]
         set g {}
         foreach {t i} $w {
-            set tau [expr {($t - $a) / $W}]
+            set tau [expr {($t - $p) / $W}]
             lappend g $tau [expr {$i * $W}]
             lappend taus $tau
         }
         lappend norm $g
     }
     if {$wd <= 0} { fugue::fail "interpolated pulse width is not positive ($wd s)" }
-    # one time per normalised instant: instants equal up to rounding merge
+
+    # merge instants equal up to rounding
     set merged {}
     foreach tau [lsort -real -unique $taus] {
         if {[llength $merged] && $tau - [lindex $merged end] <= 1e-9 * max(1.0, abs($tau))} { continue }
         lappend merged $tau
     }
-    set taus $merged
+
+    # blend the densities and map back
     set out {}
-    foreach tau $taus {
+    foreach tau $merged {
         set g 0.0
         foreach n $norm k $ws {
             set g [expr {$g + $k * [value_at $n $tau]}]
         }
-        lappend out [expr {$t10 + $wd * $tau}] [expr {$g / $wd}]
+        lappend out [expr {$tpk + $wd * $tau}] [expr {$g / $wd}]
     }
     return $out
 }

@@ -1,34 +1,19 @@
-# noise.tcl: fugue::cells and fugue::char_noise, the supply-noise macromodel
-# of each switching event (architecture, section 6, after the thesis
-# "Substrate Noise Analysis and Techniques for Mitigation in Mixed-Signal RF
-# Systems", chapter 6, section 6.4).
-#
-# Per event: I_VDD(t) (out of the ideal VDD source into the VDD pin) and
-# I_VSS(t) (out of the VSS pin into the ideal VSS source), less the state's
-# leakage, from the start of the input ramp (0.625 slew before its 50 %
-# crossing) until both are back at leakage, reduced to at most 24 points
-# that keep the charge exactly; Q_VDD, Q_VSS, peaks and their times.  Per
-# quiescent state: leakage, and R_VDD, R_VSS, C_D from an AC run.
-# Switching events are simulated at every (slew, load) of the kit grid of
-# their arc, non-switching ones at every slew with the smallest load.  The
-# centre of every grid cell (for non-switching events, of every slew
-# interval) is simulated too; where the grid's interpolation misses there,
-# the interval's midpoints join the grid, up to 13 points per axis.  An
-# event still missing is left out of the written model, with its error.
-# ASAP7 ties each body to its rail, so bulk injection is part of I_VDD/I_VSS.
+# Supply-noise macromodel
 
 namespace eval fugue::noise {
     variable wave_points 24
+    # more points only where a fitted point would pass the peak
+    variable wave_limit 64
     variable axis_limit 13
-    # charge bound of the locked event_charge row: 5 % or 0.1 fC
+    # charge bound: 5 % or 0.1 fC
     variable bound_pct 0.05
     variable bound_abs 0.1e-15
-    # centre check: a miss is more than half of the bound
+    variable peak_abs 1e-6
+    # centre miss: over half the bound
     variable centre_share 0.5
     variable t0 30e-12
     variable ac_freq 1e9
-    # a point not back at leakage is run again with its tail doubled, at most
-    # this many times (a count, not a time)
+    # settling reruns, a count
     variable settle_retries 2
     variable bulk_sentence "Bulk injection is folded into I_VDD and I_VSS: ASAP7 ties each transistor body to its rail (the netlist's fourth terminal is VDD or VSS), so body current is part of the rail currents."
 }
@@ -63,7 +48,7 @@ proc fugue::noise::cells {} {
 
 # ---- times and grids -----------------------------------------------------
 
-# Full ramp of an input whose 10-90 % time (kit slew thresholds) is SLEW.
+# Full ramp time of a 10-90 % slew
 proc fugue::noise::ramp {slew} {
     set h [fugue::kitinfo header]
     set lo [dict get $h slew_lower_threshold_pct_rise]
@@ -71,8 +56,7 @@ proc fugue::noise::ramp {slew} {
     return [expr {$slew / (($hi - $lo) / 100.0)}]
 }
 
-# Transient end: the ramp, then a tail for the output to settle, doubled by
-# STRETCH for a point that was not back at leakage (see simulate).
+# Transient end, tail stretched on a rerun
 proc fugue::noise::tstop {tr cl {stretch 1}} {
     variable t0
     return [expr {$t0 + 1.5 * $tr + $stretch * (200e-12 + 30e-12 * ($cl / 1e-15))}]
@@ -82,7 +66,7 @@ proc fugue::noise::maxstep {tr} {
     return [expr {max(0.2e-12, min(2e-12, $tr / 10.0))}]
 }
 
-# Kit grid of CELL's arc PIN -> OUT for output edge EDGE: {slews loads} in SI.
+# Kit delay grid of an arc, in SI
 proc fugue::noise::kit_grid {cell pin out edge} {
     set kc [fugue::kitdb::cell $cell]
     set h [fugue::kitinfo header]
@@ -102,9 +86,7 @@ proc fugue::noise::kit_grid {cell pin out edge} {
     fugue::fail "cell $cell: the kit Liberty has no $kind table for $pin -> $out"
 }
 
-# Kit slews for a non-switching event on PIN (the pin's internal_power
-# index_1, else the cell's delay index_1) and the smallest load of the
-# output's delay grid.
+# Kit slews and smallest load, non-switching event
 proc fugue::noise::kit_slews {cell pin} {
     set kc [fugue::kitdb::cell $cell]
     set h [fugue::kitinfo header]
@@ -130,8 +112,7 @@ proc fugue::noise::kit_slews {cell pin} {
     return [list $s [expr {[lindex [lsort -real $loads] 0] * $cs}]]
 }
 
-# The kit grid of event EV of CELL: {slews loads}; a non-switching event
-# has the slews of its pin and the one smallest load.
+# Kit grid of an event
 proc fugue::noise::kit_axes {cell ev} {
     if {[dict get $ev switching]} {
         return [kit_grid $cell [dict get $ev pin] [dict get $ev out] [dict get $ev out_edge]]
@@ -142,8 +123,7 @@ proc fugue::noise::kit_axes {cell ev} {
 
 # ---- decks ---------------------------------------------------------------
 
-# Deck head for template TMPL of CELL.  OPT: header (lines), netlist (path
-# as included from the run folder), options (extra .option words).
+# Deck head of a template
 proc fugue::noise::head {tmpl cell opt} {
     set c [fugue::catalogue::get $cell]
     set ni [fugue::netlist::of $cell]
@@ -178,17 +158,16 @@ proc fugue::noise::head {tmpl cell opt} {
     return [list [fugue::deck::fill $circ $fields] $point]
 }
 
-# Default deck options for characterisation: kit header, netlist relative
-# to the run folders (build/run/wK -> ../../netlists/...), so that a copy of
-# the project hits the same cache keys.
+# Characterisation deck options
+# The netlist is included relative to the run folder, so a copy of the
+# project (signoff's fault copies) hits the same cache keys.
 proc fugue::noise::char_opt {cell} {
     set np [dict get [fugue::netlist::of $cell] path]
     set rel [fugue::util::relpath $np [file join [fugue::ngspice::rundir] w0]]
     return [dict create header [fugue::deck::header] netlist $rel options ""]
 }
 
-# alterparam values for the inputs (levels before/after) and the nets of
-# state BEFORE, for an edge on PIN (or none).
+# Input and net levels of a state
 proc fugue::noise::level_params {cell before after} {
     set vdd [fugue::kitinfo vdd]
     set c [fugue::catalogue::get $cell]
@@ -206,8 +185,7 @@ proc fugue::noise::level_params {cell before after} {
     return $v
 }
 
-# Measure lines of the nets and outputs at time AT (state checks), and the
-# keys they print.  Each catalogued net is read at its first node.
+# Level measures of nets and outputs
 proc fugue::noise::level_measures {cell at mode} {
     set c [fugue::catalogue::get $cell]
     set ni [fugue::netlist::of $cell]
@@ -230,7 +208,7 @@ proc fugue::noise::level_measures {cell at mode} {
     return [list [join $lines \n] $keys]
 }
 
-# Check printed levels VALS against state S; returns "" or a message.
+# Compare levels with a state
 proc fugue::noise::check_levels {cell s vals} {
     set vdd [fugue::kitinfo vdd]
     set bad {}
@@ -247,11 +225,7 @@ proc fugue::noise::check_levels {cell s vals} {
 
 # ---- quiescent states: leakage, parasitics, the supply step ----------------
 
-# Run one point of template part POINT per quiescent state of CELL, on deck
-# head HEAD: inputs and nets at the state's levels, the outputs loaded by
-# the grid's smallest load, the block filled with FIELDS; the point must
-# print KEYS.  WHAT names the runs in messages.  Returns a list of
-# {state values}, in the catalogue's order of states.
+# Run one point per quiescent state
 proc fugue::noise::per_state {cell head point fields keys what} {
     lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
     set pts {}
@@ -270,8 +244,7 @@ proc fugue::noise::per_state {cell head point fields keys what} {
     return $out
 }
 
-# Leakage of each state as the events see it (held start, 100-200 ps), and
-# the check that the catalogue's state holds.
+# Leakage and state check, held start
 proc fugue::noise::states {cell opt} {
     lassign [head state $cell $opt] h point
     lassign [level_measures $cell 190e-12 tran] mlines mkeys
@@ -289,7 +262,7 @@ proc fugue::noise::states {cell opt} {
     return $out
 }
 
-# R and C of a series R-C with admittance RE + j IM at angular frequency W.
+# Series R and C of an admittance
 proc fugue::noise::series_rc {re im w what} {
     set d [expr {$re * $re + $im * $im}]
     if {$d <= 0} { fugue::fail "$what: zero admittance" }
@@ -299,7 +272,7 @@ proc fugue::noise::series_rc {re im w what} {
     return [list $zr [expr {-1.0 / ($w * $zi)}]]
 }
 
-# R_VDD, R_VSS, C_D per state from an AC run, and the state's DC leakage.
+# AC parasitics and DC leakage per state
 proc fugue::noise::parasitics {cell opt} {
     variable ac_freq
     lassign [head noise_ac $cell $opt] h point
@@ -320,7 +293,7 @@ proc fugue::noise::parasitics {cell opt} {
     return $out
 }
 
-# Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin.
+# Supply step: second C_D and R_VDD
 proc fugue::noise::cd_check {cell opt {dv 0.01}} {
     lassign [head supply_step $cell $opt] h point
     set h [fugue::deck::fill $h [dict create dv [fugue::util::num $dv]]]
@@ -330,7 +303,7 @@ proc fugue::noise::cd_check {cell opt {dv 0.01}} {
         lassign $r s v label
         set q [dict get $v q]
         set c [expr {$q / $dv}]
-        # mean time of the charging current after the ramp's middle
+        # Elmore time of the charging current
         set tau [expr {[dict get $v m1] / $q}]
         dict set out [fugue::catalogue::state_name $cell $s] [dict create cd $c r [expr {$tau / $c}]]
     }
@@ -339,7 +312,7 @@ proc fugue::noise::cd_check {cell opt {dv 0.01}} {
 
 # ---- event transients ------------------------------------------------------
 
-# The control block of one event point, and its keys.
+# Control block of one event point
 proc fugue::noise::event_block {cell point ev slew load {stretch 1}} {
     set c [fugue::catalogue::get $cell]
     variable t0
@@ -364,31 +337,19 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1}} {
     return [list $block $keys $tr $ts]
 }
 
-# Rail currents of one run, less leakage LB (before the input's 50 %
-# crossing) and LA (after), from the start of the input ramp T0 to the
-# transient's end.  ROWS: {t ivdd ivss}.  The transient must be long enough
-# for both currents to be back at leakage: within max(1 % of the rail's
-# peak, 200 nA) of it for the last tenth of the transient at least (some
-# events leave a floating stack node that relaxes for nanoseconds, carrying
-# tens of nA; that tail stays in the window, which runs to the transient's
-# end).  Returns a dict: qvdd qvss (window charges), wvdd wvss (reduced
-# waveforms, time from the input's 50 % crossing), peaks and their times,
-# settled (time the currents came back), qwhole_vdd/vss (from time 0).
+# Rail currents of one run, less leakage
+# Some events leave a floating stack node that relaxes for nanoseconds at
+# tens of nA, so the window runs to the transient's end and only its last
+# tenth must be within max(1 % of peak, 200 nA) of leakage.
 proc fugue::noise::process {rows t0 tr tstop lb la what} {
     variable wave_points
+    variable wave_limit
     set t50 [expr {$t0 + $tr / 2.0}]
     set out [dict create t50 $t50 tstop $tstop]
     set ends {}
-    set waves {}
-    foreach rail {vdd vss} col {1 2} lbv [list [lindex $lb 0] [lindex $lb 1]] lav [list [lindex $la 0] [lindex $la 1]] {
-        set w {}
-        foreach r $rows {
-            set t [lindex $r 0]
-            set i [expr {[lindex $r $col] - ($t < $t50 ? $lbv : $lav)}]
-            lappend w $t $i
-        }
+    set waves [rails $rows $t50 $lb $la]
+    foreach rail {vdd vss} w $waves {
         dict set out qwhole_$rail [fugue::interp::charge $w]
-        lappend waves $w
         set pk 0.0
         set tpk $t0
         foreach {t i} $w {
@@ -409,12 +370,12 @@ proc fugue::noise::process {rows t0 tr tstop lb la what} {
         fugue::fail "$what: the rail currents are not back at leakage before the transient's end ([format %.1f [expr {$te*1e12}]] ps of [format %.1f [expr {$tstop*1e12}]] ps)"
     }
     foreach rail {vdd vss} w $waves {
-        set win [list $t0 [fugue::interp::value_at $w $t0]]
-        foreach {t i} $w {
-            if {$t > $t0} { lappend win $t $i }
-        }
+        set win [window $w $t0]
+        lassign [fugue::interp::extremes $win] tmax imax tmin imin
+        dict set out max_$rail $imax
+        dict set out min_$rail $imin
         set q [fugue::interp::charge $win]
-        set red [fugue::interp::reduce $win $wave_points]
+        set red [fugue::interp::reduce $win $wave_points $wave_limit]
         set rel {}
         foreach {t i} $red { lappend rel [expr {$t - $t50}] $i }
         dict set out q$rail $q
@@ -423,10 +384,32 @@ proc fugue::noise::process {rows t0 tr tstop lb la what} {
     return $out
 }
 
-# Simulate event points PTS (list of {cell ename slew load}) of all cells in
-# one pool run.  Returns a dict "cell ename slew load" -> processed point.
-# A point whose currents are not back at leakage by the transient's end is
-# run again with the settling tail doubled, at most settle_retries times.
+# Rail currents less leakage, before and after the 50 % crossing
+proc fugue::noise::rails {rows t50 lb la} {
+    set out {}
+    foreach col {1 2} lbv $lb lav $la {
+        set w {}
+        foreach r $rows {
+            set t [lindex $r 0]
+            lappend w $t [expr {[lindex $r $col] - ($t < $t50 ? $lbv : $lav)}]
+        }
+        lappend out $w
+    }
+    return $out
+}
+
+# Waveform from time T0 on
+# A sample within rounding of T0 is the same instant and is dropped.
+proc fugue::noise::window {w t0} {
+    set win [list $t0 [fugue::interp::value_at $w $t0]]
+    foreach {t i} $w {
+        if {$t - $t0 > 1e-9 * abs($t0)} { lappend win $t $i }
+    }
+    return $win
+}
+
+# Simulate event points in one pool run
+# A point not back at leakage is run again with its tail doubled.
 proc fugue::noise::simulate {pts opts ctx} {
     variable settle_retries
     set out [dict create]
@@ -470,7 +453,7 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
         set r [lindex $res $j $k]
         set ev [dict get $ctx $cell events $en]
         set label [dict get [lindex [dict get [lindex $jobs $j] points] $k] label]
-        # the event does what the catalogue says: outputs before and after
+        # check outputs before and after
         set vdd [fugue::kitinfo vdd]
         dict for {pin lv} [fugue::catalogue::outputs_of $cell [dict get $ev before]] {
             set v0 [dict get $r values ${pin}_0]
@@ -495,14 +478,21 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
     return [list $out $again]
 }
 
-# Charge bound at Q.
+# Charge bound
 proc fugue::noise::bound {q} {
     variable bound_pct
     variable bound_abs
     return [expr {max($bound_pct * abs($q), $bound_abs)}]
 }
 
-# Centres of the grid cells of axes S x L (non-switching: L has one point).
+# Peak bound: 5 % or 1 uA
+proc fugue::noise::peak_bound {i} {
+    variable bound_pct
+    variable peak_abs
+    return [expr {max($bound_pct * abs($i), $peak_abs)}]
+}
+
+# Grid-cell centres
 proc fugue::noise::centres {s l} {
     set out {}
     foreach a [lrange $s 0 end-1] b [lrange $s 1 end] {
@@ -520,7 +510,7 @@ proc fugue::noise::centres {s l} {
     return $out
 }
 
-# Table of figure KEY over the grid of event record E from simulated POINTS.
+# Table of one figure over an event grid
 proc fugue::noise::table {cell en e points key} {
     set tab {}
     foreach s [dict get $e slews] {
@@ -554,8 +544,7 @@ proc fugue::char_noise {args} {
     return $ctx
 }
 
-# The characterisation proper (also used by tests and the bench with their
-# own deck options OPTS: cell -> {header netlist options}).
+# Characterise the cells' events
 proc fugue::noise::characterise {cells opts} {
     variable axis_limit
     variable centre_share
@@ -575,7 +564,7 @@ proc fugue::noise::characterise {cells opts} {
             dict set ctx $cell cd_step [cd_check $cell [dict get $opts $cell]]
         }
     }
-    # events and their grids
+    # set up event grids
     foreach cell $cells {
         foreach ev [fugue::catalogue::events $cell] {
             set en [dict get $ev name]
@@ -593,7 +582,7 @@ proc fugue::noise::characterise {cells opts} {
     set round 0
     while {1} {
         incr round
-        # points to simulate: grid and centres of every open event
+        # collect grid and centre points
         set need {}
         foreach cell $cells {
             dict for {en e} [dict get $ctx $cell events] {
@@ -615,7 +604,7 @@ proc fugue::noise::characterise {cells opts} {
         fugue::stage "noise events round $round ($nneed points)" {
             set points [dict merge $points [simulate $need $opts $ctx]]
         }
-        # check each open event at its centres
+        # check open events at their centres
         foreach cell $cells {
             dict for {en e} [dict get $ctx $cell events] {
                 if {[dict get $e status] ne "open"} { continue }
@@ -663,7 +652,7 @@ proc fugue::noise::characterise {cells opts} {
             }
         }
     }
-    # keep the simulated grid of each event
+    # keep each simulated grid
     foreach cell $cells {
         dict for {en e} [dict get $ctx $cell events] {
             set grid {}
@@ -679,8 +668,7 @@ proc fugue::noise::characterise {cells opts} {
     return $ctx
 }
 
-# Axis AX with the midpoints of the missing intervals MISS ({ratio index}
-# pairs) added, worst first, up to the axis limit.
+# Add midpoints of missing intervals, worst first
 proc fugue::noise::grow {ax miss} {
     variable axis_limit
     set best [dict create]
@@ -698,7 +686,7 @@ proc fugue::noise::grow {ax miss} {
     return [lsort -real -unique $new]
 }
 
-# Own-key rows for the events left out, with their measured worst error.
+# Left-out rows with their errors
 proc fugue::noise::left_out_rows {ctx} {
     set out {}
     dict for {cell c} $ctx {
@@ -713,7 +701,7 @@ proc fugue::noise::left_out_rows {ctx} {
     return $out
 }
 
-# Write the left-out set (one key per line) to PATH.
+# Write the left-out keys
 proc fugue::noise::write_left_out {ctx path} {
     set keys {}
     foreach r [left_out_rows $ctx] { lappend keys [lindex $r 0] }
@@ -722,9 +710,7 @@ proc fugue::noise::write_left_out {ctx path} {
 
 # ---- playback: the model read back from Liberty, as a SPICE subcircuit ------
 
-# Waveforms of event EV (as read by fugue::libwrite::read_noise) at (SLEW,
-# LOAD): interpolated on the event's grid (time normalised by each pulse's
-# 10-90 % charge width).  Returns {wvdd wvss outside}.
+# Interpolated waveforms of an event
 proc fugue::noise::model_at {ev slew load} {
     set s [dict get $ev slews]
     set l [dict get $ev loads]
@@ -746,10 +732,7 @@ proc fugue::noise::model_at {ev slew load} {
     return $out
 }
 
-# SPICE subcircuit NAME (ports VDD VSS) of one event instance: R_VDD from
-# VDD to p, R_VSS from VSS to n, C_D from p to n, I_VDD drawn from p to the
-# reference node 0, I_VSS driven from 0 into n; TREF is the time of the
-# input's 50 % crossing.  PAR: dict rvdd rvss cd (the state before the event).
+# Playback subcircuit of one event instance
 proc fugue::noise::subckt {name par wvdd wvss tref} {
     set L [list ".subckt $name VDD VSS"]
     lappend L "rvdd VDD p [fugue::util::num [dict get $par rvdd]]"

@@ -1,15 +1,8 @@
-# report.tcl: markdown reports (architecture, section 2).  Each report says
-# that it is generated, by what, and names the run that made its figures:
-# the command, the date and the commit.
-#
-# The characterisation writes a summary (no waveforms) next to the Liberty;
-# the noise report reads it together with signoff's report.json and the
-# bench's rows, after `signoff run signoff/noise.toml`.
+# Markdown reports
 
 namespace eval fugue::report {}
 
-# A line naming the run: command, UTC date, commit (with '+changes' when the
-# work tree differs from it).
+# Line naming the run
 proc fugue::report::run_line {command} {
     set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set commit "no git commit"
@@ -22,8 +15,7 @@ proc fugue::report::run_line {command} {
     return "`$command`, $date, commit $commit"
 }
 
-# Summary of a noise characterisation CTX (no waveforms) to PATH, with the
-# stages' CPU, wall and runs.
+# Save the characterisation summary, without waveforms
 proc fugue::report::save_summary {ctx path} {
     set sum [dict create kit [fugue::kitinfo] stages [fugue::stages] cells {}]
     dict unset sum kit header
@@ -43,6 +35,10 @@ proc fugue::report::save_summary {ctx path} {
             dict set ev qvdd_range [list [tcl::mathfunc::min {*}$qv] [tcl::mathfunc::max {*}$qv]]
             dict set ev qvss_range [list [tcl::mathfunc::min {*}$qs] [tcl::mathfunc::max {*}$qs]]
             dict set ev peak $pk
+            dict set ev wave_points [lmap {k p} [dict get $e grid] {
+                list [expr {[llength [dict get $p wvdd]] / 2}] [expr {[llength [dict get $p wvss]] / 2}]
+            }]
+            dict set ev wave_points [concat {*}[dict get $ev wave_points]]
             dict set cs events $en $ev
         }
         dict set sum cells $cell $cs
@@ -52,8 +48,7 @@ proc fugue::report::save_summary {ctx path} {
 
 proc fugue::report::f {x scale {fmt %.3g}} { return [format $fmt [expr {$x * $scale}]] }
 
-# The noise report: SUMMARY (save_summary's file), signoff's REPORT_JSON and
-# the bench's TSV rows; writes markdown to OUT.
+# Write the noise report
 proc fugue::report::noise {summary report_json tsv out command} {
     package require json
     set sum [fugue::util::read_file $summary]
@@ -77,19 +72,28 @@ proc fugue::report::noise {summary report_json tsv out command} {
     foreach it [dict get $js checks spec items] {
         lappend L "- [dict get $it name]: [dict get $it status], [dict get $it text]"
     }
-    # worst row of the bench
-    set rows [lrange [split [string trim [fugue::util::read_file $tsv]] \n] 1 end]
-    if {[llength $rows]} {
-        set worst [lindex [fugue::util::worst [lmap r $rows {
-            set f [split $r \t]
-            list [lindex $f 7] $f
-        }]] 1]
-        lassign $worst c e s l rail qt qm r
-        lappend L ""
-        lappend L "Worst charge error of the bench noise_unseen: $r of the bound, $c $e, $rail rail, slew $s ps, load $l fF:"
-        lappend L "transistor $qt fC, played-back model $qm fC ([llength $rows] rows: every written event, both rails, seven unseen points each)."
-    }
+    # worst rows of the bench
+    set rows [bench_rows $tsv]
+    lassign [lindex [fugue::util::worst [lmap f $rows { list [lindex $f 7] $f }]] 1] c e s l rail qt qm r
     lappend L ""
+    lappend L "Worst charge error of the bench noise_unseen: $r of the bound, $c $e, $rail rail, slew $s ps, load $l fF:"
+    lappend L "transistor $qt fC, played-back model $qm fC ([llength $rows] rows: every written event, both rails, seven unseen points each)."
+    lappend L ""
+    lappend L "## Peak current"
+    lappend L ""
+    lappend L "The bench also compares the current of the model's source with the transistor run at the same unseen points, against a bound of 5 % or 1 uA, whichever is larger."
+    lappend L "These figures are the project's own, not rows of the locked specification, and signoff does not judge them; while one is above 1 it stands on signoff/pending as miss:noise/peak_current."
+    lappend L ""
+    lappend L "| figure | worst, of the bound | where | transistor uA | model uA |"
+    lappend L "|---|---|---|---|---|"
+    lassign [lindex [fugue::util::worst [lmap f $rows { list [lindex $f 12] $f }]] 1] c e s l rail qt qm r mxt mxm mnt mnm pr er
+    lappend L "| peak_ratio_worst: the sample of largest magnitude | $pr | $c $e, $rail, $s ps, $l fF | [expr {abs($mxt) >= abs($mnt) ? $mxt : $mnt}] | [expr {abs($mxm) >= abs($mnm) ? $mxm : $mnm}] |"
+    lassign [lindex [fugue::util::worst [lmap f $rows { list [lindex $f 13] $f }]] 1] c e s l rail qt qm r mxt mxm mnt mnm pr er
+    lappend L "| extremes_ratio_worst: the greatest and the least current | $er | $c $e, $rail, $s ps, $l fF | $mxt; $mnt | $mxm; $mnm |"
+    set ratios [lsort -real [lmap f $rows { lindex $f 12 }]]
+    lappend L ""
+    lappend L "Median peak error: [lindex $ratios [expr {[llength $ratios] / 2}]] of the bound."
+    lappend L "Waveforms written with more than [set fugue::noise::wave_points] points: [waves_over $sum]."
     lappend L "## Events"
     lappend L ""
     lappend L "An event is an input edge in one state of the other inputs and the stored value, whether or not the output switches (fugue/catalogue.tcl)."
@@ -132,11 +136,12 @@ proc fugue::report::noise {summary report_json tsv out command} {
     lappend L "## Definitions"
     lappend L ""
     lappend L "- I_VDD(t): current out of the ideal VDD source into the VDD pin; I_VSS(t): current out of the VSS pin into the ideal VSS source; both less the state's leakage (the state's DC current, before the input's 50 % crossing that of the state before the event, after it that of the state after)."
-    lappend L "- The waveform runs from the start of the input ramp (0.625 slew before its 50 % crossing) to the transient's end, which lies after both currents are back within max(1 % of their peak, 200 nA) of leakage; it is reduced to at most 24 points that keep its trapezoid charge exactly. Liberty's reference_time is the input's 50 % crossing."
+    lappend L "- Interpolation between grid points: each waveform's time is measured from its extreme, of the sign whose weighted extremes are larger, in units of its 10-90 % charge width; the charge densities are blended with the bilinear weights and mapped back, so the interpolated charge is the bilinear interpolation of the grid charges."
+    lappend L "- The waveform runs from the start of the input ramp (0.625 slew before its 50 % crossing) to the transient's end, which lies after both currents are back within max(1 % of their peak, 200 nA) of leakage; it is reduced to $fugue::noise::wave_points points (more where a fitted point would pass an extreme, at most $fugue::noise::wave_limit). The ends are set to zero, the greatest and the least sample and their neighbours are kept as simulated, the other points are placed where the filtered waveform bends most and take the least-squares fit of the waveform under the condition that the trapezoid charge is kept exactly. Liberty's reference_time is the input's 50 % crossing."
     lappend L "- Leakage written (leakage_current, first figure of each leakage column): the supply currents of the state's DC operating point, from the AC deck (its nets from a held .ic transient copied into .nodeset; every catalogued net and the output checked at its level)."
     lappend L "- Current subtracted from the events (second figure): the supply currents of the state started from its levels by .ic (held for the initial solution), averaged over 100-200 ps, the same start as the event transients. It differs from the DC figure where a floating node of a transistor stack has not settled in 200 ps (it relaxes over nanoseconds and longer); 0.1 nA of difference over a 1 ns window is 1e-4 fC, below a thousandth of the charge bound's 0.1 fC floor."
     lappend L "- R_VDD, R_VSS, C_D (model: VDD - R_VDD - p, C_D from p to n, n - R_VSS - VSS; I_VDD from p to the reference, I_VSS from the reference into n): from AC runs at 1 GHz of each quiescent state, inputs held by ideal sources, the output loaded by the grid's smallest load, the operating point that state (its nets from a held .ic transient copied into .nodeset, then checked). With the VDD pin driven and everything else at AC ground, Z = 1/Y gives R_VDD = Re Z and C_D = -1/(2 pi f Im Z); with the VSS pin driven, R_VSS = Re Z the same way."
-    lappend L "- Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin in 1 ps, inputs held; the charge drawn from VDD over 300 ps, less the leakage before the step, over 10 mV is C_D (column 'C_D fF (10 mV step)'); the mean time of that current after the ramp's middle, over that C_D, is R_VDD (the Elmore resistance, second figure of 'R_VDD ohm'). R_VSS is the same kind of figure, checked through R_VDD."
+    lappend L "- Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin in 1 ps, inputs held; the charge drawn from VDD over 300 ps, less the leakage before the step, over 10 mV is C_D (column 'C_D fF (10 mV step)'); the mean time of that current after the ramp's middle, over that C_D, is R_VDD (the Elmore resistance, second figure of 'R_VDD ohm'). R_VSS has no second simulation; it comes from the same AC runs as R_VDD."
     lappend L "- Second simulation of the written leakage: a second operating point started from the catalogue's levels alone (tests/cd_step.test, leakage-op-second-start)."
     lappend L "- Not in this report: the hand calculation of R and C on INVx1 named in the plan (section 6); INVx1 is not built yet (signoff/pending, unbuilt:cell/INVx1_ASAP7_75t_R)."
     lappend L ""
@@ -152,7 +157,41 @@ proc fugue::report::noise {summary report_json tsv out command} {
     fugue::util::write_file $out "[join $L \n]\n"
 }
 
-# Bench report: cold and warm stage tables (from save_summary files).
+# Rows of the bench's TSV, each checked
+proc fugue::report::bench_rows {tsv} {
+    set lines [split [string trim [fugue::util::read_file $tsv]] \n]
+    set rows {}
+    set n 1
+    foreach r [lrange $lines 1 end] {
+        incr n
+        set f [split $r \t]
+        if {[llength $f] != 14} { fugue::fail "$tsv:$n: [llength $f] fields, not 14" }
+        foreach x [lrange $f 2 3] { fugue::util::number $x "$tsv:$n" }
+        foreach x [lrange $f 5 end] { fugue::util::number $x "$tsv:$n" }
+        lappend rows $f
+    }
+    if {![llength $rows]} { fugue::fail "$tsv: no bench rows" }
+    return $rows
+}
+
+# Count of written waveforms over the point count, and the most points
+proc fugue::report::waves_over {sum} {
+    set over 0
+    set all 0
+    set most 0
+    dict for {cell c} [dict get $sum cells] {
+        dict for {en e} [dict get $c events] {
+            foreach n [dict get $e wave_points] {
+                incr all
+                if {$n > $fugue::noise::wave_points} { incr over }
+                set most [expr {max($most, $n)}]
+            }
+        }
+    }
+    return "$over of $all (the most has $most points)"
+}
+
+# Write the speed report
 proc fugue::report::bench {cold warm out command} {
     set c [fugue::util::read_file $cold]
     set w [fugue::util::read_file $warm]
@@ -176,7 +215,7 @@ proc fugue::report::bench {cold warm out command} {
     lappend L "| all | $rc | [format %.1f $tc] | [format %.1f $tw] | $rw | [format %.1f $wc] | [format %.1f $ww] |"
     lappend L ""
     lappend L "Cold / warm: CPU [format %.1f [expr {$tc / max($wc, 0.01)}]] times, wall [format %.1f [expr {$tw / max($ww, 0.01)}]] times."
-    lappend L "Target (issue): the two flops cold within 10 CPU minutes: [expr {$tc <= 600 ? "met" : "missed"}] ([format %.0f $tc] CPU s); warm with zero ngspice runs: [expr {$rw == 0 ? "met" : "missed"}] ($rw runs)."
+    lappend L "Target: the two flops cold within 10 CPU minutes: [expr {$tc <= 600 ? "met" : "missed"}] ([format %.0f $tc] CPU s); warm with zero ngspice runs: [expr {$rw == 0 ? "met" : "missed"}] ($rw runs)."
     lappend L "On 2 cores (CI) the cold wall time is about CPU s / 2 = [format %.0f [expr {$tc / 2}]] s."
     fugue::util::write_file $out "[join $L \n]\n"
 }

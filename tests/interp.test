@@ -1,13 +1,8 @@
-# interp.test: fugue/interp.tcl against hand calculations: bilinear and 1-D
-# table look-up (inside, in the last interval, on the grid, and extrapolated
-# with the flag), and the waveform operations of the noise model: blend
-# (charge kept for 2 and 4 waveforms), reduce (charge kept, at most N points,
-# zero ends) and width (10-90 % charge times of a known triangle).
+# Interpolation tests
 
 source [file join [file dirname [info script]] common.tcl]
 
-# A table whose four corners differ in every cell, and whose values are not
-# bilinear in x and y (so a wrong interval or weight shows).
+# Test table, not bilinear in x and y so that a wrong interval or weight shows
 #          y = 10  20  40
 #   x = 1:     1   2   5
 #   x = 2:     3   7   8
@@ -16,6 +11,7 @@ set XS {1 2 4}
 set YS {10 20 40}
 set TAB {{1 2 5} {3 7 8} {6 9 20}}
 
+# look up (x, y) in the test table
 proc at {x y} {
     lassign [fugue::interp::bilinear $::XS $::YS $::TAB $x $y] v out
     return [list [format %.12g $v] $out]
@@ -74,15 +70,15 @@ test interp-1d-along-y {a one-point x axis gives 1-D interpolation along y} -bod
     set r
 } -result {3.5 0 1.5 0 6.5 1}
 
-# ---- waveforms ------------------------------------------------------------
+# Waveform operations
 
-# Made-up pulses (s, A), zero at both ends, of different shapes and times;
-# W4 has a reverse dip, as a rail current may have.
+# made-up pulses (s, A), W4 with a reverse dip
 set W1 {0 0 5e-12 40e-6 12e-12 10e-6 30e-12 0}
 set W2 {2e-12 0 9e-12 70e-6 20e-12 0}
 set W3 {-5e-12 0 0 20e-6 3e-12 25e-6 25e-12 0}
 set W4 {0 0 1e-12 -5e-6 4e-12 30e-6 40e-12 0}
 
+# check that a blend keeps the weighted sum of charges
 proc blend_check {waves ws} {
     set b [fugue::interp::blend $waves $ws]
     set want 0.0
@@ -91,8 +87,7 @@ proc blend_check {waves ws} {
     return [list [::t::near $got $want 1e-9] [expr {$want != 0.0}]]
 }
 
-# Times of a waveform strictly rise (interp.tcl: "a waveform is a flat list
-# {t0 i0 t1 i1 ...} with rising t"; Liberty's index_3 must rise too).
+# check that times strictly rise, as Liberty's index_3 must
 proc rising {w} {
     for {set k 2} {$k < [llength $w]} {incr k 2} {
         if {[lindex $w $k] <= [lindex $w [expr {$k - 2}]]} {
@@ -114,9 +109,9 @@ test interp-blend-four-extrapolating-keeps-charge {negative weights (extrapolati
     blend_check [list $W1 $W2 $W3 $W4] {-0.25 0.75 0.75 -0.25}
 } -result {1 1}
 
-# W2S and W2T are W2 1.1 ps and 1.7 ps later and lower: the same shape, so
-# every normalised time of one equals one of W2's up to rounding, as for
-# neighbouring grid points of one event.
+# W2S and W2T are W2 moved 1.1 ps and 1.7 ps later and lowered.  Their
+# normalised times equal W2's up to rounding, as on neighbouring grid points
+# of one event.
 set W2S {3.1e-12 0 10.1e-12 50e-6 21.1e-12 0}
 set W2T {3.7e-12 0 10.7e-12 50e-6 21.7e-12 0}
 
@@ -127,8 +122,7 @@ test interp-blend-times-rise {blended waveforms keep strictly rising time, also 
         [rising [fugue::interp::blend [list $W2 $W2T] {0.3 0.7}]]
 } -result {ok ok ok ok}
 
-# A long sampled pulse: double exponential plus a leakage residue, so its
-# ends are not zero.
+# double exponential on a leakage floor, ends not zero
 proc long_pulse {} {
     set w {}
     for {set k 0} {$k < 300} {incr k} {
@@ -138,10 +132,11 @@ proc long_pulse {} {
     return $w
 }
 
+# check count, zero ends, charge, samples and kept end times of a reduction
 proc reduce_check {w n} {
     set r [fugue::interp::reduce $w $n]
     set m [expr {[llength $r] / 2}]
-    # times are samples of W, in order, first and last kept
+    # knots at sample times of W, in order
     set times {}
     foreach {t i} $w { lappend times $t }
     set subset 1
@@ -159,7 +154,7 @@ proc reduce_check {w n} {
         [expr {[lindex $r 0] == [lindex $w 0] && [lindex $r end-1] == [lindex $w end-1]}]]
 }
 
-test interp-reduce-long-pulse {300 samples to at most 24 points: zero ends, charge kept exactly, samples of the input} -body {
+test interp-reduce-long-pulse {300 samples to at most 24 points: zero ends, charge kept exactly, knots at input sample times} -body {
     reduce_check [long_pulse] 24
 } -result {1 1 1 1 1}
 
@@ -167,13 +162,14 @@ test interp-reduce-point-count {the reduction of a long pulse has exactly N poin
     expr {[llength [fugue::interp::reduce [long_pulse] 24]] / 2}
 } -result 24
 
-test interp-reduce-short-waveform {a waveform of fewer than N points keeps its points, ends set to zero, charge kept} -body {
+test interp-reduce-short-waveform {a waveform of fewer than N points keeps its sample times, ends set to zero, charge kept} -body {
     set w {0 3e-6 1e-12 20e-6 4e-12 12e-6 9e-12 1e-6}
     list {*}[reduce_check $w 24] [expr {[llength [fugue::interp::reduce $w 24]] / 2}]
 } -result {1 1 1 1 1 4}
 
-# Triangle 0 -> 1 A at t = 1 s -> 0 at t = 3 s; charge 1.5 C.  Running
-# charge: t^2/2 while rising (0.5 at t = 1), 1.5 - (3-t)^2/4 while falling.
+# Triangle 0 -> 1 A at t = 1 s -> 0 at t = 3 s, charge 1.5 C.  The running
+# charge is t^2/2 while rising (0.5 at t = 1) and 1.5 - (3-t)^2/4 while
+# falling.
 #   10 % (0.15 C): t^2/2 = 0.15        -> t10 = sqrt(0.3)     = 0.547723
 #   90 % (1.35 C): (3-t)^2/4 = 0.15    -> t90 = 3 - sqrt(0.6) = 2.225403
 test interp-width-triangle {10-90 % charge times of a three-point triangle, against their closed form} -body {

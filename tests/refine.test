@@ -1,11 +1,6 @@
-# Refinement of the noise grids (finding L5) and the event window: the grid
-# gains the midpoints of the intervals whose centres miss, the check repeats
-# on every new interval, up to 13 points per axis; an event still missing is
-# left out with its measured error.  The simulation is replaced here by a
-# synthetic charge function, so that the loop itself is what is tested.
-package require tcltest
-namespace import ::tcltest::*
-package require fugue
+# Noise grid refinement tests
+source [file join [file dirname [info script]] common.tcl]
+namespace import -force ::tcltest::*
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::cells {DFFHQNx1_ASAP7_75t_R}
@@ -35,9 +30,11 @@ test centres-1d {centres of a slew axis at one load} -body {
     fugue::noise::centres {1 3 7} {0.5}
 } -result {{2.0 0.5 0 0} {5.0 0.5 1 0}}
 
-# --- the loop, on synthetic charges -----------------------------------------
-# Stubs: kit grids of 4 x 4, states and parasitics empty, and a simulate
-# that returns charges from the function held in ::qfun.
+# Refinement loop
+
+# Stub out the kit grids (4 x 4), states, parasitics and C_D check, and take
+# charges from the function in ::qfun instead of simulating, so that only the
+# loop is tested.
 namespace eval fugue::noise {
     rename kit_grid _kit_grid
     rename kit_slews _kit_slews
@@ -60,6 +57,7 @@ namespace eval fugue::noise {
         return $out
     }
 }
+# characterise the flop with the stubs
 proc run_loop {} {
     set opts [dict create DFFHQNx1_ASAP7_75t_R {}]
     return [fugue::noise::characterise {DFFHQNx1_ASAP7_75t_R} $opts]
@@ -90,6 +88,7 @@ test loop-left-out-at-limit {a step in the charge cannot be met: left out with i
         [llength [lsearch -all -glob $rows "left_out:noise/DFFHQNx1_ASAP7_75t_R/CLK_rise_D1_QN1 *"]]
 } -result {left_out 13 1 1}
 
+# restore the stubbed procs
 namespace eval fugue::noise {
     foreach p {kit_grid kit_slews simulate states parasitics cd_check} {
         rename $p {}
@@ -97,9 +96,12 @@ namespace eval fugue::noise {
     }
 }
 
-# --- the event window (fugue::noise::process) -------------------------------
-# A triangle pulse of 100 uA on both rails, leakage 1 nA before the input's
-# 50 % crossing and 2 nA after; t0 = 30 ps, ramp 25 ps (slew 20 ps).
+# Event window
+
+# A triangle pulse of 100 uA and 40 ps base (2 fC) on both rails, on a
+# leakage of 1 nA before the input's 50 % crossing and 2 nA after it.  The
+# input ramp starts at t0 = 30 ps and lasts 25 ps (slew 20 ps), which puts
+# the crossing at 42.5 ps.
 proc pulse_rows {tail_level tstop} {
     set rows {}
     for {set k 0} {$k <= 1000} {incr k} {
@@ -116,7 +118,7 @@ test window-starts-at-ramp {the window starts 0.625 slew before the 50 % crossin
     set d [fugue::noise::process [pulse_rows 0 400e-12] 30e-12 25e-12 400e-12 {1e-9 1e-9} {2e-9 2e-9} test]
     set w [dict get $d wvdd]
     list [format %.4g [expr {[lindex $w 0] * 1e12}]] [format %.4f [expr {[dict get $d qvdd] / 2e-15}]] \
-        [expr {[llength $w] <= 48}] [format %.6f [expr {[fugue::interp::charge $w] / [dict get $d qvdd]}]]
+        [expr {[llength $w] <= 2 * $fugue::noise::wave_points}] [format %.6f [expr {[fugue::interp::charge $w] / [dict get $d qvdd]}]]
 } -result {-12.5 1.0000 1 1.000000}
 
 test window-leakage-just-inside {a tail just under max(1 % of peak, 200 nA) counts as back at leakage} -body {

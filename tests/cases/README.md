@@ -1,11 +1,14 @@
-# tests/cases
+# Test cases
 
-Inputs that the project writes for its tests (edited copies of tests/fixtures and decks written for the tests).
+The files in this folder are written by the project for its own tests. The three Liberty files are copies of `../fixtures/seq_header.lib` that are each broken in one way, and each begins with a comment that names its edit. The deck head and the script are used by tests that run ngspice or build cache keys. The two recorded events are written by `record_event.tcl` from ngspice runs of the kit netlist, and each says so on its first line.
 
-| file | what | used by |
+| File | Contents | Used by |
 | --- | --- | --- |
-| `seq_header_no_time_unit.lib` | `../fixtures/seq_header.lib` with its `time_unit` line removed | `libread.test` |
-| `seq_header_bad_threshold.lib` | the same with `input_threshold_pct_rise : 50%;` (not a number) | `libread.test` |
-| `seq_header_truncated.lib` | the same with its last two closing braces cut | `libread.test` |
-| `fault_head.sp` | a deck head (resistor, `op`, `{points}`) for hand-written failing points | `faults.test` |
-| `cache_key_point.tcl` | builds the cache key of one DFFHQNx1 noise point; run in a project copy | `cache.test` |
+| `seq_header_no_time_unit.lib` | The fixture with its `time_unit` line removed. | `libread.test` |
+| `seq_header_bad_threshold.lib` | The fixture with `input_threshold_pct_rise : 50%;`, which is not a number. | `libread.test` |
+| `seq_header_truncated.lib` | The fixture with its last two closing braces (the cell's and the library's) cut. | `libread.test` |
+| `fault_head.sp` | A deck head (a resistor on a source, an `op` analysis and the `{points}` field) for hand-written failing points. | `faults.test` |
+| `cache_key_point.tcl` | A script that builds the cache key of one DFFHQNx1 noise point. It is sourced, and also run in a copy of the project. | `cache.test` |
+| `record_event.tcl` | A script that runs one noise event as the characterisation does and writes its rail currents less leakage, from the ramp's start, with time from the input's 50 % crossing. Run it as `bin/fugue tests/cases/record_event.tcl CELL EVENT SLEW LOAD OUT`. | the two files below |
+| `event_d_rise_clk1_qn1_10ps.tsv` | DFFHQNx1 `D_rise_CLK1_QN1` at 10 ps and 0.72 fF, 199 samples. | `peak.test` |
+| `event_x3_clk_fall_d0_qn0_5ps.tsv` | DFFHQNx3 `CLK_fall_D0_QN0` at 5 ps and 1.44 fF, 411 samples. | `peak.test` |
