@@ -1,6 +1,4 @@
-# FUGUE: a thin Makefile.  `make lib` is the main job, `make check` is what
-# CI runs (README).  Every target installs what is missing first (bin/deps)
-# and exits non-zero when any point or check failed.
+# FUGUE
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 FUGUE := bin/fugue
@@ -11,8 +9,7 @@ NOISE_LIB := build/lib/fugue_noise_tt_r_25.lib
 deps:
 	@bin/deps
 
-# The main job: the noise model of DFFHQNx1 and DFFHQNx3 at TT/R/25,
-# characterised, written, signed off, and its report.
+# noise model at TT/R/25, signed off, and its report
 lib noise: deps
 	$(FUGUE) flows/six_cells.tcl
 	signoff run signoff/noise.toml
@@ -22,8 +19,7 @@ lib noise: deps
 test: deps
 	$(FUGUE) tests/all.tcl
 
-# Every test, then the CI sample characterised afresh (empty cache), the
-# left-out set against signoff/pending, and signoff run whole.
+# tests, then the CI sample afresh and signed off
 check: test
 	rm -rf build/cache build/lib build/run
 	$(FUGUE) flows/six_cells.tcl
@@ -31,7 +27,7 @@ check: test
 	signoff run signoff/noise.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
 
-# Characterisation speed, cold (empty cache) and warm.
+# speed, cold and warm
 bench: deps
 	rm -rf build/cache build/run
 	$(FUGUE) flows/six_cells.tcl

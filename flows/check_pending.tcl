@@ -1,5 +1,4 @@
-# flows/check_pending.tcl: CI's check of signoff/pending against the build.
-# usage: bin/fugue flows/check_pending.tcl LEFT_OUT_FILE [PENDING]
+# Pending list against the build
 package require fugue
 lassign $argv left pending
 if {$pending eq ""} { set pending signoff/pending }

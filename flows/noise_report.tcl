@@ -1,5 +1,4 @@
-# flows/noise_report.tcl: writes the noise report after signoff has run.
-# usage: bin/fugue flows/noise_report.tcl OUT.md COMMAND-WORDS...
+# Noise report
 package require fugue
 set out [lindex $argv 0]
 set cmd [lrange $argv 1 end]

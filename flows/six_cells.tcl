@@ -1,5 +1,4 @@
-# flows/six_cells.tcl: the user's session (architecture, section 1), as far
-# as it is built.  Run: bin/fugue flows/six_cells.tcl  (or `make lib`).
+# Six-cell session
 package require fugue
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
@@ -16,7 +15,6 @@ fugue::write_noise build/lib/fugue_noise_tt_r_25.lib
 # fugue::baseline save tt_r                  ;# unbuilt:baseline
 # fugue::compare tt_r -change {option reltol 1e-4}             ;# unbuilt:compare
 
-# What the build left out (compared with signoff/pending by .ci/run), and
-# the summary that the noise report reads after signoff has run.
+# left-out set and report summary
 fugue::noise::write_left_out [dict get $fugue::S noise] build/lib/left_out.txt
 fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary.tcl

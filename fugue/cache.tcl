@@ -1,10 +1,4 @@
-# cache.tcl: build/cache/KEY.tsv (architecture, section 4; finding B4).
-# KEY = sha256 of the filled deck text of one point, in which each .include
-# line and the .spiceinit's osdi line are replaced by the digest of the file
-# they name, plus the .spiceinit and the `ngspice -v` line.  Each file is
-# hashed once per session by sha256sum, memoised by path, size and mtime.
-# A hit returns the values that ngspice printed for that point (and its
-# waveform rows); nothing else is stored.
+# Result cache
 
 namespace eval fugue::cache {
     variable digests   ;# "path size mtime" -> sha256
@@ -13,6 +7,9 @@ namespace eval fugue::cache {
     variable hits 0
 }
 
+# Hash an included file, once per session
+# The digest is kept by path, size and mtime, so a file rewritten within the
+# same second at the same size keeps its old digest until the session ends.
 proc fugue::cache::file_digest {path} {
     variable digests
     if {![file readable $path]} { fugue::fail "cache: included file $path is missing" }
@@ -25,12 +22,14 @@ proc fugue::cache::file_digest {path} {
     return $d
 }
 
+# Hash TEXT
 proc fugue::cache::text_digest {text} {
     if {[catch {exec sha256sum << $text} out]} { fugue::fail "cache: sha256sum failed: $out" }
     return [lindex $out 0]
 }
 
-# The `ngspice -v` line that names the version (once per session).
+# Read the version line of ngspice -v, once per session
+# Output on stderr or a non-zero exit is accepted when it names ngspice.
 proc fugue::cache::ngspice_version {} {
     variable version
     if {$version ne ""} { return $version }
@@ -44,8 +43,8 @@ proc fugue::cache::ngspice_version {} {
     return $version
 }
 
-# Replace each .include / osdi line of TEXT by the digest of the file it
-# names; relative paths are taken from folder BASE (the run folder).
+# Replace each include and osdi line of TEXT by the digest of its file
+# A relative path is taken from the run folder BASE.
 proc fugue::cache::digest_lines {text base} {
     set out {}
     foreach l [split $text \n] {
@@ -59,17 +58,18 @@ proc fugue::cache::digest_lines {text base} {
     return [join $out \n]
 }
 
-# The cache key of one point: the deck for that point alone (HEAD with its
-# {points} field filled by BLOCK, whose id is still the constant @ID@), with
-# include lines replaced by digests, plus SPICEINIT and `ngspice -v`.
+# Build the key of one point from its deck, SPICEINIT and ngspice -v
+# BLOCK must still hold the placeholder @ID@, so that the id a point gets in a
+# run does not change its key.
 proc fugue::cache::key {head block spiceinit base} {
     set t [digest_lines [string map [list "{points}" $block] $head] $base]
     append t "--- .spiceinit\n[digest_lines $spiceinit $base]\n--- [ngspice_version]\n"
     return [text_digest $t]
 }
 
-# Cache folder: build/cache, or FUGUE_CACHEDIR (a bench keeps its own,
-# inside the folder that signoff empties before each run).
+# Return KEY's file in build/cache, or in FUGUE_CACHEDIR when set
+# A bench sets FUGUE_CACHEDIR to keep its own cache, inside the folder that
+# signoff empties before each run.
 proc fugue::cache::path {key} {
     if {[info exists ::env(FUGUE_CACHEDIR)] && $::env(FUGUE_CACHEDIR) ne ""} {
         return [file join $::env(FUGUE_CACHEDIR) $key.tsv]
@@ -77,7 +77,7 @@ proc fugue::cache::path {key} {
     return [fugue::build_dir cache $key.tsv]
 }
 
-# Stored result of KEY: dict {values VALS wave ROWS}, or {} when absent.
+# Read the stored values and waveform rows of KEY, or {} on a miss
 proc fugue::cache::get {key} {
     variable hits
     set p [path $key]
@@ -92,7 +92,7 @@ proc fugue::cache::get {key} {
         } elseif {[llength $f] == 2} {
             dict set vals [lindex $f 0] [lindex $f 1]
         } else {
-            # a damaged entry is a miss, and is simulated again
+            # Treat a damaged entry as a miss, so the point is simulated again
             return {}
         }
     }
@@ -100,6 +100,7 @@ proc fugue::cache::get {key} {
     return [dict create values $vals wave $wave]
 }
 
+# Store the values and waveform rows of KEY
 proc fugue::cache::put {key result} {
     set lines {}
     dict for {k v} [dict get $result values] { lappend lines "$k\t$v" }

@@ -1,25 +1,19 @@
-# catalogue.tcl: the project's own description of each cell (architecture,
-# section 2): pins, function strings, ff group, the logic value of each
-# internal net of the kit netlist in each quiescent state (used for .ic),
-# arcs, and the switching events of section 6: every input edge in every
-# state of the other inputs and the stored value, whether or not the output
-# switches.  A test compares pin names and function strings with the kit
-# Liberty's.
+# Cell catalogue
 
 namespace eval fugue::catalogue {
     variable cells [dict create]
 }
 
-# --- Liberty boolean expressions -----------------------------------------
-# Operators: ! (not), * & and space (and), + | (or), ^ (xor), parentheses.
-# Returns a Tcl expr string over variables named as the pins.
+# Liberty boolean expressions
+
+# Translate Liberty boolean S into a Tcl expr over v(PIN)
 proc fugue::catalogue::to_expr {s} {
     set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!*&+|^()']|\S} $s]
     set out {}
     set prev ""
     foreach t $toks {
         set operand [regexp {^[A-Za-z_]} $t]
-        # juxtaposition means AND: an operand or '(' after an operand or ')'
+        # Insert the AND implied by juxtaposition
         if {($operand || $t eq "(" || $t eq "!") && ($prev eq "operand" || $prev eq ")")} {
             append out " && "
         }
@@ -40,7 +34,7 @@ proc fugue::catalogue::to_expr {s} {
     return $out
 }
 
-# Value (0/1) of Liberty boolean S under the assignment dict VALS.
+# Evaluate Liberty boolean S under the values VALS
 proc fugue::catalogue::eval_bool {s vals} {
     array set v $vals
     set e [to_expr $s]
@@ -48,17 +42,17 @@ proc fugue::catalogue::eval_bool {s vals} {
     return $r
 }
 
-# --- cell definitions ----------------------------------------------------
+# Cell definitions
 
 proc fugue::catalogue::define {cell d} {
     variable cells
     dict set cells $cell $d
 }
 
-# The positive-edge D flop with inverted output (DFFHQN, x1 and x3 share the
-# netlist's net numbering).  Nets (kit extraction's names): 4 = !CLK, 6 = CLK
-# (local clocks); 8 master node, transparent to !D while CLK is low, holding
-# IQN while high; 7 its inverse; 10 slave node = !IQN; 9 = IQN; QN = IQN.
+# DFFHQN flops
+# The nets keep the kit netlist's numbers, which both sizes share, and their
+# levels set the .ic of each state. Nets 4 and 6 are the local clocks, 8 and 7
+# the master latch, 10 and 9 the slave latch.
 foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
     fugue::catalogue::define $_c {
         kind flop
@@ -85,11 +79,13 @@ foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
 }
 unset _c
 
+# Check whether CELL is catalogued
 proc fugue::catalogue::known {cell} {
     variable cells
     return [dict exists $cells $cell]
 }
 
+# Return CELL's definition, or one KEY of it
 proc fugue::catalogue::get {cell {key ""}} {
     variable cells
     if {![dict exists $cells $cell]} { fugue::fail "cell $cell: not in FUGUE's catalogue" }
@@ -97,7 +93,7 @@ proc fugue::catalogue::get {cell {key ""}} {
     return [dict get $cells $cell $key]
 }
 
-# Outputs' values in the full assignment VALS (inputs and state variables).
+# Evaluate the outputs under VALS (inputs and state variables)
 proc fugue::catalogue::outputs_of {cell vals} {
     set c [get $cell]
     set o {}
@@ -107,7 +103,7 @@ proc fugue::catalogue::outputs_of {cell vals} {
     return $o
 }
 
-# Every quiescent state: a dict of inputs and state variables.
+# List every quiescent state as a dict of inputs and state variables
 proc fugue::catalogue::states {cell} {
     set c [get $cell]
     set vars [concat [dict get $c inputs] [dict get $c state]]
@@ -125,7 +121,7 @@ proc fugue::catalogue::states {cell} {
     return $out
 }
 
-# Liberty 'when' of a state over inputs (but EXCEPT) and outputs.
+# Build the when of state S over the inputs (but EXCEPT) and outputs
 proc fugue::catalogue::when_of {cell s {except {}}} {
     set c [get $cell]
     set terms {}
@@ -139,7 +135,7 @@ proc fugue::catalogue::when_of {cell s {except {}}} {
     return [join $terms " * "]
 }
 
-# Name of state S, e.g. CLK0_D1_QN1 (inputs and outputs).
+# Name state S by its inputs and outputs (CLK0_D1_QN1)
 proc fugue::catalogue::state_name {cell s} {
     set c [get $cell]
     set parts {}
@@ -148,7 +144,7 @@ proc fugue::catalogue::state_name {cell s} {
     return [join $parts _]
 }
 
-# The state after PIN moves to level NEW from state S (the cell's logic).
+# Return the state after PIN moves from state S to level NEW
 proc fugue::catalogue::next_state {cell s pin new} {
     set c [get $cell]
     set after $s
@@ -158,7 +154,7 @@ proc fugue::catalogue::next_state {cell s pin new} {
             set ff [dict get $c ff]
             set clk [dict get $ff clocked_on]
             if {$pin eq $clk && [dict get $s $pin] == 0 && $new == 1} {
-                # rising edge: IQN takes next_state evaluated before the edge
+                # Load next_state as it was before the edge
                 set q [lindex [dict get $ff vars] 0]
                 dict set after $q [eval_bool [dict get $ff next_state] $s]
             }
@@ -168,9 +164,7 @@ proc fugue::catalogue::next_state {cell s pin new} {
     return $after
 }
 
-# The switching events of CELL (section 6).  Each is a dict: name, pin,
-# edge (rise/fall), before, after (states), when (other inputs and outputs
-# before the edge), switching (0/1), out, out_edge (for switching events).
+# List every input edge in every state, whether the output switches or not
 proc fugue::catalogue::events {cell} {
     set c [get $cell]
     set out {}
@@ -204,7 +198,7 @@ proc fugue::catalogue::events {cell} {
     return $out
 }
 
-# The logic level (0/1) of each catalogued internal net in state S.
+# Evaluate each catalogued internal net in state S
 proc fugue::catalogue::net_levels {cell s} {
     set out {}
     dict for {net e} [get $cell nets] {
@@ -213,8 +207,7 @@ proc fugue::catalogue::net_levels {cell s} {
     return $out
 }
 
-# Liberty function strings and pins of CELL checked against the kit's.
-# Returns a list of mismatches (empty when they agree).
+# List where CELL's pins, functions and ff group differ from the kit's
 proc fugue::catalogue::compare_kit {cell kc} {
     set c [get $cell]
     set bad {}

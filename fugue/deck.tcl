@@ -1,16 +1,11 @@
-# deck.tcl: fills the SPICE deck templates of templates/ (architecture,
-# section 4).  A template is plain SPICE with {name} fields; a field is
-# filled only where NAME is given, so SPICE's own {expression}s pass through.
-# Below the line '*@point' a template holds the control block of one point;
-# a deck repeats it once per point (alterparam + reset), so one ngspice
-# process reads the model card and the netlist once for many points.
+# Deck templates
 
 namespace eval fugue::deck {
     variable templates
     array set templates {}
 }
 
-# Circuit part and point part of template NAME (templates/NAME.sp).
+# Circuit and point parts of a template
 proc fugue::deck::template {name} {
     variable templates
     if {[info exists templates($name)]} { return $templates($name) }
@@ -23,9 +18,9 @@ proc fugue::deck::template {name} {
     return $r
 }
 
-# Fill {name} fields of TEXT from dict FIELDS.  Only the names given are
-# filled; any other {...} is left as it is (SPICE's own expressions), so a
-# template must not use a field name as a SPICE parameter.
+# Fill {name} fields
+# Only the names given are filled, so SPICE's own {expressions} pass through
+# and a template must not use a field name as a SPICE parameter.
 proc fugue::deck::fill {text fields} {
     set map {}
     dict for {k v} $fields {
@@ -35,8 +30,7 @@ proc fugue::deck::fill {text fields} {
     return [string map $map $text]
 }
 
-# The header of a characterisation deck: model card, temperature, supply,
-# seed (signoff's header for benches has the same lines).
+# Characterisation deck header
 proc fugue::deck::header {} {
     set k [fugue::kitinfo]
     return [join [list \
@@ -46,15 +40,13 @@ proc fugue::deck::header {} {
         ".param vdd=[dict get $k vdd]"] \n]
 }
 
-# SPICE name of a node inside the cell instance xdut.
+# Node inside the instance xdut
 proc fugue::deck::inner {node} {
     return "xdut.$node"
 }
 
-# .ic (or .nodeset) lines for STATE of CELL: every node of every catalogued
-# net, and the outputs, at their logic level, as {param} references so that
-# alterparam can set them per point.  Returns {lines params} where params is
-# the list of {param net} pairs.
+# State lines for .ic or .nodeset
+# Levels are {param} references, so alterparam sets them per point.
 proc fugue::deck::state_lines {cell netinfo {card .ic}} {
     set c [fugue::catalogue::get $cell]
     set items {}
@@ -82,7 +74,7 @@ proc fugue::deck::state_lines {cell netinfo {card .ic}} {
     return [list [wrap $card $items] $params]
 }
 
-# .param line declaring PARAMS (list of names) at 0.
+# Parameter declarations at 0
 proc fugue::deck::param_line {names} {
     if {![llength $names]} { return "" }
     set parts {}
@@ -90,15 +82,14 @@ proc fugue::deck::param_line {names} {
     return ".param [join $parts { }]"
 }
 
-# alterparam lines for dict VALS.
+# alterparam lines
 proc fugue::deck::alter_lines {vals} {
     set out {}
     dict for {k v} $vals { lappend out "alterparam $k=[fugue::util::num $v]" }
     return [join $out \n]
 }
 
-# .nodeset lines for every node of every net of the cell, one parameter per
-# net (ns_NET), and the parameter names.
+# .nodeset lines, one parameter per net
 proc fugue::deck::nodeset_lines {netinfo} {
     set items {}
     set params {}
@@ -116,8 +107,7 @@ proc fugue::deck::nodeset_lines {netinfo} {
     return [list [wrap .nodeset $items] $params]
 }
 
-# Control lines that copy each net's voltage at the end of the last
-# transient into its ns_ parameter.
+# Copy final net voltages into ns_ parameters
 proc fugue::deck::nodeset_copy {netinfo} {
     set out {}
     dict for {net nodes} [dict get $netinfo nets] {
@@ -134,7 +124,7 @@ proc fugue::deck::param_name {net} {
     return [regsub -all {[^A-Za-z0-9_]} $net _]
 }
 
-# Continuation-wrapped card lines.
+# Wrap a card over continuation lines
 proc fugue::deck::wrap {card items} {
     set lines {}
     set cur $card

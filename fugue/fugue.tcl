@@ -1,15 +1,15 @@
-# FUGUE: a cell characteriser for ngspice.  Package entry: sources one file
-# per part (architecture, section 2) and holds the session state.
+# FUGUE package
 package require Tcl 8.6
 
 namespace eval fugue {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-    # Session state: kit, cells, results of each stage.
+    # Session state
     variable S [dict create]
     namespace export kit cells char_noise write_noise
 }
 
+# Source the parts
 foreach part {util kit libread catalogue netlist deck cache ngspice interp noise libwrite report pending} {
     source [file join $fugue::here $part.tcl]
 }

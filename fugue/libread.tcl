@@ -1,18 +1,11 @@
-# libread.tcl: reads Liberty.  From a kit Liberty it takes the header (units,
-# thresholds, slew derate, nominal conditions), each cell's pins, function
-# strings and ff group, and the index_1/index_2 of each table kind: never a
-# table's values.  It also reads FUGUE's own Liberty back whole (values too)
-# for the played-back noise model.
-#
-# A parsed group is a dict: type, args, line, attrs (list of {name value line}),
-# groups (list of child group dicts).
+# Liberty reader
 
 namespace eval fugue::libread {
     variable files   ;# path -> dict {text lines starts}
     array set files {}
 }
 
-# Text of a Liberty file; a .gz file is read through zcat.
+# Read a Liberty file, through zcat when gzipped
 proc fugue::libread::text_of {path} {
     variable files
     if {[info exists files($path)]} { return [dict get $files($path) text] }
@@ -22,7 +15,8 @@ proc fugue::libread::text_of {path} {
     } else {
         set text [fugue::util::read_file $path]
     }
-    # line start offsets, for line numbers of tokens
+
+    # Index the line starts
     set starts [list 0]
     foreach {m} [regexp -all -indices -inline {\n} $text] {
         lappend starts [expr {[lindex $m 0] + 1}]
@@ -31,10 +25,11 @@ proc fugue::libread::text_of {path} {
     return $text
 }
 
+# Return the line number of OFFSET in PATH
 proc fugue::libread::line_of {path offset} {
     variable files
     set starts [dict get $files($path) starts]
-    # binary search: last start <= offset
+    # Search for the last line start at or before OFFSET
     set lo 0
     set hi [expr {[llength $starts] - 1}]
     while {$lo < $hi} {
@@ -44,7 +39,7 @@ proc fugue::libread::line_of {path offset} {
     return [expr {$lo + 1}]
 }
 
-# Tokens of TEXT (a slice of PATH starting at BASE): list of {token offset}.
+# Split TEXT into {token offset} pairs, offsets counted from BASE
 proc fugue::libread::tokens {text base} {
     set re {"(?:[^"\\]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|//[^\n]*|\\\n|[{}();:,]|[^\s{}();:,"\\]+}
     set out {}
@@ -52,6 +47,7 @@ proc fugue::libread::tokens {text base} {
         lassign $m a b
         set tok [string range $text $a $b]
         set c [string index $tok 0]
+        # Drop comments and line continuations
         if {$c eq "/" && ([string index $tok 1] eq "*" || [string index $tok 1] eq "/")} { continue }
         if {$c eq "\\"} { continue }
         lappend out [list $tok [expr {$base + $a}]]
@@ -59,8 +55,10 @@ proc fugue::libread::tokens {text base} {
     return $out
 }
 
-# Parse the tokens of one group body.  Returns {group nextIndex}.
-# KEEPVALUES 0 drops every 'values' attribute (kit Liberty: no table values).
+# Parse one group body into {group next_index}
+# A group is a dict of type, args, line, attrs ({name value line} each) and
+# groups. KEEPVALUES 0 drops every values attribute, so that no table value of
+# a kit Liberty is read. PARTIAL 1 accepts a body cut short, as the header is.
 proc fugue::libread::parse_body {path toks i type args line keepvalues {partial 0}} {
     set attrs {}
     set groups {}
@@ -84,6 +82,7 @@ proc fugue::libread::parse_body {path toks i type args line keepvalues {partial 
         }
         set sep [lindex $toks $i 0]
         if {$sep eq ":"} {
+            # Simple attribute
             incr i
             set val {}
             while {$i < $n && [lindex $toks $i 0] ni {; \}}} {
@@ -100,6 +99,7 @@ proc fugue::libread::parse_body {path toks i type args line keepvalues {partial 
             }
             lappend attrs [list $name [unquote [lindex $val 0]] $nline]
         } elseif {$sep eq "("} {
+            # Complex attribute or group
             incr i
             set gargs {}
             set cur {}
@@ -135,6 +135,7 @@ proc fugue::libread::parse_body {path toks i type args line keepvalues {partial 
     return [list [dict create type $type args $args line $line attrs $attrs groups $groups] $i]
 }
 
+# Strip one pair of double quotes
 proc fugue::libread::unquote {t} {
     if {[string index $t 0] eq "\"" && [string index $t end] eq "\""} {
         return [string range $t 1 end-1]
@@ -142,7 +143,7 @@ proc fugue::libread::unquote {t} {
     return $t
 }
 
-# Parse a whole Liberty file: returns the library group.
+# Parse a whole Liberty file into its library group
 proc fugue::libread::parse {path {keepvalues 1}} {
     set text [text_of $path]
     set toks [tokens $text 0]
@@ -155,7 +156,7 @@ proc fugue::libread::parse {path {keepvalues 1}} {
     return [lindex $libs 0]
 }
 
-# Attribute NAME of group G (first), or DEFAULT; error when absent and no default.
+# Return the first attribute NAME of group G, or the default when one is given
 proc fugue::libread::attr {g name args} {
     foreach a [dict get $g attrs] {
         if {[lindex $a 0] eq $name} { return [lindex $a 1] }
@@ -164,6 +165,7 @@ proc fugue::libread::attr {g name args} {
     fugue::fail "no attribute $name in $g"
 }
 
+# Return the line of attribute NAME, or of group G
 proc fugue::libread::attr_line {g name} {
     foreach a [dict get $g attrs] {
         if {[lindex $a 0] eq $name} { return [lindex $a 2] }
@@ -171,6 +173,7 @@ proc fugue::libread::attr_line {g name} {
     return [dict get $g line]
 }
 
+# List the child groups of G of TYPE
 proc fugue::libread::subgroups {g type} {
     set out {}
     foreach c [dict get $g groups] {
@@ -179,7 +182,7 @@ proc fugue::libread::subgroups {g type} {
     return $out
 }
 
-# Split a Liberty list string "1, 2, 3" into numbers.
+# Split a Liberty list string ("1, 2, 3") into numbers
 proc fugue::libread::numbers {s where} {
     set out {}
     foreach x [split [string map {"\"" "" "\\" ""} $s] ", \t\n"] {
@@ -189,21 +192,23 @@ proc fugue::libread::numbers {s where} {
     return $out
 }
 
-# ---- kit Liberty: header and per-cell names and index grids --------------
+# Kit Liberty header and cells
 
-# The header of kit Liberty PATH: a dict of what FUGUE takes from it.
-# Units are returned in SI (time_s, cap_F, current_A, voltage_V, power_W,
-# res_ohm) together with the raw strings.  Errors name file and line.
+# Read the header of a kit Liberty
+# Each unit is kept as read and in SI (time_si, voltage_si, current_si,
+# power_si, res_si, cap_si).
 proc fugue::libread::header {path} {
     set text [text_of $path]
-    # Whole-file brace balance: a truncated file leaves a group open.
+    # Count the braces of the whole file, because the header alone would not
+    # show a truncated group further down.
     set open [regexp -all {\{} $text]
     set close [regexp -all {\}} $text]
     if {$open != $close} {
         set last [llength [dict get $fugue::libread::files($path) starts]]
         fugue::fail "$path:$last: $open '\{' against $close '\}' (truncated group)"
     }
-    # The header is the library group up to its first cell group.
+
+    # Cut the text at the first cell group
     if {[regexp -indices {\n\s*cell\s*\(} $text m]} {
         set stop [lindex $m 0]
     } else {
@@ -213,13 +218,16 @@ proc fugue::libread::header {path} {
     if {[lindex $toks 0 0] ne "library"} {
         fugue::fail "$path:1: not a Liberty library (no 'library (' group)"
     }
-    # skip to the brace that opens the library group
+
+    # Parse the library group up to its first cell
     set i 0
     while {$i < [llength $toks] && [lindex $toks $i 0] ne "\{"} { incr i }
     incr i
     lassign [parse_body $path $toks $i library {} 1 0 1] lib
     set h [dict create file $path]
     set libline [dict get $lib line]
+
+    # Read the units
     foreach {key unit} {time_unit time voltage_unit voltage current_unit current
                         leakage_power_unit power pulling_resistance_unit res} {
         set raw [attr $lib $key ""]
@@ -229,13 +237,16 @@ proc fugue::libread::header {path} {
         dict set h $key $raw
         dict set h ${unit}_si [unit_si $raw $path [attr_line $lib $key]]
     }
-    # capacitive_load_unit (1,ff)
+
+    # Read capacitive_load_unit (1,ff)
     set cl [attr $lib capacitive_load_unit ""]
     if {[llength $cl] != 2} {
         fugue::fail "$path:[line_of $path $stop]: header has no capacitive_load_unit (value, unit)"
     }
     dict set h capacitive_load_unit $cl
     dict set h cap_si [unit_si "[lindex $cl 0][lindex $cl 1]" $path [attr_line $lib capacitive_load_unit]]
+
+    # Read the thresholds and nominal conditions
     foreach key {input_threshold_pct_rise input_threshold_pct_fall
                  output_threshold_pct_rise output_threshold_pct_fall
                  slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
@@ -249,6 +260,8 @@ proc fugue::libread::header {path} {
         }
         dict set h $key [expr {double($raw)}]
     }
+
+    # Check the thresholds are percentages
     foreach key {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
                  output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
                  slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
@@ -257,13 +270,15 @@ proc fugue::libread::header {path} {
             fugue::fail "$path:[attr_line $lib $key]: $key $v is not a percentage between 0 and 100"
         }
     }
-    # k_* derating factors, copied as read where the kit has any
+
+    # Keep the k_* derating factors as read
     set k {}
     foreach a [dict get $lib attrs] {
         if {[string match k_* [lindex $a 0]]} { lappend k [lindex $a 0] [lindex $a 1] }
     }
     dict set h derate $k
-    # the attributes and groups that a written header copies as read
+
+    # Keep every library attribute and voltage_map as read
     set copy {}
     foreach a [dict get $lib attrs] {
         lappend copy [lindex $a 0] [lindex $a 1]
@@ -274,6 +289,8 @@ proc fugue::libread::header {path} {
         if {[lindex $a 0] eq "voltage_map"} { lappend vmaps [lindex $a 1] }
     }
     dict set h voltage_map $vmaps
+
+    # Read the first operating_conditions and the table templates
     set oc [subgroups $lib operating_conditions]
     if {[llength $oc]} {
         set g [lindex $oc 0]
@@ -289,11 +306,11 @@ proc fugue::libread::header {path} {
     return $h
 }
 
-# "1ps" -> 1e-12 etc.
+# Convert a unit (1ps) to its SI value
 proc fugue::libread::unit_si {raw path line} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 "" 1}
     if {![regexp {^([0-9.eE+-]+)\s*([fpnumkM]?)(s|F|f|ff|pf|V|A|W|ohm)$} $raw -> n pre base]} {
-        # capacitive unit like 1ff / 1pf
+        # Capacitance in other letter cases (1FF)
         if {[regexp -nocase {^([0-9.eE+-]+)\s*(f|p)f$} $raw -> n pre]} {
             return [expr {$n * [dict get $scale [string tolower $pre]]}]
         }
@@ -307,13 +324,14 @@ proc fugue::libread::unit_si {raw path line} {
     return [expr {$n * [dict get $scale $pre]}]
 }
 
-# The text of cell CELL's group in PATH, with its first line number.
+# Return the text of CELL's group in PATH and its offset, or {}
 proc fugue::libread::cell_text {path cell} {
     set text [text_of $path]
     set re "\n\\s*cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)\\s*\\\{"
     if {![regexp -indices $re $text m]} { return {} }
     set a [expr {[lindex $m 0] + 1}]
-    # find the matching close brace
+
+    # Find the matching close brace
     set depth 0
     set n [string length $text]
     set i [string first "\{" $text $a]
@@ -330,9 +348,7 @@ proc fugue::libread::cell_text {path cell} {
     return [list [string range $text $a $j] $a]
 }
 
-# Cell CELL of kit Liberty PATH: pins (direction, function, clock), ff/latch
-# group attributes, and per pin the table kinds with their index_1/index_2
-# (from the table or its template).  Table values are not read.
+# Read CELL of a kit Liberty without its table values
 proc fugue::libread::cell {path cell header} {
     lassign [cell_text $path $cell] ctext base
     if {$ctext eq ""} { return {} }
@@ -351,6 +367,8 @@ proc fugue::libread::cell {path cell header} {
             if {$v ne ""} { dict set pd $k $v }
         }
         dict set pins $pn $pd
+
+        # Index grids of the timing and internal_power tables
         foreach t [subgroups $p timing] {
             set rel [attr $t related_pin ""]
             set tt [attr $t timing_type combinational]
@@ -372,6 +390,8 @@ proc fugue::libread::cell {path cell header} {
     }
     dict set out pins $pins
     dict set out tables $tables
+
+    # Sequential groups
     foreach kind {ff latch statetable} {
         set gs [subgroups $g $kind]
         if {[llength $gs]} {
@@ -384,6 +404,7 @@ proc fugue::libread::cell {path cell header} {
     return $out
 }
 
+# Take a table's index_1 and index_2, from the table or its template
 proc fugue::libread::table_index {path tb header info} {
     set tmpl [lindex [dict get $tb args] 0]
     set t [dict merge $info [dict create template $tmpl line [dict get $tb line]]]

@@ -1,24 +1,15 @@
-# libwrite.tcl: the Liberty writer.  For now the noise Liberty
-# (architecture, section 6): header from the kit's, then per cell the
-# CCS-power groups: dynamic_current / switching_group / pg_current (VDD, VSS)
-# vector tables (index_1 input_net_transition, index_2
-# total_output_net_capacitance, index_3 time; non-switching events index_1
-# and time), intrinsic_parasitic per state and leakage_current per state.
-# Line 1 says it is generated and by what.  No timing tables yet.
-#
-# Sign: Liberty counts a pg_current into the cell's pin as positive, so the
-# VDD currents are written as they are and the VSS currents (out of the VSS
-# pin) negated.
+# Liberty writer
 
 namespace eval fugue::libwrite {}
 
+# Number formats
 proc fugue::libwrite::fmt {x} { return [format %.6g $x] }
 
 proc fugue::libwrite::list_str {xs} {
     return "\"[join [lmap x $xs {fmt $x}] {, }]\""
 }
 
-# Header lines copied from the kit header as read.
+# Build the header from the kit's units and thresholds and the session's PVT
 proc fugue::libwrite::header {name} {
     set h [fugue::kitinfo header]
     set k [fugue::kitinfo]
@@ -51,8 +42,7 @@ proc fugue::libwrite::header {name} {
     return $L
 }
 
-# Write the noise Liberty of the session's characterised cells to PATH.
-# Events left out by the refinement are not written.
+# Write the session's noise model to PATH
 proc fugue::write_noise {path} {
     if {![dict exists $fugue::S noise]} { fugue::fail "fugue::write_noise: no noise model: call fugue::char_noise first" }
     set ctx [dict get $fugue::S noise]
@@ -61,6 +51,8 @@ proc fugue::write_noise {path} {
     lappend L "/* Currents in current_unit, into the cell's pin positive (VSS currents are negative)."
     lappend L "   $fugue::noise::bulk_sentence */"
     lappend L {*}[fugue::libwrite::header $name]
+
+    # CCS-power templates
     lappend L "  pg_current_template (fugue_ccsp_switching) \{"
     lappend L "    variable_1 : input_net_transition;"
     lappend L "    variable_2 : total_output_net_capacitance;"
@@ -70,6 +62,8 @@ proc fugue::write_noise {path} {
     lappend L "    variable_1 : input_net_transition;"
     lappend L "    variable_2 : time;"
     lappend L "  \}"
+
+    # Cells
     dict for {cell c} $ctx {
         lappend L {*}[fugue::libwrite::noise_cell $cell $c]
     }
@@ -78,6 +72,7 @@ proc fugue::write_noise {path} {
     return $path
 }
 
+# Build the lines of CELL's noise model
 proc fugue::libwrite::noise_cell {cell c} {
     set h [fugue::kitinfo header]
     set ts [dict get $h time_si]
@@ -86,6 +81,8 @@ proc fugue::libwrite::noise_cell {cell c} {
     set rs [dict get $h res_si]
     set cat [fugue::catalogue::get $cell]
     lassign [fugue::kitdb::lef_size $cell] w hh
+
+    # Area and supply pins
     set L {}
     lappend L "  cell ($cell) \{"
     lappend L "    area : [fmt [expr {$w * $hh}]];"
@@ -97,11 +94,12 @@ proc fugue::libwrite::noise_cell {cell c} {
     lappend L "      pg_type : primary_ground;"
     lappend L "      voltage_name : \"VSS\";"
     lappend L "    \}"
+
+    # Leakage and parasitics of each state, VSS negated as in the vectors
     set out1 [lindex [dict get $cat outputs] 0]
     dict for {sn st} [dict get $c states] {
         set when [fugue::catalogue::when_of $cell [dict get $st state]]
         set p [dict get $c parasitics $sn]
-        # static leakage: the DC operating point of the state (checked)
         lappend L "    leakage_current () \{"
         lappend L "      when : \"$when\";"
         lappend L "      pg_current (VDD) \{ value : [fmt [expr {[dict get $p iddc] / $is}]]; \}"
@@ -123,6 +121,8 @@ proc fugue::libwrite::noise_cell {cell c} {
         lappend L "      \}"
         lappend L "    \}"
     }
+
+    # Event waveforms, except the events left out
     dict for {en e} [dict get $c events] {
         if {[dict get $e status] ne "ok"} { continue }
         set sw [dict get $e switching]
@@ -138,14 +138,19 @@ proc fugue::libwrite::noise_cell {cell c} {
             foreach s [dict get $e slews] {
                 foreach l [dict get $e loads] {
                     set p [dict get $e grid [list $s $l]]
+                    # Start the time axis at the input ramp's start, 0.625 slew
+                    # before its 50 % crossing, which reference_time marks.
                     set shift [expr {0.625 * $s}]
                     set tt {}
                     set vv {}
                     foreach {t i} [dict get $p $key] {
                         set tk [expr {($t + $shift) / $ts}]
-                        # the window starts at the ramp's start: time 0 up to rounding
+                        # Snap rounding error at the ramp's start to 0
                         if {abs($tk) < 1e-6} { set tk 0.0 }
                         lappend tt $tk
+                        # Negate the VSS current, because Liberty counts a
+                        # pg_current into the pin as positive and the VSS
+                        # current flows out of it.
                         lappend vv [expr {$sign * $i / $is}]
                     }
                     lappend L "          vector ([expr {$sw ? "fugue_ccsp_switching" : "fugue_ccsp_no_switching"}]) \{"
@@ -166,6 +171,8 @@ proc fugue::libwrite::noise_cell {cell c} {
         lappend L "      \}"
         lappend L "    \}"
     }
+
+    # Signal pins and ff group
     foreach p [dict get $cat inputs] {
         lappend L "    pin ($p) \{"
         lappend L "      direction : input;"
@@ -193,12 +200,12 @@ proc fugue::libwrite::noise_cell {cell c} {
     return $L
 }
 
-# ---- reading FUGUE's own noise Liberty back (for playback) -----------------
+# Noise Liberty read-back
 
-# The noise model of CELL in Liberty PATH: dict with
-#   states: when -> {ivdd ivss rvdd rvss cd}  (SI, current out of VSS positive)
-#   events: key "PIN EDGE WHEN" -> {switching slews loads grid}, grid
-#           "s l" -> {wvdd wvss} waveforms (SI, time from the 50 % crossing)
+# Read CELL's noise model back from Liberty PATH
+# Values return to SI with the VSS sign undone, so a current out of VSS is
+# positive, and waveform time counts from the input's 50 % crossing. States
+# are keyed by when, events by {PIN EDGE WHEN}, grid points by {slew load}.
 proc fugue::libwrite::read_noise {path cell} {
     set lib [fugue::libread::parse $path 1]
     set ts [fugue::libread::unit_si [fugue::libread::attr $lib time_unit] $path 0]
@@ -206,11 +213,15 @@ proc fugue::libwrite::read_noise {path cell} {
     set rs [fugue::libread::unit_si [fugue::libread::attr $lib pulling_resistance_unit] $path 0]
     set cl [fugue::libread::attr $lib capacitive_load_unit]
     set cs [fugue::libread::unit_si "[lindex $cl 0][lindex $cl 1]" $path 0]
+
+    # Find the cell
     set cg ""
     foreach g [fugue::libread::subgroups $lib cell] {
         if {[lindex [dict get $g args] 0] eq $cell} { set cg $g }
     }
     if {$cg eq ""} { fugue::fail "$path: no cell $cell" }
+
+    # Leakage and parasitics of each state
     set out [dict create states {} events {}]
     foreach g [fugue::libread::subgroups $cg leakage_current] {
         set when [fugue::libread::attr $g when]
@@ -232,6 +243,8 @@ proc fugue::libwrite::read_noise {path cell} {
             dict set out states $when cd [expr {$v * $cs}]
         }
     }
+
+    # Event waveforms
     foreach g [fugue::libread::subgroups $cg dynamic_current] {
         set pin [fugue::libread::attr $g related_inputs]
         set when [fugue::libread::attr $g when]

@@ -1,14 +1,11 @@
-# netlist.tcl: one cell's subcircuits out of the kit .sp (architecture,
-# section 3): the cell and its PM_* parasitic subcircuits, continuation lines
-# joined, M lines renamed N (OSDI devices), W= dropped (BSIM-CMG takes nfin).
-# This is the netlist that signoff simulates for ASAP7.
+# Cell netlist extraction
 
 namespace eval fugue::netlist {
     variable kitlines   ;# kit netlist path -> joined lines
     array set kitlines {}
 }
 
-# Joined logical lines of the kit netlist (continuations '+' folded).
+# Read the kit netlist with its + continuations joined
 proc fugue::netlist::lines_of {path} {
     variable kitlines
     if {[info exists kitlines($path)]} { return $kitlines($path) }
@@ -25,7 +22,7 @@ proc fugue::netlist::lines_of {path} {
     return $out
 }
 
-# Subcircuit NAME's lines (from .subckt to .ends) in LINES, or {}.
+# Return subcircuit NAME's lines (.subckt to .ends) from LINES, or {}
 proc fugue::netlist::subckt {lines name} {
     set lname [string tolower $name]
     set on 0
@@ -45,7 +42,8 @@ proc fugue::netlist::subckt {lines name} {
     return {}
 }
 
-# Device line rewrite: M -> N, W= dropped.
+# Rename M devices to N, because the BSIM-CMG model is an OSDI device, and
+# drop W=, because BSIM-CMG takes nfin.
 proc fugue::netlist::rewrite {l} {
     if {[regexp -nocase {^m} $l]} {
         set l "N[string range $l 1 end]"
@@ -54,14 +52,15 @@ proc fugue::netlist::rewrite {l} {
     return $l
 }
 
-# Text of CELL's netlist (its PM_* subcircuits first, then the cell), and
-# the map of its internal nets (extraction net name -> its nodes in the cell).
+# Extract CELL after its PM_* parasitic subcircuits, with its internal nets
 proc fugue::netlist::extract {cell} {
     set lines [lines_of [fugue::kitinfo netlist]]
     set top [subckt $lines $cell]
     if {![llength $top]} {
         fugue::fail "cell $cell: no .subckt in [fugue::kitinfo netlist]"
     }
+
+    # Find the PM_* subcircuits and the nodes of each internal net
     set pms {}
     set nets [dict create]
     foreach l $top {
@@ -70,11 +69,13 @@ proc fugue::netlist::extract {cell} {
             set sub [lindex $w end]
             if {[string match -nocase "PM_*" $sub] && $sub ni $pms} { lappend pms $sub }
             if {[regexp {%(.+)$} $sub -> net]} {
-                # ports: vss, then the nodes of this net inside the cell
+                # Skip the first port, which is VSS
                 dict set nets $net [lrange $w 2 end-1]
             }
         }
     }
+
+    # Put the PM_* subcircuits first, then the cell
     set out [list "* $cell from [file tail [fugue::kitinfo netlist]]: PM_* subcircuits and the cell;" \
         "* M renamed N, W= dropped (BSIM-CMG takes nfin), continuations joined"]
     foreach pm $pms {
@@ -87,8 +88,7 @@ proc fugue::netlist::extract {cell} {
     return [dict create text "[join $out \n]\n" nets $nets ports $ports]
 }
 
-# Write CELL's netlist under build/netlists/FLAVOUR/ (once per session) and
-# return {path nets ports}.
+# Write CELL's netlist under build/netlists/FLAVOUR, once per session
 proc fugue::netlist::of {cell} {
     if {[dict exists $fugue::S netlists $cell]} { return [dict get $fugue::S netlists $cell] }
     set d [extract $cell]

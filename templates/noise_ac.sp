@@ -1,9 +1,4 @@
-* FUGUE admittance of {cell} at {corner} between its supply pins, per
-* quiescent state.  A short transient from the state's nets held by .ic
-* settles every node; each net's final voltage then becomes its .nodeset,
-* so the operating point of the AC runs is that state (checked).  Inputs are
-* held by ideal sources, the output carries the grid's smallest load.  Run 1
-* drives the VDD pin (VSS and all else at AC ground), run 2 the VSS pin.
+* FUGUE supply admittance of {cell} at {corner}
 {header}
 .include {netlist}
 .param acd=1 acs=0

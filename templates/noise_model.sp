@@ -1,6 +1,4 @@
-* FUGUE played-back noise model: one instance per (event, unseen point),
-* each between its own ideal VDD and VSS sources, so that the charge drawn
-* from each pair is that instance's.  Filled by benches/noise_unseen.tcl.
+* FUGUE played-back noise model
 {header}
 {subckts}
 {instances}

@@ -1,8 +1,4 @@
-* FUGUE noise transient of {cell} at {corner}: one switching event per point.
-* Template for fugue/deck.tcl: {name} fields are filled; the block after the
-* '*@point' line is repeated once per point (alterparam + reset).
-* I_VDD = current out of the ideal VDD source into the VDD pin (-i(vdd));
-* I_VSS = current out of the VSS pin into the ideal VSS source (i(vss)).
+* FUGUE noise transient of {cell} at {corner}
 {header}
 .include {netlist}
 .param slew=20p tr=25p cl=1f t0={t0}

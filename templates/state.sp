@@ -1,6 +1,4 @@
-* FUGUE quiescent state of {cell} at {corner}: leakage and a check that the
-* catalogue's state holds.  Storage nets start at their levels by .ic (held
-* for the initial solution); inputs are held; one point per state.
+* FUGUE quiescent state of {cell} at {corner}
 {header}
 .include {netlist}
 {params}

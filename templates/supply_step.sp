@@ -1,10 +1,4 @@
-* FUGUE supply step of {cell} at {corner}: the second simulation of C_D.
-* The state's nets start at their levels by .ic (held for the initial
-* solution), inputs are held, the output carries the grid's smallest load;
-* the VDD pin steps by {dv} V in 1 ps at 20 ps.  The charge drawn from VDD
-* after the step, less the leakage before it, over the step is the
-* capacitance that the step charges; the mean time of that current after
-* the ramp's middle, over the capacitance, is the series resistance.
+* FUGUE supply step of {cell} at {corner}
 {header}
 .include {netlist}
 {params}

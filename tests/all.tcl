@@ -1,13 +1,4 @@
-# tests/all.tcl: runs every tests/*.test file (each in its own tclsh), prints
-# a summary and its CPU and wall time, and exits 1 when any test failed or a
-# test file did not run to its end.
-#
-#   bin/fugue tests/all.tcl                 every file
-#   bin/fugue tests/all.tcl -file interp.test -match interp-*   (tcltest options)
-#
-# The simulating tests run the kit's netlist in ngspice with 2 workers, each
-# with a fresh cache folder; they write the cell netlist and the run folders
-# under build/ as the flows do.
+# Test suite runner
 
 package require tcltest 2.5
 
@@ -15,8 +6,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set ::auto_path [linsert $::auto_path 0 $root]
 
+# CPU time of this process and its waited-for children (test files, ngspice)
 proc cpu_seconds {} {
-    # this process and its waited-for children (the test files and ngspice)
     set f [open /proc/self/stat r]
     set s [read $f]
     close $f
@@ -27,20 +18,22 @@ proc cpu_seconds {} {
 set cpu0 [cpu_seconds]
 set wall0 [clock milliseconds]
 
-# tcltest's temporary folder: a fresh one, not the working tree.
+# fresh tcltest folder outside the working tree
 set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
 set tmp [file join $base fugue-tests-[pid]]
 file delete -force $tmp
 file mkdir $tmp
-# the tests' own temporary folders (tests/common.tcl), apart from tcltest's
+# separate folder for ::t::tmpdir
 set ::env(FUGUE_TEST_TMP) [file join $tmp work]
 file mkdir $::env(FUGUE_TEST_TMP)
 
+# defaults, then the command line's tcltest options
 tcltest::configure -testdir $here -tmpdir $tmp -singleproc 0 -notfile {} -verbose {pass skip body error}
 tcltest::configure {*}$argv
 
-# Keep the counts that cleanupTests resets, and count the test files that
-# ended with an error (their tests are not in the counts).
+# Keep the counts that cleanupTests resets.  A test file that ends with an
+# error is missing from those counts, and its error line is caught on stdout
+# instead and counted as one failure.
 array set counts {Total 0 Passed 0 Skipped 0 Failed 0}
 proc tcltest::cleanupTestsHook {} {
     variable numTests
@@ -71,11 +64,13 @@ proc tap::watch {cmd ch args} {
 }
 chan push stdout tap::watch
 
+# run every file, each in its own tclsh
 set failed_any [tcltest::runAllTests]
 
 chan pop stdout
 file delete -force $tmp
 
+# report times and counts, exit 1 on any failure
 set cpu [expr {[cpu_seconds] - $cpu0}]
 set wall [expr {([clock milliseconds] - $wall0) / 1000.0}]
 set nerr [llength $tap::file_errors]

@@ -1,12 +1,8 @@
-# The bench noise_unseen's own checks (benches/noise_unseen.tcl): its unseen
-# points on a known grid, the refusal of an unseen value that the
-# characterisation simulated (second review, case 3), and its refusal to
-# give a value when a catalogue event is neither in the Liberty nor on the
-# pending list (finding L1).
+# Unseen-point bench tests
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::t::root benches noise_unseen.tcl]
 
-# bench_fail exits; here it raises instead.
+# make bench_fail raise instead of exiting
 proc bench_fail {msg} { return -code error "noise_unseen: $msg" }
 
 test unseen-points-2d {six diagonal third-points of the log intervals and one at two thirds of the last interval} -body {
@@ -41,14 +37,14 @@ test unseen-kit-grid-clear {the kit's own grid: none of its unseen points is a g
     llength [unseen_points $s $l]
 } -result 7
 
-# A Liberty that lacks one catalogue event, and no pending row for it: the
-# bench gives no value (it stops before any simulation).
+# The bench stops before any simulation when an event is neither in the
+# Liberty nor on the pending list.
 test bench-unjudged-event-fails {an event neither in the Liberty nor on pending: no value, an error naming it} -setup {
     set dir [::t::tmpdir bench]
     fugue::kit asap7 -corner TT -flavour R -temp 25
     fugue::cells {DFFHQNx1_ASAP7_75t_R}
     set net [dict get [fugue::netlist::of DFFHQNx1_ASAP7_75t_R] path]
-    # a Liberty with the cell group but no dynamic_current at all
+    # cell group without dynamic_current
     set lib [file join $dir empty.lib]
     set f [open $lib w]
     puts $f "library (x) {\n  time_unit : \"1ps\";\n  current_unit : \"1mA\";\n  pulling_resistance_unit : \"1kohm\";\n  capacitive_load_unit (1,ff);\n  cell (DFFHQNx1_ASAP7_75t_R) {\n    area : 0.2916;\n  }\n}"

@@ -1,11 +1,8 @@
-# bound.test: the worst picker fugue::util::worst, and the charge bound of
-# the locked event_charge row: fugue::noise::bound with the bench's ratio
-# rule ratio = |Qm - Qt| / max(0.05 |Qt|, 0.1 fC), judged against the locked
-# max read from signoff/noise.limits.toml.
+# Charge bound tests
 
 source [file join [file dirname [info script]] common.tcl]
 
-# The locked max of the event_charge row (signoff/noise.limits.toml).
+# read the locked event_charge max
 proc locked_max {} {
     set f [open [file join $::t::root signoff noise.limits.toml] r]
     set text [read $f]
@@ -19,8 +16,8 @@ proc locked_max {} {
     error "no max in the event_charge row of signoff/noise.limits.toml"
 }
 
-# The bench's rule (benches/noise_unseen.tcl): a point passes when its ratio
-# is at most the locked max.
+# The bench (benches/noise_unseen.tcl) passes a point when
+# |Qm - Qt| / max(0.05 |Qt|, 0.1 fC) is at most the locked max.
 proc ratio {qm qt} {
     return [expr {abs($qm - $qt) / [fugue::noise::bound $qt]}]
 }

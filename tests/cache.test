@@ -1,21 +1,22 @@
-# cache.test: finding B4 (fugue/cache.tcl).  The cache key of a point is
-# the same for the same deck in a copy of the project in another folder
-# (include lines are keyed by the digest of what they include, not by
-# path), and changes when an included file changes: a copy of the kit's
-# model card with one comment line added.
+# Result cache key tests
 
 source [file join [file dirname [info script]] common.tcl]
 
 set CELL DFFHQNx1_ASAP7_75t_R
 set SCRIPT [file join $::t::cases cache_key_point.tcl]
 
+# kit, cell and a private run folder
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
 fugue::cells [list $CELL]
 ::t::private_rundir
+
+# load point_key
 source $SCRIPT
 
-# Run the key script with the launcher of project ROOT; {root key}.
+# Run the key script with ROOT's own launcher and return {root key}.  The
+# environment that names this tree's folders is removed so that the copy
+# uses its own.
 proc key_in {root} {
     set out [exec env -u TCLLIBPATH -u FUGUE_RUNDIR -u FUGUE_CACHEDIR -u FUGUE_ROOT \
         sh [file join $root bin fugue] $::SCRIPT]
@@ -29,6 +30,8 @@ proc key_here {} {
     return [point_key $::CELL CLK_rise_D0_QN0 20e-12 1.44e-15]
 }
 
+# Include lines are keyed by the digest of the file they include, not by its
+# path, so that a project copy elsewhere keeps its keys.
 test cache-key-same-in-project-copy {a copy of fugue/, templates/, bin/ in another folder gives the same key for the same point} -body {
     set copy [file join [::t::tmpdir copy] fugue-copy]
     file mkdir $copy

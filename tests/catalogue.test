@@ -1,8 +1,4 @@
-# catalogue.test: fugue/catalogue.tcl against the kit and against counts in closed form.  The
-# catalogue's pins, functions and ff group of DFFHQNx1 and DFFHQNx3 agree
-# with the kit Liberty (fugue::kitdb::cell); a changed entry is reported;
-# the event count of a D flop is derived in the test from the pins and states; the Liberty boolean
-# evaluator on a few expressions and assignments.
+# Cell catalogue tests
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -37,11 +33,11 @@ test catalogue-changed-function-reported {a copy with QN's function IQNN is repo
     dict unset fugue::catalogue::cells TEST_DFFHQNx1_QN_IQNN
 } -result {{QN function: catalogue 'IQNN', kit 'IQN'}}
 
-# The count: an event is an edge of one input, so 2 inputs (CLK, D) x 2
-# levels the input starts at x 2 levels of the other input x 2 stored
-# values (IQN) = 16.  Only a rising CLK edge with D != QN before it changes
-# QN (QN takes !D): CLK rises with D=0, QN=0 (QN rises) and with D=1, QN=1
-# (QN falls): 2 of 16.
+# An event is an edge of one input.  Two inputs (CLK, D) times 2 start
+# levels times 2 levels of the other input times 2 stored values (IQN) give
+# 16 events.  Only a rising CLK with D != QN before it changes QN, which takes
+# !D.  That leaves 2 switching events, D=0 QN=0 (QN rises) and D=1 QN=1 (QN
+# falls).
 foreach cell {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
     test catalogue-event-count-$cell "$cell has 2 x 2 x 2 x 2 = 16 events, 2 of which switch QN" -body {
         set evs [fugue::catalogue::events $cell]
@@ -64,8 +60,9 @@ test catalogue-event-next-state {a rising CLK stores !D; a falling CLK and any D
         [dict get [fugue::catalogue::next_state $cell {CLK 1 D 1 IQN 1} D 0] IQN]
 } -result {1 0 0 0 1}
 
-# ---- Liberty boolean expressions ---------------------------------------------
+# Liberty boolean expressions
 
+# list the truth table of EXPR, first of VARS most significant
 proc truth {expr vars} {
     set out {}
     set n [llength $vars]

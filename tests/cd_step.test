@@ -1,10 +1,7 @@
-# Hand check (b) of the noise issue: C_D from the AC run at 1 GHz against a
-# second simulation, a 10 mV step on the VDD pin with the inputs held (the
-# charge drawn over the step), within 10 %, in every quiescent state of
-# DFFHQNx1.  And the parasitics' sense: C_D is a capacitance of a few fF and
-# R_VDD, R_VSS are positive.
+# Supply parasitics hand checks
 source [file join [file dirname [info script]] common.tcl]
 
+# AC parasitics and the step run of every state, fresh cache
 fugue::jobs 2
 fugue::kit asap7 -corner TT -flavour R -temp 25
 set cell DFFHQNx1_ASAP7_75t_R
@@ -14,6 +11,9 @@ set opt [fugue::noise::char_opt $cell]
 set par [fugue::noise::parasitics $cell $opt]
 set step [fugue::noise::cd_check $cell $opt]
 
+# The step run holds the inputs and steps the VDD pin by 10 mV.  Its C_D is
+# the charge drawn over the step divided by 10 mV, and must be within 10 % of
+# the C_D of the AC run at 1 GHz.
 test cd-step-against-ac {C_D (AC) within 10 % of the 10 mV step's charge over 10 mV, every state} -body {
     set bad {}
     dict for {s cr} $step {
@@ -35,14 +35,13 @@ test r-step-against-ac {R_VDD (AC) within 10 % of the step's mean current time o
 } -result {}
 
 # The written leakage is the DC operating point of the AC deck, whose
-# .nodeset is copied from a held .ic transient of 100 ps.  Second
-# simulation: the same state's operating point with the .nodeset copied
-# from a held transient of 1 ns instead (its floating stack nodes have moved
-# on): it must land in the same state and give the same supply currents
-# within 5 %.  (An operating point started from the catalogue's levels
-# alone, other nets at VDD/2, lands in the other stored state in 4 of the 8
-# states: ngspice's gmin stepping loses the .nodeset; so FUGUE never uses
-# such a start.)
+# .nodeset is copied from a held .ic transient of 100 ps.  The second run
+# copies it from a held transient of 1 ns instead, by which time floating
+# stack nodes have moved on, and must land in the same state with supply
+# currents within 5 %.  Note that an operating point started from the
+# catalogue levels alone (other nets at VDD/2) lands in the other stored
+# state in 4 of the 8 states, because ngspice's gmin stepping loses the
+# .nodeset.  FUGUE does not start from such a point.
 test leakage-op-second-start {each state's DC leakage from a second operating point (nodeset after 1 ns) within 5 %} -body {
     lassign [fugue::noise::head noise_ac $cell $opt] h point
     set ni [fugue::netlist::of $cell]

@@ -1,11 +1,9 @@
-# tests/common.tcl: sourced by every tests/*.test file.  Loads tcltest and
-# this tree's fugue package, and gives the helpers the tests share: fresh
-# temporary folders (removed when the file's tests end), a fresh cache
-# folder for tests that simulate, and number comparisons.
+# Shared test helpers
 
 package require tcltest 2.5
 namespace import -force ::tcltest::test ::tcltest::cleanupTests
 
+# folders and counters
 namespace eval ::t {
     variable tests [file dirname [file normalize [info script]]]
     variable root [file dirname $tests]
@@ -15,13 +13,13 @@ namespace eval ::t {
     variable n 0
 }
 
-# Test this tree's fugue, whatever TCLLIBPATH says.
+# load this tree's fugue ahead of TCLLIBPATH
 set ::auto_path [linsert $::auto_path 0 $::t::root]
 package require fugue
 
-# A new empty folder, removed at the end of the file: under all.tcl's
-# temporary folder (FUGUE_TEST_TMP, removed by all.tcl even when a test file
-# dies), else under $TMPDIR or /tmp.
+# Make an empty folder that is removed when the file's tests end.  It goes
+# under FUGUE_TEST_TMP when all.tcl has set it, because all.tcl removes that
+# folder even when a test file dies, and under TMPDIR or /tmp otherwise.
 proc ::t::tmpdir {tag} {
     variable dirs
     variable n
@@ -37,23 +35,24 @@ proc ::t::tmpdir {tag} {
     return $d
 }
 
+# remove the file's temporary folders
 proc ::tcltest::cleanupTestsHook {} {
     foreach d $::t::dirs { catch {file delete -force $d} }
     set ::t::dirs {}
 }
 
-# Point the result cache at a fresh empty folder, so that every point a test
-# asks for is simulated by ngspice, not read back; count hits from zero.
+# Point the result cache at an empty folder so that every point is simulated,
+# not read back, and count hits from zero.
 proc ::t::fresh_cache {} {
     set ::env(FUGUE_CACHEDIR) [tmpdir cache]
     set ::fugue::cache::hits 0
     return $::env(FUGUE_CACHEDIR)
 }
 
-# A private run folder for ngspice: FUGUE_RUNDIR under a fresh temporary
-# folder whose ../../netlists is the project's build/netlists (the relative
-# netlist path of fugue::noise::char_opt), so that no other FUGUE process
-# (a flow, another test run) writes the same run folders meanwhile.
+# Give ngspice a private FUGUE_RUNDIR so that no flow or other test run
+# writes the same run folders meanwhile.  A link beside it keeps the
+# project's build/netlists at ../../netlists, the relative netlist path of
+# fugue::noise::char_opt.
 proc ::t::private_rundir {} {
     set d [tmpdir run]
     file mkdir [file join $d build run] [fugue::build_dir netlists]
@@ -67,14 +66,14 @@ proc ::t::near {a b rel {floor 0.0}} {
     return [expr {abs($a - $b) <= $rel * max(abs($a), abs($b), $floor)}]
 }
 
-# Run SCRIPT in the caller; return {code message errorcode}.
+# run SCRIPT in the caller, return {code message errorcode}
 proc ::t::outcome {script} {
     set code [catch {uplevel 1 $script} msg opts]
     set ec [expr {[dict exists $opts -errorcode] ? [dict get $opts -errorcode] : ""}]
     return [list $code $msg $ec]
 }
 
-# Files under DIR (recursive), as paths relative to DIR, sorted.
+# list the files under DIR, relative to DIR and sorted
 proc ::t::files_under {dir} {
     set out {}
     foreach f [glob -nocomplain -directory $dir *] {
@@ -90,7 +89,7 @@ proc ::t::files_under {dir} {
     return [lsort $out]
 }
 
-# Line N (1-based) of file PATH.
+# return line N (from 1) of PATH
 proc ::t::line_of_file {path n} {
     set f [open $path r]
     set lines [split [read $f] \n]
@@ -98,7 +97,7 @@ proc ::t::line_of_file {path n} {
     return [lindex $lines [expr {$n - 1}]]
 }
 
-# Line number of the first line of PATH equal to TEXT, or 0.
+# return the number of the first line of PATH equal to TEXT, or 0
 proc ::t::find_line {path text} {
     set f [open $path r]
     set lines [split [read $f] \n]

@@ -1,24 +1,19 @@
-# faults.test: failures raise a clear FUGUE error and write nothing.
-#   - fugue::kit with an unknown kit, and with the kit's model card missing
-#   - fugue::cells with a cell that is not in the kit
-#   - fugue::ngspice::run on hand-written points (real ngspice) that print an
-#     Error line, a nan value, a failed measure, too few keys, an unparsed
-#     result line, or exit non-zero: the error names the point's label and
-#     the log line (or the log), and nothing of a failed run is cached
-#   - fugue::write_noise with nothing characterised
+# Failure handling tests
 
 source [file join [file dirname [info script]] common.tcl]
 
+# kit, workers and a private run folder
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
 set ::env(FUGUE_RUNDIR) [file join [::t::tmpdir run] run]
 set KIT [fugue::kitinfo]
 
+# deck head for hand-written points
 set f [open [file join $::t::cases fault_head.sp] r]
 set HEAD [read $f]
 close $f
 
-# ---- kit and cells -----------------------------------------------------------
+# kit and cells
 
 test faults-kit-unknown {fugue::kit nokit: an error naming the kit; the session's kit is unchanged} -body {
     lassign [::t::outcome {fugue::kit nokit}] code msg ec
@@ -46,10 +41,9 @@ test faults-cells-not-in-kit {fugue::cells NOPE_ASAP7_75t_R: an error naming the
         [expr {[dict exists $fugue::S cells] == $before}]
 } -result {1 FUGUE 1 0 1}
 
-# ---- ngspice runs ------------------------------------------------------------
+# ngspice runs
 
-# Run one point (BLOCK, expected KEYS) labelled LABEL with a fresh cache;
-# returns {code errorcode message cachefiles}.
+# run one point with a fresh cache, return {code errorcode message cachefiles}
 proc run_point {label block keys} {
     set cache [::t::fresh_cache]
     set job [dict create head $::HEAD points [list [dict create block $block keys $keys wave 0 label $label]]]
@@ -57,7 +51,7 @@ proc run_point {label block keys} {
     return [list $code $ec $msg [::t::files_under $cache]]
 }
 
-# The log line that MSG names ("line N of LOG"): its text, or "".
+# return the text of the log line that MSG names, or ""
 proc named_line {msg} {
     if {![regexp {line (\d+) of (\S+deck\.log)} $msg -> n log]} { return "" }
     return [::t::line_of_file $log $n]
@@ -113,10 +107,10 @@ test faults-run-nonzero-exit {a non-zero exit of ngspice fails the point: label,
     list $code $ec [string match "*fault exit: ngspice exit status 3 (log *deck.log)*" $msg] $cached
 } -result {1 FUGUE 1 {}}
 
-# Four points in one job over 2 workers (points 0 and 2 share a deck); only
-# point 2 is bad.  The error must name point 2 and only point 2: ngspice
-# writes its Error lines to stderr unbuffered and its echo lines to a
-# buffered stdout, and the log must still tell which point a line belongs to.
+# Four points run in one job over 2 workers, points 0 and 2 in one deck, and
+# only point 2 is bad.  ngspice writes its Error lines to stderr unbuffered
+# and its echo lines to a buffered stdout, yet the error must name point 2
+# alone.
 test faults-run-names-only-the-failing-point {one bad point among four: the error names it alone} -body {
     ::t::fresh_cache
     set pts {}
@@ -130,7 +124,7 @@ test faults-run-names-only-the-failing-point {one bad point among four: the erro
         [string match "*fault point 0:*" $msg]
 } -result {1 1 1 0}
 
-# ---- writing -----------------------------------------------------------------
+# writing
 
 test faults-write-noise-without-model {fugue::write_noise before any characterisation: an error, and no file} -body {
     set dir [::t::tmpdir lib]

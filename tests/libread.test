@@ -1,22 +1,20 @@
-# libread.test: the kit Liberty header reader fugue::libread::header on a
-# real excerpt of the kit's SEQ Liberty (tests/fixtures/seq_header.lib) and
-# on garbled copies of it (tests/cases/seq_header_*.lib): a missing
-# time_unit, a threshold that is not a number, a truncated file.  Each bad
-# one fails with an error naming the file and a line number.
+# Liberty header reader tests
 
 source [file join [file dirname [info script]] common.tcl]
 
+# kit excerpt and the kit file it was cut from
 set GOOD [file join $::t::fixtures seq_header.lib]
 set KITLIB [file join [expr {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne "" ? $::env(FLOW_HOME) : "/opt/orfs/flow"}] \
     platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib]
 
-# {code file line message} of reading the header of PATH.
+# read the header of PATH, return {code file line message}
 proc header_error {path} {
     lassign [::t::outcome {fugue::libread::header $path}] code msg ec
     if {![regexp {^([^:]+):(\d+): } $msg -> file line]} { return [list $code "" 0 $msg] }
     return [list $code $file $line $msg]
 }
 
+# count the lines of PATH
 proc nlines {path} {
     set f [open $path r]
     set n [llength [split [read $f] \n]]

@@ -1,17 +1,11 @@
-# noise_lib.test: the noise Liberty round trip.  A small made-up
-# characterisation of DFFHQNx1_ASAP7_75t_R (two quiescent states with
-# leakage and R, C; one switching event on a 2 x 2 grid and one
-# non-switching event on a 2 x 1 grid of triangle-like waveforms; one event
-# left out) is written by fugue::write_noise and read back by
-# fugue::libwrite::read_noise.  Waveforms, charges (VSS currents are written
-# negative: into the pin positive), R, C and leakage come back within 1e-5.
-# No simulation: the numbers are made up.
+# Noise Liberty round trip
 
 source [file join [file dirname [info script]] common.tcl]
 
 set CELL DFFHQNx1_ASAP7_75t_R
 fugue::kit asap7 -corner TT -flavour R -temp 25
 
+# find catalogue event EN of CELL
 proc event_named {cell en} {
     foreach e [fugue::catalogue::events $cell] {
         if {[dict get $e name] eq $en} { return $e }
@@ -19,9 +13,9 @@ proc event_named {cell en} {
     error "no event $en"
 }
 
-# Made-up rail currents (SI; time from the input's 50 % crossing, starting
-# at the ramp start -0.625 slew; I_VSS out of the VSS pin, with a small
-# reverse dip in one of them).
+# Make up the rail currents of one point (SI).  Time runs from the input's
+# 50 % crossing and starts at the ramp start, -0.625 slew.  I_VSS flows out
+# of the VSS pin and has a small reverse dip.
 proc made_up_point {s l k} {
     set sp [expr {round($s * 1e12)}]
     set lf [expr {$l * 1e15}]
@@ -35,6 +29,9 @@ proc made_up_point {s l k} {
     return [dict create wvdd $wvdd wvss $wvss qvdd [fugue::interp::charge $wvdd] qvss [fugue::interp::charge $wvss]]
 }
 
+# Make up a characterisation with no simulation: two quiescent states, one
+# switching event on a 2 x 2 grid, one non-switching event on 2 x 1 and one
+# event left out.
 proc made_up_ctx {} {
     global CELL
     set states [dict create]
@@ -43,8 +40,7 @@ proc made_up_ctx {} {
     foreach s [list {CLK 0 D 0 IQN 0} {CLK 1 D 1 IQN 1}] {
         set sn [fugue::catalogue::state_name $CELL $s]
         dict set states $sn [dict create state $s ivdd [expr {(250.5 + 10 * $k) * 1e-12}] ivss [expr {(271.5 - 5 * $k) * 1e-12}]]
-        # the DC operating point's supply currents (iddc, issc) are made
-        # equal to the held transient's (ivdd, ivss): one leakage per state
+        # set iddc, issc equal to ivdd, ivss for one leakage per state
         dict set par $sn [dict create rvdd [expr {1234.5 + 100 * $k}] rvss [expr {2345.5 + 10 * $k}] \
             cd [expr {(0.125 + 0.25 * $k) * 1e-15}] css 0.0 \
             iddc [dict get $states $sn ivdd] issc [dict get $states $sn ivss]]
@@ -70,11 +66,13 @@ proc made_up_ctx {} {
     return [dict create $CELL [dict create states $states parasitics $par events $events]]
 }
 
+# made-up model and the file it is written to
 set CTX [made_up_ctx]
 set DIR [::t::tmpdir lib]
 set LIB [file join $DIR fugue_noise_test.lib]
 
-# Write CTX and read it back, once (a failure too, so that each test shows it).
+# Write CTX and read it back once.  A failure is kept too, so that every
+# test shows it.
 proc back {} {
     global CTX LIB CELL BACK BACK_ERROR
     if {[info exists BACK]} { return $BACK }
@@ -91,8 +89,8 @@ proc back {} {
     return $BACK
 }
 
-# Waveforms A and B equal point by point within REL (times against 1e-17 s
-# floor for the zero crossing of the time axis, currents against the peak).
+# Compare waveforms A and B point by point within REL.  Times near t = 0 are
+# judged against a floor of 1e-12 s and currents against 1e-3 of the peak.
 proc same_wave {a b rel} {
     if {[llength $a] != [llength $b]} { return "[llength $a] against [llength $b] values" }
     set peak 0.0
@@ -104,8 +102,8 @@ proc same_wave {a b rel} {
     return ok
 }
 
-# The read-back grid point of event EV nearest to (S, L) (the axes come back
-# through %.6g).
+# Find the read-back point of event EV at (S, L).  The axes are matched
+# within 1e-5 because they come back through %.6g.
 proc back_point {ev s l} {
     foreach key [dict keys [dict get $ev grid]] {
         lassign $key bs bl
@@ -116,6 +114,7 @@ proc back_point {ev s l} {
     error "no read-back point at slew $s load $l"
 }
 
+# return the read-back key {pin edge when} of event EN
 proc event_key {en} {
     set e [dict get $::CTX $::CELL events $en]
     return [list [dict get $e pin] [dict get $e edge] [dict get $e when]]
@@ -173,6 +172,8 @@ test noise-lib-charges-and-vss-sign {charges come back within 1e-5 with their si
     list $n $bad
 } -result {12 {}}
 
+# VSS currents are written negative because the file counts current into a
+# pin as positive.
 test noise-lib-written-vss-negative {in the file, VSS currents are negative (into the pin positive), VDD positive} -body {
     back
     set lib [fugue::libread::parse $LIB 1]
@@ -186,7 +187,7 @@ test noise-lib-written-vss-negative {in the file, VSS currents are negative (int
                 foreach v [fugue::libread::subgroups $pg vector] {
                     lappend vals {*}[fugue::libread::numbers [join [fugue::libread::attr $v values] ,] test]
                 }
-                # the peak of each rail's currents, by sign
+                # sign of each rail's peak
                 set mx [tcl::mathfunc::max {*}$vals]
                 set mn [tcl::mathfunc::min {*}$vals]
                 dict set signs $rail [expr {abs($mx) > abs($mn) ? "+" : "-"}]
@@ -219,9 +220,9 @@ test noise-lib-leakage-r-c {leakage currents, R_VDD, R_VSS and C_D of each state
     list $n $bad
 } -result {10 {}}
 
-# The field's readers: OpenSTA and Yosys read the written file as Liberty,
-# without a warning or an error.  A missing tool fails these tests.
+# OpenSTA and Yosys readers
 
+# A missing sta or yosys fails these tests instead of skipping them.
 test noise-lib-opensta-reads {OpenSTA's read_liberty takes the written file: one cell, no warning or error} -body {
     back
     set script [file join $DIR read.tcl]

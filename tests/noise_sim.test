@@ -1,17 +1,4 @@
-# noise_sim.test: hand calculations against ngspice runs of the kit netlist
-# (DFFHQNx1_ASAP7_75t_R, asap7 TT, RVT, 25 C, VDD from the kit header), and
-# finding B5 (a tighter reltol converges and agrees).
-#
-# The extra charge that a larger load draws is the load's own: when QN rises
-# the load is charged from VDD, Q = C V, so Q_VDD grows by (C2 - C1) VDD and
-# Q_VSS does not; when QN falls the load discharges into VSS, so Q_VSS grows
-# by (C2 - C1) VDD and Q_VDD does not.  Within 10 %: the cell's own short-
-# circuit and internal charge move a little with the load.
-#
-# The context is built as fugue::noise::characterise builds it: per cell a
-# states dict (fugue::noise::states) and an events dict (catalogue events by
-# name).  Every point is a real run: the cache folder is fresh; ngspice runs
-# in a private run folder (2 workers).
+# Noise simulation hand checks
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -20,13 +7,15 @@ set SLEW 20e-12
 set LOAD1 1.44e-15
 set LOAD2 11.52e-15
 
+# fresh cache and private run folder, 2 workers
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
 ::t::fresh_cache
 fugue::cells [list $CELL]
 ::t::private_rundir
 
-# The minimal context of CELL: states (leakage, simulated) and events.
+# Build the context of CELL as fugue::noise::characterise does, from its
+# simulated states and its catalogue events by name.
 proc ctx_of {cell opt} {
     set ctx [dict create]
     dict set ctx $cell states [fugue::noise::states $cell $opt]
@@ -36,9 +25,9 @@ proc ctx_of {cell opt} {
     return $ctx
 }
 
-# The default runs: the two switching events at both loads.  Memoised, a
-# failure too, so that each test that needs them shows the same error and no
-# test reads back what a failed attempt left in the cache.
+# Run both switching events at both loads once.  A failure is kept too, so
+# that every test shows the same error and none reads back what a failed
+# attempt left in the cache.
 proc base_runs {} {
     global CELL SLEW LOAD1 LOAD2 base base_error
     if {[info exists base]} { return $base }
@@ -59,6 +48,7 @@ proc base_runs {} {
     return $base
 }
 
+# charge on RAIL of a default run
 proc q {en load rail} {
     global CELL SLEW
     return [dict get [base_runs] res [list $CELL $en $SLEW $load] q$rail]
@@ -76,6 +66,11 @@ test noise-sim-events-as-catalogued {CLK_rise_D0_QN0 switches QN up, CLK_rise_D1
     set r
 } -result {CLK_rise_D0_QN0 1 QN rise CLK_rise_D1_QN1 1 QN fall}
 
+# A larger load draws its own extra charge, C V.  When QN rises the load is
+# charged from VDD and Q_VDD grows by (C2 - C1) VDD while Q_VSS stays.  When
+# QN falls the load discharges into VSS and Q_VSS grows by (C2 - C1) VDD
+# while Q_VDD stays.  The tolerance is 10 % because the cell's own
+# short-circuit and internal charge move a little with the load.
 test noise-sim-qn-rise-load-charge-from-vdd {QN rises: Q_VDD(11.52 fF) - Q_VDD(1.44 fF) = (C2-C1) VDD within 10 %, Q_VSS moves < 10 % of it} -body {
     set want [expr {($LOAD2 - $LOAD1) * [fugue::kitinfo vdd]}]
     set dvdd [expr {[q CLK_rise_D0_QN0 $LOAD2 vdd] - [q CLK_rise_D0_QN0 $LOAD1 vdd]}]
@@ -98,8 +93,7 @@ test noise-sim-real-runs {the points above were simulated (fresh cache folder: n
     dict get [base_runs] hits
 } -result 0
 
-# Finding B5: the deck option field reaches '.option' and a tighter reltol
-# converges to the same charge.
+# tighter reltol
 test noise-sim-b5-reltol-option-in-deck {char_opt's options field is written on the deck's .option line} -body {
     set opt [fugue::noise::char_opt $CELL]
     dict set opt options reltol=1e-4

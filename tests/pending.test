@@ -1,10 +1,8 @@
-# CI's check of signoff/pending (fugue/pending.tcl; finding L1): the
-# left_out rows must equal the set the build left out, no accuracy gate may
-# stand on the list, and a garbled or missing input fails.
-package require tcltest
-namespace import ::tcltest::*
-package require fugue
+# Pending list check tests
+source [file join [file dirname [info script]] common.tcl]
+namespace import -force ::tcltest::*
 
+# write TEXT to file NAME of the case folder
 set dir [makeDirectory pending_cases]
 proc pf {name text} {
     set p [file join $::dir $name]
@@ -12,6 +10,7 @@ proc pf {name text} {
     return $p
 }
 
+# pending list and left-out sets
 set good [pf good "# comment\n\nunbuilt:char_timing  not built\nleft_out:noise/C/E1  error 1.2 of the bound\nfugue:liberty:C/tt_r_25/present  left out\n"]
 set left1 [pf left1 "left_out:noise/C/E1\n"]
 set left0 [pf left0 ""]
@@ -43,6 +42,10 @@ test pending-gate-wildcard {a wildcard configuration name is refused} -body {
 
 test pending-cell-left-out-allowed {a cell left out under signoff's key is allowed} -body {
     fugue::pending::problems [pf g4 "fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present  delay 7 % off\n"] $left0
+} -result {}
+
+test pending-miss-row-allowed {a miss: row of the project's own figure is not a gate} -body {
+    fugue::pending::problems [pf miss "miss:noise/peak_current  2.30 of the bound\n"] $left0
 } -result {}
 
 test pending-garbled-row {a row without a reason fails naming its line} -body {

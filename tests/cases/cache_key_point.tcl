@@ -1,15 +1,10 @@
-# tests/cases/cache_key_point.tcl: the cache key of one noise point of
-# DFFHQNx1_ASAP7_75t_R (CLK_rise_D0_QN0, slew 20 ps, load 1.44 fF), built as
-# fugue::ngspice::run builds it: the deck head and the point's block from
-# fugue::noise, the run folder's .spiceinit, and the run folder as the base
-# of relative include paths.  Used by tests/cache.test, sourced (point_key)
-# and run as a script in a project copy:
-#
-#   PROJECT/bin/fugue tests/cases/cache_key_point.tcl
-#     prints "root PROJECT" and "key SHA256"
+# Cache key of one noise point
 
 package require fugue
 
+# Build the key as fugue::ngspice::run does, from the deck head and the
+# point's block, the run folder's .spiceinit, and the run folder as the base
+# of relative include paths.
 proc point_key {cell en slew load} {
     set opt [fugue::noise::char_opt $cell]
     lassign [fugue::noise::head noise_tran $cell $opt] head point
@@ -23,6 +18,7 @@ proc point_key {cell en slew load} {
     return [fugue::cache::key $head $block [fugue::ngspice::spiceinit] $base]
 }
 
+# run as a script, print the project root and the key of one point
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     fugue::kit asap7 -corner TT -flavour R -temp 25
     fugue::cells {DFFHQNx1_ASAP7_75t_R}

@@ -1,70 +1,172 @@
 # FUGUE
 
-FUGUE is a cell characteriser written in Tcl 8.6.  It drives ngspice 45 in
+FUGUE is a cell characteriser written in Tcl 8.6. It drives ngspice 45 in
 batch mode with decks filled from SPICE templates, on the ASAP7 kit of this
-machine, and writes models that OpenSTA, Yosys and ngspice read.  Built so
-far: the supply-noise macromodel of each switching event (after the thesis
+machine, and writes models that OpenSTA, Yosys and ngspice read. Built so far
+is the supply-noise macromodel of each switching event, after the thesis
 "Substrate Noise Analysis and Techniques for Mitigation in Mixed-Signal RF
-Systems", chapters 6 and 7) for DFFHQNx1 and DFFHQNx3 at TT, RVT, 25 C,
-written as Liberty CCS-power groups and played back in ngspice against the
-kit's transistor netlist.  Everything not built yet stands on
+Systems" (chapters 6 and 7), for DFFHQNx1 and DFFHQNx3 at TT, RVT and 25 C.
+The model is written as Liberty CCS-power groups and played back in ngspice
+against the kit's transistor netlist. Everything not built yet stands on
 `signoff/pending`, one row each.
 
 ## Commands
 
-    make lib      # the main job: the noise model at TT/R/25, characterised,
-                  # written (build/lib/fugue_noise_tt_r_25.lib), signed off,
-                  # and its report (reports/noise_tt_r_25.md)
+    make lib      # the noise model at TT/R/25: characterised, written to
+                  # build/lib/fugue_noise_tt_r_25.lib, signed off, and
+                  # reported in reports/noise_tt_r_25.md
     make check    # every test, then the CI sample characterised afresh and
-                  # `signoff run signoff/noise.toml`, whole
+                  # `signoff run signoff/noise.toml`, whole (what CI runs)
+    make test     # the tests alone
+    make bench    # characterisation speed, cold and warm (reports/bench_noise.md)
 
-`make test` runs the tests alone; `make bench` times the characterisation
-cold and warm (reports/bench_noise.md).  Each target first checks what it
-uses and installs the missing Debian packages (`bin/deps`), and exits
-non-zero when any point or check failed.
+Each target first checks what it uses and installs the missing Debian
+packages (`bin/deps`, as root where apt-get is there), and exits non-zero when
+any point or check failed.
 
 ## The session
 
-    package require fugue            ;# bin/fugue is tclsh with fugue/ on auto_path
+    package require fugue
     fugue::kit asap7 -corner TT -flavour R -temp 25
     fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R}
     fugue::char_noise -grid kit
     fugue::write_noise build/lib/fugue_noise_tt_r_25.lib
 
-`flows/six_cells.tcl` holds this session; the parts not built yet are
-commented in it and listed on `signoff/pending`.  `-jobs N` (or
-`fugue::jobs N`) sets the workers, one ngspice process and one thread each;
-the default is the machine's core count.
+`flows/six_cells.tcl` holds this session. The parts not built yet are
+commented in it and listed on `signoff/pending`. `bin/fugue` is tclsh with
+the project's `fugue/` on the package path: with no argument it gives you an
+interactive shell, and `bin/fugue FILE ARGS` runs a flow, a bench or a test.
+
+`fugue::kit` resolves the model card, the OSDI device model, the cell
+netlist, the kit Liberty and the LEF for the corner (TT, FF, SS) and the
+flavour (R, L, SL). `-vdd` defaults to the kit header's nom_voltage. A kit,
+corner, flavour, cell or file that is not there is an error that names it.
+From the kit Liberty FUGUE reads only the header (units, thresholds, slew
+derate), each cell's pins, functions and ff group, and the index grids of its
+tables, never a table's values.
+
+## The noise model
+
+Each event is an input edge in one state of the other inputs and the stored
+value, whether or not the output switches. Each flop has 16 events, 2 of
+which switch QN. Switching events are simulated at every (slew, load) of the
+kit grid of their arc, and the others at every slew with the grid's smallest
+load. The input is a straight ramp whose 10-90 % time is the index slew.
+
+| figure | definition |
+|---|---|
+| I_VDD(t) | current out of the ideal VDD source into the cell's VDD pin, less the state's leakage |
+| I_VSS(t) | current out of the VSS pin into the ideal VSS source, less the state's leakage |
+| Q_VDD, Q_VSS | integrals of I_VDD and I_VSS over the event window |
+| R_VDD, R_VSS, C_D | series resistance to each rail and the capacitance between the rails, from an AC run at 1 GHz of each quiescent state |
+
+The window starts with the input ramp (0.625 slew before its 50 % crossing)
+and runs to the transient's end, after both currents are back at leakage.
+Each waveform is reduced to 24 points. The greatest and the least sample and
+their neighbours are kept as simulated, the other points take the
+least-squares fit of the waveform with its charge kept exactly, and more
+points (at most 64) are placed where a fitted point would pass an extreme.
+Between grid points the waveforms are blended on a time axis measured from
+their extreme in units of their 10-90 % charge width, so the interpolated
+charge is the bilinear interpolation of the grid charges.
+
+After each grid is simulated, the centre of every grid cell is simulated
+too. Where the interpolated charge misses the centre run by more than half of
+5 % or 0.1 fC, the interval's midpoints join the grid, up to 13 points per
+axis. An event that still misses is left out of the written model and listed
+by the build.
+
+In the Liberty, a pg_current into the cell's pin is positive, so the VSS
+currents are written negated. ASAP7 ties each transistor body to its rail, so
+bulk current is part of I_VDD and I_VSS. The played-back model of one event
+is VDD, R_VDD, node p, C_D from p to n, n, R_VSS, VSS, with I_VDD drawn from p
+to node 0 and I_VSS driven from node 0 into n.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command: `make lib` and
-`make check` run `signoff run signoff/noise.toml` whole on what they have
-just built.  Only a last line `SIGNOFF PASS` is signed off.  The
-specification's part of the configuration is the locked
-`signoff/noise.limits.toml` (and `signoff/fugue.limits.toml` for the timing
-Liberty, not built yet).  FUGUE never writes `signoff/pending`; CI fails when
-the set of events the build left out differs from its `left_out:` rows, or
-when an accuracy gate stands on it.
+The project needs `signoff`, the machine's sign-off command. `make lib` and
+`make check` run `signoff run signoff/noise.toml` whole on what they have just
+built, and only a last line `SIGNOFF PASS` is signed off. The specification's
+part of each configuration is a locked `signoff/*.limits.toml`, copied as it
+is. The bench `benches/noise_unseen.tcl` plays the model back at points that
+the characterisation never simulated and prints these figures:
+
+| figure | meaning | judged by |
+|---|---|---|
+| charge_ratio_worst | worst \|Q_model - Q_transistor\| / max(5 % \|Q_transistor\|, 0.1 fC) | event_charge, at most 1 |
+| events_judged | events played back | events_judged, at least 1 |
+| peak_ratio_worst | worst error of the sample of largest magnitude, of max(5 %, 1 uA) | the project, not signoff |
+| extremes_ratio_worst | the same for the greatest and the least current apart | the project, not signoff |
+
+## Open items
+
+`signoff/pending` holds one row per open item, a key and its reason. FUGUE
+never writes it.
+
+| key | meaning |
+|---|---|
+| `unbuilt:PART` | a cell, corner, fault or part of the specification not built yet |
+| `left_out:noise/CELL/EVENT` | an event the build left out, with its measured error |
+| `miss:PART` | a figure of the project's own that misses its bound, with the measured worst |
+
+CI fails when the `left_out:` rows differ from the set the build left out
+(`build/lib/left_out.txt`), and when an accuracy gate of signoff stands on
+the list.
+
+## Running
+
+`-jobs N` (or `fugue::jobs N`, or `FUGUE_JOBS`) sets the workers, one ngspice
+process and one thread each. The default is the machine's core count. Each
+worker runs in its own folder under `build/run`, and a stage of more than 50
+points prints a progress line at every tenth of its points, with the cache
+hits, the ngspice runs and the CPU seconds so far.
+
+One FUGUE process at a time owns a run folder. A second process on the same
+folder stops at once with a message that names the folder and the owner's
+process id, and writes nothing. A lock whose owner has ended is taken over.
+
+Results are cached per point in `build/cache`. The key is the digest of the
+filled deck with each included file replaced by its own digest, together with
+`.spiceinit` and the ngspice version, so a change of model card, option,
+corner, temperature or netlist misses, and a copy of the project hits the
+same keys. Nothing but the printed values and the waveform rows is stored.
+
+| variable | default | use |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the ASAP7 models, `bsimcmg.osdi` and cell netlists |
+| `FLOW_HOME` | `/opt/orfs/flow` | the kit NLDM Liberty and LEF of the asap7 platform |
+| `FUGUE_JOBS` | core count | workers |
+| `FUGUE_RUNDIR` | `build/run` | run folders (a bench sets its own) |
+| `FUGUE_CACHEDIR` | `build/cache` | result cache (a bench and the tests set their own) |
+
+## Tests
+
+`make test` runs every `tests/*.test` file, each in its own tclsh, and prints
+a summary with its CPU and wall time. To run one file, or some of its tests,
+pass tcltest's options:
+
+    bin/fugue tests/all.tcl -file interp.test -match interp-*
+
+The simulating tests run the kit's netlist in ngspice with 2 workers and a
+fresh cache. The noise Liberty tests need `sta` and `yosys` on the path and
+fail without them.
 
 ## Needs
 
-tclsh 8.6 and tcllib (installed by `bin/deps` where missing), ngspice 45
-with OSDI, the ASAP7 kit under `$PDK_ROOT` (models, `bsimcmg.osdi`, cell
-netlists) and its OpenROAD-flow-scripts platform under `$FLOW_HOME` (kit
-NLDM Liberty for the header and index grids, LEF for areas), and `signoff`.
+tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
+`bin/deps` where missing), ngspice 45 with OSDI, the ASAP7 kit under
+`$PDK_ROOT`, its OpenROAD-flow-scripts platform under `$FLOW_HOME`, and
+`signoff`.
 
 ## Layout
 
-    fugue/       the package, one file per part (kit, libread, catalogue,
-                 netlist, deck, ngspice, cache, interp, noise, libwrite,
-                 report, pending)
-    templates/   SPICE deck templates, one per measurement kind
-    flows/       the user's session and the small scripts make runs
-    benches/     the command signoff's [[bench]] runs (noise_unseen)
-    signoff/     noise.toml, the locked *.limits.toml, pending
-    tests/       tcltest files (all.tcl), cases/ (inputs the project
-                 writes), fixtures/ (inputs from elsewhere), faults/
-    reports/     committed short reports; each names the run that made it
-    docs/        review.md: each design-review finding and what covers it
-    doc/         design_review.rst: the second review's cases
+| folder | contents |
+|---|---|
+| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, noise, libwrite, report, pending) |
+| `templates/` | SPICE deck templates, one per measurement kind |
+| `flows/` | the user's session and the small scripts that make runs |
+| `benches/` | the commands that signoff's benches run |
+| `signoff/` | `noise.toml`, the locked `*.limits.toml` and `pending` |
+| `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
+| `reports/` | committed short reports, each naming the run that made it |
+| `doc/` | `design_review.rst`, the design review table |
