@@ -130,12 +130,11 @@ proc fugue::interp::width {w} {
 # Peak sample: {t i} of the largest |i|, the first of equals
 proc fugue::interp::peak {w} {
     if {[llength $w] < 2} { fugue::fail "peak of an empty waveform" }
-    set tp [lindex $w 0]
-    set ip [lindex $w 1]
-    foreach {t i} $w {
-        if {abs($i) > abs($ip)} { set tp $t; set ip $i }
-    }
-    return [list $tp $ip]
+    lassign [extreme_index $w] ix in
+    set ax [expr {abs([lindex $w [expr {2*$ix + 1}]])}]
+    set an [expr {abs([lindex $w [expr {2*$in + 1}]])}]
+    set k [expr {$ax > $an || ($ax == $an && $ix < $in) ? $ix : $in}]
+    return [lrange $w [expr {2*$k}] [expr {2*$k + 1}]]
 }
 
 # Value at a time, 0 outside

@@ -37,11 +37,8 @@ proc fugue::ngspice::prepare_slot {k} {
 
 # Start time of a live process, or "" when it is gone
 proc fugue::ngspice::start_time {pid} {
-    if {![string is integer -strict $pid] || [catch {open /proc/$pid/stat r} f]} { return "" }
-    set s [read $f]
-    close $f
-    set fl [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
-    return [lindex $fl 19]
+    if {![string is integer -strict $pid]} { return "" }
+    return [lindex [fugue::util::stat_fields $pid] 19]
 }
 
 # Take the run folder for this process
@@ -218,10 +215,8 @@ proc fugue::ngspice::progress_step {hits runs} {
 
 # CPU seconds of a running child
 proc fugue::ngspice::child_cpu {pid} {
-    if {[catch {open /proc/$pid/stat r} f]} { return 0.0 }
-    set s [read $f]
-    close $f
-    set fl [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
+    set fl [fugue::util::stat_fields $pid]
+    if {![llength $fl]} { return 0.0 }
     return [expr {([lindex $fl 11] + [lindex $fl 12]) / 100.0}]
 }
 
@@ -250,16 +245,16 @@ proc fugue::ngspice::start {slot chunk} {
     # Read the output as it comes and copy it to deck.log, so that each
     # point's end is counted while the process runs.  The output is line
     # buffered, so echo lines and error lines keep their order.
-    set log [open [file join $dir deck.log] w]
+    set logchan [open [file join $dir deck.log] w]
     set cmd [list sh -c "cd '$dir' && exec stdbuf -oL ngspice -b deck.sp 2>&1"]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
     dict set children $slot [pid $chan]
     incr running
-    fileevent $chan readable [list ::fugue::ngspice::finish $chan $log $slot $chunk $ids $dir [dict create started 0]]
+    fileevent $chan readable [list ::fugue::ngspice::finish $chan $logchan $slot $chunk $ids $dir [dict create started 0]]
 }
 
-proc fugue::ngspice::finish {chan log slot chunk ids dir state} {
+proc fugue::ngspice::finish {chan logchan slot chunk ids dir state} {
     variable running
     variable slots
     variable outcome
@@ -267,17 +262,17 @@ proc fugue::ngspice::finish {chan log slot chunk ids dir state} {
     variable errpat
     variable children
     while {[gets $chan line] >= 0} {
-        puts $log $line
+        puts $logchan $line
         if {[string match "@@point *" $line]} {
             if {[dict get $state started]} { progress_step 0 1 }
             dict incr state started
         }
     }
     if {![eof $chan]} {
-        fileevent $chan readable [list ::fugue::ngspice::finish $chan $log $slot $chunk $ids $dir $state]
+        fileevent $chan readable [list ::fugue::ngspice::finish $chan $logchan $slot $chunk $ids $dir $state]
         return
     }
-    close $log
+    close $logchan
     fconfigure $chan -blocking 1
     set status 0
     if {[catch {close $chan} err opts]} {

@@ -384,6 +384,16 @@ proc fugue::noise::process {rows t0 tr tstop lb la what} {
     return $out
 }
 
+# Leakage {ivdd ivss} of the states before and after event EV
+proc fugue::noise::leakage {states cell ev} {
+    set out {}
+    foreach side {before after} {
+        set st [dict get $states [fugue::catalogue::state_name $cell [dict get $ev $side]]]
+        lappend out [list [dict get $st ivdd] [dict get $st ivss]]
+    }
+    return $out
+}
+
 # Rail currents less leakage, before and after the 50 % crossing
 proc fugue::noise::rails {rows t50 lb la} {
     set out {}
@@ -463,10 +473,8 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
             set v1 [dict get $r values ${pin}_1]
             if {abs($v1 - $lv * $vdd) > 0.1 * $vdd} { fugue::fail "$label: $pin ends at [format %.3f $v1] V, not at the level the catalogue gives" }
         }
-        set sb [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev before]]]
-        set sa [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev after]]]
-        if {[catch {process [dict get $r wave] $t0 $tr $ts [list [dict get $sb ivdd] [dict get $sb ivss]] \
-            [list [dict get $sa ivdd] [dict get $sa ivss]] $label} d opt]} {
+        lassign [leakage [dict get $ctx $cell states] $cell $ev] lb la
+        if {[catch {process [dict get $r wave] $t0 $tr $ts $lb $la $label} d opt]} {
             if {$retry && [string match "*not back at leakage*" $d]} {
                 lappend again $p
                 continue

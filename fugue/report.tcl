@@ -35,10 +35,9 @@ proc fugue::report::save_summary {ctx path} {
             dict set ev qvdd_range [list [tcl::mathfunc::min {*}$qv] [tcl::mathfunc::max {*}$qv]]
             dict set ev qvss_range [list [tcl::mathfunc::min {*}$qs] [tcl::mathfunc::max {*}$qs]]
             dict set ev peak $pk
-            dict set ev wave_points [lmap {k p} [dict get $e grid] {
+            dict set ev wave_points [concat {*}[lmap {k p} [dict get $e grid] {
                 list [expr {[llength [dict get $p wvdd]] / 2}] [expr {[llength [dict get $p wvss]] / 2}]
-            }]
-            dict set ev wave_points [concat {*}[dict get $ev wave_points]]
+            }]]
             dict set cs events $en $ev
         }
         dict set sum cells $cell $cs

@@ -12,17 +12,20 @@ proc fugue::fail {msg} {
     return -code error -errorcode {FUGUE} $msg
 }
 
-# CPU seconds with waited-for children
-proc fugue::util::cpu_seconds {} {
-    set f [open /proc/self/stat r]
+# Fields of /proc/PID/stat from field 3 on, or {} when the process is gone
+# The command name in field 2 may hold spaces, so the fields start after ')'.
+proc fugue::util::stat_fields {pid} {
+    if {[catch {open /proc/$pid/stat r} f]} { return {} }
     set s [read $f]
     close $f
-    # The command name in field 2 may hold spaces, so fields start after ')'.
-    set rest [string range $s [expr {[string last ")" $s] + 2}] end]
-    set fl [split $rest " "]
+    return [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
+}
+
+# CPU seconds with waited-for children
+proc fugue::util::cpu_seconds {} {
     # utime stime cutime cstime
-    set ticks [expr {[lindex $fl 11] + [lindex $fl 12] + [lindex $fl 13] + [lindex $fl 14]}]
-    return [expr {$ticks / 100.0}]
+    lassign [lrange [stat_fields self] 11 14] u s cu cs
+    return [expr {($u + $s + $cu + $cs) / 100.0}]
 }
 
 # Count simulated points for the stage

@@ -7,15 +7,8 @@ set root [file dirname $here]
 set ::auto_path [linsert $::auto_path 0 $root]
 
 # CPU time of this process and its waited-for children (test files, ngspice)
-proc cpu_seconds {} {
-    set f [open /proc/self/stat r]
-    set s [read $f]
-    close $f
-    set fl [split [string range $s [expr {[string last ")" $s] + 2}] end] " "]
-    return [expr {([lindex $fl 11] + [lindex $fl 12] + [lindex $fl 13] + [lindex $fl 14]) / 100.0}]
-}
-
-set cpu0 [cpu_seconds]
+package require fugue
+set cpu0 [fugue::util::cpu_seconds]
 set wall0 [clock milliseconds]
 
 # fresh tcltest folder outside the working tree
@@ -71,7 +64,7 @@ chan pop stdout
 file delete -force $tmp
 
 # report times and counts, exit 1 on any failure
-set cpu [expr {[cpu_seconds] - $cpu0}]
+set cpu [expr {[fugue::util::cpu_seconds] - $cpu0}]
 set wall [expr {([clock milliseconds] - $wall0) / 1000.0}]
 set nerr [llength $tap::file_errors]
 set failed [expr {$counts(Failed) + $nerr}]

@@ -244,12 +244,7 @@ proc run_at {div} {
     set block [string map [list " 0 [fugue::util::num $ms]\n" " 0 [fugue::util::num [expr {$ms / $div}]]\n"] $block]
     set r [lindex [fugue::ngspice::run [list [dict create head $head points \
         [list [dict create block $block keys $keys wave 1 label "maxstep / $div"]]]]] 0 0]
-    set lb {}
-    set la {}
-    foreach k {ivdd ivss} {
-        lappend lb [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] $k]
-        lappend la [dict get $states [fugue::catalogue::state_name $cell [dict get $ev after]] $k]
-    }
+    lassign [fugue::noise::leakage $states $cell $ev] lb la
     set d [fugue::noise::process [dict get $r wave] $fugue::noise::t0 $tr $ts $lb $la "maxstep / $div"]
     return [list [dict get $d peak_vss] [llength [dict get $r wave]]]
 }

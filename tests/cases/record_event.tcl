@@ -23,12 +23,7 @@ set r [lindex [fugue::ngspice::run [list [dict create head $head points [list $p
 # rail currents less leakage from the ramp's start
 set t0 $fugue::noise::t0
 set t50 [expr {$t0 + $tr / 2.0}]
-set lb {}
-set la {}
-foreach k {ivdd ivss} {
-    lappend lb [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] $k]
-    lappend la [dict get $states [fugue::catalogue::state_name $cell [dict get $ev after]] $k]
-}
+lassign [fugue::noise::leakage $states $cell $ev] lb la
 lassign [fugue::noise::rails [dict get $r wave] $t50 $lb $la] wvdd wvss
 set wvdd [fugue::noise::window $wvdd $t0]
 set wvss [fugue::noise::window $wvss $t0]
