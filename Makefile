@@ -2,19 +2,20 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 FUGUE := bin/fugue
-NOISE_LIB := build/lib/fugue_noise_tt_r_25.lib
 
 .PHONY: deps lib noise test check bench
 
 deps:
 	@bin/deps
 
-# noise model at TT/R/25, signed off, and its report
+# timing and noise library at TT/R/25, signed off, and its reports
 lib noise: deps
 	$(FUGUE) flows/six_cells.tcl
-	signoff run signoff/noise.toml
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	signoff run signoff/noise.toml
+	signoff run signoff/fugue.toml
 	$(FUGUE) flows/noise_report.tcl reports/noise_tt_r_25.md make lib
+	$(FUGUE) flows/timing_report.tcl reports/timing_tt_r_25.md make lib
 
 test: deps
 	$(FUGUE) tests/all.tcl
@@ -25,13 +26,18 @@ check: test
 	$(FUGUE) flows/six_cells.tcl
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
 	signoff run signoff/noise.toml
+	signoff run signoff/fugue.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
+	$(FUGUE) flows/timing_report.tcl build/reports/timing_tt_r_25.md make check
 
 # speed, cold and warm
 bench: deps
 	rm -rf build/cache build/run
 	$(FUGUE) flows/six_cells.tcl
 	cp build/lib/noise_summary.tcl build/bench_cold.tcl
+	cp build/lib/timing_summary.tcl build/bench_timing_cold.tcl
 	$(FUGUE) flows/six_cells.tcl
 	cp build/lib/noise_summary.tcl build/bench_warm.tcl
+	cp build/lib/timing_summary.tcl build/bench_timing_warm.tcl
 	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench
+	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl reports/bench_timing.md make bench

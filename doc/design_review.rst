@@ -8,7 +8,8 @@ run that covers it. Rows O1 to B5 come from the first round, S1 to S4 from
 the second, R1 to R5 from the third. A part that is not built yet names its
 row of ``signoff/pending``. Tests are tcltest cases under ``tests/`` (run by
 ``make test``); "the CI run" is ``make check``, which characterises the CI
-sample afresh and runs ``signoff run signoff/noise.toml`` whole.
+sample afresh and runs ``signoff run`` of ``signoff/noise.toml`` and
+``signoff/fugue.toml``, each whole.
 
 Severity is high where the case would ship a wrong model or let a failing
 gate pass, and medium where it costs time or blocks a later part.
@@ -30,8 +31,12 @@ gate pass, and medium where it costs time or blocks a later part.
      - high
      - One constraint criterion per cell kind, given by the catalogue, each
        with a passing and a failing simulated run.
-     - Not built (``unbuilt:char_timing``, ``unbuilt:cell/DLLx1_ASAP7_75t_R``
-       and the other latch and clock-gate rows).
+     - Flop: ``tests/constraint_sim.test`` (setup, hold and pulse width, each
+       a passing and a failing run); signoff's arcs check of setup, hold and
+       pulse width in the CI run. The criterion reads QN at the window's end
+       and its largest excursion after it settled, not the first crossing. Latch and clock gate: not built
+       (``unbuilt:cell/DLLx1_ASAP7_75t_R`` and the other latch and
+       clock-gate rows).
    * - O2
      - An SDF-annotated Icarus run gives wrong event times: OpenSTA's default
        SDF has an empty typ, COND lines are rejected, and vvp still exits 0.
@@ -44,8 +49,9 @@ gate pass, and medium where it costs time or blocks a later part.
        when INVx1 is the only combinational cell.
      - high
      - NAND2xp33 joins INVx1 in the library, characterised and signed off.
-     - Not built (``unbuilt:cell/INVx1_ASAP7_75t_R``,
-       ``unbuilt:cell/NAND2xp33_ASAP7_75t_R``, ``unbuilt:yosys_map``).
+     - INVx1 and NAND2xp33 are in ``build/lib/fugue_tt_r_25.lib`` and signed
+       off by ``signoff/fugue.toml`` in the CI run. The map itself is open
+       (``unbuilt:yosys_map``).
    * - O4
      - D rising at 320 ps slew with CLK high: 48 % of Q_VSS flows before the
        50 % crossing, and a proof that integrates the same window cannot see
@@ -89,7 +95,7 @@ gate pass, and medium where it costs time or blocks a later part.
        seen from the failure rule).
      - high
      - As O1.
-     - Not built (as O1).
+     - As O1.
    * - L4
      - The lock holds noise.limits.toml, but CI ran only fugue.toml.
      - high
@@ -106,7 +112,9 @@ gate pass, and medium where it costs time or blocks a later part.
        way.
      - Noise: ``tests/refine.test`` (grow-limit-just-past,
        grow-limit-reached, loop-refines-until-pass, loop-left-out-at-limit).
-       Timing: not built (``unbuilt:char_timing``).
+       Timing: ``tests/nldm.test`` (nldm-centre-curved-misses,
+       nldm-centre-just-inside) with the same midpoint and limit rule; the
+       refined grids of INVx1 and NAND2xp33 in ``reports/timing_tt_r_25.md``.
    * - B1
      - 48 constraint tables of 49 points at about 9 bisection runs a point
        take 53 minutes on 2 cores.
@@ -114,16 +122,19 @@ gate pass, and medium where it costs time or blocks a later part.
      - Secant search seeded by the neighbour, both constrained edges in one
        transient, relaxed delays from the delay runs, a named CI subset if
        2-core CI still passes 55 minutes.
-     - Not built (``unbuilt:char_timing``, ``unbuilt:release``).
+     - ``tests/search.test`` (search-table-mean-trials,
+       search-trial-limit, search-widen-limit); runs per constraint point in
+       ``reports/bench_timing.md``. The named CI subset: not needed while the
+       measured times stay under 55 minutes (``unbuilt:release``).
    * - B2
      - A 13x13 lattice per side state for the between-point check costs
        4,700 runs against 1,200 budgeted.
      - medium
      - Grid-cell centres only, and one transient per point for delay, slew,
        energy and rail currents.
-     - Noise: each (event, slew, load) and each centre is simulated once
-       (``reports/bench_noise.md``). Sharing with timing: not built
-       (``unbuilt:char_timing``).
+     - ``tests/nldm.test`` nldm-noise-shares-transients (char_noise after
+       char_timing runs none of INVx1's switching points again); stage runs
+       in ``reports/bench_timing.md``.
    * - B3
      - SDFLx1 alone has 64 noise events, and the plan's unseen set was 38
        points per event.
@@ -196,7 +207,8 @@ gate pass, and medium where it costs time or blocks a later part.
      - The event is written whole on the output's table; input pins' tables
        carry ``when`` conditions for the non-switching states, with 0 where
        the output switches.
-     - Not built (``unbuilt:char_timing``).
+     - ``tests/power_check.test`` (power-energy-qn-rise, -qn-fall,
+       -swapped-edge, power-cycle); signoff's energy items in the CI run.
    * - R3
      - (g h + p) tau is the same line whatever tau is, so a tau taken from
        the FO1 delay still passes effort_error.
@@ -209,10 +221,12 @@ gate pass, and medium where it costs time or blocks a later part.
        writes 0 C and 0.77 V.
      - high
      - nom_voltage, nom_temperature and operating_conditions come from the
-       session's -vdd and -temp. The noise Liberty's header already does
-       so.
-     - A test at another temperature comes with the timing Liberty
-       (``unbuilt:char_timing``).
+       session's -vdd and -temp. The kit median is judged only where the
+       kit's tables share them, and other corners say ``unlike_kit``.
+     - ``tests/nldm.test`` (nldm-header-session-temperature at FF 125 C,
+       nldm-header-session-vdd). Other corners: not built
+       (``unbuilt:corner/ff``, ``unbuilt:corner/ss``,
+       ``unbuilt:temp/-40..125``).
    * - R5
      - With compare, effort, collapse and timed paths, the CI sample takes
        about 58 minutes on 2 cores.

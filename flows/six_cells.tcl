@@ -2,19 +2,19 @@
 package require fugue
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
-fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R}
+fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
 # Not built yet, each on signoff/pending (unbuilt:cell/...):
 #   DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R
-#   INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R
-# fugue::char_timing                         ;# unbuilt:char_timing
+fugue::char_timing
 fugue::char_noise -grid kit
-fugue::write_noise build/lib/fugue_noise_tt_r_25.lib
 # fugue::char_effort -ref INVx1_ASAP7_75t_R  ;# unbuilt:char_effort
-# fugue::write_liberty build/lib/fugue_tt_r_25.lib
+fugue::write_liberty build/lib/fugue_tt_r_25.lib
+fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0
 # fugue::collapse tests/cases/shreg8.sp -out shreg8_noise.sp   ;# unbuilt:collapse/shreg8
 # fugue::baseline save tt_r                  ;# unbuilt:baseline
 # fugue::compare tt_r -change {option reltol 1e-4}             ;# unbuilt:compare
 
-# left-out set and report summary
-fugue::noise::write_left_out [dict get $fugue::S noise] build/lib/left_out.txt
+# Save the left-out set and the report summaries
+fugue::pending::write_left_out build/lib/left_out.txt
 fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary.tcl
+fugue::report::save_timing_summary [dict get $fugue::S timing] build/lib/timing_summary.tcl

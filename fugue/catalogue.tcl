@@ -74,10 +74,37 @@ foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
             10 {!IQN}
             9  {IQN}
         }
-        arcs {{CLK QN rising_edge}}
+        arcs {{CLK QN rising_edge non_unate}}
     }
 }
 unset _c
+
+# Combinational cells
+fugue::catalogue::define INVx1_ASAP7_75t_R {
+    kind comb
+    inputs {A}
+    outputs {Y}
+    pins {
+        A {direction input}
+        Y {direction output function !A}
+    }
+    state {}
+    nets {}
+    arcs {{A Y combinational negative_unate}}
+}
+fugue::catalogue::define NAND2xp33_ASAP7_75t_R {
+    kind comb
+    inputs {A B}
+    outputs {Y}
+    pins {
+        A {direction input}
+        B {direction input}
+        Y {direction output function {(!A) + (!B)}}
+    }
+    state {}
+    nets {}
+    arcs {{A Y combinational negative_unate} {B Y combinational negative_unate}}
+}
 
 # Check whether CELL is catalogued
 proc fugue::catalogue::known {cell} {
@@ -159,6 +186,7 @@ proc fugue::catalogue::next_state {cell s pin new} {
                 dict set after $q [eval_bool [dict get $ff next_state] $s]
             }
         }
+        comb {}
         default { fugue::fail "cell $cell: kind [dict get $c kind] has no logic in the catalogue" }
     }
     return $after

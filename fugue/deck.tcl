@@ -40,34 +40,38 @@ proc fugue::deck::header {} {
         ".param vdd=[dict get $k vdd]"] \n]
 }
 
-# Node inside the instance xdut
-proc fugue::deck::inner {node} {
-    return "xdut.$node"
+# Node inside an instance
+proc fugue::deck::inner {node {inst xdut}} {
+    return "$inst.$node"
 }
 
 # State lines for .ic or .nodeset
-# Levels are {param} references, so alterparam sets them per point.
-proc fugue::deck::state_lines {cell netinfo {card .ic}} {
+# Levels are {param} references, so alterparam sets them per point.  An
+# instance other than xdut has its own parameters (lv_INST_NET) and its
+# output nodes are named INST_PIN at the top level.
+proc fugue::deck::state_lines {cell netinfo {card .ic} {inst xdut}} {
     set c [fugue::catalogue::get $cell]
+    set prefix [expr {$inst eq "xdut" ? "lv_" : "lv_${inst}_"}]
     set items {}
     set params {}
     dict for {net e} [dict get $c nets] {
         if {![dict exists $netinfo nets $net]} {
             fugue::fail "cell $cell: catalogue net '$net' is not a net of the kit netlist"
         }
-        set p "lv_$net"
+        set p "$prefix$net"
         lappend params [list $p $net]
         foreach node [dict get $netinfo nets $net] {
-            lappend items "v([inner $node])=\{$p\}"
+            lappend items "v([inner $node $inst])=\{$p\}"
         }
     }
     foreach o [dict get $c outputs] {
-        set p "lv_$o"
+        set p "$prefix$o"
+        set top [expr {$inst eq "xdut" ? $o : "${inst}_$o"}]
         lappend params [list $p $o]
-        lappend items "v($o)=\{$p\}"
+        lappend items "v($top)=\{$p\}"
         if {[dict exists $netinfo nets $o]} {
             foreach node [lrange [dict get $netinfo nets $o] 1 end] {
-                lappend items "v([inner $node])=\{$p\}"
+                lappend items "v([inner $node $inst])=\{$p\}"
             }
         }
     }

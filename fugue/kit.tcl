@@ -82,6 +82,8 @@ proc fugue::kit {name args} {
     dict unset fugue::S cells
     dict unset fugue::S noise
     dict unset fugue::S kitcells
+    dict unset fugue::S points
+    dict unset fugue::S timing
     return $k
 }
 

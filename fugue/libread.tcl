@@ -83,9 +83,14 @@ proc fugue::libread::parse_body {path toks i type args line keepvalues {partial 
         set sep [lindex $toks $i 0]
         if {$sep eq ":"} {
             # Simple attribute
+            # A line end may close it in place of ';', as in the kit's
+            # INVBUF Liberty, where 'area : 0.04374' has none.
             incr i
             set val {}
             while {$i < $n && [lindex $toks $i 0] ni {; \}}} {
+                if {[llength $val] == 1 && [line_of $path [lindex $toks $i 1]] > [line_of $path [lindex $toks $i-1 1]]} {
+                    break
+                }
                 lappend val [lindex $toks $i 0]
                 incr i
             }

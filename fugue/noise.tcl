@@ -277,6 +277,10 @@ proc fugue::noise::parasitics {cell opt} {
     variable ac_freq
     lassign [head noise_ac $cell $opt] h point
     lassign [level_measures $cell 0 op] mlines mkeys
+    foreach p [fugue::catalogue::get $cell inputs] {
+        append mlines "\nlet x_iin_$p = i(v$p)\necho \"@@ID@ iin_$p = \$&x_iin_$p\""
+        lappend mkeys iin_$p
+    }
     set fields [dict create measures $mlines freq [fugue::util::num $ac_freq] \
         copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]
     set w [expr {2 * acos(-1) * $ac_freq}]
@@ -287,8 +291,13 @@ proc fugue::noise::parasitics {cell opt} {
         if {$bad ne ""} { fugue::fail "$label: the operating point is not the state: $bad" }
         lassign [series_rc [dict get $v ydd_re] [dict get $v ydd_im] $w "$label VDD"] rdd cdd
         lassign [series_rc [dict get $v yss_re] [dict get $v yss_im] $w "$label VSS"] rss css
+        # Take the DC current on its way back, through VSS and out of the
+        # inputs: the operating point's VDD current also holds tens of pA
+        # that leave through no source, which a settled transient lacks.
+        set back [dict get $v issc]
+        foreach p [fugue::catalogue::get $cell inputs] { set back [expr {$back + [dict get $v iin_$p]}] }
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
-            rvdd $rdd rvss $rss cd $cdd css $css iddc [dict get $v iddc] issc [dict get $v issc]]
+            rvdd $rdd rvss $rss cd $cdd css $css iddc [dict get $v iddc] issc [dict get $v issc] idc $back]
     }
     return $out
 }
@@ -327,10 +336,28 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1}} {
     foreach o [dict get $c outputs] {
         lappend m "meas tran x_${o}_0 find v($o) at=[fugue::util::num $t0]"
         lappend m "meas tran x_${o}_1 find v($o) at=[fugue::util::num [expr {$ts - 1e-12}]]"
-        lappend m "echo \"@@ID@ ${o}_0 = \$&x_${o}_0\""
-        lappend m "echo \"@@ID@ ${o}_1 = \$&x_${o}_1\""
         lappend keys ${o}_0 ${o}_1
     }
+
+    # Delay and transition of a switching event, charge into the input
+    set pin [dict get $ev pin]
+    if {[dict get $ev switching]} {
+        lassign [fugue::nldm::thresholds [dict get $ev edge] [dict get $ev out_edge]] vin vout vlo vhi
+        set ie [expr {[dict get $ev edge] eq "rise" ? "rise=1" : "fall=1"}]
+        set oe [expr {[dict get $ev out_edge] eq "rise" ? "rise=1" : "fall=1"}]
+        set out [dict get $ev out]
+        lappend m "meas tran x_delay trig v($pin) val=[fugue::util::num $vin] $ie targ v($out) val=[fugue::util::num $vout] $oe"
+        if {[dict get $ev out_edge] eq "rise"} {
+            lappend m "meas tran x_transition trig v($out) val=[fugue::util::num $vlo] $oe targ v($out) val=[fugue::util::num $vhi] $oe"
+        } else {
+            lappend m "meas tran x_transition trig v($out) val=[fugue::util::num $vhi] $oe targ v($out) val=[fugue::util::num $vlo] $oe"
+        }
+        lappend keys delay transition
+    }
+    lappend m "let iin = -i(v$pin)"
+    lappend m "meas tran x_qin integ iin from=0 to=[fugue::util::num $ts]"
+    lappend keys qin
+    foreach k $keys { lappend m "echo \"@@ID@ $k = \$&x_$k\"" }
     set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
         tstep 1p tstop [fugue::util::num $ts] maxstep [fugue::util::num [maxstep $tr]] \
         measures [join $m \n] probes ""]]
@@ -420,17 +447,30 @@ proc fugue::noise::window {w t0} {
 
 # Simulate event points in one pool run
 # A point not back at leakage is run again with its tail doubled.
+# Points that this session has run already are taken from its store, so
+# timing and noise share one transient per point.
 proc fugue::noise::simulate {pts opts ctx} {
     variable settle_retries
     set out [dict create]
+    set need {}
+    foreach p $pts {
+        if {[dict exists $fugue::S points $p]} {
+            dict set out $p [dict get $fugue::S points $p]
+        } elseif {$p ni $need} {
+            lappend need $p
+        }
+    }
     set stretch 1
-    for {set k 0} {1} {incr k} {
-        lassign [simulate_once $pts $opts $ctx $stretch [expr {$k < $settle_retries}]] got again
-        set out [dict merge $out $got]
-        if {![llength $again]} { return $out }
-        set pts $again
+    for {set k 0} {[llength $need]} {incr k} {
+        lassign [simulate_once $need $opts $ctx $stretch [expr {$k < $settle_retries}]] got again
+        dict for {p d} $got {
+            dict set out $p $d
+            dict set fugue::S points $p $d
+        }
+        set need $again
         set stretch [expr {$stretch * 2}]
     }
+    return $out
 }
 
 proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
@@ -480,6 +520,9 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
                 continue
             }
             return -options $opt $d
+        }
+        foreach k {delay transition qin} {
+            if {[dict exists $r values $k]} { dict set d $k [dict get $r values $k] }
         }
         dict set out $p $d
     }
@@ -709,12 +752,6 @@ proc fugue::noise::left_out_rows {ctx} {
     return $out
 }
 
-# Write the left-out keys
-proc fugue::noise::write_left_out {ctx path} {
-    set keys {}
-    foreach r [left_out_rows $ctx] { lappend keys [lindex $r 0] }
-    fugue::util::write_file $path "[join [lsort $keys] \n][expr {[llength $keys] ? "\n" : ""}]"
-}
 
 # ---- playback: the model read back from Liberty, as a SPICE subcircuit ------
 

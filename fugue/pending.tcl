@@ -5,6 +5,20 @@ namespace eval fugue::pending {
     variable gates {noise:* fugue:reference* fugue:arcs* fugue:spec* fugue:goals* *:spec:*}
 }
 
+# Write the session's left-out keys, timing and noise, to PATH
+proc fugue::pending::write_left_out {path} {
+    set rows {}
+    if {[dict exists $fugue::S timing]} { lappend rows {*}[fugue::nldm::left_out_rows [dict get $fugue::S timing]] }
+    if {[dict exists $fugue::S noise]} { lappend rows {*}[fugue::noise::left_out_rows [dict get $fugue::S noise]] }
+    set keys [lsort [lmap r $rows {lindex $r 0}]]
+    fugue::util::write_file $path "[join $keys \n][expr {[llength $keys] ? "\n" : ""}]"
+}
+
+# Left-out key: own noise key or signoff's key of a cell left out
+proc fugue::pending::left_key {key} {
+    return [regexp {^(left_out:\S+|fugue:liberty:[^/\s]+/[^/\s]+/present)$} $key]
+}
+
 # Read the rows of pending file PATH as {key reason line}
 proc fugue::pending::rows {path} {
     if {![file readable $path]} { fugue::fail "pending list $path: missing" }
@@ -34,7 +48,7 @@ proc fugue::pending::problems {path leftfile} {
         incr n
         set l [string trim $l]
         if {$l eq ""} { continue }
-        if {![regexp {^left_out:\S+$} $l]} { fugue::fail "$leftfile:$n: not a left_out key: '$l'" }
+        if {![left_key $l]} { fugue::fail "$leftfile:$n: not a left-out key: '$l'" }
         lappend built $l
     }
 
@@ -43,8 +57,8 @@ proc fugue::pending::problems {path leftfile} {
     set bad {}
     foreach r $rows {
         lassign $r key reason line
-        if {[string match left_out:* $key]} { lappend listed $key }
-        if {[string match unbuilt:* $key] || [string match left_out:* $key]} { continue }
+        if {[left_key $key]} { lappend listed $key; continue }
+        if {[string match unbuilt:* $key]} { continue }
 
         # Refuse a wildcard configuration name and every gate
         if {[string first * [lindex [split $key :] 0]] >= 0} {

@@ -126,11 +126,11 @@ test faults-run-names-only-the-failing-point {one bad point among four: the erro
 
 # writing
 
-test faults-write-noise-without-model {fugue::write_noise before any characterisation: an error, and no file} -body {
+test faults-write-liberty-without-model {fugue::write_liberty before any characterisation: an error, and no file} -body {
     set dir [::t::tmpdir lib]
-    set path [file join $dir fugue_noise.lib]
-    lassign [::t::outcome {fugue::write_noise $path}] code msg ec
-    list $code $ec [string match "*no noise model*" $msg] [file exists $path] [::t::files_under $dir]
+    set path [file join $dir fugue_tt_r_25.lib]
+    lassign [::t::outcome {fugue::write_liberty $path}] code msg ec
+    list $code $ec [string match "*no timing model*" $msg] [file exists $path] [::t::files_under $dir]
 } -result {1 FUGUE 1 0 {}}
 
 cleanupTests

@@ -85,4 +85,16 @@ test libread-header-missing-file {a Liberty file that is not there: an error nam
     list $code $ec [string match "*$p*" $msg]
 } -result {1 FUGUE 1}
 
+test libread-cell-line-end-closes {an attribute closed by a line end, not ';', is read, and the next group too} -body {
+    set f [file join $::t::cases seq_cell_area_no_semicolon.lib]
+    set c [fugue::libread::cell $f DHLx1_ASAP7_75t_R [fugue::libread::header $f]]
+    list [dict get $c area] [lsort [dict keys [dict get $c pins]]]
+} -result {0.2187 {CLK D Q}}
+
+test libread-cell-two-values {two values on one line: an error naming the file, the line and the attribute} -body {
+    set f [file join $::t::cases seq_cell_area_two_values.lib]
+    lassign [::t::outcome {fugue::libread::cell $f DHLx1_ASAP7_75t_R [fugue::libread::header $f]}] code msg ec
+    list $code [string match "*seq_cell_area_two_values.lib:85: attribute 'area' has no single value*" $msg]
+} -result {1 1}
+
 cleanupTests

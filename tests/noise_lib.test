@@ -79,7 +79,7 @@ proc back {} {
     if {[info exists BACK_ERROR]} { return -code error $BACK_ERROR }
     if {[catch {
         dict set fugue::S noise $CTX
-        fugue::write_noise $LIB
+        fugue::libwrite::write $LIB
         set b [fugue::libwrite::read_noise $LIB $CELL]
     } err]} {
         set BACK_ERROR $err

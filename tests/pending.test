@@ -12,9 +12,9 @@ proc pf {name text} {
 
 # pending list and left-out sets
 set good [pf good "# comment\n\nunbuilt:char_timing  not built\nleft_out:noise/C/E1  error 1.2 of the bound\nfugue:liberty:C/tt_r_25/present  left out\n"]
-set left1 [pf left1 "left_out:noise/C/E1\n"]
+set left1 [pf left1 "left_out:noise/C/E1\nfugue:liberty:C/tt_r_25/present\n"]
 set left0 [pf left0 ""]
-set left2 [pf left2 "left_out:noise/C/E1\nleft_out:noise/C/E2\n"]
+set left2 [pf left2 "left_out:noise/C/E1\nleft_out:noise/C/E2\nfugue:liberty:C/tt_r_25/present\n"]
 
 test pending-equal {equal sets and no gate: no problem} -body {
     fugue::pending::problems $good $left1
@@ -40,9 +40,14 @@ test pending-gate-wildcard {a wildcard configuration name is refused} -body {
     fugue::pending::problems [pf g3 "*:spec  anything\n"] $left0
 } -match glob -result {*wildcard*}
 
-test pending-cell-left-out-allowed {a cell left out under signoff's key is allowed} -body {
-    fugue::pending::problems [pf g4 "fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present  delay 7 % off\n"] $left0
+test pending-cell-left-out-allowed {a cell left out under signoff's key is allowed where the build left it out} -body {
+    fugue::pending::problems [pf g4 "fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present  delay 7 % off\n"] \
+        [pf l4 "fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present\n"]
 } -result {}
+
+test pending-cell-left-out-not-built {a cell listed as left out that the build wrote: a problem} -body {
+    fugue::pending::problems [pf g5 "fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present  delay 7 % off\n"] $left0
+} -match glob -result {*lists fugue:liberty:DFFHQNx1_ASAP7_75t_R/tt_r_25/present, which the build did not leave out*}
 
 test pending-miss-row-allowed {a miss: row of the project's own figure is not a gate} -body {
     fugue::pending::problems [pf miss "miss:noise/peak_current  2.30 of the bound\n"] $left0
@@ -58,7 +63,7 @@ test pending-missing {a missing pending file fails} -body {
 
 test pending-left-garbled {a garbled left-out file fails} -body {
     fugue::pending::problems $good [pf lbad "not a key\n"]
-} -returnCodes error -match glob -result {*not a left_out key*}
+} -returnCodes error -match glob -result {*not a left-out key*}
 
 test pending-left-missing {a missing left-out file fails} -body {
     fugue::pending::problems $good [file join $dir nothere]

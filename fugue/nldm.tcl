@@ -1,0 +1,440 @@
+# NLDM timing
+
+namespace eval fugue::nldm {
+    # table bound: 5 % or 2 ps
+    variable bound_pct 0.05
+    variable bound_time 2e-12
+    # centre miss: over half the bound
+    variable centre_share 0.5
+}
+
+# Threshold voltages {input output slew_low slew_high} of an arc's edges
+proc fugue::nldm::thresholds {in_edge out_edge} {
+    set h [fugue::kitinfo header]
+    set vdd [fugue::kitinfo vdd]
+    set out {}
+    foreach key [list input_threshold_pct_$in_edge output_threshold_pct_$out_edge \
+                     slew_lower_threshold_pct_$out_edge slew_upper_threshold_pct_$out_edge] {
+        lappend out [expr {[dict get $h $key] / 100.0 * $vdd}]
+    }
+    return $out
+}
+
+# Delay and slew bound
+proc fugue::nldm::bound {x} {
+    variable bound_pct
+    variable bound_time
+    return [expr {max($bound_pct * abs($x), $bound_time)}]
+}
+
+# Arcs of a cell with their switching events
+# An arc is one output edge of a catalogue arc; its events are the side
+# states in which the related pin's edge switches the output that way.
+proc fugue::nldm::arcs {cell} {
+    set out [dict create]
+    set events [fugue::catalogue::events $cell]
+    set byname [dict create]
+    foreach ev $events { dict set byname [dict get $ev name] $ev }
+    foreach a [fugue::catalogue::get $cell arcs] {
+        lassign $a pin o type sense
+        foreach oe {rise fall} {
+            set evs {}
+            foreach ev $events {
+                if {[dict get $ev pin] eq $pin && [dict get $ev switching]
+                        && [dict get $ev out] eq $o && [dict get $ev out_edge] eq $oe} {
+                    lappend evs [dict get $ev name]
+                }
+            }
+            if {![llength $evs]} { fugue::fail "cell $cell: arc $pin -> $o ($type) has no event that makes $o $oe" }
+            set edge [dict get $byname [lindex $evs 0] edge]
+            lassign [fugue::noise::kit_grid $cell $pin $o $oe] s l
+            dict set out "$pin $o $oe" [dict create pin $pin out $o type $type sense $sense \
+                edge $edge out_edge $oe events $evs slews $s loads $l kit_slews $s kit_loads $l \
+                status open added 0]
+        }
+    }
+    return $out
+}
+
+# Slowest side state at each grid point
+# Returns {delay transition event} tables; the transition is the one of the
+# side state whose delay is largest.
+proc fugue::nldm::slowest {arc points cell} {
+    set dt {}
+    set tt {}
+    set et {}
+    foreach s [dict get $arc slews] {
+        set dr {}
+        set tr {}
+        set er {}
+        foreach l [dict get $arc loads] {
+            set best ""
+            foreach en [dict get $arc events] {
+                set p [dict get $points [list $cell $en $s $l]]
+                if {$best eq "" || [dict get $p delay] > [lindex $best 0]} {
+                    set best [list [dict get $p delay] [dict get $p transition] $en]
+                }
+            }
+            lappend dr [lindex $best 0]
+            lappend tr [lindex $best 1]
+            lappend er [lindex $best 2]
+        }
+        lappend dt $dr
+        lappend tt $tr
+        lappend et $er
+    }
+    return [list $dt $tt $et]
+}
+
+# Table of KEY of one event over an arc's grid
+proc fugue::nldm::event_table {arc points cell en key} {
+    set tab {}
+    foreach s [dict get $arc slews] {
+        set row {}
+        foreach l [dict get $arc loads] {
+            lappend row [dict get $points [list $cell $en $s $l] $key]
+        }
+        lappend tab $row
+    }
+    return $tab
+}
+
+# Worst centre miss of an arc, in shares of the bound
+# Returns {worst where miss_slews miss_loads}, the misses as {ratio interval}.
+proc fugue::nldm::centre_check {arc points cell} {
+    variable centre_share
+    set s [dict get $arc slews]
+    set l [dict get $arc loads]
+    set worst 0.0
+    set where ""
+    set ms {}
+    set ml {}
+    foreach en [dict get $arc events] {
+        foreach key {delay transition} {
+            set tab [event_table $arc $points $cell $en $key]
+            foreach c [fugue::noise::centres $s $l] {
+                lassign $c sc lc i j
+                set got [dict get $points [list $cell $en $sc $lc] $key]
+                set est [lindex [fugue::interp::bilinear $s $l $tab $sc $lc] 0]
+                set r [expr {abs($est - $got) / [bound $got]}]
+                if {$r > $worst} {
+                    set worst $r
+                    set where [format "%s %s slew %.4g ps load %.4g fF (table %.4g ps, run %.4g ps)" $en $key \
+                        [expr {$sc * 1e12}] [expr {$lc * 1e15}] [expr {$est * 1e12}] [expr {$got * 1e12}]]
+                }
+                if {$r > $centre_share} {
+                    lappend ms [list $r $i]
+                    lappend ml [list $r $j]
+                }
+            }
+        }
+    }
+    return [list $worst $where $ms $ml]
+}
+
+# ---- fugue::char_timing ----------------------------------------------------
+
+proc fugue::char_timing {args} {
+    set o [dict create -jobs "" -constraints 1]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { fugue::fail "fugue::char_timing: unknown option '$k'" }
+        dict set o $k $v
+    }
+    if {[dict get $o -jobs] ne ""} { fugue::jobs [dict get $o -jobs] }
+    set h [fugue::kitinfo header]
+    if {[dict get $h slew_derate_from_library] != 1} {
+        fugue::fail "fugue::char_timing: the kit's slew_derate_from_library is [dict get $h slew_derate_from_library]; only 1 is supported"
+    }
+    set cells [fugue::noise::cells]
+    set opts [dict create]
+    foreach cell $cells { dict set opts $cell [fugue::noise::char_opt $cell] }
+    set ctx [fugue::nldm::characterise $cells $opts [dict get $o -constraints]]
+    dict set fugue::S timing $ctx
+    set left [fugue::nldm::left_out_rows $ctx]
+    puts "timing: left out of the written library: [expr {[llength $left] ? "" : "none"}]"
+    foreach l $left { puts "  $l" }
+    return $ctx
+}
+
+# Characterise delays, slews, energy, capacitance and leakage
+# CONSTRAINTS 0 leaves the constraint searches out, for tests of the other
+# tables.
+proc fugue::nldm::characterise {cells opts {constraints 1}} {
+    set ctx [dict create]
+    # Leakage comes from the operating point, because some floating nodes
+    # charge through leakage for far longer than a transient runs.  The
+    # current is read where it returns (fugue::noise::parasitics).
+    fugue::stage "timing states and leakage" {
+        foreach cell $cells {
+            dict set ctx $cell states [fugue::noise::states $cell [dict get $opts $cell]]
+            dict set ctx $cell dc [fugue::noise::parasitics $cell [dict get $opts $cell]]
+        }
+    }
+    foreach cell $cells {
+        foreach ev [fugue::catalogue::events $cell] {
+            dict set ctx $cell events [dict get $ev name] $ev
+        }
+        dict set ctx $cell arcs [arcs $cell]
+    }
+
+    # Refine the delay grids
+    set seen [dict create]
+    set counts [dict create]
+    foreach cell $cells { dict set counts $cell [dict create grid 0 centre 0 refine 0 passive 0] }
+    set round 0
+    while {1} {
+        incr round
+        set need {}
+        foreach cell $cells {
+            dict for {ak a} [dict get $ctx $cell arcs] {
+                if {[dict get $a status] ne "open"} { continue }
+                set pts {}
+                foreach s [dict get $a slews] {
+                    foreach l [dict get $a loads] { lappend pts [list $s $l] }
+                }
+                set ng [llength $pts]
+                foreach c [fugue::noise::centres [dict get $a slews] [dict get $a loads]] {
+                    lappend pts [lrange $c 0 1]
+                }
+                foreach en [dict get $a events] {
+                    set k 0
+                    foreach sl $pts {
+                        set p [list $cell $en {*}$sl]
+                        if {![dict exists $seen $p]} {
+                            lappend need $p
+                            dict set seen $p 1
+                            set kind [expr {$round > 1 ? "refine" : ($k < $ng ? "grid" : "centre")}]
+                            dict set counts $cell $kind [expr {[dict get $counts $cell $kind] + 1}]
+                        }
+                        incr k
+                    }
+                }
+            }
+        }
+        if {![llength $need]} { break }
+        fugue::stage "timing arcs round $round ([llength $need] points)" {
+            fugue::noise::simulate $need $opts $ctx
+        }
+        set points [dict get $fugue::S points]
+        foreach cell $cells {
+            dict for {ak a} [dict get $ctx $cell arcs] {
+                if {[dict get $a status] ne "open"} { continue }
+                lassign [centre_check $a $points $cell] worst where ms ml
+                dict set a centre_worst $worst
+                dict set a centre_worst_at $where
+                if {![llength $ms]} {
+                    dict set a status ok
+                } else {
+                    set s [dict get $a slews]
+                    set l [dict get $a loads]
+                    set ns [fugue::noise::grow $s $ms]
+                    set nl [fugue::noise::grow $l $ml]
+                    if {$ns eq $s && $nl eq $l} {
+                        dict set a status left_out
+                    } else {
+                        dict incr a added [expr {[llength $ns] - [llength $s] + [llength $nl] - [llength $l]}]
+                        dict set a slews $ns
+                        dict set a loads $nl
+                    }
+                }
+                dict set ctx $cell arcs $ak $a
+            }
+        }
+    }
+
+    # Run the events that leave the outputs still, at the kit's slews
+    set need {}
+    foreach cell $cells {
+        dict for {en ev} [dict get $ctx $cell events] {
+            if {[dict get $ev switching]} { continue }
+            lassign [fugue::noise::kit_slews $cell [dict get $ev pin]] s cmin
+            dict set ctx $cell events $en passive [list $s $cmin]
+            foreach x $s { lappend need [list $cell $en $x $cmin] }
+            dict set counts $cell passive [expr {[dict get $counts $cell passive] + [llength $s]}]
+        }
+    }
+    fugue::stage "timing passive events ([llength $need] points)" {
+        fugue::noise::simulate $need $opts $ctx
+    }
+
+    # Search the flops' constraints, relaxed delays from the delay runs
+    set specs [dict create]
+    foreach cell $cells {
+        if {!$constraints || [fugue::catalogue::get $cell kind] ne "flop"} { continue }
+        dict set specs $cell [relaxed $cell [dict get $ctx $cell] [dict get $opts $cell]]
+    }
+    set cons [expr {[dict size $specs] ? [fugue::search::constraints $specs] : {}}]
+
+    # Gather the tables
+    foreach cell $cells {
+        dict set ctx $cell counts [dict get $counts $cell]
+        set c [dict get $ctx $cell]
+        dict set ctx $cell tables [tables $cell $c $fugue::S]
+        if {[dict exists $cons $cell]} {
+            lassign [fugue::search::pins $cell] clock data out
+            set k [dict get $cons $cell]
+            foreach type {setup_rising hold_rising} {
+                dict set k $type pin $data
+                dict set k $type related $clock
+            }
+            dict set k min_pulse_width pin $clock
+            dict set ctx $cell tables constraints $k
+        }
+    }
+    return $ctx
+}
+
+# Constraint search input of a flop: {opt relaxed load}
+# The relaxed CLK to output delays are the slowest side state's at the
+# kit's smallest load, by clock slew, for each output edge.
+proc fugue::nldm::relaxed {cell c opt} {
+    lassign [fugue::search::pins $cell] clock data out
+    lassign [fugue::noise::kit_slews $cell $clock] - load
+    set points [dict get $fugue::S points]
+    set relaxed [dict create]
+    dict for {ak a} [dict get $c arcs] {
+        if {[dict get $a pin] ne $clock || [dict get $a out] ne $out} { continue }
+        if {$load ni [dict get $a loads]} {
+            fugue::fail "cell $cell: arc $ak has no load [fugue::util::num $load] for the relaxed delays"
+        }
+        set pairs {}
+        foreach s [dict get $a slews] {
+            set d ""
+            foreach en [dict get $a events] {
+                set x [dict get $points [list $cell $en $s $load] delay]
+                if {$d eq "" || $x > $d} { set d $x }
+            }
+            lappend pairs $s $d
+        }
+        dict set relaxed [dict get $a out_edge] $pairs
+    }
+    foreach e {rise fall} {
+        if {![dict exists $relaxed $e]} { fugue::fail "cell $cell: no $clock -> $out $e arc for the relaxed delays" }
+    }
+    return [list $opt $relaxed $load]
+}
+
+# Energy of an event point, less the load's C*V^2 where it charges it
+proc fugue::nldm::energy {ev p load} {
+    set vdd [fugue::kitinfo vdd]
+    set e [expr {$vdd * [dict get $p qwhole_vdd]}]
+    if {[dict get $ev switching] && [dict get $ev out_edge] eq "rise"} {
+        set e [expr {$e - $load * $vdd * $vdd}]
+    }
+    return $e
+}
+
+# Written tables of one cell from its simulated points
+proc fugue::nldm::tables {cell c session} {
+    set points [dict get $session points]
+    set vdd [fugue::kitinfo vdd]
+    set out [dict create]
+
+    # Delay, transition and output energy per arc
+    dict for {ak a} [dict get $c arcs] {
+        if {[dict get $a status] ne "ok"} { continue }
+        lassign [slowest $a $points $cell] dt tt et
+        set energy [dict create]
+        set whens [dict create]
+        foreach en [dict get $a events] {
+            set ev [dict get $c events $en]
+            dict set whens $en [dict get $ev when]
+            set tab {}
+            foreach s [dict get $a slews] {
+                set row {}
+                foreach l [dict get $a loads] {
+                    lappend row [energy $ev [dict get $points [list $cell $en $s $l]] $l]
+                }
+                lappend tab $row
+            }
+            dict set energy $en $tab
+        }
+        dict set out arcs $ak [dict merge $a [dict create delay $dt transition $tt slowest $et energy $energy whens $whens]]
+    }
+
+    # Input energy when the outputs stay, 0 where they switch
+    set cat [fugue::catalogue::get $cell]
+    foreach pin [dict get $cat inputs] {
+        set groups [dict create]
+        dict for {en ev} [dict get $c events] {
+            if {[dict get $ev pin] ne $pin} { continue }
+            set w [dict get $ev when]
+            if {[dict get $ev switching]} {
+                dict set groups $w [dict get $ev edge] 0
+            } else {
+                lassign [dict get $ev passive] slews cmin
+                set vals {}
+                foreach s $slews {
+                    lappend vals [energy $ev [dict get $points [list $cell $en $s $cmin]] $cmin]
+                }
+                dict set groups $w [dict get $ev edge] [list $slews $vals]
+            }
+        }
+        dict set out pin_power $pin $groups
+    }
+
+    # Capacitance: charge over swing, worst state, at the smallest grid point
+    foreach pin [dict get $cat inputs] {
+        set cr 0.0
+        set cf 0.0
+        dict for {en ev} [dict get $c events] {
+            if {[dict get $ev pin] ne $pin} { continue }
+            if {[dict get $ev switching]} {
+                set a [dict get $c arcs "$pin [dict get $ev out] [dict get $ev out_edge]"]
+                set s [lindex [dict get $a kit_slews] 0]
+                set l [lindex [dict get $a kit_loads] 0]
+            } else {
+                lassign [dict get $ev passive] slews l
+                set s [lindex $slews 0]
+            }
+            set q [expr {abs([dict get $points [list $cell $en $s $l] qin])}]
+            if {[dict get $ev edge] eq "rise"} {
+                set cr [expr {max($cr, $q / $vdd)}]
+            } else {
+                set cf [expr {max($cf, $q / $vdd)}]
+            }
+        }
+        dict set out capacitance $pin [dict create rise $cr fall $cf]
+    }
+
+    # Leakage power per state
+    set leak [dict create]
+    dict for {sn st} [dict get $c dc] {
+        dict set leak [fugue::catalogue::when_of $cell [dict get $st state]] [expr {[dict get $st idc] * $vdd}]
+    }
+    dict set out leakage $leak
+    return $out
+}
+
+# Left-out rows with their errors
+proc fugue::nldm::left_out_rows {ctx} {
+    set out {}
+    set corner [fugue::kitinfo corner_name]
+    dict for {cell c} $ctx {
+        set worst ""
+        dict for {ak a} [dict get $c arcs] {
+            if {[dict get $a status] eq "left_out"} {
+                lappend worst [format "%s: centre error %.2f of the bound at %s, %d x %d grid points" \
+                    $ak [dict get $a centre_worst] [dict get $a centre_worst_at] \
+                    [llength [dict get $a slews]] [llength [dict get $a loads]]]
+            }
+        }
+        if {[llength $worst]} {
+            lappend out "fugue:liberty:$cell/$corner/present  [join $worst {; }]"
+        }
+    }
+    return $out
+}
+
+# Cells written to the library
+proc fugue::nldm::written_cells {ctx} {
+    set out {}
+    dict for {cell c} $ctx {
+        set ok 1
+        dict for {ak a} [dict get $c arcs] {
+            if {[dict get $a status] ne "ok"} { set ok 0 }
+        }
+        if {$ok} { lappend out $cell }
+    }
+    return $out
+}

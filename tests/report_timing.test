@@ -1,0 +1,73 @@
+# Timing report
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Made-up inputs of the report: a summary, signoff's report and its
+# reference entries.  The kit medians are worked by hand below.
+proc inputs {dir {csv_rows ""} {json ""}} {
+    set sum [dict create stages {} cells [dict create C [dict create \
+        counts {grid 4 centre 1 refine 0 passive 0} \
+        arcs [dict create "A Y rise" {status ok added 0 slews 2 loads 2 kit_points 4 centre_worst 0.1 centre_worst_at here}]]]]
+    fugue::util::write_file [file join $dir sum.tcl] "$sum\n"
+    if {$csv_rows eq ""} {
+        # cell_rise errors 10 %, 30 %, 20 %: median 20 %
+        set csv_rows "C,A-Y,combinational,cell_rise,0 0,11,10\nC,A-Y,combinational,cell_rise,0 1,13,10\nC,A-Y,combinational,cell_rise,1 0,8,10\n"
+    }
+    fugue::util::write_file [file join $dir ref.csv] "cell,arc,timing_type,table,index,own_ps,kit_ps\n$csv_rows"
+    if {$json eq ""} {
+        set json {{"verdict": "PASS", "figures": {"kit_median_error_tt_r_25_plain_pct": 20.0},
+            "checks": {"reference": {"items": []}, "arcs": {"items": [
+            {"name": "C/tt_r_25/delay/A-Y/rise", "status": "pass", "text": "t", "table_ps": 100.0, "ngspice_ps": [101.0, 99.0]},
+            {"name": "C/tt_r_25/delay/A-Y/rise/between", "status": "pass", "text": "t", "table_ps": 50.0, "ngspice_ps": [52.0]}]}}}}
+    }
+    fugue::util::write_file [file join $dir report.json] $json
+}
+
+proc report {dir} {
+    set out [file join $dir out.md]
+    fugue::report::timing [file join $dir sum.tcl] [file join $dir report.json] [file join $dir ref.csv] $out test
+    return [fugue::util::read_file $out]
+}
+
+test report-timing-median-and-worst {median 20.00 % of 10, 30 and 20 %; worst arc 2 ps of max(2.6, 2) ps = 0.77 of the bound} -body {
+    set d [::t::tmpdir report]
+    inputs $d
+    set t [report $d]
+    regexp {\| C \| cell_rise \| ([^|]+) \| ([^|]+) \| ([^|]+) \|} $t -> med n worst
+    list [string trim $med] [string trim $n] [string trim $worst]
+} -result {20.00 3 0.77}
+
+test report-timing-median-even {an even count takes the mean of the middle two, in either order} -body {
+    list [fugue::report::median {1 4 2 3}] [fugue::report::median {4 3 2 1}]
+} -result {2.5 2.5}
+
+test report-timing-garbled-csv {an unparsed own_ps fails naming the line} -body {
+    set d [::t::tmpdir report]
+    inputs $d "C,A-Y,combinational,cell_rise,0 0,x,10\n"
+    lassign [::t::outcome {report $d}] code msg ec
+    list $code [string match "*ref.csv:2:*" $msg]
+} -result {1 1}
+
+test report-timing-short-row {a reference row with a field missing fails} -body {
+    set d [::t::tmpdir report]
+    inputs $d "C,A-Y,cell_rise,0 0,11,10\n"
+    lassign [::t::outcome {report $d}] code msg ec
+    list $code [string match "*6 fields, not 7*" $msg]
+} -result {1 1}
+
+test report-timing-no-arcs-check {signoff's report without the arcs check fails} -body {
+    set d [::t::tmpdir report]
+    inputs $d "" {{"verdict": "FAIL", "figures": {}, "checks": {"reference": {"items": []}}}}
+    lassign [::t::outcome {report $d}] code msg ec
+    list $code [string match "*no arcs check*" $msg]
+} -result {1 1}
+
+test report-timing-missing-report {a missing report.json fails} -body {
+    set d [::t::tmpdir report]
+    inputs $d
+    file delete [file join $d report.json]
+    lassign [::t::outcome {report $d}] code msg ec
+    list $code [string match "*no file*" $msg]
+} -result {1 1}
+
+cleanupTests

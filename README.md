@@ -3,22 +3,26 @@
 FUGUE is a cell characteriser written in Tcl 8.6. It drives ngspice 45 in
 batch mode with decks filled from SPICE templates, on the ASAP7 kit of this
 machine, and writes models that OpenSTA, Yosys and ngspice read. Built so far
-is the supply-noise macromodel of each switching event, after the thesis
-"Substrate Noise Analysis and Techniques for Mitigation in Mixed-Signal RF
-Systems" (chapters 6 and 7), for DFFHQNx1 and DFFHQNx3 at TT, RVT and 25 C.
-The model is written as Liberty CCS-power groups and played back in ngspice
+is one Liberty at TT, RVT and 25 C for DFFHQNx1, DFFHQNx3, INVx1 and
+NAND2xp33. It holds the NLDM timing (delay, slew, setup, hold and minimum
+pulse width tables, pin capacitance, leakage and internal power) and the
+supply-noise macromodel of each switching event, after the thesis "Substrate
+Noise Analysis and Techniques for Mitigation in Mixed-Signal RF Systems"
+(chapters 6 and 7), written as CCS-power groups and played back in ngspice
 against the kit's transistor netlist. Everything not built yet stands on
 `signoff/pending`, one row each.
 
 ## Commands
 
-    make lib      # the noise model at TT/R/25: characterised, written to
-                  # build/lib/fugue_noise_tt_r_25.lib, signed off, and
-                  # reported in reports/noise_tt_r_25.md
+    make lib      # the library at TT/R/25: characterised, written to
+                  # build/lib/fugue_tt_r_25.lib, signed off, and reported in
+                  # reports/timing_tt_r_25.md and reports/noise_tt_r_25.md
     make check    # every test, then the CI sample characterised afresh and
-                  # `signoff run signoff/noise.toml`, whole (what CI runs)
+                  # `signoff run` of signoff/noise.toml and signoff/fugue.toml,
+                  # each whole (what CI runs)
     make test     # the tests alone
-    make bench    # characterisation speed, cold and warm (reports/bench_noise.md)
+    make bench    # characterisation speed, cold and warm
+                  # (reports/bench_timing.md, reports/bench_noise.md)
 
 Each target first checks what it uses and installs the missing Debian
 packages (`bin/deps`, as root where apt-get is there), and exits non-zero when
@@ -28,9 +32,10 @@ any point or check failed.
 
     package require fugue
     fugue::kit asap7 -corner TT -flavour R -temp 25
-    fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R}
+    fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+    fugue::char_timing
     fugue::char_noise -grid kit
-    fugue::write_noise build/lib/fugue_noise_tt_r_25.lib
+    fugue::write_liberty build/lib/fugue_tt_r_25.lib
 
 `flows/six_cells.tcl` holds this session. The parts not built yet are
 commented in it and listed on `signoff/pending`. `bin/fugue` is tclsh with
@@ -45,11 +50,51 @@ From the kit Liberty FUGUE reads only the header (units, thresholds, slew
 derate), each cell's pins, functions and ff group, and the index grids of its
 tables, never a table's values.
 
+## Timing tables
+
+Every input edge is a straight ramp whose 10-90 % time is the index slew.
+Delays are measured from 50 % of the input to 50 % of the output, slews from
+10 % to 90 %. The thresholds and units come from the kit header as read. The
+library has no normalized_driver_waveform, so readers assume the same ramp. nom_voltage, nom_temperature and operating_conditions are the
+session's `-vdd` and `-temp`, never the kit header's.
+
+One transient per (event, slew, load) gives the delay, the slew, the supply
+energy, the charge into the input and both rail currents, and the noise model
+reuses the same runs. A table that `when` does not condition holds the
+slowest side state at each point.
+
+| group | method |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | the kit's index grid of the arc, refined as below |
+| setup_rising, hold_rising on D | a secant search on D's arrival against CLK, bracketed to 0.25 ps, both D edges in one transient |
+| min_pulse_width on CLK | the same search on the width of a high and a low CLK pulse |
+| capacitance, rise_capacitance, fall_capacitance | charge into the pin over the whole transient divided by VDD, worst event |
+| leakage_power, cell_leakage_power | VDD times the supply current of each state's DC operating point; the cell's figure is the mean |
+| internal_power | supply energy of an event less leakage, less C x VDD^2 where the output rises |
+
+An event that switches the output is written whole on the output's table
+(rise_power or fall_power, related to the input). An input pin's tables
+carry `when` conditions: a table over slew for the states in which its edge
+leaves the output still, and 0 for the states in which it switches the
+output, so each event is counted once.
+
+A flop constraint passes when QN takes the captured value, CLK to QN is at
+most 110 % of the relaxed delay (taken from the delay runs), and QN still
+holds at the end of the window with no glitch past 10 % of VDD. Each table
+point is seeded from its solved neighbours.
+
+After a delay table is simulated, the centre of every grid cell is simulated
+in every side state. Where bilinear interpolation misses a centre by more
+than half of 5 % or 2 ps, the interval's midpoints join the index, and the
+check repeats on the new intervals up to 13 points per axis. A cell whose arc
+still misses is left out of the library and listed under signoff's key
+`fugue:liberty:CELL/tt_r_25/present` with its measured error.
+
 ## The noise model
 
 Each event is an input edge in one state of the other inputs and the stored
 value, whether or not the output switches. Each flop has 16 events, 2 of
-which switch QN. Switching events are simulated at every (slew, load) of the
+which switch QN; INVx1 has 2 and NAND2xp33 8. Switching events are simulated at every (slew, load) of the
 kit grid of their arc, and the others at every slew with the grid's smallest
 load. The input is a straight ramp whose 10-90 % time is the index slew.
 
@@ -85,8 +130,12 @@ to node 0 and I_VSS driven from node 0 into n.
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. `make lib` and
-`make check` run `signoff run signoff/noise.toml` whole on what they have just
-built, and only a last line `SIGNOFF PASS` is signed off. The specification's
+`make check` run `signoff run signoff/noise.toml` and `signoff run
+signoff/fugue.toml` whole on what they have just built, and only a last line
+`SIGNOFF PASS` is signed off. `signoff/fugue.toml` has OpenSTA and Yosys read
+the library and simulates its tables again, and compares the committed sample
+`lib/fugue_tt_r_25.sample.lib` (INVx1 and DFFHQNx1, without noise groups) with
+the one just built. The specification's
 part of each configuration is a locked `signoff/*.limits.toml`, copied as it
 is. The bench `benches/noise_unseen.tcl` plays the model back at points that
 the characterisation never simulated and prints these figures:
@@ -107,9 +156,10 @@ never writes it.
 |---|---|
 | `unbuilt:PART` | a cell, corner, fault or part of the specification not built yet |
 | `left_out:noise/CELL/EVENT` | an event the build left out, with its measured error |
+| `fugue:liberty:CELL/tt_r_25/present` | a cell whose timing the build left out, with its measured error |
 | `miss:PART` | a figure of the project's own that misses its bound, with the measured worst |
 
-CI fails when the `left_out:` rows differ from the set the build left out
+CI fails when these two kinds of rows differ from the set the build left out
 (`build/lib/left_out.txt`), and when an accuracy gate of signoff stands on
 the list.
 
@@ -148,8 +198,8 @@ pass tcltest's options:
     bin/fugue tests/all.tcl -file interp.test -match interp-*
 
 The simulating tests run the kit's netlist in ngspice with 2 workers and a
-fresh cache. The noise Liberty tests need `sta` and `yosys` on the path and
-fail without them.
+fresh cache. The Liberty tests need `sta` and `yosys` on the path and fail
+without them.
 
 ## Needs
 
@@ -162,11 +212,12 @@ tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
 
 | folder | contents |
 |---|---|
-| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, noise, libwrite, report, pending) |
+| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, noise, nldm, search, libwrite, report, pending) |
 | `templates/` | SPICE deck templates, one per measurement kind |
 | `flows/` | the user's session and the small scripts that make runs |
 | `benches/` | the commands that signoff's benches run |
-| `signoff/` | `noise.toml`, the locked `*.limits.toml` and `pending` |
+| `signoff/` | `noise.toml`, `fugue.toml`, the locked `*.limits.toml` and `pending` |
+| `lib/` | the committed Liberty sample, generated by `flows/six_cells.tcl` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
 | `reports/` | committed short reports, each naming the run that made it |
 | `doc/` | `design_review.rst`, the design review table |
