@@ -34,7 +34,9 @@ gate pass, and medium where it costs time or blocks a later part.
      - Flop: ``tests/constraint_sim.test`` (setup, hold and pulse width, each
        a passing and a failing run); signoff's arcs check of setup, hold and
        pulse width in the CI run. The criterion reads QN at the window's end
-       and its largest excursion after it settled, not the first crossing. Latch and clock gate: not built
+       and its largest excursion after it settled, not the first crossing
+       (``tests/search.test`` search-criterion-late-flip-back, -delay-limit,
+       -glitch-limit). Latch and clock gate: not built
        (``unbuilt:cell/DLLx1_ASAP7_75t_R`` and the other latch and
        clock-gate rows).
    * - O2

@@ -6,7 +6,7 @@ namespace eval fugue {
     variable root [file dirname $here]
     # Session state
     variable S [dict create]
-    namespace export kit cells char_noise char_timing write_noise write_liberty
+    namespace export kit cells char_noise char_timing write_liberty
 }
 
 # Source the parts

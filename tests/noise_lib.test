@@ -1,4 +1,4 @@
-# Noise Liberty round trip
+# Noise groups round trip
 
 source [file join [file dirname [info script]] common.tcl]
 

@@ -163,4 +163,32 @@ test search-missing-result {an evaluator that leaves a trial out is an error} -b
     list [lindex $r 0] [lindex $r 1]
 } -result {1 {g point (0,0): no result for its trial}}
 
+# ---- flop criterion, no simulation ----
+
+fugue::kit asap7 -corner TT -flavour R -temp 25
+
+# Judge made-up measures of a run capturing a 1 (QN rises, VDD 0.7 V),
+# relaxed delay 40 ps at a 10 ps clock slew
+proc judged {end delay glitch} {
+    set ctx [dict create cell C relaxed {rise {1e-11 4e-11} fall {1e-11 5e-11}}]
+    set info [dict create expect 1 sc 1e-11 values [dict create end $end delay $delay glitch $glitch]]
+    lindex [fugue::search::judge $ctx $info] 0
+}
+
+test search-criterion-delay-limit {CLK to QN at 109.9 % of relaxed passes, at 110.1 % fails} -body {
+    list [judged 0.7 43.96e-12 0.0] [judged 0.7 44.04e-12 0.0]
+} -result {pass fail}
+
+test search-criterion-glitch-limit {a glitch of 69 mV (under 10 % of VDD) passes, 71 mV fails} -body {
+    list [judged 0.7 41e-12 0.069] [judged 0.7 41e-12 0.071]
+} -result {pass fail}
+
+test search-criterion-late-flip-back {QN crossed in time but ends at the old level: fails, whatever its first crossing} -body {
+    list [judged 0.0 41e-12 0.0] [judged 0.62 41e-12 0.0] [judged 0.64 41e-12 0.0]
+} -result {fail fail pass}
+
+test search-criterion-no-crossing {no output crossing (a delay of 0 or less): fails} -body {
+    judged 0.7 0.0 0.0
+} -result fail
+
 cleanupTests
