@@ -252,23 +252,28 @@ proc fugue::report::bench_timing {cold warm out command} {
     lappend L ""
     lappend L "## Runs per table kind (cold)"
     lappend L ""
-    lappend L "| cell | delay grid points | centre points | refinement points | passive power points | constraint points | constraint runs | runs per constraint point |"
-    lappend L "|---|---|---|---|---|---|---|---|"
+    lappend L "| cell | delay grid points | centre points | refinement points | passive power points | constraint points | constraint runs | runs per constraint point | trials per constraint point |"
+    lappend L "|---|---|---|---|---|---|---|---|---|"
     set cp 0
     set cr 0
     dict for {cell cs} [dict get $c cells] {
         set n [dict get $cs counts]
         set p 0
         set r 0
+        set tr 0
         if {[dict exists $cs constraint_points]} {
             foreach v [dict values [dict get $cs constraint_points]] { incr p $v }
             foreach v [dict values [dict get $cs constraint_runs]] { incr r $v }
+            foreach v [dict values [dict get $cs constraint_trials]] { incr tr $v }
         }
         incr cp $p
         incr cr $r
         set per [expr {$p ? [format %.2f [expr {double($r) / $p}]] : "none"}]
-        lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] | $p | $r | $per |"
+        set tper [expr {$p ? [format %.2f [expr {double($tr) / $p}]] : "none"}]
+        lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] | $p | $r | $per | $tper |"
     }
+    lappend L ""
+    lappend L "A constraint point is one entry of one table: rise_constraint or fall_constraint of setup_rising, hold_rising and min_pulse_width, the last once per side state (D low and D high) before the worst is taken. A run is one transient, and it carries a trial of a rise point and of a fall point at once, so a point takes more trials than runs."
     lappend L ""
     set mean [expr {$cp ? double($cr) / $cp : 0}]
     lappend L "Target: the four cells within 25 CPU minutes cold: [expr {$cpu <= 1500 ? "met" : "missed"}] ([format %.0f $cpu] CPU s for the whole session)."
@@ -296,7 +301,7 @@ proc fugue::report::save_timing_summary {ctx path} {
         }
         if {[dict exists $c tables constraints]} {
             set k [dict get $c tables constraints]
-            foreach key {runs points} {
+            foreach key {runs points trials} {
                 if {[dict exists $k $key]} { dict set cs constraint_$key [dict get $k $key] }
             }
         }
