@@ -8,7 +8,8 @@ proc fugue::report::run_line {command} {
     set commit "no git commit"
     if {![catch {exec git -C $fugue::root rev-parse --short HEAD} c]} {
         set commit $c
-        if {![catch {exec git -C $fugue::root status --porcelain --untracked-files=no} st] && $st ne ""} {
+        # Reports written by the same make run are not changes of the tree
+        if {![catch {exec git -C $fugue::root status --porcelain --untracked-files=no -- . :!reports} st] && $st ne ""} {
             append commit "+changes"
         }
     }

@@ -78,6 +78,9 @@ carry `when` conditions: a table over slew for the states in which its edge
 leaves the output still, and 0 for the states in which it switches the
 output, so each event is counted once.
 
+`fugue::char_timing -constraints 0` leaves the constraint searches out,
+which the tests of the other tables use to stay short.
+
 A flop constraint passes when QN takes the captured value, CLK to QN is at
 most 110 % of the relaxed delay (taken from the delay runs), and QN still
 holds at the end of the window with no glitch past 10 % of VDD. Each table
