@@ -86,19 +86,6 @@ proc fugue::nldm::slowest {arc points cell} {
     return [list $dt $tt $et]
 }
 
-# Table of KEY of one event over an arc's grid
-proc fugue::nldm::event_table {arc points cell en key} {
-    set tab {}
-    foreach s [dict get $arc slews] {
-        set row {}
-        foreach l [dict get $arc loads] {
-            lappend row [dict get $points [list $cell $en $s $l] $key]
-        }
-        lappend tab $row
-    }
-    return $tab
-}
-
 # Worst centre miss of an arc, in shares of the bound
 # Returns {worst where miss_slews miss_loads}, the misses as {ratio interval}.
 proc fugue::nldm::centre_check {arc points cell} {
@@ -111,7 +98,7 @@ proc fugue::nldm::centre_check {arc points cell} {
     set ml {}
     foreach en [dict get $arc events] {
         foreach key {delay transition} {
-            set tab [event_table $arc $points $cell $en $key]
+            set tab [fugue::noise::table $cell $en $arc $points $key]
             foreach c [fugue::noise::centres $s $l] {
                 lassign $c sc lc i j
                 set got [dict get $points [list $cell $en $sc $lc] $key]
@@ -290,22 +277,16 @@ proc fugue::nldm::characterise {cells opts {constraints 1}} {
 proc fugue::nldm::relaxed {cell c opt} {
     lassign [fugue::search::pins $cell] clock data out
     lassign [fugue::noise::kit_slews $cell $clock] - load
-    set points [dict get $fugue::S points]
     set relaxed [dict create]
     dict for {ak a} [dict get $c arcs] {
         if {[dict get $a pin] ne $clock || [dict get $a out] ne $out} { continue }
-        if {$load ni [dict get $a loads]} {
+        set j [lsearch -exact -real [dict get $a loads] $load]
+        if {$j < 0} {
             fugue::fail "cell $cell: arc $ak has no load [fugue::util::num $load] for the relaxed delays"
         }
+        set dt [lindex [slowest $a [dict get $fugue::S points] $cell] 0]
         set pairs {}
-        foreach s [dict get $a slews] {
-            set d ""
-            foreach en [dict get $a events] {
-                set x [dict get $points [list $cell $en $s $load] delay]
-                if {$d eq "" || $x > $d} { set d $x }
-            }
-            lappend pairs $s $d
-        }
+        foreach s [dict get $a slews] row $dt { lappend pairs $s [lindex $row $j] }
         dict set relaxed [dict get $a out_edge] $pairs
     }
     foreach e {rise fall} {

@@ -452,14 +452,15 @@ proc fugue::noise::window {w t0} {
 proc fugue::noise::simulate {pts opts ctx} {
     variable settle_retries
     set out [dict create]
-    set need {}
+    set asked [dict create]
     foreach p $pts {
         if {[dict exists $fugue::S points $p]} {
             dict set out $p [dict get $fugue::S points $p]
-        } elseif {$p ni $need} {
-            lappend need $p
+        } else {
+            dict set asked $p 1
         }
     }
+    set need [dict keys $asked]
     set stretch 1
     for {set k 0} {[llength $need]} {incr k} {
         lassign [simulate_once $need $opts $ctx $stretch [expr {$k < $settle_retries}]] got again

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # Made-up inputs of the report: a summary, signoff's report and its
-# reference entries.  The kit medians are worked by hand below.
+# reference entries.  Each test's title gives its expected figures and how they follow from these inputs.
 proc inputs {dir {csv_rows ""} {json ""}} {
     set sum [dict create stages {} cells [dict create C [dict create \
         counts {grid 4 centre 1 refine 0 passive 0} \
