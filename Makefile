@@ -3,19 +3,19 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 FUGUE := bin/fugue
 
-.PHONY: deps lib noise test check bench
+.PHONY: deps lib noise test check bench release
 
 deps:
 	@bin/deps
 
-# timing and noise library at TT/R/25, signed off, and its reports
+# the whole library at TT/R/25, signed off, and its reports
 lib noise: deps
 	$(FUGUE) flows/six_cells.tcl
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
-	signoff run signoff/noise.toml
-	signoff run signoff/fugue.toml
-	$(FUGUE) flows/noise_report.tcl reports/noise_tt_r_25.md make lib
-	$(FUGUE) flows/timing_report.tcl reports/timing_tt_r_25.md make lib
+	signoff run signoff/noise-full.toml
+	signoff run signoff/fugue-full.toml
+	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make lib
+	$(FUGUE) flows/timing_report.tcl --config fugue-full reports/timing_tt_r_25.md make lib
 
 test: deps
 	$(FUGUE) tests/all.tcl
@@ -23,14 +23,26 @@ test: deps
 # tests, then the CI sample afresh and signed off
 check: test
 	rm -rf build/cache build/lib build/run
-	$(FUGUE) flows/six_cells.tcl
+	$(FUGUE) flows/six_cells.tcl ci
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
 	signoff run signoff/noise.toml
 	signoff run signoff/fugue.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
 	$(FUGUE) flows/timing_report.tcl build/reports/timing_tt_r_25.md make check
 
-# speed, cold and warm
+# the whole library afresh, signed off with the release bars; no release
+# while signoff/pending holds a row
+release: deps
+	rm -rf build/cache build/lib build/run
+	$(FUGUE) flows/six_cells.tcl
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	signoff run signoff/noise-full.toml --release
+	signoff run signoff/fugue-full.toml --release
+	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make release
+	$(FUGUE) flows/timing_report.tcl --config fugue-full reports/timing_tt_r_25.md make release
+	$(FUGUE) flows/check_pending.tcl --release signoff/pending
+
+# speed, cold and warm, of the whole library and of the CI sample
 bench: deps
 	rm -rf build/cache build/run
 	$(FUGUE) flows/six_cells.tcl
@@ -39,5 +51,8 @@ bench: deps
 	$(FUGUE) flows/six_cells.tcl
 	cp build/lib/noise_summary.tcl build/bench_warm.tcl
 	cp build/lib/timing_summary.tcl build/bench_timing_warm.tcl
+	rm -rf build/cache build/run
+	$(FUGUE) flows/six_cells.tcl ci
+	cp build/lib/timing_summary.tcl build/bench_timing_ci.tcl
 	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench
-	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl reports/bench_timing.md make bench
+	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl build/bench_timing_ci.tcl reports/bench_timing.md make bench

@@ -89,7 +89,7 @@ proc main {argv} {
     set judged {}
     set pts {}
     foreach cell $cells {
-        set opt [dict create header ".include $header" netlist $netlist options ""]
+        set opt [dict create header ".include $header" netlist $netlist options [fugue::noise::cell_options $cell]]
         dict set opts $cell $opt
         set m [fugue::libwrite::read_noise $lib $cell]
         dict set models $cell $m
@@ -133,7 +133,7 @@ proc main {argv} {
     fugue::stage "bench transistor runs" {
         set direct [fugue::noise::simulate $pts $opts $ctx]
     }
-    # played-back model runs: instances split over the workers
+    # played-back model runs: instances split into small decks
     set inst {}
     set mpeak [dict create]
     set k 0
@@ -157,13 +157,13 @@ proc main {argv} {
         lappend inst [dict create k $k p $p sub [fugue::noise::subckt m$k $par $wvdd $wvss $tref] tend $tend]
         incr k
     }
-    set n [fugue::util::jobs]
+    # Keep each deck to a few instances: every instance's breakpoints hold
+    # the time step of the whole deck, so one large deck runs far longer.
+    set size 16
     set jobs {}
     set groups {}
-    for {set g 0} {$g < $n} {incr g} {
-        set mine {}
-        for {set i $g} {$i < [llength $inst]} {incr i $n} { lappend mine [lindex $inst $i] }
-        if {![llength $mine]} { continue }
+    for {set g 0} {$g < [llength $inst]} {incr g $size} {
+        set mine [lrange $inst $g [expr {$g + $size - 1}]]
         set subs {}
         set insts {}
         set meas {}

@@ -31,14 +31,16 @@ gate pass, and medium where it costs time or blocks a later part.
      - high
      - One constraint criterion per cell kind, given by the catalogue, each
        with a passing and a failing simulated run.
-     - Flop: ``tests/constraint_sim.test`` (setup, hold and pulse width, each
-       a passing and a failing run); signoff's arcs check of setup, hold and
-       pulse width in the CI run. The criterion reads QN at the window's end
-       and its largest excursion after it settled, not the first crossing
-       (``tests/search.test`` search-criterion-late-flip-back, -delay-limit,
-       -glitch-limit). Latch and clock gate: not built
-       (``unbuilt:cell/DLLx1_ASAP7_75t_R`` and the other latch and
-       clock-gate rows).
+     - ``tests/constraint_sim.test`` simulates a passing and a failing run
+       of each kind: flop setup, hold and pulse width (DFFHQNx1); latch setup,
+       hold and open pulse (DLLx1); clock-gate enabling and disabling setup,
+       hold and the high and low pulse (ICGx2); scan-flop setup and hold on
+       D, SE and SI and its pulse width (SDFLx1). The criteria read the
+       output at the window's end and its largest excursion after it settled,
+       not the first crossing (``tests/search.test``
+       search-criterion-late-flip-back, -delay-limit, -glitch-limit,
+       -keep-limit, -pulse-limit). Signoff's arcs check of setup, hold and
+       pulse width in the CI run.
    * - O2
      - An SDF-annotated Icarus run gives wrong event times: OpenSTA's default
        SDF has an empty typ, COND lines are rejected, and vvp still exits 0.
@@ -126,8 +128,10 @@ gate pass, and medium where it costs time or blocks a later part.
        2-core CI still passes 55 minutes.
      - ``tests/search.test`` (search-table-mean-trials,
        search-trial-limit, search-widen-limit); runs per constraint point in
-       ``reports/bench_timing.md``. The named CI subset: not needed while the
-       measured times stay under 55 minutes (``unbuilt:release``).
+       ``reports/bench_timing.md``. The whole library's estimate passes 55
+       minutes on 2 cores there, so CI takes the named subset (DFFHQNx1,
+       DLLx1, ICGx2, SDFLx1, INVx1, NAND2xp33) and ``make release`` builds
+       and signs off the whole library.
    * - B2
      - A 13x13 lattice per side state for the between-point check costs
        4,700 runs against 1,200 budgeted.
@@ -144,8 +148,9 @@ gate pass, and medium where it costs time or blocks a later part.
      - Events counted from the catalogue, non-switching events on slews only,
        an unseen set of seven points per event.
      - ``tests/catalogue.test`` catalogue-event-count-DFFHQNx1_ASAP7_75t_R
-       and -DFFHQNx3_ASAP7_75t_R (16 events each); the bench
-       ``noise_unseen``; counts in ``reports/noise_tt_r_25.md``.
+       and -DFFHQNx3_ASAP7_75t_R (16 events each) and
+       catalogue-state-counts (12 per latch, 36 for ICGx2, 128 for SDFLx1);
+       the bench ``noise_unseen``; counts in ``reports/noise_tt_r_25.md``.
    * - B4
      - Pure-Tcl sha256 of bsimcmg.osdi takes 1.3 s a point, and an absolute
        include path changes the key in signoff's project copy.
@@ -235,7 +240,9 @@ gate pass, and medium where it costs time or blocks a later part.
      - medium
      - The CI compare runs on INVx1 and NAND2xp33 only, and the named CI
        subset takes over once measured stage times pass 55 minutes.
-     - Not built (``unbuilt:compare``, ``unbuilt:release``).
+     - The named CI subset: ``flows/six_cells.tcl ci``, whose CPU time
+       ``reports/bench_timing.md`` gives. The CI compare: not built
+       (``unbuilt:compare``).
 
 Notes
 -----

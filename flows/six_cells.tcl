@@ -1,10 +1,18 @@
 # Six-cell session
+# With the argument ci it runs the CI sample instead: one cell of each
+# kind, because the whole library would take CI past its time on 2 cores.
 package require fugue
 
+set cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+if {$argv eq "ci"} {
+    set cells {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+} elseif {$argv ne ""} {
+    puts stderr "flows/six_cells.tcl: unknown argument '$argv' (none, or ci)"
+    exit 2
+}
+
 fugue::kit asap7 -corner TT -flavour R -temp 25
-fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
-# Not built yet, each on signoff/pending (unbuilt:cell/...):
-#   DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R
+fugue::cells $cells
 fugue::char_timing
 fugue::char_noise -grid kit
 # fugue::char_effort -ref INVx1_ASAP7_75t_R  ;# unbuilt:char_effort

@@ -79,6 +79,112 @@ foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
 }
 unset _c
 
+# Scan flop SDFLx1, capturing on the falling clock
+# Net 4 is the inverted clock, 9 the buffered one, 6 the inverted SE; 11
+# and 10 are the master latch, open while CLK is high, 13 and 12 the
+# slave.  The scan mux's stack nodes are left out.
+fugue::catalogue::define SDFLx1_ASAP7_75t_R {
+    kind flop
+    inputs {CLK D SE SI}
+    outputs {QN}
+    clock CLK
+    pins {
+        CLK {direction input clock true}
+        D   {direction input}
+        SE  {direction input}
+        SI  {direction input}
+        QN  {direction output function IQN}
+    }
+    ff {vars {IQN IQNN} clocked_on !CLK next_state {(!D * !SE) + (!D * !SI) + (SE * !SI)}}
+    state {IQN}
+    nets {
+        4  {!CLK}
+        9  {CLK}
+        6  {!SE}
+        11 {(CLK * ((!D * !SE) + (!D * !SI) + (SE * !SI))) + (!CLK * IQN)}
+        10 {(CLK * ((D * !SE) + (SE * SI))) + (!CLK * !IQN)}
+        13 {!IQN}
+        12 {IQN}
+    }
+    arcs {{CLK QN falling_edge non_unate}}
+    # At the default abstol of 1 pA the time step of this netlist collapses
+    # even with every input held: the Newton check on gate currents of a
+    # few pA never settles.  10 pA lets it run and is far under the
+    # microampere currents of its events.
+    spice_options abstol=1e-11
+}
+
+# Latches DLLx1 (transparent while CLK is low) and DHLx1 (while CLK is
+# high).  Net 4 is the first clock inverter, 6 the second, 8 and 7 the
+# storage loop; the stack nodes between series transistors are left out.
+foreach {_c _enable _opening} {DLLx1_ASAP7_75t_R !CLK falling_edge DHLx1_ASAP7_75t_R CLK rising_edge} {
+    fugue::catalogue::define $_c [dict create \
+        kind latch \
+        inputs {CLK D} \
+        outputs {Q} \
+        clock CLK \
+        pins {
+            CLK {direction input clock true}
+            D   {direction input}
+            Q   {direction output function IQ}
+        } \
+        latch [dict create vars {IQ IQN} enable $_enable data_in D] \
+        state {IQ} \
+        nets {
+            4 {!CLK}
+            6 {CLK}
+            8 {!IQ}
+            7 {IQ}
+        } \
+        arcs [list [list CLK Q $_opening non_unate] {D Q combinational positive_unate}]]
+}
+unset _c _enable _opening
+
+# Integrated clock gate ICGx2: a latch transparent while CLK is low holds
+# ENA + SE, and GCLK is CLK & IQ.  Net 5 is the NOR of ENA and SE, 7 the
+# inverted clock, 9 and 8 the latch, 10 the NAND that drives GCLK.  The
+# statetable is written as the kit's; the latch entry gives the logic.
+fugue::catalogue::define ICGx2_ASAP7_75t_R {
+    kind icg
+    inputs {CLK ENA SE}
+    outputs {GCLK}
+    clock CLK
+    gating latch_posedge_precontrol
+    pins {
+        CLK  {direction input clock true clock_gate_clock_pin true}
+        ENA  {direction input clock_gate_enable_pin true}
+        SE   {direction input clock_gate_test_pin true}
+        GCLK {direction output state_function {CLK & IQ} clock_gate_out_pin true}
+        IQ   {direction internal}
+    }
+    latch {vars {IQ} enable !CLK data_in {ENA + SE}}
+    statetable {
+        inputs {CLK ENA SE}
+        vars {IQ}
+        rows {
+            {L L L : - : L}
+            {L L H : - : H}
+            {L H L : - : H}
+            {L H H : - : H}
+            {H - - : - : N}
+        }
+    }
+    state {IQ}
+    nets {
+        5  {!ENA * !SE}
+        7  {!CLK}
+        9  {IQ}
+        8  {!IQ}
+        10 {!(CLK * IQ)}
+    }
+    arcs {{CLK GCLK combinational_rise positive_unate rise} {CLK GCLK combinational_fall positive_unate fall}}
+    # With trapezoidal integration the supply currents of this netlist
+    # ring at about 350 nA, sign alternating every step, for the whole
+    # tail after ENA rises while CLK is high, so they never settle to
+    # leakage.  Gear integration damps the ringing.
+    spice_options method=gear
+}
+
 # Combinational cells
 fugue::catalogue::define INVx1_ASAP7_75t_R {
     kind comb
@@ -120,17 +226,40 @@ proc fugue::catalogue::get {cell {key ""}} {
     return [dict get $cells $cell $key]
 }
 
+# Function of output P: function, or state_function of a clock gate
+proc fugue::catalogue::function_of {cell p} {
+    set d [get $cell pins]
+    if {[dict exists $d $p function]} { return [dict get $d $p function] }
+    if {[dict exists $d $p state_function]} { return [dict get $d $p state_function] }
+    fugue::fail "cell $cell: output $p has no function in the catalogue"
+}
+
 # Evaluate the outputs under VALS (inputs and state variables)
 proc fugue::catalogue::outputs_of {cell vals} {
     set c [get $cell]
     set o {}
     foreach p [dict get $c outputs] {
-        dict set o $p [eval_bool [dict get $c pins $p function] $vals]
+        dict set o $p [eval_bool [function_of $cell $p] $vals]
     }
     return $o
 }
 
+# Whether a latch in state S is open (its enable true)
+proc fugue::catalogue::open_in {cell s} {
+    return [eval_bool [dict get [get $cell latch] enable] $s]
+}
+
+# Check that state S can hold: an open latch holds its data
+proc fugue::catalogue::consistent {cell s} {
+    set c [get $cell]
+    if {![dict exists $c latch] || ![open_in $cell $s]} { return 1 }
+    set q [lindex [dict get $c latch vars] 0]
+    return [expr {[dict get $s $q] == [eval_bool [dict get $c latch data_in] $s]}]
+}
+
 # List every quiescent state as a dict of inputs and state variables
+# An open latch holds its data, so the states where it would not are left
+# out.
 proc fugue::catalogue::states {cell} {
     set c [get $cell]
     set vars [concat [dict get $c inputs] [dict get $c state]]
@@ -143,7 +272,7 @@ proc fugue::catalogue::states {cell} {
             dict set s $v [expr {($k >> ($n - 1 - $i)) & 1}]
             incr i
         }
-        lappend out $s
+        if {[consistent $cell $s]} { lappend out $s }
     }
     return $out
 }
@@ -179,11 +308,18 @@ proc fugue::catalogue::next_state {cell s pin new} {
     switch -- [dict get $c kind] {
         flop {
             set ff [dict get $c ff]
-            set clk [dict get $ff clocked_on]
-            if {$pin eq $clk && [dict get $s $pin] == 0 && $new == 1} {
+            set on [dict get $ff clocked_on]
+            if {$pin eq [dict get $c clock] && ![eval_bool $on $s] && [eval_bool $on $after]} {
                 # Load next_state as it was before the edge
                 set q [lindex [dict get $ff vars] 0]
                 dict set after $q [eval_bool [dict get $ff next_state] $s]
+            }
+        }
+        latch - icg {
+            # An open latch takes its data once the input has moved
+            if {[open_in $cell $after]} {
+                set q [lindex [dict get $c latch vars] 0]
+                dict set after $q [eval_bool [dict get $c latch data_in] $after]
             }
         }
         comb {}
@@ -248,9 +384,45 @@ proc fugue::catalogue::compare_kit {cell kc} {
         if {[dict get $d direction] ne [dict get $kd direction]} {
             lappend bad "$p direction: catalogue [dict get $d direction], kit [dict get $kd direction]"
         }
-        set f [expr {[dict exists $d function] ? [dict get $d function] : ""}]
-        set kf [expr {[dict exists $kd function] ? [dict get $kd function] : ""}]
-        if {$f ne $kf} { lappend bad "$p function: catalogue '$f', kit '$kf'" }
+        foreach k {function state_function} {
+            set f [expr {[dict exists $d $k] ? [dict get $d $k] : ""}]
+            set kf [expr {[dict exists $kd $k] ? [dict get $kd $k] : ""}]
+            if {$f ne $kf} { lappend bad "$p $k: catalogue '$f', kit '$kf'" }
+        }
+        foreach k {clock_gate_clock_pin clock_gate_enable_pin clock_gate_test_pin clock_gate_out_pin} {
+            set f [dict exists $d $k]
+            set kf [expr {[dict exists $kd $k] && [dict get $kd $k] eq "true"}]
+            if {$f != $kf} { lappend bad "$p $k: catalogue [expr {$f ? {true} : {none}}], kit [expr {$kf ? {true} : {none}}]" }
+        }
+    }
+    if {[dict get $c kind] eq "latch"} {
+        if {![dict exists $kc latch]} {
+            lappend bad "latch: kit has none"
+        } else {
+            foreach k {enable data_in} {
+                set a [dict get $c latch $k]
+                set b [dict get $kc latch $k]
+                if {$a ne $b} { lappend bad "latch $k: catalogue '$a', kit '$b'" }
+            }
+            if {[dict get $c latch vars] ne [dict get $kc latch vars]} {
+                lappend bad "latch vars: catalogue {[dict get $c latch vars]}, kit {[dict get $kc latch vars]}"
+            }
+        }
+    }
+    if {[dict exists $c statetable]} {
+        if {![dict exists $kc statetable]} {
+            lappend bad "statetable: kit has none"
+        } else {
+            set st [dict get $c statetable]
+            set kv [dict get $kc statetable vars]
+            set want [list [join [dict get $st inputs] " "] [join [dict get $st vars] " "]]
+            if {$kv ne $want} { lappend bad "statetable: catalogue {$want}, kit {$kv}" }
+            set krows [lmap r [statetable_rows [dict get $kc statetable table]] { join $r " " }]
+            set rows [lmap r [dict get $st rows] { join $r " " }]
+            if {$krows ne $rows} {
+                lappend bad "statetable table: catalogue {[join $rows ,]}, kit {[join $krows ,]}"
+            }
+        }
     }
     if {[dict exists $c ff]} {
         if {![dict exists $kc ff]} {
@@ -267,4 +439,14 @@ proc fugue::catalogue::compare_kit {cell kc} {
         }
     }
     return $bad
+}
+
+# Rows of a Liberty statetable's table string, each a list of its fields
+proc fugue::catalogue::statetable_rows {text} {
+    set out {}
+    foreach r [split [string map {\\ ""} $text] ,] {
+        set r [string trim $r]
+        if {$r ne ""} { lappend out [regexp -all -inline {\S+} $r] }
+    }
+    return $out
 }

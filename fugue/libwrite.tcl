@@ -159,6 +159,7 @@ proc fugue::libwrite::cell_lines {cell t n} {
     set L {}
     lappend L "  cell ($cell) \{"
     lappend L "    area : [fmt [expr {$w * $hh}]];"
+    if {[dict exists $cat gating]} { lappend L "    clock_gating_integrated_cell : [dict get $cat gating];" }
     if {[dict size $t]} {
         set leak [dict get $t leakage]
         set sum 0.0
@@ -183,10 +184,14 @@ proc fugue::libwrite::cell_lines {cell t n} {
     if {[dict size $n]} { lappend L {*}[noise_groups $cell $n] }
 
     # Input pins
+    set groups [constraint_groups $cell $t]
     foreach p [dict get $cat inputs] {
         lappend L "    pin ($p) \{"
         lappend L "      direction : input;"
         if {[dict exists $cat pins $p clock]} { lappend L "      clock : true;" }
+        foreach key {clock_gate_clock_pin clock_gate_enable_pin clock_gate_test_pin} {
+            if {[dict exists $cat pins $p $key]} { lappend L "      $key : true;" }
+        }
         lappend L "      related_power_pin : VDD;"
         lappend L "      related_ground_pin : VSS;"
         if {[dict size $t]} {
@@ -195,7 +200,7 @@ proc fugue::libwrite::cell_lines {cell t n} {
             lappend L "      capacitance : [fmt [expr {max($cr, $cf) / $cs}]];"
             lappend L "      rise_capacitance : [fmt [expr {$cr / $cs}]];"
             lappend L "      fall_capacitance : [fmt [expr {$cf / $cs}]];"
-            lappend L {*}[constraint_lines $t $p $ts]
+            lappend L {*}[constraint_lines $groups $p $ts]
             dict for {when g} [dict get $t pin_power $p] {
                 lappend L "      internal_power () \{"
                 lappend L "        when : \"$when\";"
@@ -217,30 +222,49 @@ proc fugue::libwrite::cell_lines {cell t n} {
         lappend L "    \}"
     }
 
+    # Internal pins
+    dict for {p d} [dict get $cat pins] {
+        if {[dict get $d direction] ne "internal"} { continue }
+        lappend L "    pin ($p) \{"
+        lappend L "      direction : internal;"
+        lappend L "      internal_node : \"$p\";"
+        lappend L "    \}"
+    }
+
     # Output pins with their arcs and energy
     foreach p [dict get $cat outputs] {
         lappend L "    pin ($p) \{"
         lappend L "      direction : output;"
-        lappend L "      function : \"[dict get $cat pins $p function]\";"
+        if {[dict exists $cat pins $p function]} {
+            lappend L "      function : \"[dict get $cat pins $p function]\";"
+        } else {
+            lappend L "      state_function : \"[dict get $cat pins $p state_function]\";"
+        }
+        if {[dict exists $cat pins $p clock_gate_out_pin]} { lappend L "      clock_gate_out_pin : true;" }
         lappend L "      related_power_pin : VDD;"
         lappend L "      related_ground_pin : VSS;"
         if {[dict size $t]} {
             foreach a [dict get $cat arcs] {
-                lassign $a rel o type sense
+                lassign $a rel o type sense edges
                 if {$o ne $p} { continue }
-                set ar [dict get $t arcs "$rel $o rise"]
-                set af [dict get $t arcs "$rel $o fall"]
+                if {$edges eq ""} { set edges {rise fall} }
+                set tabs [dict create]
+                foreach edge $edges {
+                    if {$edge ni {rise fall}} { fugue::fail "cell $cell: arc $rel -> $o has output edge '$edge', not rise or fall" }
+                    dict set tabs $edge [dict get $t arcs "$rel $o $edge"]
+                }
                 lappend L "      timing () \{"
                 lappend L "        related_pin : \"$rel\";"
                 lappend L "        timing_sense : $sense;"
                 lappend L "        timing_type : $type;"
-                foreach {grp a key} [list cell_rise $ar delay rise_transition $ar transition \
-                                         cell_fall $af delay fall_transition $af transition] {
-                    lappend L {*}[table2 "        " $grp fugue_delay [dict get $a slews] $ts \
-                        [dict get $a loads] $cs [dict get $a $key] $ts]
+                dict for {edge a} $tabs {
+                    foreach grp [list cell_$edge ${edge}_transition] key {delay transition} {
+                        lappend L {*}[table2 "        " $grp fugue_delay [dict get $a slews] $ts \
+                            [dict get $a loads] $cs [dict get $a $key] $ts]
+                    }
                 }
                 lappend L "      \}"
-                lappend L {*}[output_power $rel $ar $af $ts $cs $es]
+                lappend L {*}[output_power $rel $tabs $ts $cs $es]
             }
         }
         lappend L "    \}"
@@ -254,28 +278,49 @@ proc fugue::libwrite::cell_lines {cell t n} {
         lappend L "      next_state : \"[dict get $ff next_state]\";"
         lappend L "    \}"
     }
+    if {[dict get $cat kind] eq "latch"} {
+        set latch [dict get $cat latch]
+        lappend L "    latch ([join [dict get $latch vars] ,]) \{"
+        lappend L "      enable : \"[dict get $latch enable]\";"
+        lappend L "      data_in : \"[dict get $latch data_in]\";"
+        lappend L "    \}"
+    }
+
+    # The clock gate's latch entry only drives FUGUE's own logic, so the
+    # statetable alone is written, as the kit does.
+    if {[dict exists $cat statetable]} {
+        set st [dict get $cat statetable]
+        set rows [lmap r [dict get $st rows] { join $r " " }]
+        lappend L "    statetable (\"[join [dict get $st inputs] " "]\", \"[join [dict get $st vars] " "]\") \{"
+        lappend L "      table : \"[join $rows ", \\\n               "]\";"
+        lappend L "    \}"
+    }
     lappend L "  \}"
     return $L
 }
 
 # Output energy of an arc's events, one group per side state when it has
-# several
-proc fugue::libwrite::output_power {rel ar af ts cs es} {
+# several.  TABS maps each output edge of the arc to its table.
+proc fugue::libwrite::output_power {rel tabs ts cs es} {
     set L {}
-    set single [expr {[llength [dict get $ar events]] == 1 && [llength [dict get $af events]] == 1}]
+    set single 1
+    dict for {edge a} $tabs {
+        if {[llength [dict get $a events]] != 1} { set single 0 }
+    }
     if {$single} {
         lappend L "      internal_power () \{"
         lappend L "        related_pin : \"$rel\";"
         lappend L "        related_pg_pin : VDD;"
-        foreach {grp a} [list rise_power $ar fall_power $af] {
+        dict for {edge a} $tabs {
             set en [lindex [dict get $a events] 0]
-            lappend L {*}[table2 "        " $grp fugue_power [dict get $a slews] $ts [dict get $a loads] $cs \
+            lappend L {*}[table2 "        " ${edge}_power fugue_power [dict get $a slews] $ts [dict get $a loads] $cs \
                 [dict get $a energy $en] $es]
         }
         lappend L "      \}"
         return $L
     }
-    foreach {grp a} [list rise_power $ar fall_power $af] {
+    dict for {edge a} $tabs {
+        set grp ${edge}_power
         foreach en [dict get $a events] {
             lappend L "      internal_power () \{"
             lappend L "        related_pin : \"$rel\";"
@@ -289,30 +334,66 @@ proc fugue::libwrite::output_power {rel ar af ts cs es} {
     return $L
 }
 
-# Constraint groups on input pin P
-proc fugue::libwrite::constraint_lines {t p ts} {
+# Check and list the session's constraint groups of CELL
+proc fugue::libwrite::constraint_groups {cell t} {
     if {![dict exists $t constraints]} { return {} }
-    set L {}
     set c [dict get $t constraints]
-    foreach type {setup_rising hold_rising setup_falling hold_falling} {
-        if {![dict exists $c $type] || [dict get $c $type pin] ne $p} { continue }
-        set g [dict get $c $type]
+    if {![dict exists $c groups]} { fugue::fail "cell $cell: constraint tables have no groups list" }
+    set inputs [fugue::catalogue::get $cell inputs]
+    set types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
+    foreach g [dict get $c groups] {
+        foreach key {pin related type index_1} {
+            if {![dict exists $g $key]} { fugue::fail "cell $cell: constraint group without $key: {$g}" }
+        }
+        set type [dict get $g type]
+        set where "cell $cell: [dict get $g pin] $type group"
+        if {$type ni $types} {
+            fugue::fail "cell $cell: constraint group on [dict get $g pin] has type '$type', not one of [join $types {, }]"
+        }
+        if {[dict get $g pin] ni $inputs} { fugue::fail "$where: [dict get $g pin] is not an input of the cell" }
+        set edges {}
+        foreach edge {rise fall} {
+            if {[dict exists $g $edge]} { lappend edges $edge }
+        }
+        if {![llength $edges]} { fugue::fail "$where: neither rise nor fall table" }
+
+        # Check each table against its indexes
+        set n1 [llength [dict get $g index_1]]
+        foreach edge $edges {
+            set v [dict get $g $edge]
+            if {$type eq "min_pulse_width"} {
+                if {[llength $v] != $n1} { fugue::fail "$where: $edge has [llength $v] values for $n1 index_1 points" }
+                continue
+            }
+            if {![dict exists $g index_2]} { fugue::fail "$where: no index_2" }
+            set n2 [llength [dict get $g index_2]]
+            if {[llength $v] != $n1 || [llength [lsort -unique [lmap r $v { llength $r }]]] != 1 || [llength [lindex $v 0]] != $n2} {
+                fugue::fail "$where: $edge is not $n1 x $n2"
+            }
+        }
+    }
+    return [dict get $c groups]
+}
+
+# Constraint groups on input pin P, in the session's order
+# A group holds rise, fall or both, because a latch's pulse width exists for
+# its enable pulse only.
+proc fugue::libwrite::constraint_lines {groups p ts} {
+    set L {}
+    foreach g $groups {
+        if {[dict get $g pin] ne $p} { continue }
+        set type [dict get $g type]
         lappend L "      timing () \{"
         lappend L "        related_pin : \"[dict get $g related]\";"
         lappend L "        timing_type : $type;"
         foreach edge {rise fall} {
-            lappend L {*}[table2 "        " ${edge}_constraint fugue_constraint [dict get $g index_1] $ts \
-                [dict get $g index_2] $ts [dict get $g $edge] $ts]
-        }
-        lappend L "      \}"
-    }
-    if {[dict exists $c min_pulse_width] && [dict get $c min_pulse_width pin] eq $p} {
-        set g [dict get $c min_pulse_width]
-        lappend L "      timing () \{"
-        lappend L "        related_pin : \"$p\";"
-        lappend L "        timing_type : min_pulse_width;"
-        foreach edge {rise fall} {
-            lappend L {*}[table1 "        " ${edge}_constraint fugue_mpw [dict get $g index_1] $ts [dict get $g $edge] $ts]
+            if {![dict exists $g $edge]} { continue }
+            if {$type eq "min_pulse_width"} {
+                lappend L {*}[table1 "        " ${edge}_constraint fugue_mpw [dict get $g index_1] $ts [dict get $g $edge] $ts]
+            } else {
+                lappend L {*}[table2 "        " ${edge}_constraint fugue_constraint [dict get $g index_1] $ts \
+                    [dict get $g index_2] $ts [dict get $g $edge] $ts]
+            }
         }
         lappend L "      \}"
     }

@@ -36,8 +36,9 @@ proc fugue::nldm::arcs {cell} {
     set byname [dict create]
     foreach ev $events { dict set byname [dict get $ev name] $ev }
     foreach a [fugue::catalogue::get $cell arcs] {
-        lassign $a pin o type sense
-        foreach oe {rise fall} {
+        lassign $a pin o type sense edges
+        if {$edges eq ""} { set edges {rise fall} }
+        foreach oe $edges {
             set evs {}
             foreach ev $events {
                 if {[dict get $ev pin] eq $pin && [dict get $ev switching]
@@ -244,10 +245,10 @@ proc fugue::nldm::characterise {cells opts {constraints 1}} {
         fugue::noise::simulate $need $opts $ctx
     }
 
-    # Search the flops' constraints, relaxed delays from the delay runs
+    # Search the constraints, relaxed delays from the delay runs
     set specs [dict create]
     foreach cell $cells {
-        if {!$constraints || [fugue::catalogue::get $cell kind] ne "flop"} { continue }
+        if {!$constraints || [fugue::catalogue::get $cell kind] eq "comb"} { continue }
         dict set specs $cell [relaxed $cell [dict get $ctx $cell] [dict get $opts $cell]]
     }
     set cons [expr {[dict size $specs] ? [fugue::search::constraints $specs] : {}}]
@@ -258,28 +259,21 @@ proc fugue::nldm::characterise {cells opts {constraints 1}} {
         set c [dict get $ctx $cell]
         dict set ctx $cell tables [tables $cell $c $fugue::S]
         if {[dict exists $cons $cell]} {
-            lassign [fugue::search::pins $cell] clock data out
-            set k [dict get $cons $cell]
-            foreach type {setup_rising hold_rising} {
-                dict set k $type pin $data
-                dict set k $type related $clock
-            }
-            dict set k min_pulse_width pin $clock
-            dict set ctx $cell tables constraints $k
+            dict set ctx $cell tables constraints [dict get $cons $cell]
         }
     }
     return $ctx
 }
 
-# Constraint search input of a flop: {opt relaxed load}
-# The relaxed CLK to output delays are the slowest side state's at the
-# kit's smallest load, by clock slew, for each output edge.
+# Constraint search input of a cell: {opt relaxed load}
+# The relaxed delays are each arc's slowest side state at the kit's
+# smallest load, by the related pin's slew: CLK to output for flops, the
+# opening edge and D to Q through the open latch, CLK to GCLK.
 proc fugue::nldm::relaxed {cell c opt} {
-    lassign [fugue::search::pins $cell] clock data out
+    lassign [fugue::search::pins $cell] clock
     lassign [fugue::noise::kit_slews $cell $clock] - load
     set relaxed [dict create]
     dict for {ak a} [dict get $c arcs] {
-        if {[dict get $a pin] ne $clock || [dict get $a out] ne $out} { continue }
         set j [lsearch -exact -real [dict get $a loads] $load]
         if {$j < 0} {
             fugue::fail "cell $cell: arc $ak has no load [fugue::util::num $load] for the relaxed delays"
@@ -287,10 +281,7 @@ proc fugue::nldm::relaxed {cell c opt} {
         set dt [lindex [slowest $a [dict get $fugue::S points] $cell] 0]
         set pairs {}
         foreach s [dict get $a slews] row $dt { lappend pairs $s [lindex $row $j] }
-        dict set relaxed [dict get $a out_edge] $pairs
-    }
-    foreach e {rise fall} {
-        if {![dict exists $relaxed $e]} { fugue::fail "cell $cell: no $clock -> $out $e arc for the relaxed delays" }
+        dict set relaxed [list [dict get $a pin] [dict get $a out_edge]] $pairs
     }
     return [list $opt $relaxed $load]
 }

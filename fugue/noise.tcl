@@ -164,7 +164,13 @@ proc fugue::noise::head {tmpl cell opt} {
 proc fugue::noise::char_opt {cell} {
     set np [dict get [fugue::netlist::of $cell] path]
     set rel [fugue::util::relpath $np [file join [fugue::ngspice::rundir] w0]]
-    return [dict create header [fugue::deck::header] netlist $rel options ""]
+    return [dict create header [fugue::deck::header] netlist $rel options [cell_options $cell]]
+}
+
+# Simulator options that a cell's netlist needs, from the catalogue
+proc fugue::noise::cell_options {cell} {
+    set c [fugue::catalogue::get $cell]
+    return [expr {[dict exists $c spice_options] ? [dict get $c spice_options] : ""}]
 }
 
 # Input and net levels of a state

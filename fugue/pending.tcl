@@ -1,8 +1,12 @@
 # Pending list check
 
 namespace eval fugue::pending {
-    # Signoff keys of the accuracy gates
-    variable gates {noise:* fugue:reference* fugue:arcs* fugue:spec* fugue:goals* *:spec:*}
+    # Signoff keys of the accuracy gates, for the CI sample's configurations
+    # and the whole library's: the noise specification, the kit median, a
+    # delay or slew of the arcs check, and every spec row and goal
+    variable gates {noise:* noise-*:* fugue:reference* fugue-*:reference* fugue:arcs fugue-*:arcs
+        fugue:arcs:*/delay/* fugue-*:arcs:*/delay/* fugue:arcs:*/slew/* fugue-*:arcs:*/slew/*
+        fugue:spec* fugue-*:spec* fugue:goals* fugue-*:goals* *:spec:*}
 }
 
 # Write the session's left-out keys, timing and noise, to PATH

@@ -10,7 +10,7 @@ namespace eval fugue::search {
     # Passing margins under minus this are flat tails far from the
     # boundary, so they are not used to place trials.
     variable trust 0.5
-    # flop criterion
+    # criteria: delay limit, glitch limit, pulse height
     variable delay_share 1.10
     variable glitch_share 0.10
     # Output counts as settled once inside this band around its final level,
@@ -21,10 +21,9 @@ namespace eval fugue::search {
     variable pushout_floor 1e-3
     variable t0 30e-12
     variable settle 200e-12
-    # setup time of the reference runs
-    variable relaxed_setup 200e-12
     # first trial of each table
-    variable starts {setup_rising 20e-12 hold_rising 0.0 min_pulse_width 40e-12}
+    variable starts {setup 20e-12 hold 0.0 min_pulse_width 40e-12}
+    variable types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
     # transients by table type, since the last reset
     variable runs [dict create]
 }
@@ -364,85 +363,200 @@ proc fugue::search::pulse {a b ta tb tr} {
     return [list $a $top [expr {($a + $top) / 2.0}] $a [expr {$ta - $h}] $tm [expr {($tm + $t4) / 2.0}] $t4]
 }
 
-# Flop pins and output
+# Clock, storage variable and output of a cell with a criterion
 proc fugue::search::pins {cell} {
     set c [fugue::catalogue::get $cell]
-    if {[dict get $c kind] ne "flop"} {
+    if {[dict get $c kind] ni {flop latch icg}} {
         fugue::fail "cell $cell: kind [dict get $c kind] has no constraint criterion in FUGUE"
     }
-    set clock [dict get $c ff clocked_on]
-    set data [lsearch -all -inline -not -exact [dict get $c inputs] $clock]
-    if {[llength $data] != 1 || [llength [dict get $c outputs]] != 1} {
-        fugue::fail "cell $cell: the flop criterion takes one data pin and one output"
+    if {[llength [dict get $c outputs]] != 1} {
+        fugue::fail "cell $cell: the constraint criteria take one output"
     }
-    return [list $clock [lindex $data 0] [lindex [dict get $c outputs] 0]]
+    return [list [dict get $c clock] [lindex [dict get $c state] 0] [lindex [dict get $c outputs] 0]]
+}
+
+# Clock level before the edge that a table's type is related to
+proc fugue::search::clock_before {type} {
+    if {[string match *_rising $type]} { return 0 }
+    if {[string match *_falling $type]} { return 1 }
+    fugue::fail "constraint type '$type' is not known"
+}
+
+# Value stored by the edge from state S to the clock level C1
+proc fugue::search::stored {cell s c1} {
+    lassign [pins $cell] clock q
+    if {[fugue::catalogue::get $cell kind] ne "flop"} {
+        # an open latch stores its data as it closes
+        if {![fugue::catalogue::open_in $cell $s] || [fugue::catalogue::open_in $cell [dict merge $s [dict create $clock $c1]]]} {
+            fugue::fail "cell $cell: the clock edge to $c1 does not close the latch in {$s}"
+        }
+        return [fugue::catalogue::eval_bool [dict get [fugue::catalogue::get $cell latch] data_in] $s]
+    }
+    set after [fugue::catalogue::next_state $cell [dict merge $s [dict create $q 0]] $clock $c1]
+    set a [dict get $after $q]
+    set after [fugue::catalogue::next_state $cell [dict merge $s [dict create $q 1]] $clock $c1]
+    if {[dict get $after $q] != $a} { fugue::fail "cell $cell: the clock edge to $c1 keeps the old value in {$s}" }
+    return $a
 }
 
 # Stimulus of one instance
-# TYPE and EDGE name the table, SIDE holds the levels of the other inputs,
-# SD and SC are the constrained and the clock slews.  Returns a dict: tc
-# (the capturing clock's 50 % time), end (the last input edge's end),
-# before (the state at the start), expect (the output level captured),
-# sources (pin -> levels and times).
-proc fugue::search::stimulus {cell type edge side x sd sc} {
+# TYPE and EDGE name the table, PIN its constrained pin, SIDE the levels
+# of the other inputs, SD and SC the constrained and the clock slews.
+# Returns a dict: tref (the time the output delay is taken from), end (the
+# last input edge's end), before (the state at the start), expect (the
+# output's final level), crit (capture, keep or pulse), rel and rslew (the
+# relaxed arc {pin output-edge} and its slew, for capture), sources.
+proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     variable t0
-    lassign [pins $cell] clock data out
+    lassign [pins $cell] clock q out
+    set kind [fugue::catalogue::get $cell kind]
     set trc [fugue::noise::ramp $sc]
     set trd [fugue::noise::ramp $sd]
     set up [expr {$edge eq "rise"}]
     set src [dict create]
-    switch -- $type {
-        setup_rising {
-            set d0 [expr {!$up}]
-            set dcap $up
-            set clk0 0
+    set from ""
+    if {$type eq "min_pulse_width"} {
+        lassign [pulse_stimulus $cell $side $up $x $trc] before tc end clocksrc from
+        dict set src $clock $clocksrc
+    } else {
+        set c0 [clock_before $type]
+        set c1 [expr {!$c0}]
+        set d0 [expr {!$up}]
+        if {[string match setup_* $type]} {
+            set dstore $up
             set tc [expr {$t0 + max($trc / 2.0, $x + $trd / 2.0)}]
-            dict set src $clock [edge 0 1 $tc $trc]
-            dict set src $data [edge $d0 $dcap [expr {$tc - $x}] $trd]
-            set end [expr {max($tc + $trc / 2.0, $tc - $x + $trd / 2.0)}]
-        }
-        hold_rising {
-            set d0 [expr {!$up}]
-            set dcap $d0
-            set clk0 0
+            set td [expr {$tc - $x}]
+        } else {
+            set dstore $d0
             set tc [expr {$t0 + max($trc / 2.0, $trd / 2.0 - $x)}]
-            dict set src $clock [edge 0 1 $tc $trc]
-            dict set src $data [edge $d0 $up [expr {$tc + $x}] $trd]
-            set end [expr {max($tc + $trc / 2.0, $tc + $x + $trd / 2.0)}]
+            set td [expr {$tc + $x}]
         }
-        min_pulse_width {
-            set d0 [dict get $side $data]
-            set dcap $d0
-            dict set src $data [steady $d0]
-            if {$up} {
-                set clk0 0
-                set tc [expr {$t0 + $trc / 2.0}]
-                dict set src $clock [pulse 0 1 $tc [expr {$tc + $x}] $trc]
-                set end [expr {max($tc, $tc + $x) + $trc / 2.0}]
-            } else {
-                set clk0 1
-                set tc [expr {$t0 + $trc / 2.0 + max($x, 0.0)}]
-                dict set src $clock [pulse 1 0 [expr {$tc - $x}] $tc $trc]
-                set end [expr {$tc + $trc / 2.0}]
+        dict set src $clock [edge $c0 $c1 $tc $trc]
+        dict set src $pin [edge $d0 $up $td $trd]
+        set end [expr {max($tc + $trc / 2.0, $td + $trd / 2.0)}]
+
+        # state at the start: a flop holds the opposite of the value it
+        # captures; a latch is open and holds its data
+        set at [dict merge $side [dict create $clock $c0 $pin $dstore]]
+        set qs [stored $cell $at $c1]
+        set before [dict merge $side [dict create $clock $c0 $pin $d0]]
+        if {$kind eq "flop"} {
+            dict set before $q [expr {!$qs}]
+        } else {
+            dict set before $q [fugue::catalogue::eval_bool [dict get [fugue::catalogue::get $cell latch] data_in] $before]
+            if {![fugue::catalogue::open_in $cell $before]} {
+                fugue::fail "cell $cell $type: the latch is not open before the clock edge"
             }
         }
-        default { fugue::fail "constraint type '$type' is not known" }
+        set after [dict merge $before [dict create $clock $c1 $pin $up $q $qs]]
+        if {$kind eq "latch"} { set from $pin }
+        if {$kind ne "latch" || [string match setup_* $type]} { set from [expr {$from eq "" ? $clock : $from}] }
     }
     dict for {p v} $side {
-        if {$p ne $data} { dict set src $p [steady $v] }
+        if {![dict exists $src $p]} { dict set src $p [steady $v] }
     }
 
-    # state before: the opposite of the value captured
-    set q [lindex [fugue::catalogue::get $cell state] 0]
-    set capture [dict merge $side [dict create $clock 0 $data $dcap $q 0]]
-    set qcap [dict get [fugue::catalogue::next_state $cell $capture $clock 1] $q]
-    set before [dict merge $side [dict create $clock $clk0 $data $d0 $q [expr {!$qcap}]]]
-    set after [dict merge $before [dict create $q $qcap]]
-    set expect [dict get [fugue::catalogue::outputs_of $cell $after] $out]
-    if {$expect == [dict get [fugue::catalogue::outputs_of $cell $before] $out]} {
-        fugue::fail "cell $cell $type $edge: the output does not switch on the captured value"
+    # criterion from the output's levels before and after
+    set o0 [dict get [fugue::catalogue::outputs_of $cell $before] $out]
+    if {$type eq "min_pulse_width"} {
+        set o1 [lindex [pulse_outcome $cell $before $up] 0]
+    } else {
+        set o1 [dict get [fugue::catalogue::outputs_of $cell $after] $out]
     }
-    return [dict create tc $tc end $end before $before expect $expect sources $src]
+    set st [dict create end $end before $before expect $o1 rel "" rslew "" sources $src]
+    if {$type eq "min_pulse_width" && [lindex [pulse_outcome $cell $before $up] 1]} {
+        dict set st crit pulse
+        dict set st tref $tc
+    } elseif {$o1 == $o0} {
+        dict set st crit keep
+        dict set st tref $t0
+    } else {
+        dict set st crit capture
+        set oe [expr {$o1 ? "rise" : "fall"}]
+        if {$from eq $clock} {
+            dict set st tref $tc
+            dict set st rel [list $clock $oe]
+            dict set st rslew $sc
+        } else {
+            dict set st tref $td
+            dict set st rel [list $from $oe]
+            dict set st rslew $sd
+        }
+    }
+    return $st
+}
+
+# Clock pulse of a pulse-width run
+# UP 1 is a high pulse.  A flop captures on the pulse's capturing edge, a
+# latch stores through its open pulse, and a clock gate passes a high
+# pulse or stores during a low one.  Returns {before tc end clock-source
+# pin-that-causes}; tc is the edge the output is timed from.
+proc fugue::search::pulse_stimulus {cell side up x trc} {
+    variable t0
+    lassign [pins $cell] clock q out
+    set kind [fugue::catalogue::get $cell kind]
+    set a [expr {!$up}]
+    set b [expr {!$a}]
+    set first [expr {$t0 + $trc / 2.0}]
+    set src [pulse $a $b $first [expr {$first + $x}] $trc]
+    set end [expr {max($first, $first + $x) + $trc / 2.0}]
+    set s [dict merge $side [dict create $clock $a]]
+    switch -- $kind {
+        flop {
+            # capture on the first edge or on the second
+            set on [dict get [fugue::catalogue::get $cell ff] clocked_on]
+            set first_captures [expr {![fugue::catalogue::eval_bool $on $s]}]
+            if {$first_captures} {
+                set qs [stored $cell $s $b]
+                set tc $first
+            } else {
+                set qs [stored $cell [dict merge $s [dict create $clock $b]] $a]
+                set tc [expr {$first + max($x, 0.0)}]
+                set src [pulse $a $b [expr {$tc - $x}] $tc $trc]
+            }
+            dict set s $q [expr {!$qs}]
+        }
+        latch {
+            # the open pulse stores the data
+            set open [dict merge $s [dict create $clock $b]]
+            if {![fugue::catalogue::open_in $cell $open] || [fugue::catalogue::open_in $cell $s]} {
+                fugue::fail "cell $cell: the [expr {$up ? {high} : {low}}] pulse does not open the latch"
+            }
+            set qs [fugue::catalogue::eval_bool [dict get [fugue::catalogue::get $cell latch] data_in] $open]
+            dict set s $q [expr {!$qs}]
+            set tc $first
+        }
+        icg {
+            set data [fugue::catalogue::eval_bool [dict get [fugue::catalogue::get $cell latch] data_in] $s]
+            if {!$data} { fugue::fail "cell $cell: pulse-width side {$side} leaves the gate disabled" }
+            if {$up} {
+                # high pulse passes with the gate open
+                dict set s $q 1
+                set tc $first
+            } else {
+                # low pulse stores the enable; GCLK rises on the second edge
+                dict set s $q 0
+                set tc [expr {$first + max($x, 0.0)}]
+                set src [pulse $a $b [expr {$tc - $x}] $tc $trc]
+            }
+        }
+    }
+    set end [expr {$tc + $trc / 2.0}]
+    return [list $s $tc $end $src $clock]
+}
+
+# Output after a pulse from state S, and whether it is a pulse of its own
+proc fugue::search::pulse_outcome {cell s up} {
+    lassign [pins $cell] clock q out
+    set kind [fugue::catalogue::get $cell kind]
+    set a [dict get $s $clock]
+    set mid [fugue::catalogue::next_state $cell $s $clock [expr {!$a}]]
+    set last [fugue::catalogue::next_state $cell $mid $clock $a]
+    set o [dict get [fugue::catalogue::outputs_of $cell $last] $out]
+    if {$kind eq "icg" && $up} {
+        return [list $o 1]
+    }
+    return [list $o 0]
 }
 
 # ---- deck ----------------------------------------------------------------
@@ -451,7 +565,7 @@ proc fugue::search::stimulus {cell type edge side x sd sc} {
 proc fugue::search::head {cell opt} {
     set c [fugue::catalogue::get $cell]
     set ni [fugue::netlist::of $cell]
-    lassign [pins $cell] clock data out
+    lassign [pins $cell] clock q out
     set params {cl=1e-15}
     set src {}
     set inst {}
@@ -515,43 +629,71 @@ proc fugue::search::thresholds {} {
 
 # ---- context ---------------------------------------------------------------
 
-# Kit grid of a constraint table, in SI
-proc fugue::search::kit_grid {cell pin related type} {
+# Constraint tables of the kit's cell: {pin related type edges index_1 index_2}
+# in the kit's order, one per pin and type, in SI.
+proc fugue::search::kit_tables {cell} {
+    variable types
     set kc [fugue::kitdb::cell $cell]
     set ts [dict get [fugue::kitinfo header] time_si]
+    set out [dict create]
     foreach t [dict get $kc tables] {
-        if {[dict get $t group] eq "timing" && [dict get $t pin] eq $pin && [dict get $t related] eq $related
-            && [dict get $t timing_type] eq $type && [dict get $t kind] in {rise_constraint fall_constraint}
-            && [dict exists $t index_1]} {
-            set out {}
-            foreach ix {index_1 index_2} {
+        set type [dict get $t timing_type]
+        if {[dict get $t group] ne "timing" || $type ni $types
+            || [dict get $t kind] ni {rise_constraint fall_constraint} || ![dict exists $t index_1]} { continue }
+        set key [list [dict get $t pin] $type]
+        set edge [string map {_constraint ""} [dict get $t kind]]
+        if {![dict exists $out $key]} {
+            set ix {}
+            foreach i {index_1 index_2} {
                 set v {}
-                if {[dict exists $t $ix]} {
-                    foreach x [dict get $t $ix] { lappend v [expr {$x * $ts}] }
+                if {[dict exists $t $i]} {
+                    foreach x [dict get $t $i] { lappend v [expr {$x * $ts}] }
                 }
-                lappend out $v
+                lappend ix $v
             }
-            return $out
+            dict set out $key [dict create pin [dict get $t pin] related [dict get $t related] type $type \
+                edges {} index_1 [lindex $ix 0] index_2 [lindex $ix 1]]
         }
+        set edges [dict get $out $key edges]
+        if {$edge ni $edges} { dict set out $key edges [lappend edges $edge] }
     }
-    fugue::fail "cell $cell: the kit Liberty has no $type table on $pin related to $related"
+    if {![dict size $out]} { fugue::fail "cell $cell: the kit Liberty has no constraint tables" }
+    return $out
 }
 
-# Side states of a table: the levels of inputs outside the test
-proc fugue::search::sides {cell type} {
-    lassign [pins $cell] clock data out
+# Side states of a table: levels of the inputs outside the test
+# Sides where the constrained pin cannot change what is stored, or where
+# a clock gate stays disabled through a pulse, are left out.
+proc fugue::search::sides {cell pin type} {
+    lassign [pins $cell] clock q out
+    set kind [fugue::catalogue::get $cell kind]
     set others [lsearch -all -inline -not -exact [fugue::catalogue::get $cell inputs] $clock]
     if {$type ne "min_pulse_width"} {
-        set others [lsearch -all -inline -not -exact $others $data]
+        set others [lsearch -all -inline -not -exact $others $pin]
     }
-    set out [list {}]
+    set all [list {}]
     foreach p $others {
         set next {}
-        foreach s $out {
+        foreach s $all {
             foreach v {0 1} { lappend next [dict merge $s [dict create $p $v]] }
         }
-        set out $next
+        set all $next
     }
+    set out {}
+    foreach s $all {
+        if {$type eq "min_pulse_width"} {
+            if {$kind eq "icg" && ![fugue::catalogue::eval_bool [dict get [fugue::catalogue::get $cell latch] data_in] $s]} {
+                continue
+            }
+        } else {
+            set c0 [clock_before $type]
+            set v0 [stored $cell [dict merge $s [dict create $clock $c0 $pin 0]] [expr {!$c0}]]
+            set v1 [stored $cell [dict merge $s [dict create $clock $c0 $pin 1]] [expr {!$c0}]]
+            if {$v0 == $v1} { continue }
+        }
+        lappend out $s
+    }
+    if {![llength $out]} { fugue::fail "cell $cell: no side state lets $pin matter for $type" }
     return $out
 }
 
@@ -562,46 +704,43 @@ proc fugue::search::side_name {side} {
 }
 
 # Search context of a cell
-# RELAXED holds CLK->output delays by clock slew, {rise {s d ...} fall {...}}.
+# RELAXED maps {pin output-edge} to {slew delay ...}: the slowest side
+# state's delay of each arc at the smallest load.
 proc fugue::search::context {cell opt relaxed load} {
     thresholds
-    lassign [pins $cell] clock data out
+    lassign [pins $cell] clock q out
     lassign [head $cell $opt] h point
-    set grids [dict create]
-    foreach type {setup_rising hold_rising} {
-        dict set grids $type [kit_grid $cell $data $clock $type]
-    }
-    dict set grids min_pulse_width [kit_grid $cell $clock $clock min_pulse_width]
-    return [dict create cell $cell head $h point $point relaxed $relaxed load $load grids $grids \
-        clock $clock data $data out $out]
+    return [dict create cell $cell head $h point $point relaxed $relaxed load $load \
+        tables [kit_tables $cell] clock $clock out $out]
 }
 
-# Constrained and clock slews of point I J
-proc fugue::search::slews {ctx type i j} {
-    lassign [dict get $ctx grids $type] s1 s2
-    set sd [lindex $s1 $i]
-    set sc [expr {$type eq "min_pulse_width" ? $sd : [lindex $s2 $j]}]
+# Constrained and clock slews of point I J of table TKEY
+proc fugue::search::slews {ctx tkey i j} {
+    set t [dict get $ctx tables $tkey]
+    set sd [lindex [dict get $t index_1] $i]
+    set sc [expr {[dict get $t type] eq "min_pulse_width" ? $sd : [lindex [dict get $t index_2] $j]}]
     return [list $sd $sc]
 }
 
-# Relaxed delay of an output edge at a clock slew
-proc fugue::search::relaxed_at {ctx edge sc} {
-    set rel [dict get $ctx relaxed]
-    if {![dict exists $rel $edge]} { fugue::fail "[dict get $ctx cell]: no relaxed $edge delays" }
-    set s {}
+# Relaxed delay of arc REL {pin output-edge} at slew S
+proc fugue::search::relaxed_at {ctx rel s} {
+    set r [dict get $ctx relaxed]
+    if {![dict exists $r $rel]} { fugue::fail "[dict get $ctx cell]: no relaxed delays of $rel" }
+    set xs {}
     set d {}
-    foreach {a b} [dict get $rel $edge] { lappend s $a; lappend d $b }
-    lassign [fugue::interp::locate $s $sc] i f
-    if {[llength $s] == 1} { return [lindex $d 0] }
+    foreach {a b} [dict get $r $rel] { lappend xs $a; lappend d $b }
+    if {[llength $xs] == 1} { return [lindex $d 0] }
+    lassign [fugue::interp::locate $xs $s] i f
     return [expr {(1 - $f) * [lindex $d $i] + $f * [lindex $d [expr {$i + 1}]]}]
 }
 
 # ---- simulation --------------------------------------------------------------
 
 # Measure pairs of instances in one pool run
-# CTXS maps a cell to its context.  A pair is {cell type side i j xr xf}:
-# the rise test on instance xr and the fall test on xf, in one transient.
-# Returns per pair a dict: r and f, each {values tc expect sc}.
+# CTXS maps a cell to its context.  A pair is {cell tkey side i j xr xf}:
+# the rise test on instance xr and the fall test on xf, in one transient,
+# where TKEY is {pin type}.  Returns per pair a dict: r and f, each the
+# stimulus's crit, expect, rel and rslew with the measured values.
 proc fugue::search::measure {ctxs pairs} {
     variable settle
     variable runs
@@ -610,27 +749,28 @@ proc fugue::search::measure {ctxs pairs} {
     set order {}
     set vdd [fugue::kitinfo vdd]
     foreach pr $pairs {
-        lassign $pr cell type side i j xr xf
+        lassign $pr cell tkey side i j xr xf
+        lassign $tkey pin type
         set ctx [dict get $ctxs $cell]
         if {![dict exists $jidx $cell]} {
             dict set jidx $cell [llength $jobs]
             lappend jobs [dict create head [dict get $ctx head] points {}]
         }
-        lassign [slews $ctx $type $i $j] sd sc
+        lassign [slews $ctx $tkey $i $j] sd sc
         set alt [dict create cl [dict get $ctx load]]
         set ends {}
         set info [dict create]
+        set late 0.0
+        # a table with one edge runs it on both instances
+        set tedges [dict get $ctx tables $tkey edges]
         foreach x {xr xf} edge {rise fall} v [list $xr $xf] {
-            set st [stimulus $cell $type $edge $side $v $sd $sc]
+            if {$edge ni $tedges} { set edge [lindex $tedges 0] }
+            set st [stimulus $cell $pin $type $edge $side $v $sd $sc]
             set alt [dict merge $alt [instance_params $cell $x $st]]
             lappend ends [dict get $st end]
-            dict set info [string index $x 1] [dict create tc [dict get $st tc] expect [dict get $st expect] sc $sc]
-        }
-        set late 0.0
-        foreach e {rise fall} {
-            set oedge [expr {[dict get $info [string index $e 0] expect] ? "rise" : "fall"}]
-            if {[dict size [dict get $ctx relaxed]]} {
-                set late [expr {max($late, 4 * [relaxed_at $ctx $oedge $sc])}]
+            dict set info [string index $x 1] [dict remove $st sources before end]
+            if {[dict get $st rel] ne "" && [dict size [dict get $ctx relaxed]]} {
+                set late [expr {max($late, 4 * [relaxed_at $ctx [dict get $st rel] [dict get $st rslew]])}]
             }
         }
         set tstop [expr {[tcl::mathfunc::max {*}$ends] + max($settle, $late)}]
@@ -639,16 +779,16 @@ proc fugue::search::measure {ctxs pairs} {
             alter [fugue::deck::alter_lines $alt] tstep 1p tstop [fugue::util::num $tstop] \
             maxstep [fugue::util::num [fugue::noise::maxstep [tcl::mathfunc::min {*}$ramps]]] \
             tend [fugue::util::num [expr {$tstop - 1e-12}]] \
-            tc_r [fugue::util::num [dict get $info r tc]] tc_f [fugue::util::num [dict get $info f tc]] \
+            tc_r [fugue::util::num [dict get $info r tref]] tc_f [fugue::util::num [dict get $info f tref]] \
             half [fugue::util::num [expr {0.5 * $vdd}]] \
             band [fugue::util::num [expr {$::fugue::search::settle_share * $vdd}]]]]
-        set label [format "%s %s%s %d,%d (slews %.4g/%.4g ps) rise x=%.4g ps fall x=%.4g ps" \
-            $cell $type [expr {[dict size $side] ? " [side_name $side]" : ""}] $i $j \
+        set label [format "%s %s %s%s %d,%d (slews %.4g/%.4g ps) rise x=%.4g ps fall x=%.4g ps" \
+            $cell $pin $type [expr {[dict size $side] ? " [side_name $side]" : ""}] $i $j \
             [expr {$sd * 1e12}] [expr {$sc * 1e12}] [expr {$xr * 1e12}] [expr {$xf * 1e12}]]
         set k [dict get $jidx $cell]
         set job [lindex $jobs $k]
         dict lappend job points [dict create block $block wave 0 label $label \
-            keys {r_end r_delay r_glitch f_end f_delay f_glitch}]
+            keys {r_end r_delay r_glitch r_peak f_end f_delay f_glitch f_peak}]
         lset jobs $k $job
         lappend order [list $k [expr {[llength [dict get $job points]] - 1}] $info]
         dict incr runs [list $cell $type]
@@ -660,19 +800,21 @@ proc fugue::search::measure {ctxs pairs} {
         set v [dict get [lindex $res $k $n] values]
         foreach e {r f} {
             dict set info $e values [dict create end [dict get $v ${e}_end] \
-                delay [dict get $v ${e}_delay] glitch [dict get $v ${e}_glitch]]
+                delay [dict get $v ${e}_delay] glitch [dict get $v ${e}_glitch] peak [dict get $v ${e}_peak]]
         }
         lappend out $info
     }
     return $out
 }
 
-# Flop criterion of one instance
-# Pass when the output ends at the captured level, its delay from the
-# capturing clock is at most 110 % of the relaxed delay and it does not
+# Criterion of one instance
+# capture: the output ends at the expected level, its delay from the
+# causing edge is at most 110 % of the relaxed delay, and it does not
 # glitch past 10 % of VDD once settled.  The margin is the log of the
 # pushout over its limit, or of the glitch over its limit when that fails,
-# and none when the wrong value is captured.
+# and none when the wrong value is stored.
+# keep: the output holds its level, no excursion past 10 % of VDD.
+# pulse: the output pulses to within 10 % of the far rail and returns.
 proc fugue::search::judge {ctx info} {
     variable delay_share
     variable glitch_share
@@ -680,31 +822,49 @@ proc fugue::search::judge {ctx info} {
     set vdd [fugue::kitinfo vdd]
     set v [dict get $info values]
     set expect [dict get $info expect]
-    set delay [dict get $v delay]
-    if {abs([dict get $v end] - $expect * $vdd) > $glitch_share * $vdd || $delay <= 0} {
+    set limit [expr {$glitch_share * $vdd}]
+    if {abs([dict get $v end] - $expect * $vdd) > $limit} {
         return {fail none}
     }
-    set rel [relaxed_at $ctx [expr {$expect ? "rise" : "fall"}] [dict get $info sc]]
-    set push [expr {$delay / $rel - 1.0}]
-    set m [expr {log(max($push, $pushout_floor) / ($delay_share - 1.0))}]
     set g [dict get $v glitch]
-    if {$g > $glitch_share * $vdd} {
-        return [list fail [expr {max($m, log($g / ($glitch_share * $vdd)))}]]
+    switch -- [dict get $info crit] {
+        capture {
+            set delay [dict get $v delay]
+            if {$delay <= 0} { return {fail none} }
+            set rel [relaxed_at $ctx [dict get $info rel] [dict get $info rslew]]
+            set push [expr {$delay / $rel - 1.0}]
+            set m [expr {log(max($push, $pushout_floor) / ($delay_share - 1.0))}]
+            if {$g > $limit} {
+                return [list fail [expr {max($m, log($g / $limit))}]]
+            }
+            if {$delay > $delay_share * $rel} { return [list fail $m] }
+            return [list pass [expr {min($m, 0.0)}]]
+        }
+        keep {
+            set m [expr {log(max($g, $pushout_floor * $limit) / $limit)}]
+            if {$g > $limit} { return [list fail $m] }
+            return [list pass [expr {min($m, 0.0)}]]
+        }
+        pulse {
+            set short [expr {$vdd - [dict get $v peak]}]
+            set m [expr {log(max($short, $pushout_floor * $limit) / $limit)}]
+            if {$short > $limit} { return [list fail $m] }
+            return [list pass [expr {min($m, 0.0)}]]
+        }
+        default { fugue::fail "criterion '[dict get $info crit]' is not known" }
     }
-    if {$delay > $delay_share * $rel} { return [list fail $m] }
-    return [list pass [expr {min($m, 0.0)}]]
 }
 
 # Evaluate search trials
-# Trials are {{cell type edge side} i j} -> x.  The rise and fall trials of a
-# point share one transient.  An instance without a trial of its own runs
-# its partner's value and is not judged.
+# Trials are {{cell tkey edge side} i j} -> x.  The rise and fall trials
+# of a point share one transient.  An instance without a trial of its own
+# runs its partner's value and is not judged.
 proc fugue::search::evaluate {ctxs trials} {
     set pairs [dict create]
     dict for {id x} $trials {
         lassign $id key i j
-        lassign $key cell type edge side
-        dict set pairs [list $cell $type $side $i $j] $edge $x
+        lassign $key cell tkey edge side
+        dict set pairs [list $cell $tkey $side $i $j] $edge $x
     }
     set list {}
     dict for {p xs} $pairs {
@@ -715,11 +875,11 @@ proc fugue::search::evaluate {ctxs trials} {
     set res [measure $ctxs $list]
     set out [dict create]
     foreach pr $list r $res {
-        lassign $pr cell type side i j
-        set xs [dict get $pairs [list $cell $type $side $i $j]]
+        lassign $pr cell tkey side i j
+        set xs [dict get $pairs [list $cell $tkey $side $i $j]]
         foreach edge {rise fall} e {r f} {
             if {[dict exists $xs $edge]} {
-                dict set out [list [list $cell $type $edge $side] $i $j] \
+                dict set out [list [list $cell $tkey $edge $side] $i $j] \
                     [judge [dict get $ctxs $cell] [dict get $r $e]]
             }
         }
@@ -727,44 +887,7 @@ proc fugue::search::evaluate {ctxs trials} {
     return $out
 }
 
-# Relaxed CLK->output delays from runs at a long setup time
-# Returns {rise {slew delay ...} fall {...}} over the clock slews of the
-# setup table (the first COUNT of them when given), at its first data slew.
-proc fugue::search::relaxed {cell opt load {count ""}} {
-    variable relaxed_setup
-    set ctx [context $cell $opt {} $load]
-    lassign [dict get $ctx grids setup_rising] s1 s2
-    if {$count ne ""} { set s2 [lrange $s2 0 [expr {$count - 1}]] }
-    set pairs {}
-    set j 0
-    foreach sc $s2 {
-        lappend pairs [list $cell setup_rising {} 0 $j $relaxed_setup $relaxed_setup]
-        incr j
-    }
-    set res [measure [dict create $cell $ctx] $pairs]
-    set out [dict create rise {} fall {}]
-    set vdd [fugue::kitinfo vdd]
-    foreach sc $s2 r $res {
-        foreach e {r f} {
-            set i [dict get $r $e]
-            set v [dict get $i values]
-            set expect [dict get $i expect]
-            if {abs([dict get $v end] - $expect * $vdd) > 0.1 * $vdd || [dict get $v delay] <= 0} {
-                fugue::fail "$cell: the relaxed run at clock slew [ps $sc] does not capture (output [format %.3f [dict get $v end]] V)"
-            }
-            dict lappend out [expr {$expect ? "rise" : "fall"}] $sc [dict get $v delay]
-        }
-    }
-    return $out
-}
-
-# ---- fugue::search::char_constraints ------------------------------------------
-
-# Setup, hold and minimum pulse width tables of a cell
-proc fugue::search::char_constraints {cell opt relaxed load} {
-    set r [constraints [dict create $cell [list $opt $relaxed $load]]]
-    return [dict get $r $cell]
-}
+# ---- fugue::search::constraints ------------------------------------------------
 
 # Constraint tables of several cells, searched together
 # SPECS maps a cell to {opt relaxed load}.
@@ -779,14 +902,16 @@ proc fugue::search::constraints {specs} {
             lassign $spec opt relaxed load
             set ctx [context $cell $opt $relaxed $load]
             dict set ctxs $cell $ctx
-            foreach type {setup_rising hold_rising min_pulse_width} {
-                lassign [dict get $ctx grids $type] s1 s2
-                set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength $s2]}]
-                foreach side [sides $cell $type] {
-                    foreach edge {rise fall} {
-                        set label "$cell $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
-                        dict set tables [list $cell $type $edge $side] [dict create n1 [llength $s1] n2 $n2 \
-                            start [dict get $starts $type] label $label]
+            dict for {tkey t} [dict get $ctx tables] {
+                lassign $tkey pin type
+                set n1 [llength [dict get $t index_1]]
+                set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength [dict get $t index_2]]}]
+                set start [dict get $starts [expr {$type eq "min_pulse_width" ? $type : [lindex [split $type _] 0]}]]
+                foreach side [sides $cell $pin $type] {
+                    foreach edge [dict get $t edges] {
+                        set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
+                        dict set tables [list $cell $tkey $edge $side] [dict create n1 $n1 n2 $n2 \
+                            start $start label $label]
                     }
                 }
             }
@@ -803,25 +928,28 @@ proc fugue::search::progress {round n solved total} {
 }
 
 # Tables of each cell, the worst over side states
+# Returns per cell: groups (each {pin related type index_1 ?index_2? rise
+# ?fall?}), and runs, points and trials by setup, hold and pulse.
 proc fugue::search::assemble {ctxs tables sol} {
     variable runs
     set out [dict create]
     dict for {cell ctx} $ctxs {
-        set res [dict create]
+        set groups {}
         set counts [dict create setup 0 hold 0 pulse 0]
         set points $counts
         set trials $counts
-        foreach type {setup_rising hold_rising min_pulse_width} short {setup hold pulse} {
-            lassign [dict get $ctx grids $type] s1 s2
-            set d [dict create index_1 $s1]
-            if {$type ne "min_pulse_width"} { dict set d index_2 $s2 }
-            foreach edge {rise fall} {
+        dict for {tkey t} [dict get $ctx tables] {
+            lassign $tkey pin type
+            set short [expr {$type eq "min_pulse_width" ? "pulse" : [lindex [split $type _] 0]}]
+            set g [dict create pin $pin related [dict get $t related] type $type index_1 [dict get $t index_1]]
+            if {$type ne "min_pulse_width"} { dict set g index_2 [dict get $t index_2] }
+            foreach edge [dict get $t edges] {
                 set worst {}
-                dict for {key t} $tables {
+                dict for {key tt} $tables {
                     lassign $key kc kt ke
-                    if {$kc ne $cell || $kt ne $type || $ke ne $edge} { continue }
+                    if {$kc ne $cell || $kt ne $tkey || $ke ne $edge} { continue }
                     set tab [dict get $sol tables $key]
-                    dict incr points $short [expr {[dict get $t n1] * [dict get $t n2]}]
+                    dict incr points $short [expr {[dict get $tt n1] * [dict get $tt n2]}]
                     dict incr trials $short [dict get $tab trials]
                     set rows [dict get $tab values]
                     if {![llength $worst]} {
@@ -831,15 +959,17 @@ proc fugue::search::assemble {ctxs tables sol} {
                     }
                 }
                 if {$type eq "min_pulse_width"} { set worst [lmap r $worst { lindex $r 0 }] }
-                dict set d $edge $worst
+                dict set g $edge $worst
             }
-            dict set res $type $d
-            if {[dict exists $runs [list $cell $type]]} { dict set counts $short [dict get $runs [list $cell $type]] }
+            lappend groups $g
         }
-        dict set res runs $counts
-        dict set res points $points
-        dict set res trials $trials
-        dict set out $cell $res
+        dict for {rk n} $runs {
+            lassign $rk rc rt
+            if {$rc ne $cell} { continue }
+            set short [expr {$rt eq "min_pulse_width" ? "pulse" : [lindex [split $rt _] 0]}]
+            dict incr counts $short $n
+        }
+        dict set out $cell [dict create groups $groups runs $counts points $points trials $trials]
     }
     return $out
 }

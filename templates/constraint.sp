@@ -48,9 +48,14 @@ let f_dev = abs(f_v - f_end)
 let f_in = (f_dev le {band}) and (time ge {tc_f})
 let f_tin = vecmin(time * f_in + (1 - f_in) * 1)
 let f_glitch = vecmax(f_dev * (time gt f_tin))
+* largest excursion from the starting level
+let r_peak = vecmax(abs(r_v - r_v[0]))
+let f_peak = vecmax(abs(f_v - f_v[0]))
 echo "@@ID@ r_end = $&r_end"
 echo "@@ID@ r_delay = $&r_delay"
 echo "@@ID@ r_glitch = $&r_glitch"
+echo "@@ID@ r_peak = $&r_peak"
 echo "@@ID@ f_end = $&f_end"
 echo "@@ID@ f_delay = $&f_delay"
 echo "@@ID@ f_glitch = $&f_glitch"
+echo "@@ID@ f_peak = $&f_peak"

@@ -60,6 +60,82 @@ test catalogue-event-next-state {a rising CLK stores !D; a falling CLK and any D
         [dict get [fugue::catalogue::next_state $cell {CLK 1 D 1 IQN 1} D 0] IQN]
 } -result {1 0 0 0 1}
 
+# Latches, the clock gate and the scan flop
+
+foreach cell {DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R} {
+    test catalogue-agrees-with-kit-$cell "compare_kit $cell against the kit Liberty: no mismatch" -body {
+        fugue::catalogue::compare_kit $cell [fugue::kitdb::cell $cell]
+    } -result {}
+}
+
+test catalogue-changed-latch-enable-reported {a copy of DLLx1 with enable CLK is reported against the kit} -setup {
+    set mod [fugue::catalogue::get DLLx1_ASAP7_75t_R]
+    dict set mod latch enable CLK
+    fugue::catalogue::define TEST_DLLx1_ENABLE $mod
+} -body {
+    fugue::catalogue::compare_kit TEST_DLLx1_ENABLE [fugue::kitdb::cell DLLx1_ASAP7_75t_R]
+} -cleanup {
+    dict unset fugue::catalogue::cells TEST_DLLx1_ENABLE
+} -result {{latch enable: catalogue 'CLK', kit '!CLK'}}
+
+test catalogue-changed-statetable-reported {a copy of ICGx2 whose last row keeps N as L is reported} -setup {
+    set mod [fugue::catalogue::get ICGx2_ASAP7_75t_R]
+    dict set mod statetable rows [lreplace [dict get $mod statetable rows] end end {H - - : - : L}]
+    fugue::catalogue::define TEST_ICGx2_ROW $mod
+} -body {
+    set bad [fugue::catalogue::compare_kit TEST_ICGx2_ROW [fugue::kitdb::cell ICGx2_ASAP7_75t_R]]
+    list [llength $bad] [string match "statetable table: *H - - : - : L*" [lindex $bad 0]]
+} -cleanup {
+    dict unset fugue::catalogue::cells TEST_ICGx2_ROW
+} -result {1 1}
+
+test catalogue-changed-gate-pin-reported {a copy of ICGx2 without clock_gate_enable_pin on ENA is reported} -setup {
+    set mod [fugue::catalogue::get ICGx2_ASAP7_75t_R]
+    dict unset mod pins ENA clock_gate_enable_pin
+    fugue::catalogue::define TEST_ICGx2_ENA $mod
+} -body {
+    fugue::catalogue::compare_kit TEST_ICGx2_ENA [fugue::kitdb::cell ICGx2_ASAP7_75t_R]
+} -cleanup {
+    dict unset fugue::catalogue::cells TEST_ICGx2_ENA
+} -result {{ENA clock_gate_enable_pin: catalogue none, kit true}}
+
+# An open latch holds its data, so of the 2 x 2 x 2 (CLK, D, IQ) states the
+# two open ones with IQ != D are left out: 6 states, 12 events.  The gate's
+# latch is open while CLK is low and holds ENA + SE: 4 + 8 = 12 states, 36
+# events.  The scan flop has 2^5 = 32 states, 128 events.
+test catalogue-state-counts {states and events of the latches, the gate and the scan flop} -body {
+    set out {}
+    foreach cell {DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R} {
+        set sw 0
+        foreach e [fugue::catalogue::events $cell] { incr sw [dict get $e switching] }
+        lappend out [llength [fugue::catalogue::states $cell]] [llength [fugue::catalogue::events $cell]] $sw
+    }
+    set out
+} -result {6 12 4 6 12 4 12 36 7 32 128 8}
+
+test catalogue-latch-next-state {DLLx1 follows D while CLK is low, keeps its value once CLK is high; DHLx1 the other way} -body {
+    list [dict get [fugue::catalogue::next_state DLLx1_ASAP7_75t_R {CLK 0 D 0 IQ 0} D 1] IQ] \
+        [dict get [fugue::catalogue::next_state DLLx1_ASAP7_75t_R {CLK 1 D 0 IQ 1} D 1] IQ] \
+        [dict get [fugue::catalogue::next_state DLLx1_ASAP7_75t_R {CLK 1 D 0 IQ 1} CLK 0] IQ] \
+        [dict get [fugue::catalogue::next_state DHLx1_ASAP7_75t_R {CLK 0 D 1 IQ 0} D 0] IQ] \
+        [dict get [fugue::catalogue::next_state DHLx1_ASAP7_75t_R {CLK 0 D 1 IQ 0} CLK 1] IQ]
+} -result {1 1 0 0 1}
+
+test catalogue-gate-next-state {ICGx2 stores ENA + SE while CLK is low; GCLK is CLK and the stored value} -body {
+    set c ICGx2_ASAP7_75t_R
+    list [dict get [fugue::catalogue::next_state $c {CLK 0 ENA 0 SE 0 IQ 0} SE 1] IQ] \
+        [dict get [fugue::catalogue::next_state $c {CLK 1 ENA 0 SE 0 IQ 0} ENA 1] IQ] \
+        [dict get [fugue::catalogue::outputs_of $c {CLK 1 ENA 0 SE 0 IQ 1}] GCLK] \
+        [dict get [fugue::catalogue::outputs_of $c {CLK 0 ENA 1 SE 0 IQ 1}] GCLK]
+} -result {1 0 1 0}
+
+test catalogue-scan-flop-next-state {SDFLx1 stores the mux's inverse on a falling CLK only: SE picks SI over D} -body {
+    set c SDFLx1_ASAP7_75t_R
+    list [dict get [fugue::catalogue::next_state $c {CLK 1 D 1 SE 0 SI 0 IQN 1} CLK 0] IQN] \
+        [dict get [fugue::catalogue::next_state $c {CLK 1 D 1 SE 1 SI 0 IQN 0} CLK 0] IQN] \
+        [dict get [fugue::catalogue::next_state $c {CLK 0 D 1 SE 0 SI 0 IQN 1} CLK 1] IQN]
+} -result {0 1 1}
+
 # Liberty boolean expressions
 
 # list the truth table of EXPR, first of VARS most significant

@@ -1,79 +1,186 @@
-# Constraint criterion and search in ngspice
+# Constraint criteria and search in ngspice
 
 source [file join [file dirname [info script]] common.tcl]
 
-set CELL DFFHQNx1_ASAP7_75t_R
 set PS 1e-12
 
 # fresh cache and private run folder, 2 workers
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
 ::t::fresh_cache
-fugue::cells [list $CELL]
+set CELLS {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R}
+fugue::cells $CELLS
 ::t::private_rundir
 
-# Build the context once: relaxed delays at the first clock slew (5 ps)
-# from a run at 200 ps setup, and the kit's smallest load.  A failure is
-# kept so that every test shows the same error.
-proc ctx {} {
-    global CELL ctx ctx_error
-    if {[info exists ctx]} { return $ctx }
-    if {[info exists ctx_error]} { return -code error $ctx_error }
+# Build a cell's context once: the relaxed delay of each arc is its
+# slowest side state's at the arc's first slew (5 ps) and the kit's smallest
+# load, from the same event runs that make the delay tables.  A failure is
+# kept so that every test of the cell shows the same error.
+proc ctx {cell} {
+    global ctxs ctx_errors
+    if {[info exists ctxs($cell)]} { return $ctxs($cell) }
+    if {[info exists ctx_errors($cell)]} { return -code error $ctx_errors($cell) }
     if {[catch {
-        set opt [fugue::noise::char_opt $CELL]
-        lassign [fugue::noise::kit_slews $CELL CLK] slews load
-        set rel [fugue::search::relaxed $CELL $opt $load 1]
-        puts "    relaxed CLK->QN at 5 ps, [format %.3g [expr {$load * 1e15}]] fF: rise [psf [lindex [dict get $rel rise] 1]] ps, fall [psf [lindex [dict get $rel fall] 1]] ps"
-        set ctx [fugue::search::context $CELL $opt $rel $load]
+        set opt [fugue::noise::char_opt $cell]
+        set ev [dict create]
+        foreach e [fugue::catalogue::events $cell] { dict set ev $cell events [dict get $e name] $e }
+        dict set ev $cell states [fugue::noise::states $cell $opt]
+        lassign [fugue::noise::kit_slews $cell [fugue::catalogue::get $cell clock]] - load
+        set arcs [fugue::nldm::arcs $cell]
+        set need {}
+        dict for {ak a} $arcs {
+            foreach en [dict get $a events] { lappend need [list $cell $en [lindex [dict get $a slews] 0] $load] }
+        }
+        set pts [fugue::noise::simulate $need [dict create $cell $opt] $ev]
+        set rel [dict create]
+        dict for {ak a} $arcs {
+            set s [lindex [dict get $a slews] 0]
+            set d 0.0
+            foreach en [dict get $a events] { set d [expr {max($d, [dict get $pts [list $cell $en $s $load] delay])}] }
+            dict set rel [list [dict get $a pin] [dict get $a out_edge]] [list $s $d]
+            puts "    $cell relaxed $ak at [psf $s] ps, [format %.3g [expr {$load * 1e15}]] fF: [psf $d] ps"
+        }
+        set ctxs($cell) [fugue::search::context $cell $opt $rel $load]
     } err]} {
-        set ctx_error $err
+        set ctx_errors($cell) $err
         return -code error $err
     }
-    return $ctx
+    return $ctxs($cell)
 }
 
 proc psf {x} { return [format %.3f [expr {$x * 1e12}]] }
 
-# Judge the rise and fall tests of TYPE at point (0,0) at X
-proc trial {type side x} {
-    global CELL
-    set c [ctx]
-    set r [lindex [fugue::search::measure [dict create $CELL $c] [list [list $CELL $type $side 0 0 $x $x]]] 0]
+# Judge the rise and fall tests of table PIN TYPE at point (0,0) at X ps
+proc trial {cell pin type side x} {
+    set c [ctx $cell]
+    set x [expr {$x * 1e-12}]
+    set r [lindex [fugue::search::measure [dict create $cell $c] \
+        [list [list $cell [list $pin $type] $side 0 0 $x $x]]] 0]
     set out {}
+    set edges [dict get $c tables [list $pin $type] edges]
     foreach e {r f} edge {rise fall} {
+        if {$edge ni $edges} { continue }
         set v [dict get $r $e values]
         set j [fugue::search::judge $c [dict get $r $e]]
         set d [expr {[dict get $v delay] > 0 ? "[psf [dict get $v delay]] ps" : "no crossing"}]
-        puts [format "    %s %s x=%s ps: QN end %.3f V, CLK->QN %s, glitch %.3f V: %s" \
-            $type $edge [psf $x] [dict get $v end] $d [dict get $v glitch] $j]
+        puts [format "    %s %s %s %s {%s} x=%s ps (%s): end %.3f V, delay %s, glitch %.3f V, peak %.3f V: %s" \
+            $cell $pin $type $edge $side [psf $x] [dict get $r $e crit] [dict get $v end] $d \
+            [dict get $v glitch] [dict get $v peak] $j]
         lappend out [lindex $j 0]
     }
     return $out
 }
 
-test constraint-sim-setup-pass {setup 30 ps at 5 ps slews: both D edges pass} -body {
-    trial setup_rising {} [expr {30 * $PS}]
+# ---- flop ----
+
+set FF DFFHQNx1_ASAP7_75t_R
+
+test constraint-sim-setup-pass {flop setup 30 ps at 5 ps slews: both D edges pass} -body {
+    trial $FF D setup_rising {} 30
 } -result {pass pass}
 
-test constraint-sim-setup-fail {setup -10 ps: both D edges fail} -body {
-    trial setup_rising {} [expr {-10 * $PS}]
+test constraint-sim-setup-fail {flop setup -10 ps: both D edges fail} -body {
+    trial $FF D setup_rising {} -10
 } -result {fail fail}
 
-test constraint-sim-hold-pass {hold 25 ps: both D edges pass} -body {
-    trial hold_rising {} [expr {25 * $PS}]
+test constraint-sim-hold-pass {flop hold 25 ps: both D edges pass} -body {
+    trial $FF D hold_rising {} 25
 } -result {pass pass}
 
-test constraint-sim-hold-fail {hold -20 ps: both D edges fail} -body {
-    trial hold_rising {} [expr {-20 * $PS}]
+test constraint-sim-hold-fail {flop hold -20 ps: both D edges fail} -body {
+    trial $FF D hold_rising {} -20
 } -result {fail fail}
 
-test constraint-sim-pulse-pass {CLK pulses of 60 ps with D high: the high and the low pulse pass} -body {
-    trial min_pulse_width {D 1} [expr {60 * $PS}]
+test constraint-sim-pulse-pass {flop CLK pulses of 60 ps with D high: the high and the low pulse pass} -body {
+    trial $FF CLK min_pulse_width {D 1} 60
 } -result {pass pass}
 
-test constraint-sim-pulse-fail {CLK pulses of 10 ps with D high: both fail} -body {
-    trial min_pulse_width {D 1} [expr {10 * $PS}]
+test constraint-sim-pulse-fail {flop CLK pulses of 10 ps with D high: both fail} -body {
+    trial $FF CLK min_pulse_width {D 1} 10
 } -result {fail fail}
+
+# ---- latch (DLLx1, open while CLK is low, closed by the rising CLK) ----
+
+set LAT DLLx1_ASAP7_75t_R
+
+test constraint-sim-latch-setup-pass {latch setup 30 ps: D reaches Q through the open latch within 110 % and Q keeps it} -body {
+    trial $LAT D setup_rising {} 30
+} -result {pass pass}
+
+test constraint-sim-latch-setup-fail {latch setup -10 ps: D arrives after the latch closed, Q keeps the old value} -body {
+    trial $LAT D setup_rising {} -10
+} -result {fail fail}
+
+test constraint-sim-latch-hold-pass {latch hold 30 ps: the stored value is kept} -body {
+    trial $LAT D hold_rising {} 30
+} -result {pass pass}
+
+test constraint-sim-latch-hold-fail {latch hold -20 ps: D moves while the latch is open and Q follows it} -body {
+    trial $LAT D hold_rising {} -20
+} -result {fail fail}
+
+test constraint-sim-latch-pulse-pass {latch open (low) pulse of 60 ps with D high and low: Q takes D} -body {
+    concat [trial $LAT CLK min_pulse_width {D 0} 60] [trial $LAT CLK min_pulse_width {D 1} 60]
+} -result {pass pass}
+
+test constraint-sim-latch-pulse-fail {latch open pulse of 10 ps: Q keeps the old value} -body {
+    concat [trial $LAT CLK min_pulse_width {D 0} 10] [trial $LAT CLK min_pulse_width {D 1} 10]
+} -result {fail fail}
+
+# ---- clock gate (ICGx2) ----
+
+set ICG ICGx2_ASAP7_75t_R
+
+test constraint-sim-gate-setup-pass {gate setup 40 ps on ENA: enabling gives a GCLK pulse within 110 %, disabling keeps GCLK low} -body {
+    trial $ICG ENA setup_rising {SE 0} 40
+} -result {pass pass}
+
+test constraint-sim-gate-setup-fail {gate setup 10 ps on ENA: the enable is missed, the disable lets a pulse through} -body {
+    trial $ICG ENA setup_rising {SE 0} 10
+} -result {fail fail}
+
+test constraint-sim-gate-hold-pass {gate hold 40 ps on ENA: a late enable leaves GCLK low, a late disable keeps the pulse's full width} -body {
+    trial $ICG ENA hold_rising {SE 0} 40
+} -result {pass pass}
+
+test constraint-sim-gate-hold-fail {gate hold -60 ps on ENA: the early enable lets a pulse through, the early disable removes it} -body {
+    trial $ICG ENA hold_rising {SE 0} -60
+} -result {fail fail}
+
+test constraint-sim-gate-scan-setup {gate setup on SE: 40 ps passes both edges, -20 ps fails both} -body {
+    concat [trial $ICG SE setup_rising {ENA 0} 40] [trial $ICG SE setup_rising {ENA 0} -20]
+} -result {pass pass fail fail}
+
+test constraint-sim-gate-pulse-pass {gate with ENA high: a 60 ps high pulse reaches VDD on GCLK, a 60 ps low pulse stores the enable} -body {
+    trial $ICG CLK min_pulse_width {ENA 1 SE 0} 60
+} -result {pass pass}
+
+test constraint-sim-gate-pulse-fail {gate with ENA high: a 10 ps high pulse stays short of VDD on GCLK, a 10 ps low pulse stores nothing} -body {
+    trial $ICG CLK min_pulse_width {ENA 1 SE 0} 10
+} -result {fail fail}
+
+# ---- scan flop (SDFLx1, falling CLK) ----
+
+set SF SDFLx1_ASAP7_75t_R
+
+foreach {pin type side pass fail} {
+    D  setup_falling {SE 0 SI 1} 40 -20
+    D  hold_falling  {SE 0 SI 1} 40 -30
+    SE setup_falling {D 1 SI 0}  40 -20
+    SE hold_falling  {D 0 SI 1}  40 -30
+    SI setup_falling {D 0 SE 1}  40 -20
+    SI hold_falling  {D 1 SE 1}  40 -30
+} {
+    test constraint-sim-scan-$pin-$type "scan flop $type on $pin {$side}: $pass ps passes both edges, $fail ps fails both" -body {
+        concat [trial $SF $pin $type $side $pass] [trial $SF $pin $type $side $fail]
+    } -result {pass pass fail fail}
+}
+
+test constraint-sim-scan-pulse {scan flop CLK pulses with SE and SI high: 80 ps pass, 10 ps fail} -body {
+    concat [trial $SF CLK min_pulse_width {D 0 SE 1 SI 1} 80] [trial $SF CLK min_pulse_width {D 0 SE 1 SI 1} 10]
+} -result {pass pass fail fail}
+
+# ---- search of one point ----
 
 # Search setup at (0,0) for both D edges, logging every trial
 proc logged {ctxs trials} {
@@ -84,18 +191,18 @@ proc logged {ctxs trials} {
     return $res
 }
 
-test constraint-sim-search-one-point {setup search at (0,0): each value passed and a run at most 0.25 ps below it failed} -body {
-    set c [ctx]
+test constraint-sim-search-one-point {flop setup search at (0,0): each value passed and a run at most 0.25 ps below it failed} -body {
+    set c [ctx $FF]
     set ::log {}
     set tables [dict create]
     foreach edge {rise fall} {
-        dict set tables [list $CELL setup_rising $edge {}] \
-            [dict create n1 1 n2 1 start [expr {20 * $PS}] label "$CELL setup_rising $edge"]
+        dict set tables [list $FF {D setup_rising} $edge {}] \
+            [dict create n1 1 n2 1 start [expr {20 * $PS}] label "$FF setup_rising $edge"]
     }
-    set r [fugue::search::run $tables [list logged [dict create $CELL $c]]]
+    set r [fugue::search::run $tables [list logged [dict create $FF $c]]]
     set out {}
     foreach edge {rise fall} {
-        set v [lindex [dict get $r tables [list $CELL setup_rising $edge {}] values] 0 0]
+        set v [lindex [dict get $r tables [list $FF {D setup_rising} $edge {}] values] 0 0]
         set pass 0
         set fail 0
         foreach t $::log {

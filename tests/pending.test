@@ -36,6 +36,14 @@ test pending-gate-reference {the kit median row is refused} -body {
     fugue::pending::problems [pf g2 "fugue:reference:tt_r_25  median 30 %\n"] $left0
 } -match glob -result {*accuracy gate*}
 
+test pending-gate-arc-delay {a delay item of the whole library's arcs check is refused} -body {
+    fugue::pending::problems [pf g6 "fugue-full:arcs:INVx1_ASAP7_75t_R/tt_r_25/delay/A-Y  6 % off\n"] $left0
+} -match glob -result {*accuracy gate*}
+
+test pending-arc-energy-allowed {an energy item of the arcs check is not an accuracy gate} -body {
+    fugue::pending::problems [pf g7 "fugue:arcs:SDFLx1_ASAP7_75t_R/tt_r_25/energy/D  tool: window\n"] $left0
+} -result {}
+
 test pending-gate-wildcard {a wildcard configuration name is refused} -body {
     fugue::pending::problems [pf g3 "*:spec  anything\n"] $left0
 } -match glob -result {*wildcard*}

@@ -163,15 +163,16 @@ test search-missing-result {an evaluator that leaves a trial out is an error} -b
     list [lindex $r 0] [lindex $r 1]
 } -result {1 {g point (0,0): no result for its trial}}
 
-# ---- flop criterion, no simulation ----
+# ---- criteria, no simulation ----
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
 
-# Judge made-up measures of a run capturing a 1 (QN rises, VDD 0.7 V),
+# Judge made-up measures of a run storing a 1 (QN rises, VDD 0.7 V),
 # relaxed delay 40 ps at a 10 ps clock slew
 proc judged {end delay glitch} {
-    set ctx [dict create cell C relaxed {rise {1e-11 4e-11} fall {1e-11 5e-11}}]
-    set info [dict create expect 1 sc 1e-11 values [dict create end $end delay $delay glitch $glitch]]
+    set ctx [dict create cell C relaxed {{CLK rise} {1e-11 4e-11} {CLK fall} {1e-11 5e-11}}]
+    set info [dict create crit capture expect 1 rel {CLK rise} rslew 1e-11 \
+        values [dict create end $end delay $delay glitch $glitch peak 0.7]]
     lindex [fugue::search::judge $ctx $info] 0
 }
 
@@ -190,5 +191,76 @@ test search-criterion-late-flip-back {QN crossed in time but ends at the old lev
 test search-criterion-no-crossing {no output crossing (a delay of 0 or less): fails} -body {
     judged 0.7 0.0 0.0
 } -result fail
+
+test search-criterion-relaxed-by-edge {the relaxed delay is the arc's of the output edge: 52 ps passes a falling QN (relaxed 50 ps) and fails a rising one} -body {
+    set ctx [dict create cell C relaxed {{CLK rise} {1e-11 4e-11} {CLK fall} {1e-11 5e-11}}]
+    set out {}
+    foreach e {rise fall} lv {0.7 0.0} x {1 0} {
+        set info [dict create crit capture expect $x rel [list CLK $e] rslew 1e-11 \
+            values [dict create end $lv delay 52e-12 glitch 0.0 peak 0.7]]
+        lappend out [lindex [fugue::search::judge $ctx $info] 0]
+    }
+    set out
+} -result {fail pass}
+
+# A latch's or gate's output that must keep its level (GCLK low, VDD 0.7 V)
+proc kept {end glitch} {
+    set info [dict create crit keep expect 0 rel "" rslew "" \
+        values [dict create end $end delay -1e-12 glitch $glitch peak $glitch]]
+    lindex [fugue::search::judge [dict create cell C relaxed {}] $info] 0
+}
+
+test search-criterion-keep-limit {an output that must stay low: a bump of 69 mV passes, 71 mV fails, ending high fails} -body {
+    list [kept 0.0 0.069] [kept 0.0 0.071] [kept 0.7 0.0]
+} -result {pass fail fail}
+
+# A clock gate's pulse that must reach the far rail and come back
+proc pulsed {end peak} {
+    set info [dict create crit pulse expect 0 rel "" rslew "" \
+        values [dict create end $end delay 1e-11 glitch $peak peak $peak]]
+    lindex [fugue::search::judge [dict create cell C relaxed {}] $info] 0
+}
+
+test search-criterion-pulse-limit {a GCLK pulse to 631 mV (within 10 % of VDD) passes, 629 mV fails, one left high fails} -body {
+    list [pulsed 0.0 0.631] [pulsed 0.0 0.629] [pulsed 0.7 0.7]
+} -result {pass fail fail}
+
+# ---- stimulus by kind, no simulation ----
+
+test search-sides-by-kind {side states keep only those where the constrained pin can change what is stored} -body {
+    list [fugue::search::sides SDFLx1_ASAP7_75t_R SE setup_falling] \
+        [fugue::search::sides SDFLx1_ASAP7_75t_R D hold_falling] \
+        [fugue::search::sides ICGx2_ASAP7_75t_R ENA setup_rising] \
+        [fugue::search::sides ICGx2_ASAP7_75t_R CLK min_pulse_width] \
+        [fugue::search::sides DLLx1_ASAP7_75t_R D setup_rising]
+} -result {{{D 0 SI 1} {D 1 SI 0}} {{SE 0 SI 0} {SE 0 SI 1}} {{SE 0}} {{ENA 0 SE 1} {ENA 1 SE 0} {ENA 1 SE 1}} {{}}}
+
+# Criterion, relaxed arc and start state of each kind's rise test
+proc plan {cell pin type side} {
+    set st [fugue::search::stimulus $cell $pin $type rise $side 20e-12 1e-11 1e-11]
+    list [dict get $st crit] [dict get $st rel] [dict get $st before] [dict get $st expect]
+}
+
+test search-stimulus-latch {DLLx1: setup is timed from D through the open latch, hold keeps the old value, the low pulse stores D} -body {
+    list [plan DLLx1_ASAP7_75t_R D setup_rising {}] [plan DLLx1_ASAP7_75t_R D hold_rising {}] \
+        [dict get [fugue::search::stimulus DLLx1_ASAP7_75t_R CLK min_pulse_width fall {D 1} 40e-12 1e-11 1e-11] rel]
+} -result {{capture {D rise} {CLK 0 D 0 IQ 0} 1} {keep {} {CLK 0 D 0 IQ 0} 0} {CLK rise}}
+
+test search-stimulus-gate {ICGx2: an enabling setup times GCLK from CLK, a disabling one keeps GCLK low, a disabling hold keeps the full pulse, a high pulse must pulse} -body {
+    set c ICGx2_ASAP7_75t_R
+    set fall [fugue::search::stimulus $c ENA setup_rising fall {SE 0} 20e-12 1e-11 1e-11]
+    set hold [fugue::search::stimulus $c ENA hold_rising fall {SE 0} 20e-12 1e-11 1e-11]
+    list [plan $c ENA setup_rising {SE 0}] [dict get $fall crit] [dict get $hold crit] [dict get $hold rel] \
+        [lindex [plan $c CLK min_pulse_width {ENA 1 SE 0}] 0]
+} -result {{capture {CLK rise} {SE 0 CLK 0 ENA 0 IQ 0} 1} keep capture {CLK rise} pulse}
+
+test search-stimulus-scan-flop {SDFLx1: a rising SI under SE captures on the falling CLK from the opposite value} -body {
+    plan SDFLx1_ASAP7_75t_R SI setup_falling {D 0 SE 1}
+} -result {capture {CLK fall} {D 0 SE 1 CLK 1 SI 0 IQN 1} 0}
+
+test search-criterion-unknown {a criterion name that is not known is an error} -body {
+    set info [dict create crit hold expect 0 values [dict create end 0.0 delay 0 glitch 0 peak 0]]
+    lindex [::t::outcome {fugue::search::judge [dict create cell C relaxed {}] $info}] 1
+} -result {criterion 'hold' is not known}
 
 cleanupTests

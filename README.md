@@ -3,8 +3,9 @@
 FUGUE is a cell characteriser written in Tcl 8.6. It drives ngspice 45 in
 batch mode with decks filled from SPICE templates, on the ASAP7 kit of this
 machine, and writes models that OpenSTA, Yosys and ngspice read. Built so far
-is one Liberty at TT, RVT and 25 C for DFFHQNx1, DFFHQNx3, INVx1 and
-NAND2xp33. It holds the NLDM timing (delay, slew, setup, hold and minimum
+is one Liberty at TT, RVT and 25 C for the flops DFFHQNx1 and DFFHQNx3, the
+latches DLLx1 and DHLx1, the clock gate ICGx2, the scan flop SDFLx1, and
+INVx1 and NAND2xp33. It holds the NLDM timing (delay, slew, setup, hold and minimum
 pulse width tables, pin capacitance, leakage and internal power) and the
 supply-noise macromodel of each switching event, after the thesis "Substrate
 Noise Analysis and Techniques for Mitigation in Mixed-Signal RF Systems"
@@ -14,15 +15,25 @@ against the kit's transistor netlist. Everything not built yet stands on
 
 ## Commands
 
-    make lib      # the library at TT/R/25: characterised, written to
-                  # build/lib/fugue_tt_r_25.lib, signed off, and reported in
-                  # reports/timing_tt_r_25.md and reports/noise_tt_r_25.md
+    make lib      # the whole library at TT/R/25: characterised, written to
+                  # build/lib/fugue_tt_r_25.lib, signed off by
+                  # signoff/noise-full.toml and signoff/fugue-full.toml, and
+                  # reported in reports/timing_tt_r_25.md and
+                  # reports/noise_tt_r_25.md
     make check    # every test, then the CI sample characterised afresh and
                   # `signoff run` of signoff/noise.toml and signoff/fugue.toml,
                   # each whole (what CI runs)
+    make release  # the whole library afresh, signed off with --release, its
+                  # reports rewritten; it fails while signoff/pending holds a row
     make test     # the tests alone
     make bench    # characterisation speed, cold and warm
                   # (reports/bench_timing.md, reports/bench_noise.md)
+
+The CI sample is one cell of each kind: DFFHQNx1, DLLx1, ICGx2, SDFLx1,
+INVx1 and NAND2xp33 (`flows/six_cells.tcl ci`). The whole library would take
+CI past its time on 2 cores (`reports/bench_timing.md`), so DFFHQNx3 and
+DHLx1 are characterised and signed off by `make lib` and `make release`
+only. Grids are never made coarser than the kit's.
 
 Each target first checks what it uses and installs the missing Debian
 packages (`bin/deps`, as root where apt-get is there), and exits non-zero when
@@ -32,7 +43,8 @@ any point or check failed.
 
     package require fugue
     fugue::kit asap7 -corner TT -flavour R -temp 25
-    fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+    fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
+                  ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
     fugue::char_timing
     fugue::char_noise -grid kit
     fugue::write_liberty build/lib/fugue_tt_r_25.lib
@@ -47,8 +59,18 @@ netlist, the kit Liberty and the LEF for the corner (TT, FF, SS) and the
 flavour (R, L, SL). `-vdd` defaults to the kit header's nom_voltage. A kit,
 corner, flavour, cell or file that is not there is an error that names it.
 From the kit Liberty FUGUE reads only the header (units, thresholds, slew
-derate), each cell's pins, functions and ff group, and the index grids of its
-tables, never a table's values.
+derate), each cell's pins, functions, ff, latch and statetable groups, and
+the index grids of its tables, never a table's values. Its own catalogue
+(`fugue/catalogue.tcl`) gives each cell's kind, logic, arcs and the levels of
+its internal nets in every state, and is checked against the kit's groups
+when the cell is loaded.
+
+Two netlists need simulator options of their own, which the catalogue gives
+and every deck of the cell carries. SDFLx1 runs at `abstol=1e-11`, because
+at the default 1 pA its time step collapses even with every input held.
+ICGx2 runs with Gear integration, because with the trapezoidal rule its
+supply currents ring at about 350 nA after ENA rises while CLK is high and
+never settle to leakage.
 
 ## Timing tables
 
@@ -66,8 +88,8 @@ slowest side state at each point.
 | group | method |
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition | the kit's index grid of the arc, refined as below |
-| setup_rising, hold_rising on D | a secant search on D's arrival against CLK, bracketed to 0.25 ps, both D edges in one transient |
-| min_pulse_width on CLK | the same search on the width of a high and a low CLK pulse |
+| setup and hold, rising or falling, on every data, scan and enable pin | a secant search on the pin's arrival against CLK, bracketed to 0.25 ps, both edges of the pin in one transient, on the kit's tables |
+| min_pulse_width on CLK | the same search on the width of the CLK pulses that the kit tables (a latch's open pulse only) |
 | capacitance, rise_capacitance, fall_capacitance | charge into the pin over the whole transient divided by VDD, worst event |
 | leakage_power, cell_leakage_power | VDD times the supply current of each state's DC operating point; the cell's figure is the mean |
 | internal_power | supply energy of an event less leakage, less C x VDD^2 where the output rises |
@@ -81,10 +103,24 @@ output, so each event is counted once.
 `fugue::char_timing -constraints 0` leaves the constraint searches out,
 which the tests of the other tables use to stay short.
 
-A flop constraint passes when QN takes the captured value, CLK to QN is at
-most 110 % of the relaxed delay (taken from the delay runs), and QN still
-holds at the end of the window with no glitch past 10 % of VDD. Each table
-point is seeded from its solved neighbours.
+Each constraint run is judged by the criterion of the cell's kind. The
+relaxed delays are the slowest side state's at the kit's smallest load,
+taken from the delay runs.
+
+| kind, table | the run passes when |
+|---|---|
+| flop (DFFHQNx1, SDFLx1), setup, hold, pulse width | the output takes the captured value, CLK to output is at most 110 % of relaxed, and the output still holds at the window's end with no glitch past 10 % of VDD |
+| latch, setup on D | D reaches Q through the open latch within 110 % of the transparent D to Q delay, and Q keeps it after the closing edge |
+| latch, hold on D | Q keeps the stored value, with no excursion past 10 % of VDD |
+| latch, pulse width | Q takes D through the open pulse within 110 % of the opening edge's delay, and keeps it |
+| clock gate, enabling setup, disabling hold | a GCLK pulse with CLK to GCLK at most 110 % of relaxed, kept at full height to the window's end |
+| clock gate, disabling setup, enabling hold | GCLK stays below 10 % of VDD |
+| clock gate, high pulse | GCLK rises to within 10 % of VDD and falls back |
+| clock gate, low pulse | the enable is stored, and the next rising CLK gives a GCLK pulse within 110 % |
+
+The unconditioned table holds the worst over the side states in which the
+pin can change what is stored (SE's edge only where D and SI differ, ENA's
+only with SE low). Each table point is seeded from its solved neighbours.
 
 After a delay table is simulated, the centre of every grid cell is simulated
 in every side state. Where bilinear interpolation misses a centre by more
@@ -96,8 +132,11 @@ still misses is left out of the library and listed under signoff's key
 ## The noise model
 
 Each event is an input edge in one state of the other inputs and the stored
-value, whether or not the output switches. Each flop has 16 events, 2 of
-which switch QN; INVx1 has 2 and NAND2xp33 8. Switching events are simulated at every (slew, load) of the
+value, whether or not the output switches. The counts come from the
+catalogue: each DFFHQN flop has 16 events (2 switch QN), each latch 12 (4
+switch Q), ICGx2 36 (7 switch GCLK), SDFLx1 128 (8 switch QN), INVx1 2 and
+NAND2xp33 8. An open latch holds its data, so the states in which it would
+not are left out. Switching events are simulated at every (slew, load) of the
 kit grid of their arc, and the others at every slew with the grid's smallest
 load. The input is a straight ramp whose 10-90 % time is the index slew.
 
@@ -132,11 +171,15 @@ to node 0 and I_VSS driven from node 0 into n.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make lib` and
-`make check` run `signoff run signoff/noise.toml` and `signoff run
-signoff/fugue.toml` whole on what they have just built, and only a last line
-`SIGNOFF PASS` is signed off. `signoff/fugue.toml` has OpenSTA and Yosys read
-the library and simulates its tables again, and compares the committed sample
+The project needs `signoff`, the machine's sign-off command. `make check`
+runs `signoff run signoff/noise.toml` and `signoff run signoff/fugue.toml`
+whole on the CI sample it has just built, and `make lib` and `make release`
+run `signoff/noise-full.toml` and `signoff/fugue-full.toml` on the whole
+library. Only a last line `SIGNOFF PASS` is signed off. An item that signoff
+cannot judge stands on `signoff/pending` with a reason that starts with
+`tool:`, and its configuration then ends `SIGNOFF OPEN`. The timing
+configurations have OpenSTA and Yosys read the library, simulate its tables
+again, and compare the committed sample
 `lib/fugue_tt_r_25.sample.lib` (INVx1 and DFFHQNx1, without noise groups) with
 the one just built. The specification's
 part of each configuration is a locked `signoff/*.limits.toml`, copied as it
@@ -219,7 +262,7 @@ tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
 | `templates/` | SPICE deck templates, one per measurement kind |
 | `flows/` | the user's session and the small scripts that make runs |
 | `benches/` | the commands that signoff's benches run |
-| `signoff/` | `noise.toml`, `fugue.toml`, the locked `*.limits.toml` and `pending` |
+| `signoff/` | `noise.toml` and `fugue.toml` (the CI sample), `noise-full.toml` and `fugue-full.toml` (the whole library), the locked `*.limits.toml` and `pending` |
 | `lib/` | the committed Liberty sample, generated by `flows/six_cells.tcl` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
 | `reports/` | committed short reports, each naming the run that made it |
