@@ -225,6 +225,29 @@ test search-criterion-pulse-limit {a GCLK pulse to 631 mV (within 10 % of VDD) p
     list [pulsed 0.0 0.631] [pulsed 0.0 0.629] [pulsed 0.7 0.7]
 } -result {pass fail fail}
 
+# ---- worst over side states ----
+
+# Two side states whose tables cross: S0 is later at (0,0), S1 at (0,1)
+proc assembled {order} {
+    set fugue::search::runs [dict create]
+    set ctx [dict create tables [dict create {D setup_falling} [dict create related CLK type setup_falling \
+        edges {rise} index_1 {1e-11 2e-11} index_2 {1e-11 2e-11}]]]
+    set vals [dict create S0 {{5 1} {2 2}} S1 {{4 3} {2 1}}]
+    set tables [dict create]
+    set sol [dict create tables [dict create]]
+    foreach side $order {
+        set key [list C {D setup_falling} rise [list SE [string index $side 1]]]
+        dict set tables $key [dict create n1 2 n2 2]
+        dict set sol tables $key [dict create values [dict get $vals $side] trials 4]
+    }
+    set g [lindex [dict get [fugue::search::assemble [dict create C $ctx] $tables $sol] C groups] 0]
+    list [dict get $g rise] [dict exists $g fall]
+}
+
+test search-assemble-worst-both-orders {the table holds the later value of the two side states at each point, whichever comes first} -body {
+    list [assembled {S0 S1}] [assembled {S1 S0}]
+} -result {{{{5 3} {2 2}} 0} {{{5 3} {2 2}} 0}}
+
 # ---- stimulus by kind, no simulation ----
 
 test search-sides-by-kind {side states keep only those where the constrained pin can change what is stored} -body {
