@@ -395,20 +395,7 @@ proc fugue::catalogue::compare_kit {cell kc} {
             if {$f != $kf} { lappend bad "$p $k: catalogue [expr {$f ? {true} : {none}}], kit [expr {$kf ? {true} : {none}}]" }
         }
     }
-    if {[dict get $c kind] eq "latch"} {
-        if {![dict exists $kc latch]} {
-            lappend bad "latch: kit has none"
-        } else {
-            foreach k {enable data_in} {
-                set a [dict get $c latch $k]
-                set b [dict get $kc latch $k]
-                if {$a ne $b} { lappend bad "latch $k: catalogue '$a', kit '$b'" }
-            }
-            if {[dict get $c latch vars] ne [dict get $kc latch vars]} {
-                lappend bad "latch vars: catalogue {[dict get $c latch vars]}, kit {[dict get $kc latch vars]}"
-            }
-        }
-    }
+    if {[dict get $c kind] eq "latch"} { lappend bad {*}[group_diff latch {enable data_in} $c $kc] }
     if {[dict exists $c statetable]} {
         if {![dict exists $kc statetable]} {
             lappend bad "statetable: kit has none"
@@ -424,19 +411,22 @@ proc fugue::catalogue::compare_kit {cell kc} {
             }
         }
     }
-    if {[dict exists $c ff]} {
-        if {![dict exists $kc ff]} {
-            lappend bad "ff: kit has none"
-        } else {
-            foreach k {clocked_on next_state} {
-                set a [dict get $c ff $k]
-                set b [dict get $kc ff $k]
-                if {$a ne $b} { lappend bad "ff $k: catalogue '$a', kit '$b'" }
-            }
-            if {[dict get $c ff vars] ne [dict get $kc ff vars]} {
-                lappend bad "ff vars: catalogue {[dict get $c ff vars]}, kit {[dict get $kc ff vars]}"
-            }
-        }
+    if {[dict exists $c ff]} { lappend bad {*}[group_diff ff {clocked_on next_state} $c $kc] }
+    return $bad
+}
+
+# List where storage group GROUP (ff or latch) differs in KEYS and vars
+# between the catalogue entry C and the kit cell KC
+proc fugue::catalogue::group_diff {group keys c kc} {
+    if {![dict exists $kc $group]} { return [list "$group: kit has none"] }
+    set bad {}
+    foreach k $keys {
+        set a [dict get $c $group $k]
+        set b [dict get $kc $group $k]
+        if {$a ne $b} { lappend bad "$group $k: catalogue '$a', kit '$b'" }
+    }
+    if {[dict get $c $group vars] ne [dict get $kc $group vars]} {
+        lappend bad "$group vars: catalogue {[dict get $c $group vars]}, kit {[dict get $kc $group vars]}"
     }
     return $bad
 }

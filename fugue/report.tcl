@@ -292,7 +292,7 @@ proc fugue::report::bench_timing {cold warm out command {ci ""}} {
         lappend L ""
         lappend L "## CI sample"
         lappend L ""
-        lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs. CI takes this sample because the whole library's estimate passes the budget's margin of 55 minutes on 2 cores."
+        lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs. The whole library's estimate [expr {$cpu / 120.0 > 55 ? "passes" : "stays within"}] the budget's margin of 55 minutes on 2 cores, and the CI sample's [expr {$n / 120.0 > 55 ? "passes" : "stays within"}] it."
     }
     fugue::util::write_file $out "[join $L \n]\n"
 }

@@ -22,7 +22,7 @@ namespace eval fugue::search {
     variable t0 30e-12
     variable settle 200e-12
     # first trial of each table
-    variable starts {setup 20e-12 hold 0.0 min_pulse_width 40e-12}
+    variable starts {setup 20e-12 hold 0.0 pulse 40e-12}
     variable types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
     # transients by table type, since the last reset
     variable runs [dict create]
@@ -375,6 +375,11 @@ proc fugue::search::pins {cell} {
     return [list [dict get $c clock] [lindex [dict get $c state] 0] [lindex [dict get $c outputs] 0]]
 }
 
+# Short name of a table type: setup, hold or pulse
+proc fugue::search::family {type} {
+    return [expr {$type eq "min_pulse_width" ? "pulse" : [lindex [split $type _] 0]}]
+}
+
 # Clock level before the edge that a table's type is related to
 proc fugue::search::clock_before {type} {
     if {[string match *_rising $type]} { return 0 }
@@ -414,7 +419,6 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     set trd [fugue::noise::ramp $sd]
     set up [expr {$edge eq "rise"}]
     set src [dict create]
-    set from ""
     if {$type eq "min_pulse_width"} {
         lassign [pulse_stimulus $cell $side $up $x $trc] before tc end clocksrc from
         dict set src $clock $clocksrc
@@ -449,8 +453,7 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
             }
         }
         set after [dict merge $before [dict create $clock $c1 $pin $up $q $qs]]
-        if {$kind eq "latch"} { set from $pin }
-        if {$kind ne "latch" || [string match setup_* $type]} { set from [expr {$from eq "" ? $clock : $from}] }
+        set from [expr {$kind eq "latch" ? $pin : $clock}]
     }
     dict for {p v} $side {
         if {![dict exists $src $p]} { dict set src $p [steady $v] }
@@ -458,13 +461,14 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
 
     # criterion from the output's levels before and after
     set o0 [dict get [fugue::catalogue::outputs_of $cell $before] $out]
+    set own 0
     if {$type eq "min_pulse_width"} {
-        set o1 [lindex [pulse_outcome $cell $before $up] 0]
+        lassign [pulse_outcome $cell $before $up] o1 own
     } else {
         set o1 [dict get [fugue::catalogue::outputs_of $cell $after] $out]
     }
     set st [dict create end $end before $before expect $o1 rel "" rslew "" sources $src]
-    if {$type eq "min_pulse_width" && [lindex [pulse_outcome $cell $before $up] 1]} {
+    if {$own} {
         dict set st crit pulse
         dict set st tref $tc
     } elseif {$o1 == $o0} {
@@ -499,7 +503,6 @@ proc fugue::search::pulse_stimulus {cell side up x trc} {
     set b [expr {!$a}]
     set first [expr {$t0 + $trc / 2.0}]
     set src [pulse $a $b $first [expr {$first + $x}] $trc]
-    set end [expr {max($first, $first + $x) + $trc / 2.0}]
     set s [dict merge $side [dict create $clock $a]]
     switch -- $kind {
         flop {
@@ -906,7 +909,7 @@ proc fugue::search::constraints {specs} {
                 lassign $tkey pin type
                 set n1 [llength [dict get $t index_1]]
                 set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength [dict get $t index_2]]}]
-                set start [dict get $starts [expr {$type eq "min_pulse_width" ? $type : [lindex [split $type _] 0]}]]
+                set start [dict get $starts [family $type]]
                 foreach side [sides $cell $pin $type] {
                     foreach edge [dict get $t edges] {
                         set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
@@ -940,7 +943,7 @@ proc fugue::search::assemble {ctxs tables sol} {
         set trials $counts
         dict for {tkey t} [dict get $ctx tables] {
             lassign $tkey pin type
-            set short [expr {$type eq "min_pulse_width" ? "pulse" : [lindex [split $type _] 0]}]
+            set short [family $type]
             set g [dict create pin $pin related [dict get $t related] type $type index_1 [dict get $t index_1]]
             if {$type ne "min_pulse_width"} { dict set g index_2 [dict get $t index_2] }
             foreach edge [dict get $t edges] {
@@ -966,7 +969,7 @@ proc fugue::search::assemble {ctxs tables sol} {
         dict for {rk n} $runs {
             lassign $rk rc rt
             if {$rc ne $cell} { continue }
-            set short [expr {$rt eq "min_pulse_width" ? "pulse" : [lindex [split $rt _] 0]}]
+            set short [family $rt]
             dict incr counts $short $n
         }
         dict set out $cell [dict create groups $groups runs $counts points $points trials $trials]
