@@ -2,6 +2,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 FUGUE := bin/fugue
+STAGE := $(FUGUE) flows/stage.tcl build/stages.tsv
+STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/stages.tsv
 
 .PHONY: deps lib noise test check bench release
 
@@ -20,15 +22,17 @@ lib noise: deps
 test: deps
 	$(FUGUE) tests/all.tcl
 
-# tests, then the CI sample afresh and signed off
-check: test
-	rm -rf build/cache build/lib build/run
-	$(FUGUE) flows/six_cells.tcl ci
+# tests, then the CI sample afresh and signed off, each stage timed
+check: deps
+	rm -rf build/cache build/lib build/run build/stages.tsv
+	$(STAGE) tests $(FUGUE) tests/all.tcl
+	$(STAGE) characterisation $(FUGUE) flows/six_cells.tcl ci
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
-	signoff run signoff/noise.toml
-	signoff run signoff/fugue.toml
+	$(STAGE) signoff/noise.toml signoff run signoff/noise.toml
+	$(STAGE) signoff/fugue.toml signoff run signoff/fugue.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
 	$(FUGUE) flows/timing_report.tcl build/reports/timing_tt_r_25.md make check
+	$(STAGES)
 
 # the whole library afresh, signed off with the release bars; no release
 # while signoff/pending holds a row
@@ -55,4 +59,5 @@ bench: deps
 	$(FUGUE) flows/six_cells.tcl ci
 	cp build/lib/timing_summary.tcl build/bench_timing_ci.tcl
 	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench
-	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl build/bench_timing_ci.tcl reports/bench_timing.md make bench
+	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl build/bench_timing_ci.tcl \
+		$$(test -f reports/ci_two_cores.md && echo reports/ci_two_cores.md || echo -) reports/bench_timing.md make bench

@@ -66,8 +66,9 @@ proc main {argv} {
     set vdd [env_of SIGNOFF_VDD]
     set temp [env_of SIGNOFF_TEMP]
     set process [string toupper [env_of SIGNOFF_PROCESS]]
+    # Run folders go under signoff's folder, results into the project's
+    # cache, so that a fault's copy of the project finds them there.
     set ::env(FUGUE_RUNDIR) [file join $dir run]
-    set ::env(FUGUE_CACHEDIR) [file join $dir cache]
     fugue::kit asap7 -corner $process -flavour R -temp $temp -vdd $vdd
     # the cells signoff gives this bench
     set cells {}

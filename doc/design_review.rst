@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again after its sections 5
-to 8, 11 and 12 changed. Each row below is one failing case that a review
-showed, with its severity, the fix (or the reason for none) and the test or
-run that covers it. Rows O1 to B5 come from the first round, S1 to S4 from
-the second, R1 to R5 from the third. A part that is not built yet names its
-row of ``signoff/pending``. Tests are tcltest cases under ``tests/`` (run by
-``make test``); "the CI run" is ``make check``, which characterises the CI
-sample afresh and runs ``signoff run`` of ``signoff/noise.toml`` and
-``signoff/fugue.toml``, each whole.
+The plan was reviewed before any design work, again after its sections 5
+to 8, 11 and 12 changed, and a fourth time after sections 3, 5, 6, 9, 10 and
+12 changed. Each row below is one failing case that a review showed, with
+its severity, the fix (or the reason for none) and the test or run that
+covers it. Rows O1 to B5 come from the first round, S1 to S4 from the
+second, R1 to R5 from the third, C1 to C5 from the fourth. A part that is
+not built yet names its row of ``signoff/pending``. Tests are tcltest cases
+under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
+characterises the CI sample afresh and runs ``signoff run`` of
+``signoff/noise.toml`` and ``signoff/fugue.toml``, each whole.
 
 Severity is high where the case would ship a wrong model or let a failing
 gate pass, and medium where it costs time or blocks a later part.
@@ -77,12 +78,15 @@ gate pass, and medium where it costs time or blocks a later part.
      - ngspice fails on every DFFHQNx3 point, the cell is put on pending,
        signoff ends OPEN with exit 0, and an empty bench prints a worst of 0.
      - high
-     - A failed point is a hard error. FUGUE never writes pending. CI fails
-       when the left-out set differs from pending. A bench prints the count
-       it judged and exits 1 on an event neither judged nor listed.
+     - A failed point is a hard error. A constraint run is first run once
+       more at half its time step, and a second failure stops the session.
+       FUGUE never writes pending. CI fails when the left-out set differs
+       from pending. A bench prints the count it judged and exits 1 on an
+       event neither judged nor listed.
      - ``tests/faults.test`` (faults-run-error-line, -nan-value,
        -failed-measure, -missing-key, -unparsed-line, -undefined-vector,
-       -nonzero-exit, -names-only-the-failing-point); ``tests/pending.test``;
+       -nonzero-exit, -names-only-the-failing-point, faults-retry-takes-
+       second-run, -fails-too, -only-failed); ``tests/pending.test``;
        ``tests/bench_unseen.test`` bench-unjudged-event-fails;
        ``flows/check_pending.tcl`` in the CI run.
    * - L2

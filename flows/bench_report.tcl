@@ -1,10 +1,12 @@
 # Speed reports
 # flows/bench_report.tcl COLD WARM OUT COMMAND...
-# flows/bench_report.tcl --timing COLD WARM CI OUT COMMAND...
+# flows/bench_report.tcl --timing COLD WARM CI CI_RUN OUT COMMAND...
+# CI_RUN is the committed stage report of .ci/run on 2 cores, or "-".
 package require fugue
 if {[lindex $argv 0] eq "--timing"} {
-    lassign [lrange $argv 1 end] cold warm ci out
-    fugue::report::bench_timing $cold $warm $out [join [lrange $argv 5 end] " "] $ci
+    lassign [lrange $argv 1 end] cold warm ci ci_run out
+    if {$ci_run eq "-"} { set ci_run "" }
+    fugue::report::bench_timing $cold $warm $out [join [lrange $argv 6 end] " "] $ci $ci_run
 } else {
     lassign $argv cold warm out
     fugue::report::bench $cold $warm $out [join [lrange $argv 3 end] " "]

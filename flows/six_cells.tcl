@@ -26,3 +26,4 @@ fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_
 fugue::pending::write_left_out build/lib/left_out.txt
 fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary.tcl
 fugue::report::save_timing_summary [dict get $fugue::S timing] build/lib/timing_summary.tcl
+fugue::report::save_stages build/lib/stages.tsv

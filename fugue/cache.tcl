@@ -68,8 +68,6 @@ proc fugue::cache::key {head block spiceinit base} {
 }
 
 # Return KEY's file in build/cache, or in FUGUE_CACHEDIR when set
-# A bench sets FUGUE_CACHEDIR to keep its own cache, inside the folder that
-# signoff empties before each run.
 proc fugue::cache::path {key} {
     if {[info exists ::env(FUGUE_CACHEDIR)] && $::env(FUGUE_CACHEDIR) ne ""} {
         return [file join $::env(FUGUE_CACHEDIR) $key.tsv]

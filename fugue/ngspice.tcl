@@ -77,8 +77,10 @@ proc fugue::ngspice::lock {} {
 # Run jobs on the pool
 # A job is a dict: head (deck text with a {points} field inside .control)
 # and points (dicts: block with @ID@ where its id goes, keys it must print,
-# wave 1 when it writes @ID@.w, label for messages).  Returns, per job, the
-# list of point results (dicts: values wave).
+# wave 1 when it writes @ID@.w, label for messages, and optionally retry: a
+# block run once more in place of a failed one, whose result is kept under
+# the point's own key).  Returns, per job, the list of point results (dicts:
+# values wave).
 proc fugue::ngspice::run {jobs} {
     lock
     return [run_locked $jobs]
@@ -119,6 +121,61 @@ proc fugue::ngspice::run_locked {jobs} {
     }
     if {![llength $todo]} { return $results }
 
+    variable outcome
+    array unset outcome
+    pool $jobs $todo $n
+
+    # run a failed point that has a retry block once more with it
+    set again {}
+    set rjobs $jobs
+    foreach t $todo {
+        lassign $t j p key
+        set pt [lindex [dict get [lindex $jobs $j] points] $p]
+        if {[dict get $outcome($j,$p) ok] || ![dict exists $pt retry]} { continue }
+        lappend again $t
+        set job [lindex $rjobs $j]
+        set pts [dict get $job points]
+        lset pts $p [dict replace $pt block [dict get $pt retry]]
+        dict set job points $pts
+        lset rjobs $j $job
+        set first($j,$p) [dict get $outcome($j,$p) why]
+    }
+    if {[llength $again]} {
+        puts "  ngspice: [llength $again] failed points run again with their retry decks"
+        pool $rjobs $again $n
+        foreach t $again {
+            lassign $t j p
+            if {![dict get $outcome($j,$p) ok]} {
+                dict set outcome($j,$p) why "[dict get $outcome($j,$p) why] (and before the retry: $first($j,$p))"
+            }
+        }
+    }
+
+    # join by point
+    set fails {}
+    foreach t $todo {
+        lassign $t j p key
+        set o $outcome($j,$p)
+        set pt [lindex [dict get [lindex $jobs $j] points] $p]
+        if {[dict get $o ok]} {
+            fugue::cache::put $key $o
+            lset results $j $p [dict create values [dict get $o values] wave [dict get $o wave]]
+        } else {
+            lappend fails "[dict get $pt label]: [dict get $o why]"
+        }
+    }
+    fugue::util::count_runs [expr {[llength $todo] + [llength $again]}]
+    if {[llength $fails]} {
+        set msg "[llength $fails] of [llength $todo] ngspice points failed; nothing of this model is written:\n"
+        append msg [join [lrange $fails 0 9] \n]
+        if {[llength $fails] > 10} { append msg "\n... and [expr {[llength $fails] - 10}] more" }
+        fugue::fail $msg
+    }
+    return $results
+}
+
+# Run the TODO points of JOBS on N workers; each outcome lands in outcome(j,p)
+proc fugue::ngspice::pool {jobs todo n} {
     # split each job's points round-robin over the workers
     set chunks {}
     set byjob [dict create]
@@ -136,7 +193,7 @@ proc fugue::ngspice::run_locked {jobs} {
     variable queue $chunks
     variable running 0
     variable outcome
-    array unset outcome
+    foreach t $todo { unset -nocomplain outcome([lindex $t 0],[lindex $t 1]) }
     variable slots {}
     for {set k 0} {$k < $n} {incr k} { lappend slots $k }
     variable jobsv $jobs
@@ -150,28 +207,6 @@ proc fugue::ngspice::run_locked {jobs} {
         }
         vwait ::fugue::ngspice::running
     }
-
-    # join by point
-    set fails {}
-    foreach t $todo {
-        lassign $t j p key
-        set o $outcome($j,$p)
-        set pt [lindex [dict get [lindex $jobs $j] points] $p]
-        if {[dict get $o ok]} {
-            fugue::cache::put $key $o
-            lset results $j $p [dict create values [dict get $o values] wave [dict get $o wave]]
-        } else {
-            lappend fails "[dict get $pt label]: [dict get $o why]"
-        }
-    }
-    fugue::util::count_runs [llength $todo]
-    if {[llength $fails]} {
-        set msg "[llength $fails] of [llength $todo] ngspice points failed; nothing of this model is written:\n"
-        append msg [join [lrange $fails 0 9] \n]
-        if {[llength $fails] > 10} { append msg "\n... and [expr {[llength $fails] - 10}] more" }
-        fugue::fail $msg
-    }
-    return $results
 }
 
 # Cached result with every key and its waveform

@@ -1,6 +1,11 @@
 # Markdown reports
 
-namespace eval fugue::report {}
+namespace eval fugue::report {
+    # CI on 2 cores before the parts still to come, minutes
+    variable ci_limit_minutes 44
+    # CPU s per constraint point, half of the figure at aad3317 rounded down
+    variable constraint_cpu_target 1.53
+}
 
 # Line naming the run
 proc fugue::report::run_line {command} {
@@ -44,6 +49,16 @@ proc fugue::report::save_summary {ctx path} {
         dict set sum cells $cell $cs
     }
     fugue::util::write_file $path "$sum\n"
+}
+
+# Save the session's stages: name, wall s, CPU s, ngspice runs
+proc fugue::report::save_stages {path} {
+    set lines {}
+    foreach st [fugue::stages] {
+        lappend lines [join [list [dict get $st name] [format %.1f [dict get $st wall]] \
+            [format %.1f [dict get $st cpu]] [dict get $st runs]] \t]
+    }
+    fugue::util::write_file $path "[join $lines \n]\n"
 }
 
 proc fugue::report::f {x scale {fmt %.3g}} { return [format $fmt [expr {$x * $scale}]] }
@@ -240,8 +255,10 @@ proc fugue::report::bench {cold warm out command} {
 }
 
 # Write the speed report of the timing stages and the whole session
-# CI is the cold CI sample's summary, or "" where there is none.
-proc fugue::report::bench_timing {cold warm out command {ci ""}} {
+# CI is the cold CI sample's summary, or "" where there is none.  CI_RUN is
+# a stage report of .ci/run on 2 cores (flows/stages.tcl --report), or "".
+proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
+    variable ci_limit_minutes
     set c [fugue::util::read_file $cold]
     set w [fugue::util::read_file $warm]
     set L [bench_head "the timing stages" $command]
@@ -257,31 +274,35 @@ proc fugue::report::bench_timing {cold warm out command {ci ""}} {
     lappend L "| cell | delay grid points | centre points | refinement points | passive power points | constraint points | constraint runs | runs per constraint point | trials per constraint point |"
     lappend L "|---|---|---|---|---|---|---|---|---|"
     set cp 0
-    set cr 0
+    set cr 0.0
     dict for {cell cs} [dict get $c cells] {
         set n [dict get $cs counts]
         set p 0
-        set r 0
+        set r 0.0
         set tr 0
         if {[dict exists $cs constraint_points]} {
             foreach v [dict values [dict get $cs constraint_points]] { incr p $v }
-            foreach v [dict values [dict get $cs constraint_runs]] { incr r $v }
+            foreach v [dict values [dict get $cs constraint_runs]] { set r [expr {$r + $v}] }
             foreach v [dict values [dict get $cs constraint_trials]] { incr tr $v }
         }
         incr cp $p
-        incr cr $r
-        set per [expr {$p ? [format %.2f [expr {double($r) / $p}]] : "none"}]
+        set cr [expr {$cr + $r}]
+        set per [expr {$p ? [format %.2f [expr {$r / $p}]] : "none"}]
         set tper [expr {$p ? [format %.2f [expr {double($tr) / $p}]] : "none"}]
-        lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] | $p | $r | $per | $tper |"
+        lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] | $p | [format %g $r] | $per | $tper |"
     }
     lappend L ""
-    lappend L "A constraint point is one entry of one table (rise_constraint or fall_constraint of a setup, hold or pulse-width table) in one side state, before the worst over side states is taken. A run is one transient, and it carries a trial of a rise point and of a fall point at once, so a point takes more trials than runs."
+    lappend L "A constraint point is one entry of one table (rise_constraint or fall_constraint of a setup, hold or pulse-width table) in one side state, before the worst over side states is taken. A run is one transient of two instances of the cell, each judged on a trial of its own. Two trials share a run when they belong to the same cell and take the same time step, and a trial left without a partner runs on both instances, so a cell's runs are at least half its trials."
     lappend L ""
-    set mean [expr {$cp ? double($cr) / $cp : 0}]
+    set ccpu 0.0
+    foreach a [dict get $c stages] {
+        if {[dict get $a name] eq "timing constraints"} { set ccpu [dict get $a cpu] }
+    }
     if {$cp} {
-        lappend L "Target: at most 4 runs per constraint point on average: [expr {$mean <= 4 ? "met" : "missed"}] ([format %.2f $mean])."
+        set per [expr {$ccpu / $cp}]
+        lappend L "CPU per constraint point: [format %.2f $per] s ([format %.0f $ccpu] CPU s over $cp points). Target: at most [format %.2f $::fugue::report::constraint_cpu_target] s, half of the 3.07 s measured at aad3317 rounded down: [expr {$per <= $::fugue::report::constraint_cpu_target ? "met" : "missed"}]."
     } else {
-        lappend L "Target: at most 4 runs per constraint point on average: not measured, no constraint was searched."
+        lappend L "CPU per constraint point: not measured, no constraint was searched."
     }
     lappend L "Warm with zero ngspice runs: [expr {[dict get $all rw] == 0 ? "met" : "missed"}] ([dict get $all rw] runs)."
     lappend L "On 2 cores the whole library's cold wall time is about CPU s / 2 = [format %.0f [expr {$cpu / 2}]] s ([format %.1f [expr {$cpu / 120.0}]] minutes)."
@@ -292,9 +313,29 @@ proc fugue::report::bench_timing {cold warm out command {ci ""}} {
         lappend L ""
         lappend L "## CI sample"
         lappend L ""
-        lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs. The whole library's estimate [expr {$cpu / 120.0 > 55 ? "passes" : "stays within"}] the budget's margin of 55 minutes on 2 cores, and the CI sample's [expr {$n / 120.0 > 55 ? "passes" : "stays within"}] it."
+        lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs."
+    }
+    if {$ci_run ne ""} {
+        lassign [ci_run_total $ci_run] run wall ccpu
+        set min [expr {$wall / 60.0}]
+        lappend L ""
+        lappend L "## CI on 2 cores"
+        lappend L ""
+        lappend L "Measured: the stages of `make check` took [format %.0f $wall] s wall ([format %.1f $min] minutes) and [format %.0f $ccpu] CPU s in the run $run (stage by stage in [file tail $ci_run]). Budget for today's CI: $ci_limit_minutes minutes, [expr {$min <= $ci_limit_minutes ? "met" : "missed"}]."
     }
     fugue::util::write_file $out "[join $L \n]\n"
+}
+
+# Run line and total of a stage report: {run wall-s cpu-s}
+proc fugue::report::ci_run_total {path} {
+    set run ""
+    set total ""
+    foreach l [split [fugue::util::read_file $path] \n] {
+        if {[regexp {^Run: (.+)\.$} $l -> r]} { set run $r }
+        if {[regexp {^\| total \| ([0-9.]+) \| ([0-9.]+) \| \|$} $l -> w cp]} { set total [list $w $cp] }
+    }
+    if {$run eq "" || $total eq ""} { fugue::fail "$path: no Run line or no total row (not a flows/stages.tcl report)" }
+    return [list $run {*}$total]
 }
 
 # Save the timing summary, without tables
@@ -434,4 +475,152 @@ proc fugue::report::timing {summary report_json reference_csv out command {confi
         lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] |"
     }
     fugue::util::write_file $out "[join $L \n]\n"
+}
+
+# ---- constraint tables of two libraries ----------------------------------------
+
+# Constraint tables of a Liberty file, in ps
+# Returns a dict: {cell pin related type when edge} -> {index_1 index_2 values}.
+proc fugue::report::constraint_tables {path} {
+    set lib [fugue::libread::parse $path]
+    set ts [dict get [fugue::libread::header $path] time_si]
+    set scale [expr {$ts / 1e-12}]
+    set out [dict create]
+    foreach cell [fugue::libread::subgroups $lib cell] {
+        set cn [lindex [dict get $cell args] 0]
+        foreach pin [fugue::libread::subgroups $cell pin] {
+            set pn [lindex [dict get $pin args] 0]
+            foreach tg [fugue::libread::subgroups $pin timing] {
+                set type [fugue::libread::attr $tg timing_type combinational]
+                if {$type ni {setup_rising setup_falling hold_rising hold_falling min_pulse_width recovery_rising recovery_falling removal_rising removal_falling}} {
+                    continue
+                }
+                set rel [fugue::libread::attr $tg related_pin ""]
+                set when [fugue::libread::attr $tg when ""]
+                foreach edge {rise fall} {
+                    foreach tb [fugue::libread::subgroups $tg ${edge}_constraint] {
+                        set where "$path: $cn $pn $type $edge"
+                        set t [dict create index_1 {} index_2 {} values {}]
+                        foreach a [dict get $tb attrs] {
+                            lassign $a name val
+                            switch -- $name {
+                                index_1 - index_2 {
+                                    dict set t $name [lmap x [fugue::libread::numbers [lindex $val 0] $where] { expr {$x * $scale}}]
+                                }
+                                values {
+                                    dict set t values [lmap row $val { lmap x [fugue::libread::numbers $row $where] { expr {$x * $scale} } }]
+                                }
+                            }
+                        }
+                        set n1 [llength [dict get $t index_1]]
+                        set n2 [llength [dict get $t index_2]]
+                        set rows [dict get $t values]
+                        if {!$n1} { fugue::fail "$where: no index_1" }
+                        set shape [expr {$n2 ? [lrepeat $n1 $n2] : [list $n1]}]
+                        if {[lmap r $rows { llength $r }] ne $shape} {
+                            fugue::fail "$where: values are not $n1 x [expr {$n2 ? $n2 : 1}]"
+                        }
+                        set k [list $cn $pn $rel $type $when $edge]
+                        if {[dict exists $out $k]} { fugue::fail "$where: the table appears twice" }
+                        dict set out $k $t
+                    }
+                }
+            }
+        }
+    }
+    if {![dict size $out]} { fugue::fail "$path: no constraint table" }
+    return $out
+}
+
+# Shift of every constraint entry from OLD to NEW
+# Each table must be in both libraries on the same indexes.  Returns a
+# dict: shifts (NEW - OLD, ps, one per entry), median and worst of their
+# sizes in ps, worst_at (the table key and entry), and ok (1 when the median
+# is at most MEDIAN_LIMIT and the worst at most WORST_LIMIT, in ps).
+proc fugue::report::constraint_shift {old new {median_limit 0.25} {worst_limit 1.0}} {
+    set a [constraint_tables $old]
+    set b [constraint_tables $new]
+    foreach {x y px py} [list $a $b $old $new $b $a $new $old] {
+        foreach k [dict keys $x] {
+            if {![dict exists $y $k]} { fugue::fail "constraint table {$k} of $px is missing from $py" }
+        }
+    }
+    set shifts {}
+    set worst -1.0
+    set at ""
+    dict for {k ta} $a {
+        set tb [dict get $b $k]
+        foreach ix {index_1 index_2} {
+            if {[llength [dict get $ta $ix]] != [llength [dict get $tb $ix]]} {
+                fugue::fail "constraint table {$k}: $ix has [llength [dict get $ta $ix]] points in $old and [llength [dict get $tb $ix]] in $new"
+            }
+            foreach u [dict get $ta $ix] v [dict get $tb $ix] {
+                if {abs($u - $v) > 1e-6 * max(abs($u), abs($v), 1e-3)} {
+                    fugue::fail "constraint table {$k}: $ix differs ([dict get $ta $ix] against [dict get $tb $ix])"
+                }
+            }
+        }
+        set ra [dict get $ta values]
+        set rb [dict get $tb values]
+        if {[llength $ra] != [llength $rb]} { fugue::fail "constraint table {$k}: [llength $ra] rows in $old, [llength $rb] in $new" }
+        set i 0
+        foreach r1 $ra r2 $rb {
+            if {[llength $r1] != [llength $r2]} { fugue::fail "constraint table {$k}: row $i has [llength $r1] values in $old, [llength $r2] in $new" }
+            set j 0
+            foreach u $r1 v $r2 {
+                set d [expr {$v - $u}]
+                lappend shifts $d
+                if {abs($d) > $worst} {
+                    set worst [expr {abs($d)}]
+                    set at [list $k $i $j $u $v]
+                }
+                incr j
+            }
+            incr i
+        }
+    }
+    set med [median [lmap d $shifts { expr {abs($d)} }]]
+    set ok [expr {$med <= $median_limit && $worst <= $worst_limit}]
+    return [dict create shifts $shifts median $med worst $worst worst_at $at ok $ok \
+        tables [dict size $a] median_limit $median_limit worst_limit $worst_limit]
+}
+
+# Write the constraint shift report of NEW against OLD, and return the shift
+proc fugue::report::shift_report {old new out command} {
+    set r [constraint_shift $old $new]
+    set a [constraint_tables $old]
+    set b [constraint_tables $new]
+
+    # per cell and table type
+    set by [dict create]
+    dict for {k ta} $a {
+        lassign $k cell pin rel type when edge
+        set g [list $cell [string map {_rising "" _falling ""} $type]]
+        foreach r1 [dict get $ta values] r2 [dict get [dict get $b $k] values] {
+            foreach u $r1 v $r2 { dict lappend by $g [expr {$v - $u}] }
+        }
+    }
+    set L [list "# Constraint shift between two libraries" ""]
+    lappend L "Generated by flows/constraint_shift.tcl (fugue/report.tcl); do not edit."
+    lappend L "Run: [run_line $command]."
+    lappend L "Compared: every setup, hold and pulse-width entry of [file tail $new] against [file tail $old], [llength [dict get $r shifts]] entries in [dict get $r tables] tables; a shift is new minus old."
+    lappend L ""
+    lappend L "| cell | table | entries | median shift size ps | worst shift ps | mean shift ps |"
+    lappend L "|---|---|---|---|---|---|"
+    foreach g [lsort [dict keys $by]] {
+        set ds [dict get $by $g]
+        set abs [lmap d $ds { expr {abs($d)} }]
+        set w 0.0
+        foreach d $ds { if {abs($d) > abs($w)} { set w $d } }
+        lappend L [format "| %s | %s | %d | %.3f | %+.3f | %+.3f |" [lindex $g 0] [lindex $g 1] [llength $ds] \
+            [median $abs] $w [expr {[tcl::mathop::+ {*}$ds] / [llength $ds]}]]
+    }
+    lassign [dict get $r worst_at] wk wi wj wu wv
+    lappend L ""
+    lappend L [format "Median of the shift's size: %.3f ps, limit %.2f ps. Worst: %.3f ps, limit %.2f ps, at %s %s %s %s, entry (%d,%d): %.3f ps before, %.3f ps now. %s" \
+        [dict get $r median] [dict get $r median_limit] [dict get $r worst] [dict get $r worst_limit] \
+        [lindex $wk 0] [lindex $wk 1] [lindex $wk 3] [lindex $wk 5] $wi $wj $wu $wv \
+        [expr {[dict get $r ok] ? "Both are within their limits." : "The shift is past its limits."}]]
+    fugue::util::write_file $out "[join $L \n]\n"
+    return $r
 }

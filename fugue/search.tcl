@@ -20,11 +20,15 @@ namespace eval fugue::search {
     # the margin stays finite on runs far on the passing side.
     variable pushout_floor 1e-3
     variable t0 30e-12
-    variable settle 200e-12
+    # window past the last clock edge, and past a later data edge (this
+    # many of the cell's delay, at least the floor)
+    variable tail_clock 200e-12
+    variable tail_share 2.0
+    variable tail_floor 50e-12
     # first trial of each table
     variable starts {setup 20e-12 hold 0.0 pulse 40e-12}
     variable types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
-    # transients by table type, since the last reset
+    # instances simulated by table type, since the last reset (two to a transient)
     variable runs [dict create]
 }
 
@@ -54,7 +58,7 @@ proc fugue::search::start {name seed slope opts} {
         step [dict get $o step] resolution [dict get $o resolution] \
         trial_limit [dict get $o trials] widen_limit [dict get $o widen] trust [dict get $o trust] \
         trials {} fail {} pass {} weight_fail 1.0 weight_pass 1.0 last_end "" \
-        widths {} status open value ""]
+        widths {} status open value "" check 0]
 }
 
 proc fugue::search::known {m} {
@@ -185,6 +189,13 @@ proc fugue::search::update {s x result} {
     set f [dict get $s fail]
     set p [dict get $s pass]
     set n [llength [dict get $s trials]]
+
+    # a check at the group's worst that passes ends the search there
+    if {[dict get $s check] && $n == 1 && $st eq "pass"} {
+        dict set s status done
+        dict set s value $x
+        return $s
+    }
     if {$f ne "" && $p ne ""} {
         set w [expr {[lindex $p 0] - [lindex $f 0]}]
         if {$w <= 0} {
@@ -229,22 +240,31 @@ proc fugue::search::ps {x} {
 # ---- tables in diagonal waves ----------------------------------------------
 
 # Seed and slope of point I J from its solved neighbours
-proc fugue::search::seed_of {solved key i j start} {
+# Inside the table the seed lies on the plane through the three neighbours
+# before it.  On the first row or column it lies on the line through the two
+# points before it, in the units of AXES (the table's index values, or the
+# point numbers when AXES is empty), or at the one point before it.
+proc fugue::search::seed_of {solved key i j start {axes {}}} {
     set near {}
-    foreach {di dj} {1 0 0 1 1 1} {
+    foreach {di dj} {1 0 0 1 1 1 2 0 0 2} {
         set id [list $key [expr {$i - $di}] [expr {$j - $dj}]]
         lappend near [expr {[dict exists $solved $id] ? [dict get $solved $id] : ""}]
     }
-    lassign $near a b c
+    lassign $near a b c a2 b2
     if {$a ne "" && $b ne "" && $c ne ""} {
         set seed [expr {[dict get $a value] + [dict get $b value] - [dict get $c value]}]
+    } elseif {$a ne "" && $a2 ne ""} {
+        set seed [extend [dict get $a2 value] [dict get $a value] [lindex $axes 0] $i]
     } elseif {$a ne ""} {
         set seed [dict get $a value]
+    } elseif {$b ne "" && $b2 ne ""} {
+        set seed [extend [dict get $b2 value] [dict get $b value] [lindex $axes 1] $j]
     } elseif {$b ne ""} {
         set seed [dict get $b value]
     } else {
         return [list $start "" ""]
     }
+    set near [lrange $near 0 2]
     set ks {}
     set miss 0.0
     foreach n $near {
@@ -256,37 +276,88 @@ proc fugue::search::seed_of {solved key i j start} {
     return [list $seed $k $miss]
 }
 
+# Table of group G searched first at point I J: the one that gave the
+# worst at the point before, else the first of KEYS
+proc fugue::search::first_member {worst g i j keys} {
+    foreach {pi pj} [list [expr {$i - 1}] $j $i [expr {$j - 1}]] {
+        set u [list $g $pi $pj]
+        if {[dict exists $worst $u]} { return [lindex [dict get $worst $u] 1] }
+    }
+    return [lindex $keys 0]
+}
+
+# Value at point K on the line through V2 at K-2 and V1 at K-1 of AXIS
+proc fugue::search::extend {v2 v1 axis k} {
+    if {[llength $axis] > $k} {
+        set x0 [lindex $axis [expr {$k - 2}]]
+        set x1 [lindex $axis [expr {$k - 1}]]
+        set x2 [lindex $axis $k]
+        if {$x1 != $x0} { return [expr {$v1 + ($v1 - $v2) * ($x2 - $x1) / double($x1 - $x0)}] }
+    }
+    return [expr {2.0 * $v1 - $v2}]
+}
+
 # Solve tables of points, every open point one trial a round
-# TABLES maps a key to a dict: n1 n2 start label.  EVALUATE is called at
+# TABLES maps a key to a dict: n1 n2 start label, and optionally axes (the
+# index values of both axes, for the seeds) and group.  EVALUATE is called at
 # global level with a dict {key i j} -> x and returns {key i j} -> result.
 # A point starts once the points before it in both indexes are solved.
+# Tables of one group (the side states of one table) are only needed for
+# their worst, the greatest value at each point.  One of them, the one that
+# gave the worst at the point before, is searched first; each other one then
+# takes a first trial at that value, and a pass there ends its search with
+# that value, because its own boundary lies no higher.
 # Returns a dict: tables (key -> {values rows trials N}), rounds, trials.
 proc fugue::search::run {tables evaluate {opts {}}} {
     set o [options $opts]
     set solved [dict create]
     set open [dict create]
     set total 0
-    dict for {key t} $tables { incr total [expr {[dict get $t n1] * [dict get $t n2]}] }
+    set members [dict create]
+    dict for {key t} $tables {
+        incr total [expr {[dict get $t n1] * [dict get $t n2]}]
+        dict lappend members [expr {[dict exists $t group] ? [dict get $t group] : [list $key]}] $key
+    }
+    # per group point: lead table, and the worst so far {value key}
+    set lead [dict create]
+    set worst [dict create]
     set round 0
     set ntrials 0
     while {[dict size $solved] < $total} {
         # start points whose neighbours are solved
-        dict for {key t} $tables {
+        dict for {g keys} $members {
+            set t [dict get $tables [lindex $keys 0]]
             for {set i 0} {$i < [dict get $t n1]} {incr i} {
                 for {set j 0} {$j < [dict get $t n2]} {incr j} {
-                    set id [list $key $i $j]
-                    if {[dict exists $solved $id] || [dict exists $open $id]} { continue }
-                    if {$i > 0 && ![dict exists $solved [list $key [expr {$i - 1}] $j]]} { continue }
-                    if {$j > 0 && ![dict exists $solved [list $key $i [expr {$j - 1}]]]} { continue }
-                    lassign [seed_of $solved $key $i $j [dict get $t start]] seed k miss
-                    set name "[dict get $t label] point ($i,$j)"
-                    set s [start $name $seed $k $opts]
-                    # first step the neighbours' seed miss
-                    if {$miss ne ""} {
-                        set d [dict get $o resolution]
-                        dict set s step [clamp $miss [expr {2 * $d}] [expr {8 * [dict get $o step]}]]
+                    set ready 1
+                    foreach key $keys {
+                        foreach {pi pj} [list [expr {$i - 1}] $j $i [expr {$j - 1}]] {
+                            if {$pi >= 0 && $pj >= 0 && ![dict exists $solved [list $key $pi $pj]]} { set ready 0 }
+                        }
                     }
-                    dict set open $id $s
+                    if {!$ready} { continue }
+                    set u [list $g $i $j]
+                    if {![dict exists $lead $u]} { dict set lead $u [first_member $worst $g $i $j $keys] }
+                    set lk [dict get $lead $u]
+                    foreach key $keys {
+                        set id [list $key $i $j]
+                        if {[dict exists $solved $id] || [dict exists $open $id]} { continue }
+                        if {$key ne $lk && ![dict exists $solved [list $lk $i $j]]} { continue }
+                        set tk [dict get $tables $key]
+                        lassign [seed_of $solved $key $i $j [dict get $tk start] \
+                            [expr {[dict exists $tk axes] ? [dict get $tk axes] : {}}]] seed k miss
+                        set s [start "[dict get $tk label] point ($i,$j)" $seed $k $opts]
+                        # first step the neighbours' seed miss
+                        if {$miss ne ""} {
+                            set d [dict get $o resolution]
+                            dict set s step [clamp $miss [expr {2 * $d}] [expr {8 * [dict get $o step]}]]
+                        }
+                        if {$key ne $lk} {
+                            dict set s seed [lindex [dict get $worst $u] 0]
+                            dict set s check 1
+                        }
+                        dict set open $id $s
+                    }
                 }
             }
         }
@@ -305,9 +376,15 @@ proc fugue::search::run {tables evaluate {opts {}}} {
             if {![dict exists $res $id]} { fugue::fail "[dict get $s name]: no result for its trial" }
             set s [update $s $x [dict get $res $id]]
             if {[dict get $s status] eq "done"} {
+                lassign $id key i j
                 dict set solved $id [dict create value [dict get $s value] slope [final_slope $s] \
                     trials [llength [dict get $s trials]] miss [expr {abs([dict get $s value] - [dict get $s seed])}]]
                 dict unset open $id
+                set g [expr {[dict exists $tables $key group] ? [dict get $tables $key group] : [list $key]}]
+                set u [list $g $i $j]
+                if {![dict exists $worst $u] || [dict get $s value] > [lindex [dict get $worst $u] 0]} {
+                    dict set worst $u [list [dict get $s value] $key]
+                }
             } else {
                 dict set open $id $s
             }
@@ -338,14 +415,25 @@ proc fugue::search::run {tables evaluate {opts {}}} {
 # Source levels {l0 l1 l2 l3 t1 t2 t3 t4}: l0 until t1, then straight
 # segments to l1 at t2, l2 at t3 and l3 at t4.
 
+# The corners of a level held lie far past any window, because a
+# breakpoint in the first picoseconds can stall the start.
 proc fugue::search::steady {a} {
-    return [list $a $a $a $a 1e-12 2e-12 3e-12 4e-12]
+    return [list $a $a $a $a 1e-6 2e-6 3e-6 4e-6]
 }
 
 # Edge from A to B with its 50 % crossing at T
 proc fugue::search::edge {a b t tr} {
     set e [expr {$t + $tr / 2.0}]
     return [list $a $b $b $b [expr {$t - $tr / 2.0}] $e [expr {$e + 1e-9}] [expr {$e + 2e-9}]]
+}
+
+# End of a source's last change, or 0 when it holds its level
+proc fugue::search::last_edge {src} {
+    lassign $src l0 l1 l2 l3 t1 t2 t3 t4
+    if {$l3 != $l2} { return $t4 }
+    if {$l2 != $l1} { return $t3 }
+    if {$l1 != $l0} { return $t2 }
+    return 0.0
 }
 
 # Pulse from A to B and back, crossing 50 % at TA and TB
@@ -408,9 +496,10 @@ proc fugue::search::stored {cell s c1} {
 # TYPE and EDGE name the table, PIN its constrained pin, SIDE the levels
 # of the other inputs, SD and SC the constrained and the clock slews.
 # Returns a dict: tref (the time the output delay is taken from), end (the
-# last input edge's end), before (the state at the start), expect (the
-# output's final level), crit (capture, keep or pulse), rel and rslew (the
-# relaxed arc {pin output-edge} and its slew, for capture), sources.
+# last input edge's end), clock_end (the last clock edge's end), before (the
+# state at the start), expect (the output's final level), crit (capture,
+# keep or pulse), rel and rslew (the relaxed arc {pin output-edge} and its
+# slew, for capture), sources.
 proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     variable t0
     lassign [pins $cell] clock q out
@@ -421,6 +510,7 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     set src [dict create]
     if {$type eq "min_pulse_width"} {
         lassign [pulse_stimulus $cell $side $up $x $trc] before tc end clocksrc from
+        set cend $end
         dict set src $clock $clocksrc
     } else {
         set c0 [clock_before $type]
@@ -437,7 +527,8 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
         }
         dict set src $clock [edge $c0 $c1 $tc $trc]
         dict set src $pin [edge $d0 $up $td $trd]
-        set end [expr {max($tc + $trc / 2.0, $td + $trd / 2.0)}]
+        set cend [expr {$tc + $trc / 2.0}]
+        set end [expr {max($cend, $td + $trd / 2.0)}]
 
         # state at the start: a flop holds the opposite of the value it
         # captures; a latch is open and holds its data
@@ -467,7 +558,7 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     } else {
         set o1 [dict get [fugue::catalogue::outputs_of $cell $after] $out]
     }
-    set st [dict create end $end before $before expect $o1 rel "" rslew "" sources $src]
+    set st [dict create end $end clock_end $cend before $before expect $o1 rel "" rslew "" sources $src]
     if {$own} {
         dict set st crit pulse
         dict set st tref $tc
@@ -544,7 +635,7 @@ proc fugue::search::pulse_stimulus {cell side up x trc} {
             }
         }
     }
-    set end [expr {$tc + $trc / 2.0}]
+    set end [expr {max($tc + $trc / 2.0, [last_edge $src])}]
     return [list $s $tc $end $src $clock]
 }
 
@@ -574,7 +665,7 @@ proc fugue::search::head {cell opt} {
     set inst {}
     set loads {}
     set ic {}
-    foreach x {xr xf} {
+    foreach x {xa xb} {
         foreach p [dict get $c inputs] {
             set n ${x}_$p
             foreach k {l0 l1 l2 l3} { lappend params ${n}_$k=0 }
@@ -596,10 +687,10 @@ proc fugue::search::head {cell opt} {
     set fields [dict create cell $cell corner [fugue::kitinfo corner_name] \
         header [dict get $opt header] netlist [dict get $opt netlist] \
         params [fugue::deck::wrap .param $params] sources [join $src \n] \
-        ports_r [lindex $inst 0] ports_f [lindex $inst 1] loads [join $loads \n] \
-        ic [join $ic \n] options [dict get $opt options] qr xr_$out qf xf_$out]
+        ports_a [lindex $inst 0] ports_b [lindex $inst 1] loads [join $loads \n] \
+        ic [join $ic \n] options [dict get $opt options] qa xa_$out qb xb_$out]
     lassign [fugue::deck::template constraint] circ point
-    set point [fugue::deck::fill $point [dict create qr xr_$out qf xf_$out]]
+    set point [fugue::deck::fill $point [dict create qa xa_$out qb xb_$out]]
     return [list [fugue::deck::fill $circ $fields] $point]
 }
 
@@ -739,72 +830,118 @@ proc fugue::search::relaxed_at {ctx rel s} {
 
 # ---- simulation --------------------------------------------------------------
 
-# Measure pairs of instances in one pool run
-# CTXS maps a cell to its context.  A pair is {cell tkey side i j xr xf}:
-# the rise test on instance xr and the fall test on xf, in one transient,
-# where TKEY is {pin type}.  Returns per pair a dict: r and f, each the
-# stimulus's crit, expect, rel and rslew with the measured values.
-proc fugue::search::measure {ctxs pairs} {
-    variable settle
+# Transient end and step of one trial
+# A storage node left near its balance by an edge close to the clock's can
+# take well over a hundred picoseconds to fall either way, so the window
+# runs 200 ps, or four relaxed delays where a delay is timed, past the last
+# clock edge.  After a later data edge, which meets a closed stage, it runs
+# two of the cell's delays (at least 50 ps).  The step follows the faster of
+# the two ramps, and the sources' breakpoints land on every ramp corner.
+proc fugue::search::window {ctx st sd sc} {
+    variable tail_clock
+    variable tail_share
+    variable tail_floor
+    set hold $tail_clock
+    if {[dict get $st rel] ne ""} {
+        set hold [expr {max($hold, 4 * [relaxed_at $ctx [dict get $st rel] [dict get $st rslew]])}]
+    }
+    set after [expr {max($tail_floor, $tail_share * [scale $ctx])}]
+    set tstop [expr {max([dict get $st clock_end] + $hold, [dict get $st end] + $after)}]
+    set ramp [expr {min([fugue::noise::ramp $sd], [fugue::noise::ramp $sc])}]
+    return [list $tstop [fugue::noise::maxstep $ramp]]
+}
+
+# Delay scale of a cell: its slowest relaxed delay at the smallest slew
+proc fugue::search::scale {ctx} {
+    set d 0.0
+    dict for {rel pairs} [dict get $ctx relaxed] { set d [expr {max($d, [lindex $pairs 1])}] }
+    return $d
+}
+
+# Measure trials, two instances to a transient
+# CTXS maps a cell to its context.  A trial is {cell tkey edge side i j x}
+# with TKEY {pin type}.  Trials of one cell with the same time step share
+# a transient, partnered in order of their windows, and an odd one runs on
+# both instances.  Returns per trial a dict: the stimulus's crit, expect,
+# rel, rslew and tref, with the measured values.
+proc fugue::search::measure {ctxs trials} {
     variable runs
+    set vdd [fugue::kitinfo vdd]
+
+    # stimulus, window and step of each trial
+    set prep {}
+    set groups [dict create]
+    set k 0
+    foreach tr $trials {
+        lassign $tr cell tkey edge side i j x
+        lassign $tkey pin type
+        set ctx [dict get $ctxs $cell]
+        lassign [slews $ctx $tkey $i $j] sd sc
+        set st [stimulus $cell $pin $type $edge $side $x $sd $sc]
+        lassign [window $ctx $st $sd $sc] tstop step
+        set label [format "%s %s %s %s%s %d,%d (slews %.4g/%.4g ps) x=%.4g ps" $cell $pin $type $edge \
+            [expr {[dict size $side] ? " [side_name $side]" : ""}] $i $j \
+            [expr {$sd * 1e12}] [expr {$sc * 1e12}] [expr {$x * 1e12}]]
+        lappend prep [dict create st $st tstop $tstop label $label]
+        dict lappend groups [list $cell [fugue::util::num $step]] [list $tstop $k]
+        incr k
+    }
+
+    # partners by window within each cell and step
     set jobs {}
     set jidx [dict create]
-    set order {}
-    set vdd [fugue::kitinfo vdd]
-    foreach pr $pairs {
-        lassign $pr cell tkey side i j xr xf
-        lassign $tkey pin type
+    set place [dict create]
+    dict for {g members} $groups {
+        lassign $g cell step
         set ctx [dict get $ctxs $cell]
         if {![dict exists $jidx $cell]} {
             dict set jidx $cell [llength $jobs]
             lappend jobs [dict create head [dict get $ctx head] points {}]
         }
-        lassign [slews $ctx $tkey $i $j] sd sc
-        set alt [dict create cl [dict get $ctx load]]
-        set ends {}
-        set info [dict create]
-        set late 0.0
-        # a table with one edge runs it on both instances
-        set tedges [dict get $ctx tables $tkey edges]
-        foreach x {xr xf} edge {rise fall} v [list $xr $xf] {
-            if {$edge ni $tedges} { set edge [lindex $tedges 0] }
-            set st [stimulus $cell $pin $type $edge $side $v $sd $sc]
-            set alt [dict merge $alt [instance_params $cell $x $st]]
-            lappend ends [dict get $st end]
-            dict set info [string index $x 1] [dict remove $st sources before end]
-            if {[dict get $st rel] ne "" && [dict size [dict get $ctx relaxed]]} {
-                set late [expr {max($late, 4 * [relaxed_at $ctx [dict get $st rel] [dict get $st rslew]])}]
+        set order [lmap m [lsort -real -index 0 $members] { lindex $m 1 }]
+        for {set n 0} {$n < [llength $order]} {incr n 2} {
+            set ka [lindex $order $n]
+            set kb [expr {$n + 1 < [llength $order] ? [lindex $order [expr {$n + 1}]] : $ka}]
+            set pa [lindex $prep $ka]
+            set pb [lindex $prep $kb]
+            set alt [dict create cl [dict get $ctx load]]
+            foreach slot {xa xb} p [list $pa $pb] {
+                set alt [dict merge $alt [instance_params $cell $slot [dict get $p st]]]
+            }
+            set tstop [expr {max([dict get $pa tstop], [dict get $pb tstop])}]
+            # a run that stalls is run again at half the step
+            set fields [dict create alter [fugue::deck::alter_lines $alt] tstep 1p tstop [fugue::util::num $tstop] \
+                maxstep $step tend [fugue::util::num [expr {$tstop - 1e-12}]] \
+                tc_a [fugue::util::num [dict get $pa st tref]] tc_b [fugue::util::num [dict get $pb st tref]] \
+                half [fugue::util::num [expr {0.5 * $vdd}]] \
+                band [fugue::util::num [expr {$::fugue::search::settle_share * $vdd}]]]
+            set block [fugue::deck::fill [dict get $ctx point] $fields]
+            set retry [fugue::deck::fill [dict get $ctx point] [dict replace $fields maxstep [fugue::util::num [expr {$step / 2.0}]]]]
+            set label [dict get $pa label]
+            if {$kb != $ka} { append label " with [dict get $pb label]" }
+            set ji [dict get $jidx $cell]
+            set job [lindex $jobs $ji]
+            dict lappend job points [dict create block $block retry $retry wave 0 label $label \
+                keys {a_end a_delay a_glitch a_peak b_end b_delay b_glitch b_peak}]
+            lset jobs $ji $job
+            set pi [expr {[llength [dict get $job points]] - 1}]
+            dict set place $ka [list $ji $pi a]
+            if {$kb != $ka} { dict set place $kb [list $ji $pi b] }
+            foreach kk [lsort -unique [list $ka $kb]] {
+                lassign [lindex $trials $kk] c tk
+                dict incr runs [list $c [lindex $tk 1]] [expr {$kb == $ka ? 2 : 1}]
             }
         }
-        set tstop [expr {[tcl::mathfunc::max {*}$ends] + max($settle, $late)}]
-        set ramps [list [fugue::noise::ramp $sd] [fugue::noise::ramp $sc]]
-        set block [fugue::deck::fill [dict get $ctx point] [dict create \
-            alter [fugue::deck::alter_lines $alt] tstep 1p tstop [fugue::util::num $tstop] \
-            maxstep [fugue::util::num [fugue::noise::maxstep [tcl::mathfunc::min {*}$ramps]]] \
-            tend [fugue::util::num [expr {$tstop - 1e-12}]] \
-            tc_r [fugue::util::num [dict get $info r tref]] tc_f [fugue::util::num [dict get $info f tref]] \
-            half [fugue::util::num [expr {0.5 * $vdd}]] \
-            band [fugue::util::num [expr {$::fugue::search::settle_share * $vdd}]]]]
-        set label [format "%s %s %s%s %d,%d (slews %.4g/%.4g ps) rise x=%.4g ps fall x=%.4g ps" \
-            $cell $pin $type [expr {[dict size $side] ? " [side_name $side]" : ""}] $i $j \
-            [expr {$sd * 1e12}] [expr {$sc * 1e12}] [expr {$xr * 1e12}] [expr {$xf * 1e12}]]
-        set k [dict get $jidx $cell]
-        set job [lindex $jobs $k]
-        dict lappend job points [dict create block $block wave 0 label $label \
-            keys {r_end r_delay r_glitch r_peak f_end f_delay f_glitch f_peak}]
-        lset jobs $k $job
-        lappend order [list $k [expr {[llength [dict get $job points]] - 1}] $info]
-        dict incr runs [list $cell $type]
     }
+
     set res [fugue::ngspice::run $jobs]
     set out {}
-    foreach o $order {
-        lassign $o k n info
-        set v [dict get [lindex $res $k $n] values]
-        foreach e {r f} {
-            dict set info $e values [dict create end [dict get $v ${e}_end] \
-                delay [dict get $v ${e}_delay] glitch [dict get $v ${e}_glitch] peak [dict get $v ${e}_peak]]
-        }
+    for {set k 0} {$k < [llength $prep]} {incr k} {
+        lassign [dict get $place $k] ji pi slot
+        set v [dict get [lindex $res $ji $pi] values]
+        set info [dict remove [dict get [lindex $prep $k] st] sources before end]
+        dict set info values [dict create end [dict get $v ${slot}_end] \
+            delay [dict get $v ${slot}_delay] glitch [dict get $v ${slot}_glitch] peak [dict get $v ${slot}_peak]]
         lappend out $info
     }
     return $out
@@ -859,33 +996,20 @@ proc fugue::search::judge {ctx info} {
 }
 
 # Evaluate search trials
-# Trials are {{cell tkey edge side} i j} -> x.  The rise and fall trials
-# of a point share one transient.  An instance without a trial of its own
-# runs its partner's value and is not judged.
+# Trials are {{cell tkey edge side} i j} -> x.
 proc fugue::search::evaluate {ctxs trials} {
-    set pairs [dict create]
+    set list {}
+    set ids {}
     dict for {id x} $trials {
         lassign $id key i j
         lassign $key cell tkey edge side
-        dict set pairs [list $cell $tkey $side $i $j] $edge $x
+        lappend list [list $cell $tkey $edge $side $i $j $x]
+        lappend ids $id
     }
-    set list {}
-    dict for {p xs} $pairs {
-        set xr [expr {[dict exists $xs rise] ? [dict get $xs rise] : [dict get $xs fall]}]
-        set xf [expr {[dict exists $xs fall] ? [dict get $xs fall] : $xr}]
-        lappend list [concat $p [list $xr $xf]]
-    }
-    set res [measure $ctxs $list]
     set out [dict create]
-    foreach pr $list r $res {
-        lassign $pr cell tkey side i j
-        set xs [dict get $pairs [list $cell $tkey $side $i $j]]
-        foreach edge {rise fall} e {r f} {
-            if {[dict exists $xs $edge]} {
-                dict set out [list [list $cell $tkey $edge $side] $i $j] \
-                    [judge [dict get $ctxs $cell] [dict get $r $e]]
-            }
-        }
+    foreach id $ids info [measure $ctxs $list] {
+        set cell [lindex $id 0 0]
+        dict set out $id [judge [dict get $ctxs $cell] $info]
     }
     return $out
 }
@@ -914,7 +1038,8 @@ proc fugue::search::constraints {specs} {
                     foreach edge [dict get $t edges] {
                         set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
                         dict set tables [list $cell $tkey $edge $side] [dict create n1 $n1 n2 $n2 \
-                            start $start label $label]
+                            start $start label $label axes [list [dict get $t index_1] [dict get $t index_2]] \
+                            group [list $cell $tkey $edge]]
                     }
                 }
             }
@@ -970,7 +1095,7 @@ proc fugue::search::assemble {ctxs tables sol} {
             lassign $rk rc rt
             if {$rc ne $cell} { continue }
             set short [family $rt]
-            dict incr counts $short $n
+            dict set counts $short [expr {[dict get $counts $short] + $n / 2.0}]
         }
         dict set out $cell [dict create groups $groups runs $counts points $points trials $trials]
     }

@@ -5,12 +5,15 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 {sources}
-xr {ports_r} {cell}
-xf {ports_f} {cell}
+xa {ports_a} {cell}
+xb {ports_b} {cell}
 {loads}
 {ic}
-.save v({qr}) v({qf})
-.option noinit klu {options}
+.save v({qa}) v({qb})
+* rshunt: a stack node that every device leaves floating can stall Newton
+* at the start (seen in SDFLx1); 1e15 ohm lies far above any path that a
+* timed edge depends on
+.option noinit klu rshunt=1e15 {options}
 .control
 {points}
 .endc
@@ -23,39 +26,39 @@ let n = length(time)
 let t0 = time[0,n-2]
 let t1 = time[1,n-1]
 * last 50 % crossing of each output, from the sample pairs that straddle it
-let r_v = v({qr})
-let r_a = r_v gt {half}
-let r_ch = r_a[0,n-2] ne r_a[1,n-1]
-let r_v0 = r_v[0,n-2]
-let r_v1 = r_v[1,n-1]
-let r_tx = (t0 + ({half} - r_v0) * (t1 - t0) / (r_v1 - r_v0 + 1 - r_ch)) * r_ch
-let r_delay = vecmax(r_tx) - {tc_r}
-let f_v = v({qf})
-let f_a = f_v gt {half}
-let f_ch = f_a[0,n-2] ne f_a[1,n-1]
-let f_v0 = f_v[0,n-2]
-let f_v1 = f_v[1,n-1]
-let f_tx = (t0 + ({half} - f_v0) * (t1 - t0) / (f_v1 - f_v0 + 1 - f_ch)) * f_ch
-let f_delay = vecmax(f_tx) - {tc_f}
+let a_v = v({qa})
+let a_up = a_v gt {half}
+let a_ch = a_up[0,n-2] ne a_up[1,n-1]
+let a_v0 = a_v[0,n-2]
+let a_v1 = a_v[1,n-1]
+let a_tx = (t0 + ({half} - a_v0) * (t1 - t0) / (a_v1 - a_v0 + 1 - a_ch)) * a_ch
+let a_delay = vecmax(a_tx) - {tc_a}
+let b_v = v({qb})
+let b_up = b_v gt {half}
+let b_ch = b_up[0,n-2] ne b_up[1,n-1]
+let b_v0 = b_v[0,n-2]
+let b_v1 = b_v[1,n-1]
+let b_tx = (t0 + ({half} - b_v0) * (t1 - t0) / (b_v1 - b_v0 + 1 - b_ch)) * b_ch
+let b_delay = vecmax(b_tx) - {tc_b}
 * level at the window's end, largest excursion once settled
-meas tran r_end find v({qr}) at={tend}
-meas tran f_end find v({qf}) at={tend}
-let r_dev = abs(r_v - r_end)
-let r_in = (r_dev le {band}) and (time ge {tc_r})
-let r_tin = vecmin(time * r_in + (1 - r_in) * 1)
-let r_glitch = vecmax(r_dev * (time gt r_tin))
-let f_dev = abs(f_v - f_end)
-let f_in = (f_dev le {band}) and (time ge {tc_f})
-let f_tin = vecmin(time * f_in + (1 - f_in) * 1)
-let f_glitch = vecmax(f_dev * (time gt f_tin))
+meas tran a_end find v({qa}) at={tend}
+meas tran b_end find v({qb}) at={tend}
+let a_dev = abs(a_v - a_end)
+let a_in = (a_dev le {band}) and (time ge {tc_a})
+let a_tin = vecmin(time * a_in + (1 - a_in) * 1)
+let a_glitch = vecmax(a_dev * (time gt a_tin))
+let b_dev = abs(b_v - b_end)
+let b_in = (b_dev le {band}) and (time ge {tc_b})
+let b_tin = vecmin(time * b_in + (1 - b_in) * 1)
+let b_glitch = vecmax(b_dev * (time gt b_tin))
 * largest excursion from the starting level
-let r_peak = vecmax(abs(r_v - r_v[0]))
-let f_peak = vecmax(abs(f_v - f_v[0]))
-echo "@@ID@ r_end = $&r_end"
-echo "@@ID@ r_delay = $&r_delay"
-echo "@@ID@ r_glitch = $&r_glitch"
-echo "@@ID@ r_peak = $&r_peak"
-echo "@@ID@ f_end = $&f_end"
-echo "@@ID@ f_delay = $&f_delay"
-echo "@@ID@ f_glitch = $&f_glitch"
-echo "@@ID@ f_peak = $&f_peak"
+let a_peak = vecmax(abs(a_v - a_v[0]))
+let b_peak = vecmax(abs(b_v - b_v[0]))
+echo "@@ID@ a_end = $&a_end"
+echo "@@ID@ a_delay = $&a_delay"
+echo "@@ID@ a_glitch = $&a_glitch"
+echo "@@ID@ a_peak = $&a_peak"
+echo "@@ID@ b_end = $&b_end"
+echo "@@ID@ b_delay = $&b_delay"
+echo "@@ID@ b_glitch = $&b_glitch"
+echo "@@ID@ b_peak = $&b_peak"

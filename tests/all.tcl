@@ -16,9 +16,11 @@ set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMP
 set tmp [file join $base fugue-tests-[pid]]
 file delete -force $tmp
 file mkdir $tmp
-# separate folder for ::t::tmpdir
+# separate folder for ::t::tmpdir, and one result cache for the run
 set ::env(FUGUE_TEST_TMP) [file join $tmp work]
 file mkdir $::env(FUGUE_TEST_TMP)
+set ::env(FUGUE_TEST_CACHE) [file join $tmp cache]
+file mkdir $::env(FUGUE_TEST_CACHE)
 
 # defaults, then the command line's tcltest options
 tcltest::configure -testdir $here -tmpdir $tmp -singleproc 0 -notfile {} -verbose {pass skip body error}

@@ -1,12 +1,12 @@
 # Supply parasitics hand checks
 source [file join [file dirname [info script]] common.tcl]
 
-# AC parasitics and the step run of every state, fresh cache
+# AC parasitics and the step run of every state, suite cache
 fugue::jobs 2
 fugue::kit asap7 -corner TT -flavour R -temp 25
 set cell DFFHQNx1_ASAP7_75t_R
 fugue::cells [list $cell]
-::t::fresh_cache
+::t::shared_cache
 set opt [fugue::noise::char_opt $cell]
 set par [fugue::noise::parasitics $cell $opt]
 set step [fugue::noise::cd_check $cell $opt]

@@ -49,6 +49,17 @@ proc ::t::fresh_cache {} {
     return $::env(FUGUE_CACHEDIR)
 }
 
+# Point the result cache at the suite's shared folder, which all.tcl makes
+# empty once per run, so that files simulating the same points run them
+# once.  A file run on its own gets an empty folder of its own.
+proc ::t::shared_cache {} {
+    if {![info exists ::env(FUGUE_TEST_CACHE)] || ![file isdirectory $::env(FUGUE_TEST_CACHE)]} {
+        return [fresh_cache]
+    }
+    set ::env(FUGUE_CACHEDIR) $::env(FUGUE_TEST_CACHE)
+    return $::env(FUGUE_CACHEDIR)
+}
+
 # Give ngspice a private FUGUE_RUNDIR so that no flow or other test run
 # writes the same run folders meanwhile.  A link beside it keeps the
 # project's build/netlists at ../../netlists, the relative netlist path of

@@ -4,17 +4,18 @@ source [file join [file dirname [info script]] common.tcl]
 
 set PS 1e-12
 
-# fresh cache and private run folder, 2 workers
+# suite cache and private run folder, 2 workers
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
-::t::fresh_cache
+::t::shared_cache
 set CELLS {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R}
 fugue::cells $CELLS
 ::t::private_rundir
 
 # Build a cell's context once: the relaxed delay of each arc is its
-# slowest side state's at the arc's first slew (5 ps) and the kit's smallest
-# load, from the same event runs that make the delay tables.  A failure is
+# slowest side state's at the arc's first and fourth slews (5 and 40 ps) and
+# the kit's smallest load, from the same event runs that make the delay
+# tables.  A failure is
 # kept so that every test of the cell shows the same error.
 proc ctx {cell} {
     global ctxs ctx_errors
@@ -29,16 +30,21 @@ proc ctx {cell} {
         set arcs [fugue::nldm::arcs $cell]
         set need {}
         dict for {ak a} $arcs {
-            foreach en [dict get $a events] { lappend need [list $cell $en [lindex [dict get $a slews] 0] $load] }
+            foreach s [lmap k {0 3} { lindex [dict get $a slews] $k }] {
+                foreach en [dict get $a events] { lappend need [list $cell $en $s $load] }
+            }
         }
         set pts [fugue::noise::simulate $need [dict create $cell $opt] $ev]
         set rel [dict create]
         dict for {ak a} $arcs {
-            set s [lindex [dict get $a slews] 0]
-            set d 0.0
-            foreach en [dict get $a events] { set d [expr {max($d, [dict get $pts [list $cell $en $s $load] delay])}] }
-            dict set rel [list [dict get $a pin] [dict get $a out_edge]] [list $s $d]
-            puts "    $cell relaxed $ak at [psf $s] ps, [format %.3g [expr {$load * 1e15}]] fF: [psf $d] ps"
+            set pairs {}
+            foreach s [lmap k {0 3} { lindex [dict get $a slews] $k }] {
+                set d 0.0
+                foreach en [dict get $a events] { set d [expr {max($d, [dict get $pts [list $cell $en $s $load] delay])}] }
+                lappend pairs $s $d
+                puts "    $cell relaxed $ak at [psf $s] ps, [format %.3g [expr {$load * 1e15}]] fF: [psf $d] ps"
+            }
+            dict set rel [list [dict get $a pin] [dict get $a out_edge]] $pairs
         }
         set ctxs($cell) [fugue::search::context $cell $opt $rel $load]
     } err]} {
@@ -54,17 +60,16 @@ proc psf {x} { return [format %.3f [expr {$x * 1e12}]] }
 proc trial {cell pin type side x} {
     set c [ctx $cell]
     set x [expr {$x * 1e-12}]
-    set r [lindex [fugue::search::measure [dict create $cell $c] \
-        [list [list $cell [list $pin $type] $side 0 0 $x $x]]] 0]
-    set out {}
     set edges [dict get $c tables [list $pin $type] edges]
-    foreach e {r f} edge {rise fall} {
-        if {$edge ni $edges} { continue }
-        set v [dict get $r $e values]
-        set j [fugue::search::judge $c [dict get $r $e]]
+    set trials [lmap edge $edges { list $cell [list $pin $type] $edge $side 0 0 $x }]
+    set res [fugue::search::measure [dict create $cell $c] $trials]
+    set out {}
+    foreach edge $edges r $res {
+        set v [dict get $r values]
+        set j [fugue::search::judge $c $r]
         set d [expr {[dict get $v delay] > 0 ? "[psf [dict get $v delay]] ps" : "no crossing"}]
         puts [format "    %s %s %s %s {%s} x=%s ps (%s): end %.3f V, delay %s, glitch %.3f V, peak %.3f V: %s" \
-            $cell $pin $type $edge $side [psf $x] [dict get $r $e crit] [dict get $v end] $d \
+            $cell $pin $type $edge $side [psf $x] [dict get $r crit] [dict get $v end] $d \
             [dict get $v glitch] [dict get $v peak] $j]
         lappend out [lindex $j 0]
     }
@@ -218,5 +223,87 @@ test constraint-sim-search-one-point {flop setup search at (0,0): each value pas
     puts "    [dict get $r rounds] transients"
     set out
 } -result {1 1 1 1}
+
+# ---- windows ----
+
+# Window of the search before: 200 ps or four relaxed delays after the last
+# input edge
+proc old_window {ctx st sd sc} {
+    set late 0.0
+    if {[dict get $st rel] ne ""} {
+        set late [expr {4 * [fugue::search::relaxed_at $ctx [dict get $st rel] [dict get $st rslew]]}]
+    }
+    set tstop [expr {[dict get $st end] + max(200e-12, $late)}]
+    set ramp [expr {min([fugue::noise::ramp $sd], [fugue::noise::ramp $sc])}]
+    return [list $tstop [fugue::noise::maxstep $ramp]]
+}
+
+# Solve point (0,0) of table PIN TYPE at constrained slew SD and related
+# slew SC (ps), both edges, with the product's window or the old one
+proc solve_at {cell pin type side sd sc {window ""}} {
+    set c [ctx $cell]
+    set tk [list $pin $type]
+    dict set c tables $tk index_1 [list [expr {$sd * 1e-12}]]
+    dict set c tables $tk index_2 [list [expr {$sc * 1e-12}]]
+    set tables [dict create]
+    foreach edge [dict get $c tables $tk edges] {
+        dict set tables [list $cell $tk $edge $side] [dict create n1 1 n2 1 start [expr {20 * $::PS}] label "$cell $type $edge"]
+    }
+    if {$window ne ""} {
+        rename fugue::search::window saved_window
+        proc fugue::search::window {ctx st sd sc} { old_window $ctx $st $sd $sc }
+    }
+    set code [catch {fugue::search::run $tables [list fugue::search::evaluate [dict create $cell $c]]} r]
+    if {$window ne ""} {
+        rename fugue::search::window {}
+        rename saved_window fugue::search::window
+    }
+    if {$code} { return -code error $r }
+    return [lmap k [dict keys $tables] { lindex [dict get $r tables $k values] 0 0 }]
+}
+
+# Values of both windows and whether every edge agrees within 0.25 ps
+proc windows_agree {cell pin type side sd sc} {
+    set new [solve_at $cell $pin $type $side $sd $sc]
+    set old [solve_at $cell $pin $type $side $sd $sc old]
+    set ok 1
+    foreach a $new b $old {
+        puts "    $cell $pin $type {$side} at $sd/$sc ps: [psf $a] ps, old window [psf $b] ps"
+        if {abs($a - $b) > 0.25e-12 * (1 + 1e-9)} { set ok 0 }
+    }
+    return $ok
+}
+
+# A 320 ps data ramp ends well after a 5 ps CLK edge, so the old window ran
+# 200 ps past the data ramp and the new one runs 200 ps past the clock.
+test constraint-sim-window-flop {flop setup at 320 ps D and 5 ps CLK: the new window gives the old value within 0.25 ps} -body {
+    windows_agree $FF D setup_rising {} 320 5
+} -result 1
+
+test constraint-sim-window-latch {latch hold at 320 ps D and 5 ps CLK: the new window gives the old value within 0.25 ps} -body {
+    windows_agree $LAT D hold_rising {} 320 5
+} -result 1
+
+test constraint-sim-window-gate {clock-gate setup on ENA at 320 ps ENA and 5 ps CLK: the new window gives the old value within 0.25 ps} -body {
+    windows_agree $ICG ENA setup_rising {SE 0} 320 5
+} -result 1
+
+# A disabling setup just short of its boundary leaves the enable latch near
+# its balance, and GCLK rises only long after the CLK edge.
+test constraint-sim-late-resolution {ICGx2 ENA falling 36.6 ps before a 5 ps CLK edge (20 ps ENA slew): GCLK rises more than 50 ps after the edge, inside the window, and the run fails} -body {
+    set c [ctx $ICG]
+    set tk {ENA setup_rising}
+    dict set c tables $tk index_1 [list 20e-12]
+    dict set c tables $tk index_2 [list 5e-12]
+    set x 36.6e-12
+    set st [fugue::search::stimulus $ICG ENA setup_rising fall {SE 0} $x 20e-12 5e-12]
+    lassign [fugue::search::window $c $st 20e-12 5e-12] tstop
+    set r [lindex [fugue::search::measure [dict create $ICG $c] [list [list $ICG $tk fall {SE 0} 0 0 $x]]] 0]
+    # the delay of a keep run is taken from the start of the stimulus
+    set rise [expr {[dict get $r tref] + [dict get $r values delay]}]
+    set after [expr {$rise - [dict get $st clock_end]}]
+    puts "    GCLK crosses 50 % [psf $after] ps after the CLK edge's end; window ends [psf [expr {$tstop - [dict get $st clock_end]}]] ps after it"
+    list [expr {$after > 50e-12}] [expr {$rise < $tstop}] [lindex [fugue::search::judge $c $r] 0]
+} -result {1 1 fail}
 
 cleanupTests

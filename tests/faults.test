@@ -107,6 +107,34 @@ test faults-run-nonzero-exit {a non-zero exit of ngspice fails the point: label,
     list $code $ec [string match "*fault exit: ngspice exit status 3 (log *deck.log)*" $msg] $cached
 } -result {1 FUGUE 1 {}}
 
+# run one point with a retry block and a fresh cache: {code message values cachefiles}
+proc run_retry {label block retry keys} {
+    set cache [::t::fresh_cache]
+    set job [dict create head $::HEAD points [list [dict create block $block retry $retry keys $keys wave 0 label $label]]]
+    lassign [::t::outcome {fugue::ngspice::run [list $job]}] code msg ec
+    return [list $code $msg [::t::files_under $cache]]
+}
+
+test faults-retry-takes-second-run {a failing point with a good retry block: the retry's value, cached under the point's key} -body {
+    set bad "let z = ln(-1)\necho \"@@ID@ x = 1\""
+    lassign [run_retry "fault retry good" $bad {echo "@@ID@ x = 2"} {x}] code res cached
+    # the same point again is a cache hit with the retry's value
+    set hits0 $::fugue::cache::hits
+    set job [dict create head $HEAD points [list [dict create block $bad retry {echo "@@ID@ x = 2"} keys {x} wave 0 label "fault retry good"]]]
+    set again [fugue::ngspice::run [list $job]]
+    list $code $res [llength $cached] [expr {$::fugue::cache::hits - $hits0}] $again
+} -result {0 {{{values {x 2} wave {}}}} 1 1 {{{values {x 2} wave {}}}}}
+
+test faults-retry-fails-too {a retry block that fails as well: an error naming both failures; nothing cached} -body {
+    lassign [run_retry "fault retry bad" "quit 3" "quit 4" {x}] code msg cached
+    list $code [string match "*fault retry bad: ngspice exit status 4 * (and before the retry: ngspice exit status 3 *)*" $msg] $cached
+} -result {1 1 {}}
+
+test faults-retry-only-failed {a good point with a retry block is not run again: its own value} -body {
+    lassign [run_retry "fault retry unused" {echo "@@ID@ x = 1"} {echo "@@ID@ x = 2"} {x}] code res cached
+    list $code $res
+} -result {0 {{{values {x 1} wave {}}}}}
+
 # Four points run in one job over 2 workers, points 0 and 2 in one deck, and
 # only point 2 is bad.  ngspice writes its Error lines to stderr unbuffered
 # and its echo lines to a buffered stdout, yet the error must name point 2

@@ -226,7 +226,7 @@ test peak-report-rows-empty-fails {a bench file with no row fails} -body {
 # second simulation of the transistor peak: the same point, maxstep / 4
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
-::t::fresh_cache
+::t::shared_cache
 fugue::cells {DFFHQNx1_ASAP7_75t_R}
 ::t::private_rundir
 

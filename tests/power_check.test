@@ -287,7 +287,7 @@ test power-helper-outside {a slew or load outside the index fails} -body {
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 4
-::t::fresh_cache
+::t::shared_cache
 fugue::cells [list $FLOP $INV]
 ::t::private_rundir
 set VDD [fugue::kitinfo vdd]
@@ -720,7 +720,7 @@ test power-leakage-flop {DFFHQNx1: every state's currents close within 2 % and i
     set bad
 } -result {}
 
-test power-runs-real {the second simulations were simulated (fresh cache folder: no hit)} -body {
+test power-runs-real {the second simulations were simulated (none was a cache hit)} -body {
     dict get [second_runs] hits
 } -result 0
 

@@ -4,10 +4,10 @@ source [file join [file dirname [info script]] common.tcl]
 
 set CELL SDFLx1_ASAP7_75t_R
 
-# fresh cache and private run folder, 1 worker
+# suite cache and private run folder, 1 worker
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 1
-::t::fresh_cache
+::t::shared_cache
 fugue::cells [list $CELL]
 ::t::private_rundir
 

@@ -248,6 +248,49 @@ test search-assemble-worst-both-orders {the table holds the later value of the t
     list [assembled {S0 S1}] [assembled {S1 S0}]
 } -result {{{{5 3} {2 2}} 0} {{{5 3} {2 2}} 0}}
 
+# Two side states of one 3 x 3 table, one lying 2 ps above the other
+# everywhere: A is the worse with ORDER "A", B otherwise.  Returns the worst
+# of the two values at each point against the worse boundary, and the
+# trials of the side that is not the worse.
+proc side_pair {worse} {
+    set tables [dict create]
+    foreach side {A B} {
+        dict set tables $side [dict create n1 3 n2 3 start [expr {20 * $::PS}] label "side $side" group toy]
+    }
+    set ::log {}
+    set r [fugue::search::run $tables [list side_eval $worse]]
+    set bad 0
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set v [expr {max([lindex [dict get $r tables A values] $i $j], [lindex [dict get $r tables B values] $i $j])}]
+            set b [expr {[smooth $i $j] + 2e-12}]
+            if {$v < $b || $v - $b > 0.25e-12} { incr bad }
+        }
+    }
+    set other [expr {$worse eq "A" ? "B" : "A"}]
+    puts "    worse side $worse: [dict get $r tables A trials] trials on A, [dict get $r tables B trials] on B"
+    return [list $bad [dict get $r tables $other trials]]
+}
+
+proc side_eval {worse trials} {
+    set out [dict create]
+    dict for {id x} $trials {
+        lassign $id key i j
+        set b [expr {[smooth $i $j] + ($key eq $worse ? 2e-12 : 0.0)}]
+        dict set out $id [synthetic log $b $x]
+    }
+    return $out
+}
+
+test search-side-worst-both-orders {two side states 2 ps apart, either one the worse: the worst is found within 0.25 ps at every point, and the other side takes one trial a point once it is not searched first} -body {
+    lassign [side_pair A] bad_a other_a
+    lassign [side_pair B] bad_b other_b
+    # A is searched first at (0,0), where no point before it exists
+    set r [fugue::search::run [dict create A [dict create n1 1 n2 1 start [expr {20 * $PS}] label "side A"]] \
+        [list side_eval B]]
+    list $bad_a $other_a $bad_b [expr {$other_b - [dict get $r trials]}]
+} -result {0 9 0 8}
+
 # ---- stimulus by kind, no simulation ----
 
 test search-sides-by-kind {side states keep only those where the constrained pin can change what is stored} -body {

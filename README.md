@@ -22,7 +22,8 @@ against the kit's transistor netlist. Everything not built yet stands on
                   # reports/noise_tt_r_25.md
     make check    # every test, then the CI sample characterised afresh and
                   # `signoff run` of signoff/noise.toml and signoff/fugue.toml,
-                  # each whole (what CI runs)
+                  # each whole (what CI runs), and a table of each stage's
+                  # wall and CPU seconds
     make release  # the whole library afresh, signed off with --release, its
                   # reports rewritten; it fails while signoff/pending holds a row
     make test     # the tests alone
@@ -88,7 +89,7 @@ slowest side state at each point.
 | group | method |
 |---|---|
 | cell_rise, cell_fall, rise_transition, fall_transition | the kit's index grid of the arc, refined as below |
-| setup and hold, rising or falling, on every data, scan and enable pin | a secant search on the pin's arrival against CLK, bracketed to 0.25 ps, both edges of the pin in one transient, on the kit's tables |
+| setup and hold, rising or falling, on every data, scan and enable pin | a secant search on the pin's arrival against CLK, bracketed to 0.25 ps, on the kit's tables |
 | min_pulse_width on CLK | the same search on the width of the CLK pulses that the kit tables (a latch's open pulse only) |
 | capacitance, rise_capacitance, fall_capacitance | charge into the pin over the whole transient divided by VDD, worst event |
 | leakage_power, cell_leakage_power | VDD times the supply current of each state's DC operating point; the cell's figure is the mean |
@@ -120,7 +121,34 @@ taken from the delay runs.
 
 The unconditioned table holds the worst over the side states in which the
 pin can change what is stored (SE's edge only where D and SI differ, ENA's
-only with SE low). Each table point is seeded from its solved neighbours.
+only with SE low).
+
+Each table point is seeded from its solved neighbours: inside the table on
+the plane through the three points before it, and on the first row or column
+on the line through the two points before it, in slew units. The side states
+of a table are searched for their worst only. At each point the side state
+that gave the worst at the point before is searched first, and every other
+one takes a single trial at that value; a pass there ends its search,
+because its own boundary lies no higher, and a fail starts its own search
+upward.
+
+A constraint transient holds two instances of the cell, each with a trial of
+its own, so any two open trials of one cell that take the same time step
+share a run. The time step is a tenth of the faster ramp (0.2 to 2 ps). The
+window runs 200 ps, or four relaxed delays where a delay is timed, past the
+last clock edge, because a storage node left near its balance can take that
+long to fall either way. In ICGx2 with ENA falling 36.6 ps before a 5 ps CLK
+edge, GCLK crosses 50 % 66 ps after the edge's end (`tests/constraint_sim.test`,
+constraint-sim-late-resolution). After a data edge later than the clock,
+which meets a closed stage, the window runs two of the cell's delays (its
+slowest relaxed delay at the smallest slew), at least 50 ps.
+
+Inputs held still have no ramp corner inside the window, and the deck
+carries `rshunt=1e15`, because a stack node that every device leaves
+floating in SDFLx1 stalled Newton at the start of some runs. A constraint
+run that fails is run once more at half its time step, and a second failure
+stops the session, because SDFLx1's netlist now and then reaches a time
+point where Newton converges at no step at all and a finer step passes it.
 
 After a delay table is simulated, the centre of every grid cell is simulated
 in every side state. Where bilinear interpolation misses a centre by more
@@ -217,6 +245,13 @@ worker runs in its own folder under `build/run`, and a stage of more than 50
 points prints a progress line at every tenth of its points, with the cache
 hits, the ngspice runs and the CPU seconds so far.
 
+`make check` runs each of its stages through `flows/stage.tcl`, which adds
+the stage's wall and CPU seconds (its own and its children's) to
+`build/stages.tsv`. At its end `flows/stages.tcl` prints them with the
+characterisation's own stages indented under it and the total, and
+`.ci/run` prints the same table again after `make check`, also when it
+failed. Signoff's faults run inside its configuration's stage.
+
 One FUGUE process at a time owns a run folder. A second process on the same
 folder stops at once with a message that names the folder and the owner's
 process id, and writes nothing. A lock whose owner has ended is taken over.
@@ -233,7 +268,11 @@ same keys. Nothing but the printed values and the waveform rows is stored.
 | `FLOW_HOME` | `/opt/orfs/flow` | the kit NLDM Liberty and LEF of the asap7 platform |
 | `FUGUE_JOBS` | core count | workers |
 | `FUGUE_RUNDIR` | `build/run` | run folders (a bench sets its own) |
-| `FUGUE_CACHEDIR` | `build/cache` | result cache (a bench and the tests set their own) |
+| `FUGUE_CACHEDIR` | `build/cache` | result cache (the tests set their own) |
+
+A bench run by signoff keeps its run folders in signoff's folder but its
+results in the project's cache, so that the copy of the project in which
+signoff plants a fault finds the bench's transistor runs there.
 
 ## Tests
 
@@ -243,8 +282,11 @@ pass tcltest's options:
 
     bin/fugue tests/all.tcl -file interp.test -match interp-*
 
-The simulating tests run the kit's netlist in ngspice with 2 workers and a
-fresh cache. The Liberty tests need `sta` and `yosys` on the path and fail
+The simulating tests run the kit's netlist in ngspice with 2 workers. They
+share one result cache, which `tests/all.tcl` makes empty at the start of
+each run, so a point that two files need is simulated once. A file that
+counts cache hits, or must see its points simulated, takes an empty cache of
+its own. The Liberty tests need `sta` and `yosys` on the path and fail
 without them.
 
 ## Needs
