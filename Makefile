@@ -3,7 +3,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 FUGUE := bin/fugue
 STAGE := $(FUGUE) flows/stage.tcl build/stages.tsv
-STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/stages.tsv
+STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/stages.tsv \
+	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json
 
 .PHONY: deps lib noise test check bench release
 
@@ -60,4 +61,4 @@ bench: deps
 	cp build/lib/timing_summary.tcl build/bench_timing_ci.tcl
 	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench
 	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl build/bench_timing_ci.tcl \
-		$$(test -f reports/ci_two_cores.md && echo reports/ci_two_cores.md || echo -) reports/bench_timing.md make bench
+		$$(ls reports/ci_two_cores*.md 2>/dev/null | paste -sd, - | grep . || echo -) reports/bench_timing.md make bench

@@ -1,11 +1,14 @@
 # Six-cell session
-# With the argument ci it runs the CI sample instead: one cell of each
-# kind, because the whole library would take CI past its time on 2 cores.
+# With the argument ci it runs the CI sample instead: one cell of each kind
+# and no constraint tables of SDFLx1, because CI must end within its time on
+# 2 cores (reports/bench_timing.md).
 package require fugue
 
 set cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+set skip {}
 if {$argv eq "ci"} {
     set cells {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+    set skip {SDFLx1_ASAP7_75t_R}
 } elseif {$argv ne ""} {
     puts stderr "flows/six_cells.tcl: unknown argument '$argv' (none, or ci)"
     exit 2
@@ -13,7 +16,7 @@ if {$argv eq "ci"} {
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::cells $cells
-fugue::char_timing
+fugue::char_timing -skip_constraints $skip
 fugue::char_noise -grid kit
 # fugue::char_effort -ref INVx1_ASAP7_75t_R  ;# unbuilt:char_effort
 fugue::write_liberty build/lib/fugue_tt_r_25.lib

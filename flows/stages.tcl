@@ -1,14 +1,28 @@
 # Stage times of a make run
 # bin/fugue flows/stages.tcl ?--report OUT COMMAND? LOG ?NAME=SUBLOG ...?
 # prints the rows of LOG (from flows/stage.tcl) with their total, and under
-# stage NAME the rows of SUBLOG (from flows/six_cells.tcl).  With --report
-# it also writes them to OUT as a report of the run COMMAND.
+# stage NAME the rows of SUBLOG: a stage log of flows/six_cells.tcl, or a
+# signoff report.json, whose checks (faults among them) give their seconds.
+# With --report it also writes them to OUT as a report of the run COMMAND.
 package require fugue
 
 proc usage {msg} {
     puts stderr "flows/stages.tcl: $msg"
     puts stderr "usage: flows/stages.tcl ?--report OUT COMMAND? LOG ?NAME=SUBLOG ...?"
     exit 2
+}
+
+# Checks of a signoff report.json as rows {name wall - note}
+proc check_rows {path} {
+    package require json
+    set js [json::json2dict [fugue::util::read_file $path]]
+    if {![dict exists $js checks]} { fugue::fail "$path: no checks (not a signoff report)" }
+    set out {}
+    dict for {name c} [dict get $js checks] {
+        if {![dict exists $c seconds] || ![dict exists $c status]} { fugue::fail "$path: check $name has no seconds or status" }
+        lappend out [list "check $name" [fugue::util::number [dict get $c seconds] "$path: $name seconds"] "" [dict get $c status]]
+    }
+    return $out
 }
 
 proc rows_of {path} {
@@ -49,7 +63,16 @@ if {[catch {
         set wall [expr {$wall + $w}]
         set cpu [expr {$cpu + $c}]
         if {[dict exists $subs $name] && [file exists [dict get $subs $name]]} {
-            foreach s [rows_of [dict get $subs $name]] {
+            set sub [dict get $subs $name]
+            if {[string match *.json $sub]} {
+                foreach s [check_rows $sub] {
+                    lassign $s sn sw - status
+                    lappend lines [format "  %-42s %10.1f %10s  %s" $sn $sw "" $status]
+                    lappend md "| &nbsp;&nbsp;$sn | $sw | | $status |"
+                }
+                continue
+            }
+            foreach s [rows_of $sub] {
                 lassign $s sn sw sc runs
                 lappend lines [format "  %-42s %10.1f %10.1f  %s runs" $sn $sw $sc $runs]
                 lappend md "| &nbsp;&nbsp;$sn | $sw | $sc | $runs runs |"

@@ -123,7 +123,7 @@ proc fugue::nldm::centre_check {arc points cell} {
 # ---- fugue::char_timing ----------------------------------------------------
 
 proc fugue::char_timing {args} {
-    set o [dict create -jobs "" -constraints 1]
+    set o [dict create -jobs "" -constraints 1 -skip_constraints {}]
     foreach {k v} $args {
         if {![dict exists $o $k]} { fugue::fail "fugue::char_timing: unknown option '$k'" }
         dict set o $k $v
@@ -134,9 +134,12 @@ proc fugue::char_timing {args} {
         fugue::fail "fugue::char_timing: the kit's slew_derate_from_library is [dict get $h slew_derate_from_library]; only 1 is supported"
     }
     set cells [fugue::noise::cells]
+    foreach cell [dict get $o -skip_constraints] {
+        if {$cell ni $cells} { fugue::fail "fugue::char_timing: -skip_constraints names $cell, which is not a cell of the session" }
+    }
     set opts [dict create]
     foreach cell $cells { dict set opts $cell [fugue::noise::char_opt $cell] }
-    set ctx [fugue::nldm::characterise $cells $opts [dict get $o -constraints]]
+    set ctx [fugue::nldm::characterise $cells $opts [dict get $o -constraints] [dict get $o -skip_constraints]]
     dict set fugue::S timing $ctx
     set left [fugue::nldm::left_out_rows $ctx]
     puts "timing: left out of the written library: [expr {[llength $left] ? "" : "none"}]"
@@ -146,8 +149,8 @@ proc fugue::char_timing {args} {
 
 # Characterise delays, slews, energy, capacitance and leakage
 # CONSTRAINTS 0 leaves the constraint searches out, for tests of the other
-# tables.
-proc fugue::nldm::characterise {cells opts {constraints 1}} {
+# tables, and SKIP names cells whose constraint tables are left out.
+proc fugue::nldm::characterise {cells opts {constraints 1} {skip {}}} {
     set ctx [dict create]
     # Leakage comes from the operating point, because some floating nodes
     # charge through leakage for far longer than a transient runs.  The
@@ -248,7 +251,7 @@ proc fugue::nldm::characterise {cells opts {constraints 1}} {
     # Search the constraints, relaxed delays from the delay runs
     set specs [dict create]
     foreach cell $cells {
-        if {!$constraints || [fugue::catalogue::get $cell kind] eq "comb"} { continue }
+        if {!$constraints || $cell in $skip || [fugue::catalogue::get $cell kind] eq "comb"} { continue }
         dict set specs $cell [relaxed $cell [dict get $ctx $cell] [dict get $opts $cell]]
     }
     set cons [expr {[dict size $specs] ? [fugue::search::constraints $specs] : {}}]

@@ -255,8 +255,8 @@ proc fugue::report::bench {cold warm out command} {
 }
 
 # Write the speed report of the timing stages and the whole session
-# CI is the cold CI sample's summary, or "" where there is none.  CI_RUN is
-# a stage report of .ci/run on 2 cores (flows/stages.tcl --report), or "".
+# CI is the cold CI sample's summary, or "" where there is none.  CI_RUN
+# lists stage reports of .ci/run on 2 cores (flows/stages.tcl --report).
 proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
     variable ci_limit_minutes
     set c [fugue::util::read_file $cold]
@@ -315,13 +315,20 @@ proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
         lappend L ""
         lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs."
     }
-    if {$ci_run ne ""} {
-        lassign [ci_run_total $ci_run] run wall ccpu
-        set min [expr {$wall / 60.0}]
+    if {[llength $ci_run]} {
         lappend L ""
         lappend L "## CI on 2 cores"
         lappend L ""
-        lappend L "Measured: the stages of `make check` took [format %.0f $wall] s wall ([format %.1f $min] minutes) and [format %.0f $ccpu] CPU s in the run $run (stage by stage in [file tail $ci_run]). Budget for today's CI: $ci_limit_minutes minutes, [expr {$min <= $ci_limit_minutes ? "met" : "missed"}]."
+        lappend L "Budget for today's CI: $ci_limit_minutes minutes on 2 cores."
+        lappend L ""
+        lappend L "| stage report | run | wall s | minutes | CPU s | budget |"
+        lappend L "|---|---|---|---|---|---|"
+        foreach path $ci_run {
+            lassign [ci_run_total $path] run wall ccpu
+            set min [expr {$wall / 60.0}]
+            lappend L [format "| %s | %s | %.0f | %.1f | %.0f | %s |" [file tail $path] $run $wall $min $ccpu \
+                [expr {$min <= $ci_limit_minutes ? "met" : "missed"}]]
+        }
     }
     fugue::util::write_file $out "[join $L \n]\n"
 }

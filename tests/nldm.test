@@ -193,4 +193,13 @@ test nldm-noise-shares-transients {char_noise after char_timing runs no transien
     list [expr {$timing_runs > 0}] [runs_after $k "noise events round 1"]
 } -result {1 0}
 
+test nldm-skip-constraints-unknown-cell {-skip_constraints naming a cell outside the session fails before any run} -body {
+    fugue::kit asap7 -corner TT -flavour R -temp 25
+    fugue::cells {INVx1_ASAP7_75t_R}
+    set k [llength [fugue::stages]]
+    lassign [::t::outcome {fugue::char_timing -skip_constraints {NOPE_ASAP7_75t_R}}] code msg
+    list $code [string match "*-skip_constraints names NOPE_ASAP7_75t_R, which is not a cell of the session*" $msg] \
+        [expr {[llength [fugue::stages]] - $k}]
+} -result {1 1 0}
+
 cleanupTests

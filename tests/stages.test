@@ -104,6 +104,23 @@ test stages-report-without-total {a stage report with no total row fails when re
     fugue::report::ci_run_total [file join $d ci.md]
 } -returnCodes error -match glob -result {*no Run line or no total row*}
 
+test stages-signoff-checks {a signoff report's checks sit under their stage with their seconds: faults 117.8 s} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "signoff/noise.toml\t435.0\t729.8\t0\n"
+    fugue::util::write_file [file join $d report.json] {{"verdict": "pass", "checks": {"spec": {"status": "pass", "seconds": 316.7}, "faults": {"status": "pass", "seconds": 117.8}}}}
+    lassign [table [file join $d log.tsv] signoff/noise.toml=[file join $d report.json]] code out
+    set lines [split $out \n]
+    list $code [regexp {^  check spec +316\.7 +pass$} [lindex $lines 2]] [regexp {^  check faults +117\.8 +pass$} [lindex $lines 3]]
+} -result {0 1 1}
+
+test stages-signoff-report-garbled {a report.json without checks fails} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "signoff/noise.toml\t435.0\t729.8\t0\n"
+    fugue::util::write_file [file join $d report.json] {{"verdict": "pass"}}
+    lassign [table [file join $d log.tsv] signoff/noise.toml=[file join $d report.json]] code out
+    list $code [string match "*no checks (not a signoff report)*" $out]
+} -result {1 1}
+
 # Timing summary of a toy session: constraints 300 CPU s over 250 points
 # (two cells of 100 and 150), 90 runs and 180 trials on one cell
 proc toy_summary {path cpu} {
@@ -140,8 +157,8 @@ test bench-ci-run-figure {a 2-core stage report of 2640 s wall is 44.0 minutes, 
     foreach wall {2640.0 2646.0} {
         fugue::util::write_file [file join $d log.tsv] "tests\t$wall\t10.0\t0\n"
         exec $::FUGUE [file join $::t::root flows stages.tcl] --report [file join $d ci.md] "ci" [file join $d log.tsv]
-        fugue::report::bench_timing [file join $d cold.tcl] [file join $d warm.tcl] [file join $d r.md] "toy" "" [file join $d ci.md]
-        regexp {Measured: the stages of `make check` took [0-9]+ s wall \(([0-9.]+) minutes\).*? Budget for today's CI: 44 minutes, (met|missed)} [fugue::util::read_file [file join $d r.md]] -> m v
+        fugue::report::bench_timing [file join $d cold.tcl] [file join $d warm.tcl] [file join $d r.md] "toy" "" [list [file join $d ci.md]]
+        regexp {\| ci.md \| [^|]+ \| [0-9]+ \| ([0-9.]+) \| [0-9]+ \| (met|missed) \|} [fugue::util::read_file [file join $d r.md]] -> m v
         lappend out $m $v
     }
     set out

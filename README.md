@@ -31,10 +31,14 @@ against the kit's transistor netlist. Everything not built yet stands on
                   # (reports/bench_timing.md, reports/bench_noise.md)
 
 The CI sample is one cell of each kind: DFFHQNx1, DLLx1, ICGx2, SDFLx1,
-INVx1 and NAND2xp33 (`flows/six_cells.tcl ci`). The whole library would take
-CI past its time on 2 cores (`reports/bench_timing.md`), so DFFHQNx3 and
-DHLx1 are characterised and signed off by `make lib` and `make release`
-only. Grids are never made coarser than the kit's.
+INVx1 and NAND2xp33 (`flows/six_cells.tcl ci`), without SDFLx1's setup,
+hold and pulse-width tables. With them, `.ci/run` took 44.7 minutes on 2
+cores (`reports/ci_two_cores_a59a820.md`), over the 44 minutes that CI may
+take before the parts still to come join it, and they are about half of the
+sample's constraint searches. So those tables, and DFFHQNx3 and DHLx1
+whole, are characterised and signed off by `make lib` and `make release`
+only, while SDFLx1's delay, power and noise stay in CI. Grids are never made
+coarser than the kit's.
 
 Each target first checks what it uses and installs the missing Debian
 packages (`bin/deps`, as root where apt-get is there), and exits non-zero when
@@ -102,7 +106,9 @@ leaves the output still, and 0 for the states in which it switches the
 output, so each event is counted once.
 
 `fugue::char_timing -constraints 0` leaves the constraint searches out,
-which the tests of the other tables use to stay short.
+which the tests of the other tables use to stay short, and
+`-skip_constraints {CELL ...}` leaves out those cells' constraint tables
+only.
 
 Each constraint run is judged by the criterion of the cell's kind. The
 relaxed delays are the slowest side state's at the kit's smallest load,
