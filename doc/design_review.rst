@@ -248,6 +248,65 @@ gate pass, and medium where it costs time or blocks a later part.
      - The named CI subset: ``flows/six_cells.tcl ci``, whose CPU time
        ``reports/bench_timing.md`` gives. The CI compare: not built
        (``unbuilt:compare``).
+   * - C1
+     - CI on 2 cores does not fit the parts still to come: halving the CI
+       sample's 6,677 CPU s of constraint runs leaves 5,044 CPU s, the noise
+       bench's fault simulates its 1,414 transistor runs again because their
+       cache lies in the folder signoff empties, and the tests characterise
+       again from fresh caches; about 8,600 CPU s, 72 minutes, in all.
+     - medium
+     - Constraint searches at under half the CPU per point (two trials of
+       any two open points of a cell to a transient, side states searched
+       for their worst, seeds on lines through the points before), the
+       benches' transistor runs in the project's cache, one test cache per
+       run, every stage of ``make check`` timed, and the budget set from a
+       measured 2-core ``.ci/run``. With SDFLx1's constraint tables that run
+       took 44.7 minutes, so they left the CI sample for ``make lib`` and
+       ``make release``.
+     - ``taskset -c 0,1 .ci/run`` from a clean clone of 11b9e73 with an
+       empty HOME: green in 2,193 s (36.5 minutes; stage by stage in
+       ``reports/ci_two_cores.md``, and at a59a820, with SDFLx1's
+       constraint tables, in ``reports/ci_two_cores_a59a820.md``).
+       ``make bench`` at 11b9e73: 0.95 CPU s per constraint point against
+       3.07 s at aad3317 (``reports/bench_timing.md``); constraint entries
+       moved by a median of 0.038 ps and at most 0.316 ps
+       (``reports/constraint_shift.md``). ``tests/stages.test``,
+       ``tests/constraint_shift.test``, ``tests/search.test``
+       search-side-worst-both-orders, ``tests/constraint_sim.test``
+       constraint-sim-window-flop, -latch, -gate and
+       constraint-sim-late-resolution.
+   * - C2
+     - A baseline is saved, SDFLx1 then takes Gear integration, and a reltol
+       compare prints the method's shift as reltol drift.
+     - high
+     - The baseline stores each point's cache key; compare first rebuilds
+       the state without the change and refuses on any mismatch, naming
+       what differs.
+     - Not built (``unbuilt:baseline``, ``unbuilt:compare``).
+   * - C3
+     - SDFLx1 SI_fall_CLK1_D0_SE1_QN1's VSS lobes are +28.9 and -27.4 uA,
+       so a 6 % change of the stored peak prints a drift of 56 uA.
+     - medium
+     - The greatest and the least sample, with their times, are separate
+       keys of the baseline.
+     - Not built (``unbuilt:baseline``, ``unbuilt:compare``).
+   * - C4
+     - The CI cell list contradicted itself, and without a buffer ABC
+       refuses the library.
+     - medium
+     - One cell list in the plan's budget section; BUFx2 joins it and
+       NOR2xp33 does not.
+     - Not built (``unbuilt:yosys_map``).
+   * - C5
+     - ``compare tt_r -change {corner SS}`` at 0.7 V and 25 C gives
+       DFFHQNx1 figures that lie in no written library (the kit's SS tables
+       are at 0.63 V and 100 C).
+     - medium
+     - A corner change takes that corner's nominal voltage unless -vdd was
+       given and keeps the temperature unless changed; the report prints
+       the operating point; ``compare NAME -with OTHER`` compares two saved
+       baselines with no simulation.
+     - Not built (``unbuilt:compare``, ``unbuilt:corner/ss``).
 
 Notes
 -----

@@ -313,7 +313,17 @@ proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
         lappend L ""
         lappend L "## CI sample"
         lappend L ""
+        set left {}
+        dict for {cell cs} [dict get $k cells] {
+            set p 0
+            if {[dict exists $cs constraint_points]} { foreach v [dict values [dict get $cs constraint_points]] { incr p $v } }
+            set whole [expr {[dict exists $c cells $cell constraint_points] ? [tcl::mathop::+ {*}[dict values [dict get $c cells $cell constraint_points]]] : 0}]
+            if {!$p && $whole} { lappend left $cell }
+        }
         lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs."
+        if {[llength $left]} {
+            lappend L "Its constraint searches leave out the tables of [join $left {, }], which the whole library's run above searches, as `make lib` and `make release` do."
+        }
     }
     if {[llength $ci_run]} {
         lappend L ""
