@@ -253,10 +253,11 @@ hits, the ngspice runs and the CPU seconds so far.
 
 `make check` runs each of its stages through `flows/stage.tcl`, which adds
 the stage's wall and CPU seconds (its own and its children's) to
-`build/stages.tsv`. At its end `flows/stages.tcl` prints them with the
-characterisation's own stages indented under it and the total, and
-`.ci/run` prints the same table again after `make check`, also when it
-failed. Signoff's faults run inside its configuration's stage.
+`build/stages.tsv`. At its end `flows/stages.tcl` prints them and their
+total, with the characterisation's own stages under it and, under each
+signoff configuration, its checks with their seconds from signoff's
+`report.json` (the faults check among them). `.ci/run` prints the same
+table again after `make check`, also when it failed.
 
 One FUGUE process at a time owns a run folder. A second process on the same
 folder stops at once with a message that names the folder and the owner's
