@@ -1,9 +1,8 @@
 # Speed reports
-# flows/bench_report.tcl COLD WARM OUT COMMAND...
-# flows/bench_report.tcl --timing COLD WARM CI CI_RUN OUT COMMAND...
-# CI_RUN lists the committed stage reports of .ci/run on 2 cores, joined by
-# commas, or is "-".
 package require fugue
+
+# arguments: COLD WARM OUT COMMAND..., or --timing COLD WARM CI CI_RUN OUT
+# COMMAND... where CI_RUN is the 2-core stage reports joined by commas, or -
 if {[lindex $argv 0] eq "--timing"} {
     lassign [lrange $argv 1 end] cold warm ci ci_run out
     set ci_run [expr {$ci_run eq "-" ? {} : [split $ci_run ,]}]

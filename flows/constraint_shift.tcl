@@ -1,7 +1,4 @@
 # Constraint shift between two libraries
-# bin/fugue flows/constraint_shift.tcl OLD NEW OUT COMMAND... compares every
-# constraint entry of NEW with OLD, writes the report OUT and exits 1 when
-# the median shift passes 0.25 ps or the worst 1 ps.
 package require fugue
 
 if {[llength $argv] < 4} {
@@ -14,6 +11,8 @@ if {[catch {fugue::report::shift_report $old $new $out [join $command " "]} r]} 
     exit 1
 }
 puts "wrote $out"
+
+# exit 1 past the median or worst limit
 puts [format "median shift %.3f ps (limit %.2f), worst %.3f ps (limit %.2f): %s" [dict get $r median] \
     [dict get $r median_limit] [dict get $r worst] [dict get $r worst_limit] [expr {[dict get $r ok] ? "within" : "past the limits"}]]
 exit [expr {[dict get $r ok] ? 0 : 1}]

@@ -1,11 +1,10 @@
 # Six-cell session
-# With the argument ci it runs the CI sample instead: one cell of each kind
-# and no constraint tables of SDFLx1, because CI must end within its time on
-# 2 cores (reports/bench_timing.md).
 package require fugue
 
 set cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
 set skip {}
+# The CI sample is one cell of each kind without SDFLx1's constraint tables,
+# because CI must end within its time on 2 cores (reports/bench_timing.md).
 if {$argv eq "ci"} {
     set cells {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
     set skip {SDFLx1_ASAP7_75t_R}

@@ -1,6 +1,4 @@
 # Timed make stage
-# bin/fugue flows/stage.tcl LOG NAME COMMAND ... runs the command and adds
-# a row "NAME wall-s cpu-s exit" to LOG; the exit status is the command's.
 package require fugue
 
 if {[llength $argv] < 3} {
@@ -25,7 +23,7 @@ if {[catch {exec {*}$cmd >@stdout 2>@stderr} msg opts]} {
 set wall [expr {([clock milliseconds] - $wall0) / 1000.0}]
 set cpu [expr {[fugue::util::cpu_seconds] - $cpu0}]
 
-# one row per stage
+# one row per stage: name, wall s, CPU s, exit; the exit is the command's
 file mkdir [file dirname $log]
 set f [open $log a]
 puts $f [join [list $name [format %.1f $wall] [format %.1f $cpu] $status] \t]

@@ -1,9 +1,4 @@
 # Stage times of a make run
-# bin/fugue flows/stages.tcl ?--report OUT COMMAND? LOG ?NAME=SUBLOG ...?
-# prints the rows of LOG (from flows/stage.tcl) with their total, and under
-# stage NAME the rows of SUBLOG: a stage log of flows/six_cells.tcl, or a
-# signoff report.json, whose checks (faults among them) give their seconds.
-# With --report it also writes them to OUT as a report of the run COMMAND.
 package require fugue
 
 proc usage {msg} {
@@ -50,7 +45,8 @@ foreach a [lrange $argv 1 end] {
     dict set subs $n $p
 }
 
-# table, sub-stages indented under their stage
+# Table, with each stage's SUBLOG rows under it: a stage log of
+# flows/six_cells.tcl, or a signoff report.json whose checks give seconds.
 if {[catch {
     set lines [list [format "%-44s %10s %10s  %s" stage "wall s" "cpu s" exit]]
     set md [list "| stage | wall s | CPU s | exit or runs |" "|---|---|---|---|"]

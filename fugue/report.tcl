@@ -254,6 +254,13 @@ proc fugue::report::bench {cold warm out command} {
     fugue::util::write_file $out "[join $L \n]\n"
 }
 
+# Sum of a cell summary's constraint KIND (points, runs or trials) over
+# setup, hold and pulse, 0 where it has none
+proc fugue::report::constraint_sum {cs kind} {
+    if {![dict exists $cs constraint_$kind]} { return 0 }
+    return [tcl::mathop::+ 0 {*}[dict values [dict get $cs constraint_$kind]]]
+}
+
 # Write the speed report of the timing stages and the whole session
 # CI is the cold CI sample's summary, or "" where there is none.  CI_RUN
 # lists stage reports of .ci/run on 2 cores (flows/stages.tcl --report).
@@ -274,19 +281,12 @@ proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
     lappend L "| cell | delay grid points | centre points | refinement points | passive power points | constraint points | constraint runs | runs per constraint point | trials per constraint point |"
     lappend L "|---|---|---|---|---|---|---|---|---|"
     set cp 0
-    set cr 0.0
     dict for {cell cs} [dict get $c cells] {
         set n [dict get $cs counts]
-        set p 0
-        set r 0.0
-        set tr 0
-        if {[dict exists $cs constraint_points]} {
-            foreach v [dict values [dict get $cs constraint_points]] { incr p $v }
-            foreach v [dict values [dict get $cs constraint_runs]] { set r [expr {$r + $v}] }
-            foreach v [dict values [dict get $cs constraint_trials]] { incr tr $v }
-        }
+        set p [constraint_sum $cs points]
+        set r [expr {double([constraint_sum $cs runs])}]
+        set tr [constraint_sum $cs trials]
         incr cp $p
-        set cr [expr {$cr + $r}]
         set per [expr {$p ? [format %.2f [expr {$r / $p}]] : "none"}]
         set tper [expr {$p ? [format %.2f [expr {double($tr) / $p}]] : "none"}]
         lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] | $p | [format %g $r] | $per | $tper |"
@@ -315,10 +315,9 @@ proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
         lappend L ""
         set left {}
         dict for {cell cs} [dict get $k cells] {
-            set p 0
-            if {[dict exists $cs constraint_points]} { foreach v [dict values [dict get $cs constraint_points]] { incr p $v } }
-            set whole [expr {[dict exists $c cells $cell constraint_points] ? [tcl::mathop::+ {*}[dict values [dict get $c cells $cell constraint_points]]] : 0}]
-            if {!$p && $whole} { lappend left $cell }
+            if {![constraint_sum $cs points] && [dict exists $c cells $cell] && [constraint_sum [dict get $c cells $cell] points]} {
+                lappend left $cell
+            }
         }
         lappend L "The CI sample ([join [dict keys [dict get $k cells]] {, }]) took [format %.0f $n] CPU s cold, about [format %.1f [expr {$n / 120.0}]] minutes on 2 cores before the tests and signoff's runs."
         if {[llength $left]} {
@@ -551,7 +550,8 @@ proc fugue::report::constraint_tables {path} {
 
 # Shift of every constraint entry from OLD to NEW
 # Each table must be in both libraries on the same indexes.  Returns a
-# dict: shifts (NEW - OLD, ps, one per entry), median and worst of their
+# dict: shifts (NEW - OLD, ps, one per entry), by (the same shifts by cell
+# and table family: setup, hold, min_pulse_width), median and worst of their
 # sizes in ps, worst_at (the table key and entry), and ok (1 when the median
 # is at most MEDIAN_LIMIT and the worst at most WORST_LIMIT, in ps).
 proc fugue::report::constraint_shift {old new {median_limit 0.25} {worst_limit 1.0}} {
@@ -563,6 +563,7 @@ proc fugue::report::constraint_shift {old new {median_limit 0.25} {worst_limit 1
         }
     }
     set shifts {}
+    set by [dict create]
     set worst -1.0
     set at ""
     dict for {k ta} $a {
@@ -577,16 +578,14 @@ proc fugue::report::constraint_shift {old new {median_limit 0.25} {worst_limit 1
                 }
             }
         }
-        set ra [dict get $ta values]
-        set rb [dict get $tb values]
-        if {[llength $ra] != [llength $rb]} { fugue::fail "constraint table {$k}: [llength $ra] rows in $old, [llength $rb] in $new" }
+        # both tables match their equal indexes, so their rows pair up
         set i 0
-        foreach r1 $ra r2 $rb {
-            if {[llength $r1] != [llength $r2]} { fugue::fail "constraint table {$k}: row $i has [llength $r1] values in $old, [llength $r2] in $new" }
+        foreach r1 [dict get $ta values] r2 [dict get $tb values] {
             set j 0
             foreach u $r1 v $r2 {
                 set d [expr {$v - $u}]
                 lappend shifts $d
+                dict lappend by [list [lindex $k 0] [string map {_rising "" _falling ""} [lindex $k 3]]] $d
                 if {abs($d) > $worst} {
                     set worst [expr {abs($d)}]
                     set at [list $k $i $j $u $v]
@@ -598,25 +597,14 @@ proc fugue::report::constraint_shift {old new {median_limit 0.25} {worst_limit 1
     }
     set med [median [lmap d $shifts { expr {abs($d)} }]]
     set ok [expr {$med <= $median_limit && $worst <= $worst_limit}]
-    return [dict create shifts $shifts median $med worst $worst worst_at $at ok $ok \
+    return [dict create shifts $shifts by $by median $med worst $worst worst_at $at ok $ok \
         tables [dict size $a] median_limit $median_limit worst_limit $worst_limit]
 }
 
 # Write the constraint shift report of NEW against OLD, and return the shift
 proc fugue::report::shift_report {old new out command} {
     set r [constraint_shift $old $new]
-    set a [constraint_tables $old]
-    set b [constraint_tables $new]
-
-    # per cell and table type
-    set by [dict create]
-    dict for {k ta} $a {
-        lassign $k cell pin rel type when edge
-        set g [list $cell [string map {_rising "" _falling ""} $type]]
-        foreach r1 [dict get $ta values] r2 [dict get [dict get $b $k] values] {
-            foreach u $r1 v $r2 { dict lappend by $g [expr {$v - $u}] }
-        }
-    }
+    set by [dict get $r by]
     set L [list "# Constraint shift between two libraries" ""]
     lappend L "Generated by flows/constraint_shift.tcl (fugue/report.tcl); do not edit."
     lappend L "Run: [run_line $command]."

@@ -314,9 +314,11 @@ proc fugue::search::run {tables evaluate {opts {}}} {
     set open [dict create]
     set total 0
     set members [dict create]
+    set group_of [dict create]
     dict for {key t} $tables {
         incr total [expr {[dict get $t n1] * [dict get $t n2]}]
-        dict lappend members [expr {[dict exists $t group] ? [dict get $t group] : [list $key]}] $key
+        dict set group_of $key [expr {[dict exists $t group] ? [dict get $t group] : [list $key]}]
+        dict lappend members [dict get $group_of $key] $key
     }
     # per group point: lead table, and the worst so far {value key}
     set lead [dict create]
@@ -380,8 +382,7 @@ proc fugue::search::run {tables evaluate {opts {}}} {
                 dict set solved $id [dict create value [dict get $s value] slope [final_slope $s] \
                     trials [llength [dict get $s trials]] miss [expr {abs([dict get $s value] - [dict get $s seed])}]]
                 dict unset open $id
-                set g [expr {[dict exists $tables $key group] ? [dict get $tables $key group] : [list $key]}]
-                set u [list $g $i $j]
+                set u [list [dict get $group_of $key] $i $j]
                 if {![dict exists $worst $u] || [dict get $s value] > [lindex [dict get $worst $u] 0]} {
                     dict set worst $u [list [dict get $s value] $key]
                 }
@@ -801,11 +802,16 @@ proc fugue::search::side_name {side} {
 # RELAXED maps {pin output-edge} to {slew delay ...}: the slowest side
 # state's delay of each arc at the smallest load.
 proc fugue::search::context {cell opt relaxed load} {
+    variable tail_share
+    variable tail_floor
     thresholds
     lassign [pins $cell] clock q out
     lassign [head $cell $opt] h point
-    return [dict create cell $cell head $h point $point relaxed $relaxed load $load \
+    set ctx [dict create cell $cell head $h point $point relaxed $relaxed load $load \
         tables [kit_tables $cell] clock $clock out $out]
+    # window after a data edge later than the clock
+    dict set ctx data_tail [expr {max($tail_floor, $tail_share * [scale $ctx])}]
+    return $ctx
 }
 
 # Constrained and clock slews of point I J of table TKEY
@@ -839,14 +845,11 @@ proc fugue::search::relaxed_at {ctx rel s} {
 # the two ramps, and the sources' breakpoints land on every ramp corner.
 proc fugue::search::window {ctx st sd sc} {
     variable tail_clock
-    variable tail_share
-    variable tail_floor
     set hold $tail_clock
     if {[dict get $st rel] ne ""} {
         set hold [expr {max($hold, 4 * [relaxed_at $ctx [dict get $st rel] [dict get $st rslew]])}]
     }
-    set after [expr {max($tail_floor, $tail_share * [scale $ctx])}]
-    set tstop [expr {max([dict get $st clock_end] + $hold, [dict get $st end] + $after)}]
+    set tstop [expr {max([dict get $st clock_end] + $hold, [dict get $st end] + [dict get $ctx data_tail])}]
     set ramp [expr {min([fugue::noise::ramp $sd], [fugue::noise::ramp $sc])}]
     return [list $tstop [fugue::noise::maxstep $ramp]]
 }
@@ -928,8 +931,7 @@ proc fugue::search::measure {ctxs trials} {
             dict set place $ka [list $ji $pi a]
             if {$kb != $ka} { dict set place $kb [list $ji $pi b] }
             foreach kk [lsort -unique [list $ka $kb]] {
-                lassign [lindex $trials $kk] c tk
-                dict incr runs [list $c [lindex $tk 1]] [expr {$kb == $ka ? 2 : 1}]
+                dict incr runs [list $cell [lindex $trials $kk 1 1]] [expr {$kb == $ka ? 2 : 1}]
             }
         }
     }
