@@ -15,6 +15,8 @@ deps:
 lib noise: deps
 	$(FUGUE) flows/six_cells.tcl
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	$(FUGUE) flows/abc_read.tcl build/lib/fugue_tt_r_25.lib build/lib/fugue_tt_r_25.sample.lib
+	$(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib reports/yosys_map.md make lib
 	signoff run signoff/noise-full.toml
 	signoff run signoff/fugue-full.toml
 	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make lib
@@ -29,6 +31,8 @@ check: deps
 	$(STAGE) tests $(FUGUE) tests/all.tcl
 	$(STAGE) characterisation $(FUGUE) flows/six_cells.tcl ci
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	$(STAGE) abc_read $(FUGUE) flows/abc_read.tcl build/lib/fugue_tt_r_25.lib build/lib/fugue_tt_r_25.sample.lib
+	$(STAGE) yosys_map $(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib build/reports/yosys_map.md make check
 	$(STAGE) signoff/noise.toml signoff run signoff/noise.toml
 	$(STAGE) signoff/fugue.toml signoff run signoff/fugue.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
@@ -41,6 +45,8 @@ release: deps
 	rm -rf build/cache build/lib build/run
 	$(FUGUE) flows/six_cells.tcl
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	$(FUGUE) flows/abc_read.tcl build/lib/fugue_tt_r_25.lib build/lib/fugue_tt_r_25.sample.lib
+	$(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib reports/yosys_map.md make release
 	signoff run signoff/noise-full.toml --release
 	signoff run signoff/fugue-full.toml --release
 	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make release

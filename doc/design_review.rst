@@ -6,7 +6,9 @@ to 8, 11 and 12 changed, and a fourth time after sections 3, 5, 6, 9, 10 and
 12 changed. Each row below is one failing case that a review showed, with
 its severity, the fix (or the reason for none) and the test or run that
 covers it. Rows O1 to B5 come from the first round, S1 to S4 from the
-second, R1 to R5 from the third, C1 to C5 from the fourth. A part that is
+second, R1 to R5 from the third, C1 to C5 from the fourth, and D1 to D4
+from a review of the written library as its readers take it (ABC, Yosys and
+OpenSTA on the sample and the whole library). A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -55,8 +57,8 @@ gate pass, and medium where it costs time or blocks a later part.
      - high
      - NAND2xp33 joins INVx1 in the library, characterised and signed off.
      - INVx1 and NAND2xp33 are in ``build/lib/fugue_tt_r_25.lib`` and signed
-       off by ``signoff/fugue.toml`` in the CI run. The map itself is open
-       (``unbuilt:yosys_map``).
+       off by ``signoff/fugue.toml`` in the CI run, with BUFx2 (C4, D2); the
+       map runs in the CI run (``flows/yosys_map.tcl``).
    * - O4
      - D rising at 320 ps slew with CLK high: 48 % of Q_VSS flows before the
        50 % crossing, and a proof that integrates the same window cannot see
@@ -296,7 +298,8 @@ gate pass, and medium where it costs time or blocks a later part.
      - medium
      - One cell list in the plan's budget section; BUFx2 joins it and
        NOR2xp33 does not.
-     - Not built (``unbuilt:yosys_map``).
+     - ``synth/map.ys`` on the CI sample's library in the CI run
+       (``flows/yosys_map.tcl``, ``tests/yosys_map.test``, map-run-tiny).
    * - C5
      - ``compare tt_r -change {corner SS}`` at 0.7 V and 25 C gives
        DFFHQNx1 figures that lie in no written library (the kit's SS tables
@@ -307,6 +310,55 @@ gate pass, and medium where it costs time or blocks a later part.
        the operating point; ``compare NAME -with OTHER`` compares two saved
        baselines with no simulation.
      - Not built (``unbuilt:compare``, ``unbuilt:corner/ss``).
+   * - D1
+     - ``yosys-abc -c "read_lib -v lib/fugue_tt_r_25.sample.lib"`` ends in a
+       segmentation fault, so Yosys's ``abc -liberty`` fails on every
+       written library. ABC takes a table's sizes from its template, and
+       the templates carried no index. With indexes added, ABC stops on an
+       assertion, because INVx1's rise tables had 11 load points and its
+       fall tables 10.
+     - high
+     - One template per table shape with its index values, named by its
+       shape (``delay_template_7x7``), and the writer refuses a table that
+       disagrees with its template. The rise and fall edges of one timing
+       group share one index, so a centre miss of either edge grows both and
+       their new points are simulated.
+     - ``tests/liberty_readers.test``: readers-template-per-shape,
+       readers-template-disagrees, readers-abc-reads, readers-abc-crash,
+       readers-refine-shared-index; ``flows/abc_read.tcl`` on the written
+       library and the sample in the CI run.
+   * - D2
+     - ABC refuses INVx1 with NAND2xp33 ("only 2 cell classes"), and with
+       NOR2xp33 added and no buffer its mapper crashes.
+     - high
+     - BUFx2 is characterised and signed off like INVx1 and NAND2xp33, in
+       the CI sample and in every configuration (C4).
+     - The CI run: ``signoff/fugue.toml`` and ``signoff/noise.toml`` judge
+       BUFx2, and ``flows/abc_read.tcl`` finds three cell classes.
+   * - D3
+     - With 100 fF on an output OpenSTA flags the kit's library (max slew,
+       max capacitance) and nothing on FUGUE's, which had no
+       max_capacitance, max_transition or default_max_transition.
+     - medium
+     - max_capacitance on each output is the largest load of its tables,
+       max_transition on each input the largest slew of a table indexed by
+       it, and default_max_transition the largest of those. The timing
+       report lists them per pin.
+     - ``tests/liberty_readers.test``: readers-limits-written,
+       readers-sta-flags-just-past (OpenSTA flags 4.01 fF and 80.1 ps
+       against limits of 4 fF and 80 ps, and not 3.99 fF and 79.9 ps).
+   * - D4
+     - Without rise_capacitance_range and fall_capacitance_range OpenSTA's
+       min analysis has no lower capacitance. On the same mapped shift
+       register the worst hold path arrived 8.9 % later with FUGUE's
+       library than with the kit's (86.2 against 79.2 ps).
+     - medium
+     - Each input carries both ranges, the least and greatest charge over
+       swing of the pin's events at the smallest grid point.
+     - ``tests/liberty_readers.test``: readers-cap-one-event,
+       readers-cap-both-orders, readers-cap-missing-edge,
+       readers-cap-garbled, readers-limits-written. The hold path has not
+       been timed again (``unbuilt:timed_paths``).
 
 Notes
 -----

@@ -1,12 +1,12 @@
 # Six-cell session
 package require fugue
 
-set cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+set cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
 set skip {}
 # The CI sample is one cell of each kind without SDFLx1's constraint tables,
 # because CI must end within its time on 2 cores (reports/bench_timing.md).
 if {$argv eq "ci"} {
-    set cells {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+    set cells {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
     set skip {SDFLx1_ASAP7_75t_R}
 } elseif {$argv ne ""} {
     puts stderr "flows/six_cells.tcl: unknown argument '$argv' (none, or ci)"
@@ -19,7 +19,7 @@ fugue::char_timing -skip_constraints $skip
 fugue::char_noise -grid kit
 # fugue::char_effort -ref INVx1_ASAP7_75t_R  ;# unbuilt:char_effort
 fugue::write_liberty build/lib/fugue_tt_r_25.lib
-fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0
+fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0
 # fugue::collapse tests/cases/shreg8.sp -out shreg8_noise.sp   ;# unbuilt:collapse/shreg8
 # fugue::baseline save tt_r                  ;# unbuilt:baseline
 # fugue::compare tt_r -change {option reltol 1e-4}             ;# unbuilt:compare

@@ -198,6 +198,20 @@ fugue::catalogue::define INVx1_ASAP7_75t_R {
     nets {}
     arcs {{A Y combinational negative_unate}}
 }
+fugue::catalogue::define BUFx2_ASAP7_75t_R {
+    kind comb
+    inputs {A}
+    outputs {Y}
+    pins {
+        A {direction input}
+        Y {direction output function A}
+    }
+    state {}
+    nets {
+        4 {!A}
+    }
+    arcs {{A Y combinational positive_unate}}
+}
 fugue::catalogue::define NAND2xp33_ASAP7_75t_R {
     kind comb
     inputs {A B}

@@ -80,32 +80,92 @@ proc fugue::libwrite::write {path {only ""} {noise_groups 1}} {
         lappend L "/* Timing, capacitance, leakage and internal power only; the noise groups are left out. */"
     }
     lappend L {*}[header $name]
-    lappend L {*}[templates]
+
+    # Write the cells first, because they decide the templates and the
+    # library's largest slew
+    variable templates [dict create]
+    variable slew_max 0.0
+    set C {}
     foreach cell $cells {
         set t [expr {[dict exists $timing $cell] ? [dict get $timing $cell tables] : {}}]
         set n [expr {[dict exists $noise $cell] ? [dict get $noise $cell] : {}}]
-        lappend L {*}[cell_lines $cell $t $n]
+        lappend C {*}[cell_lines $cell $t $n]
     }
-    lappend L "\}"
+    if {$slew_max > 0} {
+        lappend L "  default_max_transition : [fmt [expr {$slew_max / [dict get [fugue::kitinfo header] time_si]}]];"
+    }
+    lappend L {*}[templates] {*}$C "\}"
     fugue::util::write_file $path "[join $L \n]\n"
     return $path
 }
 
 # Table templates
-# Every table carries its own index, because refinement gives each arc its
-# own grid.
+# ABC takes a table's sizes from its template, so each table shape has a
+# template of its own with index values, those of the first table written
+# in that shape.  Every table still carries its own index.
+namespace eval fugue::libwrite {
+    variable kinds {
+        delay {lu_table_template delay_template {input_net_transition total_output_net_capacitance}}
+        constraint {lu_table_template constraint_template {constrained_pin_transition related_pin_transition}}
+        mpw {lu_table_template mpw_constraint_template {constrained_pin_transition}}
+        power {power_lut_template power_template {input_transition_time total_output_net_capacitance}}
+        passive {power_lut_template passive_power_template {input_transition_time}}
+    }
+    variable templates [dict create]
+}
+
+# Name of the template of KIND for indexes I1 and I2 (library units)
+proc fugue::libwrite::template {kind i1 {i2 ""}} {
+    variable kinds
+    variable templates
+    if {![dict exists $kinds $kind]} { fugue::fail "Liberty writer: no template kind '$kind'" }
+    lassign [dict get $kinds $kind] group base vars
+    if {[llength $vars] != ([llength $i2] ? 2 : 1)} {
+        fugue::fail "Liberty writer: a $kind table has [expr {[llength $i2] ? 2 : 1}] indexes, its template [llength $vars]"
+    }
+    set name ${base}_[join [lmap x [list $i1 {*}[expr {[llength $i2] ? [list $i2] : {}}]] {llength $x}] x]
+    if {![dict exists $templates $name]} {
+        dict set templates $name [dict create group $group vars $vars index_1 $i1 index_2 $i2]
+    }
+    return $name
+}
+
+# Check a table's indexes and values against template NAME
+proc fugue::libwrite::check_table {name i1 i2 rows} {
+    variable templates
+    if {![dict exists $templates $name]} { fugue::fail "Liberty writer: no template $name" }
+    set t [dict get $templates $name]
+    if {[llength $i1] != [llength [dict get $t index_1]] || [llength $i2] != [llength [dict get $t index_2]]} {
+        fugue::fail "Liberty writer: a table with [llength $i1] x [llength $i2] index points under template $name\
+            ([llength [dict get $t index_1]] x [llength [dict get $t index_2]])"
+    }
+    if {![llength $i2]} {
+        if {[llength $rows] != [llength $i1]} {
+            fugue::fail "Liberty writer: a table under $name has [llength $rows] values for [llength $i1] index points"
+        }
+        return
+    }
+    if {[llength $rows] != [llength $i1]} {
+        fugue::fail "Liberty writer: a table under $name has [llength $rows] rows for [llength $i1] index_1 points"
+    }
+    foreach r $rows {
+        if {[llength $r] != [llength $i2]} {
+            fugue::fail "Liberty writer: a table under $name has a row of [llength $r] values for [llength $i2] index_2 points"
+        }
+    }
+}
+
+# Lines of the templates used so far
 proc fugue::libwrite::templates {} {
+    variable templates
     set L {}
-    foreach {kind name vars} {
-        lu_table_template fugue_delay {input_net_transition total_output_net_capacitance}
-        lu_table_template fugue_constraint {constrained_pin_transition related_pin_transition}
-        lu_table_template fugue_mpw {constrained_pin_transition}
-        power_lut_template fugue_power {input_transition_time total_output_net_capacitance}
-        power_lut_template fugue_passive {input_transition_time}
-    } {
-        lappend L "  $kind ($name) \{"
+    foreach name [lsort -dictionary [dict keys $templates]] {
+        set t [dict get $templates $name]
+        lappend L "  [dict get $t group] ($name) \{"
         set k 0
-        foreach v $vars { lappend L "    variable_[incr k] : $v;" }
+        foreach v [dict get $t vars] { lappend L "    variable_[incr k] : $v;" }
+        lappend L "    index_1 ([list_str [dict get $t index_1]]);"
+        if {[llength [dict get $t index_2]]} { lappend L "    index_2 ([list_str [dict get $t index_2]]);" }
         lappend L "  \}"
     }
     lappend L "  pg_current_template (fugue_ccsp_switching) \{"
@@ -120,11 +180,15 @@ proc fugue::libwrite::templates {} {
     return $L
 }
 
-# Lines of a 2-D table in library units
-proc fugue::libwrite::table2 {indent group tmpl i1 s1 i2 s2 rows sv} {
+# Lines of a 2-D table of KIND in library units
+proc fugue::libwrite::table2 {indent group kind i1 s1 i2 s2 rows sv} {
+    set x1 [lmap x $i1 {expr {$x / $s1}}]
+    set x2 [lmap x $i2 {expr {$x / $s2}}]
+    set tmpl [template $kind $x1 $x2]
+    check_table $tmpl $x1 $x2 $rows
     set L [list "$indent$group ($tmpl) \{"]
-    lappend L "$indent  index_1 ([list_str [lmap x $i1 {expr {$x / $s1}}]]);"
-    lappend L "$indent  index_2 ([list_str [lmap x $i2 {expr {$x / $s2}}]]);"
+    lappend L "$indent  index_1 ([list_str $x1]);"
+    lappend L "$indent  index_2 ([list_str $x2]);"
     set vs {}
     foreach r $rows { lappend vs [list_str [lmap x $r {expr {$x / $sv}}]] }
     lappend L "$indent  values ( \\"
@@ -134,10 +198,13 @@ proc fugue::libwrite::table2 {indent group tmpl i1 s1 i2 s2 rows sv} {
     return $L
 }
 
-# Lines of a 1-D table in library units
-proc fugue::libwrite::table1 {indent group tmpl i1 s1 vals sv} {
+# Lines of a 1-D table of KIND in library units
+proc fugue::libwrite::table1 {indent group kind i1 s1 vals sv} {
+    set x1 [lmap x $i1 {expr {$x / $s1}}]
+    set tmpl [template $kind $x1]
+    check_table $tmpl $x1 {} $vals
     set L [list "$indent$group ($tmpl) \{"]
-    lappend L "$indent  index_1 ([list_str [lmap x $i1 {expr {$x / $s1}}]]);"
+    lappend L "$indent  index_1 ([list_str $x1]);"
     lappend L "$indent  values ([list_str [lmap x $vals {expr {$x / $sv}}]]);"
     lappend L "$indent\}"
     return $L
@@ -185,6 +252,7 @@ proc fugue::libwrite::cell_lines {cell t n} {
 
     # Input pins
     set groups [constraint_groups $cell $t]
+    if {[dict size $t]} { set limits [limits $cell $t $groups] }
     foreach p [dict get $cat inputs] {
         lappend L "    pin ($p) \{"
         lappend L "      direction : input;"
@@ -197,9 +265,13 @@ proc fugue::libwrite::cell_lines {cell t n} {
         if {[dict size $t]} {
             set cr [dict get $t capacitance $p rise]
             set cf [dict get $t capacitance $p fall]
+            lappend L "      max_transition : [fmt [expr {[dict get $limits slew $p] / $ts}]];"
             lappend L "      capacitance : [fmt [expr {max($cr, $cf) / $cs}]];"
-            lappend L "      rise_capacitance : [fmt [expr {$cr / $cs}]];"
-            lappend L "      fall_capacitance : [fmt [expr {$cf / $cs}]];"
+            foreach edge {rise fall} {
+                set c [dict get $t capacitance $p]
+                lappend L "      ${edge}_capacitance : [fmt [expr {[dict get $c $edge] / $cs}]];"
+                lappend L "      ${edge}_capacitance_range ([join [lmap x [dict get $c ${edge}_range] {fmt [expr {$x / $cs}]}] {, }]);"
+            }
             lappend L {*}[constraint_lines $groups $p $ts]
             dict for {when g} [dict get $t pin_power $p] {
                 lappend L "      internal_power () \{"
@@ -213,7 +285,7 @@ proc fugue::libwrite::cell_lines {cell t n} {
                         lappend L "          values (\"0\");"
                         lappend L "        \}"
                     } else {
-                        lappend L {*}[table1 "        " ${edge}_power fugue_passive [lindex $v 0] $ts [lindex $v 1] $es]
+                        lappend L {*}[table1 "        " ${edge}_power passive [lindex $v 0] $ts [lindex $v 1] $es]
                     }
                 }
                 lappend L "      \}"
@@ -244,6 +316,7 @@ proc fugue::libwrite::cell_lines {cell t n} {
         lappend L "      related_power_pin : VDD;"
         lappend L "      related_ground_pin : VSS;"
         if {[dict size $t]} {
+            lappend L "      max_capacitance : [fmt [expr {[dict get $limits load $p] / $cs}]];"
             foreach a [dict get $cat arcs] {
                 lassign $a rel o type sense edges
                 if {$o ne $p} { continue }
@@ -259,7 +332,7 @@ proc fugue::libwrite::cell_lines {cell t n} {
                 lappend L "        timing_type : $type;"
                 dict for {edge a} $tabs {
                     foreach grp [list cell_$edge ${edge}_transition] key {delay transition} {
-                        lappend L {*}[table2 "        " $grp fugue_delay [dict get $a slews] $ts \
+                        lappend L {*}[table2 "        " $grp delay [dict get $a slews] $ts \
                             [dict get $a loads] $cs [dict get $a $key] $ts]
                     }
                 }
@@ -299,6 +372,43 @@ proc fugue::libwrite::cell_lines {cell t n} {
     return $L
 }
 
+# Design-rule limits of a cell from its tables: {slew {PIN s} load {PIN l}}
+# An input's limit is the largest slew of a table indexed by it, and an
+# output's the largest load of its tables.
+proc fugue::libwrite::limits {cell t groups} {
+    variable slew_max
+    set cat [fugue::catalogue::get $cell]
+    set slew [dict create]
+    set load [dict create]
+    foreach p [dict get $cat inputs] { dict set slew $p {} }
+    foreach p [dict get $cat outputs] { dict set load $p {} }
+    dict for {ak a} [dict get $t arcs] {
+        dict lappend slew [dict get $a pin] {*}[dict get $a slews]
+        dict lappend load [dict get $a out] {*}[dict get $a loads]
+    }
+    dict for {p g} [dict get $t pin_power] {
+        dict for {when e} $g {
+            foreach v [dict values $e] {
+                if {$v ne "0"} { dict lappend slew $p {*}[lindex $v 0] }
+            }
+        }
+    }
+    foreach g $groups {
+        dict lappend slew [dict get $g pin] {*}[dict get $g index_1]
+        if {[dict exists $g index_2]} { dict lappend slew [dict get $g related] {*}[dict get $g index_2] }
+    }
+    set out [dict create]
+    foreach {key d} [list slew $slew load $load] {
+        dict for {p xs} $d {
+            if {![llength $xs]} { fugue::fail "cell $cell: pin $p has no table to take its max_[expr {$key eq "slew" ? "transition" : "capacitance"}] from" }
+            set x [tcl::mathfunc::max {*}$xs]
+            dict set out $key $p $x
+            if {$key eq "slew" && $x > $slew_max} { set slew_max $x }
+        }
+    }
+    return $out
+}
+
 # Output energy of an arc's events, one group per side state when it has
 # several.  TABS maps each output edge of the arc to its table.
 proc fugue::libwrite::output_power {rel tabs ts cs es} {
@@ -313,7 +423,7 @@ proc fugue::libwrite::output_power {rel tabs ts cs es} {
         lappend L "        related_pg_pin : VDD;"
         dict for {edge a} $tabs {
             set en [lindex [dict get $a events] 0]
-            lappend L {*}[table2 "        " ${edge}_power fugue_power [dict get $a slews] $ts [dict get $a loads] $cs \
+            lappend L {*}[table2 "        " ${edge}_power power [dict get $a slews] $ts [dict get $a loads] $cs \
                 [dict get $a energy $en] $es]
         }
         lappend L "      \}"
@@ -326,7 +436,7 @@ proc fugue::libwrite::output_power {rel tabs ts cs es} {
             lappend L "        related_pin : \"$rel\";"
             lappend L "        when : \"[dict get $a whens $en]\";"
             lappend L "        related_pg_pin : VDD;"
-            lappend L {*}[table2 "        " $grp fugue_power [dict get $a slews] $ts [dict get $a loads] $cs \
+            lappend L {*}[table2 "        " $grp power [dict get $a slews] $ts [dict get $a loads] $cs \
                 [dict get $a energy $en] $es]
             lappend L "      \}"
         }
@@ -389,9 +499,9 @@ proc fugue::libwrite::constraint_lines {groups p ts} {
         foreach edge {rise fall} {
             if {![dict exists $g $edge]} { continue }
             if {$type eq "min_pulse_width"} {
-                lappend L {*}[table1 "        " ${edge}_constraint fugue_mpw [dict get $g index_1] $ts [dict get $g $edge] $ts]
+                lappend L {*}[table1 "        " ${edge}_constraint mpw [dict get $g index_1] $ts [dict get $g $edge] $ts]
             } else {
-                lappend L {*}[table2 "        " ${edge}_constraint fugue_constraint [dict get $g index_1] $ts \
+                lappend L {*}[table2 "        " ${edge}_constraint constraint [dict get $g index_1] $ts \
                     [dict get $g index_2] $ts [dict get $g $edge] $ts]
             }
         }
@@ -573,4 +683,55 @@ proc fugue::libwrite::read_noise {path cell} {
         dict set out events [list $pin $edge $when] $ev
     }
     return $out
+}
+
+# ABC's read of a written library
+
+# Read PATH with yosys-abc and check that it accounts for every cell
+# ABC maps with the combinational cells only, so it lists those in its
+# classes and names the sequential and function-less cells as skipped.
+# Returns {classes N mapped {CELL ...} skipped {CELL REASON ...}}.
+proc fugue::libwrite::abc_read {path} {
+    if {![file readable $path]} { fugue::fail "ABC read: $path is missing or unreadable" }
+    set cells {}
+    foreach g [fugue::libread::subgroups [fugue::libread::parse $path 1] cell] {
+        lappend cells [lindex [dict get $g args] 0]
+    }
+    if {[auto_execok yosys-abc] eq ""} { fugue::fail "ABC read: yosys-abc is not on PATH" }
+    set code [catch {exec yosys-abc -c "read_lib -w $path; print_lib" 2>@1} out opts]
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        fugue::fail "ABC read of $path failed ([lrange $ec 0 2]): [string range $out end-400 end]"
+    }
+    return [abc_parse $out $cells $path]
+}
+
+# Check yosys-abc's output OUT against the library's CELLS
+proc fugue::libwrite::abc_parse {out cells path} {
+    set mapped {}
+    set skipped [dict create]
+    set classes ""
+    foreach line [split $out \n] {
+        set line [string trimright $line]
+        if {$line eq "" || [string match "======== ABC command line*" $line]} { continue }
+        if {[regexp {^Scl_LibertyReadGenlib\(\) skipped sequential cell "([^"]+)"\.$} $line -> c]} {
+            dict set skipped $c sequential
+        } elseif {[regexp {^Scl_LibertyReadGenlib\(\) skipped cell "([^"]+)" without logic function\.$} $line -> c]} {
+            dict set skipped $c "no function"
+        } elseif {[regexp {^Library "[^"]+" has (\d+) cells in (\d+) classes\.} $line -> n classes]} {
+        } elseif {[regexp {^\s+\d+\s+:\s+(\S+)\s+\d+\s+A =} $line -> c]} {
+            lappend mapped $c
+        } elseif {[regexp {^(Parsing finished successfully|Library "[^"]+" from "|Memory = |Class +\d+ : )} $line]} {
+        } else {
+            fugue::fail "ABC read of $path: unexpected line '$line'"
+        }
+    }
+    if {$classes eq ""} { fugue::fail "ABC read of $path: no class listing (ABC took no library)" }
+    foreach c $cells {
+        if {$c ni $mapped && ![dict exists $skipped $c]} { fugue::fail "ABC read of $path: cell $c is neither listed nor skipped" }
+    }
+    foreach c [concat $mapped [dict keys $skipped]] {
+        if {$c ni $cells} { fugue::fail "ABC read of $path: ABC lists $c, which the library does not hold" }
+    }
+    return [dict create classes $classes mapped $mapped skipped $skipped]
 }

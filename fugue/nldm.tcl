@@ -54,7 +54,89 @@ proc fugue::nldm::arcs {cell} {
                 status open added 0]
         }
     }
+
+    # Give the edges of one timing group one index
+    dict for {gk keys} [timing_groups $out] {
+        set s {}
+        set l {}
+        foreach ak $keys {
+            lappend s {*}[dict get $out $ak slews]
+            lappend l {*}[dict get $out $ak loads]
+        }
+        set s [lsort -real -unique $s]
+        set l [lsort -real -unique $l]
+        foreach ak $keys {
+            dict set out $ak slews $s
+            dict set out $ak loads $l
+        }
+    }
     return $out
+}
+
+# Arc keys by timing group {pin out type}, whose rise and fall tables share
+# one index
+proc fugue::nldm::timing_groups {arcs} {
+    set out [dict create]
+    dict for {ak a} $arcs {
+        dict lappend out [list [dict get $a pin] [dict get $a out] [dict get $a type]] $ak
+    }
+    return $out
+}
+
+# One refinement step of a timing group's arcs on their shared index
+# The open arcs are checked at the centres; the misses of every edge grow
+# the one index, and a grown index reopens every edge of the group so that
+# its new points are simulated.  An edge that still misses when the index
+# can grow no more is left out.
+proc fugue::nldm::refine_group {group points cell} {
+    set open 0
+    set ms {}
+    set ml {}
+    set missing {}
+    dict for {ak a} $group {
+        if {[dict get $a status] ne "open"} { continue }
+        incr open
+        lassign [centre_check $a $points $cell] worst where m1 m2
+        dict set group $ak centre_worst $worst
+        dict set group $ak centre_worst_at $where
+        if {[llength $m1]} { lappend missing $ak }
+        lappend ms {*}$m1
+        lappend ml {*}$m2
+    }
+    if {!$open} { return $group }
+
+    set a [lindex [dict values $group] 0]
+    set s [dict get $a slews]
+    set l [dict get $a loads]
+    dict for {ak a} $group {
+        if {[dict get $a slews] ne $s || [dict get $a loads] ne $l} {
+            fugue::fail "cell $cell: arcs [join [dict keys $group] {, }] of one timing group have different indexes"
+        }
+    }
+    if {![llength $missing]} {
+        dict for {ak a} $group {
+            if {[dict get $a status] eq "open"} { dict set group $ak status ok }
+        }
+        return $group
+    }
+    set ns [fugue::noise::grow $s $ms]
+    set nl [fugue::noise::grow $l $ml]
+    if {$ns eq $s && $nl eq $l} {
+        dict for {ak a} $group {
+            if {[dict get $a status] ne "open"} { continue }
+            dict set group $ak status [expr {$ak in $missing ? "left_out" : "ok"}]
+        }
+        return $group
+    }
+    set added [expr {[llength $ns] - [llength $s] + [llength $nl] - [llength $l]}]
+    dict for {ak a} $group {
+        if {[dict get $a status] eq "left_out"} { continue }
+        dict set group $ak status open
+        dict set group $ak slews $ns
+        dict set group $ak loads $nl
+        dict set group $ak added [expr {[dict get $a added] + $added}]
+    }
+    return $group
 }
 
 # Slowest side state at each grid point
@@ -208,27 +290,12 @@ proc fugue::nldm::characterise {cells opts {constraints 1} {skip {}}} {
         }
         set points [dict get $fugue::S points]
         foreach cell $cells {
-            dict for {ak a} [dict get $ctx $cell arcs] {
-                if {[dict get $a status] ne "open"} { continue }
-                lassign [centre_check $a $points $cell] worst where ms ml
-                dict set a centre_worst $worst
-                dict set a centre_worst_at $where
-                if {![llength $ms]} {
-                    dict set a status ok
-                } else {
-                    set s [dict get $a slews]
-                    set l [dict get $a loads]
-                    set ns [fugue::noise::grow $s $ms]
-                    set nl [fugue::noise::grow $l $ml]
-                    if {$ns eq $s && $nl eq $l} {
-                        dict set a status left_out
-                    } else {
-                        dict incr a added [expr {[llength $ns] - [llength $s] + [llength $nl] - [llength $l]}]
-                        dict set a slews $ns
-                        dict set a loads $nl
-                    }
+            dict for {gk keys} [timing_groups [dict get $ctx $cell arcs]] {
+                set group [dict create]
+                foreach ak $keys { dict set group $ak [dict get $ctx $cell arcs $ak] }
+                dict for {ak a} [refine_group $group $points $cell] {
+                    dict set ctx $cell arcs $ak $a
                 }
-                dict set ctx $cell arcs $ak $a
             }
         }
     }
@@ -348,10 +415,9 @@ proc fugue::nldm::tables {cell c session} {
         dict set out pin_power $pin $groups
     }
 
-    # Capacitance: charge over swing, worst state, at the smallest grid point
+    # Capacitance: charge over swing of each event at the smallest grid point
     foreach pin [dict get $cat inputs] {
-        set cr 0.0
-        set cf 0.0
+        set qs {}
         dict for {en ev} [dict get $c events] {
             if {[dict get $ev pin] ne $pin} { continue }
             if {[dict get $ev switching]} {
@@ -362,14 +428,9 @@ proc fugue::nldm::tables {cell c session} {
                 lassign [dict get $ev passive] slews l
                 set s [lindex $slews 0]
             }
-            set q [expr {abs([dict get $points [list $cell $en $s $l] qin])}]
-            if {[dict get $ev edge] eq "rise"} {
-                set cr [expr {max($cr, $q / $vdd)}]
-            } else {
-                set cf [expr {max($cf, $q / $vdd)}]
-            }
+            lappend qs [dict get $ev edge] [expr {abs([dict get $points [list $cell $en $s $l] qin]) / $vdd}]
         }
-        dict set out capacitance $pin [dict create rise $cr fall $cf]
+        dict set out capacitance $pin [capacitance_range "cell $cell pin $pin" $qs]
     }
 
     # Leakage power per state
@@ -378,6 +439,25 @@ proc fugue::nldm::tables {cell c session} {
         dict set leak [fugue::catalogue::when_of $cell [dict get $st state]] [expr {[dict get $st idc] * $vdd}]
     }
     dict set out leakage $leak
+    return $out
+}
+
+# Capacitance of a pin from its events' {edge capacitance ...}
+# Returns {rise fall rise_range fall_range}: the worst state's value and the
+# least and greatest over the events, per edge.
+proc fugue::nldm::capacitance_range {what caps} {
+    set out [dict create]
+    foreach edge {rise fall} {
+        set vals {}
+        foreach {e c} $caps {
+            if {$e ni {rise fall}} { fugue::fail "$what: capacitance of an event with edge '$e'" }
+            if {$e eq $edge} { lappend vals [fugue::util::number $c "$what: $edge capacitance"] }
+        }
+        if {![llength $vals]} { fugue::fail "$what: no $edge event to take a capacitance from" }
+        set vals [lsort -real $vals]
+        dict set out $edge [lindex $vals end]
+        dict set out ${edge}_range [list [lindex $vals 0] [lindex $vals end]]
+    }
     return $out
 }
 

@@ -158,7 +158,7 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
     lappend L "- R_VDD, R_VSS, C_D (model: VDD - R_VDD - p, C_D from p to n, n - R_VSS - VSS; I_VDD from p to the reference, I_VSS from the reference into n): from AC runs at 1 GHz of each quiescent state, inputs held by ideal sources, the output loaded by the grid's smallest load, the operating point that state (its nets from a held .ic transient copied into .nodeset, then checked). With the VDD pin driven and everything else at AC ground, Z = 1/Y gives R_VDD = Re Z and C_D = -1/(2 pi f Im Z); with the VSS pin driven, R_VSS = Re Z the same way."
     lappend L "- Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin in 1 ps, inputs held; the charge drawn from VDD over 300 ps, less the leakage before the step, over 10 mV is C_D (column 'C_D fF (10 mV step)'); the mean time of that current after the ramp's middle, over that C_D, is R_VDD (the Elmore resistance, second figure of 'R_VDD ohm'). R_VSS has no second simulation; it comes from the same AC runs as R_VDD."
     lappend L "- Second simulation of the written leakage: a second operating point started from the catalogue's levels alone (tests/cd_step.test, leakage-op-second-start)."
-    lappend L "- Not in this report: the hand calculation of R and C on INVx1 named in the plan (section 6); INVx1 is not built yet (signoff/pending, unbuilt:cell/INVx1_ASAP7_75t_R)."
+    lappend L "- Not in this report: the hand calculation of R and C on INVx1 named in the plan (section 6); it stands on signoff/pending as unbuilt:noise_report/INVx1_hand_calculation."
     lappend L ""
     lappend L "## Stages of the characterisation run"
     lappend L ""
@@ -387,7 +387,7 @@ proc fugue::report::median {xs} {
 }
 
 # Write the timing report from the summary and signoff's report
-proc fugue::report::timing {summary report_json reference_csv out command {config fugue}} {
+proc fugue::report::timing {summary report_json reference_csv out command {config fugue} {lib build/lib/fugue_tt_r_25.lib}} {
     package require json
     set sum [fugue::util::read_file $summary]
     set js [json::json2dict [fugue::util::read_file $report_json]]
@@ -472,6 +472,8 @@ proc fugue::report::timing {summary report_json reference_csv out command {confi
         lappend L "Kit median of the constraint tables: not in signoff's report."
     }
     lappend L ""
+    lappend L {*}[limit_lines $lib]
+    lappend L ""
     lappend L "## Grid refinement"
     lappend L ""
     lappend L "After each table is simulated, the centre of every grid cell is simulated in every side state. Where bilinear interpolation misses a centre by more than half of (5 % or 2 ps), the interval's midpoints join the index, up to 13 points per axis."
@@ -491,6 +493,37 @@ proc fugue::report::timing {summary report_json reference_csv out command {confi
         lappend L "| $cell | [dict get $n grid] | [dict get $n centre] | [dict get $n refine] | [dict get $n passive] |"
     }
     fugue::util::write_file $out "[join $L \n]\n"
+}
+
+# Design-rule limits and capacitance ranges as written in LIB
+proc fugue::report::limit_lines {lib} {
+    set g [fugue::libread::parse $lib 1]
+    set tu [fugue::libread::attr $g time_unit]
+    set cu [join [fugue::libread::attr $g capacitive_load_unit] ""]
+    set L {}
+    lappend L "## Design-rule limits and capacitance ranges"
+    lappend L ""
+    lappend L "As written in $lib: max_capacitance on each output is the largest load of its tables, max_transition on each input the largest slew of a table indexed by it, and default_max_transition ([fugue::libread::attr $g default_max_transition] in $tu) the largest of those. The capacitance ranges are the least and greatest charge over swing of the pin's events at the smallest grid point."
+    lappend L ""
+    lappend L "| cell | pin | max_transition | max_capacitance | rise_capacitance_range | fall_capacitance_range |"
+    lappend L "|---|---|---|---|---|---|"
+    foreach c [fugue::libread::subgroups $g cell] {
+        foreach p [fugue::libread::subgroups $c pin] {
+            set dir [fugue::libread::attr $p direction]
+            if {$dir eq "internal"} { continue }
+            set row [list [lindex [dict get $c args] 0] [lindex [dict get $p args] 0]]
+            foreach {key needed} [list max_transition [expr {$dir eq "input"}] max_capacitance [expr {$dir eq "output"}] \
+                                      rise_capacitance_range [expr {$dir eq "input"}] fall_capacitance_range [expr {$dir eq "input"}]] {
+                set v [fugue::libread::attr $p $key ""]
+                if {$needed && $v eq ""} { fugue::fail "$lib: [join $row /] has no $key" }
+                lappend row [expr {$v eq "" ? "" : [join $v ", "]}]
+            }
+            lappend L "| [join $row { | }] |"
+        }
+    }
+    lappend L ""
+    lappend L "Units: time $tu, capacitance $cu."
+    return $L
 }
 
 # ---- constraint tables of two libraries ----------------------------------------

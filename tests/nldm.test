@@ -81,13 +81,13 @@ test nldm-centre-just-inside {a centre error just under half of 2 ps passes, jus
 proc made_up_tables {} {
     set s {5e-12 20e-12}
     set l {1e-15 4e-15}
-    set arc [dict create slews $s loads $l events E delay {{1e-11 2e-11} {1.5e-11 2.5e-11}} \
+    set arc [dict create pin A out Y slews $s loads $l events E delay {{1e-11 2e-11} {1.5e-11 2.5e-11}} \
         transition {{2e-11 4e-11} {3e-11 5e-11}} energy [dict create E {{2e-16 2.1e-16} {2.2e-16 2.3e-16}}] \
         whens [dict create E "A"] status ok]
     return [dict create \
         arcs [dict create "A Y rise" $arc "A Y fall" $arc] \
         pin_power [dict create A [dict create Y {rise 0} !Y {fall 0}]] \
-        capacitance [dict create A {rise 6e-16 fall 5.9e-16}] \
+        capacitance [dict create A [fugue::nldm::capacitance_range A {rise 6e-16 fall 5.9e-16}]] \
         leakage [dict create {!A * Y} 3.5e-11 {A * !Y} 3.7e-11]]
 }
 

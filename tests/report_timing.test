@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Made-up inputs of the report: a summary, signoff's report and its
 # reference entries.  Each test's title gives its expected figures and how they follow from these inputs.
+set max_transition "max_transition : 80;"
 proc inputs {dir {csv_rows ""} {json ""}} {
     set sum [dict create stages {} cells [dict create C [dict create \
         counts {grid 4 centre 1 refine 0 passive 0} \
@@ -14,6 +15,24 @@ proc inputs {dir {csv_rows ""} {json ""}} {
         set csv_rows "C,A-Y,combinational,cell_rise,0 0,11,10\nC,A-Y,combinational,cell_rise,0 1,13,10\nC,A-Y,combinational,cell_rise,1 0,8,10\n"
     }
     fugue::util::write_file [file join $dir ref.csv] "cell,arc,timing_type,table,index,own_ps,kit_ps\n$csv_rows"
+    fugue::util::write_file [file join $dir lib.lib] [string map [list @MT@ $::max_transition] {library (t) {
+  time_unit : "1ps";
+  capacitive_load_unit (1,ff);
+  default_max_transition : 80;
+  cell (C) {
+    pin (A) {
+      direction : input;
+      @MT@
+      rise_capacitance_range (0.5, 0.6);
+      fall_capacitance_range (0.55, 0.59);
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 4;
+    }
+  }
+}
+}]
     if {$json eq ""} {
         set json {{"verdict": "PASS", "figures": {"kit_median_error_tt_r_25_plain_pct": 20.0},
             "checks": {"reference": {"items": []}, "arcs": {"items": [
@@ -25,7 +44,8 @@ proc inputs {dir {csv_rows ""} {json ""}} {
 
 proc report {dir} {
     set out [file join $dir out.md]
-    fugue::report::timing [file join $dir sum.tcl] [file join $dir report.json] [file join $dir ref.csv] $out test
+    fugue::report::timing [file join $dir sum.tcl] [file join $dir report.json] [file join $dir ref.csv] $out test \
+        fugue [file join $dir lib.lib]
     return [fugue::util::read_file $out]
 }
 
@@ -68,6 +88,23 @@ test report-timing-missing-report {a missing report.json fails} -body {
     file delete [file join $d report.json]
     lassign [::t::outcome {report $d}] code msg ec
     list $code [string match "*no file*" $msg]
+} -result {1 1}
+
+test report-timing-limits {the design-rule limits and capacitance ranges are listed per pin as written} -body {
+    set d [::t::tmpdir report]
+    inputs $d
+    set t [report $d]
+    list [regexp {\| C \| A \| 80 \|  \| 0.5, 0.6 \| 0.55, 0.59 \|} $t] [regexp {\| C \| Y \|  \| 4 \|  \|  \|} $t] \
+        [regexp {default_max_transition \(80 in 1ps\)} $t]
+} -result {1 1 1}
+
+test report-timing-limits-missing {an input without max_transition fails the report} -body {
+    set d [::t::tmpdir report]
+    set ::max_transition ""
+    inputs $d
+    set ::max_transition "max_transition : 80;"
+    lassign [::t::outcome {report $d}] code msg
+    list $code [string match "*C/A has no max_transition*" $msg]
 } -result {1 1}
 
 cleanupTests

@@ -5,7 +5,7 @@ batch mode with decks filled from SPICE templates, on the ASAP7 kit of this
 machine, and writes models that OpenSTA, Yosys and ngspice read. Built so far
 is one Liberty at TT, RVT and 25 C for the flops DFFHQNx1 and DFFHQNx3, the
 latches DLLx1 and DHLx1, the clock gate ICGx2, the scan flop SDFLx1, and
-INVx1 and NAND2xp33. It holds the NLDM timing (delay, slew, setup, hold and minimum
+INVx1, BUFx2 and NAND2xp33. It holds the NLDM timing (delay, slew, setup, hold and minimum
 pulse width tables, pin capacitance, leakage and internal power) and the
 supply-noise macromodel of each switching event, after the thesis "Substrate
 Noise Analysis and Techniques for Mitigation in Mixed-Signal RF Systems"
@@ -18,20 +18,22 @@ against the kit's transistor netlist. Everything not built yet stands on
     make lib      # the whole library at TT/R/25: characterised, written to
                   # build/lib/fugue_tt_r_25.lib, signed off by
                   # signoff/noise-full.toml and signoff/fugue-full.toml, and
-                  # reported in reports/timing_tt_r_25.md and
-                  # reports/noise_tt_r_25.md
-    make check    # every test, then the CI sample characterised afresh and
-                  # `signoff run` of signoff/noise.toml and signoff/fugue.toml,
-                  # each whole (what CI runs), and a table of each stage's
-                  # wall and CPU seconds
+                  # reported in reports/timing_tt_r_25.md,
+                  # reports/noise_tt_r_25.md and reports/yosys_map.md
+    make check    # every test, then the CI sample characterised afresh,
+                  # read by ABC and mapped by Yosys, `signoff run` of
+                  # signoff/noise.toml and signoff/fugue.toml, each whole
+                  # (what CI runs), and a table of each stage's wall and
+                  # CPU seconds
     make release  # the whole library afresh, signed off with --release, its
                   # reports rewritten; it fails while signoff/pending holds a row
     make test     # the tests alone
     make bench    # characterisation speed, cold and warm
                   # (reports/bench_timing.md, reports/bench_noise.md)
 
-The CI sample is one cell of each kind: DFFHQNx1, DLLx1, ICGx2, SDFLx1,
-INVx1 and NAND2xp33 (`flows/six_cells.tcl ci`), without SDFLx1's setup,
+The CI sample is one cell of each kind and the combinational cells that ABC
+needs: DFFHQNx1, DLLx1, ICGx2, SDFLx1, INVx1, BUFx2 and NAND2xp33
+(`flows/six_cells.tcl ci`), without SDFLx1's setup,
 hold and pulse-width tables. With them, `.ci/run` took 44.7 minutes on 2
 cores (`reports/ci_two_cores_a59a820.md`), over the 44 minutes that CI may
 take before the parts still to come join it, and they are about half of the
@@ -49,7 +51,8 @@ any point or check failed.
     package require fugue
     fugue::kit asap7 -corner TT -flavour R -temp 25
     fugue::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
-                  ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
+                  ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R
+                  NAND2xp33_ASAP7_75t_R}
     fugue::char_timing
     fugue::char_noise -grid kit
     fugue::write_liberty build/lib/fugue_tt_r_25.lib
@@ -96,6 +99,9 @@ slowest side state at each point.
 | setup and hold, rising or falling, on every data, scan and enable pin | a secant search on the pin's arrival against CLK, bracketed to 0.25 ps, on the kit's tables |
 | min_pulse_width on CLK | the same search on the width of the CLK pulses that the kit tables (a latch's open pulse only) |
 | capacitance, rise_capacitance, fall_capacitance | charge into the pin over the whole transient divided by VDD, worst event |
+| rise_capacitance_range, fall_capacitance_range | the least and the greatest of the same figure over the pin's events |
+| max_capacitance on each output | the largest load of its tables |
+| max_transition on each input, default_max_transition | the largest slew of a table indexed by the pin, and the largest of those |
 | leakage_power, cell_leakage_power | VDD times the supply current of each state's DC operating point; the cell's figure is the mean |
 | internal_power | supply energy of an event less leakage, less C x VDD^2 where the output rises |
 
@@ -161,15 +167,42 @@ in every side state. Where bilinear interpolation misses a centre by more
 than half of 5 % or 2 ps, the interval's midpoints join the index, and the
 check repeats on the new intervals up to 13 points per axis. A cell whose arc
 still misses is left out of the library and listed under signoff's key
-`fugue:liberty:CELL/tt_r_25/present` with its measured error.
+`fugue:liberty:CELL/tt_r_25/present` with its measured error. The rise and
+fall tables of one timing group share one index, so a miss of either edge
+adds the midpoint to both and the other edge's new points are simulated too.
+
+## The library for its readers
+
+ABC takes a table's sizes from its template, so the library holds one
+template per table shape with its index values, named by its shape
+(`delay_template_7x7`, `power_template_9x11`), and every table still carries
+its own index. `flows/abc_read.tcl` has `yosys-abc` read the written library
+and the sample and fails unless ABC exits 0 and lists every cell, the
+combinational ones in its classes and the others as skipped. ABC also needs
+a buffer and three cell classes, which BUFx2, INVx1 and NAND2xp33 give.
+
+`synth/map.ys` maps two designs onto the library just built with `synth`,
+`clockgate -liberty`, `dfflibmap -liberty` and `abc -liberty`:
+`tests/cases/shreg8_rtl.v` (eight inverting stages on a clock gated by ENA,
+which becomes one ICGx2 and eight DFFHQNx1) and `tests/cases/map_logic.v`
+(a four-bit counter, which needs INVx1 and NAND2xp33). `flows/yosys_map.tcl`
+runs it and fails on a Yosys error or warning, an unmapped cell or a cell
+that is not in the library. ABC prints "The network is combinational" after
+its `scorr` step on every run, because Yosys passes it only the logic between
+the flops, and the step accepts that warning there only. Icarus then runs
+each mapped netlist beside its RTL on the kit's own Verilog models, read from
+`$FLOW_HOME`, for 200 compared cycles after a preamble that fills the
+register, and fails on any mismatch or unknown output. The step writes
+`build/reports/yosys_map.md` in `make check` and `reports/yosys_map.md` in
+`make lib`.
 
 ## The noise model
 
 Each event is an input edge in one state of the other inputs and the stored
 value, whether or not the output switches. The counts come from the
 catalogue: each DFFHQN flop has 16 events (2 switch QN), each latch 12 (4
-switch Q), ICGx2 36 (7 switch GCLK), SDFLx1 128 (8 switch QN), INVx1 2 and
-NAND2xp33 8. An open latch holds its data, so the states in which it would
+switch Q), ICGx2 36 (7 switch GCLK), SDFLx1 128 (8 switch QN), INVx1 and
+BUFx2 2 each, and NAND2xp33 8. An open latch holds its data, so the states in which it would
 not are left out. Switching events are simulated at every (slew, load) of the
 kit grid of their arc, and the others at every slew with the grid's smallest
 load. The input is a straight ramp whose 10-90 % time is the index slew.
@@ -214,7 +247,8 @@ cannot judge stands on `signoff/pending` with a reason that starts with
 `tool:`, and its configuration then ends `SIGNOFF OPEN`. The timing
 configurations have OpenSTA and Yosys read the library, simulate its tables
 again, and compare the committed sample
-`lib/fugue_tt_r_25.sample.lib` (INVx1 and DFFHQNx1, without noise groups) with
+`lib/fugue_tt_r_25.sample.lib` (INVx1, BUFx2, NAND2xp33 and DFFHQNx1, without
+noise groups) with
 the one just built. The specification's
 part of each configuration is a locked `signoff/*.limits.toml`, copied as it
 is. The bench `benches/noise_unseen.tcl` plays the model back at points that
@@ -293,21 +327,22 @@ The simulating tests run the kit's netlist in ngspice with 2 workers. They
 share one result cache, which `tests/all.tcl` makes empty at the start of
 each run, so a point that two files need is simulated once. A file that
 counts cache hits, or must see its points simulated, takes an empty cache of
-its own. The Liberty tests need `sta` and `yosys` on the path and fail
-without them.
+its own. The Liberty tests need `sta`, `yosys`, `yosys-abc`, `iverilog` and
+`vvp` on the path and fail without them.
 
 ## Needs
 
 tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
 `bin/deps` where missing), ngspice 45 with OSDI, the ASAP7 kit under
-`$PDK_ROOT`, its OpenROAD-flow-scripts platform under `$FLOW_HOME`, and
-`signoff`.
+`$PDK_ROOT`, its OpenROAD-flow-scripts platform under `$FLOW_HOME`, OpenSTA
+(`sta`), Yosys with `yosys-abc`, Icarus Verilog and `signoff`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, noise, nldm, search, libwrite, report, pending) |
+| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, noise, nldm, search, libwrite, report, pending, map) |
+| `synth/` | the Yosys script that maps the test designs onto the written library |
 | `templates/` | SPICE deck templates, one per measurement kind |
 | `flows/` | the user's session and the small scripts that make runs |
 | `benches/` | the commands that signoff's benches run |

@@ -15,3 +15,6 @@ The files in this folder are written by the project for its own tests. The three
 | `seq_cell_area_no_semicolon.lib` | The fixture with the `;` after the cell's `area` removed, so a line end closes the attribute. | `libread.test` |
 | `seq_cell_area_two_values.lib` | The fixture with `area : 0.2187 0.3;`, two values on one line. | `libread.test` |
 | `power_groups.lib` | A made-up toggle flop (`TOGGLE`) in the layout that `fugue::write_liberty` writes: capacitance, leakage by state, input groups with `when` (scalar 0 and 1-D) and output tables related to CLK. Its numbers are chosen for hand checks and come from no simulation. | `power_check.test` |
+| `shreg8_rtl.v` | Module `shreg8` (inputs `CLK`, `ENA`, `DIN`, output `DOUT`): eight flops in a chain from `DIN`, each stage inverting, on a clock gated by `ENA`. `DOUT` is the last stage's QN, so the mapped netlist is one ICGx2 and eight DFFHQNx1 with each QN on the next D. | `synth/map.ys`, `yosys_map.test` |
+| `map_logic.v` | Module `map_logic` (inputs `CLK`, `CLR`, `EN`, outputs `COUNT[3:0]`, `CARRY`): a four-bit counter with synchronous clear and enable, mapped without clock gating. | `synth/map.ys`, `yosys_map.test` |
+| `map_tb.v` | The testbench of both designs against their mapped netlists (`shreg8_mapped`, `map_logic_mapped`) on the kit's Verilog models, with a fixed seed and a fixed number of cycles. | `fugue/map.tcl`, `yosys_map.test` |
