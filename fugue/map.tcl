@@ -133,6 +133,15 @@ proc fugue::map::run_yosys {root} {
     file delete -force $log $tmp {*}[lmap d [dict keys $designs] {file join $dir ${d}_mapped.v}]
     file mkdir $tmp
 
+    # Hand Yosys an ABC command that is not yosys-abc itself.  Yosys keeps one
+    # yosys-abc process for several runs and waits for its prompt, which this
+    # ABC build does not flush, so the pass can hang; with another command it
+    # starts ABC afresh for each run.
+    need_tool yosys-abc
+    set exe [file join $dir abc]
+    fugue::util::write_file $exe "#!/bin/sh\nexec yosys-abc \"\$@\"\n"
+    file attributes $exe -permissions 0755
+
     # Give Yosys a TMPDIR of its own.  Its SCL copy of the Liberty is keyed on
     # the path and the file's time in seconds, and a stale copy would map a
     # library rewritten at the same path within the same second.
