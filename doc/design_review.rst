@@ -267,8 +267,12 @@ gate pass, and medium where it costs time or blocks a later part.
        ``make release``.
      - ``taskset -c 0,1 .ci/run`` from a clean clone of 11b9e73 with an
        empty HOME: green in 2,193 s (36.5 minutes; stage by stage in
-       ``reports/ci_two_cores.md``, and at a59a820, with SDFLx1's
-       constraint tables, in ``reports/ci_two_cores_a59a820.md``).
+       ``reports/ci_two_cores_11b9e73.md``, and at a59a820, with SDFLx1's
+       constraint tables, in ``reports/ci_two_cores_a59a820.md``). At
+       634685b, with BUFx2 and the Yosys map, the same run took 3,674 s
+       (61.2 minutes, ``reports/ci_two_cores.md``) on a host where the same
+       searches took 1.7 to 1.8 times the CPU, so the budget stands on
+       ``signoff/pending`` again (``miss:budget/ci_two_cores``).
        ``make bench`` at 11b9e73: 0.95 CPU s per constraint point against
        3.07 s at aad3317 (``reports/bench_timing.md``); constraint entries
        moved by a median of 0.038 ps and at most 0.316 ps
