@@ -191,8 +191,11 @@ which becomes one ICGx2 and eight DFFHQNx1) and `tests/cases/map_logic.v`
 (a four-bit counter, which needs INVx1 and NAND2xp33). `flows/yosys_map.tcl`
 runs it and fails on a Yosys error or warning, an unmapped cell or a cell
 that is not in the library. ABC prints "The network is combinational" after
-its `scorr` step on every run, because Yosys passes it only the logic between
-the flops, and the step accepts that warning there only. Icarus then runs
+its `scorr` step, because Yosys passes it only the logic between the flops,
+and the step accepts that warning there only. Yosys runs ABC through a small
+wrapper that the step writes (`build/map/abc`), because with `yosys-abc`
+itself Yosys keeps one ABC process for several runs and waits for a prompt
+that this ABC build does not flush, which hung one CI run. Icarus then runs
 each mapped netlist beside its RTL on the kit's own Verilog models, read from
 `$FLOW_HOME`, for 200 compared cycles after a preamble that fills the
 register, and fails on any mismatch or unknown output. The step writes
