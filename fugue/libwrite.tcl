@@ -263,12 +263,10 @@ proc fugue::libwrite::cell_lines {cell t n} {
         lappend L "      related_power_pin : VDD;"
         lappend L "      related_ground_pin : VSS;"
         if {[dict size $t]} {
-            set cr [dict get $t capacitance $p rise]
-            set cf [dict get $t capacitance $p fall]
+            set c [dict get $t capacitance $p]
             lappend L "      max_transition : [fmt [expr {[dict get $limits slew $p] / $ts}]];"
-            lappend L "      capacitance : [fmt [expr {max($cr, $cf) / $cs}]];"
+            lappend L "      capacitance : [fmt [expr {max([dict get $c rise], [dict get $c fall]) / $cs}]];"
             foreach edge {rise fall} {
-                set c [dict get $t capacitance $p]
                 lappend L "      ${edge}_capacitance : [fmt [expr {[dict get $c $edge] / $cs}]];"
                 lappend L "      ${edge}_capacitance_range ([join [lmap x [dict get $c ${edge}_range] {fmt [expr {$x / $cs}]}] {, }]);"
             }
@@ -697,7 +695,7 @@ proc fugue::libwrite::abc_read {path} {
     foreach g [fugue::libread::subgroups [fugue::libread::parse $path 1] cell] {
         lappend cells [lindex [dict get $g args] 0]
     }
-    if {[auto_execok yosys-abc] eq ""} { fugue::fail "ABC read: yosys-abc is not on PATH" }
+    fugue::util::need_tool yosys-abc
     set code [catch {exec yosys-abc -c "read_lib -w $path; print_lib" 2>@1} out opts]
     if {$code} {
         set ec [dict get $opts -errorcode]

@@ -23,16 +23,6 @@ namespace eval fugue::map {
     }
 }
 
-# Fail unless TOOL is on PATH
-# PATH is searched afresh each time, because auto_execok keeps its answers.
-proc fugue::map::need_tool {tool} {
-    set path [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}]
-    foreach dir [split $path :] {
-        if {$dir ne "" && [file executable [file join $dir $tool]]} { return }
-    }
-    fugue::fail "$tool: not on PATH"
-}
-
 # Run a command in DIR with stderr merged and ENV set, as {code output errorcode}
 proc fugue::map::run_in {dir env cmd} {
     set saved {}
@@ -126,7 +116,7 @@ proc fugue::map::check_log {log {console ""}} {
 proc fugue::map::run_yosys {root} {
     variable script
     variable designs
-    need_tool yosys
+    fugue::util::need_tool yosys
     set dir [file join $root build map]
     set log [file join $dir yosys.log]
     set tmp [file join $dir tmp]
@@ -137,7 +127,7 @@ proc fugue::map::run_yosys {root} {
     # yosys-abc process for several runs and waits for its prompt, which this
     # ABC build does not flush, so the pass can hang; with another command it
     # starts ABC afresh for each run.
-    need_tool yosys-abc
+    fugue::util::need_tool yosys-abc
     set exe [file join $dir abc]
     fugue::util::write_file $exe "#!/bin/sh\nexec yosys-abc \"\$@\"\n"
     file attributes $exe -permissions 0755
@@ -275,8 +265,8 @@ proc fugue::map::simulate {netlists dir} {
     variable designs
     variable testbench
     variable icarus_known
-    need_tool iverilog
-    need_tool vvp
+    fugue::util::need_tool iverilog
+    fugue::util::need_tool vvp
     set models [model_files]
     set sources [list [file join $fugue::root $testbench]]
     dict for {d rtl} $designs {

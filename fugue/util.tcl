@@ -79,6 +79,16 @@ proc fugue::build_dir {args} {
     return [file join $fugue::root build {*}$args]
 }
 
+# Fail unless TOOL is on PATH
+# PATH is searched afresh each time, because auto_execok keeps its answers.
+proc fugue::util::need_tool {tool} {
+    set path [expr {[info exists ::env(PATH)] ? $::env(PATH) : ""}]
+    foreach dir [split $path :] {
+        if {$dir ne "" && [file executable [file join $dir $tool]]} { return }
+    }
+    fugue::fail "$tool: not on PATH"
+}
+
 # Write a file through a temporary
 proc fugue::util::write_file {path text} {
     file mkdir [file dirname $path]
