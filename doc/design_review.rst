@@ -6,9 +6,10 @@ to 8, 11 and 12 changed, and a fourth time after sections 3, 5, 6, 9, 10 and
 12 changed. Each row below is one failing case that a review showed, with
 its severity, the fix (or the reason for none) and the test or run that
 covers it. Rows O1 to B5 come from the first round, S1 to S4 from the
-second, R1 to R5 from the third, C1 to C5 from the fourth, and D1 to D4
+second, R1 to R5 from the third, C1 to C5 from the fourth, D1 to D4
 from a review of the written library as its readers take it (ABC, Yosys and
-OpenSTA on the sample and the whole library). A part that is
+OpenSTA on the sample and the whole library), and E1 from a run on four
+cores. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -363,6 +364,21 @@ gate pass, and medium where it costs time or blocks a later part.
        readers-cap-both-orders, readers-cap-missing-edge,
        readers-cap-garbled, readers-limits-written. The hold path has not
        been timed again (``unbuilt:timed_paths``).
+   * - E1
+     - Found while timing constraint searches on four cores: a result hung
+       on the worker count. Four workers put ICGx2's states
+       CLK1_ENA0_SE1_GCLK1 and CLK1_ENA1_SE1_GCLK1 into one ngspice
+       process; the second state's operating point then failed its first
+       Newton solve, and gmin stepping found the other latch state
+       (GCLK 0 V), so characterisation stopped. At 1, 2, 3 and 5 to 8
+       workers it ran.
+     - high
+     - The operating-point decks (AC of each quiescent state) run each state
+       in an ngspice process of its own (a job's ``alone`` key). ICGx2's
+       run results at 1 to 8 workers were then the same byte for byte.
+     - ``tests/op_order.test``: op-order-shared-process, op-order-alone,
+       op-order-icg-four-workers (fails without the change),
+       op-order-icg-same-figures.
 
 Notes
 -----

@@ -80,7 +80,9 @@ proc fugue::ngspice::lock {} {
 # wave 1 when it writes @ID@.w, label for messages, and optionally retry: a
 # block run once more in place of a failed one, whose result is kept under
 # the point's own key).  Returns, per job, the list of point results (dicts:
-# values wave).
+# values wave).  A job with alone 1 runs each point in a process of its
+# own, for decks whose results would otherwise hang on the points run
+# before them in the same process.
 proc fugue::ngspice::run {jobs} {
     lock
     return [run_locked $jobs]
@@ -182,6 +184,9 @@ proc fugue::ngspice::pool {jobs todo n} {
     foreach t $todo { dict lappend byjob [lindex $t 0] $t }
     dict for {j ts} $byjob {
         set m [expr {min($n, [llength $ts])}]
+        if {[dict exists [lindex $jobs $j] alone] && [dict get [lindex $jobs $j] alone]} {
+            set m [llength $ts]
+        }
         for {set w 0} {$w < $m} {incr w} {
             set c {}
             for {set i $w} {$i < [llength $ts]} {incr i $m} { lappend c [lindex $ts $i] }

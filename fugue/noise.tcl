@@ -232,7 +232,7 @@ proc fugue::noise::check_levels {cell s vals} {
 # ---- quiescent states: leakage, parasitics, the supply step ----------------
 
 # Run one point per quiescent state
-proc fugue::noise::per_state {cell head point fields keys what} {
+proc fugue::noise::per_state {cell head point fields keys what {alone 0}} {
     lassign [kit_slews $cell [lindex [fugue::catalogue::get $cell inputs] 0]] slews cmin
     set pts {}
     foreach s [fugue::catalogue::states $cell] {
@@ -242,7 +242,7 @@ proc fugue::noise::per_state {cell head point fields keys what} {
         lappend pts [dict create block $block keys $keys wave 0 \
             label "$cell $what [fugue::catalogue::state_name $cell $s]" state $s]
     }
-    set res [lindex [fugue::ngspice::run [list [dict create head $head points $pts]]] 0]
+    set res [lindex [fugue::ngspice::run [list [dict create head $head points $pts alone $alone]]] 0]
     set out {}
     foreach pt $pts r $res {
         lappend out [list [dict get $pt state] [dict get $r values] [dict get $pt label]]
@@ -291,7 +291,11 @@ proc fugue::noise::parasitics {cell opt} {
         copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]
     set w [expr {2 * acos(-1) * $ac_freq}]
     set out [dict create]
-    foreach r [per_state $cell $h $point $fields [concat ydd_re ydd_im yss_re yss_im iddc issc $mkeys] AC] {
+    # Each state's operating point runs in a process of its own: after
+    # another state's run in the same process, the first Newton solve of
+    # ICGx2's CLK1_ENA1_SE1_GCLK1 failed and gmin stepping found the other
+    # latch state, so the outcome hung on the worker count.
+    foreach r [per_state $cell $h $point $fields [concat ydd_re ydd_im yss_re yss_im iddc issc $mkeys] AC 1] {
         lassign $r s v label
         set bad [check_levels $cell $s $v]
         if {$bad ne ""} { fugue::fail "$label: the operating point is not the state: $bad" }
