@@ -4,7 +4,8 @@ SHELL := /bin/bash
 FUGUE := bin/fugue
 STAGE := $(FUGUE) flows/stage.tcl build/stages.tsv
 STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/stages.tsv \
-	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json
+	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json \
+	signoff/effort.toml=build/signoff/effort/report.json
 
 .PHONY: deps lib noise test check bench release
 
@@ -19,8 +20,10 @@ lib noise: deps
 	$(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib reports/yosys_map.md make lib
 	signoff run signoff/noise-full.toml
 	signoff run signoff/fugue-full.toml
+	signoff run signoff/effort-full.toml
 	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make lib
 	$(FUGUE) flows/timing_report.tcl --config fugue-full reports/timing_tt_r_25.md make lib
+	$(FUGUE) flows/effort_report.tcl --config effort-full reports/effort_tt_r_25.md make lib
 
 test: deps
 	$(FUGUE) tests/all.tcl
@@ -35,8 +38,10 @@ check: deps
 	$(STAGE) yosys_map $(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib build/reports/yosys_map.md make check
 	$(STAGE) signoff/noise.toml signoff run signoff/noise.toml
 	$(STAGE) signoff/fugue.toml signoff run signoff/fugue.toml
+	$(STAGE) signoff/effort.toml signoff run signoff/effort.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
 	$(FUGUE) flows/timing_report.tcl build/reports/timing_tt_r_25.md make check
+	$(FUGUE) flows/effort_report.tcl build/reports/effort_tt_r_25.md make check
 	$(STAGES)
 
 # the whole library afresh, signed off with the release bars; no release
@@ -49,8 +54,10 @@ release: deps
 	$(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib reports/yosys_map.md make release
 	signoff run signoff/noise-full.toml --release
 	signoff run signoff/fugue-full.toml --release
+	signoff run signoff/effort-full.toml --release
 	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make release
 	$(FUGUE) flows/timing_report.tcl --config fugue-full reports/timing_tt_r_25.md make release
+	$(FUGUE) flows/effort_report.tcl --config effort-full reports/effort_tt_r_25.md make release
 	$(FUGUE) flows/check_pending.tcl --release signoff/pending
 
 # speed, cold and warm, of the whole library and of the CI sample

@@ -229,8 +229,12 @@ gate pass, and medium where it costs time or blocks a later part.
        the FO1 delay still passes effort_error.
      - high
      - tau checked by (d(h=8) - d(h=2)) / 6 from two direct INVx1 runs,
-       within 5 %; a test feeds it the FO1 delay and must fail.
-     - Not built (``unbuilt:char_effort``).
+       within 5 %; a test feeds it the FO1 delay and must fail. The two
+       runs take a quarter of the time step, so they are simulations of
+       their own and not the fit's runs read back from the cache.
+     - ``tests/effort.test``: effort-tau-fo1 (10.9 ps against a slope of
+       2.34 ps fails), effort-tau-high, effort-tau-low; the ratio of the
+       last ``make lib`` is in ``reports/effort_tt_r_25.md``.
    * - R4
      - With nom_* copied from the kit's FF header, a session at FF 125 C
        writes 0 C and 0.77 V.

@@ -17,7 +17,7 @@ fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::cells $cells
 fugue::char_timing -skip_constraints $skip
 fugue::char_noise -grid kit
-# fugue::char_effort -ref INVx1_ASAP7_75t_R  ;# unbuilt:char_effort
+fugue::char_effort -ref INVx1_ASAP7_75t_R
 fugue::write_liberty build/lib/fugue_tt_r_25.lib
 fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0
 # fugue::collapse tests/cases/shreg8.sp -out shreg8_noise.sp   ;# unbuilt:collapse/shreg8
@@ -28,4 +28,5 @@ fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_
 fugue::pending::write_left_out build/lib/left_out.txt
 fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary.tcl
 fugue::report::save_timing_summary [dict get $fugue::S timing] build/lib/timing_summary.tcl
+fugue::report::save_effort_summary [dict get $fugue::S effort] build/lib/effort_summary.tcl
 fugue::report::save_stages build/lib/stages.tsv

@@ -332,7 +332,8 @@ proc fugue::noise::cd_check {cell opt {dv 0.01}} {
 # ---- event transients ------------------------------------------------------
 
 # Control block of one event point
-proc fugue::noise::event_block {cell point ev slew load {stretch 1}} {
+# FINE divides the time step, for a second simulation of the same point.
+proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1}} {
     set c [fugue::catalogue::get $cell]
     variable t0
     set tr [ramp $slew]
@@ -369,7 +370,7 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1}} {
     lappend keys qin
     foreach k $keys { lappend m "echo \"@@ID@ $k = \$&x_$k\"" }
     set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
-        tstep 1p tstop [fugue::util::num $ts] maxstep [fugue::util::num [maxstep $tr]] \
+        tstep 1p tstop [fugue::util::num $ts] maxstep [fugue::util::num [expr {[maxstep $tr] / $fine}]] \
         measures [join $m \n] probes ""]]
     return [list $block $keys $tr $ts]
 }
@@ -484,7 +485,7 @@ proc fugue::noise::simulate {pts opts ctx} {
     return $out
 }
 
-proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
+proc fugue::noise::simulate_once {pts opts ctx stretch retry {fine 1}} {
     set jobs {}
     set jidx [dict create]
     set order {}
@@ -497,7 +498,7 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry} {
         }
         set j [dict get $jidx $cell]
         set ev [dict get $ctx $cell events $en]
-        lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch] block keys tr ts
+        lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch $fine] block keys tr ts
         set job [lindex $jobs $j]
         dict lappend job points [dict create block $block keys $keys wave 1 \
             label "$cell $en slew=[format %.4g [expr {$slew*1e12}]]ps load=[format %.4g [expr {$load*1e15}]]fF"]

@@ -9,18 +9,20 @@ namespace eval fugue::pending {
         fugue:spec* fugue-*:spec* fugue:goals* fugue-*:goals* *:spec:*}
 }
 
-# Write the session's left-out keys, timing and noise, to PATH
+# Write the session's left-out keys, timing, noise and effort, to PATH
 proc fugue::pending::write_left_out {path} {
     set rows {}
     if {[dict exists $fugue::S timing]} { lappend rows {*}[fugue::nldm::left_out_rows [dict get $fugue::S timing]] }
     if {[dict exists $fugue::S noise]} { lappend rows {*}[fugue::noise::left_out_rows [dict get $fugue::S noise]] }
+    if {[dict exists $fugue::S effort]} { lappend rows {*}[fugue::effort::left_out_rows [dict get $fugue::S effort]] }
     set keys [lsort [lmap r $rows {lindex $r 0}]]
     fugue::util::write_file $path "[join $keys \n][expr {[llength $keys] ? "\n" : ""}]"
 }
 
-# Left-out key: own noise key or signoff's key of a cell left out
+# Left-out key: own key of a part left out or a check missed, or signoff's
+# key of a cell left out
 proc fugue::pending::left_key {key} {
-    return [regexp {^(left_out:\S+|fugue:liberty:[^/\s]+/[^/\s]+/present)$} $key]
+    return [regexp {^(left_out:\S+|miss:effort/slope/\S+|fugue:liberty:[^/\s]+/[^/\s]+/present)$} $key]
 }
 
 # Read the rows of pending file PATH as {key reason line}

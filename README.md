@@ -10,19 +10,22 @@ pulse width tables, pin capacitance, leakage and internal power) and the
 supply-noise macromodel of each switching event, after the thesis "Substrate
 Noise Analysis and Techniques for Mitigation in Mixed-Signal RF Systems"
 (chapters 6 and 7), written as CCS-power groups and played back in ngspice
-against the kit's transistor netlist. Everything not built yet stands on
+against the kit's transistor netlist. Beside the Liberty, a table gives the
+logical effort (g and p) of each clocked arc. Everything not built yet stands on
 `signoff/pending`, one row each.
 
 ## Commands
 
     make lib      # the whole library at TT/R/25: characterised, written to
                   # build/lib/fugue_tt_r_25.lib, signed off by
-                  # signoff/noise-full.toml and signoff/fugue-full.toml, and
-                  # reported in reports/timing_tt_r_25.md,
-                  # reports/noise_tt_r_25.md and reports/yosys_map.md
+                  # signoff/noise-full.toml, signoff/fugue-full.toml and
+                  # signoff/effort-full.toml, and reported in
+                  # reports/timing_tt_r_25.md, reports/noise_tt_r_25.md,
+                  # reports/effort_tt_r_25.md and reports/yosys_map.md
     make check    # every test, then the CI sample characterised afresh,
                   # read by ABC and mapped by Yosys, `signoff run` of
-                  # signoff/noise.toml and signoff/fugue.toml, each whole
+                  # signoff/noise.toml, signoff/fugue.toml and
+                  # signoff/effort.toml, each whole
                   # (what CI runs), and a table of each stage's wall and
                   # CPU seconds
     make release  # the whole library afresh, signed off with --release, its
@@ -58,6 +61,7 @@ any point or check failed.
                   NAND2xp33_ASAP7_75t_R}
     fugue::char_timing
     fugue::char_noise -grid kit
+    fugue::char_effort -ref INVx1_ASAP7_75t_R
     fugue::write_liberty build/lib/fugue_tt_r_25.lib
 
 `flows/six_cells.tcl` holds this session. The parts not built yet are
@@ -242,13 +246,51 @@ bulk current is part of I_VDD and I_VSS. The played-back model of one event
 is VDD, R_VDD, node p, C_D from p to n, n, R_VSS, VSS, with I_VDD drawn from p
 to node 0 and I_VSS driven from node 0 into n.
 
+## Logical effort
+
+`fugue::char_effort -ref INVx1_ASAP7_75t_R` fits each arc edge of the
+clocked cells and of the reference inverter as d / tau = g h + p, and
+writes the fits to `build/lib/effort_tt_r_25.tsv` (cell, arc, related pin,
+output edge, g, p, tau, C_in, slew, effort range, fit residual). h is
+C_load / C_in of the related pin, with C_in the capacitance of FUGUE's own
+Liberty, and d is the delay of the slowest side state, as in the delay
+tables. The arcs are the clock-to-output arcs of the flops, the clock gate's
+CLK to GCLK, each latch's opening edge and its D to Q through the open latch.
+
+tau and p_inv come from the reference inverter, g = 1 by definition, with d
+the mean of its rise and fall delays. Every effort run takes the FO4 slew as
+its input slew: the input slew whose output slew at h = 4 lies within
+0.05 ps of it, found by a fixed-point search of at most 10 steps. The fit
+takes h in {1, 2, 4, 8, 16}. An arc edge whose fit misses its own runs at
+those efforts and at h = 5 and 10 by more than 5 % or 2 ps is left out of
+the table and listed as `left_out:effort/CELL/ARC/EDGE`.
+
+Three figures are checked by a second simulation. Because (g h + p) tau is
+the same line for any tau, tau is compared with (d(h=8) - d(h=2)) / 6 from
+two inverter runs at a quarter of the time step, within 5 %. The FO4 delay,
+the FO4 slew and p_inv are compared with the same runs, within 5 %. For one
+arc edge of each kind, the fitted slope g tau / C_in is compared with the
+slope of the cell's own delay table at the FO4 slew between the two grid
+loads that hold h = 4, within 10 %. A slope that misses is listed as
+`miss:effort/slope/CELL/ARC/EDGE` with its ratio. The fitted line is least
+squares over a 16:1 range, so an arc whose delay bends with load (the flops'
+clock-to-QN) can miss the local slope there while its fit holds at every
+effort. `reports/effort_tt_r_25.md` gives the figures of the last `make lib`.
+
+The bench `benches/effort_unseen.tcl` runs each written arc edge at h in
+{3, 6, 12}, which the fit never saw, and prints `error_ratio_worst` (the
+worst |d_fit - d_direct| / max(5 % d_direct, 2 ps)) and `arcs_judged`. It
+gives no value when an arc edge of a listed cell is neither in the table nor
+listed as left out.
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. `make check`
-runs `signoff run signoff/noise.toml` and `signoff run signoff/fugue.toml`
-whole on the CI sample it has just built, and `make lib` and `make release`
-run `signoff/noise-full.toml` and `signoff/fugue-full.toml` on the whole
-library. Only a last line `SIGNOFF PASS` is signed off. An item that signoff
+runs `signoff run` of `signoff/noise.toml`, `signoff/fugue.toml` and
+`signoff/effort.toml` whole on the CI sample it has just built, and `make
+lib` and `make release` run `signoff/noise-full.toml`,
+`signoff/fugue-full.toml` and `signoff/effort-full.toml` on the whole
+library. The effort configurations list the clocked cells and INVx1. Only a last line `SIGNOFF PASS` is signed off. An item that signoff
 cannot judge stands on `signoff/pending` with a reason that starts with
 `tool:`, and its configuration then ends `SIGNOFF OPEN`. The timing
 configurations have OpenSTA and Yosys read the library, simulate its tables
@@ -276,10 +318,12 @@ never writes it.
 |---|---|
 | `unbuilt:PART` | a cell, corner, fault or part of the specification not built yet |
 | `left_out:noise/CELL/EVENT` | an event the build left out, with its measured error |
+| `left_out:effort/CELL/ARC/EDGE` | an arc edge whose effort fit the build left out, with its measured error |
+| `miss:effort/slope/CELL/ARC/EDGE` | an effort slope that misses its delay table, with the measured ratio |
 | `fugue:liberty:CELL/tt_r_25/present` | a cell whose timing the build left out, with its measured error |
 | `miss:PART` | a figure of the project's own that misses its bound, with the measured worst |
 
-CI fails when these two kinds of rows differ from the set the build left out
+CI fails when the `left_out`, `miss:effort/slope` and `fugue:liberty` rows differ from the set the build left out
 (`build/lib/left_out.txt`), and when an accuracy gate of signoff stands on
 the list.
 
@@ -352,7 +396,7 @@ tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
 | `templates/` | SPICE deck templates, one per measurement kind |
 | `flows/` | the user's session and the small scripts that make runs |
 | `benches/` | the commands that signoff's benches run |
-| `signoff/` | `noise.toml` and `fugue.toml` (the CI sample), `noise-full.toml` and `fugue-full.toml` (the whole library), the locked `*.limits.toml` and `pending` |
+| `signoff/` | `noise.toml`, `fugue.toml` and `effort.toml` (the CI sample), `noise-full.toml`, `fugue-full.toml` and `effort-full.toml` (the whole library), the locked `*.limits.toml` and `pending` |
 | `lib/` | the committed Liberty sample, generated by `flows/six_cells.tcl` |
 | `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
 | `reports/` | committed short reports, each naming the run that made it |
