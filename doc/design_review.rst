@@ -13,7 +13,8 @@ cores. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
-``signoff/noise.toml`` and ``signoff/fugue.toml``, each whole.
+``signoff/noise.toml``, ``signoff/fugue.toml`` and ``signoff/effort.toml``,
+each whole.
 
 Severity is high where the case would ship a wrong model or let a failing
 gate pass, and medium where it costs time or blocks a later part.
