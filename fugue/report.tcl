@@ -5,6 +5,8 @@ namespace eval fugue::report {
     variable ci_limit_minutes 44
     # CPU s per constraint point, half of the figure at aad3317 rounded down
     variable constraint_cpu_target 1.53
+    # the same, as a share of the older code's figure on one host
+    variable constraint_ratio_target 0.5
 }
 
 # Line naming the run
@@ -261,10 +263,46 @@ proc fugue::report::constraint_sum {cs kind} {
     return [tcl::mathop::+ 0 {*}[dict values [dict get $cs constraint_$kind]]]
 }
 
+# CPU seconds and points of a summary's constraint searches
+proc fugue::report::constraint_cpu {sum what} {
+    set cpu ""
+    foreach a [dict get $sum stages] {
+        if {[dict get $a name] eq "timing constraints"} { set cpu [dict get $a cpu]; set runs [dict get $a runs] }
+    }
+    if {$cpu eq ""} { fugue::fail "$what: no timing constraints stage" }
+    set p 0
+    dict for {cell cs} [dict get $sum cells] { incr p [constraint_sum $cs points] }
+    if {!$p} { fugue::fail "$what: no constraint point" }
+    return [list $cpu $p $runs]
+}
+
+# Lines comparing two cold summaries' constraint searches run side by side
+# on one host; AB is {old new old_name words}.
+proc fugue::report::side_by_side {ab} {
+    variable constraint_ratio_target
+    lassign $ab old new name words
+    lassign [constraint_cpu [fugue::util::read_file $old] $old] oc op oruns
+    lassign [constraint_cpu [fugue::util::read_file $new] $new] nc np nruns
+    if {$op != $np} { fugue::fail "side by side: $op constraint points in $old against $np in $new" }
+    set r [expr {($nc / $np) / ($oc / $op)}]
+    set L [list "" "## Constraint searches side by side" ""]
+    lappend L "Run: $words."
+    lappend L ""
+    lappend L "| code | constraint runs | CPU s | CPU s per point |"
+    lappend L "|---|---|---|---|"
+    lappend L [format "| %s | %d | %.0f | %.2f |" $name $oruns $oc [expr {$oc / $op}]]
+    lappend L [format "| this tree | %d | %.0f | %.2f |" $nruns $nc [expr {$nc / $np}]]
+    lappend L ""
+    lappend L [format "CPU per constraint point over %d points: %.3f of %s's. Target: at most %.2f: %s." $np $r $name \
+        $constraint_ratio_target [expr {$r <= $constraint_ratio_target ? "met" : "missed"}]]
+    return $L
+}
+
 # Write the speed report of the timing stages and the whole session
 # CI is the cold CI sample's summary, or "" where there is none.  CI_RUN
 # lists stage reports of .ci/run on 2 cores (flows/stages.tcl --report).
-proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
+# AB, when given, adds a side-by-side comparison (side_by_side).
+proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""} {ab ""}} {
     variable ci_limit_minutes
     set c [fugue::util::read_file $cold]
     set w [fugue::util::read_file $warm]
@@ -313,6 +351,7 @@ proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""}} {
     }
     lappend L "Warm with zero ngspice runs: [expr {[dict get $all rw] == 0 ? "met" : "missed"}] ([dict get $all rw] runs)."
     lappend L "On 2 cores the whole library's cold wall time is about CPU s / 2 = [format %.0f [expr {$cpu / 2}]] s ([format %.1f [expr {$cpu / 120.0}]] minutes)."
+    if {[llength $ab]} { lappend L {*}[side_by_side $ab] }
     if {$ci ne ""} {
         set k [fugue::util::read_file $ci]
         set n 0.0

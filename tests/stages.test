@@ -164,4 +164,38 @@ test bench-ci-run-figure {a 2-core stage report of 2640 s wall is 44.0 minutes, 
     set out
 } -result {44.0 met 44.1 missed}
 
+test bench-side-by-side {the newer code at 0.5 of the older's CPU per point is met, at 0.5 + 1e-6 missed; equal points are needed} -body {
+    set d [::t::tmpdir bench]
+    toy_summary [file join $d cold.tcl] 300.0
+    toy_summary [file join $d warm.tcl] 1.0
+    toy_summary [file join $d old.tcl] 600.0
+    set out {}
+    foreach cpu [list 300.0 [expr {300.0 * (1 + 2e-6)}]] {
+        toy_summary [file join $d new.tcl] $cpu
+        fugue::report::bench_timing [file join $d cold.tcl] [file join $d warm.tcl] [file join $d r.md] "toy" "" "" \
+            [list [file join $d old.tcl] [file join $d new.tcl] old "toy side by side"]
+        regexp {over 250 points: ([0-9.]+) of old's\. Target: at most 0\.50: (met|missed)} [fugue::util::read_file [file join $d r.md]] -> r v
+        lappend out $r $v
+    }
+    set out
+} -result {0.500 met 0.500 missed}
+
+test bench-side-by-side-points-differ {two summaries of other point counts are not compared} -body {
+    set d [::t::tmpdir bench]
+    toy_summary [file join $d old.tcl] 600.0
+    set t [fugue::util::read_file [file join $d old.tcl]]
+    dict set t cells B constraint_points setup 151
+    fugue::util::write_file [file join $d new.tcl] "$t\n"
+    fugue::report::side_by_side [list [file join $d old.tcl] [file join $d new.tcl] old "toy"]
+} -returnCodes error -match glob -result {*250 constraint points in * against 251 in *}
+
+test bench-side-by-side-no-stage {a summary without a constraints stage fails} -body {
+    set d [::t::tmpdir bench]
+    toy_summary [file join $d old.tcl] 600.0
+    set t [fugue::util::read_file [file join $d old.tcl]]
+    dict set t stages [lrange [dict get $t stages] 0 0]
+    fugue::util::write_file [file join $d new.tcl] "$t\n"
+    fugue::report::side_by_side [list [file join $d old.tcl] [file join $d new.tcl] old "toy"]
+} -returnCodes error -match glob -result {*no timing constraints stage*}
+
 cleanupTests
