@@ -309,13 +309,15 @@ proc fugue::report::bench_timing {cold warm out command {ci ""} {ci_run ""} {ab 
     set L [bench_head "the timing stages" $command]
     lassign [stage_rows $c $w timing] rows tot
     lappend L {*}$rows
-    lappend L ""
-    lappend L "The effort stages (fugue::char_effort) run after the timing and noise stages:"
-    lappend L ""
-    lappend L "| stage | cold runs | cold CPU s | cold wall s | warm runs | warm CPU s | warm wall s |"
-    lappend L "|---|---|---|---|---|---|---|"
     lassign [stage_rows $c $w effort] rows
-    lappend L {*}$rows
+    if {[llength $rows] > 1} {
+        lappend L ""
+        lappend L "The effort stages (fugue::char_effort) run after the timing and noise stages:"
+        lappend L ""
+        lappend L "| stage | cold runs | cold CPU s | cold wall s | warm runs | warm CPU s | warm wall s |"
+        lappend L "|---|---|---|---|---|---|---|"
+        lappend L {*}$rows
+    }
     lassign [stage_rows $c $w ""] - all
     set cpu [dict get $all tc]
     lappend L ""
