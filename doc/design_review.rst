@@ -278,7 +278,12 @@ gate pass, and medium where it costs time or blocks a later part.
        634685b, with BUFx2 and the Yosys map, the same run took 3,674 s
        (61.2 minutes, ``reports/ci_two_cores.md``) on a host where the same
        searches took 1.7 to 1.8 times the CPU, so the budget stands on
-       ``signoff/pending`` again (``miss:budget/ci_two_cores``).
+       ``signoff/pending`` again (``miss:budget/ci_two_cores``). At d597d46,
+       with the effort fits, it took 4,946 s (82.4 minutes,
+       ``reports/ci_two_cores.md``) beside other runs. The constraint
+       searches of aad3317 and of 1d99a08 run side by side on one host,
+       whole library cold: 6.23 and 1.97 CPU s per point, a ratio of 0.316
+       (``reports/bench_timing.md``).
        ``make bench`` at 11b9e73: 0.95 CPU s per constraint point against
        3.07 s at aad3317 (``reports/bench_timing.md``); constraint entries
        moved by a median of 0.038 ps and at most 0.316 ps
