@@ -11,11 +11,6 @@ proc bench_fail {msg} {
     exit 1
 }
 
-proc env_of {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { bench_fail "\$$name is not set (run by signoff)" }
-    return $::env($name)
-}
-
 proc main {argv} {
     set table ""
     set pending signoff/pending
@@ -27,25 +22,11 @@ proc main {argv} {
         }
     }
     if {$table eq ""} { bench_fail "no effort table (--table)" }
-    set header [env_of SIGNOFF_HEADER]
-    set netlist [env_of SIGNOFF_NETLIST]
-    set dir [env_of SIGNOFF_DIR]
-    set vdd [env_of SIGNOFF_VDD]
-    set temp [env_of SIGNOFF_TEMP]
-    set process [string toupper [env_of SIGNOFF_PROCESS]]
     set rows [fugue::effort::read_tsv $table]
-
-    # Run folders go under signoff's folder, results into the project's cache
-    set ::env(FUGUE_RUNDIR) [file join $dir run]
-    fugue::kit asap7 -corner $process -flavour R -temp $temp -vdd $vdd
-
-    # Take the cells that signoff gives this bench
-    set cells {}
-    foreach l [split [fugue::util::read_file $netlist] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c] && ![string match -nocase PM_* $c]} { lappend cells $c }
-    }
-    if {![llength $cells]} { bench_fail "no cell in $netlist" }
-    fugue::cells $cells
+    set session [fugue::noise::bench_session]
+    set dir [dict get $session dir]
+    set cells [dict get $session cells]
+    set opts [dict get $session opts]
 
     # Read the left-out arc edges
     set left [dict create]
@@ -55,11 +36,9 @@ proc main {argv} {
     }
 
     # Match the catalogue's arc edges with the table's rows
-    set opts [dict create]
     set ctx [dict create]
     set judged {}
     foreach cell $cells {
-        dict set opts $cell [dict create header ".include $header" netlist $netlist options [fugue::noise::cell_options $cell]]
         foreach ev [fugue::catalogue::events $cell] { dict set ctx $cell events [dict get $ev name] $ev }
         set seen {}
         dict for {ak a} [fugue::nldm::arcs $cell] {
@@ -95,7 +74,7 @@ proc main {argv} {
         }
     }
     fugue::stage "bench transistor runs ([llength $pts] points)" {
-        set direct [fugue::noise::simulate $pts $opts $ctx]
+        set direct [fugue::effort::delays $pts $ctx $opts]
     }
 
     # Compare the fit with the slowest side state
@@ -108,13 +87,7 @@ proc main {argv} {
         set slew [expr {[dict get $row slew_ps] * 1e-12}]
         foreach h $unseen_h {
             set load [expr {$h * [dict get $row c_in_fF] * 1e-15}]
-            set d ""
-            foreach en $events {
-                set r [dict get $direct [list $cell $en $slew $load]]
-                if {![dict exists $r delay]} { bench_fail "$cell $en at h = $h: no delay measured" }
-                set x [fugue::util::number [dict get $r delay] "$cell $en at h = $h: delay"]
-                if {$d eq "" || $x > $d} { set d $x }
-            }
+            set d [fugue::effort::slowest $events $cell $slew $load $direct]
             set dfit [expr {([dict get $row g] * $h + [dict get $row p]) * [dict get $row tau_ps] * 1e-12}]
             set e [fugue::effort::error_ratio $dfit $d]
             lappend worst [list $e "$cell $arc $edge h = $h"]

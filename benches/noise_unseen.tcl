@@ -7,11 +7,6 @@ proc bench_fail {msg} {
     exit 1
 }
 
-proc env_of {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { bench_fail "\$$name is not set (run by signoff)" }
-    return $::env($name)
-}
-
 # Unseen points of a grid
 proc unseen_points {s l} {
     set out {}
@@ -60,22 +55,11 @@ proc main {argv} {
         }
     }
     if {$lib eq "" || ![file readable $lib]} { bench_fail "no Liberty '$lib' (--lib)" }
-    set header [env_of SIGNOFF_HEADER]
-    set netlist [env_of SIGNOFF_NETLIST]
-    set dir [env_of SIGNOFF_DIR]
-    set vdd [env_of SIGNOFF_VDD]
-    set temp [env_of SIGNOFF_TEMP]
-    set process [string toupper [env_of SIGNOFF_PROCESS]]
-    # Run folders go under signoff's folder, results into the project's
-    # cache, so that a fault's copy of the project finds them there.
-    set ::env(FUGUE_RUNDIR) [file join $dir run]
-    fugue::kit asap7 -corner $process -flavour R -temp $temp -vdd $vdd
-    # the cells signoff gives this bench
-    set cells {}
-    foreach l [split [fugue::util::read_file $netlist] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c] && ![string match -nocase PM_* $c]} { lappend cells $c }
-    }
-    if {![llength $cells]} { bench_fail "no cell in $netlist" }
+    set session [fugue::noise::bench_session]
+    set header [dict get $session header]
+    set dir [dict get $session dir]
+    set cells [dict get $session cells]
+    set opts [dict get $session opts]
     # left-out events on the pending list
     set left [dict create]
     if {[file exists $pending]} {
@@ -83,15 +67,11 @@ proc main {argv} {
             if {[regexp {^left_out:noise/([^/\s]+)/(\S+)} $l -> c e]} { dict set left "$c $e" 1 }
         }
     }
-    fugue::cells $cells
-    set opts [dict create]
     set ctx [dict create]
     set models [dict create]
     set judged {}
     set pts {}
     foreach cell $cells {
-        set opt [dict create header ".include $header" netlist $netlist options [fugue::noise::cell_options $cell]]
-        dict set opts $cell $opt
         set m [fugue::libwrite::read_noise $lib $cell]
         dict set models $cell $m
         set seen {}

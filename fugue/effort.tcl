@@ -177,11 +177,14 @@ proc fugue::effort::arc_kind {cell pin} {
 }
 
 # Simulate points {cell event slew load} and return their delays
-proc fugue::effort::delays {pts ctx} {
-    set opts [dict create]
-    foreach p $pts {
-        set cell [lindex $p 0]
-        if {![dict exists $opts $cell]} { dict set opts $cell [fugue::noise::char_opt $cell] }
+# OPTS gives each cell's deck options; by default the session's own.
+proc fugue::effort::delays {pts ctx {opts ""}} {
+    if {$opts eq ""} {
+        set opts [dict create]
+        foreach p $pts {
+            set cell [lindex $p 0]
+            if {![dict exists $opts $cell]} { dict set opts $cell [fugue::noise::char_opt $cell] }
+        }
     }
     set res [fugue::noise::simulate $pts $opts $ctx]
     set out [dict create]
@@ -196,10 +199,10 @@ proc fugue::effort::delays {pts ctx} {
     return $out
 }
 
-# Slowest side state's delay of an arc at one slew and load
-proc fugue::effort::slowest {arc cell slew load got} {
+# Slowest side state's delay among EVENTS at one slew and load
+proc fugue::effort::slowest {events cell slew load got} {
     set d ""
-    foreach en [dict get $arc events] {
+    foreach en $events {
         set x [lindex [dict get $got [list $cell $en $slew $load]] 0]
         if {$d eq "" || $x > $d} { set d $x }
     }
@@ -260,17 +263,21 @@ proc fugue::effort::characterise {ctx ref} {
         # Second simulation of tau, the FO4 delay and slew and p_inv: runs at
         # a quarter of the time step, so their decks, time steps and cache
         # entries are their own
-        set second [dict create]
-        set opts [dict create $ref [fugue::noise::char_opt $ref]]
-        foreach h [lsort -real -unique [concat $tau_h 4]] {
-            set tpts {}
+        set shs [lsort -real -unique [concat $tau_h 4]]
+        set tpts {}
+        foreach h $shs {
             dict for {ak a} $rarcs {
                 foreach en [dict get $a events] { lappend tpts [list $ref $en $slew [expr {$h * $rcin}]] }
             }
-            lassign [fugue::noise::simulate_once $tpts $opts $ctx 1 0 4] tgot
+        }
+        set opts [dict create $ref [fugue::noise::char_opt $ref]]
+        lassign [fugue::noise::simulate_once $tpts $opts $ctx 1 0 4] tgot
+        set second [dict create]
+        foreach h $shs {
             set d 0.0
             set t 0.0
             foreach p $tpts {
+                if {[lindex $p 3] != $h * $rcin} { continue }
                 set d [expr {$d + [dict get $tgot $p delay] / 2.0}]
                 set t [expr {$t + [dict get $tgot $p transition] / 2.0}]
             }
@@ -317,7 +324,7 @@ proc fugue::effort::characterise {ctx ref} {
         set pin [dict get $a pin]
         set c_in [dict get $cin $cell $pin]
         set dh [dict create]
-        foreach h $hs { dict set dh $h [slowest $a $cell $slew [expr {$h * $c_in}] $got] }
+        foreach h $hs { dict set dh $h [slowest [dict get $a events] $cell $slew [expr {$h * $c_in}] $got] }
         set fd {}
         foreach h $fit_h { lappend fd [dict get $dh $h] }
         lassign [fit $fit_h $fd $tau "$cell $ak"] g p res

@@ -183,10 +183,9 @@ proc fugue::ngspice::pool {jobs todo n} {
     set byjob [dict create]
     foreach t $todo { dict lappend byjob [lindex $t 0] $t }
     dict for {j ts} $byjob {
-        set m [expr {min($n, [llength $ts])}]
-        if {[dict exists [lindex $jobs $j] alone] && [dict get [lindex $jobs $j] alone]} {
-            set m [llength $ts]
-        }
+        set job [lindex $jobs $j]
+        set alone [expr {[dict exists $job alone] && [dict get $job alone]}]
+        set m [expr {$alone ? [llength $ts] : min($n, [llength $ts])}]
         for {set w 0} {$w < $m} {incr w} {
             set c {}
             for {set i $w} {$i < [llength $ts]} {incr i $m} { lappend c [lindex $ts $i] }

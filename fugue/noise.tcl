@@ -229,6 +229,37 @@ proc fugue::noise::check_levels {cell s vals} {
     return [join $bad ", "]
 }
 
+# ---- benches run by signoff -----------------------------------------------
+
+# Session of a bench that signoff runs: the kit at signoff's corner, the
+# cells of $SIGNOFF_NETLIST, and each cell's deck options on that netlist
+# and $SIGNOFF_HEADER.  Returns {header dir cells opts}.  Run folders go under
+# signoff's folder and results into the project's cache, so that a fault's
+# copy of the project finds them there.
+proc fugue::noise::bench_session {} {
+    set v [dict create]
+    foreach name {HEADER NETLIST DIR VDD TEMP PROCESS} {
+        if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+            fugue::fail "\$SIGNOFF_$name is not set (run by signoff)"
+        }
+        dict set v $name $::env(SIGNOFF_$name)
+    }
+    set netlist [dict get $v NETLIST]
+    set ::env(FUGUE_RUNDIR) [file join [dict get $v DIR] run]
+    fugue::kit asap7 -corner [string toupper [dict get $v PROCESS]] -flavour R -temp [dict get $v TEMP] -vdd [dict get $v VDD]
+    set cells {}
+    foreach l [split [fugue::util::read_file $netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c] && ![string match -nocase PM_* $c]} { lappend cells $c }
+    }
+    if {![llength $cells]} { fugue::fail "no cell in $netlist" }
+    fugue::cells $cells
+    set opts [dict create]
+    foreach cell $cells {
+        dict set opts $cell [dict create header ".include [dict get $v HEADER]" netlist $netlist options [cell_options $cell]]
+    }
+    return [dict create header [dict get $v HEADER] dir [dict get $v DIR] cells $cells opts $opts]
+}
+
 # ---- quiescent states: leakage, parasitics, the supply step ----------------
 
 # Run one point per quiescent state

@@ -176,15 +176,22 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
 
 # Rows of the bench's TSV, each checked
 proc fugue::report::bench_rows {tsv} {
+    return [tsv_rows $tsv 14 {{2 3} {5 end}}]
+}
+
+# Rows of a bench's table after its header line, each of COUNT fields, the
+# fields of each {first last} range of NUMERIC numbers
+proc fugue::report::tsv_rows {tsv count numeric} {
     set lines [split [string trim [fugue::util::read_file $tsv]] \n]
     set rows {}
     set n 1
     foreach r [lrange $lines 1 end] {
         incr n
         set f [split $r \t]
-        if {[llength $f] != 14} { fugue::fail "$tsv:$n: [llength $f] fields, not 14" }
-        foreach x [lrange $f 2 3] { fugue::util::number $x "$tsv:$n" }
-        foreach x [lrange $f 5 end] { fugue::util::number $x "$tsv:$n" }
+        if {[llength $f] != $count} { fugue::fail "$tsv:$n: [llength $f] fields, not $count" }
+        foreach range $numeric {
+            foreach x [lrange $f {*}$range] { fugue::util::number $x "$tsv:$n" }
+        }
         lappend rows $f
     }
     if {![llength $rows]} { fugue::fail "$tsv: no bench rows" }
@@ -721,18 +728,7 @@ proc fugue::report::save_effort_summary {res path} {
 # Rows of the effort bench's table
 proc fugue::report::effort_rows {tsv} {
     if {![file readable $tsv]} { fugue::fail "$tsv: missing (was the effort configuration run whole?)" }
-    set lines [split [string trim [fugue::util::read_file $tsv]] \n]
-    set rows {}
-    set n 1
-    foreach r [lrange $lines 1 end] {
-        incr n
-        set f [split $r \t]
-        if {[llength $f] != 9} { fugue::fail "$tsv:$n: [llength $f] fields, not 9" }
-        foreach x [lrange $f 3 end] { fugue::util::number $x "$tsv:$n" }
-        lappend rows $f
-    }
-    if {![llength $rows]} { fugue::fail "$tsv: no bench rows" }
-    return $rows
+    return [tsv_rows $tsv 9 {{3 end}}]
 }
 
 # Write the effort report
