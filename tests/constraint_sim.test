@@ -8,7 +8,7 @@ set PS 1e-12
 fugue::kit asap7 -corner TT -flavour R -temp 25
 fugue::jobs 2
 ::t::shared_cache
-set CELLS {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R}
+set CELLS {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R}
 fugue::cells $CELLS
 ::t::private_rundir
 
@@ -130,6 +130,34 @@ test constraint-sim-latch-pulse-pass {latch open (low) pulse of 60 ps with D hig
 
 test constraint-sim-latch-pulse-fail {latch open pulse of 10 ps: Q keeps the old value} -body {
     concat [trial $LAT CLK min_pulse_width {D 0} 10] [trial $LAT CLK min_pulse_width {D 1} 10]
+} -result {fail fail}
+
+# ---- latch (DHLx1, open while CLK is high, closed by the falling CLK) ----
+
+set HL DHLx1_ASAP7_75t_R
+
+test constraint-sim-latch-high-setup-pass {DHLx1 setup 30 ps before the falling CLK: D reaches Q through the open latch within 110 % and Q keeps it} -body {
+    trial $HL D setup_falling {} 30
+} -result {pass pass}
+
+test constraint-sim-latch-high-setup-fail {DHLx1 setup -10 ps: D arrives after the latch closed, Q keeps the old value} -body {
+    trial $HL D setup_falling {} -10
+} -result {fail fail}
+
+test constraint-sim-latch-high-hold-pass {DHLx1 hold 30 ps after the falling CLK: the stored value is kept} -body {
+    trial $HL D hold_falling {} 30
+} -result {pass pass}
+
+test constraint-sim-latch-high-hold-fail {DHLx1 hold -20 ps: D moves while the latch is open and Q follows it} -body {
+    trial $HL D hold_falling {} -20
+} -result {fail fail}
+
+test constraint-sim-latch-high-pulse-pass {DHLx1 open (high) pulse of 60 ps with D low and high: Q takes D} -body {
+    concat [trial $HL CLK min_pulse_width {D 0} 60] [trial $HL CLK min_pulse_width {D 1} 60]
+} -result {pass pass}
+
+test constraint-sim-latch-high-pulse-fail {DHLx1 open (high) pulse of 10 ps: Q keeps the old value} -body {
+    concat [trial $HL CLK min_pulse_width {D 0} 10] [trial $HL CLK min_pulse_width {D 1} 10]
 } -result {fail fail}
 
 # ---- clock gate (ICGx2) ----
