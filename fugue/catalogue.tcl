@@ -44,8 +44,12 @@ proc fugue::catalogue::eval_bool {s vals} {
 
 # Cell definitions
 
+# Comment lines in D are dropped first: a dict literal would read their
+# words as keys and values.
 proc fugue::catalogue::define {cell d} {
     variable cells
+    set d [regsub -all -line {^\s*#.*$} $d {}]
+    if {[catch {dict size $d}]} { fugue::fail "cell $cell: catalogue entry is not a dict" }
     dict set cells $cell $d
 }
 
@@ -82,7 +86,7 @@ unset _c
 # Scan flop SDFLx1, capturing on the falling clock
 # Net 4 is the inverted clock, 9 the buffered one, 6 the inverted SE; 11
 # and 10 are the master latch, open while CLK is high, 13 and 12 the
-# slave.  The scan mux's stack nodes are left out.
+# slave.  Nets 16 and 14 are the scan mux's pull-up stack.
 fugue::catalogue::define SDFLx1_ASAP7_75t_R {
     kind flop
     inputs {CLK D SE SI}
@@ -107,6 +111,13 @@ fugue::catalogue::define SDFLx1_ASAP7_75t_R {
         12 {IQN}
     }
     arcs {{CLK QN falling_edge non_unate}}
+    # Start the scan mux's pull-up stack at the level that the falling
+    # clock leaves.  While CLK is low (M22 off) the stack floats where D is
+    # high and SE low, or SE and SI are high, and its leakage balance takes
+    # microseconds to reach: after CLK falls with D high it sits at 0.165 V
+    # and is at 0.140 V 100 ns later, where the DC operating point puts it
+    # at 0.670 V.  A D fall then draws 0.517 fC from VDD instead of 0.149 fC.
+    dynamic {nets {16 14} floating {!CLK * ((D * !SE) + (SE * SI))}}
     # At the default abstol of 1 pA the time step of this netlist collapses
     # even with every input held: the Newton check on gate currents of a
     # few pA never settles.  10 pA lets it run and is far under the

@@ -131,7 +131,7 @@ proc fugue::noise::head {tmpl cell opt} {
     set src {}
     foreach p [dict get $c inputs] {
         lappend params v0_$p v1_$p
-        if {$tmpl eq "noise_tran"} {
+        if {$tmpl in {noise_tran preset}} {
             lappend src "v$p $p 0 pwl(0 \{v0_$p\} \{t0\} \{v0_$p\} \{t0+tr\} \{v1_$p\})"
         } else {
             lappend src "v$p $p 0 \{v0_$p\}"
@@ -141,6 +141,11 @@ proc fugue::noise::head {tmpl cell opt} {
     foreach o [dict get $c outputs] { lappend loads "cl_$o $o 0 \{cl\}" }
     lassign [fugue::deck::state_lines $cell $ni .ic] iclines icparams
     foreach pp $icparams { lappend params [lindex $pp 0] }
+    if {$tmpl eq "noise_tran"} {
+        lassign [dynamic_lines $cell $ni] dlines dparams
+        if {$dlines ne ""} { append iclines \n $dlines }
+        lappend params {*}$dparams
+    }
     set nslines ""
     if {$tmpl eq "noise_ac"} {
         lassign [fugue::deck::nodeset_lines $ni] nslines nsparams
@@ -282,19 +287,137 @@ proc fugue::noise::per_state {cell head point fields keys what {alone 0}} {
 }
 
 # Leakage and state check, held start
+# A cell's dynamic nets are measured too, and each state gets the levels
+# that its events start them at (preset).
 proc fugue::noise::states {cell opt} {
     lassign [head state $cell $opt] h point
     lassign [level_measures $cell 190e-12 tran] mlines mkeys
+    lassign [dynamic_measures $cell 190e-12] dlines dkeys
+    if {$dlines ne ""} { append mlines \n $dlines }
     set out [dict create]
     foreach r [per_state $cell $h $point [dict create tstop 200p tfrom 100p measures $mlines] \
-            [concat ivdd ivss $mkeys] state] {
+            [concat ivdd ivss $mkeys $dkeys] state] {
         lassign $r s v label
         set bad [check_levels $cell $s $v]
         if {$bad ne ""} {
             fugue::fail "$label: the state does not hold: $bad"
         }
+        set held [dict create]
+        foreach k $dkeys { dict set held [string range $k 4 end] [dict get $v $k] }
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
-            ivdd [dict get $v ivdd] ivss [dict get $v ivss]]
+            ivdd [dict get $v ivdd] ivss [dict get $v ivss] held $held]
+    }
+    return [presets $cell $opt $out]
+}
+
+# ---- dynamic nets ----------------------------------------------------------
+
+# Dynamic nets of a cell and the condition under which they float
+proc fugue::noise::dynamic {cell} {
+    set c [fugue::catalogue::get $cell]
+    if {![dict exists $c dynamic]} { return {} }
+    return [list [dict get $c dynamic nets] [dict get $c dynamic floating]]
+}
+
+# .ic lines of the dynamic nets, one level parameter per net
+proc fugue::noise::dynamic_lines {cell netinfo} {
+    lassign [dynamic $cell] nets
+    set items {}
+    set params {}
+    foreach net $nets {
+        if {![dict exists $netinfo nets $net]} {
+            fugue::fail "cell $cell: dynamic net '$net' is not a net of the kit netlist"
+        }
+        lappend params lv_$net
+        foreach node [dict get $netinfo nets $net] {
+            lappend items "v([fugue::deck::inner $node])=\{lv_$net\}"
+        }
+    }
+    if {![llength $items]} { return [list "" {}] }
+    return [list [fugue::deck::wrap .ic $items] $params]
+}
+
+# Measures of the dynamic nets at time AT
+proc fugue::noise::dynamic_measures {cell at} {
+    lassign [dynamic $cell] nets
+    set ni [fugue::netlist::of $cell]
+    set lines {}
+    set keys {}
+    foreach net $nets {
+        set node [fugue::deck::inner [lindex [dict get $ni nets $net] 0]]
+        lappend lines "meas tran x_dyn_$net find v($node) at=[fugue::util::num $at]"
+        lappend lines "echo \"@@ID@ dyn_$net = \$&x_dyn_$net\""
+        lappend keys dyn_$net
+    }
+    return [list [join $lines \n] $keys]
+}
+
+# Start levels of the dynamic nets in each state
+# Where the nets float, they keep the level of the clock's other phase with
+# the same inputs and stored value, as the last clock edge left them; their
+# own leakage balance takes microseconds to reach.  Elsewhere they start at
+# the level that the state drives.
+proc fugue::noise::presets {cell opt states} {
+    lassign [dynamic $cell] nets floating
+    if {![llength $nets]} {
+        dict for {name st} $states { dict set states $name preset {} }
+        return $states
+    }
+    set clock [fugue::catalogue::get $cell clock]
+    set edges {}
+    dict for {name st} $states {
+        set s [dict get $st state]
+        set from $name
+        if {[fugue::catalogue::eval_bool $floating $s]} {
+            set other $s
+            dict set other $clock [expr {1 - [dict get $s $clock]}]
+            set from [fugue::catalogue::state_name $cell $other]
+            if {![dict exists $states $from]} {
+                fugue::fail "cell $cell: state $name has dynamic nets, but $from, its clock's other phase, is not a state of the cell"
+            }
+            if {[fugue::catalogue::eval_bool $floating $other]} {
+                fugue::fail "cell $cell: dynamic nets float in both clock phases of $name"
+            }
+        }
+        dict set states $name preset_from $from
+        dict set states $name preset [dict get $states $name held]
+        if {$from ne $name} { lappend edges [list $name $from [dict get $states $from state] $s] }
+    }
+    if {[llength $edges]} {
+        dict for {name levels} [clock_edge_levels $cell $opt $edges] {
+            dict set states $name preset $levels
+        }
+    }
+    return $states
+}
+
+# Dynamic nets after the clock's edge of each of EDGES {name from before after}
+# The run starts held in FROM and moves the clock at the kit's first clock
+# slew, so the edge's coupling into the floating nets is included.
+proc fugue::noise::clock_edge_levels {cell opt edges} {
+    variable t0
+    lassign [head preset $cell $opt] h point
+    lassign [dynamic_measures $cell [expr {$t0 + 160e-12}]] mlines mkeys
+    set clock [fugue::catalogue::get $cell clock]
+    lassign [kit_slews $cell $clock] slews cmin
+    set slew [lindex $slews 0]
+    set pts {}
+    foreach e $edges {
+        lassign $e name from before after
+        set alt [level_params $cell $before $after]
+        dict set alt tr [ramp $slew]
+        dict set alt cl $cmin
+        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+            tstop [fugue::util::num [expr {$t0 + 170e-12}]] measures $mlines]]
+        lappend pts [dict create block $block keys $mkeys wave 0 label "$cell clock edge $from to $name"]
+    }
+    set res [lindex [fugue::ngspice::run [list [dict create head $h points $pts]]] 0]
+    set out [dict create]
+    foreach e $edges r $res {
+        set name [lindex $e 0]
+        set levels [dict create]
+        foreach k $mkeys { dict set levels [string range $k 4 end] [dict get $r values $k] }
+        dict set out $name $levels
     }
     return $out
 }
@@ -364,12 +487,19 @@ proc fugue::noise::cd_check {cell opt {dv 0.01}} {
 
 # Control block of one event point
 # FINE divides the time step, for a second simulation of the same point.
-proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1}} {
+# PRESET gives the start levels of the cell's dynamic nets (states' preset).
+proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {preset {}}} {
     set c [fugue::catalogue::get $cell]
     variable t0
     set tr [ramp $slew]
     set ts [tstop $tr $load $stretch]
     set alt [level_params $cell [dict get $ev before] [dict get $ev after]]
+    foreach net [lindex [dynamic $cell] 0] {
+        if {![dict exists $preset $net]} {
+            fugue::fail "$cell [dict get $ev name]: no start level for dynamic net $net"
+        }
+        dict set alt lv_$net [dict get $preset $net]
+    }
     dict set alt slew $slew
     dict set alt tr $tr
     dict set alt cl $load
@@ -529,7 +659,8 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry {fine 1}} {
         }
         set j [dict get $jidx $cell]
         set ev [dict get $ctx $cell events $en]
-        lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch $fine] block keys tr ts
+        set preset [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+        lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch $fine $preset] block keys tr ts
         set job [lindex $jobs $j]
         dict lappend job points [dict create block $block keys $keys wave 1 \
             label "$cell $en slew=[format %.4g [expr {$slew*1e12}]]ps load=[format %.4g [expr {$load*1e15}]]fF"]

@@ -16,7 +16,8 @@ if {$ev eq ""} { fugue::fail "$cell has no event $en" }
 
 # run the point as the characterisation does
 lassign [fugue::noise::head noise_tran $cell $opt] head point
-lassign [fugue::noise::event_block $cell $point $ev $slew $load] block keys tr ts
+set preset [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+lassign [fugue::noise::event_block $cell $point $ev $slew $load 1 1 $preset] block keys tr ts
 set pt [dict create block $block keys $keys wave 1 label "$cell $en"]
 set r [lindex [fugue::ngspice::run [list [dict create head $head points [list $pt]]]] 0 0]
 
