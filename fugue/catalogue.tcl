@@ -44,8 +44,14 @@ proc fugue::catalogue::eval_bool {s vals} {
 
 # Cell definitions
 
+# A comment inside a definition's braces would be read as keys and
+# values, so a definition whose words do not pair up or whose key begins
+# with # is refused.
 proc fugue::catalogue::define {cell d} {
     variable cells
+    if {[catch {dict size $d}] || [llength [lsearch -all -inline -glob [dict keys $d] "#*"]]} {
+        fugue::fail "catalogue entry $cell: not a list of keys and values (a comment inside its braces?)"
+    }
     dict set cells $cell $d
 }
 
@@ -53,6 +59,12 @@ proc fugue::catalogue::define {cell d} {
 # The nets keep the kit netlist's numbers, which both sizes share, and their
 # levels set the .ic of each state. Nets 4 and 6 are the local clocks, 8 and 7
 # the master latch, 10 and 9 the slave latch.
+# With the trapezoidal rule the rail currents alternate in sign from
+# step to step in 13 of the 16 events of either size (ringing scan
+# at 2f6e319): CLK_rise_D1_QN1 at 5 ps and the largest load rings
+# on VDD at 5 to 96 nA over 1660 samples (x1) and 5 to 29 nA over
+# 3709 (x3), and the D edges while CLK is high ring on VSS at 5 nA
+# and up over 360 to 400 samples.  Gear integration damps it.
 foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
     fugue::catalogue::define $_c {
         kind flop
@@ -75,6 +87,7 @@ foreach _c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R} {
             9  {IQN}
         }
         arcs {{CLK QN rising_edge non_unate}}
+        spice_options method=gear
     }
 }
 unset _c
@@ -83,6 +96,17 @@ unset _c
 # Net 4 is the inverted clock, 9 the buffered one, 6 the inverted SE; 11
 # and 10 are the master latch, open while CLK is high, 13 and 12 the
 # slave.  The scan mux's stack nodes are left out.
+# At the default abstol of 1 pA the time step of this netlist collapses
+# even with every input held: the Newton check on gate currents of a
+# few pA never settles.  10 pA lets it run and is far under the
+# microampere currents of its events.
+# With the trapezoidal rule 108 of its 128 events ring, the sign of a
+# rail current alternating from step to step (ringing scan at
+# 2f6e319): CLK_fall_D1_SE0_SI1_QN1 at 5 ps and the largest load on VDD
+# at 6 to 69 nA over 1589 samples, SE_rise at 5 ps over 341 samples at
+# 24 nA and up, and 28 of the 32 D edges, D_fall_CLK1_SE0_SI0_QN1 at
+# 5 ps on VSS at 7 to 48 nA over 249 samples and on VDD at 10 to 77 nA.
+# Gear integration damps it.
 fugue::catalogue::define SDFLx1_ASAP7_75t_R {
     kind flop
     inputs {CLK D SE SI}
@@ -107,16 +131,17 @@ fugue::catalogue::define SDFLx1_ASAP7_75t_R {
         12 {IQN}
     }
     arcs {{CLK QN falling_edge non_unate}}
-    # At the default abstol of 1 pA the time step of this netlist collapses
-    # even with every input held: the Newton check on gate currents of a
-    # few pA never settles.  10 pA lets it run and is far under the
-    # microampere currents of its events.
-    spice_options abstol=1e-11
+    spice_options {abstol=1e-11 method=gear}
 }
 
 # Latches DLLx1 (transparent while CLK is low) and DHLx1 (while CLK is
 # high).  Net 4 is the first clock inverter, 6 the second, 8 and 7 the
 # storage loop; the stack nodes between series transistors are left out.
+# With the trapezoidal rule the latches' rail currents alternate in sign
+# from step to step in 10 (DLLx1) and 12 (DHLx1) of their 12 events
+# (ringing scan at 2f6e319), at 5 to 57 nA over up to 1596 samples after a
+# D edge through the open latch at the largest load.  Gear integration
+# damps it, so both latches run with method=gear.
 foreach {_c _enable _opening} {DLLx1_ASAP7_75t_R !CLK falling_edge DHLx1_ASAP7_75t_R CLK rising_edge} {
     fugue::catalogue::define $_c [dict create \
         kind latch \
@@ -136,7 +161,8 @@ foreach {_c _enable _opening} {DLLx1_ASAP7_75t_R !CLK falling_edge DHLx1_ASAP7_7
             8 {!IQ}
             7 {IQ}
         } \
-        arcs [list [list CLK Q $_opening non_unate] {D Q combinational positive_unate}]]
+        arcs [list [list CLK Q $_opening non_unate] {D Q combinational positive_unate}] \
+        spice_options method=gear]
 }
 unset _c _enable _opening
 
@@ -144,6 +170,12 @@ unset _c _enable _opening
 # ENA + SE, and GCLK is CLK & IQ.  Net 5 is the NOR of ENA and SE, 7 the
 # inverted clock, 9 and 8 the latch, 10 the NAND that drives GCLK.  The
 # statetable is written as the kit's; the latch entry gives the logic.
+# With trapezoidal integration the supply currents of this netlist
+# ring at about 350 nA, sign alternating every step, for the whole
+# tail after ENA rises while CLK is high, so they never settle to
+# leakage.  Gear integration damps the ringing.  In the ringing scan
+# at 2f6e319 the trapezoidal rule rings in 29 of its 36 events, at 17
+# to 671 nA over 369 samples on VSS after ENA rises.
 fugue::catalogue::define ICGx2_ASAP7_75t_R {
     kind icg
     inputs {CLK ENA SE}
@@ -178,14 +210,14 @@ fugue::catalogue::define ICGx2_ASAP7_75t_R {
         10 {!(CLK * IQ)}
     }
     arcs {{CLK GCLK combinational_rise positive_unate rise} {CLK GCLK combinational_fall positive_unate fall}}
-    # With trapezoidal integration the supply currents of this netlist
-    # ring at about 350 nA, sign alternating every step, for the whole
-    # tail after ENA rises while CLK is high, so they never settle to
-    # leakage.  Gear integration damps the ringing.
     spice_options method=gear
 }
 
 # Combinational cells
+
+# With the trapezoidal rule both edges ring (ringing scan at 2f6e319):
+# A_fall at 5 ps on VDD at 21 to 80 nA over 317 samples.  Gear
+# integration damps it.
 fugue::catalogue::define INVx1_ASAP7_75t_R {
     kind comb
     inputs {A}
@@ -197,7 +229,11 @@ fugue::catalogue::define INVx1_ASAP7_75t_R {
     state {}
     nets {}
     arcs {{A Y combinational negative_unate}}
+    spice_options method=gear
 }
+# With the trapezoidal rule both edges ring (ringing scan at 2f6e319):
+# A_fall at 5 ps and the largest load on VDD at 6 to 26 nA over 783
+# samples.  Gear integration damps it.
 fugue::catalogue::define BUFx2_ASAP7_75t_R {
     kind comb
     inputs {A}
@@ -211,7 +247,12 @@ fugue::catalogue::define BUFx2_ASAP7_75t_R {
         4 {!A}
     }
     arcs {{A Y combinational positive_unate}}
+    spice_options method=gear
 }
+# With the trapezoidal rule all 8 events ring (ringing scan at
+# 2f6e319): A_rise with B high at 5 ps and the largest load on VDD at
+# 1 to 139 nA over 531 samples, on a peak of 4.1 uA.  Gear integration
+# damps it.
 fugue::catalogue::define NAND2xp33_ASAP7_75t_R {
     kind comb
     inputs {A B}
@@ -224,6 +265,7 @@ fugue::catalogue::define NAND2xp33_ASAP7_75t_R {
     state {}
     nets {}
     arcs {{A Y combinational negative_unate} {B Y combinational negative_unate}}
+    spice_options method=gear
 }
 
 # Check whether CELL is catalogued

@@ -418,6 +418,9 @@ proc fugue::noise::process {rows t0 tr tstop lb la what} {
     set ends {}
     set waves [rails $rows $t50 $lb $la]
     foreach rail {vdd vss} w $waves {
+        check_ringing $w $rail $what
+    }
+    foreach rail {vdd vss} w $waves {
         dict set out qwhole_$rail [fugue::interp::charge $w]
         set pk 0.0
         set tpk $t0

@@ -10,8 +10,8 @@ The files in this folder are written by the project for its own tests. The three
 | `fault_head.sp` | A deck head (a resistor on a source, an `op` analysis and the `{points}` field) for hand-written failing points. | `faults.test` |
 | `cache_key_point.tcl` | A script that builds the cache key of one DFFHQNx1 noise point. It is sourced, and also run in a copy of the project. | `cache.test` |
 | `record_event.tcl` | A script that runs one noise event as the characterisation does and writes its rail currents less leakage, from the ramp's start, with time from the input's 50 % crossing. Run it as `bin/fugue tests/cases/record_event.tcl CELL EVENT SLEW LOAD OUT`. | the two files below |
-| `event_d_rise_clk1_qn1_10ps.tsv` | DFFHQNx1 `D_rise_CLK1_QN1` at 10 ps and 0.72 fF, 199 samples. | `peak.test` |
-| `event_x3_clk_fall_d0_qn0_5ps.tsv` | DFFHQNx3 `CLK_fall_D0_QN0` at 5 ps and 1.44 fF, 411 samples. | `peak.test` |
+| `event_d_rise_clk1_qn1_10ps.tsv` | DFFHQNx1 `D_rise_CLK1_QN1` at 10 ps and 0.72 fF, 199 samples, recorded with the trapezoidal rule before the cell took Gear integration, so its VSS current rings. | `peak.test`, `ringing.test` |
+| `event_x3_clk_fall_d0_qn0_5ps.tsv` | DFFHQNx3 `CLK_fall_D0_QN0` at 5 ps and 1.44 fF, 411 samples, recorded with the trapezoidal rule. | `peak.test` |
 | `seq_cell_area_no_semicolon.lib` | The fixture with the `;` after the cell's `area` removed, so a line end closes the attribute. | `libread.test` |
 | `seq_cell_area_two_values.lib` | The fixture with `area : 0.2187 0.3;`, two values on one line. | `libread.test` |
 | `power_groups.lib` | A made-up toggle flop (`TOGGLE`) in the layout that `fugue::write_liberty` writes: capacitance, leakage by state, input groups with `when` (scalar 0 and 1-D) and output tables related to CLK. Its numbers are chosen for hand checks and come from no simulation. | `power_check.test` |
