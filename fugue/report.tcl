@@ -66,7 +66,9 @@ proc fugue::report::save_stages {path} {
 proc fugue::report::f {x scale {fmt %.3g}} { return [format $fmt [expr {$x * $scale}]] }
 
 # Write the noise report
-proc fugue::report::noise {summary report_json tsv out command {config noise}} {
+# BEFORE, when given, is an earlier noise report and TIMING the timing report
+# of this run; their figures go into a section of their own.
+proc fugue::report::noise {summary report_json tsv out command {config noise} {before ""} {timing ""}} {
     package require json
     set sum [fugue::util::read_file $summary]
     set js [json::json2dict [fugue::util::read_file $report_json]]
@@ -94,6 +96,7 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
     lassign [lindex [fugue::util::worst [lmap f $rows { list [lindex $f 7] $f }]] 1] c e s l rail qt qm r
     lappend L ""
     lappend L "Worst charge error of the bench noise_unseen: $r of the bound, $c $e, $rail rail, slew $s ps, load $l fF:"
+    set now [dict create run [run_line $command] charge $r charge_at "$c $e, $rail rail, slew $s ps, load $l fF"]
     lappend L "transistor $qt fC, played-back model $qm fC ([llength $rows] rows: every written event, both rails, seven unseen points each)."
     lappend L ""
     lappend L "## Peak current"
@@ -105,12 +108,20 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
     lappend L "|---|---|---|---|---|"
     lassign [lindex [fugue::util::worst [lmap f $rows { list [lindex $f 12] $f }]] 1] c e s l rail qt qm r mxt mxm mnt mnm pr er
     lappend L "| peak_ratio_worst: the sample of largest magnitude | $pr | $c $e, $rail, $s ps, $l fF | [expr {abs($mxt) >= abs($mnt) ? $mxt : $mnt}] | [expr {abs($mxm) >= abs($mnm) ? $mxm : $mnm}] |"
+    dict set now peak $pr
+    dict set now peak_at "$c $e, $rail, $s ps, $l fF"
     lassign [lindex [fugue::util::worst [lmap f $rows { list [lindex $f 13] $f }]] 1] c e s l rail qt qm r mxt mxm mnt mnm pr er
     lappend L "| extremes_ratio_worst: the greatest and the least current | $er | $c $e, $rail, $s ps, $l fF | $mxt; $mnt | $mxm; $mnm |"
+    dict set now extremes $er
+    dict set now extremes_at "$c $e, $rail, $s ps, $l fF"
     set ratios [lsort -real [lmap f $rows { lindex $f 12 }]]
     lappend L ""
     lappend L "Median peak error: [lindex $ratios [expr {[llength $ratios] / 2}]] of the bound."
     lappend L "Waveforms written with more than [set fugue::noise::wave_points] points: [waves_over $sum]."
+    dict set now median [lindex $ratios [expr {[llength $ratios] / 2}]]
+    if {$before ne ""} {
+        lappend L "" {*}[against_lines $now [noise_figures $before] [expr {$timing eq "" ? "" : [timing_figures $timing]}]]
+    }
     lappend L "## Events"
     lappend L ""
     lappend L "An event is an input edge in one state of the other inputs and the stored value, whether or not the output switches (fugue/catalogue.tcl)."
@@ -172,6 +183,73 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
     lappend L ""
     lappend L "Runs counts points simulated; cache hits are not counted."
     fugue::util::write_file $out "[join $L \n]\n"
+}
+
+# Charge and peak figures of a noise report: run, charge, charge_at, peak,
+# peak_at, extremes, extremes_at, median
+proc fugue::report::noise_figures {path} {
+    set pats {
+        run       {^Run: (.+)\.$}
+        charge    {^Worst charge error of the bench noise_unseen: (\S+) of the bound, (.+):$}
+        peak      {^\| peak_ratio_worst: [^|]+\| (\S+) \| ([^|]+) \|}
+        extremes  {^\| extremes_ratio_worst: [^|]+\| (\S+) \| ([^|]+) \|}
+        median    {^Median peak error: (\S+) of the bound\.$}
+    }
+    set out [dict create]
+    foreach l [split [fugue::util::read_file $path] \n] {
+        dict for {k re} $pats {
+            if {![dict exists $out $k] && [regexp $re $l -> a b]} {
+                dict set out $k [expr {$k eq "run" ? $a : [fugue::util::number $a "$path: $k"]}]
+                if {$k ni {run median}} { dict set out ${k}_at $b }
+            }
+        }
+    }
+    dict for {k re} $pats {
+        if {![dict exists $out $k]} { fugue::fail "$path: no $k line of a noise report" }
+    }
+    return $out
+}
+
+# Kit median and worst signoff arc error of a timing report: run, median,
+# worst, worst_at; the first of equal worsts
+proc fugue::report::timing_figures {path} {
+    set out [dict create]
+    set head "| cell | table | kit median % | entries | worst signoff arc error (of the bound) | item |"
+    set in 0
+    foreach l [split [fugue::util::read_file $path] \n] {
+        if {[regexp {^Run: (.+)\.$} $l -> r] && ![dict exists $out run]} { dict set out run $r }
+        if {[regexp {Kit median over the library: (\S+) %\.$} $l -> m]} { dict set out median [fugue::util::number $m "$path: kit median"] }
+        if {$l eq $head} { set in 1; continue }
+        if {![string match |* $l]} { set in 0 }
+        set f [lmap x [split [string trim $l |] |] { string trim $x }]
+        if {$in && [llength $f] == 6 && [lindex $f 0] ne "---" && [lindex $f 4] ne "not simulated"} {
+            set w [fugue::util::number [lindex $f 4] "$path: arc error of [lindex $f 0] [lindex $f 1]"]
+            if {![dict exists $out worst] || $w > [dict get $out worst]} {
+                dict set out worst $w
+                dict set out worst_at "[lindex $f 0] [lindex $f 1], [lindex $f 5]"
+            }
+        }
+    }
+    foreach {k what} {run "Run line" median "kit median" worst "simulated table row"} {
+        if {![dict exists $out $k]} { fugue::fail "$path: no $what of a timing report" }
+    }
+    return $out
+}
+
+# Section of this run's figures against an earlier run's, and this run's
+# timing figures when TIMING is given
+proc fugue::report::against_lines {now before timing} {
+    set L [list "## Against an earlier run" "" \
+        "This run: [dict get $now run]." "Earlier run: [dict get $before run]." "" \
+        "| figure, of its bound | this run | where | earlier run | where |" "|---|---|---|---|---|"]
+    foreach {k name} {charge "worst charge error" peak "peak_ratio_worst" extremes "extremes_ratio_worst"} {
+        lappend L "| $name | [dict get $now $k] | [dict get $now ${k}_at] | [dict get $before $k] | [dict get $before ${k}_at] |"
+    }
+    lappend L "| median peak error | [dict get $now median] | | [dict get $before median] | |" ""
+    if {$timing ne ""} {
+        lappend L "Timing tables of the timing report ([dict get $timing run]): kit median [format %.2f [dict get $timing median]] % over the library, worst signoff arc error [dict get $timing worst] of the bound at [dict get $timing worst_at]." ""
+    }
+    return $L
 }
 
 # Rows of the bench's TSV, each checked
