@@ -1,10 +1,13 @@
 # Integration ringing
 
 namespace eval fugue::noise {
-    # Limits of the ringing check, set from the nine cells' runs with the
-    # trapezoidal rule and with Gear (the ringing scan report): the longest
-    # run of samples allowed to alternate in sign, counted only where the
-    # magnitude is above both a share of the peak and a floor.
+    # Limits of the ringing check: the longest run of samples allowed to
+    # alternate in sign, counted only where the magnitude is above both a
+    # share of the peak and a floor.  A current that changes sign at every
+    # time step of a picosecond is the integrator's, not the circuit's.  In
+    # the ringing scan at 687194e Gear's longest run over 1068 rails is 3
+    # samples, also at a tenth of the share and floor, while the
+    # trapezoidal rule runs to 3709 and 198 rails pass 8 at ten times both.
     variable ring_samples 8
     variable ring_share 1e-4
     variable ring_floor 1e-9
