@@ -81,12 +81,24 @@ the index grids of its tables, never a table's values. Its own catalogue
 its internal nets in every state, and is checked against the kit's groups
 when the cell is loaded.
 
-Two netlists need simulator options of their own, which the catalogue gives
-and every deck of the cell carries. SDFLx1 runs at `abstol=1e-11`, because
-at the default 1 pA its time step collapses even with every input held.
-ICGx2 runs with Gear integration, because with the trapezoidal rule its
-supply currents ring at about 350 nA after ENA rises while CLK is high and
-never settle to leakage.
+Simulator options that a netlist needs are given by the catalogue, and every
+deck of the cell carries them. Every cell runs with Gear integration
+(`method=gear`), because with ngspice's default trapezoidal rule the rail
+currents of each of the nine cells alternate in sign from one time step to
+the next after an edge, for hundreds of steps at a few to tens of nA (ICGx2
+at about 350 nA after ENA rises while CLK is high, never settling to
+leakage), which biases the kept extremes and the charge. SDFLx1 also runs at
+`abstol=1e-11`, because at the default 1 pA its time step collapses even
+with every input held.
+
+Every characterisation run is checked for this ringing: a rail current less
+leakage, at ngspice's own time points, that alternates in sign over more
+than 8 consecutive samples above max(1e-4 of its peak, 1 nA) fails the run
+with its figures. `bin/fugue flows/ringing_scan.tcl OUT COMMAND...` runs
+every event of the nine cells at the ends of its grid with each cell's
+method and with the trapezoidal rule and writes the runs that ring; the
+Integration ringing scan report gives its figures and the margins of the
+limits.
 
 ## Timing tables
 
@@ -247,6 +259,14 @@ bulk current is part of I_VDD and I_VSS. The played-back model of one event
 is VDD, R_VDD, node p, C_D from p to n, n, R_VSS, VSS, with I_VDD drawn from p
 to node 0 and I_VSS driven from node 0 into n.
 
+To set a noise report beside an earlier one, for example after a change of
+method, give the earlier report and this run's timing report:
+`bin/fugue flows/noise_report.tcl --config noise-full --before OLD.md --timing
+reports/timing_tt_r_25.md reports/noise_tt_r_25.md make lib`. The report
+then holds a section with both runs' worst charge error, peak_ratio_worst,
+extremes_ratio_worst and median peak error, and the timing report's kit
+median and worst signoff arc error.
+
 ## Logical effort
 
 `fugue::char_effort -ref INVx1_ASAP7_75t_R` fits each arc edge of the
@@ -392,7 +412,7 @@ tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
 
 | folder | contents |
 |---|---|
-| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, noise, nldm, search, libwrite, report, pending, map) |
+| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, ringing, noise, nldm, search, libwrite, report, pending, map) |
 | `synth/` | the Yosys script that maps the test designs onto the written library |
 | `templates/` | SPICE deck templates, one per measurement kind |
 | `flows/` | the user's session and the small scripts that make runs |
