@@ -1,6 +1,11 @@
 # Interpolation and waveforms
 
-namespace eval fugue::interp {}
+namespace eval fugue::interp {
+    # lesser lobe anchored from this share of the peak
+    variable lobe_share 0.05
+    # largest stretch of a blend to its charge
+    variable stretch_limit 0.5
+}
 
 # Locate X on an axis
 # Returns {i f outside}: the value is (1-f) v(i) + f v(i+1), with f outside
@@ -381,58 +386,167 @@ proc fugue::interp::interleave {ts vs} {
     return $out
 }
 
-# Blend waveforms on a normalised time axis
-# Time is measured from each pulse's extreme in units of its 10-90 % charge
-# width, so the blend's charge is the same weighted sum of the grid charges.
-# Every pulse is anchored on the extreme of the same sign, the sign whose
-# weighted extremes are larger, so that for weights in 0..1 the blend's
-# extreme of that sign lies between the grid pulses' extremes.
-proc fugue::interp::blend {waves ws} {
+# Blend waveforms on a common time axis
+# Each pulse's time is mapped piecewise linearly between its landmarks
+# (the MARKS every pulse has, such as the input ramp's ends, and its
+# greatest and least sample where every pulse has them in the same order)
+# and in units of its 10-90 % charge width before the first and after the
+# last.  The currents are blended at equal mapped times with the amplitude
+# weights AMPS, so each anchored extreme is exactly the weighted sum of the
+# grid extremes, and the times with the charge weights WS.  The intervals
+# of the sign of the charge still missing are then stretched, and the others
+# shrunk, by the same fraction, so the blend's charge is exactly the
+# WS-weighted sum of the grid charges.
+proc fugue::interp::blend {waves ws {amps {}} {marks {}}} {
+    variable stretch_limit
+    set n [llength $waves]
+    if {![llength $amps]} { set amps $ws }
+    if {[llength $ws] != $n || [llength $amps] != $n || ([llength $marks] && [llength $marks] != $n)} {
+        fugue::fail "blend of $n waveforms with [llength $ws] charge weights, [llength $amps] amplitude weights and [llength $marks] mark lists"
+    }
+
+    # find extremes, widths and the charge to keep
+    set ext {}
+    set wid {}
+    set q 0.0
     set up 0.0
     set down 0.0
-    set ext {}
     foreach w $waves k $ws {
         set e [extremes $w]
         lappend ext $e
+        lassign [width $w] a b
+        lappend wid [expr {$b - $a}]
+        set q [expr {$q + $k * [charge $w]}]
         set up [expr {$up + $k * max(0.0, [lindex $e 1])}]
         set down [expr {$down - $k * min(0.0, [lindex $e 3])}]
     }
-    set at [expr {$up >= $down ? 0 : 2}]
-    set tpk 0.0
-    set wd 0.0
-    set norm {}
-    set taus {}
-    foreach w $waves k $ws e $ext {
-        lassign [width $w] a b
-        set W [expr {$b - $a}]
-        set p [lindex $e $at]
-        set tpk [expr {$tpk + $k * $p}]
-        set wd [expr {$wd + $k * $W}]
-        set g {}
-        foreach {t i} $w {
-            set tau [expr {($t - $p) / $W}]
-            lappend g $tau [expr {$i * $W}]
-            lappend taus $tau
-        }
-        lappend norm $g
-    }
-    if {$wd <= 0} { fugue::fail "interpolated pulse width is not positive ($wd s)" }
+    set lands [landmarks $ext $marks $wid [expr {$up >= $down ? "max" : "min"}]]
 
-    # merge instants equal up to rounding
+    # place every pulse's knots and the landmarks on the common axis
+    set us {}
+    foreach w $waves land $lands wd $wid {
+        foreach {t i} $w { lappend us [to_axis $t $land $wd] }
+    }
+    for {set s 0} {$s < [llength [lindex $lands 0]]} {incr s} { lappend us $s }
     set merged {}
-    foreach tau [lsort -real -unique $taus] {
-        if {[llength $merged] && $tau - [lindex $merged end] <= 1e-9 * max(1.0, abs($tau))} { continue }
-        lappend merged $tau
+    foreach u [lsort -real -unique $us] {
+        if {[llength $merged] && $u - [lindex $merged end] <= 1e-9 * max(1.0, abs($u))} { continue }
+        lappend merged $u
     }
 
-    # blend the densities and map back
+    # blend currents and times
     set out {}
-    foreach tau $merged {
-        set g 0.0
-        foreach n $norm k $ws {
-            set g [expr {$g + $k * [value_at $n $tau]}]
+    foreach u $merged {
+        set tb 0.0
+        set ib 0.0
+        foreach w $waves land $lands wd $wid k $ws a $amps {
+            set t [from_axis $u $land $wd]
+            set tb [expr {$tb + $k * $t}]
+            set ib [expr {$ib + $a * [value_at $w $t]}]
         }
-        lappend out [expr {$tpk + $wd * $tau}] [expr {$g / $wd}]
+        lappend out $tb $ib
     }
-    return $out
+    for {set m 2} {$m < [llength $out]} {incr m 2} {
+        if {[lindex $out $m] <= [lindex $out [expr {$m - 2}]]} {
+            fugue::fail "interpolated pulse time does not rise ([lindex $out [expr {$m - 2}]] s then [lindex $out $m] s)"
+        }
+    }
+
+    # stretch the intervals to the charge
+    set dq [expr {$q - [charge $out]}]
+    set area 0.0
+    foreach {t1 i1} [lrange $out 0 end-2] {t2 i2} [lrange $out 2 end] {
+        set area [expr {$area + ($t2 - $t1) * abs($i1 + $i2) / 2.0}]
+    }
+    if {$area <= 0} { fugue::fail "interpolated pulse has no current" }
+    set f [expr {$dq / $area}]
+    if {abs($f) > $stretch_limit} {
+        fugue::fail "interpolated pulse misses its charge by [format %.3g $dq] C, [format %.0f [expr {100 * abs($f)}]] % of its current's area"
+    }
+    set res [lrange $out 0 1]
+    set t [lindex $out 0]
+    foreach {t1 i1} [lrange $out 0 end-2] {t2 i2} [lrange $out 2 end] {
+        set sg [expr {$i1 + $i2 > 0 ? 1 : ($i1 + $i2 < 0 ? -1 : 0)}]
+        set t [expr {$t + ($t2 - $t1) * (1.0 + $f * $sg)}]
+        lappend res $t $i2
+    }
+    return $res
+}
+
+# Landmark times of each pulse, the same kinds in the same order
+# The extreme of the heavier sign is always a landmark, and the other one
+# where it reaches LOBE_SHARE of the peak in every pulse and comes in the
+# same order.  A smaller lobe is not anchored, because its sample can lie
+# anywhere in the pulse's tail or at its start.  A mark is kept where it lies
+# on the same side of every anchored extreme in every pulse, by more than
+# 0.1 % of the pulse's width.
+proc fugue::interp::landmarks {ext marks wid major} {
+    variable lobe_share
+    set n [llength $ext]
+    if {![llength $marks]} { set marks [lrepeat $n {}] }
+    set nm [llength [lindex $marks 0]]
+    foreach mk $marks {
+        if {[llength $mk] != $nm} { fugue::fail "blended pulses have [llength $mk] and $nm marks" }
+    }
+
+    # pick the extremes to anchor
+    set kinds [list $major]
+    set both 1
+    foreach e $ext {
+        lassign $e tx ix tn in
+        if {$ix <= 0 || $in >= 0 || min($ix, -$in) < $lobe_share * max($ix, -$in)} { set both 0 }
+    }
+    if {$both && [llength [lsort -unique [lmap e $ext { expr {[lindex $e 0] < [lindex $e 2]} }]]] == 1} {
+        lappend kinds [expr {$major eq "max" ? "min" : "max"}]
+    }
+
+    # keep marks clear of the extremes, on one side of each
+    set marked {}
+    for {set j 0} {$j < $nm} {incr j} {
+        set ok 1
+        foreach kind $kinds {
+            set sides {}
+            foreach e $ext mk $marks wd $wid {
+                set d [expr {[lindex $mk $j] - [lindex $e [expr {$kind eq "max" ? 0 : 2}]]}]
+                if {abs($d) <= 1e-3 * $wd} { set ok 0 }
+                lappend sides [expr {$d > 0}]
+            }
+            if {[llength [lsort -unique $sides]] > 1} { set ok 0 }
+        }
+        if {$ok} { lappend marked $j }
+    }
+
+    # sort each pulse's landmark times
+    set lands {}
+    foreach e $ext mk $marks {
+        set ts [lmap j $marked { lindex $mk $j }]
+        foreach kind $kinds { lappend ts [lindex $e [expr {$kind eq "max" ? 0 : 2}]] }
+        lappend lands [lsort -real $ts]
+    }
+    return $lands
+}
+
+# Axis value of a pulse's time T
+# Landmark s is at s; outside the landmarks the axis runs in widths WD.
+proc fugue::interp::to_axis {t land wd} {
+    set last [expr {[llength $land] - 1}]
+    if {$t <= [lindex $land 0]} { return [expr {($t - [lindex $land 0]) / $wd}] }
+    if {$t >= [lindex $land end]} { return [expr {$last + ($t - [lindex $land end]) / $wd}] }
+    for {set s 0} {$s < $last} {incr s} {
+        set a [lindex $land $s]
+        set b [lindex $land [expr {$s + 1}]]
+        if {$t <= $b} { return [expr {$b > $a ? $s + ($t - $a) / ($b - $a) : $s}] }
+    }
+    return $last
+}
+
+# Time of a pulse at axis value U
+proc fugue::interp::from_axis {u land wd} {
+    set last [expr {[llength $land] - 1}]
+    if {$u <= 0} { return [expr {[lindex $land 0] + $u * $wd}] }
+    if {$u >= $last} { return [expr {[lindex $land end] + ($u - $last) * $wd}] }
+    set s [expr {int(floor($u))}]
+    set a [lindex $land $s]
+    set b [lindex $land [expr {$s + 1}]]
+    return [expr {$a + ($u - $s) * ($b - $a)}]
 }

@@ -799,22 +799,37 @@ proc fugue::noise::left_out_rows {ctx} {
 # ---- playback: the model read back from Liberty, as a SPICE subcircuit ------
 
 # Interpolated waveforms of an event
+# Times and charge are interpolated bilinearly in slew and load, the
+# currents' amplitudes bilinearly in 1/slew and load, because a current that
+# follows the input ramp falls as 1/slew.  Each grid waveform starts at its
+# input ramp's start, and its times are from the ramp's 50 % crossing, so
+# the ramp ends at minus its first time.  Both ramp ends are marks of the blend.
 proc fugue::noise::model_at {ev slew load} {
     set s [dict get $ev slews]
     set l [dict get $ev loads]
     if {![dict get $ev switching]} { set load [lindex $l 0] }
+    if {$slew <= 0} { fugue::fail "model at a slew of $slew s" }
     lassign [fugue::interp::weights $s $l $slew $load] ws outside
+    set inv [lmap x $s { expr {-1.0 / $x} }]
+    lassign [fugue::interp::weights $inv $l [expr {-1.0 / $slew}] $load] as
     set out {}
     foreach rail {wvdd wvss} {
         set waves {}
         set ks {}
-        foreach w $ws {
+        set amps {}
+        set marks {}
+        foreach w $ws a $as {
             lassign $w i j k
-            if {$k == 0.0} { continue }
-            lappend waves [dict get $ev grid [list [lindex $s $i] [lindex $l $j]] $rail]
+            if {$k == 0.0 && [lindex $a 2] == 0.0} { continue }
+            set wave [dict get $ev grid [list [lindex $s $i] [lindex $l $j]] $rail]
+            set t0 [lindex $wave 0]
+            if {$t0 >= 0} { fugue::fail "grid waveform at [lindex $s $i] s starts at $t0 s, not before its input's 50 % crossing" }
+            lappend waves $wave
             lappend ks $k
+            lappend amps [lindex $a 2]
+            lappend marks [list $t0 [expr {-$t0}]]
         }
-        lappend out [fugue::interp::blend $waves $ks]
+        lappend out [fugue::interp::blend $waves $ks $amps $marks]
     }
     lappend out $outside
     return $out

@@ -231,9 +231,24 @@ Each waveform is reduced to 24 points. The greatest and the least sample and
 their neighbours are kept as simulated, the other points take the
 least-squares fit of the waveform with its charge kept exactly, and more
 points (at most 64) are placed where a fitted point would pass an extreme.
-Between grid points the waveforms are blended on a time axis measured from
-their extreme in units of their 10-90 % charge width, so the interpolated
-charge is the bilinear interpolation of the grid charges.
+Between grid points the waveforms are blended on a common time axis. Each
+grid waveform is mapped piecewise linearly between its landmarks, and in
+units of its 10-90 % charge width before the first landmark and after the
+last. The landmarks are the input ramp's start and end and the waveform's
+greatest and least sample. The lesser lobe is a landmark only where it
+reaches 5 % of the peak in every blended waveform and comes in the same
+order, and a ramp end is dropped where it lies before an extreme in one
+waveform and after it in another. At equal mapped times the currents are
+blended with weights bilinear in 1/slew and load, because a current that
+follows the input ramp falls as 1/slew, and the times with weights bilinear
+in slew and load. Each anchored extreme is therefore the 1/slew-weighted sum
+of the grid extremes. The blended intervals of one sign are then stretched
+and those of the other shrunk by one common fraction, so the charge is
+exactly the bilinear interpolation of the grid charges. A blend that needs
+more than 50 % fails. To see the bench's peak figures for a few events
+without a library, run `bin/fugue flows/noise_event_peaks.tcl CELL EVENT ...`,
+which simulates each event's kit grid and the bench's unseen points and
+judges the model of the grid waveforms there.
 
 After each grid is simulated, the centre of every grid cell is simulated
 too. Where the interpolated charge misses the centre run by more than half of
