@@ -99,9 +99,10 @@ unset _c
 # events start at the level that the falling clock leaves (dynamic).
 # While CLK is low (M22 off) the stack floats where D is high and SE low,
 # or SE and SI are high, and its leakage balance takes microseconds to
-# reach: after CLK falls with D high it sits at 0.165 V and is at 0.140 V
+# reach: after CLK falls with D high it sits at 0.165 V and is at 0.141 V
 # 100 ns later, where the DC operating point puts it at 0.670 V.  A D fall
-# then draws 0.517 fC from VDD instead of 0.149 fC.
+# then draws 0.514 fC from VDD, where the DC start gave 0.149 fC
+# (tests/sdfl_leak.test; make lib at 81355f8).
 # At the default abstol of 1 pA the time step of this netlist collapses
 # even with every input held: the Newton check on gate currents of a
 # few pA never settles.  10 pA lets it run and is far under the

@@ -18,7 +18,10 @@ proc fJ {x} { return [format %.4f [expr {$x * 1e15}]] }
 proc session {{extra ""}} {
     global CELL
     set opt [fugue::noise::char_opt $CELL]
-    if {$extra ne ""} { dict set opt options "[dict get $opt options] $extra" }
+    # replace the catalogue's method rather than append a second one
+    if {$extra ne ""} {
+        dict set opt options [string trim "[regsub {method=\S+} [dict get $opt options] {}] $extra"]
+    }
     set ctx [dict create $CELL [dict create states [fugue::noise::states $CELL $opt]]]
     foreach e [fugue::catalogue::events $CELL] { dict set ctx $CELL events [dict get $e name] $e }
     return [list $opt $ctx]
@@ -33,6 +36,32 @@ proc d_energy {opt ctx {stretch 1}} {
     set out {}
     foreach p $pts {
         lappend out [fugue::nldm::energy [dict get $ctx $CELL events [lindex $p 1]] [dict get $r $p] 0.72e-15]
+    }
+    return $out
+}
+
+# The same figure from the raw rail currents, for a method whose runs the
+# ringing check refuses (the trapezoidal rule)
+proc d_energy_raw {opt ctx} {
+    global CELL
+    lassign [fugue::noise::head noise_tran $CELL $opt] head point
+    set states [dict get $ctx $CELL states]
+    set pts {}
+    set evs {}
+    foreach en {D_rise_CLK0_SE0_SI0_QN0 D_fall_CLK0_SE0_SI0_QN0} {
+        set ev [dict get $ctx $CELL events $en]
+        set preset [dict get $states [fugue::catalogue::state_name $CELL [dict get $ev before]] preset]
+        lassign [fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 1 1 $preset] block keys tr
+        lappend pts [dict create block $block keys $keys wave 1 label "$CELL $en raw"]
+        lappend evs $ev $tr
+    }
+    set res [lindex [fugue::ngspice::run [list [dict create head $head points $pts]]] 0]
+    set out {}
+    foreach {ev tr} $evs r $res {
+        lassign [fugue::noise::leakage $states $CELL $ev] lb la
+        set t50 [expr {$fugue::noise::t0 + $tr / 2.0}]
+        set wvdd [lindex [fugue::noise::rails [dict get $r wave] $t50 $lb $la] 0]
+        lappend out [expr {[fugue::kitinfo vdd] * [fugue::interp::charge $wvdd]}]
     }
     return $out
 }
@@ -112,23 +141,24 @@ test sdfl-leak-pumped-node {after D rises, N_M18_s sits above VDD and the VDD cu
 
 # ---- D energy: second simulations --------------------------------------
 
-# The rise plus fall figure of the written table, run again with Gear
-# integration and with the window doubled; the kit's figure for its
-# !CLK * !SE * !SI group is printed beside them and not compared.
-test sdfl-d-energy-second-simulations {D rise plus fall energy at 5 ps, 0.72 fF: trapezoidal, Gear and a doubled window agree within 2 %, and the D fall draws over 0.3 fJ} -body {
+# The rise plus fall figure of the written table (Gear, the catalogue's
+# method), run again with the trapezoidal rule and with the window doubled;
+# the kit's figure for its !CLK * !SE * !SI group is printed beside them and
+# not compared.
+test sdfl-d-energy-second-simulations {D rise plus fall energy at 5 ps, 0.72 fF: Gear, the trapezoidal rule and a doubled window agree within 2 %, and the D fall draws over 0.3 fJ} -body {
     lassign [session] opt ctx
     lassign [d_energy $opt $ctx] er ef
     lassign [d_energy $opt $ctx 2] er2 ef2
-    lassign [session method=gear] gopt gctx
-    lassign [d_energy $gopt $gctx] ger gef
+    lassign [session method=trap] topt tctx
+    lassign [d_energy_raw $topt $tctx] ter tef
     set e [expr {$er + $ef}]
     set e2 [expr {$er2 + $ef2}]
-    set ge [expr {$ger + $gef}]
-    puts "    trapezoidal: rise [fJ $er] fJ, fall [fJ $ef] fJ, sum [fJ $e] fJ; window doubled [fJ $e2] fJ"
-    puts "    Gear: rise [fJ $ger] fJ, fall [fJ $gef] fJ, sum [fJ $ge] fJ"
+    set te [expr {$ter + $tef}]
+    puts "    Gear: rise [fJ $er] fJ, fall [fJ $ef] fJ, sum [fJ $e] fJ; window doubled [fJ $e2] fJ"
+    puts "    trapezoidal: rise [fJ $ter] fJ, fall [fJ $tef] fJ, sum [fJ $te] fJ"
     puts "    kit table (VDD, !CLK * !SE * !SI, 5 ps): rise -0.0268 fJ, fall 0.0381 fJ, sum 0.0113 fJ (not compared)"
-    list [::t::near $e $e2 0.02] [::t::near $e $ge 0.02] [expr {$ef > 0.3e-15}] [expr {$er < 0}]
-} -result {1 1 1 1}
+    list [::t::near $e $e2 0.02] [::t::near $e $te 0.02] [expr {$ef > 0.3e-15}] [expr {$er < 0}] [expr {$te != $e}]
+} -result {1 1 1 1 1}
 
 # ---- failures --------------------------------------------------------------
 
