@@ -81,6 +81,22 @@ the index grids of its tables, never a table's values. Its own catalogue
 its internal nets in every state, and is checked against the kit's groups
 when the cell is loaded.
 
+Every event starts from its state held by `.ic` on the catalogued nets, and
+the other nodes take their operating point. A node that floats in a state
+is the exception, because its operating point is a leakage balance that
+takes microseconds to reach, and in a clocked design the last clock edge
+sets its level instead. The catalogue lists such nets as `dynamic`, with
+the states in which they float. In those states they start at the level
+that a run of the clock's edge from the other phase (same inputs, same
+stored value, the kit's first clock slew) leaves 160 ps after the edge.
+SDFLx1's scan-mux pull-up stack (nets 16 and 14) is the one case so far.
+While CLK is low with D high and SE low it sits at 0.165 V after the edge
+and at 0.141 V 100 ns later, where the operating point puts it at 0.670 V.
+The D fall in that state draws 0.514 fC from VDD from the clock's level and
+0.149 fC from the operating point's, and signoff's run of the pin's energy
+gives 0.304 fJ against FUGUE's 0.304 fJ with the first and 0.049 fJ with the
+second (`tests/sdfl_leak.test`).
+
 Simulator options that a netlist needs are given by the catalogue, and every
 deck of the cell carries them. Every cell runs with Gear integration
 (`method=gear`), because with ngspice's default trapezoidal rule the rail
