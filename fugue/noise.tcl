@@ -15,6 +15,11 @@ namespace eval fugue::noise {
     variable ac_freq 1e9
     # settling reruns, a count
     variable settle_retries 2
+    # slow tail: each of the run's last three tenths carries at most this
+    # share of the tenth before, and the charge added past the end is at
+    # most this share of the point's charge bound
+    variable tail_ratio 0.8
+    variable tail_share 0.25
     variable bulk_sentence "Bulk injection is folded into I_VDD and I_VSS: ASAP7 ties each transistor body to its rail (the netlist's fourth terminal is VDD or VSS), so body current is part of the rail currents."
 }
 
@@ -408,49 +413,122 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1}} {
 
 # Rail currents of one run, less leakage
 # Some events leave a floating stack node that relaxes for nanoseconds at
-# tens of nA, so the window runs to the transient's end and only its last
-# tenth must be within max(1 % of peak, 200 nA) of leakage.
+# tens of nA, so the window runs to the transient's end.  A rail has
+# settled when the mean current of every time step in the run's last tenth
+# is within max(1 % of peak, 200 nA) of leakage.  Step means are judged,
+# not samples, because trapezoidal ringing alternates in sign from one
+# sample to the next and carries no charge.  A rail that has not settled
+# is kept only where its tail decays steadily, and then the charge of the
+# rest of the tail is added past the transient's end.
 proc fugue::noise::process {rows t0 tr tstop lb la what} {
     variable wave_points
     variable wave_limit
     set t50 [expr {$t0 + $tr / 2.0}]
     set out [dict create t50 $t50 tstop $tstop]
+    set from [expr {$tstop - 0.1 * ($tstop - $t0)}]
     set ends {}
+    set open {}
     set waves [rails $rows $t50 $lb $la]
     foreach rail {vdd vss} w $waves {
-        dict set out qwhole_$rail [fugue::interp::charge $w]
         set pk 0.0
         set tpk $t0
         foreach {t i} $w {
             if {$t >= $t0 && abs($i) > abs($pk)} { set pk $i; set tpk $t }
         }
         set thr [expr {max(1e-2 * abs($pk), 2e-7)}]
-        set last $t0
-        foreach {t i} $w {
-            if {$t >= $t0 && abs($i) > $thr} { set last $t }
-        }
+        set last [last_above $w $t0 $thr]
         lappend ends $last
+        if {$last > $from} { lappend open $rail }
         dict set out peak_$rail $pk
         dict set out tpeak_$rail [expr {$tpk - $t50}]
     }
     set te [tcl::mathfunc::max {*}$ends]
     dict set out settled [expr {$te - $t50}]
-    if {$te > $tstop - 0.1 * ($tstop - $t0)} {
-        fugue::fail "$what: the rail currents are not back at leakage before the transient's end ([format %.1f [expr {$te*1e12}]] ps of [format %.1f [expr {$tstop*1e12}]] ps)"
-    }
     foreach rail {vdd vss} w $waves {
         set win [window $w $t0]
+        set q [fugue::interp::charge $win]
+        set qtail 0.0
+        if {$rail in $open} {
+            if {[catch {tail $win $t0 [bound $q]} got]} {
+                fugue::fail "$what: the rail currents are not back at leakage before the transient's end ([format %.1f [expr {$te*1e12}]] ps of [format %.1f [expr {$tstop*1e12}]] ps); [string toupper $rail] tail: $got"
+            }
+            lassign $got qtail close
+            lappend win {*}$close
+        }
         lassign [fugue::interp::extremes $win] tmax imax tmin imin
         dict set out max_$rail $imax
         dict set out min_$rail $imin
-        set q [fugue::interp::charge $win]
         set red [fugue::interp::reduce $win $wave_points $wave_limit]
         set rel {}
         foreach {t i} $red { lappend rel [expr {$t - $t50}] $i }
-        dict set out q$rail $q
+        dict set out q$rail [expr {$q + $qtail}]
+        dict set out qwhole_$rail [expr {[fugue::interp::charge $w] + $qtail}]
+        dict set out qtail_$rail $qtail
         dict set out w$rail $rel
     }
     return $out
+}
+
+# End of the last time step from T0 on whose mean current passes THR
+proc fugue::noise::last_above {w t0 thr} {
+    set last $t0
+    foreach {t1 i1} [lrange $w 0 end-2] {t2 i2} [lrange $w 2 end] {
+        if {$t1 >= $t0 && abs($i1 + $i2) > 2.0 * $thr} { set last $t2 }
+    }
+    return $last
+}
+
+# Charge of a slow tail past the transient's end
+# The run's last three tenths are windows of equal length.  Their charges
+# must have one sign and fall by TAIL_RATIO or more from each window to the
+# next, and the tail goes on as the geometric series of the slower ratio,
+# which is an exponential decay seen at the window's length.  A ratio of
+# 0.8 admits an exponential of up to 4.5 tenths of the run, and refuses a
+# power-law decay that begins with the event (1/t gives about 0.9), whose
+# charge no exponential bounds.  Returns the
+# charge and one closing point at zero current, placed so that the segment
+# from the last sample carries that charge.  Fails with the figures where
+# the charge passes TAIL_SHARE of BOUND or the closing segment would be
+# longer than the run.
+proc fugue::noise::tail {w t0 bound} {
+    variable tail_ratio
+    variable tail_share
+    set tend [lindex $w end-1]
+    set run [expr {$tend - $t0}]
+    set span [expr {0.1 * $run}]
+    set qs {}
+    set means {}
+    foreach k {3 2 1} {
+        set a [expr {$tend - $k * $span}]
+        set piece [list $a [fugue::interp::value_at $w $a]]
+        foreach {t i} $w {
+            if {$t > $a && $t < $a + $span} { lappend piece $t $i }
+        }
+        lappend piece [expr {$a + $span}] [fugue::interp::value_at $w [expr {$a + $span}]]
+        set q [fugue::interp::charge $piece]
+        lappend qs $q
+        lappend means [format %.4g [expr {$q / $span * 1e9}]]
+    }
+    lassign $qs q1 q2 q3
+    set seen "mean currents [join $means {, }] nA over the run's last three tenths"
+    if {!(($q1 > 0 && $q2 > 0 && $q3 > 0) || ($q1 < 0 && $q2 < 0 && $q3 < 0))} {
+        return -code error "$seen, not of one sign"
+    }
+    set r [expr {max($q2 / $q1, $q3 / $q2)}]
+    if {$r > $tail_ratio} {
+        return -code error "$seen, [format %.4g $r] of the tenth before (at most $tail_ratio)"
+    }
+    set qr [expr {$q3 * $r / (1.0 - $r)}]
+    set lim [expr {$tail_share * $bound}]
+    set left "$seen, [format %.4g $r] of the tenth before, [format %.4g [expr {$qr * 1e15}]] fC left past the end"
+    if {abs($qr) > $lim} {
+        return -code error "$left (at most [format %.4g [expr {$lim * 1e15}]] fC, $tail_share of the bound)"
+    }
+    set il [lindex $w end]
+    if {$il * $q3 <= 0 || 2.0 * $qr / $il > $run} {
+        return -code error "$left, but the last sample ([format %.4g [expr {$il * 1e9}]] nA) cannot carry it within the run's length"
+    }
+    return [list $qr [list [expr {$tend + 2.0 * $qr / $il}] 0.0]]
 }
 
 # Leakage {ivdd ivss} of the states before and after event EV

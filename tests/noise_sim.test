@@ -106,6 +106,9 @@ test noise-sim-b5-reltol-converges-same-qvss {CLK_rise_D1_QN1 at 20 ps / 1.44 fF
     set opt [dict get $b opt]
     dict set opt options reltol=1e-4
     set p [list $CELL CLK_rise_D1_QN1 $SLEW $LOAD1]
+    # drop the default run from the session's store, which keys a point
+    # without its options
+    dict unset fugue::S points $p
     set hits0 $::fugue::cache::hits
     set r [fugue::noise::simulate [list $p] [dict create $CELL $opt] [dict get $b ctx]]
     set q1 [dict get $r $p qvss]

@@ -226,7 +226,18 @@ load. The input is a straight ramp whose 10-90 % time is the index slew.
 | R_VDD, R_VSS, C_D | series resistance to each rail and the capacitance between the rails, from an AC run at 1 GHz of each quiescent state |
 
 The window starts with the input ramp (0.625 slew before its 50 % crossing)
-and runs to the transient's end, after both currents are back at leakage.
+and runs to the transient's end. A rail has settled when the mean current of
+every time step in the run's last tenth is within max(1 % of its peak,
+200 nA) of leakage. Step means are judged rather than samples, because the
+trapezoidal rule's ringing alternates in sign from one sample to the next
+and carries no charge. A rail that has not settled is kept only where its
+tail decays steadily: the charges of the run's last three tenths have one
+sign, each is at most 0.8 of the one before, and the tail continued at the
+slower ratio leaves at most a quarter of the point's charge bound past the
+end. That charge is added to Q_VDD or Q_VSS, and the waveform ends with a
+segment to zero that carries it. Any other point is run again with its tail
+doubled, at most twice, and then fails with its mean currents, ratio and
+charge.
 Each waveform is reduced to 24 points. The greatest and the least sample and
 their neighbours are kept as simulated, the other points take the
 least-squares fit of the waveform with its charge kept exactly, and more

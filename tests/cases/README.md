@@ -1,6 +1,6 @@
 # Test cases
 
-The files in this folder are written by the project for its own tests. The three Liberty files are copies of `../fixtures/seq_header.lib` that are each broken in one way, and each begins with a comment that names its edit. The deck head and the script are used by tests that run ngspice or build cache keys. The two recorded events are written by `record_event.tcl` from ngspice runs of the kit netlist, and each says so on its first line.
+The files in this folder are written by the project for its own tests. The three Liberty files are copies of `../fixtures/seq_header.lib` that are each broken in one way, and each begins with a comment that names its edit. The deck head and the script are used by tests that run ngspice or build cache keys. The three recorded events are written by `record_event.tcl` from ngspice runs of the kit netlist, and each says so on its first line.
 
 | File | Contents | Used by |
 | --- | --- | --- |
@@ -9,9 +9,10 @@ The files in this folder are written by the project for its own tests. The three
 | `seq_header_truncated.lib` | The fixture with its last two closing braces (the cell's and the library's) cut. | `libread.test` |
 | `fault_head.sp` | A deck head (a resistor on a source, an `op` analysis and the `{points}` field) for hand-written failing points. | `faults.test` |
 | `cache_key_point.tcl` | A script that builds the cache key of one DFFHQNx1 noise point. It is sourced, and also run in a copy of the project. | `cache.test` |
-| `record_event.tcl` | A script that runs one noise event as the characterisation does and writes its rail currents less leakage, from the ramp's start, with time from the input's 50 % crossing. Run it as `bin/fugue tests/cases/record_event.tcl CELL EVENT SLEW LOAD OUT`. | the two files below |
+| `record_event.tcl` | A script that runs one noise event as the characterisation does and writes its rail currents less leakage, from the ramp's start, with time from the input's 50 % crossing. Run it as `bin/fugue tests/cases/record_event.tcl CELL EVENT SLEW LOAD OUT`. | the three files below |
 | `event_d_rise_clk1_qn1_10ps.tsv` | DFFHQNx1 `D_rise_CLK1_QN1` at 10 ps and 0.72 fF, 199 samples. | `peak.test` |
 | `event_x3_clk_fall_d0_qn0_5ps.tsv` | DFFHQNx3 `CLK_fall_D0_QN0` at 5 ps and 1.44 fF, 411 samples. | `peak.test` |
+| `event_sdfl_se_rise_clk1_d1_si1_qn0_10p71ps.tsv` | SDFLx1 `SE_rise_CLK1_D1_SI1_QN0` at 10.71 ps and 0.72 fF with the trapezoidal rule, 188 samples to the first run's end (271.7 ps). Its VDD current rings from sample to sample at just over 1 % of its peak. | `noise_tail.test` |
 | `seq_cell_area_no_semicolon.lib` | The fixture with the `;` after the cell's `area` removed, so a line end closes the attribute. | `libread.test` |
 | `seq_cell_area_two_values.lib` | The fixture with `area : 0.2187 0.3;`, two values on one line. | `libread.test` |
 | `power_groups.lib` | A made-up toggle flop (`TOGGLE`) in the layout that `fugue::write_liberty` writes: capacitance, leakage by state, input groups with `when` (scalar 0 and 1-D) and output tables related to CLK. Its numbers are chosen for hand checks and come from no simulation. | `power_check.test` |
