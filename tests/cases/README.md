@@ -21,6 +21,7 @@ The files in this folder are written by the project for its own tests. The three
 | `event_d_rise_clk0_qn0_10ps.tsv` | DFFHQNx1 `D_rise_CLK0_QN0` at 10 ps and 0.72 fF, 199 samples, recorded with the trapezoidal rule. | `lobes.test` |
 | `event_d_rise_clk0_qn0_20ps.tsv` | DFFHQNx1 `D_rise_CLK0_QN0` at 20 ps and 0.72 fF, 136 samples, recorded with the trapezoidal rule. | `lobes.test` |
 | `event_d_rise_clk0_qn0_12p6ps.tsv` | DFFHQNx1 `D_rise_CLK0_QN0` at 12.5992 ps (the bench's unseen slew between the two above) and 0.72 fF, 163 samples, recorded with the trapezoidal rule. | `lobes.test` |
+| `event_sdfl_se_rise_clk1_d1_si1_qn0_10p71ps.tsv` | SDFLx1 `SE_rise_CLK1_D1_SI1_QN0` at 10.71 ps and 0.72 fF with the trapezoidal rule, 188 samples to the first run's end (271.7 ps). Its VDD current rings from sample to sample at just over 1 % of its peak. | `noise_tail.test` |
 | `seq_cell_area_no_semicolon.lib` | The fixture with the `;` after the cell's `area` removed, so a line end closes the attribute. | `libread.test` |
 | `seq_cell_area_two_values.lib` | The fixture with `area : 0.2187 0.3;`, two values on one line. | `libread.test` |
 | `power_groups.lib` | A made-up toggle flop (`TOGGLE`) in the layout that `fugue::write_liberty` writes: capacitance, leakage by state, input groups with `when` (scalar 0 and 1-D) and output tables related to CLK. Its numbers are chosen for hand checks and come from no simulation. | `power_check.test` |
