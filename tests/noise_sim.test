@@ -104,7 +104,7 @@ test noise-sim-b5-reltol-option-in-deck {char_opt's options field is written on 
 test noise-sim-b5-reltol-converges-same-qvss {CLK_rise_D1_QN1 at 20 ps / 1.44 fF with reltol=1e-4 converges, Q_VSS within 1 % of the default run's} -body {
     set b [base_runs]
     set opt [dict get $b opt]
-    dict set opt options reltol=1e-4
+    dict set opt options "[dict get $opt options] reltol=1e-4"
     set p [list $CELL CLK_rise_D1_QN1 $SLEW $LOAD1]
     # drop the default run from the session's store, which keys a point
     # without its options

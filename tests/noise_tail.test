@@ -138,21 +138,28 @@ proc ringing {amp offset} {
     return [list {k t} "expr {\$t > 500e-12 ? $offset + ((\$k % 2) ? $amp : -$amp) : 0.0}"]
 }
 
-# Without a tail the current falls to zero in the step after 430 ps, so the
-# samples hold 3.905 fC.
-test settle-ringing-no-charge {a settled run with 0.3 uA alternating every step (1.5 x its threshold) in its last 40 %: settled, charge kept} -body {
-    set d [run_slow {t {expr {0.0}}} [ringing 0.3e-6 0.0]]
-    list [dict get $d qtail_vdd] [expr {abs([dict get $d qvdd] - 3.905e-15) <= 1e-4 * 3.905e-15}]
-} -result {0.0 1}
+# Step means of the same ringing, through the settling rule itself: a
+# whole run that rings is refused by the ringing check first.
+proc ringing_last {mean} {
+    lassign [fugue::noise::rails [slow_rows {t {expr {0.0}}} [ringing 0.3e-6 $mean]] 230e-12 $::LB $::LA] w
+    return [fugue::noise::last_above $w $::T0 2e-7]
+}
 
-test settle-ringing-offset-just-inside {the same ringing on a mean of 0.99 x 200 nA: settled} -body {
-    set d [run_slow {t {expr {0.0}}} [ringing 0.3e-6 [expr {0.99 * 2e-7}]]]
-    dict get $d qtail_vdd
-} -result 0.0
+test settle-ringing-no-charge {0.3 uA alternating every step (1.5 x the 200 nA threshold) in the last 40 % on a zero mean: no step mean passes the threshold in the last tenth (from 750 ps)} -body {
+    expr {[ringing_last 0.0] < 750e-12}
+} -result 1
 
-test settle-ringing-offset-just-past {the same ringing on a mean of 1.01 x 200 nA: not settled, and a held mean fails} -body {
-    run_slow {t {expr {0.0}}} [ringing 0.3e-6 [expr {1.01 * 2e-7}]]
-} -returnCodes error -match glob -result {*not back at leakage*202, 202, 202 nA*1 of the tenth before*}
+test settle-ringing-offset-just-inside {the same ringing on a mean of 0.99 x 200 nA: no step mean passes the threshold in the last tenth} -body {
+    expr {[ringing_last [expr {0.99 * 2e-7}]] < 750e-12}
+} -result 1
+
+test settle-ringing-offset-just-past {the same ringing on a mean of 1.01 x 200 nA: the step means pass the threshold to the run's end} -body {
+    expr {[ringing_last [expr {1.01 * 2e-7}]] > 820e-12}
+} -result 1
+
+test settle-ringing-refused {the ringing run through process: refused by the ringing check, naming the rail} -body {
+    run_slow {t {expr {0.0}}} [ringing 0.3e-6 0.0]
+} -returnCodes error -match glob -result {test: the VDD current alternates in sign over *}
 
 # ---- the unseen point that stopped the bench ---------------------------------
 
@@ -196,11 +203,10 @@ test point-recorded-ringing {recorded point, last tenth: VDD samples pass 1 % of
     list [expr {$sample > $thr}] [expr {$mean < 0.01 * $thr}]
 } -result {1 1}
 
-test point-recorded-settles {recorded point: settled in the run it has, nothing added past its end} -body {
+test point-recorded-refused {recorded trapezoidal point: refused by the ringing check before its settling is judged} -body {
     set rows [recorded_rows]
-    set d [fugue::noise::process $rows $::fugue::noise::t0 [fugue::noise::ramp $SLEW] [lindex $rows end 0] {0 0} {0 0} recorded]
-    list [dict get $d qtail_vdd] [dict get $d qtail_vss] [expr {[dict get $d settled] < 50e-12}]
-} -result {0.0 0.0 1}
+    fugue::noise::process $rows $::fugue::noise::t0 [fugue::noise::ramp $SLEW] [lindex $rows end 0] {0 0} {0 0} recorded
+} -returnCodes error -match glob -result {recorded: the VDD current alternates in sign over *}
 
 # suite cache and private run folder, 1 worker
 fugue::jobs 1
@@ -231,30 +237,51 @@ proc point_run {{options ""}} {
 
 proc fC {q} { return [format %.4f [expr {$q * 1e15}]] }
 
-test point-judged-first-run {SDFLx1 SE_rise_CLK1_D1_SI1_QN0 at 10.71 ps, 0.72 fF: judged at the first run's end (271.7 ps), nothing added past it} -body {
+# The same point's window charges from the raw rail currents with the
+# catalogue's method replaced by METHOD, for a method whose runs the
+# ringing check refuses
+proc point_raw {method} {
+    global CELL EVENT SLEW LOAD
+    set opt [fugue::noise::char_opt $CELL]
+    dict set opt options [string trim "[regsub {method=\S+} [dict get $opt options] {}] method=$method"]
+    set ctx [ctx_of $CELL $opt]
+    set ev [dict get $ctx $CELL events $EVENT]
+    set preset [dict get $ctx $CELL states [fugue::catalogue::state_name $CELL [dict get $ev before]] preset]
+    lassign [fugue::noise::head noise_tran $CELL $opt] head point
+    lassign [fugue::noise::event_block $CELL $point $ev $SLEW $LOAD 1 1 $preset] block keys tr ts
+    set r [lindex [fugue::ngspice::run [list [dict create head $head points [list [dict create block $block keys $keys wave 1 label "$CELL $EVENT $method"]]]]] 0 0]
+    lassign [fugue::noise::leakage [dict get $ctx $CELL states] $CELL $ev] lb la
+    set t0 $::fugue::noise::t0
+    set out {}
+    foreach w [fugue::noise::rails [dict get $r wave] [expr {$t0 + $tr / 2.0}] $lb $la] {
+        lappend out [fugue::interp::charge [fugue::noise::window $w $t0]]
+    }
+    return $out
+}
+
+test point-judged-first-run {SDFLx1 SE_rise_CLK1_D1_SI1_QN0 at 10.71 ps, 0.72 fF, with the catalogue's Gear: judged at the first run's end (271.7 ps), nothing added past it} -body {
     set d [point_run]
-    puts "    trapezoidal: Q_VDD [fC [dict get $d qvdd]] fC, Q_VSS [fC [dict get $d qvss]] fC, peaks [format %.2f [expr {[dict get $d peak_vdd] * 1e6}]] and [format %.2f [expr {[dict get $d peak_vss] * 1e6}]] uA"
+    puts "    Gear: Q_VDD [fC [dict get $d qvdd]] fC, Q_VSS [fC [dict get $d qvss]] fC, peaks [format %.2f [expr {[dict get $d peak_vdd] * 1e6}]] and [format %.2f [expr {[dict get $d peak_vss] * 1e6}]] uA"
     list [format %.1f [expr {[dict get $d tstop] * 1e12}]] [dict get $d qtail_vdd] [dict get $d qtail_vss]
 } -result {271.7 0.0 0.0}
 
-test point-gear-second-simulation {the same point with method=gear: judged at the first run's end, charges within 5 % of the trapezoidal run's} -body {
-    set a [point_run]
-    set g [point_run method=gear]
-    puts "    Gear: Q_VDD [fC [dict get $g qvdd]] fC, Q_VSS [fC [dict get $g qvss]] fC"
-    list [format %.1f [expr {[dict get $g tstop] * 1e12}]] \
-        [::t::near [dict get $g qvdd] [dict get $a qvdd] 0.05] [::t::near [dict get $g qvss] [dict get $a qvss] 0.05]
-} -result {271.7 1 1}
+test point-trapezoidal-second-simulation {the same point with the trapezoidal rule, from its raw rail currents: window charges within 5 % of the Gear run's} -body {
+    set g [point_run]
+    lassign [point_raw trap] qdd qss
+    puts "    trapezoidal: Q_VDD [fC $qdd] fC, Q_VSS [fC $qss] fC"
+    list [::t::near $qdd [dict get $g qvdd] 0.05] [::t::near $qss [dict get $g qvss] 0.05]
+} -result {1 1}
 
 # The slow tail under the ringing: net 14 of the scan mux (N_M18_s) is
 # lifted when SE rises and drains through the PMOS pass gate into net 11,
 # in subthreshold, far under the 200 nA floor.
-test point-pumped-node-tail {with method=gear, N_M18_s is over 0.15 V at the run's end and the VSS current's mean over the last tenth is 1 to 50 nA} -body {
+test point-pumped-node-tail {with the catalogue's Gear, N_M18_s is over 0.15 V at the run's end and the VSS current's mean over the last tenth is 1 to 50 nA} -body {
     set opt [fugue::noise::char_opt $CELL]
-    dict append opt options " method=gear"
     set ctx [ctx_of $CELL $opt]
     set ev [dict get $ctx $CELL events $EVENT]
     lassign [fugue::noise::head noise_tran $CELL $opt] head point
-    lassign [fugue::noise::event_block $CELL $point $ev $SLEW $LOAD] block keys tr ts
+    set preset [dict get $ctx $CELL states [fugue::catalogue::state_name $CELL [dict get $ev before]] preset]
+    lassign [fugue::noise::event_block $CELL $point $ev $SLEW $LOAD 1 1 $preset] block keys tr ts
     set t0 $::fugue::noise::t0
     set from [expr {$ts - 0.1 * ($ts - $t0)}]
     append block "\nmeas tran x_n14 find v(xdut.N_M18_s) at=[fugue::util::num $ts]"
