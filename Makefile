@@ -21,8 +21,10 @@ lib noise: deps
 	signoff run signoff/noise-full.toml
 	signoff run signoff/fugue-full.toml
 	signoff run signoff/effort-full.toml
-	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make lib
+	cp reports/noise_tt_r_25.md build/noise_before.md
 	$(FUGUE) flows/timing_report.tcl --config fugue-full reports/timing_tt_r_25.md make lib
+	$(FUGUE) flows/noise_report.tcl --config noise-full --before build/noise_before.md --timing reports/timing_tt_r_25.md \
+		reports/noise_tt_r_25.md make lib
 	$(FUGUE) flows/effort_report.tcl --config effort-full reports/effort_tt_r_25.md make lib
 
 test: deps

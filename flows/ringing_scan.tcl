@@ -48,19 +48,26 @@ proc scan_variant {cells variant} {
     foreach cell $cells {
         set opt [fugue::noise::char_opt $cell]
         dict set opt options [variant_options $cell $variant]
-        dict set ctx $cell states [fugue::noise::states $cell $opt]
-        lassign [fugue::noise::head noise_tran $cell $opt] head point
-        set pts {}
-        foreach ev [fugue::catalogue::events $cell] {
-            foreach p [scan_points $cell $ev] {
-                lassign $p slew load
-                lassign [fugue::noise::event_block $cell $point $ev $slew $load] block keys tr ts
-                lappend pts [dict create block $block keys $keys wave 1 \
-                    label "$cell [dict get $ev name] slew=[format %.4g [expr {$slew*1e12}]]ps load=[format %.4g [expr {$load*1e15}]]fF"]
-                lappend order [list [llength $jobs] [expr {[llength $pts] - 1}] $cell $ev $slew $load $tr]
+        set states [fugue::noise::states $cell $opt]
+        dict set ctx $cell states $states
+
+        # one job for the events that start dynamic nets, one for the rest
+        foreach dynamic {0 1} {
+            lassign [fugue::noise::head noise_tran $cell $opt $dynamic] head point
+            set pts {}
+            foreach ev [fugue::catalogue::events $cell] {
+                set preset [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+                if {([dict size $preset] > 0) != $dynamic} { continue }
+                foreach p [scan_points $cell $ev] {
+                    lassign $p slew load
+                    lassign [fugue::noise::event_block $cell $point $ev $slew $load 1 1 $preset] block keys tr ts
+                    lappend pts [dict create block $block keys $keys wave 1 \
+                        label "$cell [dict get $ev name] slew=[format %.4g [expr {$slew*1e12}]]ps load=[format %.4g [expr {$load*1e15}]]fF"]
+                    lappend order [list [llength $jobs] [expr {[llength $pts] - 1}] $cell $ev $slew $load $tr]
+                }
             }
+            if {[llength $pts]} { lappend jobs [dict create head $head points $pts] }
         }
-        lappend jobs [dict create head $head points $pts]
     }
     puts "scan $variant: [llength $order] points of [llength $cells] cells"
     set res [fugue::ngspice::run $jobs]

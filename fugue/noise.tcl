@@ -129,7 +129,9 @@ proc fugue::noise::kit_axes {cell ev} {
 # ---- decks ---------------------------------------------------------------
 
 # Deck head of a template
-proc fugue::noise::head {tmpl cell opt} {
+# DYNAMIC adds the .ic of the cell's dynamic nets (events from a state in
+# which they float).
+proc fugue::noise::head {tmpl cell opt {dynamic 0}} {
     set c [fugue::catalogue::get $cell]
     set ni [fugue::netlist::of $cell]
     set params {}
@@ -146,7 +148,7 @@ proc fugue::noise::head {tmpl cell opt} {
     foreach o [dict get $c outputs] { lappend loads "cl_$o $o 0 \{cl\}" }
     lassign [fugue::deck::state_lines $cell $ni .ic] iclines icparams
     foreach pp $icparams { lappend params [lindex $pp 0] }
-    if {$tmpl eq "noise_tran"} {
+    if {$tmpl eq "noise_tran" && $dynamic} {
         lassign [dynamic_lines $cell $ni] dlines dparams
         if {$dlines ne ""} { append iclines \n $dlines }
         lappend params {*}$dparams
@@ -360,8 +362,9 @@ proc fugue::noise::dynamic_measures {cell at} {
 # Start levels of the dynamic nets in each state
 # Where the nets float, they keep the level of the clock's other phase with
 # the same inputs and stored value, as the last clock edge left them; their
-# own leakage balance takes microseconds to reach.  Elsewhere they start at
-# the level that the state drives.
+# own leakage balance takes microseconds to reach.  Elsewhere the state
+# drives them and they are not set (preset {}): an .ic on a net that an on
+# device ties to a rail made the operating point's matrix singular.
 proc fugue::noise::presets {cell opt states} {
     lassign [dynamic $cell] nets floating
     if {![llength $nets]} {
@@ -385,7 +388,7 @@ proc fugue::noise::presets {cell opt states} {
             }
         }
         dict set states $name preset_from $from
-        dict set states $name preset [dict get $states $name held]
+        dict set states $name preset {}
         if {$from ne $name} { lappend edges [list $name $from [dict get $states $from state] $s] }
     }
     if {[llength $edges]} {
@@ -499,11 +502,14 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {pr
     set tr [ramp $slew]
     set ts [tstop $tr $load $stretch]
     set alt [level_params $cell [dict get $ev before] [dict get $ev after]]
-    foreach net [lindex [dynamic $cell] 0] {
-        if {![dict exists $preset $net]} {
-            fugue::fail "$cell [dict get $ev name]: no start level for dynamic net $net"
+    lassign [dynamic $cell] nets floating
+    if {[llength $nets] && [fugue::catalogue::eval_bool $floating [dict get $ev before]]} {
+        foreach net $nets {
+            if {![dict exists $preset $net]} {
+                fugue::fail "$cell [dict get $ev name]: no start level for dynamic net $net"
+            }
+            dict set alt lv_$net [dict get $preset $net]
         }
-        dict set alt lv_$net [dict get $preset $net]
     }
     dict set alt slew $slew
     dict set alt tr $tr
@@ -733,14 +739,15 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry {fine 1}} {
     set order {}
     foreach p $pts {
         lassign $p cell en slew load
-        if {![dict exists $jidx $cell]} {
-            lassign [head noise_tran $cell [dict get $opts $cell]] h point
-            dict set jidx $cell [llength $jobs]
-            lappend jobs [dict create head $h points {} point $point]
-        }
-        set j [dict get $jidx $cell]
         set ev [dict get $ctx $cell events $en]
         set preset [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+        set key [list $cell [expr {[dict size $preset] > 0}]]
+        if {![dict exists $jidx $key]} {
+            lassign [head noise_tran $cell [dict get $opts $cell] [lindex $key 1]] h point
+            dict set jidx $key [llength $jobs]
+            lappend jobs [dict create head $h points {} point $point]
+        }
+        set j [dict get $jidx $key]
         lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch $fine $preset] block keys tr ts
         set job [lindex $jobs $j]
         dict lappend job points [dict create block $block keys $keys wave 1 \

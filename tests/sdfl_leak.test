@@ -44,20 +44,15 @@ proc d_energy {opt ctx {stretch 1}} {
 # ringing check refuses (the trapezoidal rule)
 proc d_energy_raw {opt ctx} {
     global CELL
-    lassign [fugue::noise::head noise_tran $CELL $opt] head point
     set states [dict get $ctx $CELL states]
-    set pts {}
-    set evs {}
+    set out {}
     foreach en {D_rise_CLK0_SE0_SI0_QN0 D_fall_CLK0_SE0_SI0_QN0} {
         set ev [dict get $ctx $CELL events $en]
         set preset [dict get $states [fugue::catalogue::state_name $CELL [dict get $ev before]] preset]
+        lassign [fugue::noise::head noise_tran $CELL $opt [expr {[dict size $preset] > 0}]] head point
         lassign [fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 1 1 $preset] block keys tr
-        lappend pts [dict create block $block keys $keys wave 1 label "$CELL $en raw"]
-        lappend evs $ev $tr
-    }
-    set res [lindex [fugue::ngspice::run [list [dict create head $head points $pts]]] 0]
-    set out {}
-    foreach {ev tr} $evs r $res {
+        set r [lindex [fugue::ngspice::run [list [dict create head $head points \
+            [list [dict create block $block keys $keys wave 1 label "$CELL $en raw"]]]]] 0 0]
         lassign [fugue::noise::leakage $states $CELL $ev] lb la
         set t50 [expr {$fugue::noise::t0 + $tr / 2.0}]
         set wvdd [lindex [fugue::noise::rails [dict get $r wave] $t50 $lb $la] 0]
@@ -117,11 +112,11 @@ test sdfl-preset-from-clock-phase {in CLK0_D1_SE0_SI0_QN0 the stack starts at th
     list [dict get $st preset_from] [expr {[dict get $st preset 14] < 0.3}] [expr {[dict get $st held 14] > 0.6}]
 } -result {CLK1_D1_SE0_SI0_QN0 1 1}
 
-test sdfl-preset-driven-state {in CLK0_D0_SE0_SI0_QN0 (D low, stack driven by M20) the preset is the state's own held level, within 10 mV of VDD} -body {
+test sdfl-preset-driven-state {in CLK0_D0_SE0_SI0_QN0 (D low, stack driven by M20) nothing is preset and the held level is within 10 mV of VDD} -body {
     lassign [session] opt ctx
     set st [dict get $ctx $CELL states CLK0_D0_SE0_SI0_QN0]
-    list [dict get $st preset_from] [expr {abs([dict get $st preset 14] - [fugue::kitinfo vdd]) < 0.01}]
-} -result {CLK0_D0_SE0_SI0_QN0 1}
+    list [dict get $st preset_from] [dict size [dict get $st preset]] [expr {abs([dict get $st held 14] - [fugue::kitinfo vdd]) < 0.01}]
+} -result {CLK0_D0_SE0_SI0_QN0 0 1}
 
 test sdfl-stack-stays-low {100 ns after the falling clock edge with D high, the stack node is still under half the held DC level} -body {
     lassign [after_clock_run] v dc
@@ -162,9 +157,11 @@ test sdfl-d-energy-second-simulations {D rise plus fall energy at 5 ps, 0.72 fF:
 
 # ---- failures --------------------------------------------------------------
 
-test sdfl-event-without-preset-fails {an SDFLx1 event block without start levels for its dynamic nets fails, naming the net} -body {
-    lassign [fugue::noise::head noise_tran $CELL [fugue::noise::char_opt $CELL]] head point
-    set ev [lindex [fugue::catalogue::events $CELL] 0]
+test sdfl-event-without-preset-fails {an SDFLx1 event from a state where its dynamic nets float (D_fall_CLK0_SE0_SI0_QN0), without their start levels, fails naming the net} -body {
+    lassign [fugue::noise::head noise_tran $CELL [fugue::noise::char_opt $CELL] 1] head point
+    foreach ev [fugue::catalogue::events $CELL] {
+        if {[dict get $ev name] eq "D_fall_CLK0_SE0_SI0_QN0"} { break }
+    }
     ::t::outcome { fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 }
 } -match glob -result {1 {*no start level for dynamic net 16*} FUGUE}
 
