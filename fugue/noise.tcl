@@ -13,6 +13,13 @@ namespace eval fugue::noise {
     variable centre_share 0.5
     variable t0 30e-12
     variable ac_freq 1e9
+    # AC sweep, points per decade
+    variable ac_sweep {flo 1e3 fhi 1e11 decade 2}
+    # largest share by which the step's R and C may differ from the AC ones
+    variable rc_limit 0.10
+    # supply steps: rail step, ramp, window, tail and lead averages, steps
+    variable step {dv 0.01 ton 12e-12 edge 2e-12 tstop 320e-12 tail 20e-12 lead 6e-12 maxstep 1e-12
+        split 10e-12 fine_hi 0.2e-12 fine_lo 0.02e-12 tau_lo 1e-12 options "method=gear"}
     # settling reruns, a count
     variable settle_retries 2
     variable bulk_sentence "Bulk injection is folded into I_VDD and I_VSS: ASAP7 ties each transistor body to its rail (the netlist's fourth terminal is VDD or VSS), so body current is part of the rail currents."
@@ -309,53 +316,313 @@ proc fugue::noise::series_rc {re im w what} {
     return [list $zr [expr {-1.0 / ($w * $zi)}]]
 }
 
-# AC parasitics and DC leakage per state
-proc fugue::noise::parasitics {cell opt} {
+# Sweep index of the AC frequency
+proc fugue::noise::ac_index {} {
     variable ac_freq
+    variable ac_sweep
+    set k [expr {log10($ac_freq / [dict get $ac_sweep flo]) * [dict get $ac_sweep decade]}]
+    set n [expr {round(log10([dict get $ac_sweep fhi] / [dict get $ac_sweep flo]) * [dict get $ac_sweep decade])}]
+    if {abs($k - round($k)) > 1e-9 || round($k) < 1 || round($k) >= $n} {
+        fugue::fail "AC frequency $ac_freq Hz is not an inner point of the sweep $ac_sweep"
+    }
+    return [expr {round($k)}]
+}
+
+# Series R and C of one rail from a state's sweep
+# The figure at the next sweep point up, with the conductance of the pair
+# (f, 10^(1/decade) f), shows whether Re Z is flat.
+proc fugue::noise::rail_rc {v rail what} {
+    variable ac_freq
+    variable ac_sweep
+    set f [dict get $v f$rail]
+    if {abs($f / $ac_freq - 1) > 1e-6} { fugue::fail "$what: sweep point at [format %.6g $f] Hz, not at [format %.6g $ac_freq] Hz" }
+    set step [expr {pow(10, 1.0 / [dict get $ac_sweep decade])}]
+    set out [dict create g [dict get $v g$rail] gband [dict get $v gb$rail]]
+    foreach side {"" _hi} fs [list $f [expr {$f * $step}]] {
+        set w [expr {2 * acos(-1) * $fs}]
+        lassign [series_rc [dict get $v y${rail}_re$side] [dict get $v y${rail}_im$side] $w "$what at [format %.3g $fs] Hz"] r c
+        dict set out r$side $r
+        dict set out c$side $c
+    }
+    return $out
+}
+
+# AC parasitics and DC leakage per state
+# A supply pin's admittance is a conductance (the leakage's own, nS: an off
+# device's subthreshold current rises with its rail while its gate is held,
+# and floating stack nodes add more above their MHz poles) in parallel with
+# C_D behind its series R.  Left in, the conductance reads as a series R of
+# G / (2 pi f C_D)^2, tens of kilohms at 1 GHz where C_D is tens of aF.  The
+# deck takes off the conductance that is flat over the sweep points f/k and
+# f (k = 10^(1/decade)), which leaves the part of Re Y that grows as f^2,
+# and forms the series R and C from the rest.  G_0, the real part at the
+# sweep's first point, is kept for the report.
+proc fugue::noise::parasitics {cell opt} {
+    variable ac_sweep
     lassign [head noise_ac $cell $opt] h point
     lassign [level_measures $cell 0 op] mlines mkeys
     foreach p [fugue::catalogue::get $cell inputs] {
         append mlines "\nlet x_iin_$p = i(v$p)\necho \"@@ID@ iin_$p = \$&x_iin_$p\""
         lappend mkeys iin_$p
     }
-    set fields [dict create measures $mlines freq [fugue::util::num $ac_freq] \
-        copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]
-    set w [expr {2 * acos(-1) * $ac_freq}]
+    set inv [inverter $cell]
+    if {$inv ne ""} {
+        lassign [device_measures $inv] dlines dkeys
+        append mlines \n$dlines
+        lappend mkeys {*}$dkeys
+        lassign [kit_slews $cell [dict get $inv in]] slews cl
+    }
+    set k [ac_index]
+    set fields [dict create measures $mlines k $k klo [expr {$k - 1}] khi [expr {$k + 1}] \
+        flo [fugue::util::num [dict get $ac_sweep flo]] fhi [fugue::util::num [dict get $ac_sweep fhi]] \
+        decade [dict get $ac_sweep decade] copy [fugue::deck::nodeset_copy [fugue::netlist::of $cell]]]
+    set keys {iddc issc}
+    foreach rail {dd ss} {
+        lappend keys f$rail g$rail gb$rail y${rail}_re y${rail}_im y${rail}_re_hi y${rail}_im_hi
+    }
     set out [dict create]
     # Each state's operating point runs in a process of its own: after
     # another state's run in the same process, the first Newton solve of
     # ICGx2's CLK1_ENA1_SE1_GCLK1 failed and gmin stepping found the other
     # latch state, so the outcome hung on the worker count.
-    foreach r [per_state $cell $h $point $fields [concat ydd_re ydd_im yss_re yss_im iddc issc $mkeys] AC 1] {
+    foreach r [per_state $cell $h $point $fields [concat $keys $mkeys] AC 1] {
         lassign $r s v label
         set bad [check_levels $cell $s $v]
         if {$bad ne ""} { fugue::fail "$label: the operating point is not the state: $bad" }
-        lassign [series_rc [dict get $v ydd_re] [dict get $v ydd_im] $w "$label VDD"] rdd cdd
-        lassign [series_rc [dict get $v yss_re] [dict get $v yss_im] $w "$label VSS"] rss css
+        set dd [rail_rc $v dd "$label VDD"]
+        set ss [rail_rc $v ss "$label VSS"]
         # Take the DC current on its way back, through VSS and out of the
         # inputs: the operating point's VDD current also holds tens of pA
         # that leave through no source, which a settled transient lacks.
         set back [dict get $v issc]
         foreach p [fugue::catalogue::get $cell inputs] { set back [expr {$back + [dict get $v iin_$p]}] }
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
-            rvdd $rdd rvss $rss cd $cdd css $css iddc [dict get $v iddc] issc [dict get $v issc] idc $back]
+            rvdd [dict get $dd r] rvss [dict get $ss r] cd [dict get $dd c] css [dict get $ss c] \
+            gdd [dict get $dd g] gss [dict get $ss g] gbdd [dict get $dd gband] gbss [dict get $ss gband] \
+            rvdd_hi [dict get $dd r_hi] rvss_hi [dict get $ss r_hi] \
+            iddc [dict get $v iddc] issc [dict get $v issc] idc $back]
+        if {$inv ne ""} {
+            set level [dict get $s [dict get $inv in]]
+            set sn [fugue::catalogue::state_name $cell $s]
+            foreach rail {VDD VSS} key {hand_dd hand_ss} {
+                dict set out $sn $key [hand_rail $inv $v $rail $level $cl]
+            }
+        }
     }
     return $out
 }
 
-# Supply step: second C_D and R_VDD
-proc fugue::noise::cd_check {cell opt {dv 0.01}} {
+# ---- hand calculation on an inverter -------------------------------------
+
+# Value of a SPICE number with its scale suffix
+proc fugue::noise::spice_value {text what} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> x s]} {
+        fugue::fail "$what: '$text' is not a SPICE number"
+    }
+    if {$s eq ""} { return [expr {double($x)}] }
+    return [expr {$x * [dict get $scale [string tolower $s]]}]
+}
+
+# Devices, nets and extracted capacitors of a one-stage inverter
+# Returns "" unless the cell holds exactly one nmos with its source on VSS
+# and one pmos with its source on VDD, on one gate net and one drain net.
+# Capacitors are {net net farads}; those of a PM_* subcircuit go from its
+# net to its first port, which the cell ties to VSS.
+proc fugue::noise::inverter {cell} {
+    set ni [fugue::netlist::of $cell]
+    set lines [fugue::netlist::lines_of [dict get $ni path]]
+    set top [fugue::netlist::subckt $lines $cell]
+    set netof [dict create]
+    foreach port [dict get $ni ports] { dict set netof [string tolower $port] $port }
+    dict for {net nodes} [dict get $ni nets] {
+        foreach node $nodes { dict set netof [string tolower $node] $net }
+    }
+    # Find the two devices
+    set devices [dict create]
+    foreach l $top {
+        if {![regexp -nocase {^n} $l]} { continue }
+        lassign [regexp -all -inline {\S+} $l] name d g src b model
+        set kind [expr {[string match -nocase *pmos* $model] ? "p" : [string match -nocase *nmos* $model] ? "n" : ""}]
+        if {$kind eq "" || [dict exists $devices $kind]} { return "" }
+        set nets {}
+        foreach node [list $d $g $src $b] {
+            if {![dict exists $netof [string tolower $node]]} { return "" }
+            lappend nets [dict get $netof [string tolower $node]]
+        }
+        lassign $nets dn gn sn bn
+        dict set devices $kind [dict create name $name d $dn g $gn s $sn b $bn]
+    }
+    if {[dict size $devices] != 2} { return "" }
+    set n [dict get $devices n]
+    set p [dict get $devices p]
+    if {[dict get $n s] ne "VSS" || [dict get $p s] ne "VDD" || [dict get $n d] ne [dict get $p d]
+        || [dict get $n g] ne [dict get $p g]} { return "" }
+
+    # Collect the extracted capacitors by net
+    set caps {}
+    foreach l $top {
+        set w [regexp -all -inline {\S+} $l]
+        if {[regexp -nocase {^c} $l]} {
+            lassign $w name a b value
+            foreach node [list $a $b] {
+                if {![dict exists $netof [string tolower $node]]} { fugue::fail "cell $cell: capacitor $name on node $node of no net" }
+            }
+            lappend caps [list [dict get $netof [string tolower $a]] [dict get $netof [string tolower $b]] \
+                [spice_value $value "cell $cell capacitor $name"]]
+        } elseif {[regexp -nocase {^x} $l] && [regexp {%(.+)$} [lindex $w end] -> net]} {
+            set sub [fugue::netlist::subckt $lines [lindex $w end]]
+            set ground [string tolower [lindex [regexp -all -inline {\S+} [lindex $sub 0]] 2]]
+            foreach sl [lrange $sub 1 end-1] {
+                if {![regexp -nocase {^c} $sl]} { continue }
+                lassign [regexp -all -inline {\S+} $sl] name a b value
+                if {([string tolower $a] eq $ground) == ([string tolower $b] eq $ground)} { continue }
+                lappend caps [list $net VSS [spice_value $value "cell $cell [lindex $w end] capacitor $name"]]
+            }
+        }
+    }
+    return [dict create out [dict get $n d] in [dict get $n g] n $n p $p caps $caps]
+}
+
+# Operating-point figures of the inverter's devices, as measure lines
+proc fugue::noise::device_measures {inv} {
+    set lines {}
+    set keys {}
+    foreach kind {n p} {
+        set name [string tolower [dict get $inv $kind name]]
+        foreach var {gds gm cgs cgd cjdt} {
+            set k dev_${kind}_$var
+            lappend lines "let x_$k = @n.xdut.$name\[$var\]" "echo \"@@ID@ $k = \$&x_$k\""
+            lappend keys $k
+        }
+    }
+    return [list [join $lines \n] $keys]
+}
+
+# Hand R, C and G of one rail in one state
+# The device whose source is on the rail is D, the other O.  With D on,
+# the output's capacitance charges through D's linear-region resistance
+# 1/g_ds and the rest (D's source overlap, capacitors from the rail to held
+# nets) directly, while capacitors from the rail to the output bridge
+# 1/g_ds and draw no charge.  With D off, only capacitors from the rail to
+# the output charge, through O.  The series R is the resistance times the
+# square of the share of C behind it (Elmore), and G_0 of an off D is its
+# g_m + g_ds, since its source moves with its gate held.
+proc fugue::noise::hand_rail {inv v rail level cl} {
+    set dk [expr {$rail eq "VDD" ? "p" : "n"}]
+    set ok [expr {$rail eq "VDD" ? "n" : "p"}]
+    set out [dict get $inv out]
+    set on [expr {$dk eq "p" ? !$level : $level}]
+    set behind 0.0
+    set direct [dict get $v dev_${dk}_cgs]
+    foreach cap [dict get $inv caps] {
+        lassign $cap a b c
+        set ends [list $a $b]
+        if {$rail in $ends && $out in $ends} {
+            if {!$on} { set behind [expr {$behind + $c}] }
+        } elseif {$rail in $ends} {
+            set direct [expr {$direct + $c}]
+        } elseif {$out in $ends && $on} {
+            set behind [expr {$behind + $c}]
+        }
+    }
+    if {$on} {
+        set behind [expr {$behind + $cl + [dict get $v dev_${dk}_cgd] + [dict get $v dev_${ok}_cgd] + [dict get $v dev_${ok}_cjdt]}]
+        set ron [expr {1.0 / [dict get $v dev_${dk}_gds]}]
+        set g ""
+    } else {
+        set behind [expr {$behind + [dict get $v dev_${dk}_cjdt]}]
+        set ron [expr {1.0 / [dict get $v dev_${ok}_gds]}]
+        set g [expr {[dict get $v dev_${dk}_gm] + [dict get $v dev_${dk}_gds]}]
+    }
+    set c [expr {$direct + $behind}]
+    return [dict create on $on ron $ron behind $behind direct $direct c $c \
+        r [expr {$ron * ($behind / $c) ** 2}] g $g]
+}
+
+# Supply steps: second R_VDD, R_VSS and C_D
+# Each rail in turn is stepped by dv over a raised-cosine ramp with the
+# inputs held.  The leakage after the step (its tail average) is taken off
+# in proportion to the rail's own ramp, so that the leakage conductance
+# counts as no charge, as in the AC sweep.  C is the charge over dv, and R
+# the first moment of the current about the ramp's middle over that charge,
+# over C (Elmore), which for a linear network holds whatever the ramp.
+# Where an off device's overlap capacitance is all the rail sees, R C is a
+# few femtoseconds, and a straight ramp's corners or trapezoidal steps put
+# errors of that size into the moment.  A smooth ramp under Gear
+# integration does not, provided the steps are small: so a coarse run to
+# the window's end gives the tail and the charge after the split, and a
+# second run to the split takes steps of fine_hi, or fine_lo where the
+# coarse run's R C is under tau_lo.
+proc fugue::noise::cd_check {cell opt} {
+    variable step
+    foreach k {dv ton edge tstop tail lead maxstep split fine_hi fine_lo tau_lo options} { set $k [dict get $step $k] }
     lassign [head supply_step $cell $opt] h point
-    set h [fugue::deck::fill $h [dict create dv [fugue::util::num $dv]]]
-    set tstop 320e-12
+    set h [fugue::deck::fill $h [dict create dv [fugue::util::num $dv] \
+        ton [fugue::util::num $ton] toff [fugue::util::num [expr {$ton + $edge}]] \
+        edge [fugue::util::num $edge] step_options $options]]
+    set fields [dict create tstop [fugue::util::num $tstop] maxstep [fugue::util::num $maxstep] \
+        dv [fugue::util::num $dv] ton [fugue::util::num $ton] lfrom [fugue::util::num [expr {$ton - $lead}]] \
+        tmid [fugue::util::num [expr {$ton + $edge / 2.0}]] fine_hi [fugue::util::num $fine_hi] \
+        fine_lo [fugue::util::num $fine_lo] tau_lo [fugue::util::num $tau_lo] \
+        tsplit [fugue::util::num [expr {$ton + $edge + $split}]] \
+        tail [fugue::util::num [expr {$tstop - $tail}]] tail2 [fugue::util::num [expr {$tstop - 2 * $tail}]]]
+    set keys {}
+    foreach rail {dd ss} {
+        foreach k {ilk tail drift q1 m1 q2 m2 fine} { lappend keys ${k}_$rail }
+    }
     set out [dict create]
-    foreach r [per_state $cell $h $point [dict create tstop [fugue::util::num $tstop]] {ilk q m1} "supply step"] {
+    foreach r [per_state $cell $h $point $fields $keys "supply step"] {
         lassign $r s v label
-        set q [dict get $v q]
-        set c [expr {$q / $dv}]
-        # Elmore time of the charging current
-        set tau [expr {[dict get $v m1] / $q}]
-        dict set out [fugue::catalogue::state_name $cell $s] [dict create cd $c r [expr {$tau / $c}]]
+        set fig [dict create]
+        foreach rail {dd ss} name {VDD VSS} {
+            lassign [step_rc $v $rail $dv [expr {$tstop - $ton}] "$label $name"] c rr g settle
+            dict set fig c$rail $c
+            dict set fig r$rail $rr
+            dict set fig g$rail $g
+            dict set fig settle$rail $settle
+        }
+        dict set out [fugue::catalogue::state_name $cell $s] [dict create \
+            cd [dict get $fig cdd] rvdd [dict get $fig rdd] css [dict get $fig css] rvss [dict get $fig rss] \
+            gdd [dict get $fig gdd] gss [dict get $fig gss] settle_dd [dict get $fig settledd] settle_ss [dict get $fig settless] \
+            fine_dd [dict get $v fine_dd] fine_ss [dict get $v fine_ss]]
+    }
+    return $out
+}
+
+# C, R, leakage conductance and tail drift of one rail's step
+# The drift is the change of the tail current over its last two windows,
+# times the window, as a share of the charge.
+proc fugue::noise::step_rc {v rail dv window what} {
+    set q [expr {[dict get $v q1_$rail] + [dict get $v q2_$rail]}]
+    if {!($q > 0)} { fugue::fail "$what: the step drew no charge ($q C)" }
+    set c [expr {$q / $dv}]
+    set tau [expr {([dict get $v m1_$rail] + [dict get $v m2_$rail]) / $q}]
+    set g [expr {([dict get $v tail_$rail] - [dict get $v ilk_$rail]) / $dv}]
+    set settle [expr {abs([dict get $v tail_$rail] - [dict get $v drift_$rail]) * $window / $q}]
+    return [list $c [expr {$tau / $c}] $g $settle]
+}
+
+# Figures on which the AC sweep and the step differ by over LIMIT
+# Returns {state figure ac step} for each R_VDD, R_VSS and C_D whose step
+# figure is off the AC one by more than LIMIT of the AC figure, either way.
+proc fugue::noise::rc_mismatches {par step {limit ""}} {
+    variable rc_limit
+    if {$limit eq ""} { set limit $rc_limit }
+    set out {}
+    dict for {sn p} $par {
+        if {![dict exists $step $sn]} { fugue::fail "state $sn: no supply-step figures" }
+        foreach k {rvdd rvss cd} {
+            foreach src [list $p [dict get $step $sn]] side {AC step} {
+                if {![dict exists $src $k] || ![string is double -strict [dict get $src $k]]} {
+                    fugue::fail "state $sn: $side figure $k is missing or not a number"
+                }
+            }
+            if {!([dict get $p $k] > 0)} { fugue::fail "state $sn: AC figure $k is not positive" }
+            set a [dict get $p $k]
+            set b [dict get $step $sn $k]
+            if {abs($b - $a) > $limit * $a} { lappend out [list $sn $k $a $b] }
+        }
     }
     return $out
 }

@@ -140,16 +140,23 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
             lappend L "| $en | [expr {[dict get $e switching] ? "[dict get $e out] [dict get $e out_edge]" : "no"}] | [llength [dict get $e slews]] x [llength [dict get $e loads]] | [f $a 1e15]..[f $b 1e15] | [f $x 1e15]..[f $y 1e15] | [f [dict get $e peak] 1e6] | [format %.3f [dict get $e centre_worst]] |"
         }
         lappend L ""
-        lappend L "| state | I_VDD nA (DC op; held start) | I_VSS nA (DC op; held start) | R_VDD ohm (AC; step) | R_VSS ohm | C_D fF (AC, 1 GHz) | C_D fF (10 mV step) | step / AC |"
-        lappend L "|---|---|---|---|---|---|---|---|"
+        lappend L "| state | I_VDD nA (DC op; held start) | I_VSS nA (DC op; held start) | R_VDD ohm (AC; step) | R_VSS ohm (AC; step) | C_D fF (AC; step) | step / AC: R_VDD, R_VSS, C_D |"
+        lappend L "|---|---|---|---|---|---|---|"
         dict for {sn st} [dict get $c states] {
             set p [dict get $c parasitics $sn]
-            set cs [dict get $c cd_step $sn cd]
-            set rs [dict get $c cd_step $sn r]
-            lappend L "| $sn | [f [dict get $p iddc] 1e9]; [f [dict get $st ivdd] 1e9] | [f [dict get $p issc] 1e9]; [f [dict get $st ivss] 1e9] | [f [dict get $p rvdd] 1 %.0f]; [f $rs 1 %.0f] | [f [dict get $p rvss] 1 %.0f] | [f [dict get $p cd] 1e15 %.4g] | [f $cs 1e15 %.4g] | [format %.4f [expr {$cs / [dict get $p cd]}]] |"
+            set cs [dict get $c cd_step $sn]
+            set ratios [lmap k {rvdd rvss cd} { format %.3f [expr {[dict get $cs $k] / [dict get $p $k]}] }]
+            lappend L "| $sn | [f [dict get $p iddc] 1e9]; [f [dict get $st ivdd] 1e9] | [f [dict get $p issc] 1e9]; [f [dict get $st ivss] 1e9] | [f [dict get $p rvdd] 1 %.0f]; [f [dict get $cs rvdd] 1 %.0f] | [f [dict get $p rvss] 1 %.0f]; [f [dict get $cs rvss] 1 %.0f] | [f [dict get $p cd] 1e15 %.4g]; [f [dict get $cs cd] 1e15 %.4g] | [join $ratios {, }] |"
         }
+        set miss [lmap m [fugue::noise::rc_mismatches [dict get $c parasitics] [dict get $c cd_step]] {
+            lassign $m sn k a b
+            format "%s %s (AC %.4g, step %.4g)" $sn $k $a $b
+        }]
+        lappend L ""
+        lappend L "Figures on which the step and the AC sweep differ by more than [expr {round(100 * $fugue::noise::rc_limit)}] %: [expr {[llength $miss] ? [join $miss {; }] : {none}}]."
         lappend L ""
     }
+    lappend L {*}[hand_section $sum]
     lappend L "## Definitions"
     lappend L ""
     lappend L "- I_VDD(t): current out of the ideal VDD source into the VDD pin; I_VSS(t): current out of the VSS pin into the ideal VSS source; both less the state's leakage (the state's DC current, before the input's 50 % crossing that of the state before the event, after it that of the state after)."
@@ -157,10 +164,10 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
     lappend L "- The waveform runs from the start of the input ramp (0.625 slew before its 50 % crossing) to the transient's end, which lies after both currents are back within max(1 % of their peak, 200 nA) of leakage; it is reduced to $fugue::noise::wave_points points (more where a fitted point would pass an extreme, at most $fugue::noise::wave_limit). The ends are set to zero, the greatest and the least sample and their neighbours are kept as simulated, the other points are placed where the filtered waveform bends most and take the least-squares fit of the waveform under the condition that the trapezoid charge is kept exactly. Liberty's reference_time is the input's 50 % crossing."
     lappend L "- Leakage written (leakage_current, first figure of each leakage column): the supply currents of the state's DC operating point, from the AC deck (its nets from a held .ic transient copied into .nodeset; every catalogued net and the output checked at its level)."
     lappend L "- Current subtracted from the events (second figure): the supply currents of the state started from its levels by .ic (held for the initial solution), averaged over 100-200 ps, the same start as the event transients. It differs from the DC figure where a floating node of a transistor stack has not settled in 200 ps (it relaxes over nanoseconds and longer); 0.1 nA of difference over a 1 ns window is 1e-4 fC, below a thousandth of the charge bound's 0.1 fC floor."
-    lappend L "- R_VDD, R_VSS, C_D (model: VDD - R_VDD - p, C_D from p to n, n - R_VSS - VSS; I_VDD from p to the reference, I_VSS from the reference into n): from AC runs at 1 GHz of each quiescent state, inputs held by ideal sources, the output loaded by the grid's smallest load, the operating point that state (its nets from a held .ic transient copied into .nodeset, then checked). With the VDD pin driven and everything else at AC ground, Z = 1/Y gives R_VDD = Re Z and C_D = -1/(2 pi f Im Z); with the VSS pin driven, R_VSS = Re Z the same way."
-    lappend L "- Second simulation of C_D and R_VDD: a 10 mV step on the VDD pin in 1 ps, inputs held; the charge drawn from VDD over 300 ps, less the leakage before the step, over 10 mV is C_D (column 'C_D fF (10 mV step)'); the mean time of that current after the ramp's middle, over that C_D, is R_VDD (the Elmore resistance, second figure of 'R_VDD ohm'). R_VSS has no second simulation; it comes from the same AC runs as R_VDD."
+    lappend L "- R_VDD, R_VSS, C_D (model: VDD - R_VDD - p, C_D from p to n, n - R_VSS - VSS; I_VDD from p to the reference, I_VSS from the reference into n): from an AC sweep of each quiescent state, inputs held by ideal sources, the output loaded by the grid's smallest load, the operating point that state (its nets from a held .ic transient copied into .nodeset, then checked). With one supply pin driven and everything else at AC ground, the admittance Y at f = [f $fugue::noise::ac_freq 1e-9 %g] GHz less the conductance that is flat between f / k and f (k = 10^(1/[dict get $fugue::noise::ac_sweep decade]), so that what is left of Re Y grows as f^2) gives Z, and R = Re Z, C = -1/(2 pi f Im Z); C_D is the VDD pin's C. That conductance (the leakage's own, G_0 at [f [dict get $fugue::noise::ac_sweep flo] 1e-3 %g] kHz, and that of floating stack nodes above their MHz poles) lies in parallel with C_D and is not part of the model. R at f k, with the conductance of the pair (f, f k), shows whether Re Z is flat."
+    set st $fugue::noise::step
+    lappend L "- Second simulation of R_VDD, R_VSS and C_D: each rail in turn is stepped by [f [dict get $st dv] 1e3 %g] mV over a [f [dict get $st edge] 1e12 %g] ps raised-cosine ramp, inputs held, Gear integration. The current less the leakage before the step, and less the change of leakage after it in proportion to the ramp, gives the charge (over the step, C) and its first moment about the ramp's middle (over the charge and over C, R, the Elmore resistance). A run to [f [dict get $st tstop] 1e12 %g] ps with steps of at most [f [dict get $st maxstep] 1e12 %g] ps gives the leakage after the step and the charge from [f [dict get $st split] 1e12 %g] ps after the ramp on; a second run to that point takes steps of at most [f [dict get $st fine_hi] 1e15 %g] fs, or [f [dict get $st fine_lo] 1e15 %g] fs where the first run's R C is under [f [dict get $st tau_lo] 1e12 %g] ps."
     lappend L "- Second simulation of the written leakage: a second operating point started from the catalogue's levels alone (tests/cd_step.test, leakage-op-second-start)."
-    lappend L "- Not in this report: the hand calculation of R and C on INVx1 named in the plan (section 6); it stands on signoff/pending as unbuilt:noise_report/INVx1_hand_calculation."
     lappend L ""
     lappend L "## Stages of the characterisation run"
     lappend L ""
@@ -172,6 +179,39 @@ proc fugue::report::noise {summary report_json tsv out command {config noise}} {
     lappend L ""
     lappend L "Runs counts points simulated; cache hits are not counted."
     fugue::util::write_file $out "[join $L \n]\n"
+}
+
+# Hand calculation section, for each cell with hand figures
+proc fugue::report::hand_section {sum} {
+    set L {}
+    dict for {cell c} [dict get $sum cells] {
+        set rows {}
+        dict for {sn p} [dict get $c parasitics] {
+            if {![dict exists $p hand_dd]} { continue }
+            set cs [dict get $c cd_step $sn]
+            foreach rail {VDD VSS} key {hand_dd hand_ss} r {rvdd rvss} cap {cd css} g {gdd gss} dev {p n} {
+                set h [dict get $p $key]
+                set on [dict get $h on]
+                set w [expr {2 * acos(-1) * $fugue::noise::ac_freq}]
+                set old [expr {$on ? "" : [f [expr {[dict get $p $g] / ($w * [dict get $p $cap]) ** 2}] 1 %.0f]}]
+                lappend rows "| $sn | $rail | [expr {$dev eq "p" ? "pmos" : "nmos"}] [expr {$on ? "on" : "off"}] | [f [dict get $h ron] 1 %.0f] | [f [dict get $h behind] 1e15 %.4g] | [f [dict get $h direct] 1e15 %.4g] | [f [dict get $h r] 1 %.0f]; [f [dict get $p $r] 1 %.0f]; [f [dict get $cs $r] 1 %.0f] | [f [dict get $h c] 1e15 %.4g]; [f [dict get $p $cap] 1e15 %.4g]; [f [dict get $cs $cap] 1e15 %.4g] | [expr {$on ? "" : "[f [dict get $h g] 1e9 %.4g]; [f [dict get $p $g] 1e9 %.4g]"}] | $old |"
+            }
+        }
+        if {![llength $rows]} { continue }
+        lappend L "## Hand calculation on $cell"
+        lappend L ""
+        lappend L "Each rail's R and C from the two devices at the state's DC operating point (g_ds, g_m, C_gs, C_gd and the drain-bulk C_jd that ngspice gives for the BSIM-CMG devices at the operating point of the AC deck), the extracted capacitors of the kit netlist and the grid's smallest load."
+        lappend L "Where the device on the rail is on, the output's capacitance (the load, the output's extracted capacitors to the held nets, the on device's C_gd, the off device's C_gd and C_jd) charges through the on device's linear-region resistance R_on = 1/g_ds, and the on device's C_gs and the rail's own extracted capacitors charge directly."
+        lappend L "Where it is off, only capacitors from the rail to the output charge through the other device's R_on, and the rail's conductance G_0 is g_m + g_ds of the off device, whose source moves with its gate held."
+        lappend L "The hand R is R_on (C through R_on / C)^2, the Elmore resistance of the two parts; gate and contact resistances are left out, so it is 0 where no capacitor lies behind R_on."
+        lappend L "The last column is G_0 / (2 pi f C)^2 at [f $fugue::noise::ac_freq 1e-9 %g] GHz, the series R that an AC figure holds when G_0 is left in the admittance."
+        lappend L ""
+        lappend L "| state | rail | device on the rail | R_on ohm | C through R_on fF | C direct fF | R ohm (hand; AC; step) | C fF (hand; AC; step) | G_0 nS (hand; AC) | G_0 / (2 pi f C)^2 ohm |"
+        lappend L "|---|---|---|---|---|---|---|---|---|---|"
+        lappend L {*}$rows
+        lappend L ""
+    }
+    return $L
 }
 
 # Rows of the bench's TSV, each checked

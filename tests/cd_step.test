@@ -1,8 +1,8 @@
 # Supply parasitics hand checks
 source [file join [file dirname [info script]] common.tcl]
 
-# AC parasitics and the step run of every state, suite cache
-fugue::jobs 2
+# AC parasitics and the step runs of every state, suite cache
+fugue::jobs [expr {[info exists ::env(FUGUE_JOBS)] && [string is integer -strict $::env(FUGUE_JOBS)] ? $::env(FUGUE_JOBS) : 2}]
 fugue::kit asap7 -corner TT -flavour R -temp 25
 set cell DFFHQNx1_ASAP7_75t_R
 fugue::cells [list $cell]
@@ -11,25 +11,33 @@ set opt [fugue::noise::char_opt $cell]
 set par [fugue::noise::parasitics $cell $opt]
 set step [fugue::noise::cd_check $cell $opt]
 
-# The step run holds the inputs and steps the VDD pin by 10 mV.  Its C_D is
-# the charge drawn over the step divided by 10 mV, and must be within 10 % of
-# the C_D of the AC run at 1 GHz.
-test cd-step-against-ac {C_D (AC) within 10 % of the 10 mV step's charge over 10 mV, every state} -body {
-    set bad {}
+# The step runs hold the inputs and step each supply pin in turn by 10 mV.
+# Their R and C (charge over 10 mV, Elmore resistance of the charging
+# current) must be within 10 % of the AC sweep's, on both rails.
+test cd-step-against-ac {R_VDD, R_VSS, C_D (and the VSS pin's C) of the steps within 10 % of the AC sweep, every state} -body {
+    set bad [fugue::noise::rc_mismatches $par $step]
     dict for {s cr} $step {
-        set c [dict get $cr cd]
-        set cd [dict get $par $s cd]
-        if {!([::t::near $c $cd 0.10])} { lappend bad "$s step [expr {$c*1e15}] fF AC [expr {$cd*1e15}] fF" }
+        if {!([::t::near [dict get $cr css] [dict get $par $s css] 0.10])} { lappend bad "$s css step [dict get $cr css] AC [dict get $par $s css]" }
     }
     list [dict size $step] $bad
 } -result {8 {}}
 
-test r-step-against-ac {R_VDD (AC) within 10 % of the step's mean current time over its C, every state} -body {
+test step-tail-settled {the steps' tail current moves by under 0.1 % of the charge over the window, both rails, every state} -body {
     set bad {}
     dict for {s cr} $step {
-        set r [dict get $cr r]
-        set ra [dict get $par $s rvdd]
-        if {!([::t::near $r $ra 0.10])} { lappend bad "$s step $r ohm AC $ra ohm" }
+        foreach k {settle_dd settle_ss} {
+            if {!([dict get $cr $k] < 1e-3)} { lappend bad "$s $k [dict get $cr $k]" }
+        }
+    }
+    set bad
+} -result {}
+
+test ac-flat {Re Z at 3.16 GHz within 10 % of the figure at 1 GHz, both rails, every state} -body {
+    set bad {}
+    dict for {s p} $par {
+        foreach k {rvdd rvss} {
+            if {!([::t::near [dict get $p ${k}_hi] [dict get $p $k] 0.10])} { lappend bad "$s $k [dict get $p $k] at 3.16 GHz [dict get $p ${k}_hi]" }
+        }
     }
     set bad
 } -result {}

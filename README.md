@@ -223,7 +223,7 @@ load. The input is a straight ramp whose 10-90 % time is the index slew.
 | I_VDD(t) | current out of the ideal VDD source into the cell's VDD pin, less the state's leakage |
 | I_VSS(t) | current out of the VSS pin into the ideal VSS source, less the state's leakage |
 | Q_VDD, Q_VSS | integrals of I_VDD and I_VSS over the event window |
-| R_VDD, R_VSS, C_D | series resistance to each rail and the capacitance between the rails, from an AC run at 1 GHz of each quiescent state |
+| R_VDD, R_VSS, C_D | series resistance of each rail's capacitance and the VDD pin's capacitance, from an AC sweep of each quiescent state at 1 GHz, with the rail's flat conductance taken off |
 
 The window starts with the input ramp (0.625 slew before its 50 % crossing)
 and runs to the transient's end, after both currents are back at leakage.
@@ -246,6 +246,27 @@ currents are written negated. ASAP7 ties each transistor body to its rail, so
 bulk current is part of I_VDD and I_VSS. The played-back model of one event
 is VDD, R_VDD, node p, C_D from p to n, n, R_VSS, VSS, with I_VDD drawn from p
 to node 0 and I_VSS driven from node 0 into n.
+
+A supply pin of a held cell looks like its capacitance behind a series
+resistance, in parallel with a conductance: the leakage's own (an off
+device's subthreshold current rises with its rail while its gate is held)
+and that of floating stack nodes above their MHz poles. The conductance is
+not part of the playback model, so the AC sweep takes off the real part of
+the admittance that is flat between 316 MHz and 1 GHz before R_VDD, R_VSS
+and C_D are formed. Left in, it would read as a series R of
+G / (2 pi f C)^2, which is tens of kilohms where a rail sees only an off
+device's overlap capacitance (the VDD pin of INVx1 with its input high).
+
+Each state's R and C are simulated a second time by a 10 mV step on each
+rail in turn, whose charge over 10 mV is C and whose charge-weighted mean
+time after the ramp's middle, over C, is R (the Elmore resistance, the
+low-frequency limit of the same series R). The leakage change after the step
+is taken off, and the 2 ps ramp and the 10 ps after it are integrated with
+steps of 200 fs, or 20 fs where R C is under 1 ps. A figure on which the two runs
+differ by more than 10 % is listed in the noise report. On INVx1 both are
+also checked against a hand calculation from the devices at the operating
+point (R_on = 1/g_ds, C_gs, C_gd and C_jd), the extracted capacitors and the
+load, which the noise report shows next to both runs.
 
 ## Logical effort
 
