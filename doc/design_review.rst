@@ -8,8 +8,9 @@ its severity, the fix (or the reason for none) and the test or run that
 covers it. Rows O1 to B5 come from the first round, S1 to S4 from the
 second, R1 to R5 from the third, C1 to C5 from the fourth, D1 to D4
 from a review of the written library as its readers take it (ABC, Yosys and
-OpenSTA on the sample and the whole library), and E1 from a run on four
-cores. A part that is
+OpenSTA on the sample and the whole library), E1 from a run on four
+cores, and F1 to F6 from a review of the eight-cell library's noise model,
+energy and constraint tests. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -389,6 +390,115 @@ gate pass, and medium where it costs time or blocks a later part.
      - ``tests/op_order.test``: op-order-shared-process, op-order-alone,
        op-order-icg-four-workers (fails without the change),
        op-order-icg-same-figures.
+
+   * - F1
+     - SDFLx1's D energy in !CLK * !SE * !SI * !QN (5 ps, 0.72 fF) was
+       0.049 fJ in FUGUE's table and 0.304 fJ in signoff's run. The D rise
+       agreed (-0.055 fJ each). The D fall did not, because the scan mux's
+       pull-up stack (nets 16 and 14) floats while CLK is low with D high.
+       Signoff's run reaches the state through a clock-high phase that
+       leaves the stack at 0.157 V, and the D fall then draws 0.514 fC from
+       VDD. FUGUE started from the operating point, a leakage balance at
+       0.67 V that the stack is still far from 3 us after the clock edge,
+       and drew 0.138 to 0.149 fC. Tighter tolerances in signoff's deck
+       moved nothing. The pending row had called it a tool fault that grew
+       by 0.2 fJ per ns of window, which is 1000 times the measured
+       0.0002 fJ per ns.
+     - high
+     - The catalogue names such nets as ``dynamic``, with the states in
+       which they float. Events from those states start them at the level
+       that a run of the clock's edge from the other phase leaves
+       (``templates/preset.sp``), and everywhere else nothing changes. The
+       rise plus fall is now 0.304 fJ (Gear), 0.307 fJ (trapezoidal) and
+       0.304 fJ with the window doubled. The kit's table for its
+       !CLK * !SE * !SI group sums to 0.011 fJ and is printed beside them,
+       not compared.
+     - ``tests/sdfl_leak.test``: sdfl-preset-from-clock-phase,
+       sdfl-preset-driven-state, sdfl-stack-stays-low,
+       sdfl-d-energy-second-simulations and the three failing-input cases;
+       signoff's energy item of SDFLx1's D in the CI run and in ``make lib``.
+   * - F2
+     - With ngspice's trapezoidal rule the rail currents of every one of the
+       nine cells alternated in sign from one time step to the next after an
+       edge. The ringing scan found 529 of 1068 rails ringing, for up to
+       3709 samples at 5 to 96 nA. This biased the kept extremes, the peak
+       figures and the charge, and only ICGx2 ran with Gear. Comments inside
+       catalogue entries were also being read as keys and values.
+     - high
+     - Every catalogue entry takes ``method=gear`` with its measured
+       reason. ``fugue::noise::process`` refuses a rail current that
+       alternates in sign over more than 8 consecutive samples above
+       max(1e-4 of its peak, 1 nA). The longest run under Gear is 3, and
+       also 3 at a tenth of the share and floor. A catalogue entry whose
+       words do not pair up is refused.
+     - ``tests/ringing.test``; the ringing scan (``flows/ringing_scan.tcl``,
+       Integration ringing scan report), where no rail rings with the
+       catalogue's methods.
+   * - F3
+     - A rail current that swings both ways was blended with only its
+       heavier lobe aligned. For SDFLx1 SI_fall_CLK1_D0_SE1_QN1 (VSS,
+       6.3 ps) the transistor gave +28.9 and -27.4 uA and the model +22.2
+       and -29.5 uA. For DFFHQNx3 CLK_fall_D1_QN0 it gave -14.4 uA where the
+       transistor gave -25.7 uA. A lobe that falls as 1/slew was
+       interpolated linearly in slew.
+     - high
+     - The blend maps each waveform's time piecewise between its landmarks
+       (the ramp's ends and both extremes). Amplitudes take weights
+       bilinear in 1/slew and load, and times and charge weights bilinear
+       in slew and load. One common stretch of the intervals of each sign
+       keeps the charge exactly the bilinear sum, and a stretch over 50 %
+       fails. Figures that still miss stand on
+       ``miss:noise/peak_current``.
+     - ``tests/lobes.test`` (recorded SDFLx1, DFFHQNx3 and DFFHQNx1 cases,
+       the DFFHQNx1 12.6 ps case a listed miss); ``flows/noise_event_peaks.tcl``;
+       the noise bench in ``make lib``.
+   * - F4
+     - R_VDD from the supply step was 2.0 times the AC figure for INVx1 in
+       A1_Y0 (94035 against 47054 ohm). Neither method measured a series R.
+       The AC figure at 1 GHz was Re(1/Y), which holds the leakage
+       conductance (2.125 nS, g_m + g_ds of the off pull-up) as
+       G/(2 pi f C_D)^2. The step counted the leakage's rise after the step
+       as charge. R_VSS had the same fault in every state and no second
+       simulation.
+     - high
+     - The AC sweep takes off the conductance that is flat between 316 MHz
+       and 1 GHz. The step runs on each rail with a smooth 2 ps ramp, Gear
+       and fine time steps, and the settled leakage change is taken off.
+       Over 80 states of the nine cells the worst step-to-AC ratios are
+       0.951 (R_VDD), 1.019 (R_VSS) and 1.009 (C_D). The noise report
+       carries the hand calculation on INVx1.
+     - ``tests/supply_rc.test``; ``tests/cd_step.test``;
+       ``flows/supply_rc.tcl`` on the nine cells.
+   * - F5
+     - A random draw of unseen points stopped the noise bench at SDFLx1
+       SE_rise_CLK1_D1_SI1_QN0 (10.71 ps, 0.72 fF). With the trapezoidal
+       rule its VDD current flipped sign at every time step at 0.50 to
+       0.56 uA, 0.92 to 1.04 times its settling threshold, so the sample
+       test failed at every tail length the reruns tried. The ringing
+       carried no charge. A tail still over the threshold but decaying
+       steadily was also rerun rather than counted.
+     - medium
+     - The cell runs with Gear (F2), and the point settles 18 ps after its
+       50 % crossing. Settling reads the mean current of each time step. A
+       rail still over its threshold is kept where its last three tenths
+       have one sign and each carries at most 0.8 of the charge of the one
+       before. The rest of the tail's charge, at most a quarter of the
+       point's bound, is then added with a closing segment. Any other tail
+       is rerun, and then fails with its figures.
+     - ``tests/noise_tail.test``; ``flows/noise_draw.tcl`` (the draw of
+       three unseen points per event, seed 52817) on the library of
+       ``make lib``.
+   * - F6
+     - ``tests/constraint_sim.test`` simulated only DLLx1 of the latches,
+       so DHLx1's path (transparent while CLK is high, closed by the
+       falling clock) had no simulated pass or fail run.
+     - high
+     - DHLx1 gets pass and fail runs of D setup_falling (30 and -10 ps), D
+       hold_falling (30 and -20 ps) and the CLK high pulse with D low and
+       high (60 and 10 ps). Each value lies on its side of DHLx1's own
+       measured boundary, by at least 7.75 ps.
+     - ``tests/constraint_sim.test``: constraint-sim-latch-high-setup-pass,
+       -setup-fail, -hold-pass, -hold-fail, -pulse-pass, -pulse-fail.
 
 Notes
 -----
