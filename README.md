@@ -116,6 +116,11 @@ method and with the trapezoidal rule and writes the runs that ring; the
 Integration ringing scan report gives its figures and the margins of the
 limits.
 
+Under Gear an event run can stop with a time step too small (BUFx2's
+A_fall_Y1 at 5 ps and 2.88 fF stalls at 140 ps). Such a run is run once more
+at half the maximum step, as a constraint search is, and fails only when
+the retry fails too (`tests/stall_retry.test`).
+
 ## Timing tables
 
 Every input edge is a straight ramp whose 10-90 % time is the index slew.
