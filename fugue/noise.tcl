@@ -1018,9 +1018,9 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry {fine 1}} {
         }
         set j [dict get $jidx $key]
         lassign [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch $fine $preset] block keys tr ts
-        set retry [lindex [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch [expr {2 * $fine}] $preset] 0]
+        set half [lindex [event_block $cell [dict get [lindex $jobs $j] point] $ev $slew $load $stretch [expr {2 * $fine}] $preset] 0]
         set job [lindex $jobs $j]
-        dict lappend job points [dict create block $block retry $retry keys $keys wave 1 \
+        dict lappend job points [dict create block $block retry $half keys $keys wave 1 \
             label "$cell $en slew=[format %.4g [expr {$slew*1e12}]]ps load=[format %.4g [expr {$load*1e15}]]fF"]
         lset jobs $j $job
         lappend order [list $j [expr {[llength [dict get $job points]] - 1}] $p $tr $ts]
