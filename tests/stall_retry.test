@@ -56,4 +56,28 @@ test stall-retry-judged {the same point through simulate: judged from the retry 
     list [::t::near [dict get $a delay] [dict get $b delay] 0.01] [::t::near [dict get $a qvdd] [dict get $b qvdd] 0.02]
 } -result {1 1}
 
+# A point whose first run is judged unsettled is run again with its tail
+# doubled.  The first judgement is forced here by a wrapper of process.
+test settle-rerun-after-unsettled {a point refused as unsettled once is run again with twice the tail and judged} -setup {
+    rename fugue::noise::process fugue::noise::process_real
+    set ::refusals 0
+    proc fugue::noise::process {args} {
+        if {!$::refusals} {
+            incr ::refusals
+            fugue::fail "forced: the rail currents are not back at leakage before the transient's end"
+        }
+        return [fugue::noise::process_real {*}$args]
+    }
+} -body {
+    set opt [fugue::noise::char_opt $CELL]
+    set p [list $CELL A_rise_Y0 10e-12 1.44e-15]
+    if {[dict exists $fugue::S points $p]} { dict unset fugue::S points $p }
+    set d [dict get [fugue::noise::simulate [list $p] [dict create $CELL $opt] [ctx_of $opt]] $p]
+    set first [fugue::noise::tstop [fugue::noise::ramp 10e-12] 1.44e-15 1]
+    list $::refusals [expr {[dict get $d tstop] > 1.5 * $first}]
+} -cleanup {
+    rename fugue::noise::process {}
+    rename fugue::noise::process_real fugue::noise::process
+} -result {1 1}
+
 cleanupTests
