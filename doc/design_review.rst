@@ -412,11 +412,15 @@ gate pass, and medium where it costs time or blocks a later part.
        rise plus fall is now 0.304 fJ (Gear), 0.307 fJ (trapezoidal) and
        0.304 fJ with the window doubled. The kit's table for its
        !CLK * !SE * !SI group sums to 0.011 fJ and is printed beside them,
-       not compared.
+       not compared. SE's item in !CLK * !D * SI * QN moved from 1.06 to
+       1.28 of signoff's figure (0.610 against 0.476 fJ), within its 1.35,
+       because signoff raises SE after the clock edge and the rule holds
+       SE through the clock-high phase.
      - ``tests/sdfl_leak.test``: sdfl-preset-from-clock-phase,
        sdfl-preset-driven-state, sdfl-stack-stays-low,
        sdfl-d-energy-second-simulations and the three failing-input cases;
-       signoff's energy item of SDFLx1's D in the CI run and in ``make lib``.
+       ``signoff/fugue-full.toml`` in ``make lib`` at 76b716f (D 0.3043
+       against 0.3041 fJ, pass) and ``signoff/fugue.toml`` in the CI run.
    * - F2
      - With ngspice's trapezoidal rule the rail currents of every one of the
        nine cells alternated in sign from one time step to the next after an
@@ -485,9 +489,11 @@ gate pass, and medium where it costs time or blocks a later part.
        before. The rest of the tail's charge, at most a quarter of the
        point's bound, is then added with a closing segment. Any other tail
        is rerun, and then fails with its figures.
-     - ``tests/noise_tail.test``; ``flows/noise_draw.tcl`` (the draw of
-       three unseen points per event, seed 52817) on the library of
-       ``make lib``.
+     - ``tests/noise_tail.test``; ``flows/noise_draw.tcl`` (three unseen
+       points per event, seed 52817) on the library of ``make lib`` at
+       76b716f judged 696 of 696 points, with charge_ratio_worst 0.115 and
+       38 of 1392 rail rows over 1 in peak_ratio and 44 in extremes_ratio
+       (the first draw, at 1e4e47f, stopped; it gave 59 and 116 of 1378).
    * - F6
      - ``tests/constraint_sim.test`` simulated only DLLx1 of the latches,
        so DHLx1's path (transparent while CLK is high, closed by the

@@ -93,9 +93,17 @@ SDFLx1's scan-mux pull-up stack (nets 16 and 14) is the one case so far.
 While CLK is low with D high and SE low it sits at 0.165 V after the edge
 and at 0.141 V 100 ns later, where the operating point puts it at 0.670 V.
 The D fall in that state draws 0.514 fC from VDD from the clock's level and
-0.149 fC from the operating point's, and signoff's run of the pin's energy
-gives 0.304 fJ against FUGUE's 0.304 fJ with the first and 0.049 fJ with the
-second (`tests/sdfl_leak.test`).
+0.149 fC from the operating point's (`tests/sdfl_leak.test`). Signoff's run
+of D's rise plus fall energy gives 0.304 fJ, against FUGUE's 0.3043 fJ
+with the first start (`make lib` at 76b716f) and 0.049 fJ with the second
+(`make lib` at 81355f8).
+
+Note that the level is a matter of history, and the rule takes the inputs
+as held through the last clock-high phase. Signoff reaches SE's state
+!CLK * !D * SI * QN another way, with SE rising after the clock edge, so
+the stack is still at VDD when SE falls. Its run gives 0.476 fJ for SE's
+rise plus fall, and FUGUE's table gives 0.610 fJ (0.506 fJ before the
+rule), within signoff's factor of 1.35.
 
 Simulator options that a netlist needs are given by the catalogue, and every
 deck of the cell carries them. Every cell runs with Gear integration
