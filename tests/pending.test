@@ -77,10 +77,15 @@ test pending-left-missing {a missing left-out file fails} -body {
     fugue::pending::problems $good [file join $dir nothere]
 } -returnCodes error -match glob -result {*missing*}
 
-test pending-committed {the committed signoff/pending reads and holds no accuracy gate} -body {
-    set rows [fugue::pending::rows [file join $fugue::root signoff pending]]
-    set bad [fugue::pending::problems [file join $fugue::root signoff pending] $left0]
-    list [expr {[llength $rows] > 20}] [lsearch -all -glob $bad *gate*]
+test pending-committed {the committed signoff/pending reads, a row for each line that is not blank or a comment, and holds no accuracy gate} -body {
+    set path [file join $fugue::root signoff pending]
+    set rows [fugue::pending::rows $path]
+    set lines 0
+    foreach l [split [fugue::util::read_file $path] \n] {
+        if {[string trim $l] ne "" && ![string match #* [string trim $l]]} { incr lines }
+    }
+    set bad [fugue::pending::problems $path $left0]
+    list [expr {$lines > 0 && [llength $rows] == $lines}] [lsearch -all -glob $bad *gate*]
 } -result {1 {}}
 
 cleanupTests
