@@ -281,7 +281,9 @@ gate pass, and medium where it costs time or blocks a later part.
        searches took 1.7 to 1.8 times the CPU, so the budget stands on
        ``signoff/pending`` again (``miss:budget/ci_two_cores``). At d597d46,
        with the effort fits, it took 4,946 s (82.4 minutes,
-       ``reports/ci_two_cores.md``) beside other runs. The constraint
+       ``reports/ci_two_cores.md``) beside other runs, and at d1376f0, with
+       every cell on Gear integration, 2,835 s (47.3 minutes,
+       ``reports/ci_two_cores_d1376f0.md``), green. The constraint
        searches of aad3317 and of 1d99a08 run side by side on one host,
        whole library cold: 6.23 and 1.97 CPU s per point, a ratio of 0.316
        (``reports/bench_timing.md``).

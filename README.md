@@ -43,9 +43,11 @@ take before the parts still to come join it, and they are about half of the
 sample's constraint searches. So those tables, and DFFHQNx3 and DHLx1
 whole, are characterised and signed off by `make lib` and `make release`
 only, while SDFLx1's delay, power and noise stay in CI. Grids are never made
-coarser than the kit's. The latest 2-core run, with the effort fits, took
-82.4 minutes (`reports/ci_two_cores.md`) while other runs held the rest of
-the machine, so the budget is listed as missed on `signoff/pending`. Run
+coarser than the kit's. The latest 2-core run, with the effort fits and
+every cell on Gear integration, took 47.3 minutes
+(`reports/ci_two_cores_d1376f0.md`), under the plan's 60 but over the 44
+that leave room for the parts still to come, so the budget is listed as
+missed on `signoff/pending`. Run
 side by side on one host, the constraint searches take 0.316 of the CPU per
 point of the code at aad3317 (`reports/bench_timing.md`).
 
