@@ -56,7 +56,7 @@ proc scan_variant {cells variant} {
             lassign [fugue::noise::head noise_tran $cell $opt $dynamic] head point
             set pts {}
             foreach ev [fugue::catalogue::events $cell] {
-                set preset [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+                set preset [fugue::noise::preset_of $states $cell $ev]
                 if {([dict size $preset] > 0) != $dynamic} { continue }
                 foreach p [scan_points $cell $ev] {
                     lassign $p slew load

@@ -947,6 +947,11 @@ proc fugue::noise::leakage {states cell ev} {
     return $out
 }
 
+# Start levels of the dynamic nets for event EV (its state's preset)
+proc fugue::noise::preset_of {states cell ev} {
+    return [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+}
+
 # Rail currents less leakage, before and after the 50 % crossing
 proc fugue::noise::rails {rows t50 lb la} {
     set out {}
@@ -1009,7 +1014,7 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry {fine 1}} {
     foreach p $pts {
         lassign $p cell en slew load
         set ev [dict get $ctx $cell events $en]
-        set preset [dict get $ctx $cell states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+        set preset [preset_of [dict get $ctx $cell states] $cell $ev]
         set key [list $cell [expr {[dict size $preset] > 0}]]
         if {![dict exists $jidx $key]} {
             lassign [head noise_tran $cell [dict get $opts $cell] [lindex $key 1]] h point

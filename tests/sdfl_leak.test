@@ -48,7 +48,7 @@ proc d_energy_raw {opt ctx} {
     set out {}
     foreach en {D_rise_CLK0_SE0_SI0_QN0 D_fall_CLK0_SE0_SI0_QN0} {
         set ev [dict get $ctx $CELL events $en]
-        set preset [dict get $states [fugue::catalogue::state_name $CELL [dict get $ev before]] preset]
+        set preset [fugue::noise::preset_of $states $CELL $ev]
         lassign [fugue::noise::head noise_tran $CELL $opt [expr {[dict size $preset] > 0}]] head point
         lassign [fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 1 1 $preset] block keys tr
         set r [lindex [fugue::ngspice::run [list [dict create head $head points \

@@ -15,7 +15,7 @@ foreach e [fugue::catalogue::events $cell] {
 if {$ev eq ""} { fugue::fail "$cell has no event $en" }
 
 # run the point as the characterisation does
-set preset [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
+set preset [fugue::noise::preset_of $states $cell $ev]
 lassign [fugue::noise::head noise_tran $cell $opt [expr {[dict size $preset] > 0}]] head point
 lassign [fugue::noise::event_block $cell $point $ev $slew $load 1 1 $preset] block keys tr ts
 set pt [dict create block $block keys $keys wave 1 label "$cell $en"]
