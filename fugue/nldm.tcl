@@ -415,22 +415,9 @@ proc fugue::nldm::tables {cell c session} {
         dict set out pin_power $pin $groups
     }
 
-    # Capacitance: charge over swing of each event at the smallest grid point
+    # Capacitance over every point of the pin's events
     foreach pin [dict get $cat inputs] {
-        set qs {}
-        dict for {en ev} [dict get $c events] {
-            if {[dict get $ev pin] ne $pin} { continue }
-            if {[dict get $ev switching]} {
-                set a [dict get $c arcs "$pin [dict get $ev out] [dict get $ev out_edge]"]
-                set s [lindex [dict get $a kit_slews] 0]
-                set l [lindex [dict get $a kit_loads] 0]
-            } else {
-                lassign [dict get $ev passive] slews l
-                set s [lindex $slews 0]
-            }
-            lappend qs [dict get $ev edge] [expr {abs([dict get $points [list $cell $en $s $l] qin]) / $vdd}]
-        }
-        dict set out capacitance $pin [capacitance_range "cell $cell pin $pin" $qs]
+        dict set out capacitance $pin [capacitance_range "cell $cell pin $pin" [pin_charges $cell $c $points $pin $vdd]]
     }
 
     # Leakage power per state
@@ -442,21 +429,60 @@ proc fugue::nldm::tables {cell c session} {
     return $out
 }
 
-# Capacitance of a pin from its events' {edge capacitance ...}
-# Returns {rise fall rise_range fall_range}: the worst state's value and the
-# least and greatest over the events, per edge.
+# Charge over swing of PIN at every simulated point of its events
+# Returns {edge capacitance {event slew load}} triples.  A switching event
+# is taken over its arc's whole index, refinement points included, and an
+# event that leaves the outputs still over its slews at the smallest load.
+proc fugue::nldm::pin_charges {cell c points pin vdd} {
+    set out {}
+    dict for {en ev} [dict get $c events] {
+        if {[dict get $ev pin] ne $pin} { continue }
+        set edge [dict get $ev edge]
+        if {[dict get $ev switching]} {
+            set a [dict get $c arcs "$pin [dict get $ev out] [dict get $ev out_edge]"]
+            set slews [dict get $a slews]
+            set loads [dict get $a loads]
+        } else {
+            lassign [dict get $ev passive] slews cmin
+            set loads [list $cmin]
+        }
+        set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
+        foreach s $slews {
+            foreach l $loads {
+                set what [format "cell %s pin %s: %s at %.4g ps, %.4g fF" $cell $pin $en [expr {$s * 1e12}] [expr {$l * 1e15}]]
+                set p [list $cell $en $s $l]
+                if {![dict exists $points $p qin]} { fugue::fail "$what: no input charge was measured" }
+                set q [fugue::util::number [dict get $points $p qin] "$what: input charge"]
+                set cap [expr {$sign * $q / $vdd}]
+                if {!($cap > 0.0)} { fugue::fail "$what: input charge $q C has the wrong sign for a $edge edge" }
+                lappend out $edge $cap [list $en $s $l]
+            }
+        }
+    }
+    return $out
+}
+
+# Capacitance of a pin from {edge capacitance point ...}
+# Returns per edge the greatest value (rise, fall), the least and the
+# greatest (rise_range, fall_range) and the points they were taken at
+# (rise_at, fall_at).  Equal values are ordered by their points, so the
+# result does not depend on the order of the entries.
 proc fugue::nldm::capacitance_range {what caps} {
+    if {[llength $caps] % 3} { fugue::fail "$what: capacitance entries are not {edge value point} triples" }
     set out [dict create]
     foreach edge {rise fall} {
         set vals {}
-        foreach {e c} $caps {
+        foreach {e c at} $caps {
             if {$e ni {rise fall}} { fugue::fail "$what: capacitance of an event with edge '$e'" }
-            if {$e eq $edge} { lappend vals [fugue::util::number $c "$what: $edge capacitance"] }
+            if {$e eq $edge} { lappend vals [list [fugue::util::number $c "$what: $edge capacitance at $at"] $at] }
         }
         if {![llength $vals]} { fugue::fail "$what: no $edge event to take a capacitance from" }
-        set vals [lsort -real $vals]
-        dict set out $edge [lindex $vals end]
-        dict set out ${edge}_range [list [lindex $vals 0] [lindex $vals end]]
+        set vals [lsort -real -index 0 [lsort -index 1 $vals]]
+        lassign [lindex $vals 0] least least_at
+        lassign [lindex $vals end] greatest greatest_at
+        dict set out $edge $greatest
+        dict set out ${edge}_range [list $least $greatest]
+        dict set out ${edge}_at [list $least_at $greatest_at]
     }
     return $out
 }

@@ -804,8 +804,11 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {pr
         }
         lappend keys delay transition
     }
+    # Take the input charge over the ramp alone, because the driver sees
+    # only that.  Over the whole run the charge is the gate's change of
+    # state and leaves out how far the output (Miller charge) has moved.
     lappend m "let iin = -i(v$pin)"
-    lappend m "meas tran x_qin integ iin from=0 to=[fugue::util::num $ts]"
+    lappend m "meas tran x_qin integ iin from=[fugue::util::num $t0] to=[fugue::util::num [expr {$t0 + $tr}]]"
     lappend keys qin
     foreach k $keys { lappend m "echo \"@@ID@ $k = \$&x_$k\"" }
     set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \

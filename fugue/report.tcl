@@ -539,6 +539,9 @@ proc fugue::report::save_timing_summary {ctx path} {
                 kit_points [expr {[llength [dict get $a kit_slews]] * [llength [dict get $a kit_loads]]}] \
                 centre_worst [dict get $a centre_worst] centre_worst_at [dict get $a centre_worst_at]]
         }
+        if {[dict exists $c tables capacitance]} {
+            dict set cs capacitance [dict get $c tables capacitance]
+        }
         if {[dict exists $c tables constraints]} {
             set k [dict get $c tables constraints]
             foreach key {runs points trials} {
@@ -645,7 +648,7 @@ proc fugue::report::timing {summary report_json reference_csv out command {confi
         lappend L "Kit median of the constraint tables: not in signoff's report."
     }
     lappend L ""
-    lappend L {*}[limit_lines $lib]
+    lappend L {*}[limit_lines $lib $sum]
     lappend L ""
     lappend L "## Grid refinement"
     lappend L ""
@@ -669,31 +672,65 @@ proc fugue::report::timing {summary report_json reference_csv out command {confi
 }
 
 # Design-rule limits and capacitance ranges as written in LIB
-proc fugue::report::limit_lines {lib} {
+# SUM, the timing summary, gives the point where each range end was taken,
+# and its ends must be the written ones.
+proc fugue::report::limit_lines {lib sum} {
     set g [fugue::libread::parse $lib 1]
     set tu [fugue::libread::attr $g time_unit]
-    set cu [join [fugue::libread::attr $g capacitive_load_unit] ""]
+    set cl [fugue::libread::attr $g capacitive_load_unit]
+    set cu [join $cl ""]
+    set cs [fugue::libread::unit_si "[lindex $cl 0][lindex $cl 1]" $lib 0]
     set L {}
-    lappend L "## Design-rule limits and capacitance ranges"
+    lappend L "## Design-rule limits"
     lappend L ""
-    lappend L "As written in $lib: max_capacitance on each output is the largest load of its tables, max_transition on each input the largest slew of a table indexed by it, and default_max_transition ([fugue::libread::attr $g default_max_transition] in $tu) the largest of those. The capacitance ranges are the least and greatest charge over swing of the pin's events at the smallest grid point."
+    lappend L "As written in $lib: max_capacitance on each output is the largest load of its tables, max_transition on each input the largest slew of a table indexed by it, and default_max_transition ([fugue::libread::attr $g default_max_transition] in $tu) the largest of those."
     lappend L ""
-    lappend L "| cell | pin | max_transition | max_capacitance | rise_capacitance_range | fall_capacitance_range |"
-    lappend L "|---|---|---|---|---|---|"
+    lappend L "| cell | pin | max_transition | max_capacitance |"
+    lappend L "|---|---|---|---|"
+    set ranges {}
     foreach c [fugue::libread::subgroups $g cell] {
+        set cell [lindex [dict get $c args] 0]
         foreach p [fugue::libread::subgroups $c pin] {
             set dir [fugue::libread::attr $p direction]
             if {$dir eq "internal"} { continue }
-            set row [list [lindex [dict get $c args] 0] [lindex [dict get $p args] 0]]
-            foreach {key needed} [list max_transition [expr {$dir eq "input"}] max_capacitance [expr {$dir eq "output"}] \
-                                      rise_capacitance_range [expr {$dir eq "input"}] fall_capacitance_range [expr {$dir eq "input"}]] {
+            set pin [lindex [dict get $p args] 0]
+            set row [list $cell $pin]
+            foreach {key needed} [list max_transition [expr {$dir eq "input"}] max_capacitance [expr {$dir eq "output"}]] {
                 set v [fugue::libread::attr $p $key ""]
-                if {$needed && $v eq ""} { fugue::fail "$lib: [join $row /] has no $key" }
-                lappend row [expr {$v eq "" ? "" : [join $v ", "]}]
+                if {$needed && $v eq ""} { fugue::fail "$lib: $cell/$pin has no $key" }
+                lappend row $v
             }
             lappend L "| [join $row { | }] |"
+            if {$dir ne "input"} { continue }
+
+            # Range ends with the points they were taken at
+            foreach edge {rise fall} {
+                set v [fugue::libread::attr $p ${edge}_capacitance_range ""]
+                if {[llength $v] != 2} { fugue::fail "$lib: $cell/$pin has no ${edge}_capacitance_range of two values" }
+                if {![dict exists $sum cells $cell capacitance $pin ${edge}_at]} {
+                    fugue::fail "timing summary: no ${edge} capacitance points of $cell/$pin"
+                }
+                set row [list $cell $pin $edge]
+                foreach x $v y [dict get $sum cells $cell capacitance $pin ${edge}_range] at [dict get $sum cells $cell capacitance $pin ${edge}_at] {
+                    set x [fugue::util::number $x "$lib: $cell/$pin ${edge}_capacitance_range"]
+                    if {abs($x * $cs - $y) > 1e-4 * abs($y)} {
+                        fugue::fail "$lib: $cell/$pin ${edge}_capacitance_range end $x $cu is not the summary's [format %.6g [expr {$y / $cs}]] $cu"
+                    }
+                    lassign $at en slew load
+                    lappend row $x [format "%s, %.4g ps, %.4g fF" $en [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+                }
+                lappend ranges "| [join $row { | }] |"
+            }
         }
     }
+    lappend L ""
+    lappend L "## Capacitance ranges"
+    lappend L ""
+    lappend L "Each range holds the least and the greatest charge over swing of the pin's edge at every point of its events: the whole index of each switching event's arc and every slew at the smallest load of the others. The charge is taken over the input ramp in the same transients that give the delays, so no run is added for it. The pin's rise_capacitance and fall_capacitance are the greatest."
+    lappend L ""
+    lappend L "| cell | pin | edge | least | taken at | greatest | taken at |"
+    lappend L "|---|---|---|---|---|---|---|"
+    lappend L {*}$ranges
     lappend L ""
     lappend L "Units: time $tu, capacitance $cu."
     return $L

@@ -20,7 +20,7 @@ proc made_up {{cell INVx1_ASAP7_75t_R}} {
         dict set out arcs "$pin Y rise" $arc
         dict set out arcs "$pin Y fall" $arc
         dict set out pin_power $pin [dict create Y {rise 0} !Y {fall 0}]
-        dict set out capacitance $pin [fugue::nldm::capacitance_range $pin {rise 6e-16 fall 5.9e-16 rise 5e-16 fall 5.5e-16}]
+        dict set out capacitance $pin [fugue::nldm::capacitance_range $pin {rise 6e-16 {E 1e-11 1e-15} fall 5.9e-16 {E 1e-11 1e-15} rise 5e-16 {E 4e-11 1e-15} fall 5.5e-16 {E 4e-11 1e-15}}]
     }
     return $out
 }
@@ -208,29 +208,94 @@ test readers-refine-index-mismatch {edges of one group on different indexes fail
 
 # Capacitance range
 
-test readers-cap-one-event {a pin with one event per edge has equal ends of its range} -body {
-    puts "  one rise and one fall event"
-    set c [fugue::nldm::capacitance_range P {rise 5e-16 fall 4e-16}]
-    list [dict get $c rise_range] [dict get $c fall_range] [dict get $c rise] [dict get $c fall]
-} -result {{5e-16 5e-16} {4e-16 4e-16} 5e-16 4e-16}
+test readers-cap-one-point {a pin with one point per edge has equal ends of its range} -body {
+    puts "  one rise and one fall point"
+    set c [fugue::nldm::capacitance_range P {rise 5e-16 {E1 1e-11 1e-15} fall 4e-16 {E2 1e-11 1e-15}}]
+    list [dict get $c rise_range] [dict get $c fall_range] [dict get $c rise] [dict get $c fall] [dict get $c rise_at]
+} -result {{5e-16 5e-16} {4e-16 4e-16} 5e-16 4e-16 {{E1 1e-11 1e-15} {E1 1e-11 1e-15}}}
 
-test readers-cap-both-orders {unequal event capacitances in both orders give the same range and worst value} -body {
-    puts "  three rise events, listed in two orders"
-    set a [fugue::nldm::capacitance_range P {rise 5e-16 rise 7e-16 fall 4e-16 rise 6e-16}]
-    set b [fugue::nldm::capacitance_range P {rise 6e-16 fall 4e-16 rise 7e-16 rise 5e-16}]
-    list [expr {$a eq $b}] [dict get $a rise_range] [dict get $a rise]
-} -result {1 {5e-16 7e-16} 7e-16}
+test readers-cap-both-orders {unequal capacitances in both orders give the same range, greatest value and points} -body {
+    puts "  three rise points, listed in two orders"
+    set a [fugue::nldm::capacitance_range P {rise 5e-16 {E 1e-11 1e-15} rise 7e-16 {E 4e-11 1e-15} fall 4e-16 {F 1e-11 1e-15} rise 6e-16 {E 1e-11 2e-15}}]
+    set b [fugue::nldm::capacitance_range P {rise 6e-16 {E 1e-11 2e-15} fall 4e-16 {F 1e-11 1e-15} rise 7e-16 {E 4e-11 1e-15} rise 5e-16 {E 1e-11 1e-15}}]
+    list [expr {$a eq $b}] [dict get $a rise_range] [dict get $a rise] [dict get $a rise_at]
+} -result {1 {5e-16 7e-16} 7e-16 {{E 1e-11 1e-15} {E 4e-11 1e-15}}}
 
-test readers-cap-missing-edge {a pin without a fall event fails} -body {
-    puts "  rise events only"
-    lassign [::t::outcome {fugue::nldm::capacitance_range P {rise 5e-16}}] code msg
+test readers-cap-ties-both-orders {equal capacitances at two points give the same points in either order} -body {
+    puts "  two rise points of 5e-16, listed in two orders"
+    set a [fugue::nldm::capacitance_range P {rise 5e-16 {E 1e-11 1e-15} rise 5e-16 {E 4e-11 1e-15} fall 4e-16 {F 1e-11 1e-15}}]
+    set b [fugue::nldm::capacitance_range P {rise 5e-16 {E 4e-11 1e-15} rise 5e-16 {E 1e-11 1e-15} fall 4e-16 {F 1e-11 1e-15}}]
+    list [expr {$a eq $b}] [dict get $a rise_at]
+} -result {1 {{E 1e-11 1e-15} {E 4e-11 1e-15}}}
+
+test readers-cap-missing-edge {a pin without a fall point fails} -body {
+    puts "  rise points only"
+    lassign [::t::outcome {fugue::nldm::capacitance_range P {rise 5e-16 {E 1e-11 1e-15}}}] code msg
     list $code [string match "*no fall event*" $msg]
 } -result {1 1}
 
 test readers-cap-garbled {a capacitance that is not a number fails} -body {
     puts "  a rise capacitance of 'nan'"
-    lassign [::t::outcome {fugue::nldm::capacitance_range P {rise nan fall 4e-16}}] code msg
+    lassign [::t::outcome {fugue::nldm::capacitance_range P {rise nan {E 1e-11 1e-15} fall 4e-16 {F 1e-11 1e-15}}}] code msg
     list $code [string match "*not a finite number*" $msg]
+} -result {1 1}
+
+test readers-cap-not-triples {entries without their points fail} -body {
+    puts "  {rise 5e-16 fall 4e-16}, no points"
+    lassign [::t::outcome {fugue::nldm::capacitance_range P {rise 5e-16 fall 4e-16}}] code msg
+    list $code [string match "*not {edge value point} triples*" $msg]
+} -result {1 1}
+
+# Made-up cell context for the charge step: pin A with a switching rise
+# event R on a 2 x 2 index and a falling event F that leaves Y still, at
+# two slews and 1 fF.  Every charge differs; at VDD = 0.7 V the charges
+# over swing are 0.50, 0.62, 0.55 and 0.58 fF for R and 0.40, 0.44 fF for F.
+proc charge_context {} {
+    set c [dict create]
+    dict set c events R [dict create pin A edge rise switching 1 out Y out_edge fall]
+    dict set c events F [dict create pin A edge fall switching 0 passive {{1e-11 4e-11} 1e-15}]
+    dict set c events B [dict create pin B edge rise switching 0 passive {{1e-11} 1e-15}]
+    dict set c arcs "A Y fall" [dict create slews {1e-11 4e-11} loads {1e-15 8e-15}]
+    set p [dict create]
+    foreach {s l q} {1e-11 1e-15 0.350e-15 1e-11 8e-15 0.434e-15 4e-11 1e-15 0.385e-15 4e-11 8e-15 0.406e-15} {
+        dict set p [list C R $s $l] qin $q
+    }
+    dict set p {C F 1e-11 1e-15} qin -0.280e-15
+    dict set p {C F 4e-11 1e-15} qin -0.308e-15
+    dict set p {C B 1e-11 1e-15} qin 0.1e-15
+    return [list $c $p]
+}
+
+test readers-cap-every-point {the range spans every point of the arc's index, off the smallest point too} -body {
+    puts "  R on 2 slews x 2 loads, F on 2 slews"
+    lassign [charge_context] c p
+    set r [fugue::nldm::capacitance_range A [fugue::nldm::pin_charges C $c $p A 0.7]]
+    list [lmap x [dict get $r rise_range] {format %.2f [expr {$x * 1e15}]}] [dict get $r rise_at] \
+        [lmap x [dict get $r fall_range] {format %.2f [expr {$x * 1e15}]}] [dict get $r fall_at]
+} -result {{0.50 0.62} {{R 1e-11 1e-15} {R 1e-11 8e-15}} {0.40 0.44} {{F 1e-11 1e-15} {F 4e-11 1e-15}}}
+
+test readers-cap-missing-charge {a point without its input charge fails naming the point} -body {
+    puts "  R at 40 ps, 8 fF has no qin"
+    lassign [charge_context] c p
+    dict unset p {C R 4e-11 8e-15}
+    lassign [::t::outcome {fugue::nldm::pin_charges C $c $p A 0.7}] code msg
+    list $code [string match "*R at 40 ps, 8 fF: no input charge*" $msg]
+} -result {1 1}
+
+test readers-cap-garbled-charge {an input charge that is not a number fails naming the point} -body {
+    puts "  F at 10 ps has qin 'x'"
+    lassign [charge_context] c p
+    dict set p {C F 1e-11 1e-15} qin x
+    lassign [::t::outcome {fugue::nldm::pin_charges C $c $p A 0.7}] code msg
+    list $code [string match "*F at 10 ps, 1 fF: input charge: 'x' is not a finite number*" $msg]
+} -result {1 1}
+
+test readers-cap-wrong-sign {a rising edge that draws charge out of the pin fails} -body {
+    puts "  R at 10 ps, 1 fF has qin -0.35 fC"
+    lassign [charge_context] c p
+    dict set p {C R 1e-11 1e-15} qin -0.35e-15
+    lassign [::t::outcome {fugue::nldm::pin_charges C $c $p A 0.7}] code msg
+    list $code [string match "*R at 10 ps, 1 fF: input charge * has the wrong sign for a rise edge*" $msg]
 } -result {1 1}
 
 # Design-rule limits

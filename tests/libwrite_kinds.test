@@ -43,7 +43,7 @@ proc made_up_tables {cell} {
     foreach p [dict get $cat inputs] {
         incr k
         dict set t pin_power $p [dict create "!$p" [list rise 0 fall [list $SLEWS [list [expr {1e-17 * $k}] 2e-17]]]]
-        dict set t capacitance $p [fugue::nldm::capacitance_range $p [list rise [expr {6e-16 + 1e-17 * $k}] fall [expr {5.9e-16 + 1e-17 * $k}]]]
+        dict set t capacitance $p [fugue::nldm::capacitance_range $p [list rise [expr {6e-16 + 1e-17 * $k}] {E 1e-11 1e-15} fall [expr {5.9e-16 + 1e-17 * $k}] {E 1e-11 1e-15}]]
     }
     set states [fugue::catalogue::states $cell]
     foreach s [lrange $states 0 1] v {3.5e-11 3.7e-11} {

@@ -87,7 +87,7 @@ proc made_up_tables {} {
     return [dict create \
         arcs [dict create "A Y rise" $arc "A Y fall" $arc] \
         pin_power [dict create A [dict create Y {rise 0} !Y {fall 0}]] \
-        capacitance [dict create A [fugue::nldm::capacitance_range A {rise 6e-16 fall 5.9e-16}]] \
+        capacitance [dict create A [fugue::nldm::capacitance_range A {rise 6e-16 {E 1e-11 1e-15} fall 5.9e-16 {E 1e-11 1e-15}}]] \
         leakage [dict create {!A * Y} 3.5e-11 {A * !Y} 3.7e-11]]
 }
 

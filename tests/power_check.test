@@ -457,6 +457,30 @@ proc leak_jobs {cell} {
     return $jobs
 }
 
+# Input charge of PIN's EDGE at the two points where the written range's
+# ends were taken, from their own decks: the ramp starts at 100 ps, not at
+# the characterisation's 30 ps, and the step is a quarter of its step.
+proc range_jobs {L cell pin edge} {
+    global EDGE_AT
+    set jobs {}
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    foreach at [dict get $fugue::S timing $cell tables capacitance $pin ${edge}_at] end {least greatest} {
+        lassign $at en slew load
+        set tr [ramp $L $edge $slew]
+        set state [dict create $pin $start]
+        set src [list "v$pin $pin 0 [pwl $start [list [list $EDGE_AT $edge]] $tr]"]
+        set head [deck_head "input charge of $cell $pin $edge, $en at $slew s and $load F" $cell $src $load $state]
+        set stop [expr {$EDGE_AT + $tr + 50e-12}]
+        set step [expr {max(0.05e-12, min(0.5e-12, $tr / 40.0))}]
+        set block [join [list "tran 0.1p [fugue::util::num $stop] 0 [fugue::util::num $step]" "let iin = -i(v$pin)" \
+            "meas tran x_q integ iin from=[fugue::util::num $EDGE_AT] to=[fugue::util::num [expr {$EDGE_AT + $tr}]]" \
+            [echoes q]] \n]
+        lappend jobs [list range $cell $pin $edge $end] [dict create head $head points [list \
+            [dict create block $block keys q wave 0 label "$cell $pin $edge range $end"]]]
+    }
+    return $jobs
+}
+
 # The clocked events, start 100 ps, end 1.1 ns
 set EDGE_AT 100e-12
 set EDGE_STOP 1.1e-9
@@ -505,6 +529,7 @@ proc second_runs {} {
         set s [dict create CLK [dict get $CYCLE_STATE CLK] D [dict get $CYCLE_STATE D] IQN [dict get $CYCLE_STATE QN]]
         lappend jobs {cycle} [edge_job cycle $FLOP $s $edges $tr $CYCLE_STOP $LOAD $checks]
         lappend jobs {*}[leak_jobs $FLOP]
+        lappend jobs {*}[range_jobs $L $INV A rise] {*}[range_jobs $L $INV A fall]
 
         puts "power: [expr {[llength $jobs] / 2}] second simulations"
         set hits0 $::fugue::cache::hits
@@ -600,6 +625,27 @@ test power-cap-doubled-halved {a capacitance doubled or halved fails against the
     }
     lsort -unique $out
 } -result 0
+
+test power-cap-range-second-sim {INVx1 A rise and fall capacitance ranges: each end within 2 % of its own deck at the point where it was taken, each range wider than 5 %} -body {
+    set L [library]
+    set p [lib_pin $L $INV A]
+    set out {}
+    foreach edge {rise fall} {
+        set range [fugue::libread::attr $p ${edge}_capacitance_range]
+        if {[llength $range] != 2} { fugue::fail "$INV/A: ${edge}_capacitance_range is '$range', not two values" }
+        foreach end {least greatest} written $range at [dict get $fugue::S timing $INV tables capacitance A ${edge}_at] {
+            set lib [expr {[fugue::util::number $written "$INV/A $edge range"] * [dict get $L units cap]}]
+            set q [dict get [run_of [list range $INV A $edge $end]] q]
+            set run [expr {($edge eq "rise" ? $q : -$q) / $VDD}]
+            set ratio [expr {$lib / $run}]
+            puts [format "    %s/A %s %-8s %s at %.4g ps, %.4g fF: library %s fF, own deck %s fF, ratio %.4f" $INV $edge $end \
+                [lindex $at 0] [expr {[lindex $at 1] * 1e12}] [expr {[lindex $at 2] * 1e15}] [fF $lib] [fF $run] $ratio]
+            lappend out [expr {abs($ratio - 1.0) <= $CLOSE_LIMIT}]
+        }
+        lappend out [expr {[lindex $range 1] - [lindex $range 0] > 0.05 * [lindex $range 1]}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
 
 # ---- energy of the output's table ------------------------------------------------
 

@@ -5,10 +5,13 @@ source [file join [file dirname [info script]] common.tcl]
 # Made-up inputs of the report: a summary, signoff's report and its
 # reference entries.  Each test's title gives its expected figures and how they follow from these inputs.
 set max_transition "max_transition : 80;"
+set capacitance [dict create A [dict create rise 6e-16 fall 5.9e-16 rise_range {5e-16 6e-16} fall_range {5.5e-16 5.9e-16} \
+    rise_at {{E 1e-11 1e-15} {E 4e-11 2e-15}} fall_at {{F 4e-11 1e-15} {F 1e-11 1e-15}}]]
 proc inputs {dir {csv_rows ""} {json ""}} {
     set sum [dict create stages {} cells [dict create C [dict create \
         counts {grid 4 centre 1 refine 0 passive 0} \
-        arcs [dict create "A Y rise" {status ok added 0 slews 2 loads 2 kit_points 4 centre_worst 0.1 centre_worst_at here}]]]]
+        arcs [dict create "A Y rise" {status ok added 0 slews 2 loads 2 kit_points 4 centre_worst 0.1 centre_worst_at here}] \
+        capacitance $::capacitance]]]
     fugue::util::write_file [file join $dir sum.tcl] "$sum\n"
     if {$csv_rows eq ""} {
         # cell_rise errors 10 %, 30 %, 20 %: median 20 %
@@ -90,13 +93,35 @@ test report-timing-missing-report {a missing report.json fails} -body {
     list $code [string match "*no file*" $msg]
 } -result {1 1}
 
-test report-timing-limits {the design-rule limits and capacitance ranges are listed per pin as written} -body {
+test report-timing-limits {the design-rule limits are listed per pin, and each capacitance range end with its point} -body {
     set d [::t::tmpdir report]
     inputs $d
     set t [report $d]
-    list [regexp {\| C \| A \| 80 \|  \| 0.5, 0.6 \| 0.55, 0.59 \|} $t] [regexp {\| C \| Y \|  \| 4 \|  \|  \|} $t] \
-        [regexp {default_max_transition \(80 in 1ps\)} $t]
-} -result {1 1 1}
+    list [regexp {\| C \| A \| 80 \|  \|} $t] [regexp {\| C \| Y \|  \| 4 \|} $t] \
+        [regexp {default_max_transition \(80 in 1ps\)} $t] \
+        [regexp {\| C \| A \| rise \| 0.5 \| E, 10 ps, 1 fF \| 0.6 \| E, 40 ps, 2 fF \|} $t] \
+        [regexp {\| C \| A \| fall \| 0.55 \| F, 40 ps, 1 fF \| 0.59 \| F, 10 ps, 1 fF \|} $t]
+} -result {1 1 1 1 1}
+
+test report-timing-range-disagrees {a summary whose range end is not the written one fails} -body {
+    set d [::t::tmpdir report]
+    set keep $::capacitance
+    dict set ::capacitance A rise_range {5e-16 6.1e-16}
+    inputs $d
+    set ::capacitance $keep
+    lassign [::t::outcome {report $d}] code msg
+    list $code [string match "*C/A rise_capacitance_range end 0.6 1ff is not the summary's 0.61 1ff*" $msg]
+} -result {1 1}
+
+test report-timing-range-no-points {a summary without the points of a range fails} -body {
+    set d [::t::tmpdir report]
+    set keep $::capacitance
+    dict unset ::capacitance A fall_at
+    inputs $d
+    set ::capacitance $keep
+    lassign [::t::outcome {report $d}] code msg
+    list $code [string match "*no fall capacitance points of C/A*" $msg]
+} -result {1 1}
 
 test report-timing-limits-missing {an input without max_transition fails the report} -body {
     set d [::t::tmpdir report]

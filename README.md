@@ -149,12 +149,22 @@ slowest side state at each point.
 | cell_rise, cell_fall, rise_transition, fall_transition | the kit's index grid of the arc, refined as below |
 | setup and hold, rising or falling, on every data, scan and enable pin | a secant search on the pin's arrival against CLK, bracketed to 0.25 ps, on the kit's tables |
 | min_pulse_width on CLK | the same search on the width of the CLK pulses that the kit tables (a latch's open pulse only) |
-| capacitance, rise_capacitance, fall_capacitance | charge into the pin over the whole transient divided by VDD, worst event |
-| rise_capacitance_range, fall_capacitance_range | the least and the greatest of the same figure over the pin's events |
+| rise_capacitance_range, fall_capacitance_range | the least and the greatest charge into the pin over the input ramp, divided by VDD, at every point of the pin's events |
+| capacitance, rise_capacitance, fall_capacitance | the greatest of the same figures |
 | max_capacitance on each output | the largest load of its tables |
 | max_transition on each input, default_max_transition | the largest slew of a table indexed by the pin, and the largest of those |
 | leakage_power, cell_leakage_power | VDD times the supply current of each state's DC operating point; the cell's figure is the mean |
 | internal_power | supply energy of an event less leakage, less C x VDD^2 where the output rises |
+
+The capacitance points are the whole index of each switching event's arc
+and every slew at the smallest load of the events that leave the outputs
+still. The charge is taken over the input ramp alone, because that is what
+the driver delivers while its edge lasts. Over the whole transient the
+charge into a gate is set by its start and end states and hardly moves
+with slew or load, while over the ramp the Miller charge of a slow output
+is left out, so the least value comes at the fastest slew and the largest
+load. The timing report lists each range end with the event, slew and load
+where it was taken.
 
 An event that switches the output is written whole on the output's table
 (rise_power or fall_power, related to the input). An input pin's tables
