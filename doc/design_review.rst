@@ -9,8 +9,10 @@ covers it. Rows O1 to B5 come from the first round, S1 to S4 from the
 second, R1 to R5 from the third, C1 to C5 from the fourth, D1 to D4
 from a review of the written library as its readers take it (ABC, Yosys and
 OpenSTA on the sample and the whole library), E1 from a run on four
-cores, and F1 to F6 from a review of the eight-cell library's noise model,
-energy and constraint tests. A part that is
+cores, F1 to F6 from a review of the eight-cell library's noise model,
+energy and constraint tests, G1 to G5 from the fifth round (corners,
+timed paths, SDF and the budget), and H1 to H3 from a review of main at
+7e9aa39 (capacitance ranges, the 2-core budget and the reports). A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -507,6 +509,85 @@ gate pass, and medium where it costs time or blocks a later part.
        measured boundary, by at least 7.75 ps.
      - ``tests/constraint_sim.test``: constraint-sim-latch-high-setup-pass,
        -setup-fail, -hold-pass, -hold-fail, -pulse-pass, -pulse-fail.
+   * - G1
+     - ss_r_125 built alone starts its constraint searches cold, and built
+       after ss_r_100 it is seeded. The two libraries differ by up to the
+       search's 0.25 ps, more than the 0.1 ps that a rerun with no change
+       must hold, so ``compare -with`` prints drift that no change made.
+     - high
+     - Each release configuration names the corner that seeds each corner
+       (ss_r_100 cold, ss_r_125 and ss_r_m40 from ss_r_100, the CI sample
+       from tt_r_25). ``make`` builds the seed first, a missing seed
+       library is an error, and the seed's digest goes into the library's
+       header and the baseline.
+     - Not built (``unbuilt:corner/ss``).
+   * - G2
+     - ICGx2's GCLK falls on CLK's falling edge. Timed from CLK's rising
+       crossing, its arrival holds half a period (500 ps), so a 20 % error
+       of its 25 ps delay reads as 1 %. Each path end also occurs on many
+       cycles with other side states.
+     - high
+     - Every path end is timed from the CLK edge that launches it, and
+       OpenSTA's arrival has that edge's time taken off. OpenSTA's max
+       arrival is paired with the latest transistor arrival of that end and
+       edge over the measured cycles, and the min with the earliest.
+     - Not built (``unbuilt:timed_paths``).
+   * - G3
+     - write_sdf gives ``(IOPATH CLK QN (min::max) (min::max))``, and a
+       check of the max rise alone passes a writer that swapped min and
+       max.
+     - high
+     - The hand interpolation checks all four values of one IOPATH entry
+       (rise and fall, min and max, each at the slew and load of OpenSTA's
+       delay calculation) within 0.1 ps.
+     - Not built (``unbuilt:sdf/shreg8``).
+   * - G4
+     - The CI corner sample was counted at 200 CPU s for delay tables only,
+       but INVx1 alone took 398 delay, centre and refinement runs at TT, and
+       such a library leaves the cross-corner seeding out of every CI run.
+     - medium
+     - The corner sample is DFFHQNx1 alone at ss_r_125, whole, its
+       constraint searches seeded from the tt_r_25 tables that CI has just
+       built, counted at 400 CPU s.
+     - Not built (``unbuilt:corner/ci_sample``).
+   * - G5
+     - Three whole SS corners with their bench and sign-off take about two
+       hours of runs before any rerun (``make lib`` at TT takes 1,950 s on
+       6 cores).
+     - medium
+     - The SS issue builds ss_r_100 and ss_r_125 with the bench and the CI
+       sample, and ss_r_m40 goes with the FF corners.
+     - Not built (``unbuilt:corner/ss``, ``unbuilt:temp/-40..125``).
+   * - H1
+     - rise_capacitance_range and fall_capacitance_range had two equal ends
+       wherever a pin edge has one event (INVx1/A, BUFx2/A and the CLK pins
+       of every flop and latch), because each event's charge over swing was
+       taken at the smallest grid point only. A probe that mapped a design
+       onto the library and timed it in OpenSTA found hold arrivals 6.8 %
+       (median) and 8.6 % (worst) later than on the kit's library, and
+       within 2.9 % (median) with the kit's ranges put in. Taking every grid
+       point of the whole-transient charge would not have repaired it: that
+       charge is the gate's change of state, 0.610 to 0.615 fF for INVx1 A
+       rise over its grid in a probe run.
+     - high
+     - The input charge is measured over the input ramp, the charge that
+       the driver delivers while its edge lasts, in the same transients as
+       the delays. The range takes the least and the greatest over every
+       point of the whole index of each switching event's arc and every
+       slew of the events that leave the outputs still, and the pin's value
+       is the greatest. The timing report lists each end with its event,
+       slew and load. In ``make lib`` at f1322a9 every range is 20 % to 44 %
+       wide, INVx1 A rise spans 0.4485 to 0.6148 fF (the kit's 0.4528 to
+       0.6199 fF), and signoff's capacitance check passes on every pin.
+     - ``tests/power_check.test`` power-cap-range-second-sim: INVx1 A's
+       rise and fall range ends from own decks at the points where they
+       were taken, ratios 0.9998, 1.0000, 0.9994 and 0.9999 (limit 2 %).
+       ``tests/liberty_readers.test`` readers-cap-* (both orders, ties, a
+       missing or garbled charge, a wrong sign, every point of the index),
+       ``tests/report_timing.test`` report-timing-limits,
+       -range-disagrees, -range-no-points. ``make lib`` at f1322a9:
+       signoff/fugue-full.toml, noise-full.toml and effort-full.toml
+       SIGNOFF PASS.
 
 Notes
 -----
