@@ -567,8 +567,8 @@ gate pass, and medium where it costs time or blocks a later part.
        (median) and 8.6 % (worst) later than on the kit's library, and
        within 2.9 % (median) with the kit's ranges put in. Taking every grid
        point of the whole-transient charge would not have repaired it: that
-       charge is the gate's change of state, 0.610 to 0.615 fF for INVx1 A
-       rise over its grid in a probe run.
+       charge is the gate's change of state, 0.6151 fF at both ends of INVx1
+       A's rise range.
      - high
      - The input charge is measured over the input ramp, the charge that
        the driver delivers while its edge lasts, in the same transients as
@@ -581,7 +581,9 @@ gate pass, and medium where it costs time or blocks a later part.
        0.6199 fF), and signoff's capacitance check passes on every pin.
      - ``tests/power_check.test`` power-cap-range-second-sim: INVx1 A's
        rise and fall range ends from own decks at the points where they
-       were taken, ratios 0.9998, 1.0000, 0.9994 and 0.9999 (limit 2 %).
+       were taken, ratios 0.9998, 1.0000, 0.9994 and 0.9999 (limit 2 %), and
+       power-cap-whole-run-flat, the same decks' whole-run charge at both
+       ends (0.6151 fF each, within 2 %).
        ``tests/liberty_readers.test`` readers-cap-* (both orders, ties, a
        missing or garbled charge, a wrong sign, every point of the index),
        ``tests/report_timing.test`` report-timing-limits,

@@ -459,7 +459,9 @@ proc leak_jobs {cell} {
 
 # Input charge of PIN's EDGE at the two points where the written range's
 # ends were taken, from their own decks: the ramp starts at 100 ps, not at
-# the characterisation's 30 ps, and the step is a quarter of its step.
+# the characterisation's 30 ps, and the step is a quarter of its step.  The
+# charge over the whole run, to 200 ps plus 30 ps per fF past the ramp, is
+# measured too.
 proc range_jobs {L cell pin edge} {
     global EDGE_AT
     set jobs {}
@@ -470,13 +472,13 @@ proc range_jobs {L cell pin edge} {
         set state [dict create $pin $start]
         set src [list "v$pin $pin 0 [pwl $start [list [list $EDGE_AT $edge]] $tr]"]
         set head [deck_head "input charge of $cell $pin $edge, $en at $slew s and $load F" $cell $src $load $state]
-        set stop [expr {$EDGE_AT + $tr + 50e-12}]
+        set stop [expr {$EDGE_AT + $tr + 200e-12 + 30e-12 * $load / 1e-15}]
         set step [expr {max(0.05e-12, min(0.5e-12, $tr / 40.0))}]
         set block [join [list "tran 0.1p [fugue::util::num $stop] 0 [fugue::util::num $step]" "let iin = -i(v$pin)" \
             "meas tran x_q integ iin from=[fugue::util::num $EDGE_AT] to=[fugue::util::num [expr {$EDGE_AT + $tr}]]" \
-            [echoes q]] \n]
+            "meas tran x_whole integ iin from=0 to=[fugue::util::num $stop]" [echoes {q whole}]] \n]
         lappend jobs [list range $cell $pin $edge $end] [dict create head $head points [list \
-            [dict create block $block keys q wave 0 label "$cell $pin $edge range $end"]]]
+            [dict create block $block keys {q whole} wave 0 label "$cell $pin $edge range $end"]]]
     }
     return $jobs
 }
@@ -631,21 +633,33 @@ test power-cap-range-second-sim {INVx1 A rise and fall capacitance ranges: each 
     set p [lib_pin $L $INV A]
     set out {}
     foreach edge {rise fall} {
+        set sign [expr {$edge eq "rise" ? 1.0 : -1.0}]
         set range [fugue::libread::attr $p ${edge}_capacitance_range]
         if {[llength $range] != 2} { fugue::fail "$INV/A: ${edge}_capacitance_range is '$range', not two values" }
         foreach end {least greatest} written $range at [dict get $fugue::S timing $INV tables capacitance A ${edge}_at] {
             set lib [expr {[fugue::util::number $written "$INV/A $edge range"] * [dict get $L units cap]}]
-            set q [dict get [run_of [list range $INV A $edge $end]] q]
-            set run [expr {($edge eq "rise" ? $q : -$q) / $VDD}]
+            set v [run_of [list range $INV A $edge $end]]
+            set run [expr {$sign * [dict get $v q] / $VDD}]
             set ratio [expr {$lib / $run}]
-            puts [format "    %s/A %s %-8s %s at %.4g ps, %.4g fF: library %s fF, own deck %s fF, ratio %.4f" $INV $edge $end \
-                [lindex $at 0] [expr {[lindex $at 1] * 1e12}] [expr {[lindex $at 2] * 1e15}] [fF $lib] [fF $run] $ratio]
+            puts [format "    %s/A %s %-8s %s at %.4g ps, %.4g fF: library %s fF, own deck %s fF (whole run %s fF), ratio %.4f" \
+                $INV $edge $end [lindex $at 0] [expr {[lindex $at 1] * 1e12}] [expr {[lindex $at 2] * 1e15}] \
+                [fF $lib] [fF $run] [fF [expr {$sign * [dict get $v whole] / $VDD}]] $ratio]
             lappend out [expr {abs($ratio - 1.0) <= $CLOSE_LIMIT}]
         }
         lappend out [expr {[lindex $range 1] - [lindex $range 0] > 0.05 * [lindex $range 1]}]
     }
     set out
 } -result {1 1 1 1 1 1}
+
+test power-cap-whole-run-flat {INVx1 A: over the whole run the charge at the two range ends differs by under 2 %, so it could not give the range} -body {
+    set out {}
+    foreach edge {rise fall} {
+        set a [dict get [run_of [list range $INV A $edge least]] whole]
+        set b [dict get [run_of [list range $INV A $edge greatest]] whole]
+        lappend out [::t::near $a $b 0.02]
+    }
+    set out
+} -result {1 1}
 
 # ---- energy of the output's table ------------------------------------------------
 
