@@ -2,7 +2,7 @@
 
 namespace eval fugue::report {
     # CI on 2 cores before the parts still to come, minutes
-    variable ci_limit_minutes 44
+    variable ci_limit_minutes 38
     # CPU s per constraint point, half of the figure at aad3317 rounded down
     variable constraint_cpu_target 1.53
     # the same, as a share of the older code's figure on one host

@@ -149,12 +149,12 @@ test bench-cpu-per-constraint-point {300 CPU s over 250 points is 1.20 s a point
     lappend out [regexp {\| A \| 1 \| 1 \| 0 \| 0 \| 100 \| 45.5 \| 0.46 \| 0.91 \|} $t]
 } -result {1.20 250 met 1.60 250 missed 1}
 
-test bench-ci-run-figure {a 2-core stage report of 2640 s wall is 44.0 minutes, met; 2646 s is 44.1, missed} -body {
+test bench-ci-run-figure {a 2-core stage report of 2280 s wall is 38.0 minutes, met; 2286 s is 38.1, missed} -body {
     set d [::t::tmpdir bench]
     toy_summary [file join $d cold.tcl] 300.0
     toy_summary [file join $d warm.tcl] 1.0
     set out {}
-    foreach wall {2640.0 2646.0} {
+    foreach wall {2280.0 2286.0} {
         fugue::util::write_file [file join $d log.tsv] "tests\t$wall\t10.0\t0\n"
         exec $::FUGUE [file join $::t::root flows stages.tcl] --report [file join $d ci.md] "ci" [file join $d log.tsv]
         fugue::report::bench_timing [file join $d cold.tcl] [file join $d warm.tcl] [file join $d r.md] "toy" "" [list [file join $d ci.md]]
@@ -162,7 +162,7 @@ test bench-ci-run-figure {a 2-core stage report of 2640 s wall is 44.0 minutes, 
         lappend out $m $v
     }
     set out
-} -result {44.0 met 44.1 missed}
+} -result {38.0 met 38.1 missed}
 
 test bench-side-by-side {the newer code at 0.5 of the older's CPU per point is met, at 0.5 + 1e-6 missed; equal points are needed} -body {
     set d [::t::tmpdir bench]
