@@ -268,6 +268,9 @@ proc fugue::ngspice::start {slot chunk} {
     lassign $chunk j pts
     set job [lindex $jobsv $j]
     set dir [prepare_slot $slot]
+    # Destroy each point's plots before the next point starts, because
+    # ngspice keeps every plot of a deck and each run then costs more CPU
+    # as the deck goes on.  No point reads another point's vectors.
     set blocks {}
     set ids {}
     foreach t $pts {
@@ -275,7 +278,7 @@ proc fugue::ngspice::start {slot chunk} {
         set id "p${j}_$p"
         lappend ids $id
         set pt [lindex [dict get $job points] $p]
-        lappend blocks "echo @@point $id\n[string map [list @ID@ $id] [dict get $pt block]]"
+        lappend blocks "echo @@point $id\n[string map [list @ID@ $id] [dict get $pt block]]\ndestroy all"
         file delete -force [file join $dir $id.w]
     }
     set deck [string map [list "{points}" [join $blocks \n]] [dict get $job head]]

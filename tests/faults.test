@@ -152,6 +152,18 @@ test faults-run-names-only-the-failing-point {one bad point among four: the erro
         [string match "*fault point 0:*" $msg]
 } -result {1 1 1 0}
 
+# Two points in one deck: the second must not see the first one's vector,
+# because each point's plots are destroyed when it ends.
+test faults-run-points-isolated {a point cannot read a vector that the point before it made in the same deck} -body {
+    ::t::fresh_cache
+    fugue::jobs 1
+    set pts [list [dict create block "let keep = 7\necho \"@@ID@ x = 1\"" keys {x} wave 0 label "fault first"] \
+        [dict create block {echo "@@ID@ x = $&keep"} keys {x} wave 0 label "fault second"]]
+    lassign [::t::outcome {fugue::ngspice::run [list [dict create head $HEAD points $pts]]}] code msg ec
+    fugue::jobs 2
+    list $code [string match "1 of 2 ngspice points failed*" $msg] [string match "*fault second: *" $msg]
+} -result {1 1 1}
+
 # writing
 
 test faults-write-liberty-without-model {fugue::write_liberty before any characterisation: an error, and no file} -body {
