@@ -7,7 +7,7 @@ STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/
 	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json \
 	signoff/effort.toml=build/signoff/effort/report.json
 
-.PHONY: deps lib noise test check bench release
+.PHONY: deps lib noise test check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort
 
 deps:
 	@bin/deps
@@ -30,21 +30,40 @@ lib noise: deps
 test: deps
 	$(FUGUE) tests/all.tcl
 
-# tests, then the CI sample afresh and signed off, each stage timed
+# tests beside the CI sample afresh, then its sign-off, each stage timed
+# The stages run side by side as soon as their inputs exist (make -j on the
+# ci-* targets), and -k lets the others finish when one fails.
 check: deps
 	rm -rf build/cache build/lib build/run build/stages.tsv
+	$(MAKE) --no-print-directory -k -j ci
+	$(STAGES)
+
+ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort
+
+ci-tests:
 	$(STAGE) tests $(FUGUE) tests/all.tcl
+
+ci-characterisation:
 	$(STAGE) characterisation $(FUGUE) flows/six_cells.tcl ci
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+
+ci-abc_read: ci-characterisation
 	$(STAGE) abc_read $(FUGUE) flows/abc_read.tcl build/lib/fugue_tt_r_25.lib build/lib/fugue_tt_r_25.sample.lib
+
+ci-yosys_map: ci-characterisation
 	$(STAGE) yosys_map $(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib build/reports/yosys_map.md make check
+
+ci-noise: ci-characterisation
 	$(STAGE) signoff/noise.toml signoff run signoff/noise.toml
-	$(STAGE) signoff/fugue.toml signoff run signoff/fugue.toml
-	$(STAGE) signoff/effort.toml signoff run signoff/effort.toml
 	$(FUGUE) flows/noise_report.tcl build/reports/noise_tt_r_25.md make check
+
+ci-fugue: ci-characterisation
+	$(STAGE) signoff/fugue.toml signoff run signoff/fugue.toml
 	$(FUGUE) flows/timing_report.tcl build/reports/timing_tt_r_25.md make check
+
+ci-effort: ci-characterisation
+	$(STAGE) signoff/effort.toml signoff run signoff/effort.toml
 	$(FUGUE) flows/effort_report.tcl build/reports/effort_tt_r_25.md make check
-	$(STAGES)
 
 # the whole library afresh, signed off with the release bars; no release
 # while signoff/pending holds a row

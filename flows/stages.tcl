@@ -20,16 +20,42 @@ proc check_rows {path} {
     return $out
 }
 
+# Rows of a stage log: name, wall s, CPU s, exit or runs, and for a make
+# stage its start and end (Unix s)
 proc rows_of {path} {
     set out {}
-    foreach l [split [string trim [fugue::util::read_file $path]] \n] {
+    foreach l [split [string trim [fugue::util::read_file $path] \n] \n] {
         set f [split $l \t]
-        if {[llength $f] != 4} { fugue::fail "$path: line '$l' is not four tab-separated fields" }
-        foreach x [lrange $f 1 3] { fugue::util::number $x "$path: line '$l'" }
+        if {[llength $f] ni {4 6}} { fugue::fail "$path: line '$l' is not four tab-separated fields (or six with start and end)" }
+        foreach x [lrange $f 1 end] { fugue::util::number $x "$path: line '$l'" }
+        if {[llength $f] == 6 && [lindex $f 5] < [lindex $f 4]} { fugue::fail "$path: line '$l' ends before it starts" }
         lappend out $f
     }
     if {![llength $out]} { fugue::fail "$path: no stage" }
     return $out
+}
+
+# Wall of the whole run
+# make runs stages side by side, so the wall is the last end less the first
+# start.  A log without starts and ends (stages one after another) gives the
+# sum of the walls.
+proc total_wall {rows path} {
+    set spans [lsort -unique [lmap r $rows {llength $r}]]
+    if {[llength $spans] > 1} { fugue::fail "$path: some stages have a start and an end and some have not" }
+    if {$spans == 4} {
+        set wall 0.0
+        foreach r $rows { set wall [expr {$wall + [lindex $r 1]}] }
+        return [list $wall ""]
+    }
+    set first [tcl::mathfunc::min {*}[lmap r $rows {lindex $r 4}]]
+    set last [tcl::mathfunc::max {*}[lmap r $rows {lindex $r 5}]]
+    return [list [expr {$last - $first}] $first]
+}
+
+# Stages in the order they started, where the log gives starts
+proc in_order {rows} {
+    if {[llength [lindex $rows 0]] != 6} { return $rows }
+    return [lsort -real -index 4 $rows]
 }
 
 set report ""
@@ -50,13 +76,17 @@ foreach a [lrange $argv 1 end] {
 if {[catch {
     set lines [list [format "%-44s %10s %10s  %s" stage "wall s" "cpu s" exit]]
     set md [list "| stage | wall s | CPU s | exit or runs |" "|---|---|---|---|"]
-    set wall 0.0
+    set rows [rows_of [lindex $argv 0]]
+    lassign [total_wall $rows [lindex $argv 0]] wall first
     set cpu 0.0
-    foreach r [rows_of [lindex $argv 0]] {
-        lassign $r name w c st
-        lappend lines [format "%-44s %10.1f %10.1f  %s" $name $w $c $st]
-        lappend md "| $name | $w | $c | exit $st |"
-        set wall [expr {$wall + $w}]
+    foreach r [in_order $rows] {
+        lassign $r name w c st start end
+        set span ""
+        if {$first ne ""} {
+            set span [format ", %.1f to %.1f s" [expr {$start - $first}] [expr {$end - $first}]]
+        }
+        lappend lines [format "%-44s %10.1f %10.1f  %s%s" $name $w $c $st $span]
+        lappend md "| $name | $w | $c | exit $st$span |"
         set cpu [expr {$cpu + $c}]
         if {[dict exists $subs $name] && [file exists [dict get $subs $name]]} {
             set sub [dict get $subs $name]

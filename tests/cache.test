@@ -16,9 +16,11 @@ source $SCRIPT
 
 # Run the key script with ROOT's own launcher and return {root key}.  The
 # environment that names this tree's folders is removed so that the copy
-# uses its own.
+# uses its own, and each run takes a private run folder, because the
+# project's build/run belongs to the characterisation that make check runs
+# beside the tests.
 proc key_in {root} {
-    set out [exec env -u TCLLIBPATH -u FUGUE_RUNDIR -u FUGUE_CACHEDIR -u FUGUE_ROOT \
+    set out [exec env -u TCLLIBPATH -u FUGUE_CACHEDIR -u FUGUE_ROOT FUGUE_RUNDIR=[file join [::t::tmpdir keyrun] run] \
         sh [file join $root bin fugue] $::SCRIPT]
     if {![regexp -line {^root (.*)$} $out -> r] || ![regexp -line {^key ([0-9a-f]{64})$} $out -> k]} {
         error "key script in $root printed no root and key:\n$out"

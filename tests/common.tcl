@@ -72,6 +72,12 @@ proc ::t::private_rundir {} {
     return $::env(FUGUE_RUNDIR)
 }
 
+# Keep every test file off the project's build/run
+# make check runs the tests beside the characterisation, which owns that
+# folder, so a file that names no run folder of its own still gets a
+# private one here.
+::t::private_rundir
+
 # |a - b| <= rel * max(|a|, |b|, floor)
 proc ::t::near {a b rel {floor 0.0}} {
     return [expr {abs($a - $b) <= $rel * max(abs($a), abs($b), $floor)}]

@@ -39,6 +39,11 @@ proc lock_text {dir} {
     return [string trim [fugue::util::read_file [file join $dir lock]]]
 }
 
+test lock-test-file-own-folder {a test file runs ngspice outside the project, never in its build/run} -body {
+    set dir [file normalize [fugue::ngspice::rundir]]
+    list [expr {$dir ne [file normalize [fugue::build_dir run]]}] [string match [file normalize $::t::root]/* $dir]
+} -result {1 0}
+
 test lock-live-owner-fails {a live owner: the call fails at once, naming the folder and the owner's pid; the lock stays the owner's} -setup {
     set dir [file join [::t::tmpdir lock] run]
     lassign [owner $dir] chan opid

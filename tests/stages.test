@@ -56,6 +56,20 @@ test stage-missing-command {a command that is not there: exit 127, and a row tha
     list $status [lindex $row 0] [lindex $row 3]
 } -result {127 none 127}
 
+test stage-start-and-end {a 1 s sleep: the row ends with its start and end, 1.0 s apart within 0.3 s and equal to the wall within 0.01 s} -body {
+    set log [file join [::t::tmpdir st] stages.tsv]
+    lassign [staged $log nap sleep 1] status row
+    lassign $row name wall cpu st start end
+    list $status [llength $row] [expr {abs($end - $start - 1.0) < 0.3}] [expr {abs($end - $start - $wall) < 0.01}]
+} -result {0 6 1 1}
+
+test stage-lines-tagged {every line of the command, stdout and stderr alike, is tagged with the stage name} -body {
+    set log [file join [::t::tmpdir st] stages.tsv]
+    set code [catch {exec $::FUGUE [file join $::t::root flows stage.tcl] $log talk sh -c "echo one; echo two >&2; printf three" 2>@1} out]
+    set lines [split $out \n]
+    list $code [lrange $lines 0 2] [string match "stage talk: *exit 0" [lindex $lines 3]]
+} -result {0 {{[talk] one} {[talk] two} {[talk] three}} 1}
+
 # print a stage log through flows/stages.tcl: {code output}
 proc table {args} {
     set code [catch {exec $::FUGUE [file join $::t::root flows stages.tcl] {*}$args 2>@1} out]
@@ -89,6 +103,66 @@ test stages-missing-log {a stage log that is not there fails} -body {
     lassign [table [file join [::t::tmpdir tab] none.tsv]] code out
     list $code [string match "*no file*none.tsv*" $out]
 } -result {1 1}
+
+# Rows with start and end (Unix s) as flows/stage.tcl writes them
+set OVERLAP [join [list \
+    "tests\t100.0\t90.0\t0\t1000.000\t1100.000" \
+    "characterisation\t190.0\t300.0\t0\t1010.000\t1200.000" \
+    "signoff/noise.toml\t60.5\t70.25\t0\t1200.000\t1260.500"] \n]
+
+test stages-overlapping {three stages of 100, 190 and 60.5 s wall over 1000 to 1260.5 s: total wall 260.5, CPU 460.2 the sum; each row gives its span} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "$OVERLAP\n"
+    lassign [table [file join $d log.tsv]] code out
+    set lines [split $out \n]
+    list $code [regexp {^total +260\.5 +460\.2$} [lindex $lines end]] \
+        [regexp {^characterisation +190\.0 +300\.0  0, 10\.0 to 200\.0 s$} [lindex $lines 2]]
+} -result {0 1 1}
+
+test stages-either-order {the same three rows in reverse order give the same table, in order of start} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d a.tsv] "$OVERLAP\n"
+    fugue::util::write_file [file join $d b.tsv] "[join [lreverse [split $OVERLAP \n]] \n]\n"
+    lassign [table [file join $d a.tsv]] c1 o1
+    lassign [table [file join $d b.tsv]] c2 o2
+    list $c1 $c2 [expr {$o1 eq $o2}] [lindex [split $o2 \n] 1 0] [lindex [split $o2 \n] end]
+} -result {0 0 1 tests {total                                             260.5      460.2}}
+
+test stages-garbled-start {a start field that is not a number fails, naming the line} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "tests\t100.0\t90.0\t0\t1000.0x0\t1100.000\n"
+    lassign [table [file join $d log.tsv]] code out
+    list $code [string match "*line 'tests*' *not a finite number*" $out]
+} -result {1 1}
+
+test stages-garbled-end {an end field that is empty fails} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "tests\t100.0\t90.0\t0\t1000.000\t\n"
+    lassign [table [file join $d log.tsv]] code out
+    list $code [string match "*not a finite number*" $out]
+} -result {1 1}
+
+test stages-end-before-start {a row that ends 0.001 s before it starts fails} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "tests\t0.0\t0.0\t0\t1000.001\t1000.000\n"
+    lassign [table [file join $d log.tsv]] code out
+    list $code [string match "*ends before it starts*" $out]
+} -result {1 1}
+
+test stages-mixed-rows {a log in which one row has a start and an end and another has not fails} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "tests\t100.0\t90.0\t0\t1000.000\t1100.000\nchar\t20.25\t30.0\t0\n"
+    lassign [table [file join $d log.tsv]] code out
+    list $code [string match "*some stages have a start and an end and some have not*" $out]
+} -result {1 1}
+
+test stages-report-overlapping-total {the report of overlapping stages gives the real wall to the bench report: 260.5 s, CPU 460.2 s} -body {
+    set d [::t::tmpdir tab]
+    fugue::util::write_file [file join $d log.tsv] "$OVERLAP\n"
+    lassign [table --report [file join $d ci.md] ".ci/run under taskset" [file join $d log.tsv]] code out
+    lassign [fugue::report::ci_run_total [file join $d ci.md]] run wall cpu
+    list $code $wall $cpu
+} -result {0 260.5 460.2}
 
 test stages-report-total-read-back {the report's total row is what the bench report reads: 30.8 s wall, 31.5 s CPU, with the run line} -body {
     set d [::t::tmpdir tab]

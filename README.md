@@ -22,10 +22,10 @@ logical effort (g and p) of each clocked arc. Everything not built yet stands on
                   # signoff/effort-full.toml, and reported in
                   # reports/timing_tt_r_25.md, reports/noise_tt_r_25.md,
                   # reports/effort_tt_r_25.md and reports/yosys_map.md
-    make check    # every test, then the CI sample characterised afresh,
-                  # read by ABC and mapped by Yosys, `signoff run` of
-                  # signoff/noise.toml, signoff/fugue.toml and
-                  # signoff/effort.toml, each whole
+    make check    # every test beside the CI sample characterised afresh,
+                  # then, side by side, its read by ABC, its map by Yosys
+                  # and `signoff run` of signoff/noise.toml,
+                  # signoff/fugue.toml and signoff/effort.toml, each whole
                   # (what CI runs), and a table of each stage's wall and
                   # CPU seconds
     make release  # the whole library afresh, signed off with --release, its
@@ -434,10 +434,25 @@ worker runs in its own folder under `build/run`, and a stage of more than 50
 points prints a progress line at every tenth of its points, with the cache
 hits, the ngspice runs and the CPU seconds so far.
 
-`make check` runs each of its stages through `flows/stage.tcl`, which adds
-the stage's wall and CPU seconds (its own and its children's) to
-`build/stages.tsv`. At its end `flows/stages.tcl` prints them and their
-total, with the characterisation's own stages under it and, under each
+`make check` runs its stages side by side with `make -j`, each as soon as
+its inputs exist, so that both cores of a small CI machine stay busy.
+
+| stage | starts after |
+|---|---|
+| tests | nothing |
+| characterisation (`flows/six_cells.tcl ci`, then the pending check) | nothing |
+| abc_read, yosys_map | characterisation |
+| signoff/noise.toml, signoff/fugue.toml, signoff/effort.toml, each followed by its report | characterisation |
+
+make goes on with the other stages when one fails (`-k`), and `make check`
+exits non-zero when any stage failed. Each stage runs through
+`flows/stage.tcl`, which tags every line of its output with the stage's
+name (`[tests] ...`) and adds a row to `build/stages.tsv` with the stage's
+wall and CPU seconds (its own and its children's), its exit status, and its
+start and end. At its end `flows/stages.tcl` prints the stages in the order
+they started, each with its span from the first start. The total wall is
+the last end less the first start, and the total CPU is the sum of the
+stages'. Under the characterisation come its own stages and, under each
 signoff configuration, its checks with their seconds from signoff's
 `report.json` (the faults check among them). `.ci/run` prints the same
 table again after `make check`, also when it failed.
@@ -445,6 +460,9 @@ table again after `make check`, also when it failed.
 One FUGUE process at a time owns a run folder. A second process on the same
 folder stops at once with a message that names the folder and the owner's
 process id, and writes nothing. A lock whose owner has ended is taken over.
+Because the tests run beside the characterisation, which owns `build/run`,
+every test file takes a run folder of its own under the suite's temporary
+folder.
 
 Results are cached per point in `build/cache`. The key is the digest of the
 filled deck with each included file replaced by its own digest, together with
