@@ -18,8 +18,17 @@ fugue::cells $cells
 fugue::char_timing -skip_constraints $skip
 fugue::char_noise -grid kit
 fugue::char_effort -ref INVx1_ASAP7_75t_R
-fugue::write_liberty build/lib/fugue_tt_r_25.lib
-fugue::write_liberty build/lib/fugue_tt_r_25.sample.lib -cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0
+
+# Write the libraries and save the session beside them
+set libraries {
+    fugue_tt_r_25.lib {}
+    fugue_tt_r_25.sample.lib {-cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0}
+}
+dict for {name options} $libraries {
+    fugue::write_liberty [file join build lib $name] {*}$options
+}
+fugue::save_session build/lib/session_tt_r_25.tcl -libraries $libraries
+
 # fugue::collapse tests/cases/shreg8.sp -out shreg8_noise.sp   ;# unbuilt:collapse/shreg8
 # fugue::baseline save tt_r                  ;# unbuilt:baseline
 # fugue::compare tt_r -change {option reltol 1e-4}             ;# unbuilt:compare

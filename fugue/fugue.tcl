@@ -6,11 +6,11 @@ namespace eval fugue {
     variable root [file dirname $here]
     # Session state
     variable S [dict create]
-    namespace export kit cells char_noise char_timing char_effort write_liberty
+    namespace export kit cells char_noise char_timing char_effort write_liberty save_session load_session
 }
 
 # Source the parts
-foreach part {util kit libread catalogue netlist deck cache ngspice interp ringing search noise nldm effort libwrite report pending map} {
+foreach part {util kit libread catalogue netlist deck cache ngspice interp ringing search noise nldm effort libwrite report pending map session} {
     source [file join $fugue::here $part.tcl]
 }
 unset part

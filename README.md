@@ -68,7 +68,11 @@ any point or check failed.
     fugue::write_liberty build/lib/fugue_tt_r_25.lib
 
 `flows/six_cells.tcl` holds this session. The parts not built yet are
-commented in it and listed on `signoff/pending`. `bin/fugue` is tclsh with
+commented in it and listed on `signoff/pending`. At its end the session is
+saved with `fugue::save_session build/lib/session_tt_r_25.tcl -libraries
+{FILE OPTIONS ...}`, which holds the kit, the cells, the timing, noise and
+effort contexts and the libraries written, so that a later process can
+write them again without a simulation (see Sign-off). `bin/fugue` is tclsh with
 the project's `fugue/` on the package path: with no argument it gives you an
 interactive shell, and `bin/fugue FILE ARGS` runs a flow, a bench or a test.
 
@@ -408,6 +412,24 @@ the characterisation never simulated and prints these figures:
 | peak_ratio_worst | worst error of the sample of largest magnitude, of max(5 %, 1 uA) | the project, not signoff |
 | extremes_ratio_worst | the same for the greatest and the least current apart | the project, not signoff |
 
+The faults check of each noise and effort configuration plants one
+deliberate bug of `tests/faults` in a copy of the project and builds it
+there. In the CI configurations the build remakes only what the patch
+changes, from the session that `flows/six_cells.tcl` saved, so the patched
+writer runs for real on the same characterised data.
+
+| fault | patches | build | must fail |
+|---|---|---|---|
+| `vss_sign.patch` | the Liberty writer's VSS sign | `bin/fugue flows/write_liberty.tcl`, every library of the saved session written again | `spec:event_charge` |
+| `effort_swap_gp.patch` | the effort table writer | `bin/fugue flows/char_effort.tcl`, `fugue::char_effort` run again on the saved timing context with its delays from the result cache | `spec:effort_error` |
+
+Both flows read `build/lib/session_tt_r_25.tcl`, or the state given as
+their argument. They stop and write nothing when the state is missing, cut
+short or changed since it was saved (its second line holds the SHA-256
+digest and length of the rest), and when the kit resolves to other files
+than the saved session's. The `-full` configurations still build the whole
+library again with `flows/six_cells.tcl`.
+
 ## Open items
 
 `signoff/pending` holds one row per open item, a key and its reason. FUGUE
@@ -494,8 +516,10 @@ The simulating tests run the kit's netlist in ngspice with 2 workers. They
 share one result cache, which `tests/all.tcl` makes empty at the start of
 each run, so a point that two files need is simulated once. A file that
 counts cache hits, or must see its points simulated, takes an empty cache of
-its own. The Liberty tests need `sta`, `yosys`, `yosys-abc`, `iverilog` and
-`vvp` on the path and fail without them.
+its own. A test that runs a whole session (`tests/session.test`) runs it
+in a copy of the code in a temporary folder, so that the tests never write
+the project's `build/lib`. The Liberty tests need `sta`, `yosys`,
+`yosys-abc`, `iverilog` and `vvp` on the path and fail without them.
 
 ## Needs
 
