@@ -22,6 +22,9 @@ file mkdir $::env(FUGUE_TEST_TMP)
 set ::env(FUGUE_TEST_CACHE) [file join $tmp cache]
 file mkdir $::env(FUGUE_TEST_CACHE)
 
+# Flush each line, because make check reads this output through a pipe
+fconfigure stdout -buffering line
+
 # defaults, then the command line's tcltest options
 tcltest::configure -testdir $here -tmpdir $tmp -singleproc 0 -notfile {} -verbose {pass skip body error}
 tcltest::configure {*}$argv
