@@ -72,9 +72,10 @@ commented in it and listed on `signoff/pending`. At its end the session is
 saved with `fugue::save_session build/lib/session_tt_r_25.tcl -libraries
 {FILE OPTIONS ...}`, which holds the kit, the cells, the timing, noise and
 effort contexts and the libraries written, so that a later process can
-write them again without a simulation (see Sign-off). `bin/fugue` is tclsh with
-the project's `fugue/` on the package path: with no argument it gives you an
-interactive shell, and `bin/fugue FILE ARGS` runs a flow, a bench or a test.
+write them again without a simulation (see Sign-off). `bin/fugue` is tclsh
+with the project's `fugue/` on the package path: with no argument it gives
+you an interactive shell, and `bin/fugue FILE ARGS` runs a flow, a bench or
+a test.
 
 `fugue::kit` resolves the model card, the OSDI device model, the cell
 netlist, the kit Liberty and the LEF for the corner (TT, FF, SS) and the
@@ -466,8 +467,10 @@ its inputs exist, so that both cores of a small CI machine stay busy.
 | abc_read, yosys_map | characterisation |
 | signoff/noise.toml, signoff/fugue.toml, signoff/effort.toml, each followed by its report | characterisation |
 
-make goes on with the other stages when one fails (`-k`), and `make check`
-exits non-zero when any stage failed. Each stage runs through
+The tests run at nice 10, so that they take the cycles that the
+characterisation's pool leaves idle instead of slowing its runs. make goes
+on with the other stages when one fails (`-k`), and `make check` exits
+non-zero when any stage failed. Each stage runs through
 `flows/stage.tcl`, which tags every line of its output with the stage's
 name (`[tests] ...`) and adds a row to `build/stages.tsv` with the stage's
 wall and CPU seconds (its own and its children's), its exit status, and its
