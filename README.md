@@ -22,10 +22,10 @@ logical effort (g and p) of each clocked arc. Everything not built yet stands on
                   # signoff/effort-full.toml, and reported in
                   # reports/timing_tt_r_25.md, reports/noise_tt_r_25.md,
                   # reports/effort_tt_r_25.md and reports/yosys_map.md
-    make check    # every test, then the CI sample characterised afresh,
-                  # read by ABC and mapped by Yosys, `signoff run` of
-                  # signoff/noise.toml, signoff/fugue.toml and
-                  # signoff/effort.toml, each whole
+    make check    # every test beside the CI sample characterised afresh,
+                  # then, side by side, its read by ABC, its map by Yosys
+                  # and `signoff run` of signoff/noise.toml,
+                  # signoff/fugue.toml and signoff/effort.toml, each whole
                   # (what CI runs), and a table of each stage's wall and
                   # CPU seconds
     make release  # the whole library afresh, signed off with --release, its
@@ -68,9 +68,14 @@ any point or check failed.
     fugue::write_liberty build/lib/fugue_tt_r_25.lib
 
 `flows/six_cells.tcl` holds this session. The parts not built yet are
-commented in it and listed on `signoff/pending`. `bin/fugue` is tclsh with
-the project's `fugue/` on the package path: with no argument it gives you an
-interactive shell, and `bin/fugue FILE ARGS` runs a flow, a bench or a test.
+commented in it and listed on `signoff/pending`. At its end the session is
+saved with `fugue::save_session build/lib/session_tt_r_25.tcl -libraries
+{FILE OPTIONS ...}`, which holds the kit, the cells, the timing, noise and
+effort contexts and the libraries written, so that a later process can
+write them again without a simulation (see Sign-off). `bin/fugue` is tclsh
+with the project's `fugue/` on the package path: with no argument it gives
+you an interactive shell, and `bin/fugue FILE ARGS` runs a flow, a bench or
+a test.
 
 `fugue::kit` resolves the model card, the OSDI device model, the cell
 netlist, the kit Liberty and the LEF for the corner (TT, FF, SS) and the
@@ -418,6 +423,24 @@ the characterisation never simulated and prints these figures:
 | peak_ratio_worst | worst error of the sample of largest magnitude, of max(5 %, 1 uA) | the project, not signoff |
 | extremes_ratio_worst | the same for the greatest and the least current apart | the project, not signoff |
 
+The faults check of each noise and effort configuration plants one
+deliberate bug of `tests/faults` in a copy of the project and builds it
+there. In the CI configurations the build remakes only what the patch
+changes, from the session that `flows/six_cells.tcl` saved, so the patched
+writer runs for real on the same characterised data.
+
+| fault | patches | build | must fail |
+|---|---|---|---|
+| `vss_sign.patch` | the Liberty writer's VSS sign | `bin/fugue flows/write_liberty.tcl`, every library of the saved session written again | `spec:event_charge` |
+| `effort_swap_gp.patch` | the effort table writer | `bin/fugue flows/char_effort.tcl`, `fugue::char_effort` run again on the saved timing context with its delays from the result cache | `spec:effort_error` |
+
+Both flows read `build/lib/session_tt_r_25.tcl`, or the state given as
+their argument. They stop and write nothing when the state is missing, cut
+short or changed since it was saved (its second line holds the SHA-256
+digest and length of the rest), and when the kit resolves to other files
+than the saved session's. The `-full` configurations still build the whole
+library again with `flows/six_cells.tcl`.
+
 ## Open items
 
 `signoff/pending` holds one row per open item, a key and its reason. FUGUE
@@ -444,10 +467,27 @@ worker runs in its own folder under `build/run`, and a stage of more than 50
 points prints a progress line at every tenth of its points, with the cache
 hits, the ngspice runs and the CPU seconds so far.
 
-`make check` runs each of its stages through `flows/stage.tcl`, which adds
-the stage's wall and CPU seconds (its own and its children's) to
-`build/stages.tsv`. At its end `flows/stages.tcl` prints them and their
-total, with the characterisation's own stages under it and, under each
+`make check` runs its stages side by side with `make -j`, each as soon as
+its inputs exist, so that both cores of a small CI machine stay busy.
+
+| stage | starts after |
+|---|---|
+| tests | nothing |
+| characterisation (`flows/six_cells.tcl ci`, then the pending check) | nothing |
+| abc_read, yosys_map | characterisation |
+| signoff/noise.toml, signoff/fugue.toml, signoff/effort.toml, each followed by its report | characterisation |
+
+The tests run at nice 10, so that they take the cycles that the
+characterisation's pool leaves idle instead of slowing its runs. make goes
+on with the other stages when one fails (`-k`), and `make check` exits
+non-zero when any stage failed. Each stage runs through
+`flows/stage.tcl`, which tags every line of its output with the stage's
+name (`[tests] ...`) and adds a row to `build/stages.tsv` with the stage's
+wall and CPU seconds (its own and its children's), its exit status, and its
+start and end. At its end `flows/stages.tcl` prints the stages in the order
+they started, each with its span from the first start. The total wall is
+the last end less the first start, and the total CPU is the sum of the
+stages'. Under the characterisation come its own stages and, under each
 signoff configuration, its checks with their seconds from signoff's
 `report.json` (the faults check among them). `.ci/run` prints the same
 table again after `make check`, also when it failed.
@@ -455,6 +495,9 @@ table again after `make check`, also when it failed.
 One FUGUE process at a time owns a run folder. A second process on the same
 folder stops at once with a message that names the folder and the owner's
 process id, and writes nothing. A lock whose owner has ended is taken over.
+Because the tests run beside the characterisation, which owns `build/run`,
+every test file takes a run folder of its own under the suite's temporary
+folder.
 
 Results are cached per point in `build/cache`. The key is the digest of the
 filled deck with each included file replaced by its own digest, together with
@@ -486,8 +529,10 @@ The simulating tests run the kit's netlist in ngspice with 2 workers. They
 share one result cache, which `tests/all.tcl` makes empty at the start of
 each run, so a point that two files need is simulated once. A file that
 counts cache hits, or must see its points simulated, takes an empty cache of
-its own. The Liberty tests need `sta`, `yosys`, `yosys-abc`, `iverilog` and
-`vvp` on the path and fail without them.
+its own. A test that runs a whole session (`tests/session.test`) runs it
+in a copy of the code in a temporary folder, so that the tests never write
+the project's `build/lib`. The Liberty tests need `sta`, `yosys`,
+`yosys-abc`, `iverilog` and `vvp` on the path and fail without them.
 
 ## Needs
 
