@@ -467,6 +467,10 @@ worker runs in its own folder under `build/run`, and a stage of more than 50
 points prints a progress line at every tenth of its points, with the cache
 hits, the ngspice runs and the CPU seconds so far.
 
+A worker runs its share of a stage's points as one ngspice deck, and each
+point's plots are destroyed when the point ends. ngspice keeps every plot of
+a deck otherwise, and the later runs of a long deck then cost more CPU.
+
 `make check` runs its stages side by side with `make -j`, each as soon as
 its inputs exist, so that both cores of a small CI machine stay busy.
 
