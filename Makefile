@@ -40,11 +40,8 @@ check: deps
 
 ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort
 
-# Run the tests at low priority, so that they take the cycles that the
-# characterisation's pool leaves idle. At equal priority the four ngspice
-# processes on two cores cost the pool's delay runs 12 % more CPU.
 ci-tests:
-	nice -n 10 $(STAGE) tests $(FUGUE) tests/all.tcl
+	$(STAGE) tests $(FUGUE) tests/all.tcl
 
 ci-characterisation:
 	$(STAGE) characterisation $(FUGUE) flows/six_cells.tcl ci

@@ -467,10 +467,8 @@ its inputs exist, so that both cores of a small CI machine stay busy.
 | abc_read, yosys_map | characterisation |
 | signoff/noise.toml, signoff/fugue.toml, signoff/effort.toml, each followed by its report | characterisation |
 
-The tests run at nice 10, so that they take the cycles that the
-characterisation's pool leaves idle instead of slowing its runs. make goes
-on with the other stages when one fails (`-k`), and `make check` exits
-non-zero when any stage failed. Each stage runs through
+make goes on with the other stages when one fails (`-k`), and `make check`
+exits non-zero when any stage failed. Each stage runs through
 `flows/stage.tcl`, which tags every line of its output with the stage's
 name (`[tests] ...`) and adds a row to `build/stages.tsv` with the stage's
 wall and CPU seconds (its own and its children's), its exit status, and its
