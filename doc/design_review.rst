@@ -20,7 +20,8 @@ characterises the CI sample afresh and runs ``signoff run`` of
 each whole.
 
 Severity is high where the case would ship a wrong model or let a failing
-gate pass, and medium where it costs time or blocks a later part.
+gate pass, medium where it costs time or blocks a later part, and low
+where it misleads a reader and changes no model.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,7 @@ gate pass, and medium where it costs time or blocks a later part.
        minutes on 2 cores there, so CI takes the named subset (DFFHQNx1,
        DLLx1, ICGx2, SDFLx1, INVx1, NAND2xp33) and ``make release`` builds
        and signs off the whole library. The subset's own estimate, about 70
-       minutes, still passes the margin (``miss:budget/ci_two_cores``).
+       minutes, passed the margin then. The measured 2-core CI is H2's.
    * - B2
      - A 13x13 lattice per side state for the between-point check costs
        4,700 runs against 1,200 budgeted.
@@ -274,23 +275,18 @@ gate pass, and medium where it costs time or blocks a later part.
        measured 2-core ``.ci/run``. With SDFLx1's constraint tables that run
        took 44.7 minutes, so they left the CI sample for ``make lib`` and
        ``make release``.
-     - ``taskset -c 0,1 .ci/run`` from a clean clone of 11b9e73 with an
-       empty HOME: green in 2,193 s (36.5 minutes; stage by stage in
-       ``reports/ci_two_cores_11b9e73.md``, and at a59a820, with SDFLx1's
-       constraint tables, in ``reports/ci_two_cores_a59a820.md``). At
-       634685b, with BUFx2 and the Yosys map, the same run took 3,674 s
-       (61.2 minutes, ``reports/ci_two_cores.md``) on a host where the same
-       searches took 1.7 to 1.8 times the CPU, so the budget stands on
-       ``signoff/pending`` again (``miss:budget/ci_two_cores``). At d597d46,
-       with the effort fits, it took 4,946 s (82.4 minutes,
-       ``reports/ci_two_cores.md``) beside other runs, and at d1376f0, with
-       every cell on Gear integration, 2,835 s (47.3 minutes,
-       ``reports/ci_two_cores_d1376f0.md``), green. The constraint
-       searches of aad3317 and of 1d99a08 run side by side on one host,
-       whole library cold: 6.23 and 1.97 CPU s per point, a ratio of 0.316
-       (``reports/bench_timing.md``).
+     - ``taskset -c 0,1 .ci/run`` from a clean clone with an empty HOME,
+       each run's stage report kept in git at its commit: green in 2,193 s
+       (36.5 minutes) at 11b9e73, 2,683 s at a59a820 with SDFLx1's
+       constraint tables, 3,674 s (61.2 minutes) at 634685b on a host where
+       the same searches took 1.7 to 1.8 times the CPU, 4,946 s (82.4
+       minutes) at d597d46 beside other runs, and 2,835 s (47.3 minutes) at
+       d1376f0 with every cell on Gear integration. The latest is H2's. The
+       constraint searches of aad3317 and of 1d99a08 run side by side on one
+       host, whole library cold: 6.23 and 1.97 CPU s per point, a ratio of
+       0.316 (the bench report at d2653e9).
        ``make bench`` at 11b9e73: 0.95 CPU s per constraint point against
-       3.07 s at aad3317 (``reports/bench_timing.md``); constraint entries
+       3.07 s at aad3317 (the bench report at 11b9e73); constraint entries
        moved by a median of 0.038 ps and at most 0.316 ps
        (``reports/constraint_shift.md``). ``tests/stages.test``,
        ``tests/constraint_shift.test``, ``tests/search.test``
@@ -590,6 +586,48 @@ gate pass, and medium where it costs time or blocks a later part.
        -range-disagrees, -range-no-points. ``make lib`` at f1322a9:
        signoff/fugue-full.toml, noise-full.toml and effort-full.toml
        SIGNOFF PASS.
+   * - H2
+     - CI on 2 cores took 43.9 minutes at 7e9aa39 (2,632 s, 4,472 CPU s),
+       over the 38 that leave room for the shift register, the collapse,
+       compare, the timed paths and the corner sample (about 2,070 CPU s).
+       The tests and the serial sign-off steps kept one core of two idle,
+       each fault's build rebuilt the whole CI sample from the cache (170 s
+       and 117 s), and each worker's ngspice deck kept every plot of its
+       points, so a run near the end of a long deck cost more CPU than one
+       at its start.
+     - medium
+     - ``make check`` runs its stages with ``make -k -j``: the tests beside
+       the characterisation, and ABC, Yosys and the three sign-off runs
+       side by side once the library is written. The session is saved
+       beside the library, and the noise fault's build writes the Liberty
+       again from it while the effort fault's build fits again from the
+       cache, so neither rebuilds the sample. Each point's plots are
+       destroyed when it ends. The delay transient's window and step are
+       unchanged.
+     - ``.ci/run`` at 20accc1 under ``taskset -c 0,1`` from a clean clone
+       with an empty HOME, the other six cores idle: green in 2,050 s (34.2
+       minutes, 3,815 CPU s, ``reports/ci_two_cores.md``). The same CI
+       sample built cold at 6 workers before and after the plots were
+       destroyed (``make bench`` at b0c05ad and ``flows/six_cells.tcl ci``
+       at d55ca43): Liberty, sample Liberty, effort table and left-out set
+       byte for byte equal, delay arcs 1,504 and 1,241 CPU s, passive
+       events 450 and 352, noise events 323 and 275. The faults' checks took
+       61 s and 29 s in that CI run. ``tests/stages.test`` (overlapping
+       stages, either order, a garbled start or end), ``tests/session.test``
+       (round trip, refusals, the planted patches change the rebuilt
+       files), ``tests/faults.test`` faults-run-points-isolated,
+       ``tests/lock.test`` lock-test-file-own-folder.
+   * - H3
+     - ``reports/`` held five 2-core stage reports, one per commit
+       measured, and the README and the bench report named their files, so
+       a reader could not tell which run a budget figure came from.
+     - low
+     - ``reports/`` keeps one file per kind of report from its latest run.
+       ``reports/ci_two_cores.md`` names its commit and how it was run, the
+       older ones are in git, and the README and the bench report name the
+       run behind each figure they quote.
+     - ``reports/ci_two_cores.md`` and ``reports/bench_timing.md`` at
+       20accc1.
 
 Notes
 -----

@@ -36,20 +36,17 @@ logical effort (g and p) of each clocked arc. Everything not built yet stands on
 
 The CI sample is one cell of each kind and the combinational cells that ABC
 needs: DFFHQNx1, DLLx1, ICGx2, SDFLx1, INVx1, BUFx2 and NAND2xp33
-(`flows/six_cells.tcl ci`), without SDFLx1's setup,
-hold and pulse-width tables. With them, `.ci/run` took 44.7 minutes on 2
-cores (`reports/ci_two_cores_a59a820.md`), over the 44 minutes that CI may
-take before the parts still to come join it, and they are about half of the
-sample's constraint searches. So those tables, and DFFHQNx3 and DHLx1
-whole, are characterised and signed off by `make lib` and `make release`
-only, while SDFLx1's delay, power and noise stay in CI. Grids are never made
-coarser than the kit's. The latest 2-core run, with the effort fits and
-every cell on Gear integration, took 47.3 minutes
-(`reports/ci_two_cores_d1376f0.md`), under the plan's 60 but over the 44
-that leave room for the parts still to come, so the budget is listed as
-missed on `signoff/pending`. Run
-side by side on one host, the constraint searches take 0.316 of the CPU per
-point of the code at aad3317 (`reports/bench_timing.md`).
+(`flows/six_cells.tcl ci`), without SDFLx1's setup, hold and pulse-width
+tables, which are about half of the sample's constraint searches. Those
+tables, and DFFHQNx3 and DHLx1 whole, are characterised and signed off by
+`make lib` and `make release` only, while SDFLx1's delay, power and noise
+stay in CI. Grids are never made coarser than the kit's. CI must end within
+38 minutes on 2 cores, which leaves room in the plan's 60 for the parts
+still to come. `.ci/run` at 20accc1 took 34.2 minutes (2,050 s wall,
+3,815 CPU s) under `taskset -c 0,1` on an otherwise idle machine, with its
+stage times in `reports/ci_two_cores.md`. In `make bench` at b0c05ad a
+constraint point took 1.52 CPU s, against 3.07 s at aad3317
+(`reports/bench_timing.md`).
 
 Each target first checks what it uses and installs the missing Debian
 packages (`bin/deps`, as root where apt-get is there), and exits non-zero when
