@@ -30,9 +30,9 @@ proc fugue::collapse::read_case {path} {
         set w [regexp -all -inline {\S+} $l]
         switch -regexp -- [string tolower [lindex $w 0]] {
             {^x} {
+                if {[regexp -nocase {\sm\s*=} $l]} { fugue::fail "$path:$ln: m= on an instance; repeat the instance instead" }
                 set cell [lindex $w end]
                 if {![fugue::catalogue::known $cell]} { fugue::fail "$path:$ln: instance [lindex $w 0] is a $cell, which is not in FUGUE's catalogue" }
-                if {[regexp -nocase {\sm\s*=} $l]} { fugue::fail "$path:$ln: m= on an instance; repeat the instance instead" }
                 set ports [dict get [fugue::netlist::of $cell] ports]
                 set nets [lrange $w 1 end-1]
                 if {[llength $nets] != [llength $ports]} {
@@ -163,14 +163,19 @@ proc fugue::collapse::window {s} {
 proc fugue::collapse::initial_states {case s} {
     set level [dict create]
     dict for {net e} [input_edges $s] { dict set level $net [dict get $e initial] }
+    return [settle $case $level [dict get $s qn]]
+}
+
+# States at time 0 from the primary inputs' LEVELS and each flop's output QN
+proc fugue::collapse::settle {case level qn} {
     set inst [dict get $case instances]
 
     # flops first: their outputs are set by the stimulus
     dict for {name d} $inst {
         set c [fugue::catalogue::get [dict get $d cell]]
         if {[dict get $c kind] ne "flop"} { continue }
-        if {![dict exists $s qn $name]} { fugue::fail "stimulus [dict get $s path]: no qn for flop $name" }
-        set q [dict get $s qn $name]
+        if {![dict exists $qn $name]} { fugue::fail "case [dict get $case path]: no initial output for flop $name" }
+        set q [dict get $qn $name]
         set var [lindex [dict get $c state] 0]
         foreach o [dict get $c outputs] {
             dict set level [dict get $d pins $o] [fugue::catalogue::eval_bool [fugue::catalogue::function_of [dict get $d cell] $o] [list $var $q]]
@@ -193,7 +198,7 @@ proc fugue::collapse::initial_states {case s} {
             }
             if {!$known} { continue }
             switch -- [dict get $c kind] {
-                flop { dict set st [lindex [dict get $c state] 0] [dict get $s qn $name] }
+                flop { dict set st [lindex [dict get $c state] 0] [dict get $qn $name] }
                 latch - icg {
                     if {![fugue::catalogue::open_in $cell $st]} {
                         fugue::fail "instance $name: its latch is closed at time 0, so its state is not set by its inputs"
@@ -212,4 +217,307 @@ proc fugue::collapse::initial_states {case s} {
         if {!$moved && [dict size $states] == [dict size $inst]} { return $states }
     }
     fugue::fail "case [dict get $case path]: the initial state does not settle"
+}
+
+# ---- decks behind the package -----------------------------------------------
+
+# Deck options: the kit header and each cell's netlist, included by paths
+# relative to the run folder so that a copy of the project hits the same
+# cache keys
+proc fugue::collapse::kit_opt {cells} {
+    set from [file join [fugue::ngspice::rundir] w0]
+    set includes {}
+    foreach cell [lsort -unique $cells] {
+        lappend includes ".include [fugue::util::relpath [dict get [fugue::netlist::of $cell] path] $from]"
+    }
+    return [dict create header [fugue::deck::header] includes [join $includes \n]]
+}
+
+# Simulator options of a case: the union of its cells' catalogue options
+proc fugue::collapse::case_options {case} {
+    set out {}
+    dict for {name d} [dict get $case instances] {
+        foreach o [fugue::noise::cell_options [dict get $d cell]] {
+            if {$o ni $out} { lappend out $o }
+        }
+    }
+    set methods [lsearch -all -inline -glob $out method=*]
+    if {[llength $methods] > 1} { fugue::fail "case [dict get $case path]: its cells ask for different methods ($methods)" }
+    return [join $out " "]
+}
+
+# PWL source of a primary input from its edges
+proc fugue::collapse::source_line {net e slew} {
+    set vdd [fugue::kitinfo vdd]
+    set half [expr {[fugue::noise::ramp $slew] / 2.0}]
+    set lv [dict get $e initial]
+    set pts [list 0 [expr {$lv * $vdd}]]
+    foreach edge [dict get $e edges] {
+        lassign $edge t new
+        lappend pts [fugue::util::num [expr {$t - $half}]] [expr {$lv * $vdd}] \
+            [fugue::util::num [expr {$t + $half}]] [expr {$new * $vdd}]
+        set lv $new
+    }
+    return "[fugue::deck::wrap "v$net $net 0 pwl(" $pts] )"
+}
+
+# .ic of every instance's storage and output nets in its state at time 0
+proc fugue::collapse::ic_lines {case states} {
+    set vdd [fugue::kitinfo vdd]
+    set items {}
+    dict for {name d} [dict get $case instances] {
+        set cell [dict get $d cell]
+        set ni [fugue::netlist::of $cell]
+        set st [dict get $states $name]
+        dict for {net lv} [fugue::catalogue::net_levels $cell $st] {
+            if {![dict exists $ni nets $net]} { fugue::fail "cell $cell: catalogue net '$net' is not a net of the kit netlist" }
+            foreach node [dict get $ni nets $net] { lappend items "v($name.$node)=[expr {$lv * $vdd}]" }
+        }
+        dict for {o lv} [fugue::catalogue::outputs_of $cell $st] {
+            lappend items "v([dict get $d pins $o])=[expr {$lv * $vdd}]"
+            if {[dict exists $ni nets $o]} {
+                foreach node [lrange [dict get $ni nets $o] 1 end] { lappend items "v($name.$node)=[expr {$lv * $vdd}]" }
+            }
+        }
+    }
+    return [fugue::deck::wrap .ic $items]
+}
+
+# Fill the package template around CIRCUIT
+proc fugue::collapse::package_deck {what opt circuit sources ic options tstop {measures ""}} {
+    variable package
+    variable maxstep
+    lassign [fugue::deck::template package_tran] circ point
+    set head [fugue::deck::fill $circ [dict create what $what corner [fugue::kitinfo corner_name] \
+        header [dict get $opt header] includes [dict get $opt includes] \
+        rpkg [fugue::util::num [dict get $package r]] lpkg [fugue::util::num [dict get $package l]] \
+        cdec [fugue::util::num [dict get $package cdec]] sources $sources circuit $circuit ic $ic options $options]]
+    set block [fugue::deck::fill $point [dict create tstep [fugue::util::num [expr {$maxstep / 2.0}]] \
+        tstop [fugue::util::num $tstop] maxstep [fugue::util::num $maxstep] measures $measures]]
+    return [list $head $block]
+}
+
+# Transistor deck of a case: its netlist, sources and initial state
+proc fugue::collapse::transistor_deck {case edges slew states tstop opt {measures ""}} {
+    set sources {}
+    dict for {net e} $edges { lappend sources [source_line $net $e $slew] }
+    set circuit ".include [fugue::util::relpath [file normalize [dict get $case path]] [file join [fugue::ngspice::rundir] w0]]"
+    return [package_deck "transistor run of [file tail [dict get $case path]]" $opt $circuit [join $sources \n] \
+        [ic_lines $case $states] [case_options $case] $tstop $measures]
+}
+
+# Run one package deck: its values and its rows {t bvdd bvss ivdd ivss}
+proc fugue::collapse::run_deck {head block label {keys {}}} {
+    variable step_limit
+    set pt [dict create block $block keys [concat steps $keys] wave 1 label $label]
+    set r [lindex [fugue::ngspice::run [list [dict create head $head points [list $pt]]]] 0 0]
+    set steps [dict get $r values steps]
+    if {$steps > $step_limit} { fugue::fail "$label: [expr {int($steps)}] time steps, past the limit of $step_limit" }
+    return $r
+}
+
+# ---- figures of a run --------------------------------------------------------
+
+# RMS of column COL of ROWS over [T0, T1], the samples joined by straight lines
+proc fugue::collapse::rms {rows col t0 t1} {
+    if {$t1 <= $t0} { fugue::fail "RMS over an empty window ($t0 to $t1 s)" }
+    if {[llength $rows] < 2} { fugue::fail "RMS of [llength $rows] samples" }
+    if {[lindex $rows 0 0] > $t0 || [lindex $rows end 0] < $t1} {
+        fugue::fail "RMS window $t0 to $t1 s is not inside the samples' [lindex $rows 0 0] to [lindex $rows end 0] s"
+    }
+    set sum 0.0
+    set prev {}
+    foreach r $rows {
+        set t [lindex $r 0]
+        set v [lindex $r $col]
+        if {[llength $prev]} {
+            lassign $prev ta va
+            set a [expr {max($ta, $t0)}]
+            set b [expr {min($t, $t1)}]
+            if {$b > $a} {
+                set slope [expr {($v - $va) / ($t - $ta)}]
+                set x [expr {$va + $slope * ($a - $ta)}]
+                set y [expr {$va + $slope * ($b - $ta)}]
+                set sum [expr {$sum + ($b - $a) * ($x * $x + $x * $y + $y * $y) / 3.0}]
+            }
+        }
+        set prev [list $t $v]
+    }
+    return [expr {sqrt($sum / ($t1 - $t0))}]
+}
+
+# Charge of column COL of ROWS over [T0, T1]
+proc fugue::collapse::charge {rows col t0 t1} {
+    set sum 0.0
+    set prev {}
+    foreach r $rows {
+        set t [lindex $r 0]
+        set v [lindex $r $col]
+        if {[llength $prev]} {
+            lassign $prev ta va
+            set a [expr {max($ta, $t0)}]
+            set b [expr {min($t, $t1)}]
+            if {$b > $a} {
+                set slope [expr {($v - $va) / ($t - $ta)}]
+                set sum [expr {$sum + ($b - $a) * ($va + $slope * (($a + $b) / 2.0 - $ta))}]
+            }
+        }
+        set prev [list $t $v]
+    }
+    return $sum
+}
+
+# ---- the per-instance model --------------------------------------------------
+
+# Noise models of the case's cells, read back from the Liberty
+proc fugue::collapse::models {case lib} {
+    set out [dict create]
+    dict for {name d} [dict get $case instances] {
+        set cell [dict get $d cell]
+        if {![dict exists $out $cell]} { dict set out $cell [fugue::libwrite::read_noise $lib $cell] }
+    }
+    return $out
+}
+
+# Each instance's state over the run: {INST {{TIME STATE} ...}}, from its
+# state at time 0 and its events in time order
+proc fugue::collapse::state_history {states events} {
+    set out [dict create]
+    dict for {name st} $states { dict set out $name [list [list 0.0 $st]] }
+    foreach e [lsort -real -index 1 [lmap e $events { list $e [dict get $e time] }]] {
+        set e [lindex $e 0]
+        set name [dict get $e inst]
+        set cell [dict get $e cell]
+        set st [lindex [dict get $out $name] end 1]
+        set pin [dict get $e pin]
+        set new [expr {[dict get $e edge] eq "rise" ? 1 : 0}]
+        if {[dict get $st $pin] == $new} {
+            fugue::fail "$name/$pin [dict get $e edge] at [fugue::util::num [dict get $e time]] s: the pin is at $new already"
+        }
+        dict lappend out $name [list [dict get $e time] [fugue::catalogue::next_state $cell $st $pin $new]]
+    }
+    return $out
+}
+
+# State of a history at time T
+proc fugue::collapse::state_at {history t} {
+    set st [lindex $history 0 1]
+    foreach h $history {
+        if {[lindex $h 0] > $t} { break }
+        set st [lindex $h 1]
+    }
+    return $st
+}
+
+# Sum of piecewise-linear waveforms, each {t i ...} and zero outside its span
+proc fugue::collapse::sum_waves {waves} {
+    set ts {}
+    foreach w $waves { foreach {t i} $w { lappend ts $t } }
+    set ts [lsort -real -unique $ts]
+    set sum [lrepeat [llength $ts] 0.0]
+    foreach w $waves {
+        set t0 [lindex $w 0]
+        set t1 [lindex $w end-1]
+        set k [lsearch -sorted -real -bisect $ts $t0]
+        set j 0
+        set n [expr {[llength $w] / 2}]
+        for {} {$k < [llength $ts]} {incr k} {
+            set t [lindex $ts $k]
+            if {$t > $t1} { break }
+            while {$j < $n - 2 && [lindex $w [expr {2 * ($j + 1)}]] <= $t} { incr j }
+            set ta [lindex $w [expr {2 * $j}]]
+            set ia [lindex $w [expr {2 * $j + 1}]]
+            set tb [lindex $w [expr {2 * $j + 2}]]
+            set ib [lindex $w [expr {2 * $j + 3}]]
+            set v [expr {$tb > $ta ? $ia + ($ib - $ia) * ($t - $ta) / ($tb - $ta) : $ib}]
+            lset sum $k [expr {[lindex $sum $k] + $v}]
+        }
+    }
+    set out {}
+    foreach t $ts v $sum { lappend out $t $v }
+    return $out
+}
+
+# Leakage of an instance over the run as a waveform per rail, each state's
+# leakage taken over the input ramp of the event that starts it
+proc fugue::collapse::leakage_waves {cell history model tend ramps} {
+    set out {}
+    foreach rail {ivdd ivss} {
+        set w {}
+        set k 0
+        foreach h $history {
+            lassign $h t st
+            set when [fugue::catalogue::when_of $cell $st]
+            if {![dict exists $model states $when $rail]} { fugue::fail "$cell: no leakage_current for '$when'" }
+            set v [dict get $model states $when $rail]
+            if {$k == 0} {
+                lappend w 0.0 $v
+            } else {
+                set half [expr {[lindex $ramps $k] / 2.0}]
+                lappend w [expr {$t - $half}] [lindex $w end] [expr {$t + $half}] $v
+            }
+            incr k
+        }
+        lappend w $tend [lindex $w end]
+        lappend out $w
+    }
+    return $out
+}
+
+# Every instance's own macromodel: its events' currents at their slews and
+# loads, placed at their times, with its leakage, and its parasitics in its
+# state at time AT.  Returns {INST {par PAR wvdd W wvss W events N outside N}}.
+proc fugue::collapse::instance_models {case states events models at tend} {
+    set hist [state_history $states $events]
+    set out [dict create]
+    dict for {name d} [dict get $case instances] {
+        set cell [dict get $d cell]
+        set m [dict get $models $cell]
+        set vdd_waves {}
+        set vss_waves {}
+        set ramps [list 0.0]
+        set outside 0
+        set n 0
+        foreach e [lsort -real -index 1 [lmap e $events { list $e [dict get $e time] }]] {
+            set e [lindex $e 0]
+            if {[dict get $e inst] ne $name} { continue }
+            set when [fugue::catalogue::when_of $cell [state_at [dict get $hist $name] [expr {[dict get $e time] - 1e-15}]] [list [dict get $e pin]]]
+            if {[dict exists $e when] && [dict get $e when] ne $when} {
+                fugue::fail "$name/[dict get $e pin] [dict get $e edge] at [fugue::util::num [dict get $e time]] s: scheduled when '[dict get $e when]', but its state gives '$when'"
+            }
+            set key [list [dict get $e pin] [dict get $e edge] $when]
+            if {![dict exists $m events $key]} {
+                fugue::fail "$name: $cell has no written event for [dict get $e pin] [dict get $e edge] when '$when'"
+            }
+            lassign [fugue::noise::model_at [dict get $m events $key] [dict get $e slew] [dict get $e load]] wvdd wvss off
+            if {$off} { incr outside }
+            set t [dict get $e time]
+            lappend vdd_waves [lmap {a b} $wvdd { list [expr {$a + $t}] $b }]
+            lappend vss_waves [lmap {a b} $wvss { list [expr {$a + $t}] $b }]
+            lappend ramps [fugue::noise::ramp [dict get $e slew]]
+            incr n
+        }
+        lassign [leakage_waves $cell [dict get $hist $name] $m $tend $ramps] lvdd lvss
+        set wvdd [sum_waves [concat [list $lvdd] [lmap w $vdd_waves { concat {*}$w }]]]
+        set wvss [sum_waves [concat [list $lvss] [lmap w $vss_waves { concat {*}$w }]]]
+        set st [state_at [dict get $hist $name] $at]
+        set when [fugue::catalogue::when_of $cell $st]
+        foreach k {rvdd rvss cd} {
+            if {![dict exists $m states $when $k]} { fugue::fail "$cell: no intrinsic_parasitic $k for '$when'" }
+        }
+        dict set out $name [dict create par [dict get $m states $when] wvdd $wvdd wvss $wvss events $n outside $outside when $when]
+    }
+    return $out
+}
+
+# Deck of the per-instance model behind the package
+proc fugue::collapse::model_deck {case parts tstop opt} {
+    set subs {}
+    set insts {}
+    dict for {name p} $parts {
+        lappend subs [fugue::noise::subckt m_$name [dict get $p par] [dict get $p wvdd] [dict get $p wvss] 0.0]
+        lappend insts "xm_$name VDD_DIE VSS_DIE m_$name"
+    }
+    return [package_deck "per-instance noise model of [file tail [dict get $case path]]" $opt \
+        [join [concat $subs $insts] \n] "" "" [case_options $case] $tstop]
 }

@@ -259,6 +259,12 @@ proc fugue::ngspice::child_cpu {pid} {
     return [expr {([lindex $fl 11] + [lindex $fl 12]) / 100.0}]
 }
 
+# CPU seconds of the waited-for children
+proc fugue::ngspice::children_cpu {} {
+    lassign [lrange [fugue::util::stat_fields self] 13 14] cu cs
+    return [expr {($cu + $cs) / 100.0}]
+}
+
 # ---- one ngspice process ----
 
 proc fugue::ngspice::start {slot chunk} {
@@ -317,7 +323,12 @@ proc fugue::ngspice::finish {chan logchan slot chunk ids dir state} {
     close $logchan
     fconfigure $chan -blocking 1
     set status 0
-    if {[catch {close $chan} err opts]} {
+    # Take the process's CPU time from the children's total across its
+    # close, which waits for this child only
+    set c0 [children_cpu]
+    set closed [catch {close $chan} err opts]
+    set cpu [expr {[children_cpu] - $c0}]
+    if {$closed} {
         set status 1
         set exitmsg [string trim $err]
         if {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
@@ -388,6 +399,8 @@ proc fugue::ngspice::finish {chan logchan slot chunk ids dir state} {
             file delete -force [file join $dir $id.w]
         }
         if {$w eq ""} {
+            dict set v process_cpu_s [format %.2f $cpu]
+            dict set v process_points [llength $ids]
             set outcome($j,$p) [dict create ok 1 values $v wave $wave]
         } else {
             set outcome($j,$p) [dict create ok 0 why $w]
