@@ -309,7 +309,7 @@ proc fugue::collapse::transistor_deck {case edges slew states tstop opt {measure
 # Run one package deck: its values and its rows {t bvdd bvss ivdd ivss}
 proc fugue::collapse::run_deck {head block label {keys {}}} {
     variable step_limit
-    set pt [dict create block $block keys [concat steps $keys] wave 1 label $label]
+    set pt [dict create block $block keys [concat steps $keys] wave 1 label $label cpu 1]
     set r [lindex [fugue::ngspice::run [list [dict create head $head points [list $pt]]]] 0 0]
     set steps [dict get $r values steps]
     if {$steps > $step_limit} { fugue::fail "$label: [expr {int($steps)}] time steps, past the limit of $step_limit" }
@@ -520,4 +520,22 @@ proc fugue::collapse::model_deck {case parts tstop opt} {
     }
     return [package_deck "per-instance noise model of [file tail [dict get $case path]]" $opt \
         [join [concat $subs $insts] \n] "" "" [case_options $case] $tstop]
+}
+
+# Input capacitance of PIN of CELL for an EDGE (rise or fall) in LIB, in F
+proc fugue::collapse::pin_capacitance {lib cell pin edge} {
+    set g [fugue::libread::parse $lib 0]
+    set cl [fugue::libread::attr $g capacitive_load_unit]
+    set unit [fugue::libread::unit_si "[lindex $cl 0][lindex $cl 1]" $lib 0]
+    foreach c [fugue::libread::subgroups $g cell] {
+        if {[lindex [dict get $c args] 0] ne $cell} { continue }
+        foreach p [fugue::libread::subgroups $c pin] {
+            if {[lindex [dict get $p args] 0] ne $pin} { continue }
+            set v [fugue::libread::attr $p ${edge}_capacitance ""]
+            if {$v eq ""} { fugue::fail "$lib: $cell/$pin has no ${edge}_capacitance" }
+            return [expr {[fugue::util::number $v "$lib: $cell/$pin ${edge}_capacitance"] * $unit}]
+        }
+        fugue::fail "$lib: $cell has no pin $pin"
+    }
+    fugue::fail "$lib: no cell $cell"
 }

@@ -399,8 +399,12 @@ proc fugue::ngspice::finish {chan logchan slot chunk ids dir state} {
             file delete -force [file join $dir $id.w]
         }
         if {$w eq ""} {
-            dict set v process_cpu_s [format %.2f $cpu]
-            dict set v process_points [llength $ids]
+            # A point that asks for it keeps its process's CPU time, which
+            # is its own when it is the only point of its process
+            if {[dict exists $pt cpu] && [dict get $pt cpu]} {
+                dict set v process_cpu_s [format %.2f $cpu]
+                dict set v process_points [llength $ids]
+            }
             set outcome($j,$p) [dict create ok 1 values $v wave $wave]
         } else {
             set outcome($j,$p) [dict create ok 0 why $w]

@@ -217,3 +217,19 @@ test collapse-history-order {an event given before an earlier one is placed in t
 } -result {{{A 0} {A 1} {A 0}} 1}
 
 cleanupTests
+
+test collapse-process-cpu {a point's process CPU time against the same deck run again under /usr/bin/time, within 30 % or 0.1 s} -body {
+    set head "* CPU check\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\n{points}\n.endc\n.end\n"
+    set block "tran 1p 100n\nlet n = length(time)\necho \"@@ID@ n = \$&n\""
+    ::t::fresh_cache
+    set r [lindex [fugue::ngspice::run [list [dict create head $head points \
+        [list [dict create block $block keys n wave 0 label "cpu check" cpu 1]]]]] 0 0]
+    set d [::t::tmpdir cpu]
+    fugue::util::write_file [file join $d deck.sp] [string map [list "{points}" [string map {@ID@ p} $block]] $head]
+    set out [exec sh -c "cd '$d' && /usr/bin/time -f 'cpu %U %S' ngspice -b deck.sp 2>&1"]
+    regexp {cpu ([0-9.]+) ([0-9.]+)} $out -> u s
+    set again [expr {$u + $s}]
+    set mine [dict get $r values process_cpu_s]
+    puts "  runner [format %.2f $mine] s, /usr/bin/time [format %.2f $again] s"
+    list [dict get $r values process_points] [expr {abs($mine - $again) <= max(0.3 * $again, 0.1)}] [expr {$again > 0.2}]
+} -result {1 1 1}
