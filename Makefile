@@ -7,7 +7,7 @@ STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/
 	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json \
 	signoff/effort.toml=build/signoff/effort/report.json
 
-.PHONY: deps lib noise test check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort
+.PHONY: deps lib noise test test-lib shreg8 check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
 
 deps:
 	@bin/deps
@@ -30,6 +30,14 @@ lib noise: deps
 test: deps
 	$(FUGUE) tests/all.tcl
 
+# tests that read the written library, build/lib/fugue_tt_r_25.lib
+test-lib: deps
+	$(FUGUE) tests/all.tcl -testdir tests/lib
+
+# the shift register's supply noise on the written library
+shreg8: deps
+	$(FUGUE) flows/shreg8_noise.tcl build/lib/fugue_tt_r_25.lib make shreg8
+
 # tests beside the CI sample afresh, then its sign-off, each stage timed
 # The stages run side by side as soon as their inputs exist (make -j on the
 # ci-* targets), and -k lets the others finish when one fails.
@@ -38,7 +46,7 @@ check: deps
 	$(MAKE) --no-print-directory -k -j ci
 	$(STAGES)
 
-ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort
+ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
 
 ci-tests:
 	$(STAGE) tests $(FUGUE) tests/all.tcl
@@ -60,6 +68,10 @@ ci-noise: ci-characterisation
 ci-fugue: ci-characterisation
 	$(STAGE) signoff/fugue.toml signoff run signoff/fugue.toml
 	$(FUGUE) flows/timing_report.tcl build/reports/timing_tt_r_25.md make check
+
+ci-shreg8: ci-characterisation
+	$(STAGE) tests/lib $(FUGUE) tests/all.tcl -testdir tests/lib
+	$(STAGE) shreg8 $(FUGUE) flows/shreg8_noise.tcl build/lib/fugue_tt_r_25.lib make check
 
 ci-effort: ci-characterisation
 	$(STAGE) signoff/effort.toml signoff run signoff/effort.toml
@@ -93,6 +105,8 @@ bench: deps
 	rm -rf build/cache build/run
 	$(FUGUE) flows/six_cells.tcl ci
 	cp build/lib/timing_summary.tcl build/bench_timing_ci.tcl
+	$(FUGUE) flows/shreg8_noise.tcl build/lib/fugue_tt_r_25.lib make bench
+	cp build/shreg8/report.md reports/shreg8_noise.md
 	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench
 	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl build/bench_timing_ci.tcl \
 		$$(ls reports/ci_two_cores*.md 2>/dev/null | paste -sd, - | grep . || echo -) reports/bench_timing.md make bench

@@ -56,7 +56,10 @@ where it misleads a reader and changes no model.
      - high
      - Icarus at zero delay only finds which edges occur. Times and slews
        come from OpenSTA arrivals. An x or an error line fails the schedule.
-     - Not built (``unbuilt:collapse/shreg8``).
+       One GCLK and one QN edge are timed against the transistor run.
+     - ``tests/schedule.test``; ``flows/shreg8_noise.tcl`` in the CI run,
+       where the QN edge passes and the GCLK rise misses by 2.78 ps against
+       2 ps (``miss:shreg8/time/GCLK_rise``).
    * - O3
      - ``abc`` stops with "Library with only 1 cell classes cannot be used"
        when INVx1 is the only combinational cell.
@@ -80,8 +83,10 @@ where it misleads a reader and changes no model.
        ngspice picks real states, so events go missing from the model.
      - high
      - A 9-cycle preamble with known data, the same initial state in both
-       runs, the RMS window after the preamble, any x fails.
-     - Not built (``unbuilt:collapse/shreg8``).
+       runs (``.ic`` in the transistor run, ``$deposit`` in Icarus), the RMS
+       window after the preamble. An x on any instance pin fails.
+     - ``tests/collapse.test`` collapse-initial-states, collapse-ic;
+       ``tests/schedule.test``; ``flows/shreg8_noise.tcl`` in the CI run.
    * - L1
      - ngspice fails on every DFFHQNx3 point, the cell is put on pending,
        signoff ends OPEN with exit 0, and an empty bench prints a worst of 0.
@@ -192,8 +197,9 @@ where it misleads a reader and changes no model.
        node 0, outside the package.
      - withdrawn
      - Withdrawn by R1: the return rule cannot be built, and each bondwire
-       already carries its own rail's sum.
-     - None (see R1).
+       already carries its own rail's sum. The two-cell case of R1 bears
+       this out for the charge: each bondwire's charge agrees within 1 %.
+     - ``tests/lib/r1_two_cell.test`` r1-two-cell-charge.
    * - S3
      - The unseen noise points steered refinement and omission, so the
        event_charge row could not fail; the centre runs were counted as
@@ -217,8 +223,17 @@ where it misleads a reader and changes no model.
      - high
      - Every instance keeps the single-event wiring (I_VDD from p to node 0,
        I_VSS from node 0 to n), each rail summed on its own. A two-cell case
-       (INVx1 into INVx1) compares each bondwire's charge.
-     - Not built (``unbuilt:collapse/shreg8``).
+       (INVx1 into INVx1) compares each bondwire's charge and each rail's
+       RMS bounce. The charges agree (0.995 and 0.991) and so does the
+       bounce between the die's rails (0.985), but each rail's RMS against
+       its supply is 1.35 times the transistor run's
+       (``miss:collapse/r1_two_cell_rms``). That bounce is the common mode
+       of the rails, L di/dt of the current that the model returns through
+       node 0 with no capacitance from the die to node 0. In shreg8 the
+       per-instance model's bondwire charges agree within 0.8 % and its RMS
+       is 2.3 times the transistor run's, from the same cause.
+     - ``tests/lib/r1_two_cell.test`` (after the characterisation of the CI
+       run); ``flows/shreg8_noise.tcl`` in the CI run.
    * - R2
      - DFFHQNx1 at 10 ps and 1.44 fF: subtracting the clock's non-switching
        energy leaves QN's table at half the 0.99 fJ drawn, a ratio of 2

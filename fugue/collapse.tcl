@@ -413,7 +413,10 @@ proc fugue::collapse::state_at {history t} {
 proc fugue::collapse::sum_waves {waves} {
     set ts {}
     foreach w $waves { foreach {t i} $w { lappend ts $t } }
-    set ts [lsort -real -unique $ts]
+    # Put the times on a 1 fs grid, so that the sources of instances
+    # switched by one edge share their breakpoints instead of holding
+    # ngspice's step at the distance between them
+    set ts [lsort -real -unique [lmap t $ts { expr {round($t * 1e15) * 1e-15} }]]
     set sum [lrepeat [llength $ts] 0.0]
     foreach w $waves {
         set t0 [lindex $w 0]
@@ -421,9 +424,13 @@ proc fugue::collapse::sum_waves {waves} {
         set k [lsearch -sorted -real -bisect $ts $t0]
         set j 0
         set n [expr {[llength $w] / 2}]
+        if {$k < 0} { set k 0 }
         for {} {$k < [llength $ts]} {incr k} {
+            # Times within the grid's rounding of an end are at that end
             set t [lindex $ts $k]
-            if {$t > $t1} { break }
+            if {$t < $t0 - 1e-15} { continue }
+            if {$t > $t1 + 1e-15} { break }
+            set t [expr {min(max($t, $t0), $t1)}]
             while {$j < $n - 2 && [lindex $w [expr {2 * ($j + 1)}]] <= $t} { incr j }
             set ta [lindex $w [expr {2 * $j}]]
             set ia [lindex $w [expr {2 * $j + 1}]]
@@ -538,4 +545,203 @@ proc fugue::collapse::pin_capacitance {lib cell pin edge} {
         fugue::fail "$lib: $cell has no pin $pin"
     }
     fugue::fail "$lib: no cell $cell"
+}
+
+# ---- the case run --------------------------------------------------------------
+
+# Run the shift-register case: its schedule, the transistor run and the
+# per-instance model behind the package, a plot and a short report.
+# Returns its figures as a dict.
+proc fugue::collapse {case args} {
+    set root [file rootname $case]
+    set o [dict create -out [fugue::build_dir shreg8] -lib [fugue::build_dir lib fugue_tt_r_25.lib] \
+        -stimulus ${root}_stimulus.tcl -verilog $root.v -header "" -netlist "" -run "fugue::collapse"]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { fugue::fail "fugue::collapse: unknown option $k" }
+        dict set o $k $v
+    }
+    set dir [dict get $o -out]
+    set lib [dict get $o -lib]
+    if {![file readable $lib]} { fugue::fail "fugue::collapse: no Liberty $lib" }
+    file mkdir $dir
+    set c [collapse::read_case $case]
+    set s [collapse::stimulus [dict get $o -stimulus]]
+    lassign [collapse::window $s] w0 w1
+    set cells [lsort -unique [lmap {n d} [dict get $c instances] { dict get $d cell }]]
+    if {[dict get $o -header] ne ""} {
+        set from [file join [fugue::ngspice::rundir] w0]
+        set opt [dict create header ".include [dict get $o -header]" includes ".include [dict get $o -netlist]"]
+    } else {
+        set opt [collapse::kit_opt $cells]
+    }
+
+    # Schedule the events
+    fugue::stage "shreg8 schedule" {
+        set events [fugue::schedule::build $c $s $lib [dict get $o -verilog] $dir]
+    }
+    set placed [llength [lsearch -all -inline -index 0 [lmap e $events { dict get $e in_window }] 1]]
+
+    # Run the transistor netlist, timing one GCLK and one QN edge
+    set probe [collapse::probe_edges $c $s $events]
+    set states [collapse::initial_states $c $s]
+    fugue::stage "shreg8 transistor run" {
+        lassign [collapse::transistor_deck $c [collapse::input_edges $s] [dict get $s slew] $states $w1 $opt \
+            [collapse::probe_measures $probe $w0]] head block
+        set tr [collapse::run_deck $head $block "shreg8 transistor run" [dict keys $probe]]
+    }
+
+    # Run the per-instance model
+    fugue::stage "shreg8 per-instance model" {
+        set parts [collapse::instance_models $c $states $events [collapse::models $c $lib] $w0 $w1]
+        lassign [collapse::model_deck $c $parts $w1 [dict create header [fugue::deck::header] includes ""]] mhead mblock
+        fugue::util::write_file [file join $dir shreg8_instances.sp] [string map [list "{points}" [string map {@ID@ instances} $mblock]] $mhead]
+        set mr [collapse::run_deck $mhead $mblock "shreg8 per-instance model run"]
+    }
+
+    # Figures over the window
+    set r [dict create events [llength $events] events_placed $placed window [list $w0 $w1]]
+    foreach col {1 2} rail {vdd vss} {
+        set rt [collapse::rms [dict get $tr wave] $col $w0 $w1]
+        set rm [collapse::rms [dict get $mr wave] $col $w0 $w1]
+        dict set r rms_transistor_$rail $rt
+        dict set r rms_instances_$rail $rm
+        dict set r rms_error_instances_${rail}_pct [expr {100.0 * abs($rm - $rt) / $rt}]
+    }
+    foreach col {3 4} rail {vdd vss} {
+        dict set r q_transistor_$rail [collapse::charge [dict get $tr wave] $col $w0 $w1]
+        dict set r q_instances_$rail [collapse::charge [dict get $mr wave] $col $w0 $w1]
+    }
+    dict for {k p} $probe {
+        set got [dict get $tr values $k]
+        set err [expr {abs($got - [dict get $p time])}]
+        set bound [expr {max(0.05 * [dict get $p arrival], 2e-12)}]
+        dict set probe $k transistor $got
+        dict set probe $k ok [expr {$err <= $bound}]
+        dict set probe $k key "miss:shreg8/time/[dict get $probe $k net]_[dict get $probe $k edge]"
+        dict set probe $k bound $bound
+    }
+    dict set r probes $probe
+    dict set r cpu_transistor_s [dict get $tr values process_cpu_s]
+    dict set r cpu_instances_s [dict get $mr values process_cpu_s]
+    dict set r cpu_ratio [expr {[dict get $tr values process_cpu_s] / max(0.01, [dict get $mr values process_cpu_s])}]
+    dict set r steps_transistor [expr {int([dict get $tr values steps])}]
+    dict set r steps_instances [expr {int([dict get $mr values steps])}]
+    set outside 0
+    dict for {n p} $parts { incr outside [dict get $p outside] }
+    dict set r extrapolated $outside
+
+    # Write the plot and the report
+    collapse::plot [dict get $tr wave] [dict get $mr wave] [list $w0 $w1] [file join $dir bounce]
+    fugue::util::write_file [file join $dir report.md] [collapse::report $c $s $lib $events $parts $r [dict get $o -run]]
+    return $r
+}
+
+# One GCLK rise and one QN edge of the window, with their scheduled times
+# and their arrivals from the CLK edge that launches them
+proc fugue::collapse::probe_edges {case s events} {
+    set T [dict get $s period]
+    set gclk ""
+    set qn ""
+    set sorted [lsort -real -index 1 [lmap e $events { list $e [dict get $e time] }]]
+    foreach pair $sorted {
+        set e [lindex $pair 0]
+        if {![dict get $e in_window]} { continue }
+        set pins [dict get $case instances [dict get $e inst] pins]
+        set net [dict get $pins [dict get $e pin]]
+        if {$gclk eq "" && $net eq "GCLK" && [dict get $e edge] eq "rise"} { set gclk $e }
+        if {$qn eq "" && $net eq "qn3"} { set qn $e }
+    }
+    if {$gclk eq "" || $qn eq ""} { fugue::fail "shreg8: no GCLK rise or no edge of qn3 in the window to time" }
+    set out [dict create]
+    foreach k {t_gclk t_qn} e [list $gclk $qn] net {GCLK qn3} {
+        # take the last CLK rise before the edge as its launch
+        set launch [expr {(floor([dict get $e time] / $T - 0.25) + 0.25) * $T}]
+        dict set out $k [dict create net $net edge [dict get $e edge] time [dict get $e time] \
+            arrival [expr {[dict get $e time] - $launch}] what "$net [dict get $e edge] in cycle [dict get $e cycle]"]
+    }
+    return $out
+}
+
+# Measures of the probed edges: the first crossing of each net after TD
+proc fugue::collapse::probe_measures {probe td} {
+    set vdd [fugue::kitinfo vdd]
+    set L {}
+    dict for {k p} $probe {
+        lappend L "meas tran $k when v([dict get $p net])=[expr {$vdd / 2.0}] [dict get $p edge]=1 td=[fugue::util::num $td]" \
+            "echo \"@@ID@ $k = \$&$k\""
+    }
+    return [join $L \n]
+}
+
+# Plot both runs' rail bounce with gnuplot: BASE.png, from BASE.dat
+proc fugue::collapse::plot {tr mr window base} {
+    fugue::util::need_tool gnuplot
+    foreach wave [list $tr $mr] name {transistor instances} {
+        set f [open $base.$name.dat w]
+        foreach row $wave { puts $f [join [lrange $row 0 2] " "] }
+        close $f
+    }
+    lassign $window w0 w1
+    set script [join [list \
+        "set terminal pngcairo noenhanced size 1400,800" \
+        "set output '$base.png'" \
+        "set multiplot layout 2,1" \
+        "set xlabel 'time (ns)'" \
+        "set ylabel 'mV'" \
+        "set xrange \[[expr {$w0 * 1e9}]:[expr {$w1 * 1e9}]\]" \
+        "set title 'VDD_DIE - VDD'" \
+        "plot '$base.transistor.dat' using (\$1*1e9):(\$2*1e3) with lines title 'transistor run', '$base.instances.dat' using (\$1*1e9):(\$2*1e3) with lines title 'per-instance model'" \
+        "set title 'VSS_DIE - VSS'" \
+        "plot '$base.transistor.dat' using (\$1*1e9):(\$3*1e3) with lines title 'transistor run', '$base.instances.dat' using (\$1*1e9):(\$3*1e3) with lines title 'per-instance model'" \
+        "unset multiplot"] \n]
+    fugue::util::write_file $base.gp "$script\n"
+    if {[catch {exec gnuplot $base.gp 2>@1} err]} { fugue::fail "gnuplot $base.gp: $err" }
+    if {![file exists $base.png] || [file size $base.png] == 0} { fugue::fail "gnuplot wrote no $base.png" }
+    return $base.png
+}
+
+# Short report of the case run
+proc fugue::collapse::report {case s lib events parts r command} {
+    variable package
+    lassign [dict get $r window] w0 w1
+    set ps {x { format %.2f [expr {$x * 1e12}] }}
+    set L [list "# Supply noise of [file tail [dict get $case path]]" ""]
+    lappend L "Generated by fugue::collapse (fugue/collapse.tcl); do not edit." "Run: [fugue::report::run_line $command]." ""
+    lappend L "The case runs behind a package of [fugue::util::num [dict get $package r]] ohm and [fugue::util::num [expr {[dict get $package l] * 1e9}]] nH per rail, with [fugue::util::num [expr {[dict get $package cdec] * 1e12}]] pF between the die's rails."
+    lappend L "The stimulus has [dict get $s preamble] enabled cycles of [fugue::util::num [expr {[dict get $s period] * 1e12}]] ps before the window and [dict get $s measured] in it ([apply $ps $w0] to [apply $ps $w1] ps)."
+    lappend L "Events were scheduled by Icarus at zero delay and timed by OpenSTA on $lib."
+    lappend L "Each instance's model is its own macromodel from that Liberty, wired as in characterisation (I_VDD from p to node 0, I_VSS from node 0 to n), with each rail summed on its own."
+    lappend L "Bulk currents are inside the rail currents, because ASAP7 ties each body to its rail." ""
+
+    lappend L "## Bounce over the window" ""
+    lappend L "| rail | transistor run RMS (mV) | per-instance model RMS (mV) | error (%) | transistor charge (fC) | model charge (fC) |"
+    lappend L "|---|---|---|---|---|---|"
+    foreach rail {vdd vss} {
+        lappend L [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f |" [string toupper $rail] \
+            [expr {[dict get $r rms_transistor_$rail] * 1e3}] [expr {[dict get $r rms_instances_$rail] * 1e3}] \
+            [dict get $r rms_error_instances_${rail}_pct] \
+            [expr {[dict get $r q_transistor_$rail] * 1e15}] [expr {[dict get $r q_instances_$rail] * 1e15}]]
+    }
+    lappend L "" "The charge is that of each bondwire over the window. These figures are printed, not gated; the collapsed model's gate comes with the collapse." ""
+
+    lappend L "## Events" ""
+    lappend L "[llength $events] events in the run, [dict get $r events_placed] of them in the window; [dict get $r extrapolated] were taken outside their written grid."
+    lappend L "" "| instance | cell | events | state at the window's start | R_VDD (ohm) | R_VSS (ohm) | C_D (fF) |" "|---|---|---|---|---|---|---|"
+    dict for {n p} $parts {
+        lappend L [format "| %s | %s | %d | %s | %.4g | %.4g | %.4g |" $n [dict get $case instances $n cell] [dict get $p events] \
+            [dict get $p when] [dict get $p par rvdd] [dict get $p par rvss] [expr {[dict get $p par cd] * 1e15}]]
+    }
+    lappend L "" "## Timing against the transistor run" ""
+    lappend L "| edge | scheduled (ps) | transistor run (ps) | bound (ps) | result |" "|---|---|---|---|---|"
+    dict for {k p} [dict get $r probes] {
+        lappend L "| [dict get $p what] | [apply $ps [dict get $p time]] | [apply $ps [dict get $p transistor]] | [apply $ps [dict get $p bound]] | [expr {[dict get $p ok] ? "pass" : "miss"}] |"
+    }
+    lappend L "" "The bound is 5 % of the arrival from the launching CLK edge or 2 ps, whichever is larger." ""
+
+    lappend L "## Speed" ""
+    lappend L "| run | time steps | CPU s |" "|---|---|---|"
+    lappend L "| transistor netlist | [dict get $r steps_transistor] | [format %.1f [dict get $r cpu_transistor_s]] |"
+    lappend L "| per-instance model | [dict get $r steps_instances] | [format %.1f [dict get $r cpu_instances_s]] |"
+    lappend L "" "The transistor run takes [format %.1f [dict get $r cpu_ratio]] times the CPU time of the per-instance model. Each time is that of the ngspice process that ran the deck, kept with its result, so a cached result reports the time of the run that made it."
+    return "[join $L \n]\n"
 }

@@ -216,7 +216,7 @@ test collapse-history-order {an event given before an earlier one is placed in t
     list [lmap x [dict get $h xa] { lindex $x 1 }] [string match "*the pin is at 1 already*" [lindex $bad 1]]
 } -result {{{A 0} {A 1} {A 0}} 1}
 
-cleanupTests
+
 
 test collapse-process-cpu {a point's process CPU time against the same deck run again under /usr/bin/time, within 30 % or 0.1 s} -body {
     set head "* CPU check\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\n{points}\n.endc\n.end\n"
@@ -233,3 +233,9 @@ test collapse-process-cpu {a point's process CPU time against the same deck run 
     puts "  runner [format %.2f $mine] s, /usr/bin/time [format %.2f $again] s"
     list [dict get $r values process_points] [expr {abs($mine - $again) <= max(0.3 * $again, 0.1)}] [expr {$again > 0.2}]
 } -result {1 1 1}
+
+test collapse-sum-waves-start {a waveform that starts after the first time of the sum adds nothing before its start, and its start on the 1 fs grid is its own first value} -body {
+    set w [fugue::collapse::sum_waves {{0.0 3e-10 1e-10 3e-10 1.2e-10 2e-10 5e-9 2e-10} {0.9e-10 0 1.0e-10 1e-6 1.1e-10 0}}]
+    list [lindex $w 1] [::t::near [lindex $w 3] 3e-10 1e-6] [::t::near [lindex $w 5] [expr {1e-6 + 3e-10}] 1e-6]
+} -result {3e-10 1 1}
+cleanupTests

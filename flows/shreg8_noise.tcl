@@ -1,0 +1,45 @@
+# Supply noise of the shift register
+package require fugue
+
+set lib [expr {[llength $argv] ? [lindex $argv 0] : "build/lib/fugue_tt_r_25.lib"}]
+set run [expr {[llength $argv] > 1 ? [join [lrange $argv 1 end] " "] : "bin/fugue flows/shreg8_noise.tcl"}]
+
+fugue::kit asap7 -corner TT -flavour R -temp 25
+if {[catch {fugue::collapse tests/cases/shreg8.sp -out build/shreg8 -lib $lib -run $run} r]} {
+    puts stderr "flows/shreg8_noise.tcl: $r"
+    exit 1
+}
+
+# Print the figures
+foreach k {events events_placed extrapolated} { puts "shreg8: $k = [dict get $r $k]" }
+foreach rail {vdd vss} {
+    puts [format "shreg8: %s RMS bounce %.4f mV (transistor run), %.4f mV (per-instance model), error %.2f %%" $rail \
+        [expr {[dict get $r rms_transistor_$rail] * 1e3}] [expr {[dict get $r rms_instances_$rail] * 1e3}] \
+        [dict get $r rms_error_instances_${rail}_pct]]
+}
+puts [format "shreg8: CPU %.1f s (transistor run), %.1f s (per-instance model), ratio %.1f" \
+    [dict get $r cpu_transistor_s] [dict get $r cpu_instances_s] [dict get $r cpu_ratio]]
+
+# Judge the timed edges: a miss passes only as a row of signoff/pending,
+# and a row whose edge now passes is stale
+set listed {}
+foreach l [split [fugue::util::read_file signoff/pending] \n] { lappend listed [lindex $l 0] }
+set bad 0
+dict for {k p} [dict get $r probes] {
+    set line [format "shreg8: %s scheduled at %.2f ps, transistor run %.2f ps, bound %.2f ps" [dict get $p what] \
+        [expr {[dict get $p time] * 1e12}] [expr {[dict get $p transistor] * 1e12}] [expr {[dict get $p bound] * 1e12}]]
+    set key [dict get $p key]
+    if {[dict get $p ok] && $key in $listed} {
+        puts "$line: pass, but signoff/pending lists $key"
+        set bad 1
+    } elseif {[dict get $p ok]} {
+        puts "$line: pass"
+    } elseif {$key in $listed} {
+        puts "$line: listed miss ($key)"
+    } else {
+        puts "$line: FAIL"
+        set bad 1
+    }
+}
+puts "shreg8: report build/shreg8/report.md, plot build/shreg8/bounce.png"
+exit $bad

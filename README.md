@@ -25,12 +25,15 @@ logical effort (g and p) of each clocked arc. Everything not built yet stands on
     make check    # every test beside the CI sample characterised afresh,
                   # then, side by side, its read by ABC, its map by Yosys
                   # and `signoff run` of signoff/noise.toml,
-                  # signoff/fugue.toml and signoff/effort.toml, each whole
-                  # (what CI runs), and a table of each stage's wall and
-                  # CPU seconds
+                  # signoff/fugue.toml and signoff/effort.toml, each whole,
+                  # the tests of tests/lib and the shift register's case on
+                  # the sample (what CI runs), and a table of each stage's
+                  # wall and CPU seconds
     make release  # the whole library afresh, signed off with --release, its
                   # reports rewritten; it fails while signoff/pending holds a row
     make test     # the tests alone
+    make test-lib # the tests that read build/lib/fugue_tt_r_25.lib
+    make shreg8   # the shift register's supply noise on that library
     make bench    # characterisation speed, cold and warm
                   # (reports/bench_timing.md, reports/bench_noise.md)
 
@@ -394,6 +397,51 @@ worst |d_fit - d_direct| / max(5 % d_direct, 2 ps)) and `arcs_judged`. It
 gives no value when an arc edge of a listed cell is neither in the table nor
 listed as left out.
 
+## Block supply noise
+
+The shift register `tests/cases/shreg8.sp` is the block on which the noise
+models are played together: ICGx2 gating CLK into GCLK and eight DFFHQNx1 in
+a chain, on the die's rails `VDD_DIE` and `VSS_DIE`, with 2 fF from its last
+QN to ground. Its gate-level twin `tests/cases/shreg8.v` has the same
+instance and net names. Run it on the written library with
+
+    make shreg8        # bin/fugue flows/shreg8_noise.tcl
+
+which calls `fugue::collapse tests/cases/shreg8.sp -out build/shreg8` and
+writes the schedule (`events.tsv`), the per-instance deck, a plot of both
+runs' rail bounce (`bounce.png`, from gnuplot) and `report.md` there.
+
+Every run of the case sits behind the same package: each rail's bondwire
+of 3 ohm and 2 nH in series from the ideal supply to the die, and 1 pF
+between the die's rails. The stimulus (`tests/cases/shreg8_stimulus.tcl`)
+clocks 9 enabled cycles of 500 ps with known data before the measured
+window and 8 in it, two of them gated, so that every flop switches in the
+window. Both runs start from the same state, the transistor run by `.ic` on
+every storage node and Icarus by `$deposit` on each flop's output.
+
+The events come from two tools. Icarus runs the twin at zero delay on the
+kit's Verilog models only to find which edges reach which instance in which
+state, and an x on any instance pin fails. OpenSTA on FUGUE's Liberty gives
+each edge's time (the arrival for its launching clock edge), its slew and
+each output's load. Each edge is matched to the cell's catalogue event, and
+an edge with no written event fails with its instance, pin, edge and
+state. One GCLK and one QN edge are timed against the transistor run,
+within 5 % of their arrival or 2 ps.
+
+The per-instance model places each instance's own macromodel, read back from
+the Liberty, at its events' times, slews and loads, with its leakage by state
+and its R_VDD, R_VSS and C_D from its state at the window's start. Each
+instance keeps the wiring of characterisation (I_VDD from p to node 0, I_VSS
+from node 0 to n), and each rail is summed on its own. The RMS bounce of each
+rail over the window, each bondwire's charge and both runs' CPU times are
+printed beside the transistor run's. They are not gated here, and the
+collapse into one equivalent circuit is not built yet
+(`unbuilt:collapse/shreg8`).
+
+The tests that read the written library are under `tests/lib` (`make
+test-lib`), among them the two-cell case of the on-die return, INVx1 into
+INVx1 behind the package (`tests/cases/inv2.sp`).
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. `make check`
@@ -538,13 +586,14 @@ the project's `build/lib`. The Liberty tests need `sta`, `yosys`,
 tclsh 8.6 and tcllib, coreutils, gzip, make and git (installed by
 `bin/deps` where missing), ngspice 45 with OSDI, the ASAP7 kit under
 `$PDK_ROOT`, its OpenROAD-flow-scripts platform under `$FLOW_HOME`, OpenSTA
-(`sta`), Yosys with `yosys-abc`, Icarus Verilog and `signoff`.
+(`sta`), Yosys with `yosys-abc`, Icarus Verilog, gnuplot (`gnuplot-nox`, installed by `bin/deps` where missing) and `signoff`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, ringing, noise, nldm, search, libwrite, report, pending, map) |
+| `fugue/` | the package, one file per part (kit, libread, catalogue, netlist, deck, ngspice, cache, interp, ringing, noise, nldm, search, libwrite, report, pending, map, session, collapse, schedule) |
+| `sta/` | OpenSTA scripts that FUGUE sources |
 | `synth/` | the Yosys script that maps the test designs onto the written library |
 | `templates/` | SPICE deck templates, one per measurement kind |
 | `flows/` | the user's session and the small scripts that make runs |
