@@ -57,9 +57,11 @@ where it misleads a reader and changes no model.
      - Icarus at zero delay only finds which edges occur. Times and slews
        come from OpenSTA arrivals. An x or an error line fails the schedule.
        One GCLK and one QN edge are timed against the transistor run.
-     - ``tests/schedule.test``; ``flows/shreg8_noise.tcl`` in the CI run,
-       where the QN edge passes and the GCLK rise misses by 2.78 ps against
-       2 ps (``miss:shreg8/time/GCLK_rise``).
+     - ``flows/shreg8_noise.tcl`` (``make shreg8``, not yet in CI) on the
+       library of ``.ci/run`` at 5d5df5e, where the QN edge passes and the
+       GCLK rise misses by 2.78 ps against 2 ps
+       (``miss:shreg8/time/GCLK_rise``). The schedule's own tests have not
+       landed (``unbuilt:shreg8/case``).
    * - O3
      - ``abc`` stops with "Library with only 1 cell classes cannot be used"
        when INVx1 is the only combinational cell.
@@ -86,7 +88,7 @@ where it misleads a reader and changes no model.
        runs (``.ic`` in the transistor run, ``$deposit`` in Icarus), the RMS
        window after the preamble. An x on any instance pin fails.
      - ``tests/collapse.test`` collapse-initial-states, collapse-ic;
-       ``tests/schedule.test``; ``flows/shreg8_noise.tcl`` in the CI run.
+       ``flows/shreg8_noise.tcl`` (``make shreg8``, not yet in CI).
    * - L1
      - ngspice fails on every DFFHQNx3 point, the cell is put on pending,
        signoff ends OPEN with exit 0, and an empty bench prints a worst of 0.
@@ -231,9 +233,11 @@ where it misleads a reader and changes no model.
        of the rails, L di/dt of the current that the model returns through
        node 0 with no capacitance from the die to node 0. In shreg8 the
        per-instance model's bondwire charges agree within 0.8 % and its RMS
-       is 2.3 times the transistor run's, from the same cause.
-     - ``tests/lib/r1_two_cell.test`` (after the characterisation of the CI
-       run); ``flows/shreg8_noise.tcl`` in the CI run.
+       is 2.3 times the transistor run's, from the same cause
+       (``flows/shreg8_noise.tcl`` on the library of ``.ci/run`` at
+       5d5df5e).
+     - ``tests/lib/r1_two_cell.test`` (``make test-lib``, not yet in CI);
+       ``flows/shreg8_noise.tcl``.
    * - R2
      - DFFHQNx1 at 10 ps and 1.44 fF: subtracting the clock's non-switching
        energy leaves QN's table at half the 0.99 fJ drawn, a ratio of 2

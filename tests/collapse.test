@@ -204,8 +204,9 @@ test collapse-charge-hand {the charge of a triangle of 10 uA over 4 ps, cut at 3
 } -result 1.75e-17
 
 test collapse-sum-waves {sum of two waveforms on the union of their times, each zero outside its span} -body {
-    fugue::collapse::sum_waves {{0 0 2 2 4 0} {1 0 3 4 5 0}}
-} -result {0 0.0 1 1.0 2 4.0 3 5.0 4 2.0 5 0.0}
+    set w [fugue::collapse::sum_waves {{0 0 2e-12 2e-6 4e-12 0} {1e-12 0 3e-12 4e-6 5e-12 0}}]
+    lmap {t i} $w { list [format %.3g [expr {$t * 1e12}]] [format %.3g [expr {$i * 1e6}]] }
+} -result {{0 0} {1 1} {2 4} {3 5} {4 2} {5 0}}
 
 test collapse-history-order {an event given before an earlier one is placed in time order, and an edge to the level a pin holds fails} -body {
     set st [dict create xa {A 0}]
@@ -220,7 +221,7 @@ test collapse-history-order {an event given before an earlier one is placed in t
 
 test collapse-process-cpu {a point's process CPU time against the same deck run again under /usr/bin/time, within 30 % or 0.1 s} -body {
     set head "* CPU check\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\n{points}\n.endc\n.end\n"
-    set block "tran 1p 100n\nlet n = length(time)\necho \"@@ID@ n = \$&n\""
+    set block "tran 1p 300n\nlet n = length(time)\necho \"@@ID@ n = \$&n\""
     ::t::fresh_cache
     set r [lindex [fugue::ngspice::run [list [dict create head $head points \
         [list [dict create block $block keys n wave 0 label "cpu check" cpu 1]]]]] 0 0]

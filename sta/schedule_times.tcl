@@ -1,0 +1,59 @@
+# Arrivals, slews and loads of a case
+
+# Read the design
+# The script that sources this one sets every variable used here, with
+# times and capacitances in the Liberty's own units.
+read_liberty $liberty
+read_verilog $verilog
+link_design $top
+report_units
+
+# Clock and inputs
+create_clock -name $clock -period $period -waveform $waveform [get_ports $clock]
+set_propagated_clock [all_clocks]
+set_input_transition $slew [all_inputs]
+foreach {port delay} $delays {
+    set_input_delay $delay -clock $clock [get_ports $port]
+}
+foreach {port level} $constants {
+    set_case_analysis $level [get_ports $port]
+}
+
+# Off-die loads
+foreach {port cap} $port_loads {
+    set_load -pin_load $cap [get_ports $port]
+}
+foreach {net cap} $net_loads {
+    set_load $cap [get_nets $net]
+}
+
+# Update the timing before any arrival is asked for, because OpenSTA 3.1.0
+# crashes on an arrival property of a graph that has not been searched.
+report_wns -max -digits 6
+
+# Arrival and slew of every instance pin
+foreach name $pins {
+    set pin [get_pins $name]
+    puts "pin $name rise [get_property $pin arrival_max_rise] [get_property $pin slew_max_rise] fall [get_property $pin arrival_max_fall] [get_property $pin slew_max_fall]"
+}
+
+# Load of every instance output, from the delay calculation of its arcs
+foreach name $pins {
+    set pin [get_pins $name]
+    if {[get_property $pin direction] ne "output"} { continue }
+    set inst [get_cells -of_objects $pin]
+    set froms {}
+    foreach edge [concat {*}[get_timing_edges -of_objects $inst]] {
+        set to [get_full_name [get_property $edge to_pin]]
+        set from [get_property $edge from_pin]
+        if {$to eq $name && [get_property $from direction] eq "input"} {
+            lappend froms [get_full_name $from]
+        }
+    }
+    foreach from [lsort -unique $froms] {
+        puts "dcalc $from $name"
+        report_dcalc -from [get_pins $from] -to $pin -max -digits 6
+        puts "end dcalc"
+    }
+}
+puts "done"
