@@ -283,7 +283,7 @@ proc fugue::schedule::read_sta {out time_si cap_si pins} {
         if {[string trim $l] eq ""} { continue }
         if {[regexp -nocase {^\s*(warning|error)\M} $l]} { fugue::fail "OpenSTA: $l" }
 
-        # Delay calculation report of one arc
+        # Read the delay calculation report of one arc
         if {$dcalc ne ""} {
             if {$l eq "end dcalc"} {
                 set dcalc ""
@@ -357,7 +357,7 @@ proc fugue::schedule::sta_settings {lib verilog top s case time_si cap_si} {
     set edges [fugue::collapse::input_edges $s]
     if {"CLK" ni [dict get $case inputs]} { fugue::fail "case [dict get $case path]: no input CLK to clock" }
 
-    # Phase of every edge of a net in the first period
+    # Find the phase of every edge of a net in the first period
     set phase [dict create]
     dict for {net e} $edges {
         if {$net ni [dict get $case inputs]} { continue }
@@ -376,7 +376,7 @@ proc fugue::schedule::sta_settings {lib verilog top s case time_si cap_si} {
     }
     set rise [dict get $phase {CLK 1}]
 
-    # Input delays from the clock's rise, constants for the inputs that never move
+    # Set input delays from the clock's rise, and constants on the inputs that never move
     set delays {}
     set constants {}
     foreach net [dict get $case inputs] {
@@ -388,7 +388,7 @@ proc fugue::schedule::sta_settings {lib verilog top s case time_si cap_si} {
         }
     }
 
-    # Off-die loads on ports and on inner nets
+    # Split the off-die loads between ports and inner nets
     set port_loads {}
     set net_loads {}
     dict for {net c} [dict get $case loads] {
@@ -483,6 +483,7 @@ proc fugue::schedule::build {case s lib verilog dir args} {
         if {![dict exists $opts $k]} { fugue::fail "fugue::schedule::build: unknown option $k" }
         dict set opts $k $v
     }
+    if {![file readable $lib]} { fugue::fail "library $lib: missing or unreadable" }
     set T [dict get $s period]
     set written [dict get $opts -written]
     if {$written eq ""} { set written [written_events $case $lib] }
@@ -539,10 +540,17 @@ proc fugue::schedule::build {case s lib verilog dir args} {
         }
 
         # Walk the edges through the catalogue
+        # Two edges of one instance at the same time have no catalogue
+        # event, so they fail rather than take an arbitrary order.
         dict for {name list} $by {
             set cell [dict get $inst $name cell]
+            set last ""
             foreach item [lsort -real -index 0 $list] {
                 lassign $item t p edge
+                if {$last ne "" && $t - [lindex $last 0] < 1e-15} {
+                    fugue::fail "instance $name: edges at [lindex $last 1] and $p at the same time, [fugue::util::num $t] s"
+                }
+                set last $item
                 set st [dict get $states $name]
                 set ev [catalogue_event $cell $st $p $edge]
                 set key [list $p $edge [dict get $ev when]]

@@ -8,7 +8,7 @@ read_verilog $verilog
 link_design $top
 report_units
 
-# Clock and inputs
+# Set the clock and the inputs
 create_clock -name $clock -period $period -waveform $waveform [get_ports $clock]
 set_propagated_clock [all_clocks]
 set_input_transition $slew [all_inputs]
@@ -19,7 +19,7 @@ foreach {port level} $constants {
     set_case_analysis $level [get_ports $port]
 }
 
-# Off-die loads
+# Set the off-die loads
 foreach {port cap} $port_loads {
     set_load -pin_load $cap [get_ports $port]
 }
@@ -31,18 +31,20 @@ foreach {net cap} $net_loads {
 # crashes on an arrival property of a graph that has not been searched.
 report_wns -max -digits 6
 
-# Arrival and slew of every instance pin
+# Print the arrival and slew of every instance pin
 foreach name $pins {
     set pin [get_pins $name]
     puts "pin $name rise [get_property $pin arrival_max_rise] [get_property $pin slew_max_rise] fall [get_property $pin arrival_max_fall] [get_property $pin slew_max_fall]"
 }
 
-# Load of every instance output, from the delay calculation of its arcs
+# Print the load of every instance output from the delay calculation of its arcs
 foreach name $pins {
     set pin [get_pins $name]
     if {[get_property $pin direction] ne "output"} { continue }
     set inst [get_cells -of_objects $pin]
     set froms {}
+    # OpenSTA 3.1.0 returns the edges as one list element, so they are
+    # flattened first.
     foreach edge [concat {*}[get_timing_edges -of_objects $inst]] {
         set to [get_full_name [get_property $edge to_pin]]
         set from [get_property $edge from_pin]

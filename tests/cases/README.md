@@ -32,3 +32,6 @@ The files in this folder are written by the project for its own tests. The three
 | `shreg8.v` | The gate-level twin of `shreg8.sp`, module `shreg8` (inputs `CLK`, `ENA`, `SE`, `DIN`, output `DOUT`), with the same instance and net names. | the schedule, `collapse.test` |
 | `shreg8_stimulus.tcl` | The stimulus of both runs: a 500 ps period, 20 ps slews, 9 enabled cycles before the measured window and 8 in it (two gated), the DIN and ENA levels that each rising edge sees, SE low and each flop's output at time 0. | `collapse.test`, `flows/shreg8_noise.tcl` |
 | `inv2.sp` | INVx1 `xinv0` driving INVx1 `xinv1` (net `mid`) on the die's rails, the second into 1 fF to node 0. | `lib/r1_two_cell.test` |
+| `chain2.sp` | Two DFFHQNx1 on `CLK` in a chain, `DIN` into the first, the second's QN on `DOUT` with a 2 fF off-die load. | `schedule.test` |
+| `chain2.v` | Module `chain2` (inputs `CLK`, `DIN`, output `DOUT`), the gate-level twin of `chain2.sp` with the same instance and net names. | `schedule.test` |
+| `chain2_stimulus.tcl` | The stimulus of `chain2`: five cycles of 500 ps, two of them preamble, `DIN` falling in cycle 1 and rising in cycle 3, the first flop starting with QN low and the second with QN high. | `schedule.test` |
