@@ -569,15 +569,16 @@ proc fugue::collapse {case args} {
     lassign [collapse::window $s] w0 w1
     set cells [lsort -unique [lmap {n d} [dict get $c instances] { dict get $d cell }]]
     if {[dict get $o -header] ne ""} {
-        set from [file join [fugue::ngspice::rundir] w0]
         set opt [dict create header ".include [dict get $o -header]" includes ".include [dict get $o -netlist]"]
     } else {
         set opt [collapse::kit_opt $cells]
     }
 
-    # Schedule the events
+    # Schedule the events against the noise models read back once
+    set models [collapse::models $c $lib]
+    set written [dict map {cell m} $models { dict keys [dict get $m events] }]
     fugue::stage "shreg8 schedule" {
-        set events [fugue::schedule::build $c $s $lib [dict get $o -verilog] $dir]
+        set events [fugue::schedule::build $c $s $lib [dict get $o -verilog] $dir -written $written]
     }
     set placed [llength [lsearch -all -inline -index 0 [lmap e $events { dict get $e in_window }] 1]]
 
@@ -592,7 +593,7 @@ proc fugue::collapse {case args} {
 
     # Run the per-instance model
     fugue::stage "shreg8 per-instance model" {
-        set parts [collapse::instance_models $c $states $events [collapse::models $c $lib] $w0 $w1]
+        set parts [collapse::instance_models $c $states $events $models $w0 $w1]
         lassign [collapse::model_deck $c $parts $w1 [dict create header [fugue::deck::header] includes ""]] mhead mblock
         fugue::util::write_file [file join $dir shreg8_instances.sp] [string map [list "{points}" [string map {@ID@ instances} $mblock]] $mhead]
         set mr [collapse::run_deck $mhead $mblock "shreg8 per-instance model run"]

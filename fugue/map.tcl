@@ -258,6 +258,26 @@ proc fugue::map::model_files {} {
     return $files
 }
 
+# Known messages of an iverilog run OUT about the kit's MODELS, each
+# {file line text reason}; any other line fails
+proc fugue::map::compile_notes {out models} {
+    variable icarus_known
+    set notes {}
+    set model_dir [file dirname [lindex $models 0]]
+    foreach l [split $out \n] {
+        if {[string trim $l] eq ""} { continue }
+        set reason ""
+        if {[regexp {^(.+):(\d+): (.*)$} $l -> file n msg] && [file dirname $file] eq $model_dir} {
+            foreach {known why} $icarus_known {
+                if {$msg eq $known} { set reason $why }
+            }
+        }
+        if {$reason eq ""} { fugue::fail "iverilog: $l" }
+        lappend notes [dict create file [file tail $file] line $n text $msg reason $reason]
+    }
+    return $notes
+}
+
 # Compile and run the testbench on the mapped netlists NETLISTS (design ->
 # path) in folder DIR; fail on any Icarus message without a known reason,
 # on a mismatch and on an unknown output
@@ -282,19 +302,7 @@ proc fugue::map::simulate {netlists dir} {
     # Compile, listing the known messages about the kit's models
     lassign [run_in $dir {} [list iverilog -o $image {*}$sources {*}$models]] code out ec
     if {$code} { exec_failure iverilog $out $ec }
-    set notes {}
-    set model_dir [file dirname [lindex $models 0]]
-    foreach l [split $out \n] {
-        if {[string trim $l] eq ""} { continue }
-        set reason ""
-        if {[regexp {^(.+):(\d+): (.*)$} $l -> file n msg] && [file dirname $file] eq $model_dir} {
-            foreach {known why} $icarus_known {
-                if {$msg eq $known} { set reason $why }
-            }
-        }
-        if {$reason eq ""} { fugue::fail "iverilog: $l" }
-        lappend notes [dict create file [file tail $file] line $n text $msg reason $reason]
-    }
+    set notes [compile_notes $out $models]
 
     # Run, reading every line the testbench prints
     lassign [run_in $dir {} [list vvp -n $image]] code out ec

@@ -226,17 +226,7 @@ proc fugue::schedule::icarus {case s verilog dir} {
     flush stdout
     lassign [fugue::map::run_in $dir {} [list iverilog -o $image $tb [file normalize $verilog] {*}$models]] code out ec
     if {$code} { fugue::map::exec_failure iverilog $out $ec }
-    set model_dir [file dirname [lindex $models 0]]
-    foreach l [split $out \n] {
-        if {[string trim $l] eq ""} { continue }
-        set known 0
-        if {[regexp {^(.+):(\d+): (.*)$} $l -> file n msg] && [file dirname $file] eq $model_dir} {
-            foreach {text why} $fugue::map::icarus_known {
-                if {$msg eq $text} { set known 1 }
-            }
-        }
-        if {!$known} { fugue::fail "iverilog: $l" }
-    }
+    fugue::map::compile_notes $out $models
 
     # Run and read every line
     puts "schedule: vvp on $image"

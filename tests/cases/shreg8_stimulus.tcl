@@ -1,10 +1,4 @@
 # shreg8 stimulus
-# Cycle k starts at k * period.  CLK rises at a quarter of the cycle and
-# falls at three quarters.  din and ena hold the levels that the rising
-# edge of each cycle sees.  DIN moves to its next level at half the cycle
-# and ENA at five eighths, while CLK is high, so the gate's latch takes a
-# new ENA when CLK falls.  SE is held low.  qn gives each flop's output at
-# time 0, and the clock gate starts transparent with ENA high.
 period 500e-12
 slew 20e-12
 preamble 9

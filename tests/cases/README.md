@@ -28,9 +28,9 @@ The files in this folder are written by the project for its own tests. The three
 | `shreg8_rtl.v` | Module `shreg8` (inputs `CLK`, `ENA`, `DIN`, output `DOUT`): eight flops in a chain from `DIN`, each stage inverting, on a clock gated by `ENA`. `DOUT` is the last stage's QN, so the mapped netlist is one ICGx2 and eight DFFHQNx1 with each QN on the next D. | `synth/map.ys`, `yosys_map.test` |
 | `map_logic.v` | Module `map_logic` (inputs `CLK`, `CLR`, `EN`, outputs `COUNT[3:0]`, `CARRY`): a four-bit counter with synchronous clear and enable, mapped without clock gating. | `synth/map.ys`, `yosys_map.test` |
 | `map_tb.v` | The testbench of both designs against their mapped netlists (`shreg8_mapped`, `map_logic_mapped`) on the kit's Verilog models, with a fixed seed and a fixed number of cycles. | `fugue/map.tcl`, `yosys_map.test` |
-| `shreg8.sp` | The shift-register case on the die's rails `VDD_DIE` and `VSS_DIE`: ICGx2 `xicg` gating `CLK` into `GCLK`, eight DFFHQNx1 `xff0` to `xff7` in a chain (nets `qn0` to `qn6`, the last QN is `DOUT`) and 2 fF from `DOUT` to node 0. The deck around it adds the package, the supply and the sources. | `collapse.test`, `flows/shreg8_noise.tcl` |
-| `shreg8.v` | The gate-level twin of `shreg8.sp`, module `shreg8` (inputs `CLK`, `ENA`, `SE`, `DIN`, output `DOUT`), with the same instance and net names. | the schedule, `collapse.test` |
-| `shreg8_stimulus.tcl` | The stimulus of both runs: a 500 ps period, 20 ps slews, 9 enabled cycles before the measured window and 8 in it (two gated), the DIN and ENA levels that each rising edge sees, SE low and each flop's output at time 0. | `collapse.test`, `flows/shreg8_noise.tcl` |
+| `shreg8.sp` | The shift-register case on the die's rails `VDD_DIE` and `VSS_DIE`: ICGx2 `xicg` gating `CLK` into `GCLK`, eight DFFHQNx1 `xff0` to `xff7` in a chain (nets `qn0` to `qn6`, the last QN is `DOUT`) and 2 fF from `DOUT` to node 0. The deck around it adds the package, the supply and the sources. | `collapse.test`, `schedule.test`, `flows/shreg8_noise.tcl` |
+| `shreg8.v` | The gate-level twin of `shreg8.sp`, module `shreg8` (inputs `CLK`, `ENA`, `SE`, `DIN`, output `DOUT`), with the same instance and net names. | `schedule.test`, `collapse.test` |
+| `shreg8_stimulus.tcl` | The stimulus of both runs: a 500 ps period, 20 ps slews, 9 enabled cycles before the measured window and 8 in it (two gated), the DIN and ENA levels that each rising edge sees, SE low and each flop's output at time 0. Cycle k starts at k times the period, CLK rises at a quarter of the cycle and falls at three quarters, DIN moves at half the cycle and ENA at five eighths, while CLK is high, so the gate's latch takes a new ENA when CLK falls. | `collapse.test`, `schedule.test`, `flows/shreg8_noise.tcl` |
 | `inv2.sp` | INVx1 `xinv0` driving INVx1 `xinv1` (net `mid`) on the die's rails, the second into 1 fF to node 0. | `lib/r1_two_cell.test` |
 | `chain2.sp` | Two DFFHQNx1 on `CLK` in a chain, `DIN` into the first, the second's QN on `DOUT` with a 2 fF off-die load. | `schedule.test` |
 | `chain2.v` | Module `chain2` (inputs `CLK`, `DIN`, output `DOUT`), the gate-level twin of `chain2.sp` with the same instance and net names. | `schedule.test` |
