@@ -46,7 +46,7 @@ check: deps
 	$(MAKE) --no-print-directory -k -j ci
 	$(STAGES)
 
-ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort
+ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
 
 ci-tests:
 	$(STAGE) tests $(FUGUE) tests/all.tcl

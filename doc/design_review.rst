@@ -57,11 +57,10 @@ where it misleads a reader and changes no model.
      - Icarus at zero delay only finds which edges occur. Times and slews
        come from OpenSTA arrivals. An x or an error line fails the schedule.
        One GCLK and one QN edge are timed against the transistor run.
-     - ``flows/shreg8_noise.tcl`` (``make shreg8``, not yet in CI) on the
-       library of ``.ci/run`` at 5d5df5e, where the QN edge passes and the
+     - ``tests/schedule.test``; ``flows/shreg8_noise.tcl`` in the CI run.
+       On the library of ``.ci/run`` at 5d5df5e the QN edge passes and the
        GCLK rise misses by 2.78 ps against 2 ps
-       (``miss:shreg8/time/GCLK_rise``). The schedule's own tests have not
-       landed (``unbuilt:shreg8/case``).
+       (``miss:shreg8/time/GCLK_rise``).
    * - O3
      - ``abc`` stops with "Library with only 1 cell classes cannot be used"
        when INVx1 is the only combinational cell.
@@ -88,7 +87,7 @@ where it misleads a reader and changes no model.
        runs (``.ic`` in the transistor run, ``$deposit`` in Icarus), the RMS
        window after the preamble. An x on any instance pin fails.
      - ``tests/collapse.test`` collapse-initial-states, collapse-ic;
-       ``flows/shreg8_noise.tcl`` (``make shreg8``, not yet in CI).
+       ``tests/schedule.test``; ``flows/shreg8_noise.tcl`` in the CI run.
    * - L1
      - ngspice fails on every DFFHQNx3 point, the cell is put on pending,
        signoff ends OPEN with exit 0, and an empty bench prints a worst of 0.
@@ -236,8 +235,8 @@ where it misleads a reader and changes no model.
        is 2.3 times the transistor run's, from the same cause
        (``flows/shreg8_noise.tcl`` on the library of ``.ci/run`` at
        5d5df5e).
-     - ``tests/lib/r1_two_cell.test`` (``make test-lib``, not yet in CI);
-       ``flows/shreg8_noise.tcl``.
+     - ``tests/lib/r1_two_cell.test`` and ``flows/shreg8_noise.tcl``, both
+       in the CI run after the characterisation.
    * - R2
      - DFFHQNx1 at 10 ps and 1.44 fF: subtracting the clock's non-switching
        energy leaves QN's table at half the 0.99 fJ drawn, a ratio of 2

@@ -25,9 +25,10 @@ logical effort (g and p) of each clocked arc. Everything not built yet stands on
     make check    # every test beside the CI sample characterised afresh,
                   # then, side by side, its read by ABC, its map by Yosys
                   # and `signoff run` of signoff/noise.toml,
-                  # signoff/fugue.toml and signoff/effort.toml, each whole
-                  # (what CI runs), and a table of each stage's wall and
-                  # CPU seconds
+                  # signoff/fugue.toml and signoff/effort.toml, each whole,
+                  # the tests of tests/lib and the shift register's case on
+                  # the sample (what CI runs), and a table of each stage's
+                  # wall and CPU seconds
     make release  # the whole library afresh, signed off with --release, its
                   # reports rewritten; it fails while signoff/pending holds a row
     make test     # the tests alone
@@ -439,9 +440,9 @@ collapse into one equivalent circuit is not built yet
 
 The tests that read the written library are under `tests/lib` (`make
 test-lib`), among them the two-cell case of the on-die return, INVx1 into
-INVx1 behind the package (`tests/cases/inv2.sp`). The case and these tests
-do not run in CI yet: the schedule's own tests have not landed, so the
-`ci-shreg8` stage is left out of `make check` (`unbuilt:shreg8/case`).
+INVx1 behind the package (`tests/cases/inv2.sp`). `make check` runs them and
+the case on the CI sample once the sample is written (stages `tests/lib`
+and `shreg8`).
 
 ## Sign-off
 
