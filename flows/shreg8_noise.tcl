@@ -4,6 +4,12 @@ package require fugue
 set lib [expr {[llength $argv] ? [lindex $argv 0] : "build/lib/fugue_tt_r_25.lib"}]
 set run [expr {[llength $argv] > 1 ? [join [lrange $argv 1 end] " "] : "bin/fugue flows/shreg8_noise.tcl"}]
 
+# Run in a folder of the case's own, because make check runs this beside
+# signoff, whose copies of the project must not find build/run in use
+if {![info exists ::env(FUGUE_RUNDIR)] || $::env(FUGUE_RUNDIR) eq ""} {
+    set ::env(FUGUE_RUNDIR) [fugue::build_dir shreg8 run]
+}
+
 fugue::kit asap7 -corner TT -flavour R -temp 25
 if {[catch {fugue::collapse tests/cases/shreg8.sp -out build/shreg8 -lib $lib -run $run} r]} {
     puts stderr "flows/shreg8_noise.tcl: $r"
