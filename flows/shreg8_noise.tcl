@@ -1,4 +1,5 @@
-# Supply noise of the shift register
+# Supply noise of the shift register: the case, its transistor run, each
+# instance's own model and the collapsed model
 package require fugue
 
 set lib [expr {[llength $argv] ? [lindex $argv 0] : "build/lib/fugue_tt_r_25.lib"}]
@@ -11,20 +12,24 @@ if {![info exists ::env(FUGUE_RUNDIR)] || $::env(FUGUE_RUNDIR) eq ""} {
 }
 
 fugue::kit asap7 -corner TT -flavour R -temp 25
-if {[catch {fugue::collapse tests/cases/shreg8.sp -out build/shreg8 -lib $lib -run $run} r]} {
+if {[catch {fugue::collapse tests/cases/shreg8.sp -out build/shreg8/shreg8_noise.sp -lib $lib -run $run} r]} {
     puts stderr "flows/shreg8_noise.tcl: $r"
     exit 1
 }
 
 # Print the figures
 foreach k {events events_placed extrapolated} { puts "shreg8: $k = [dict get $r $k]" }
-foreach rail {vdd vss} {
-    puts [format "shreg8: %s RMS bounce %.4f mV (transistor run), %.4f mV (per-instance model), error %.2f %%" $rail \
-        [expr {[dict get $r rms_transistor_$rail] * 1e3}] [expr {[dict get $r rms_instances_$rail] * 1e3}] \
-        [dict get $r rms_error_instances_${rail}_pct]]
+foreach rail {vdd vss die common} {
+    puts [format "shreg8: %s RMS bounce %.4f mV (transistor run), %.4f mV (per-instance model, error %.2f %%), %.4f mV (collapsed model, error %.2f %%)" $rail \
+        [expr {[dict get $r rms_transistor_$rail] * 1e3}] \
+        [expr {[dict get $r rms_instances_$rail] * 1e3}] [dict get $r rms_error_instances_${rail}_pct] \
+        [expr {[dict get $r rms_collapsed_$rail] * 1e3}] [dict get $r rms_error_collapsed_${rail}_pct]]
+    puts [format "shreg8: %s RMS bounce with no added decoupling %.4f mV (transistor run), %.4f mV (collapsed model, error %.2f %%)" $rail \
+        [expr {[dict get $r rms_transistor_nodecap_$rail] * 1e3}] \
+        [expr {[dict get $r rms_collapsed_nodecap_$rail] * 1e3}] [dict get $r rms_error_nodecap_${rail}_pct]]
 }
-puts [format "shreg8: CPU %.1f s (transistor run), %.1f s (per-instance model), ratio %.1f" \
-    [dict get $r cpu_transistor_s] [dict get $r cpu_instances_s] [dict get $r cpu_ratio]]
+puts [format "shreg8: CPU %.1f s (transistor run), %.1f s (per-instance model), %.1f s (collapsed model), ratio %.1f" \
+    [dict get $r cpu_transistor_s] [dict get $r cpu_instances_s] [dict get $r cpu_collapsed_s] [dict get $r cpu_ratio]]
 
 # Judge the timed edges: a miss passes only as a row of signoff/pending,
 # and a row whose edge now passes is stale
@@ -47,5 +52,5 @@ dict for {k p} [dict get $r probes] {
         set bad 1
     }
 }
-puts "shreg8: report build/shreg8/report.md, plot build/shreg8/bounce.png"
+puts "shreg8: collapsed model [dict get $r subckt], report build/shreg8/report.md, plot build/shreg8/bounce.png"
 exit $bad

@@ -283,6 +283,16 @@ proc fugue::collapse::ic_lines {case states} {
     return [fugue::deck::wrap .ic $items]
 }
 
+# The line of the added decoupling between the die's rails: the package's,
+# or none where OPT says {cdec 0}
+proc fugue::collapse::decoupling {opt} {
+    variable package
+    set c [expr {[dict exists $opt cdec] ? [dict get $opt cdec] : [dict get $package cdec]}]
+    if {![string is double -strict $c] || $c < 0} { fugue::fail "added decoupling '$c' is not a capacitance" }
+    if {$c == 0} { return "* no added decoupling" }
+    return "cdec VDD_DIE VSS_DIE [fugue::util::num $c]"
+}
+
 # Fill the package template around CIRCUIT
 proc fugue::collapse::package_deck {what opt circuit sources ic options tstop {measures ""}} {
     variable package
@@ -291,7 +301,7 @@ proc fugue::collapse::package_deck {what opt circuit sources ic options tstop {m
     set head [fugue::deck::fill $circ [dict create what $what corner [fugue::kitinfo corner_name] \
         header [dict get $opt header] includes [dict get $opt includes] \
         rpkg [fugue::util::num [dict get $package r]] lpkg [fugue::util::num [dict get $package l]] \
-        cdec [fugue::util::num [dict get $package cdec]] sources $sources circuit $circuit ic $ic options $options]]
+        decoupling [decoupling $opt] sources $sources circuit $circuit ic $ic options $options]]
     set block [fugue::deck::fill $point [dict create tstep [fugue::util::num [expr {$maxstep / 2.0}]] \
         tstop [fugue::util::num $tstop] maxstep [fugue::util::num $maxstep] measures $measures]]
     return [list $head $block]
@@ -517,6 +527,48 @@ proc fugue::collapse::instance_models {case states events models at tend} {
     return $out
 }
 
+# The collapse of the thesis (section 7.2.1, equations 7.1 to 7.6): one
+# model from every instance's own.  PARTS is {INST {par {rvdd R rvss R cd C}
+# wvdd W wvss W ...}}; each rail's currents are summed on one time axis, the
+# rail resistances combined in parallel and the C_D summed.  Returns
+# {par {rvdd R rvss R cd C} wvdd W wvss W instances N}.
+proc fugue::collapse::combine {parts} {
+    if {[catch {dict size $parts} n] || $n == 0} { fugue::fail "collapse: no instance models" }
+    set g [dict create rvdd 0.0 rvss 0.0]
+    set cd 0.0
+    set waves [dict create wvdd {} wvss {}]
+    dict for {name p} $parts {
+        foreach k {rvdd rvss cd} {
+            if {[catch {dict get $p par $k} v]} { fugue::fail "collapse: instance $name has no $k" }
+            if {![string is double -strict $v] || $v != $v || abs($v) == Inf} {
+                fugue::fail "collapse: instance $name has $k '$v', not a finite number"
+            }
+            if {$k ne "cd" && $v <= 0} { fugue::fail "collapse: instance $name has $k $v, not above 0" }
+            if {$k eq "cd" && $v < 0} { fugue::fail "collapse: instance $name has cd $v, below 0" }
+        }
+        dict for {k r} $g { dict set g $k [expr {$r + 1.0 / [dict get $p par $k]}] }
+        set cd [expr {$cd + [dict get $p par cd]}]
+        foreach w {wvdd wvss} {
+            if {[catch {dict get $p $w} wave]} { fugue::fail "collapse: instance $name has no $w" }
+            if {[llength $wave] < 4 || [llength $wave] % 2} {
+                fugue::fail "collapse: instance $name has a $w of [llength $wave] values, not pairs of time and current"
+            }
+            set last -Inf
+            foreach {t i} $wave {
+                if {![string is double -strict $t] || ![string is double -strict $i]} {
+                    fugue::fail "collapse: instance $name has '$t $i' in its $w, not a time and a current"
+                }
+                if {$t < $last} { fugue::fail "collapse: instance $name has its $w going back in time at $t s" }
+                set last $t
+            }
+            dict lappend waves $w $wave
+        }
+    }
+    set par [dict create rvdd [expr {1.0 / [dict get $g rvdd]}] rvss [expr {1.0 / [dict get $g rvss]}] cd $cd]
+    return [dict create par $par wvdd [sum_waves [dict get $waves wvdd]] wvss [sum_waves [dict get $waves wvss]] \
+        instances [dict size $parts]]
+}
+
 # Deck of the per-instance model behind the package
 proc fugue::collapse::model_deck {case parts tstop opt} {
     set subs {}
@@ -549,18 +601,22 @@ proc fugue::collapse::pin_capacitance {lib cell pin edge} {
 
 # ---- the case run --------------------------------------------------------------
 
-# Run the shift-register case: its schedule, the transistor run and the
-# per-instance model behind the package, a plot and a short report.
-# Returns its figures as a dict.
+# Run the shift-register case and collapse its noise model: the schedule,
+# the transistor run, each instance's own model and the collapsed model of
+# the thesis (section 7.2.1), each behind the package with and without the
+# added decoupling.  Writes the collapsed model to -out as one subcircuit,
+# with a plot and a short report beside it.  Returns its figures as a dict.
 proc fugue::collapse {case args} {
     set root [file rootname $case]
-    set o [dict create -out [fugue::build_dir shreg8] -lib [fugue::build_dir lib fugue_tt_r_25.lib] \
-        -stimulus ${root}_stimulus.tcl -verilog $root.v -header "" -netlist "" -run "fugue::collapse"]
+    set o [dict create -out [fugue::build_dir shreg8 [file tail $root]_noise.sp] \
+        -lib [fugue::build_dir lib fugue_tt_r_25.lib] -stimulus ${root}_stimulus.tcl -verilog $root.v \
+        -header "" -netlist "" -run "fugue::collapse"]
     foreach {k v} $args {
         if {![dict exists $o $k]} { fugue::fail "fugue::collapse: unknown option $k" }
         dict set o $k $v
     }
-    set dir [dict get $o -out]
+    set out [dict get $o -out]
+    set dir [file dirname $out]
     set lib [dict get $o -lib]
     if {![file readable $lib]} { fugue::fail "fugue::collapse: no Liberty $lib" }
     file mkdir $dir
@@ -573,6 +629,7 @@ proc fugue::collapse {case args} {
     } else {
         set opt [collapse::kit_opt $cells]
     }
+    set bare [dict create header [fugue::deck::header] includes ""]
 
     # Schedule the events against the noise models read back once
     set models [collapse::models $c $lib]
@@ -582,38 +639,63 @@ proc fugue::collapse {case args} {
     }
     set placed [llength [lsearch -all -inline -index 0 [lmap e $events { dict get $e in_window }] 1]]
 
-    # Run the transistor netlist, timing one GCLK and one QN edge
+    # Run the transistor netlist, timing one GCLK and one QN edge, then
+    # again with no added decoupling
     set probe [collapse::probe_edges $c $s $events]
     set states [collapse::initial_states $c $s]
-    fugue::stage "shreg8 transistor run" {
-        lassign [collapse::transistor_deck $c [collapse::input_edges $s] [dict get $s slew] $states $w1 $opt \
+    set runs [dict create]
+    fugue::stage "shreg8 transistor runs" {
+        set edges [collapse::input_edges $s]
+        lassign [collapse::transistor_deck $c $edges [dict get $s slew] $states $w1 $opt \
             [collapse::probe_measures $probe $w0]] head block
-        set tr [collapse::run_deck $head $block "shreg8 transistor run" [dict keys $probe]]
+        dict set runs transistor [collapse::run_deck $head $block "shreg8 transistor run" [dict keys $probe]]
+        lassign [collapse::transistor_deck $c $edges [dict get $s slew] $states $w1 [dict replace $opt cdec 0]] head block
+        dict set runs transistor_nodecap [collapse::run_deck $head $block "shreg8 transistor run, no added decoupling"]
     }
 
-    # Run the per-instance model
-    fugue::stage "shreg8 per-instance model" {
+    # Run each instance's own model, and the collapsed model written to -out
+    fugue::stage "shreg8 noise models" {
         set parts [collapse::instance_models $c $states $events $models $w0 $w1]
-        lassign [collapse::model_deck $c $parts $w1 [dict create header [fugue::deck::header] includes ""]] mhead mblock
-        fugue::util::write_file [file join $dir shreg8_instances.sp] [string map [list "{points}" [string map {@ID@ instances} $mblock]] $mhead]
-        set mr [collapse::run_deck $mhead $mblock "shreg8 per-instance model run"]
+        lassign [collapse::model_deck $c $parts $w1 $bare] head block
+        fugue::util::write_file [file join $dir [file tail $root]_instances.sp] \
+            [string map [list "{points}" [string map {@ID@ instances} $block]] $head]
+        dict set runs instances [collapse::run_deck $head $block "shreg8 per-instance model run"]
+        set one [collapse::combine $parts]
+        set name [file rootname [file tail $out]]
+        fugue::util::write_file $out [collapse::collapsed_subckt $name $one $case $lib]
+        foreach k {collapsed collapsed_nodecap} cdec {{} 0} {
+            set dopt [expr {$cdec eq "" ? $bare : [dict replace $bare cdec $cdec]}]
+            lassign [collapse::package_deck "collapsed noise model of [file tail $case]" $dopt \
+                ".include [fugue::util::relpath [file normalize $out] [file join [fugue::ngspice::rundir] w0]]\nx$name VDD_DIE VSS_DIE $name" \
+                "" "" [collapse::case_options $c] $w1] head block
+            dict set runs $k [collapse::run_deck $head $block "shreg8 $k model run"]
+        }
     }
 
-    # Figures over the window
-    set r [dict create events [llength $events] events_placed $placed window [list $w0 $w1]]
-    foreach col {1 2} rail {vdd vss} {
-        set rt [collapse::rms [dict get $tr wave] $col $w0 $w1]
-        set rm [collapse::rms [dict get $mr wave] $col $w0 $w1]
-        dict set r rms_transistor_$rail $rt
-        dict set r rms_instances_$rail $rm
-        dict set r rms_error_instances_${rail}_pct [expr {100.0 * abs($rm - $rt) / $rt}]
+    # Figures over the window: each rail's RMS against its ideal supply,
+    # the bounce between the die's rails and the mean of both rails
+    set r [dict create events [llength $events] events_placed $placed window [list $w0 $w1] subckt $out]
+    dict for {k run} $runs {
+        set rows [dict get $run wave]
+        dict set r rms_${k}_vdd [collapse::rms $rows 1 $w0 $w1]
+        dict set r rms_${k}_vss [collapse::rms $rows 2 $w0 $w1]
+        dict set r rms_${k}_die [collapse::rms [lmap row $rows { list [lindex $row 0] [expr {[lindex $row 1] - [lindex $row 2]}] }] 1 $w0 $w1]
+        dict set r rms_${k}_common [collapse::rms [lmap row $rows { list [lindex $row 0] [expr {([lindex $row 1] + [lindex $row 2]) / 2.0}] }] 1 $w0 $w1]
+        dict set r q_${k}_vdd [collapse::charge $rows 3 $w0 $w1]
+        dict set r q_${k}_vss [collapse::charge $rows 4 $w0 $w1]
+        dict set r cpu_${k}_s [dict get $run values process_cpu_s]
+        dict set r steps_$k [expr {int([dict get $run values steps])}]
     }
-    foreach col {3 4} rail {vdd vss} {
-        dict set r q_transistor_$rail [collapse::charge [dict get $tr wave] $col $w0 $w1]
-        dict set r q_instances_$rail [collapse::charge [dict get $mr wave] $col $w0 $w1]
+    foreach rail {vdd vss die common} {
+        foreach k {instances collapsed} {
+            dict set r rms_error_${k}_${rail}_pct [collapse::error_pct [dict get $r rms_${k}_$rail] [dict get $r rms_transistor_$rail]]
+        }
+        dict set r rms_error_nodecap_${rail}_pct \
+            [collapse::error_pct [dict get $r rms_collapsed_nodecap_$rail] [dict get $r rms_transistor_nodecap_$rail]]
     }
+    foreach rail {vdd vss} { dict set r rms_error_${rail}_pct [dict get $r rms_error_collapsed_${rail}_pct] }
     dict for {k p} $probe {
-        set got [dict get $tr values $k]
+        set got [dict get $runs transistor values $k]
         set err [expr {abs($got - [dict get $p time])}]
         set bound [expr {max(0.05 * [dict get $p arrival], 2e-12)}]
         dict set probe $k transistor $got
@@ -622,19 +704,39 @@ proc fugue::collapse {case args} {
         dict set probe $k bound $bound
     }
     dict set r probes $probe
-    dict set r cpu_transistor_s [dict get $tr values process_cpu_s]
-    dict set r cpu_instances_s [dict get $mr values process_cpu_s]
-    dict set r cpu_ratio [expr {[dict get $tr values process_cpu_s] / max(0.01, [dict get $mr values process_cpu_s])}]
-    dict set r steps_transistor [expr {int([dict get $tr values steps])}]
-    dict set r steps_instances [expr {int([dict get $mr values steps])}]
+    dict set r cpu_ratio [expr {[dict get $r cpu_transistor_s] / max(0.01, [dict get $r cpu_collapsed_s])}]
     set outside 0
+    set per_cell [dict create]
     dict for {n p} $parts { incr outside [dict get $p outside] }
+    foreach e $events {
+        if {[dict get $e in_window]} { dict incr per_cell [dict get $e cell] }
+    }
     dict set r extrapolated $outside
+    dict set r placed_per_cell $per_cell
+    dict set r collapsed [dict get $one par]
 
     # Write the plot and the report
-    collapse::plot [dict get $tr wave] [dict get $mr wave] [list $w0 $w1] [file join $dir bounce]
+    collapse::plot $runs [list $w0 $w1] [file join $dir bounce]
     fugue::util::write_file [file join $dir report.md] [collapse::report $c $s $lib $events $parts $r [dict get $o -run]]
     return $r
+}
+
+# |A - B| / B in per cent
+proc fugue::collapse::error_pct {a b} {
+    if {$b <= 0} { fugue::fail "an RMS error against a reference of $b" }
+    return [expr {100.0 * abs($a - $b) / $b}]
+}
+
+# The collapsed model ONE as a subcircuit NAME, ports the die's VDD and VSS
+# rails, node 0 its reference
+proc fugue::collapse::collapsed_subckt {name one case lib} {
+    set L [list "* Generated by fugue::collapse (fugue/collapse.tcl) from [file tail $case] on [file tail $lib]; do not edit."]
+    lappend L "* The collapsed supply-noise model of [dict get $one instances] instances (the thesis, section 7.2.1):" \
+        "* I_VDD from p to node 0 and I_VSS from node 0 to n, each the sum of the instances' own; R_VDD and" \
+        "* R_VSS the instances' in parallel; C_D their sum.  Bulk currents are inside the rail currents," \
+        "* because ASAP7 ties each body to its rail.  Ports: the die's VDD and VSS rails."
+    lappend L [fugue::noise::subckt $name [dict get $one par] [dict get $one wvdd] [dict get $one wvss] 0.0]
+    return "[join $L \n]\n"
 }
 
 # One GCLK rise and one QN edge of the window, with their scheduled times
@@ -674,28 +776,27 @@ proc fugue::collapse::probe_measures {probe td} {
     return [join $L \n]
 }
 
-# Plot both runs' rail bounce with gnuplot: BASE.png, from BASE.dat
-proc fugue::collapse::plot {tr mr window base} {
+# Plot the rail bounce of the runs with the added decoupling with gnuplot:
+# BASE.png, from BASE.NAME.dat
+proc fugue::collapse::plot {runs window base} {
     fugue::util::need_tool gnuplot
-    foreach wave [list $tr $mr] name {transistor instances} {
+    set names {transistor instances collapsed}
+    set titles {{transistor run} {per-instance model} {collapsed model}}
+    foreach name $names {
         set f [open $base.$name.dat w]
-        foreach row $wave { puts $f [join [lrange $row 0 2] " "] }
+        foreach row [dict get $runs $name wave] { puts $f [join [lrange $row 0 2] " "] }
         close $f
     }
     lassign $window w0 w1
-    set script [join [list \
-        "set terminal pngcairo noenhanced size 1400,800" \
-        "set output '$base.png'" \
-        "set multiplot layout 2,1" \
-        "set xlabel 'time (ns)'" \
-        "set ylabel 'mV'" \
-        "set xrange \[[expr {$w0 * 1e9}]:[expr {$w1 * 1e9}]\]" \
-        "set title 'VDD_DIE - VDD'" \
-        "plot '$base.transistor.dat' using (\$1*1e9):(\$2*1e3) with lines title 'transistor run', '$base.instances.dat' using (\$1*1e9):(\$2*1e3) with lines title 'per-instance model'" \
-        "set title 'VSS_DIE - VSS'" \
-        "plot '$base.transistor.dat' using (\$1*1e9):(\$3*1e3) with lines title 'transistor run', '$base.instances.dat' using (\$1*1e9):(\$3*1e3) with lines title 'per-instance model'" \
-        "unset multiplot"] \n]
-    fugue::util::write_file $base.gp "$script\n"
+    set script [list "set terminal pngcairo noenhanced size 1400,800" "set output '$base.png'" \
+        "set multiplot layout 2,1" "set xlabel 'time (ns)'" "set ylabel 'mV'" \
+        "set xrange \[[expr {$w0 * 1e9}]:[expr {$w1 * 1e9}]\]"]
+    foreach col {2 3} title {{VDD_DIE - VDD} {VSS_DIE - VSS}} {
+        lappend script "set title '$title'"
+        lappend script "plot [join [lmap name $names t $titles { string cat "'$base.$name.dat' using (\$1*1e9):(\$$col*1e3) with lines title '$t'" }] {, }]"
+    }
+    lappend script "unset multiplot"
+    fugue::util::write_file $base.gp "[join $script \n]\n"
     if {[catch {exec gnuplot $base.gp 2>@1} err]} { fugue::fail "gnuplot $base.gp: $err" }
     if {![file exists $base.png] || [file size $base.png] == 0} { fugue::fail "gnuplot wrote no $base.png" }
     return $base.png
@@ -706,27 +807,44 @@ proc fugue::collapse::report {case s lib events parts r command} {
     variable package
     lassign [dict get $r window] w0 w1
     set ps {x { format %.2f [expr {$x * 1e12}] }}
-    set L [list "# Supply noise of [file tail [dict get $case path]]" ""]
+    set mv {x { format %.4f [expr {$x * 1e3}] }}
+    set L [list "# Collapsed supply-noise model of [file tail [dict get $case path]]" ""]
     lappend L "Generated by fugue::collapse (fugue/collapse.tcl); do not edit." "Run: [fugue::report::run_line $command]." ""
-    lappend L "The case runs behind a package of [fugue::util::num [dict get $package r]] ohm and [fugue::util::num [expr {[dict get $package l] * 1e9}]] nH per rail, with [fugue::util::num [expr {[dict get $package cdec] * 1e12}]] pF between the die's rails."
+    set cells [lsort -unique [lmap {n d} [dict get $case instances] { dict get $d cell }]]
+    lappend L "The case: [dict size [dict get $case instances]] instances of [join $cells { and }] on the die's rails, behind a package of [fugue::util::num [dict get $package r]] ohm and [fugue::util::num [expr {[dict get $package l] * 1e9}]] nH per rail, with [fugue::util::num [expr {[dict get $package cdec] * 1e12}]] pF of added decoupling between the die's rails (none in the runs so named)."
     lappend L "The stimulus has [dict get $s preamble] enabled cycles of [fugue::util::num [expr {[dict get $s period] * 1e12}]] ps before the window and [dict get $s measured] in it ([apply $ps $w0] to [apply $ps $w1] ps)."
     lappend L "Events were scheduled by Icarus at zero delay and timed by OpenSTA on $lib."
-    lappend L "Each instance's model is its own macromodel from that Liberty, wired as in characterisation (I_VDD from p to node 0, I_VSS from node 0 to n), with each rail summed on its own."
-    lappend L "Bulk currents are inside the rail currents, because ASAP7 ties each body to its rail." ""
+    lappend L "Each instance's model is its own macromodel from that Liberty, wired as in characterisation (I_VDD from p to node 0, I_VSS from node 0 to n)."
+    lappend L "The collapsed model ([file tail [dict get $r subckt]]) follows the thesis (section 7.2.1, equations 7.1 to 7.6): each rail's currents summed over every placed event of every instance on one time axis, the rail resistances in parallel, the C_D summed; R_VDD [format %.4g [dict get $r collapsed rvdd]] ohm, R_VSS [format %.4g [dict get $r collapsed rvss]] ohm, C_D [format %.4g [expr {[dict get $r collapsed cd] * 1e15}]] fF."
+    lappend L "Bulk currents are folded into the rail currents, because ASAP7 ties each body to its rail." ""
 
     lappend L "## Bounce over the window" ""
-    lappend L "| rail | transistor run RMS (mV) | per-instance model RMS (mV) | error (%) | transistor charge (fC) | model charge (fC) |"
-    lappend L "|---|---|---|---|---|---|"
-    foreach rail {vdd vss} {
-        lappend L [format "| %s | %.4f | %.4f | %.2f | %.2f | %.2f |" [string toupper $rail] \
-            [expr {[dict get $r rms_transistor_$rail] * 1e3}] [expr {[dict get $r rms_instances_$rail] * 1e3}] \
-            [dict get $r rms_error_instances_${rail}_pct] \
-            [expr {[dict get $r q_transistor_$rail] * 1e15}] [expr {[dict get $r q_instances_$rail] * 1e15}]]
+    lappend L "RMS of each rail against its ideal supply (VDD_DIE - VDD, VSS_DIE - VSS), of the bounce between the die's rails (VDD_DIE - VSS_DIE - VDD) and of the rails' mean ((VDD_DIE - VDD + VSS_DIE) / 2), in mV; each error against the transistor run with the same decoupling." ""
+    lappend L "| run | VDD | error (%) | VSS | error (%) | between the rails | error (%) | mean of the rails | error (%) |" "|---|---|---|---|---|---|---|---|---|"
+    foreach k {transistor instances collapsed transistor_nodecap collapsed_nodecap} \
+        what {{transistor run} {per-instance model} {collapsed model} {transistor run, no added decoupling} {collapsed model, no added decoupling}} {
+        set row "| $what |"
+        foreach rail {vdd vss die common} {
+            append row " [apply $mv [dict get $r rms_${k}_$rail]] |"
+            switch $k {
+                instances - collapsed { append row " [format %.2f [dict get $r rms_error_${k}_${rail}_pct]] |" }
+                collapsed_nodecap { append row " [format %.2f [dict get $r rms_error_nodecap_${rail}_pct]] |" }
+                default { append row " |" }
+            }
+        }
+        lappend L $row
     }
-    lappend L "" "The charge is that of each bondwire over the window. These figures are printed, not gated; the collapsed model's gate comes with the collapse." ""
+    lappend L "" "The gate of signoff/collapse.limits.toml is the collapsed model's error on each rail against its ideal supply, at most 10 %. The thesis's own comparison, on its cascaded inverters with a substrate node (section 7.2.1), puts the RMS of its model within 5 % of the full transistor simulation; that figure is the thesis's, quoted here beside this one, not a claim about this case." ""
+    lappend L "| run | VDD bondwire charge (fC) | VSS bondwire charge (fC) |" "|---|---|---|"
+    foreach k {transistor instances collapsed} what {{transistor run} {per-instance model} {collapsed model}} {
+        lappend L [format "| %s | %.2f | %.2f |" $what [expr {[dict get $r q_${k}_vdd] * 1e15}] [expr {[dict get $r q_${k}_vss] * 1e15}]]
+    }
+    lappend L ""
 
     lappend L "## Events" ""
     lappend L "[llength $events] events in the run, [dict get $r events_placed] of them in the window; [dict get $r extrapolated] were taken outside their written grid."
+    lappend L "" "| cell | events placed in the window |" "|---|---|"
+    dict for {cell n} [dict get $r placed_per_cell] { lappend L "| $cell | $n |" }
     lappend L "" "| instance | cell | events | state at the window's start | R_VDD (ohm) | R_VSS (ohm) | C_D (fF) |" "|---|---|---|---|---|---|---|"
     dict for {n p} $parts {
         lappend L [format "| %s | %s | %d | %s | %.4g | %.4g | %.4g |" $n [dict get $case instances $n cell] [dict get $p events] \
@@ -741,8 +859,10 @@ proc fugue::collapse::report {case s lib events parts r command} {
 
     lappend L "## Speed" ""
     lappend L "| run | time steps | CPU s |" "|---|---|---|"
-    lappend L "| transistor netlist | [dict get $r steps_transistor] | [format %.1f [dict get $r cpu_transistor_s]] |"
-    lappend L "| per-instance model | [dict get $r steps_instances] | [format %.1f [dict get $r cpu_instances_s]] |"
-    lappend L "" "The transistor run takes [format %.1f [dict get $r cpu_ratio]] times the CPU time of the per-instance model. Each time is that of the ngspice process that ran the deck, kept with its result, so a cached result reports the time of the run that made it."
+    foreach k {transistor transistor_nodecap instances collapsed collapsed_nodecap} \
+        what {{transistor run} {transistor run, no added decoupling} {per-instance model} {collapsed model} {collapsed model, no added decoupling}} {
+        lappend L "| $what | [dict get $r steps_$k] | [format %.1f [dict get $r cpu_${k}_s]] |"
+    }
+    lappend L "" "The transistor run takes [format %.1f [dict get $r cpu_ratio]] times the CPU time of the collapsed model's. Each time is that of the ngspice process that ran the deck, kept with its result, so a cached result reports the time of the run that made it."
     return "[join $L \n]\n"
 }

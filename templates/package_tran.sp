@@ -8,7 +8,7 @@ rpkg_vdd VDD pkg_vdd {rpkg}
 lpkg_vdd pkg_vdd VDD_DIE {lpkg}
 rpkg_vss VSS pkg_vss {rpkg}
 lpkg_vss pkg_vss VSS_DIE {lpkg}
-cdec VDD_DIE VSS_DIE {cdec}
+{decoupling}
 {sources}
 {circuit}
 {ic}

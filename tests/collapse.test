@@ -239,4 +239,130 @@ test collapse-sum-waves-start {a waveform that starts after the first time of th
     set w [fugue::collapse::sum_waves {{0.0 3e-10 1e-10 3e-10 1.2e-10 2e-10 5e-9 2e-10} {0.9e-10 0 1.0e-10 1e-6 1.1e-10 0}}]
     list [lindex $w 1] [::t::near [lindex $w 3] 3e-10 1e-6] [::t::near [lindex $w 5] [expr {1e-6 + 3e-10}] 1e-6]
 } -result {3e-10 1 1}
+# ---- the collapse ---------------------------------------------------------------
+
+# An instance model with rail resistances RV and RS (ohm), C_D CD (F) and
+# one triangle of current per rail: peak IV or IS at time TP, 2 ps wide
+proc part {rv rs cd tp iv is} {
+    set a [expr {$tp - 1e-12}]
+    set b [expr {$tp + 1e-12}]
+    dict create par [dict create rvdd $rv rvss $rs cd $cd] wvdd [list $a 0 $tp $iv $b 0] wvss [list $a 0 $tp $is $b 0]
+}
+
+# Charge of a waveform {t i ...} by trapezoids
+proc wave_charge {w} {
+    set q 0.0
+    set q 0.0
+    set n [expr {[llength $w] / 2}]
+    for {set k 1} {$k < $n} {incr k} {
+        set q [expr {$q + ([lindex $w [expr {2 * $k}]] - [lindex $w [expr {2 * $k - 2}]]) * ([lindex $w [expr {2 * $k + 1}]] + [lindex $w [expr {2 * $k - 1}]]) / 2.0}]
+    }
+    return $q
+}
+
+set three [dict create xa [part 1000 600 2e-15 10e-12 40e-6 30e-6] xb [part 2500 1500 3e-15 20e-12 -20e-6 10e-6] \
+    xc [part 400 900 5e-15 30e-12 60e-6 50e-6]]
+
+test collapse-combine-three {three unequal instances: R in parallel (1 / (1/1000 + 1/2500 + 1/400) = 256.41 ohm by hand, VSS 1 / (1/600 + 1/1500 + 1/900) = 290.32 ohm), C_D summed (10 fF), not the series sum (3900 ohm)} -body {
+    set one [fugue::collapse::combine $three]
+    set p [dict get $one par]
+    list [format %.2f [dict get $p rvdd]] [format %.2f [dict get $p rvss]] [format %.4g [dict get $p cd]] \
+        [expr {abs([dict get $p rvdd] - 3900) > 1000}] [dict get $one instances]
+} -result {256.41 290.32 1e-14 1 3}
+
+test collapse-combine-order {the same three instances in the other order give the same sums and reciprocal sums} -body {
+    set back [dict create]
+    foreach k [lreverse [dict keys $three]] { dict set back $k [dict get $three $k] }
+    set a [fugue::collapse::combine $three]
+    set b [fugue::collapse::combine $back]
+    set same 1
+    foreach k {rvdd rvss cd} {
+        if {![::t::near [dict get $a par $k] [dict get $b par $k] 1e-12]} { set same 0 }
+    }
+    list $same [expr {[dict get $a wvdd] eq [dict get $b wvdd]}] [expr {[dict get $a wvss] eq [dict get $b wvss]}]
+} -result {1 1 1}
+
+test collapse-combine-sums {each rail's current is the instances' sum: VDD 40, -20 and 60 uA at 10, 20 and 30 ps; charge 80 aC by hand} -body {
+    set one [fugue::collapse::combine $three]
+    set w [dict get $one wvdd]
+    set at {}
+    foreach {t i} $w {
+        foreach tp {10 20 30} { if {abs($t * 1e12 - $tp) < 1e-6} { lappend at [format %.3g [expr {$i * 1e6}]] } }
+    }
+    list $at [format %.4g [expr {[wave_charge $w] * 1e18}]] [format %.4g [expr {[wave_charge [dict get $one wvss]] * 1e18}]]
+} -result {{40 -20 60} 80 90}
+
+test collapse-combine-one {a one-instance collapse is that instance's own model, its times on the 1 fs grid} -body {
+    set p [dict get $three xb]
+    set one [fugue::collapse::combine [dict create xb $p]]
+    set same 1
+    foreach k {rvdd rvss cd} {
+        if {![::t::near [dict get $one par $k] [dict get $p par $k] 1e-12]} { set same 0 }
+    }
+    foreach w {wvdd wvss} {
+        foreach {t i} [dict get $one $w] {t0 i0} [dict get $p $w] {
+            if {abs($t - $t0) > 1e-17 || abs($i - $i0) > 1e-12} { set same 0 }
+        }
+    }
+    set same
+} -result 1
+
+test collapse-combine-overlap {two overlapping pulses on one time axis keep each one's charge: 20 + 30 aC} -body {
+    set a [dict create par {rvdd 1000 rvss 1000 cd 1e-15} wvdd {0 0 2e-12 10e-6 4e-12 0} wvss {0 0 1e-12 1e-6 2e-12 0}]
+    set b [dict create par {rvdd 1000 rvss 1000 cd 1e-15} wvdd {1.3e-12 0 3.3e-12 15e-6 5.3e-12 0} wvss {0 0 1e-12 1e-6 2e-12 0}]
+    set one [fugue::collapse::combine [dict create xa $a xb $b]]
+    format %.4g [expr {[wave_charge [dict get $one wvdd]] * 1e18}]
+} -result 50
+
+test collapse-combine-missing {an instance with no R_VSS fails, naming it} -body {
+    set bad $three
+    dict unset bad xb par rvss
+    fugue::collapse::combine $bad
+} -returnCodes error -match glob -result {*instance xb has no rvss*}
+
+test collapse-combine-garbled {an instance whose R_VDD is not a number fails, naming it} -body {
+    set bad $three
+    dict set bad xc par rvdd 4OO
+    fugue::collapse::combine $bad
+} -returnCodes error -match glob -result {*instance xc has rvdd '4OO', not a finite number*}
+
+test collapse-combine-zero {an R_VDD of 0 ohm fails: it has no conductance to sum} -body {
+    set bad $three
+    dict set bad xa par rvdd 0
+    fugue::collapse::combine $bad
+} -returnCodes error -match glob -result {*instance xa has rvdd 0, not above 0*}
+
+test collapse-combine-wave-garbled {a waveform of an odd count of values fails, and one with a word in it} -body {
+    set bad $three
+    dict set bad xa wvss {0 0 1e-12}
+    set e1 [catch {fugue::collapse::combine $bad} m1]
+    dict set bad xa wvss {0 0 1e-12 x}
+    set e2 [catch {fugue::collapse::combine $bad} m2]
+    list $e1 [string match {*xa has a wvss of 3 values*} $m1] $e2 [string match {*xa has '1e-12 x' in its wvss*} $m2]
+} -result {1 1 1 1}
+
+test collapse-combine-none {a collapse of no instances fails} -body {
+    fugue::collapse::combine {}
+} -returnCodes error -match glob -result {*no instance models*}
+
+test collapse-decoupling-line {the added decoupling is the package's 1 pF, none for 0, and a word fails} -body {
+    list [fugue::collapse::decoupling {}] [fugue::collapse::decoupling {cdec 0}] \
+        [catch {fugue::collapse::decoupling {cdec 1pF}} m] $m
+} -result {{cdec VDD_DIE VSS_DIE 1e-12} {* no added decoupling} 1 {added decoupling '1pF' is not a capacitance}}
+
+test collapse-subckt-head {the collapsed subcircuit says on its first line that it is generated, with ports VDD and VSS and its sources to node 0} -body {
+    set one [fugue::collapse::combine $three]
+    set text [fugue::collapse::collapsed_subckt shreg8_noise $one shreg8.sp fugue_tt_r_25.lib]
+    set lines [split $text \n]
+    list [string match {\* Generated by fugue::collapse*do not edit.} [lindex $lines 0]] \
+        [llength [lsearch -all -inline -regexp $lines {^\.subckt shreg8_noise VDD VSS$}]] \
+        [llength [lsearch -all -inline -regexp $lines {^ivdd p 0 pwl}]] [llength [lsearch -all -inline -regexp $lines {^ivss 0 n pwl}]] \
+        [lsearch -inline -regexp $lines {^rvdd }]
+} -result {1 1 1 1 {rvdd VDD p 256.41}}
+
+test collapse-error-pct {the RMS error is |model - transistor| / transistor, above and below, and a zero reference fails} -body {
+    list [format %.2f [fugue::collapse::error_pct 11.0 10.0]] [format %.2f [fugue::collapse::error_pct 9.0 10.0]] \
+        [catch {fugue::collapse::error_pct 1.0 0.0}]
+} -result {10.00 10.00 1}
+
 cleanupTests
