@@ -106,7 +106,7 @@ bench: deps
 	$(FUGUE) flows/six_cells.tcl ci
 	cp build/lib/timing_summary.tcl build/bench_timing_ci.tcl
 	$(FUGUE) flows/shreg8_noise.tcl build/lib/fugue_tt_r_25.lib make bench
-	cp build/shreg8/report.md reports/shreg8_noise.md
+	cp build/shreg8/report.md reports/collapse_shreg8.md
 	$(FUGUE) flows/bench_report.tcl build/bench_cold.tcl build/bench_warm.tcl reports/bench_noise.md make bench
 	$(FUGUE) flows/bench_report.tcl --timing build/bench_timing_cold.tcl build/bench_timing_warm.tcl build/bench_timing_ci.tcl \
 		$$(ls reports/ci_two_cores*.md 2>/dev/null | paste -sd, - | grep . || echo -) reports/bench_timing.md make bench

@@ -11,8 +11,9 @@ from a review of the written library as its readers take it (ABC, Yosys and
 OpenSTA on the sample and the whole library), E1 from a run on four
 cores, F1 to F6 from a review of the eight-cell library's noise model,
 energy and constraint tests, G1 to G5 from the fifth round (corners,
-timed paths, SDF and the budget), and H1 to H3 from a review of main at
-7e9aa39 (capacitance ranges, the 2-core budget and the reports). A part that is
+timed paths, SDF and the budget), H1 to H3 from a review of main at
+7e9aa39 (capacitance ranges, the 2-core budget and the reports), and K1
+and K2 from the collapse of the shift register's noise model. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -646,6 +647,44 @@ where it misleads a reader and changes no model.
        run behind each figure they quote.
      - ``reports/ci_two_cores.md`` and ``reports/bench_timing.md`` at
        20accc1.
+
+   * - K1
+     - The collapsed model of shreg8 (the thesis's equations 7.1 to 7.6,
+       section 6's wiring) puts each rail's RMS bounce against its supply
+       at 12.857 and 12.847 mV against the transistor run's 5.473 and
+       5.476 mV, 134.9 and 134.6 % over signoff/collapse.limits.toml's
+       10 %. The bounce between the die's rails agrees (4.911 against
+       4.958 mV) and so do the bondwires' charges; the rails' mean is 12.616
+       against 4.881 mV. With no capacitance from the die to node 0, the
+       rails' mean is L di/dt of the current that the model returns through
+       node 0: each internal net's charge leaves by its driver's I_VDD and
+       comes back by its receivers' input charge, alike in charge, not in
+       shape, since the receivers' comes from the straight ramps of
+       characterisation with a step at each corner.
+     - high
+     - None yet: the collapse is built and printed; its sign-off
+       (signoff/collapse.toml, the bench collapse_shreg8 and the fault
+       collapse_series) is on the branch collapse-signoff and out of the
+       CI run, and ``unbuilt:collapse/shreg8`` gives signoff's own figures.
+       A model that meets the row needs each internal net's charge kept on
+       the die and the primary inputs' charge through their pin
+       capacitance, which section 6's wiring does not give.
+     - ``flows/shreg8_noise.tcl`` (stage shreg8 of the CI run),
+       ``reports/collapse_shreg8.md``, ``signoff run
+       signoff/collapse.toml`` on the branch collapse-signoff;
+       ``tests/collapse.test`` collapse-combine-* for the equations.
+   * - K2
+     - The fault collapse_series (the rail resistances added in series)
+       moves the collapsed model's VDD bounce from 12.857 to 12.608 mV,
+       because the resistances carry only the bounce between the rails
+       (4.911 to 0.426 mV), a small part of each rail's.
+     - medium
+     - The entry stands on the branch with signoff/collapse.toml; signoff
+       says that rms_vdd fails without the fault too, so it catches
+       nothing until the model passes (``unbuilt:fault/collapse_series``).
+       The design is not weakened to catch it.
+     - ``signoff run signoff/collapse.toml`` on the branch
+       collapse-signoff (its faults check).
 
 Notes
 -----

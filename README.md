@@ -410,9 +410,12 @@ instance and net names. Run it on the written library with
 
     make shreg8        # bin/fugue flows/shreg8_noise.tcl
 
-which calls `fugue::collapse tests/cases/shreg8.sp -out build/shreg8` and
-writes the schedule (`events.tsv`), the per-instance deck, a plot of both
-runs' rail bounce (`bounce.png`, from gnuplot) and `report.md` there.
+which calls `fugue::collapse tests/cases/shreg8.sp -out
+build/shreg8/shreg8_noise.sp`. That writes the collapsed model there as one
+subcircuit (ports the die's VDD and VSS rails, node 0 its reference), and
+beside it the schedule (`events.tsv`), the per-instance deck, a plot of the
+runs' rail bounce (`bounce.png`, from gnuplot) and `report.md`; `make bench`
+copies the report to `reports/collapse_shreg8.md`.
 
 Every run of the case sits behind the same package: each rail's bondwire
 of 3 ohm and 2 nH in series from the ideal supply to the die, and 1 pF
@@ -435,11 +438,23 @@ The per-instance model places each instance's own macromodel, read back from
 the Liberty, at its events' times, slews and loads, with its leakage by state
 and its R_VDD, R_VSS and C_D from its state at the window's start. Each
 instance keeps the wiring of characterisation (I_VDD from p to node 0, I_VSS
-from node 0 to n), and each rail is summed on its own. The RMS bounce of each
-rail over the window, each bondwire's charge and both runs' CPU times are
-printed beside the transistor run's. They are not gated here, and the
-collapse into one equivalent circuit is not built yet
-(`unbuilt:collapse/shreg8`).
+from node 0 to n), and each rail is summed on its own. The collapsed model follows the thesis (section 7.2.1, equations 7.1 to
+7.6): each rail's currents summed over every placed event of every instance
+on one time axis, R_VDD and R_VSS of the instances in parallel, their C_D
+summed, with the same wiring. The transistor netlist and the collapsed model
+are each run with the added decoupling and without it. The report prints
+each rail's RMS bounce against its ideal supply over the window, the bounce
+between the die's rails and the rails' mean, each bondwire's charge and the
+runs' CPU times, for the transistor run, the per-instance model and the
+collapsed model.
+
+The collapse is not signed off. On the CI sample (flows/shreg8_noise.tcl at
+ab94f26, `reports/collapse_shreg8.md`), the bounce between the die's rails
+agrees within 1 %, but each rail's RMS against its supply is 2.35 times the
+transistor run's, far past the 10 % of signoff/collapse.limits.toml. The
+excess is the rails' common mode, as `unbuilt:collapse/shreg8` in
+signoff/pending says with its figures, so signoff/collapse.toml is not in
+`make check`.
 
 The tests that read the written library are under `tests/lib` (`make
 test-lib`), among them the two-cell case of the on-die return, INVx1 into
