@@ -10,7 +10,7 @@ namespace eval fugue {
 }
 
 # Source the parts
-foreach part {util kit libread catalogue netlist deck cache ngspice interp ringing search noise nldm effort libwrite report pending map session collapse schedule} {
+foreach part {util kit libread catalogue netlist deck cache ngspice interp ringing search noise nldm effort libwrite report pending map session collapse schedule paths} {
     source [file join $fugue::here $part.tcl]
 }
 unset part

@@ -291,13 +291,7 @@ proc fugue::schedule::read_sta {out time_si cap_si pins} {
                 } elseif {$var ni {input_net_transition related_pin_transition constrained_pin_transition}} {
                     fugue::fail "OpenSTA: a table over $var in the report of $dcalc: $l"
                 }
-            } elseif {[regexp "^(?:Library|Cell|Arc sense|Arc type): \\S.*\$" $l]
-                      || [regexp "^P = $num V = $num T = $num\$" $l]
-                      || [regexp "^\\|(?:\\s+$num)+\$" $l]
-                      || [regexp {^v\s+-+$} $l]
-                      || [regexp "^$num \\|(?:\\s+$num)+\$" $l]
-                      || [regexp "^(?:Table value|PVT scale factor|Delay|Slew|Driver waveform slew) = $num\$" $l]
-                      || [regexp {^\.+$} $l]} {
+            } elseif {[dcalc_line $l]} {
             } else {
                 fugue::fail "OpenSTA: a line of the report of $dcalc that FUGUE does not read: $l"
             }
@@ -327,7 +321,30 @@ proc fugue::schedule::read_sta {out time_si cap_si pins} {
     if {!$done} { fugue::fail "OpenSTA: the timing script stopped before its end" }
     if {!$wns} { fugue::fail "OpenSTA: no wns line, so the timing was not updated" }
 
-    # Check the units against the Liberty's
+    check_units $units $time_si $cap_si
+    foreach p $pins {
+        if {![dict exists $result pins $p]} { fugue::fail "OpenSTA: no arrival line of pin $p" }
+    }
+    return $result
+}
+
+# Whether L is a line of report_dcalc that carries no figure FUGUE reads:
+# the library, cell and arc heads, the operating point, a table's axis and
+# rows, the table value and scale factor, the delay and slew, the separator
+proc fugue::schedule::dcalc_line {l} {
+    set num {-?[0-9.]+(?:e[-+]?\d+)?}
+    return [expr {[regexp "^(?:Library|Cell|Arc sense|Arc type): \\S.*\$" $l]
+                  || [regexp "^P = $num V = $num T = $num\$" $l]
+                  || [regexp "^\\|(?:\\s+$num)+\$" $l]
+                  || [regexp {^v\s+-+$} $l]
+                  || [regexp "^$num \\|(?:\\s+$num)+\$" $l]
+                  || [regexp "^(?:Table value|PVT scale factor|Delay|Slew|Driver waveform slew) = $num\$" $l]
+                  || [regexp {^\.+$} $l]}]
+}
+
+# Fail where OpenSTA's report_units UNITS differ from the Liberty's time
+# and capacitance units TIME_SI and CAP_SI
+proc fugue::schedule::check_units {units time_si cap_si} {
     foreach {quantity si} [list time $time_si capacitance $cap_si] {
         if {![dict exists $units $quantity]} { fugue::fail "OpenSTA: report_units names no $quantity unit" }
         set u [fugue::libread::unit_si [dict get $units $quantity] OpenSTA 0]
@@ -335,14 +352,13 @@ proc fugue::schedule::read_sta {out time_si cap_si pins} {
             fugue::fail "OpenSTA: $quantity unit [dict get $units $quantity], where the Liberty's is $si"
         }
     }
-    foreach p $pins {
-        if {![dict exists $result pins $p]} { fugue::fail "OpenSTA: no arrival line of pin $p" }
-    }
-    return $result
 }
 
-# Write the settings of the timing script for CASE under S
-proc fugue::schedule::sta_settings {lib verilog top s case time_si cap_si} {
+# Write the settings of the timing script for CASE under S, then a line that
+# sources SCRIPT (the schedule's by default) after the settings EXTRA
+# {NAME VALUE ...}
+proc fugue::schedule::sta_settings {lib verilog top s case time_si cap_si {script ""} {extra {}}} {
+    if {$script eq ""} { set script $fugue::schedule::sta_script }
     set T [dict get $s period]
     set edges [fugue::collapse::input_edges $s]
     if {"CLK" ni [dict get $case inputs]} { fugue::fail "case [dict get $case path]: no input CLK to clock" }
@@ -391,15 +407,26 @@ proc fugue::schedule::sta_settings {lib verilog top s case time_si cap_si} {
 
     set L {}
     lappend L "# Timing script settings of [file tail [dict get $case path]]"
-    foreach {k v} [list liberty [file normalize $lib] verilog [file normalize $verilog] top $top clock CLK \
+    foreach {k v} [concat [list liberty [file normalize $lib] verilog [file normalize $verilog] top $top clock CLK \
                      period [in_unit $T $time_si] \
                      waveform [list [in_unit $rise $time_si] [in_unit [dict get $phase {CLK 0}] $time_si]] \
-                     slew [in_unit [dict get $s slew] $time_si] delays $delays constants $constants \
-                     port_loads $port_loads net_loads $net_loads pins [pins_of $case]] {
+                     transitions [input_transitions $case $s $time_si] delays $delays constants $constants \
+                     port_loads $port_loads net_loads $net_loads pins [pins_of $case]] $extra] {
         lappend L [list set $k $v]
     }
-    lappend L [list source [file join $fugue::root $fugue::schedule::sta_script]]
+    lappend L [list source [file join $fugue::root $script]]
     return "[join $L \n]\n"
+}
+
+# Each input's transition for OpenSTA, from the stimulus whose ramps the
+# transistor run's sources take: {NET T ...} in the Liberty's unit TIME_SI
+proc fugue::schedule::input_transitions {case s time_si} {
+    set out {}
+    foreach net [dict get $case inputs] {
+        if {![dict exists $s slew]} { fugue::fail "stimulus [dict get $s path]: no transition for input $net" }
+        lappend out $net [in_unit [dict get $s slew] $time_si]
+    }
+    return $out
 }
 
 # Value X in SI as a number of UNIT, rounded to nine digits

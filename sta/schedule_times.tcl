@@ -1,31 +1,8 @@
 # Arrivals, slews and loads of a case
+# The script that sources this one sets every variable of case_setup.tcl
+# and pins, the instance pins to report.
 
-# Read the design
-# The script that sources this one sets every variable used here, with
-# times and capacitances in the Liberty's own units.
-read_liberty $liberty
-read_verilog $verilog
-link_design $top
-report_units
-
-# Set the clock and the inputs
-create_clock -name $clock -period $period -waveform $waveform [get_ports $clock]
-set_propagated_clock [all_clocks]
-set_input_transition $slew [all_inputs]
-foreach {port delay} $delays {
-    set_input_delay $delay -clock $clock [get_ports $port]
-}
-foreach {port level} $constants {
-    set_case_analysis $level [get_ports $port]
-}
-
-# Set the off-die loads
-foreach {port cap} $port_loads {
-    set_load -pin_load $cap [get_ports $port]
-}
-foreach {net cap} $net_loads {
-    set_load $cap [get_nets $net]
-}
+source [file join [file dirname [info script]] case_setup.tcl]
 
 # Update the timing before any arrival is asked for, because OpenSTA 3.1.0
 # crashes on an arrival property of a graph that has not been searched.
