@@ -7,7 +7,7 @@ STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/
 	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json \
 	signoff/effort.toml=build/signoff/effort/report.json
 
-.PHONY: deps lib noise test test-lib shreg8 check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
+.PHONY: deps lib noise test test-lib shreg8 paths check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
 
 deps:
 	@bin/deps
@@ -37,6 +37,12 @@ test-lib: deps
 # the shift register's supply noise on the written library
 shreg8: deps
 	$(FUGUE) flows/shreg8_noise.tcl build/lib/fugue_tt_r_25.lib make shreg8
+
+# timed paths and SDF of the shift register on that library; the report is
+# kept whether or not the paths pass, and the flow's result is make's
+paths: deps
+	rc=0; $(FUGUE) flows/paths_shreg8.tcl build/lib/fugue_tt_r_25.lib make paths || rc=$$?; \
+	cp build/shreg8/paths_report.md reports/paths_shreg8.md; exit $$rc
 
 # tests beside the CI sample afresh, then its sign-off, each stage timed
 # The stages run side by side as soon as their inputs exist (make -j on the

@@ -12,8 +12,9 @@ OpenSTA on the sample and the whole library), E1 from a run on four
 cores, F1 to F6 from a review of the eight-cell library's noise model,
 energy and constraint tests, G1 to G5 from the fifth round (corners,
 timed paths, SDF and the budget), H1 to H3 from a review of main at
-7e9aa39 (capacitance ranges, the 2-core budget and the reports), and K1
-and K2 from the collapse of the shift register's noise model. A part that is
+7e9aa39 (capacitance ranges, the 2-core budget and the reports), K1
+and K2 from the collapse of the shift register's noise model, and K3
+and K4 from its timed paths and SDF. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -546,7 +547,12 @@ where it misleads a reader and changes no model.
        OpenSTA's arrival has that edge's time taken off. OpenSTA's max
        arrival is paired with the latest transistor arrival of that end and
        edge over the measured cycles, and the min with the earliest.
-     - Not built (``unbuilt:timed_paths``).
+     - ``tests/paths.test`` paths-launch-edge, paths-launch-time,
+       paths-gclk-fall-launch (a GCLK fall 20 % off fails, though from
+       CLK's rise it reads 1.82 %) and paths-pair-cycles (three cycles in
+       both orders); ``make paths`` (``reports/paths_shreg8.md``). The
+       timed paths' sign-off is not in the CI run (K3,
+       ``unbuilt:timed_paths``).
    * - G3
      - write_sdf gives ``(IOPATH CLK QN (min::max) (min::max))``, and a
        check of the max rise alone passes a writer that swapped min and
@@ -555,7 +561,11 @@ where it misleads a reader and changes no model.
      - The hand interpolation checks all four values of one IOPATH entry
        (rise and fall, min and max, each at the slew and load of OpenSTA's
        delay calculation) within 0.1 ps.
-     - Not built (``unbuilt:sdf/shreg8``).
+     - ``tests/paths.test`` paths-iopath-hand, paths-iopath-swapped (a
+       swapped min and max, and a swapped rise and fall, each fail) and
+       paths-sta-chain2 (OpenSTA's own SDF of chain2 on the committed
+       sample Liberty); ``make paths`` checks xff0 of shreg8 within
+       0.0004 ps.
    * - G4
      - The CI corner sample was counted at 200 CPU s for delay tables only,
        but INVx1 alone took 398 delay, centre and refinement runs at TT, and
@@ -685,6 +695,40 @@ where it misleads a reader and changes no model.
        The design is not weakened to catch it.
      - ``signoff run signoff/collapse.toml`` on the branch
        collapse-signoff (its faults check).
+
+   * - K3
+     - OpenSTA on FUGUE's Liberty puts GCLK's rise, max arrival, at
+       24.53 ps from CLK's rise against the latest transistor arrival at
+       ideal rails, 22.12 ps: 10.90 % against the 10 % of
+       signoff/paths.limits.toml. The max analysis loads GCLK with the
+       eight CLK pins at the upper end of DFFHQNx1's rise_capacitance_range
+       (0.469596 fF, taken at 160 ps and 46.08 fF), 3.757 fF, where the
+       transistor run loads it like the lower end (0.33801 fF at 5 ps,
+       2.704 fF); ICGx2's cell_rise agrees with a direct run at both loads
+       within 0.06 ps. The kit's Liberty reads 9.80 %, with a range of
+       the same span and a table 0.31 ps below a direct run.
+     - high
+     - None yet. The range is the one section 5 asks for (every point of
+       every event of the pin's edge); a bound on whole paths that holds
+       with it needs the clock pins' capacitance at the slews they see,
+       which NLDM's range does not carry. signoff/paths.toml and its
+       bench stand on the branch paths-signoff and out of the CI run
+       (``unbuilt:timed_paths``, with signoff's own figure, 10.8983 %).
+     - ``make paths`` (``reports/paths_shreg8.md``), ``signoff run
+       signoff/paths.toml`` on the branch paths-signoff.
+   * - K4
+     - OpenSTA's write_sdf writes ICGx2's combinational_rise arc as one
+       delay list, ``(IOPATH CLK GCLK (22.258::24.531))``, which SDF
+       applies to both edges, so a session that reads the SDF back moves
+       GCLK's fall by 0.608 ps (max) and 0.338 ps (min).
+     - medium
+     - None in FUGUE: section 5 writes the clock gate's arcs as
+       combinational_rise and combinational_fall, and the writer is
+       OpenSTA's. ``miss:sdf/shreg8/readback`` gives the figures; the
+       kit's clock gate, one combinational group with both tables, is
+       written with both.
+     - ``make paths``; ``tests/paths.test`` paths-sta-chain2 reads back
+       within 0.0005 ps where every arc has both edges.
 
 Notes
 -----

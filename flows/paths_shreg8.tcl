@@ -33,6 +33,19 @@ puts "paths: report build/shreg8/paths_report.md"
 set bad 0
 if {[dict get $r path_error_pct_worst] > [dict get $r bound]} { puts "paths: FAIL, past the bound of [dict get $r bound] %"; set bad 1 }
 if {[dict get $r sdf_warnings]} { puts "paths: FAIL, the SDF's read-back warns"; set bad 1 }
-if {![dict get $r readback_ok]} { puts "paths: FAIL, the read-back moves an arrival by more than 0.5 ps"; set bad 1 }
+# The read-back's 0.5 ps: a miss passes only as a row of signoff/pending,
+# and a row whose check now passes is stale
+set listed {}
+foreach l [split [fugue::util::read_file signoff/pending] \n] { lappend listed [lindex $l 0] }
+set key miss:sdf/shreg8/readback
+if {![dict get $r readback_ok] && $key ni $listed} {
+    puts "paths: FAIL, the read-back moves an arrival by more than 0.5 ps"
+    set bad 1
+} elseif {![dict get $r readback_ok]} {
+    puts "paths: the read-back moves an arrival by more than 0.5 ps: listed miss ($key)"
+} elseif {$key in $listed} {
+    puts "paths: the read-back passes, but signoff/pending lists $key"
+    set bad 1
+}
 if {![dict get $r iopath_ok]} { puts "paths: FAIL, an IOPATH value is more than 0.1 ps from the tables"; set bad 1 }
 exit $bad

@@ -462,6 +462,38 @@ INVx1 behind the package (`tests/cases/inv2.sp`). `make check` runs them and
 the case on the CI sample once the sample is written (stages `tests/lib`
 and `shreg8`).
 
+## Timed paths and SDF
+
+    make paths         # bin/fugue flows/paths_shreg8.tcl, reports/paths_shreg8.md
+
+`fugue::paths tests/cases/shreg8.sp` times the shift register with OpenSTA
+(`sta/paths.tcl`) on the written library, with a propagated clock so that
+each flop's clock runs through the clock gate, each input's transition from
+the stimulus file that the transistor runs take their ramps from, and the
+off-die 2 fF on DOUT. Its path ends are GCLK and each flop's QN, both
+edges (18). Each is timed from the 50 % crossing of the CLK edge that
+launches it (rise for GCLK's rise and every QN, fall for GCLK's fall), so
+OpenSTA's arrival has that edge's time in the clock's waveform taken off.
+The reference is the same netlist as transistors at ideal rails, one
+ngspice run over the measured cycles with a `.measure` per crossing;
+OpenSTA's max arrival is paired with the latest transistor arrival of that
+end and edge, its min with the earliest. The run behind the package and the
+kit's Liberty on the same netlist are printed beside.
+
+OpenSTA writes `build/shreg8/shreg8.sdf` from the same session, and a fresh
+session reads it back; one flop's four IOPATH values (rise and fall, min
+and max) are checked against FUGUE's tables interpolated at the slew and load
+of OpenSTA's delay calculation. FUGUE writes no SPEF, since nothing is
+extracted.
+
+The timed paths are not signed off. GCLK's rise, max arrival, is 10.90 %
+from the transistor run (`make paths` at 886ad0d on the CI sample), past
+the 10 % of signoff/paths.limits.toml, because OpenSTA's max analysis takes
+the clock pins' capacitance at the upper end of their range; signoff/paths.toml
+is not in `make check`, and `unbuilt:timed_paths` in signoff/pending gives
+the cause with its figures. The read-back moves GCLK's fall by up to
+0.608 ps (`miss:sdf/shreg8/readback`).
+
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. `make check`
