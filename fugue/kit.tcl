@@ -75,7 +75,7 @@ proc fugue::kit {name args} {
         fugue::fail "fugue::kit $name: -vdd '$vdd' is not a voltage"
     }
     dict set k vdd [expr {double($vdd)}]
-    dict set k corner_name [string tolower "${corner}_${flavour}_[expr {int($temp)}]"]
+    dict set k corner_name [string tolower "${corner}_${flavour}_[fugue::kitdb::temp_word $temp]"]
 
     # Set the session's kit and drop its cells and noise model
     dict set fugue::S kit $k
@@ -85,6 +85,22 @@ proc fugue::kit {name args} {
     dict unset fugue::S points
     dict unset fugue::S timing
     return $k
+}
+
+# A temperature as a word of a corner's name: a whole number as it is, a
+# negative one with m for its sign (m40), a fraction with p for its point
+# (25p5), so that no two temperatures share a name
+proc fugue::kitdb::temp_word {temp} {
+    if {![string is double -strict $temp]} { fugue::fail "temperature '$temp' is not a number" }
+    set t [expr {double($temp)}]
+    set sign [expr {$t < 0 ? "m" : ""}]
+    set a [expr {abs($t)}]
+    if {$a == floor($a)} { return "$sign[expr {wide($a)}]" }
+    # the shortest decimal that reads back as the same number
+    set text [string trimright [format %.12f $a] 0]
+    if {double($text) != $a} { set text [format %.17g $a] }
+    if {[string match *e* $text]} { fugue::fail "temperature '$temp' has no short decimal name" }
+    return "$sign[string map {. p} $text]"
 }
 
 # Return the session's kit, or one KEY of it

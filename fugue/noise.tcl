@@ -250,6 +250,19 @@ proc fugue::noise::check_levels {cell s vals} {
 
 # ---- benches run by signoff -----------------------------------------------
 
+# The flavour of CELLS from their names' suffix (_ASAP7_75t_R, _L or _SL),
+# one for all of them
+proc fugue::noise::cells_flavour {cells} {
+    set out ""
+    foreach c $cells {
+        if {![regexp {_ASAP7_75t_(R|L|SL)$} $c -> f]} { fugue::fail "cell $c: no flavour in its name" }
+        if {$out ne "" && $f ne $out} { fugue::fail "cells of two flavours, $out and $f ($c)" }
+        set out $f
+    }
+    if {$out eq ""} { fugue::fail "no cell to take a flavour from" }
+    return $out
+}
+
 # Session of a bench that signoff runs: the kit at signoff's corner, the
 # cells of $SIGNOFF_NETLIST, and each cell's deck options on that netlist
 # and $SIGNOFF_HEADER.  Returns {header dir cells opts}.  Run folders go under
@@ -265,12 +278,13 @@ proc fugue::noise::bench_session {} {
     }
     set netlist [dict get $v NETLIST]
     set ::env(FUGUE_RUNDIR) [file join [dict get $v DIR] run]
-    fugue::kit asap7 -corner [string toupper [dict get $v PROCESS]] -flavour R -temp [dict get $v TEMP] -vdd [dict get $v VDD]
     set cells {}
     foreach l [split [fugue::util::read_file $netlist] \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c] && ![string match -nocase PM_* $c]} { lappend cells $c }
     }
     if {![llength $cells]} { fugue::fail "no cell in $netlist" }
+    fugue::kit asap7 -corner [string toupper [dict get $v PROCESS]] -flavour [cells_flavour $cells] \
+        -temp [dict get $v TEMP] -vdd [dict get $v VDD]
     fugue::cells $cells
     set opts [dict create]
     foreach cell $cells {

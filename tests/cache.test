@@ -82,4 +82,30 @@ test cache-key-model-card-changed {the model card with one comment line added gi
     dict set fugue::S kit model $model
 } -result {1 1}
 
+test cache-key-corner {INVx1 at TT 25 and SS 125 in one session: each deck holds its corner's model card, .temp and supply, so one point has two keys and two delays} -body {
+    set keys {}
+    set delays {}
+    set heads {}
+    ::t::fresh_cache
+    foreach {c t} {TT 25 SS 125} {
+        fugue::kit asap7 -corner $c -flavour R -temp $t
+        fugue::cells {INVx1_ASAP7_75t_R}
+        set cell INVx1_ASAP7_75t_R
+        lassign [fugue::noise::head noise_tran $cell [fugue::noise::char_opt $cell]] head point
+        set ev [lsearch -inline -index 1 [lmap e [fugue::catalogue::events $cell] { list $e [dict get $e name] }] A_rise_Y1]
+        lassign [fugue::noise::event_block $cell $point [lindex $ev 0] 20e-12 1.44e-15] block bkeys
+        lappend keys [fugue::cache::key $head $block [fugue::ngspice::spiceinit] [fugue::ngspice::prepare_slot 0]]
+        set r [lindex [fugue::ngspice::run [list [dict create head $head points \
+            [list [dict create block $block keys $bkeys wave 0 label "INVx1 A rise at $c $t"]]]]] 0 0]
+        lappend delays [dict get $r values delay]
+        lappend heads [list [string match "*7nm_$c.pm*" $head] [regexp "\n\\.temp $t\\.0\n" $head] \
+            [regexp "\n\\.param vdd=[fugue::kitinfo vdd]\n" $head]]
+    }
+    puts "  INVx1 A rise at 20 ps and 1.44 fF: [format %.3f [expr {[lindex $delays 0] * 1e12}]] ps at TT 25 C, [format %.3f [expr {[lindex $delays 1] * 1e12}]] ps at SS 125 C"
+    list [expr {[lindex $keys 0] ne [lindex $keys 1]}] [expr {[lindex $delays 1] > 1.1 * [lindex $delays 0]}] $heads
+} -cleanup {
+    fugue::kit asap7 -corner TT -flavour R -temp 25
+    fugue::cells [list $CELL]
+} -result {1 1 {{1 1 1} {1 1 1}}}
+
 cleanupTests
