@@ -299,7 +299,8 @@ proc fugue::search::extend {v2 v1 axis k} {
 
 # Solve tables of points, every open point one trial a round
 # TABLES maps a key to a dict: n1 n2 start label, and optionally axes (the
-# index values of both axes, for the seeds) and group.  EVALUATE is called at
+# index values of both axes, for the seeds), group and corner (rows of first
+# trials from a seed corner, in place of the neighbours').  EVALUATE is called at
 # global level with a dict {key i j} -> x and returns {key i j} -> result.
 # A point starts once the points before it in both indexes are solved.
 # Tables of one group (the side states of one table) are only needed for
@@ -348,6 +349,8 @@ proc fugue::search::run {tables evaluate {opts {}}} {
                         set tk [dict get $tables $key]
                         lassign [seed_of $solved $key $i $j [dict get $tk start] \
                             [expr {[dict exists $tk axes] ? [dict get $tk axes] : {}}]] seed k miss
+                        # first trial at the seed corner's answer
+                        if {[dict exists $tk corner]} { set seed [lindex [dict get $tk corner] $i $j] }
                         set s [start "[dict get $tk label] point ($i,$j)" $seed $k $opts]
                         # first step the neighbours' seed miss
                         if {$miss ne ""} {
@@ -1019,37 +1022,52 @@ proc fugue::search::evaluate {ctxs trials} {
 # ---- fugue::search::constraints ------------------------------------------------
 
 # Constraint tables of several cells, searched together
-# SPECS maps a cell to {opt relaxed load}.
-proc fugue::search::constraints {specs} {
-    variable starts
+# SPECS maps a cell to {opt relaxed load}.  SEED is a seed library from
+# seed_read, or "" for a cold search.
+proc fugue::search::constraints {specs {seed ""}} {
     variable runs
     set runs [dict create]
     return [fugue::stage "timing constraints" {
+        if {$seed ne ""} {
+            puts "  constraints seeded from [dict get $seed file] (sha256 [dict get $seed digest])"
+        }
         set ctxs [dict create]
         set tables [dict create]
         dict for {cell spec} $specs {
             lassign $spec opt relaxed load
             set ctx [context $cell $opt $relaxed $load]
             dict set ctxs $cell $ctx
-            dict for {tkey t} [dict get $ctx tables] {
-                lassign $tkey pin type
-                set n1 [llength [dict get $t index_1]]
-                set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength [dict get $t index_2]]}]
-                set start [dict get $starts [family $type]]
-                foreach side [sides $cell $pin $type] {
-                    foreach edge [dict get $t edges] {
-                        set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
-                        dict set tables [list $cell $tkey $edge $side] [dict create n1 $n1 n2 $n2 \
-                            start $start label $label axes [list [dict get $t index_1] [dict get $t index_2]] \
-                            group [list $cell $tkey $edge]]
-                    }
-                }
-            }
+            set tables [dict merge $tables [cell_tables $ctx $seed]]
         }
         set sol [run $tables [list fugue::search::evaluate $ctxs] \
             [dict create progress fugue::search::progress]]
         assemble $ctxs $tables $sol
     }]
+}
+
+# Search tables of one cell, each side state and edge a table of its own
+proc fugue::search::cell_tables {ctx seed} {
+    variable starts
+    set cell [dict get $ctx cell]
+    set tables [dict create]
+    dict for {tkey t} [dict get $ctx tables] {
+        lassign $tkey pin type
+        set n1 [llength [dict get $t index_1]]
+        set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength [dict get $t index_2]]}]
+        set start [dict get $starts [family $type]]
+        foreach side [sides $cell $pin $type] {
+            foreach edge [dict get $t edges] {
+                set key [list $cell $tkey $edge $side]
+                set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
+                set entry [dict create n1 $n1 n2 $n2 \
+                    start $start label $label axes [list [dict get $t index_1] [dict get $t index_2]] \
+                    group [list $cell $tkey $edge]]
+                if {$seed ne ""} { dict set entry corner [corner_seeds $ctx $seed $key] }
+                dict set tables $key $entry
+            }
+        }
+    }
+    return $tables
 }
 
 proc fugue::search::progress {round n solved total} {
@@ -1102,4 +1120,203 @@ proc fugue::search::assemble {ctxs tables sol} {
         dict set out $cell [dict create groups $groups runs $counts points $points trials $trials]
     }
     return $out
+}
+
+# ---- seed corner ---------------------------------------------------------------
+
+namespace eval fugue::search {
+    # table variables of a seed library, by table kind
+    variable seed_variables {
+        constraint {constrained_pin_transition related_pin_transition}
+        mpw {constrained_pin_transition}
+        delay {input_net_transition total_output_net_capacitance}
+    }
+}
+
+# Read a seed library
+# Returns a dict: file, digest (sha256), header and library (libread's).
+proc fugue::search::seed_read {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fugue::fail "seed library $path: missing or unreadable"
+    }
+    # Drop libread's copy of the text, because libread keeps a file's text
+    # for the whole session and a seed can be written again within it.
+    unset -nocomplain fugue::libread::files($path)
+    set digest [fugue::cache::file_digest $path]
+    if {[catch {
+        set header [fugue::libread::header $path]
+        set lib [fugue::libread::parse $path]
+    } msg]} {
+        fugue::fail "seed library $msg"
+    }
+    return [dict create file $path digest $digest header $header library $lib]
+}
+
+# Named child group of G, or ""
+proc fugue::search::seed_group {g type name} {
+    foreach c [fugue::libread::subgroups $g $type] {
+        if {[lindex [dict get $c args] 0] eq $name} { return $c }
+    }
+    return ""
+}
+
+# One table of a seed library, in SI
+# The table is KIND (rise_constraint, cell_fall ...) of the timing group of
+# PIN related to RELATED, of TYPE or of any type when TYPE is "".  VARS
+# names its variables, as seed_variables does.  Returns {index_1 index_2
+# rows}; a 1-D table has index_2 {} and rows of one value.
+proc fugue::search::seed_table {seed cell pin related type kind vars} {
+    variable seed_variables
+    set path [dict get $seed file]
+    set h [dict get $seed header]
+
+    # find the group
+    set cg [seed_group [dict get $seed library] cell $cell]
+    if {$cg eq ""} { fugue::fail "seed library $path: no cell $cell" }
+    set pg [seed_group $cg pin $pin]
+    if {$pg eq ""} { fugue::fail "seed library $path:[dict get $cg line]: cell $cell has no pin $pin" }
+    set found {}
+    foreach t [fugue::libread::subgroups $pg timing] {
+        if {[fugue::libread::attr $t related_pin ""] ne $related} { continue }
+        if {$type ne "" && [fugue::libread::attr $t timing_type combinational] ne $type} { continue }
+        lappend found {*}[fugue::libread::subgroups $t $kind]
+    }
+    set what "cell $cell pin $pin [expr {$type ne "" ? "$type " : ""}]$kind related to $related"
+    if {![llength $found]} { fugue::fail "seed library $path:[dict get $pg line]: no $what" }
+    if {[llength $found] > 1} {
+        fugue::fail "seed library $path:[dict get [lindex $found 1] line]: [llength $found] tables of $what, where one is needed"
+    }
+    set tb [lindex $found 0]
+    set line [dict get $tb line]
+
+    # check the template's variables, for their units
+    set names [dict get $seed_variables $vars]
+    set tmpl [lindex [dict get $tb args] 0]
+    if {![dict exists $h templates $tmpl]} {
+        fugue::fail "seed library $path:$line: $what has template '$tmpl', which the library does not define"
+    }
+    set scales {}
+    foreach n $names k {variable_1 variable_2} ix {index_1 index_2} {
+        set v [expr {[dict exists $h templates $tmpl $k] ? [dict get $h templates $tmpl $k] : ""}]
+        if {$n ne "" && $v ne $n} {
+            fugue::fail "seed library $path:$line: $what has $k '$v' in template $tmpl, not $n"
+        }
+        lappend scales [expr {$n eq "total_output_net_capacitance" ? [dict get $h cap_si] : [dict get $h time_si]}]
+    }
+
+    # read the index and the values
+    set t [fugue::libread::table_index $path $tb $h {}]
+    set ixs {}
+    foreach ix {index_1 index_2} n $names s $scales {
+        if {$n eq ""} { lappend ixs {}; continue }
+        if {![dict exists $t $ix] || ![llength [dict get $t $ix]]} { fugue::fail "seed library $path:$line: $what has no $ix" }
+        lappend ixs [lmap x [dict get $t $ix] { expr {$x * $s} }]
+    }
+    lassign $ixs i1 i2
+    set raw [fugue::libread::attr $tb values ""]
+    set vline [fugue::libread::attr_line $tb values]
+    set ts [dict get $h time_si]
+    set rows [lmap r $raw { lmap x [fugue::libread::numbers $r "seed library $path:$vline: $what"] { expr {$x * $ts} } }]
+    if {![llength $i2]} {
+        if {[llength $rows] != 1} { fugue::fail "seed library $path:$vline: $what has [llength $rows] rows, not one" }
+        set rows [lmap x [lindex $rows 0] { list $x }]
+    }
+    set width [expr {[llength $i2] ? [llength $i2] : 1}]
+    if {[llength $rows] != [llength $i1] || [llength [lsearch -all -inline -not [lmap r $rows { llength $r }] $width]]} {
+        fugue::fail "seed library $path:$vline: $what has values that are not [llength $i1] x $width"
+    }
+    return [list $i1 $i2 $rows]
+}
+
+# Value of a seed table at X and Y
+# A seed indexed unlike the search is interpolated at the searched point,
+# and extrapolated linearly past its ends.
+proc fugue::search::seed_at {table x {y 0.0}} {
+    lassign $table i1 i2 rows
+    if {![llength $i2]} { set i2 [list $y] }
+    return [lindex [fugue::interp::bilinear $i1 $i2 $rows $x $y] 0]
+}
+
+# Clock-to-output arc {clock edge} that scales the seed of table KEY
+# This is the arc that the run times, or where it times none from the clock
+# (a kept output, a pulse, a latch timed from its data) the slower of the
+# clock's arcs at this corner, at the clock slew SC.
+proc fugue::search::seed_arc {ctx key sd sc} {
+    lassign $key cell tkey edge side
+    lassign $tkey pin type
+    set clock [dict get $ctx clock]
+    set rel [dict get [stimulus $cell $pin $type $edge $side 0.0 $sd $sc] rel]
+    if {[lindex $rel 0] eq $clock} { return $rel }
+    set arc ""
+    foreach oe {rise fall} {
+        if {![dict exists $ctx relaxed [list $clock $oe]]} { continue }
+        set d [relaxed_at $ctx [list $clock $oe] $sc]
+        if {$arc eq "" || $d > $slowest} {
+            set arc [list $clock $oe]
+            set slowest $d
+        }
+    }
+    if {$arc eq ""} { fugue::fail "$cell: no relaxed delay from $clock to scale a seed with" }
+    return $arc
+}
+
+# First trials of table KEY from the seed corner
+# Each point takes the seed's value at its slews, times this corner's
+# relaxed clock-to-output delay over the seed's cell_rise or cell_fall of
+# the same arc, both at the point's clock slew and the smallest load.
+# Returns rows of seconds.
+proc fugue::search::corner_seeds {ctx seed key} {
+    lassign $key cell tkey edge side
+    lassign $tkey pin type
+    set clock [dict get $ctx clock]
+    set t [dict get $ctx tables $tkey]
+    set mpw [expr {$type eq "min_pulse_width"}]
+    set con [seed_table $seed $cell $pin $clock $type ${edge}_constraint [expr {$mpw ? "mpw" : "constraint"}]]
+    set n1 [llength [dict get $t index_1]]
+    set n2 [expr {$mpw ? 1 : [llength [dict get $t index_2]]}]
+    set delays [dict create]
+    set rows {}
+    for {set i 0} {$i < $n1} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n2} {incr j} {
+            lassign [slews $ctx $tkey $i $j] sd sc
+            set arc [seed_arc $ctx $key $sd $sc]
+            set oe [lindex $arc 1]
+            if {![dict exists $delays $oe]} {
+                dict set delays $oe [seed_table $seed $cell [dict get $ctx out] $clock "" cell_$oe delay]
+            }
+            set d [seed_at [dict get $delays $oe] $sc [dict get $ctx load]]
+            if {$d <= 0} {
+                fugue::fail "seed library [dict get $seed file]: cell $cell cell_$oe from $clock is [ps $d] at [ps $sc] and [dict get $ctx load] F, not a delay to scale by"
+            }
+            set v [expr {$mpw ? [seed_at $con $sd] : [seed_at $con $sd $sc]}]
+            lappend row [expr {$v * [relaxed_at $ctx $arc $sc] / $d}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Check that a seed holds every table that the searches of CELLS read
+# This runs before the delay runs, so that a seed short of a table stops
+# the build at once.  The clock's arcs to the output are read at both
+# edges, because which one scales a table is only known with the relaxed
+# delays.
+proc fugue::search::seed_check {seed cells} {
+    foreach cell $cells {
+        lassign [pins $cell] clock q out
+        dict for {tkey t} [kit_tables $cell] {
+            lassign $tkey pin type
+            foreach edge [dict get $t edges] {
+                seed_table $seed $cell $pin $clock $type ${edge}_constraint \
+                    [expr {$type eq "min_pulse_width" ? "mpw" : "constraint"}]
+            }
+        }
+        foreach a [fugue::catalogue::get $cell arcs] {
+            lassign $a rel o type sense edges
+            if {$rel ne $clock || $o ne $out} { continue }
+            if {$edges eq ""} { set edges {rise fall} }
+            foreach oe $edges { seed_table $seed $cell $out $clock "" cell_$oe delay }
+        }
+    }
 }
