@@ -84,6 +84,7 @@ proc fugue::kit {name args} {
     dict unset fugue::S kitcells
     dict unset fugue::S points
     dict unset fugue::S timing
+    dict unset fugue::S seed
     return $k
 }
 

@@ -79,6 +79,9 @@ proc fugue::libwrite::write {path {only ""} {noise_groups 1}} {
     } else {
         lappend L "/* Timing, capacitance, leakage and internal power only; the noise groups are left out. */"
     }
+    if {[dict size $timing] && [dict exists $fugue::S seed]} {
+        lappend L "/* Constraint searches seeded from [file tail [dict get $fugue::S seed file]], sha256 [dict get $fugue::S seed digest]. */"
+    }
     lappend L {*}[header $name]
 
     # Write the cells first, because they decide the templates and the

@@ -205,7 +205,7 @@ proc fugue::nldm::centre_check {arc points cell} {
 # ---- fugue::char_timing ----------------------------------------------------
 
 proc fugue::char_timing {args} {
-    set o [dict create -jobs "" -constraints 1 -skip_constraints {}]
+    set o [dict create -jobs "" -constraints 1 -skip_constraints {} -seed ""]
     foreach {k v} $args {
         if {![dict exists $o $k]} { fugue::fail "fugue::char_timing: unknown option '$k'" }
         dict set o $k $v
@@ -219,10 +219,16 @@ proc fugue::char_timing {args} {
     foreach cell [dict get $o -skip_constraints] {
         if {$cell ni $cells} { fugue::fail "fugue::char_timing: -skip_constraints names $cell, which is not a cell of the session" }
     }
+    set seed ""
+    if {[dict get $o -seed] ne ""} { set seed [fugue::search::seed_read [dict get $o -seed]] }
     set opts [dict create]
     foreach cell $cells { dict set opts $cell [fugue::noise::char_opt $cell] }
-    set ctx [fugue::nldm::characterise $cells $opts [dict get $o -constraints] [dict get $o -skip_constraints]]
+    set ctx [fugue::nldm::characterise $cells $opts [dict get $o -constraints] [dict get $o -skip_constraints] $seed]
     dict set fugue::S timing $ctx
+    dict unset fugue::S seed
+    if {$seed ne ""} {
+        dict set fugue::S seed [dict create file [file normalize [dict get $seed file]] digest [dict get $seed digest]]
+    }
     set left [fugue::nldm::left_out_rows $ctx]
     puts "timing: left out of the written library: [expr {[llength $left] ? "" : "none"}]"
     foreach l $left { puts "  $l" }
@@ -231,9 +237,19 @@ proc fugue::char_timing {args} {
 
 # Characterise delays, slews, energy, capacitance and leakage
 # CONSTRAINTS 0 leaves the constraint searches out, for tests of the other
-# tables, and SKIP names cells whose constraint tables are left out.
-proc fugue::nldm::characterise {cells opts {constraints 1} {skip {}}} {
+# tables, and SKIP names cells whose constraint tables are left out.  SEED
+# is a seed library from fugue::search::seed_read, or "" to search cold.
+proc fugue::nldm::characterise {cells opts {constraints 1} {skip {}} {seed ""}} {
     set ctx [dict create]
+    set searched {}
+    foreach cell $cells {
+        if {!$constraints || $cell in $skip || [fugue::catalogue::get $cell kind] eq "comb"} { continue }
+        lappend searched $cell
+    }
+
+    # Check the seed before any run
+    if {$seed ne ""} { fugue::search::seed_check $seed $searched }
+
     # Leakage comes from the operating point, because some floating nodes
     # charge through leakage for far longer than a transient runs.  The
     # current is read where it returns (fugue::noise::parasitics).
@@ -317,11 +333,10 @@ proc fugue::nldm::characterise {cells opts {constraints 1} {skip {}}} {
 
     # Search the constraints, relaxed delays from the delay runs
     set specs [dict create]
-    foreach cell $cells {
-        if {!$constraints || $cell in $skip || [fugue::catalogue::get $cell kind] eq "comb"} { continue }
+    foreach cell $searched {
         dict set specs $cell [relaxed $cell [dict get $ctx $cell] [dict get $opts $cell]]
     }
-    set cons [expr {[dict size $specs] ? [fugue::search::constraints $specs] : {}}]
+    set cons [expr {[dict size $specs] ? [fugue::search::constraints $specs $seed] : {}}]
 
     # Gather the tables
     foreach cell $cells {

@@ -26,7 +26,7 @@ proc fugue::save_session {path args} {
 
     # Collect the contexts
     set state [dict create format 1 kit [dict get $fugue::S kit] cells [dict get $fugue::S cells] libraries $libraries]
-    foreach key {timing noise effort} {
+    foreach key {timing noise effort seed} {
         if {[dict exists $fugue::S $key]} { dict set state $key [dict get $fugue::S $key] }
     }
 
@@ -96,7 +96,7 @@ proc fugue::load_session {path} {
     fugue::cells [dict get $state cells]
 
     # Restore the contexts
-    foreach key {timing noise effort} {
+    foreach key {timing noise effort seed} {
         if {[dict exists $state $key]} { dict set fugue::S $key [dict get $state $key] }
     }
     puts "session: loaded [llength [dict get $state cells]] cells from $path"
