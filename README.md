@@ -213,6 +213,25 @@ one takes a single trial at that value; a pass there ends its search,
 because its own boundary lies no higher, and a fail starts its own search
 upward.
 
+You can start the searches of a corner from a library that FUGUE wrote at
+another corner, for example `fugue::char_timing -seed
+build/lib/fugue_tt_r_25.lib`. Each point's first trial is then the seed's
+value at the point's slews, times the ratio of this corner's relaxed
+clock-to-output delay to the seed's cell_rise or cell_fall of the same arc,
+both taken at the point's clock slew and the kit's smallest load. The arc
+is the one that the run times. Where a run times no arc from the clock (a
+kept output, a clock gate's high pulse, a latch's setup through the open
+latch), the slower of the clock's two arcs at this corner is used. A seed
+table indexed unlike the searched one is interpolated at the point and
+extrapolated linearly past its ends. From the first trial on, the search
+brackets and refines as a cold one does, so a seed is never taken as an
+answer and every value is confirmed to 0.25 ps.
+
+The seed is read and checked before any run. A seed file that is missing,
+cannot be read, or lacks a table that the searches need is an error naming
+the file and, where it applies, the line. The written library names the
+seed and its sha256 in a header comment, and a saved session keeps both.
+
 A constraint transient holds two instances of the cell, each with a trial of
 its own, so any two open trials of one cell that take the same time step
 share a run. The time step is a tenth of the faster ramp (0.2 to 2 ps). The
