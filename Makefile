@@ -7,7 +7,7 @@ STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/
 	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json \
 	signoff/effort.toml=build/signoff/effort/report.json
 
-.PHONY: deps lib noise test test-lib shreg8 paths check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
+.PHONY: deps lib noise test test-lib shreg8 paths corners check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
 
 deps:
 	@bin/deps
@@ -37,6 +37,19 @@ test-lib: deps
 # the shift register's supply noise on the written library
 shreg8: deps
 	$(FUGUE) flows/shreg8_noise.tcl build/lib/fugue_tt_r_25.lib make shreg8
+
+# every release corner built so far, each seed before the corners it
+# seeds, signed off by the release configurations
+corners: deps
+	$(FUGUE) flows/six_cells.tcl
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	$(FUGUE) flows/six_cells.tcl -corner SS -temp 100
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_100.txt signoff/pending
+	$(FUGUE) flows/six_cells.tcl -corner SS -temp 125 -seed build/lib/fugue_ss_r_100.lib
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_125.txt signoff/pending
+	signoff run signoff/noise-release.toml
+	signoff run signoff/fugue-release.toml
+	signoff run signoff/effort-release.toml
 
 # timed paths and SDF of the shift register on that library; the report is
 # kept whether or not the paths pass, and the flow's result is make's
@@ -89,14 +102,18 @@ release: deps
 	rm -rf build/cache build/lib build/run
 	$(FUGUE) flows/six_cells.tcl
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
+	$(FUGUE) flows/six_cells.tcl -corner SS -temp 100
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_100.txt signoff/pending
+	$(FUGUE) flows/six_cells.tcl -corner SS -temp 125 -seed build/lib/fugue_ss_r_100.lib
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_125.txt signoff/pending
 	$(FUGUE) flows/abc_read.tcl build/lib/fugue_tt_r_25.lib build/lib/fugue_tt_r_25.sample.lib
 	$(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib reports/yosys_map.md make release
-	signoff run signoff/noise-full.toml --release
-	signoff run signoff/fugue-full.toml --release
-	signoff run signoff/effort-full.toml --release
-	$(FUGUE) flows/noise_report.tcl --config noise-full reports/noise_tt_r_25.md make release
-	$(FUGUE) flows/timing_report.tcl --config fugue-full reports/timing_tt_r_25.md make release
-	$(FUGUE) flows/effort_report.tcl --config effort-full reports/effort_tt_r_25.md make release
+	signoff run signoff/noise-release.toml --release
+	signoff run signoff/fugue-release.toml --release
+	signoff run signoff/effort-release.toml --release
+	$(FUGUE) flows/noise_report.tcl --config noise-release reports/noise_tt_r_25.md make release
+	$(FUGUE) flows/timing_report.tcl --config fugue-release reports/timing_tt_r_25.md make release
+	$(FUGUE) flows/effort_report.tcl --config effort-release reports/effort_tt_r_25.md make release
 	$(FUGUE) flows/check_pending.tcl --release signoff/pending
 
 # speed, cold and warm, of the whole library and of the CI sample

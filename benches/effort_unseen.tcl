@@ -16,7 +16,7 @@ proc main {argv} {
     set pending signoff/pending
     foreach {k v} $argv {
         switch -- $k {
-            --table { set table $v }
+            --table { set table [fugue::noise::corner_path $v] }
             --pending { set pending $v }
             default { bench_fail "unknown argument $k" }
         }

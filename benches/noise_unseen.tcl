@@ -49,7 +49,7 @@ proc main {argv} {
     set pending signoff/pending
     foreach {k v} $argv {
         switch -- $k {
-            --lib { set lib $v }
+            --lib { set lib [fugue::noise::corner_path $v] }
             --pending { set pending $v }
             default { bench_fail "unknown argument $k" }
         }

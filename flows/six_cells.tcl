@@ -3,39 +3,61 @@ package require fugue
 
 set cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
 set skip {}
-# The CI sample is one cell of each kind without SDFLx1's constraint tables,
-# because CI must end within its time on 2 cores (reports/bench_timing.md).
+set corner TT
+set temp 25
+set seed ""
+
+# Read the arguments: none for the whole library at TT 25, ci for the CI
+# sample, or -corner C -temp T and -seed LIB for the whole library at another
+# corner, its constraint searches seeded from LIB
 if {$argv eq "ci"} {
     set cells {DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFLx1_ASAP7_75t_R INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R}
     set skip {SDFLx1_ASAP7_75t_R}
-} elseif {$argv ne ""} {
-    puts stderr "flows/six_cells.tcl: unknown argument '$argv' (none, or ci)"
-    exit 2
+} else {
+    foreach {k v} $argv {
+        switch -- $k {
+            -corner { set corner $v }
+            -temp { set temp $v }
+            -seed { set seed $v }
+            default {
+                puts stderr "flows/six_cells.tcl: unknown argument '$k' (none, ci, or -corner C -temp T ?-seed LIB?)"
+                exit 2
+            }
+        }
+    }
 }
 
-fugue::kit asap7 -corner TT -flavour R -temp 25
+# Characterise
+fugue::kit asap7 -corner $corner -flavour R -temp $temp
+set name [fugue::kitinfo corner_name]
 fugue::cells $cells
-fugue::char_timing -skip_constraints $skip
+if {$seed ne ""} {
+    fugue::char_timing -skip_constraints $skip -seed $seed
+} else {
+    fugue::char_timing -skip_constraints $skip
+}
 fugue::char_noise -grid kit
 fugue::char_effort -ref INVx1_ASAP7_75t_R
 
 # Write the libraries and save the session beside them
-set libraries {
-    fugue_tt_r_25.lib {}
-    fugue_tt_r_25.sample.lib {-cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0}
+# The sample library is the committed one's twin, so only TT 25 writes it.
+set libraries [dict create fugue_$name.lib {}]
+if {$name eq "tt_r_25"} {
+    dict set libraries fugue_tt_r_25.sample.lib {-cells {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R NAND2xp33_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} -noise 0}
 }
-dict for {name options} $libraries {
-    fugue::write_liberty [file join build lib $name] {*}$options
+dict for {lib options} $libraries {
+    fugue::write_liberty [file join build lib $lib] {*}$options
 }
-fugue::save_session build/lib/session_tt_r_25.tcl -libraries $libraries
+fugue::save_session build/lib/session_$name.tcl -libraries $libraries
 
 # fugue::collapse tests/cases/shreg8.sp -out shreg8_noise.sp   ;# unbuilt:collapse/shreg8
 # fugue::baseline save tt_r                  ;# unbuilt:baseline
 # fugue::compare tt_r -change {option reltol 1e-4}             ;# unbuilt:compare
 
-# Save the left-out set and the report summaries
-fugue::pending::write_left_out build/lib/left_out.txt
-fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary.tcl
-fugue::report::save_timing_summary [dict get $fugue::S timing] build/lib/timing_summary.tcl
-fugue::report::save_effort_summary [dict get $fugue::S effort] build/lib/effort_summary.tcl
-fugue::report::save_stages build/lib/stages.tsv
+# Save the left-out set and the report summaries, named by corner away from TT 25
+set tag [expr {$name eq "tt_r_25" ? "" : "_$name"}]
+fugue::pending::write_left_out build/lib/left_out$tag.txt
+fugue::report::save_summary [dict get $fugue::S noise] build/lib/noise_summary$tag.tcl
+fugue::report::save_timing_summary [dict get $fugue::S timing] build/lib/timing_summary$tag.tcl
+fugue::report::save_effort_summary [dict get $fugue::S effort] build/lib/effort_summary$tag.tcl
+fugue::report::save_stages build/lib/stages$tag.tsv

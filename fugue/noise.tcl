@@ -263,6 +263,16 @@ proc fugue::noise::cells_flavour {cells} {
     return $out
 }
 
+# PATH with {corner} replaced by signoff's corner ($SIGNOFF_CORNER), so that
+# one bench command of a release configuration reads each corner's files
+proc fugue::noise::corner_path {path} {
+    if {[string first "\{corner\}" $path] < 0} { return $path }
+    if {![info exists ::env(SIGNOFF_CORNER)] || $::env(SIGNOFF_CORNER) eq ""} {
+        fugue::fail "$path names \{corner\}, but \$SIGNOFF_CORNER is not set (run by signoff)"
+    }
+    return [string map [list "\{corner\}" $::env(SIGNOFF_CORNER)] $path]
+}
+
 # Session of a bench that signoff runs: the kit at signoff's corner, the
 # cells of $SIGNOFF_NETLIST, and each cell's deck options on that netlist
 # and $SIGNOFF_HEADER.  Returns {header dir cells opts}.  Run folders go under

@@ -101,4 +101,15 @@ test kit-bench-session-corner {a bench session sets the kit at signoff's process
     fugue::kit asap7 -corner TT -flavour R -temp 25
 } -result {SS R 0.63 ss_r_125 INVx1_ASAP7_75t_R}
 
+test kit-corner-path {a bench path with {corner} takes signoff's corner; without $SIGNOFF_CORNER it fails; a plain path stays} -body {
+    set keep [array get ::env SIGNOFF_CORNER]
+    set ::env(SIGNOFF_CORNER) ss_r_125
+    set a [fugue::noise::corner_path "build/lib/fugue_{corner}.lib"]
+    unset ::env(SIGNOFF_CORNER)
+    set e [catch {fugue::noise::corner_path "build/lib/fugue_{corner}.lib"} m]
+    list $a $e [string match {*SIGNOFF_CORNER is not set*} $m] [fugue::noise::corner_path build/lib/fugue_tt_r_25.lib]
+} -cleanup {
+    array set ::env $keep
+} -result {build/lib/fugue_ss_r_125.lib 1 1 build/lib/fugue_tt_r_25.lib}
+
 cleanupTests
