@@ -74,6 +74,55 @@ proc fugue::noise::tstop {tr cl {stretch 1}} {
     return [expr {$t0 + 1.5 * $tr + $stretch * (200e-12 + 30e-12 * ($cl / 1e-15))}]
 }
 
+# Window after the input ramp that an output edge needs: the kit's
+# delay plus transition of the arc at SLEW and LOAD, the slowest of its
+# timing groups.  The fixed window of tstop is sized for TT, and at a slow
+# corner an output at a large load is still moving when it ends.  The kit's
+# tables only size the window; no value of them reaches a result.
+proc fugue::noise::kit_window {cell pin out edge slew load} {
+    variable kit_windows
+    set key [list [fugue::kitinfo corner_name] $cell $pin $out $edge]
+    if {![info exists kit_windows]} { set kit_windows [dict create] }
+    if {![dict exists $kit_windows $key]} {
+        set f [fugue::kitdb::lib_of $cell]
+        set h [fugue::libread::header $f]
+        lassign [fugue::libread::cell_text $f $cell] text base
+        if {$text eq ""} { fugue::fail "kit Liberty $f: no cell $cell" }
+        lassign [fugue::libread::parse_body $f [fugue::libread::tokens $text $base] 0 file {} 1 1 0] top
+        set g [lindex [dict get $top groups] 0]
+        set tables {}
+        foreach p [fugue::libread::subgroups $g pin] {
+            if {[lindex [dict get $p args] 0] ne $out} { continue }
+            foreach t [fugue::libread::subgroups $p timing] {
+                if {[fugue::libread::attr $t related_pin ""] ne $pin} { continue }
+                set pair {}
+                foreach kind [list cell_$edge ${edge}_transition] {
+                    set tb [lindex [fugue::libread::subgroups $t $kind] 0]
+                    if {$tb eq ""} { break }
+                    set ix [fugue::libread::table_index $f $tb $h {}]
+                    if {![dict exists $ix index_1] || ![dict exists $ix index_2]} { break }
+                    set rows [lmap r [fugue::libread::attr $tb values] { fugue::libread::numbers $r "$f: $cell $kind" }]
+                    lappend pair [list [lmap x [dict get $ix index_1] { expr {$x * [dict get $h time_si]} }] \
+                        [lmap x [dict get $ix index_2] { expr {$x * [dict get $h cap_si]} }] \
+                        [lmap r $rows { lmap x $r { expr {$x * [dict get $h time_si]} } }]]
+                }
+                if {[llength $pair] == 2} { lappend tables $pair }
+            }
+        }
+        dict set kit_windows $key $tables
+    }
+    set w 0.0
+    foreach pair [dict get $kit_windows $key] {
+        set sum 0.0
+        foreach tb $pair {
+            lassign $tb xs ys vals
+            set sum [expr {$sum + [lindex [fugue::interp::bilinear $xs $ys $vals $slew $load] 0]}]
+        }
+        set w [expr {max($w, $sum)}]
+    }
+    return $w
+}
+
 proc fugue::noise::maxstep {tr} {
     return [expr {max(0.2e-12, min(2e-12, $tr / 10.0))}]
 }
@@ -792,6 +841,10 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {pr
     variable t0
     set tr [ramp $slew]
     set ts [tstop $tr $load $stretch]
+    if {[dict get $ev switching]} {
+        set ts [expr {max($ts, $t0 + 1.5 * $tr + $stretch * [kit_window $cell [dict get $ev pin] \
+            [dict get $ev out] [dict get $ev out_edge] $slew $load])}]
+    }
     set alt [level_params $cell [dict get $ev before] [dict get $ev after]]
     lassign [dynamic $cell] nets floating
     if {[llength $nets] && [fugue::catalogue::eval_bool $floating [dict get $ev before]]} {

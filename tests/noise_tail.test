@@ -312,4 +312,32 @@ test tail-second-simulation-nand2 {NAND2xp33 B_fall_A1_Y0 at 11.31 ps, 10.51 fF:
     list [expr {$qt > 0.03e-15}] [dict get $long qtail_vdd] [expr {abs($gap) <= 0.1 * $qt}]
 } -result {1 0.0 1}
 
+# ---- the window of an output edge ------------------------------------------------
+
+# Stop time of the deck of EN of CELL at SLEW and LOAD
+proc stop_of {cell en slew load} {
+    fugue::cells [list $cell]
+    set ev [lindex [lsearch -inline -index 1 [lmap e [fugue::catalogue::events $cell] { list $e [dict get $e name] }] $en] 0]
+    lassign [fugue::noise::head noise_tran $cell [fugue::noise::char_opt $cell]] head point
+    return [lindex [fugue::noise::event_block $cell $point $ev $slew $load] 3]
+}
+
+test tail-window-slow-corner {at SS 100 C NAND2xp33's rising output at 5 ps and 23.04 fF gets the kit's delay plus transition after the ramp (1433 ps), past the fixed 891 ps} -body {
+    fugue::kit asap7 -corner SS -flavour R -temp 100
+    set ts [stop_of NAND2xp33_ASAP7_75t_R A_fall_B1_Y0 5e-12 23.04e-15]
+    set kit [fugue::noise::kit_window NAND2xp33_ASAP7_75t_R A Y rise 5e-12 23.04e-15]
+    set fixed [fugue::noise::tstop [fugue::noise::ramp 5e-12] 23.04e-15]
+    puts "  stop [format %.1f [expr {$ts * 1e12}]] ps, fixed [format %.1f [expr {$fixed * 1e12}]] ps, kit delay plus transition [format %.1f [expr {$kit * 1e12}]] ps"
+    list [expr {$ts > $fixed}] [expr {abs($ts - (30e-12 + 1.5 * [fugue::noise::ramp 5e-12] + $kit)) < 1e-15}]
+} -cleanup {
+    fugue::kit asap7 -corner TT -flavour R -temp 25
+} -result {1 1}
+
+test tail-window-tt-kept {at TT 25 C INVx1 at 20 ps and 1.44 fF keeps the fixed window, which the kit's delay plus transition does not reach} -body {
+    fugue::kit asap7 -corner TT -flavour R -temp 25
+    set ts [stop_of INVx1_ASAP7_75t_R A_rise_Y1 20e-12 1.44e-15]
+    set fixed [fugue::noise::tstop [fugue::noise::ramp 20e-12] 1.44e-15]
+    list [expr {$ts == $fixed}] [expr {[fugue::noise::kit_window INVx1_ASAP7_75t_R A Y fall 20e-12 1.44e-15] < 200e-12}]
+} -result {1 1}
+
 cleanupTests
