@@ -45,12 +45,12 @@ tables, and DFFHQNx3 and DHLx1 whole, are characterised and signed off by
 `make lib` and `make release` only, while SDFLx1's delay, power and noise
 stay in CI. Grids are never made coarser than the kit's. CI must end within
 38 minutes on 2 cores, which leaves room in the plan's 60 for the parts
-still to come. `.ci/run` at b0ffc5e, the first with the shift register's
-case, took 39.3 minutes (2,359 s wall, 4,402 CPU s) under `taskset -c 0,1`
-on an otherwise idle machine, past that target
-(`miss:budget/ci_two_cores`), with its stage times in
-`reports/ci_two_cores.md`. At 20accc1, before the case, it took 34.2
-minutes. In `make bench` at b0c05ad a
+still to come. `.ci/run` at 92f41aa, with the shift register's collapsed
+model, took 37.4 minutes (2,246 s wall, 4,220 CPU s) under `taskset -c 0,1`,
+while the machine's other cores ran a characterisation for part of it, with
+its stage times in `reports/ci_two_cores.md`. At b0ffc5e, the first with the
+shift register's case, it took 39.3 minutes on an otherwise idle machine,
+and at 20accc1, before the case, 34.2 minutes. In `make bench` at b0c05ad a
 constraint point took 1.52 CPU s, against 3.07 s at aad3317
 (`reports/bench_timing.md`).
 
