@@ -5,9 +5,10 @@ FUGUE := bin/fugue
 STAGE := $(FUGUE) flows/stage.tcl build/stages.tsv
 STAGES := $(FUGUE) flows/stages.tcl build/stages.tsv characterisation=build/lib/stages.tsv \
 	signoff/noise.toml=build/signoff/noise/report.json signoff/fugue.toml=build/signoff/fugue/report.json \
-	signoff/effort.toml=build/signoff/effort/report.json
+	signoff/effort.toml=build/signoff/effort/report.json corner_sample=build/corner_sample/stages_ss_r_125.tsv \
+	signoff/corner_sample.toml=build/signoff/corner_sample/report.json
 
-.PHONY: deps lib noise test test-lib shreg8 paths corners check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
+.PHONY: deps lib noise test test-lib shreg8 paths corners check bench release ci ci-tests ci-characterisation ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8 ci-corner
 
 deps:
 	@bin/deps
@@ -47,6 +48,7 @@ corners: deps
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_100.txt signoff/pending
 	$(FUGUE) flows/six_cells.tcl -corner SS -temp 125 -seed build/lib/fugue_ss_r_100.lib
 	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_125.txt signoff/pending
+	$(FUGUE) tests/all.tcl -testdir tests/corners
 	signoff run signoff/noise-release.toml
 	signoff run signoff/fugue-release.toml
 	signoff run signoff/effort-release.toml
@@ -65,7 +67,7 @@ check: deps
 	$(MAKE) --no-print-directory -k -j ci
 	$(STAGES)
 
-ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8
+ci: ci-tests ci-abc_read ci-yosys_map ci-noise ci-fugue ci-effort ci-shreg8 ci-corner
 
 ci-tests:
 	$(STAGE) tests $(FUGUE) tests/all.tcl
@@ -95,6 +97,16 @@ ci-shreg8: ci-characterisation
 ci-effort: ci-characterisation
 	$(STAGE) signoff/effort.toml signoff run signoff/effort.toml
 	$(FUGUE) flows/effort_report.tcl build/reports/effort_tt_r_25.md make check
+
+# DFFHQNx1 at SS 125 C, seeded from the tt_r_25 library just built; in a
+# run folder of its own, because signoff's copies of the project must not
+# find build/run in use
+ci-corner: ci-characterisation
+	rm -rf build/corner_sample
+	$(STAGE) corner_sample env FUGUE_RUNDIR=build/corner_sample/run $(FUGUE) flows/six_cells.tcl -corner SS -temp 125 \
+		-cells DFFHQNx1_ASAP7_75t_R -dir build/corner_sample -only timing -seed build/lib/fugue_tt_r_25.lib
+	$(FUGUE) flows/check_pending.tcl build/corner_sample/left_out_ss_r_125.txt signoff/pending
+	$(STAGE) signoff/corner_sample.toml signoff run signoff/corner_sample.toml
 
 # the whole library afresh, signed off with the release bars; no release
 # while signoff/pending holds a row
