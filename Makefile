@@ -43,11 +43,9 @@ shreg8: deps
 # seeds, signed off by the release configurations
 corners: deps
 	$(FUGUE) flows/six_cells.tcl
-	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
 	$(FUGUE) flows/six_cells.tcl -corner SS -temp 100
-	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_100.txt signoff/pending
 	$(FUGUE) flows/six_cells.tcl -corner SS -temp 125 -seed build/lib/fugue_ss_r_100.lib
-	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_125.txt signoff/pending
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt build/lib/left_out_ss_r_100.txt build/lib/left_out_ss_r_125.txt signoff/pending
 	$(FUGUE) tests/all.tcl -testdir tests/corners
 	signoff run signoff/noise-release.toml
 	signoff run signoff/fugue-release.toml
@@ -105,7 +103,8 @@ ci-corner: ci-characterisation
 	rm -rf build/corner_sample
 	$(STAGE) corner_sample env FUGUE_RUNDIR=build/corner_sample/run $(FUGUE) flows/six_cells.tcl -corner SS -temp 125 \
 		-cells DFFHQNx1_ASAP7_75t_R -dir build/corner_sample -only timing -seed build/lib/fugue_tt_r_25.lib
-	$(FUGUE) flows/check_pending.tcl build/corner_sample/left_out_ss_r_125.txt signoff/pending
+	$(FUGUE) flows/cell_liberty.tcl build/lib/session_tt_r_25.tcl build/corner_sample/fugue_tt_r_25.lib DFFHQNx1_ASAP7_75t_R
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt build/corner_sample/left_out_ss_r_125.txt signoff/pending
 	$(STAGE) signoff/corner_sample.toml signoff run signoff/corner_sample.toml
 
 # the whole library afresh, signed off with the release bars; no release
@@ -113,11 +112,9 @@ ci-corner: ci-characterisation
 release: deps
 	rm -rf build/cache build/lib build/run
 	$(FUGUE) flows/six_cells.tcl
-	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt signoff/pending
 	$(FUGUE) flows/six_cells.tcl -corner SS -temp 100
-	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_100.txt signoff/pending
 	$(FUGUE) flows/six_cells.tcl -corner SS -temp 125 -seed build/lib/fugue_ss_r_100.lib
-	$(FUGUE) flows/check_pending.tcl build/lib/left_out_ss_r_125.txt signoff/pending
+	$(FUGUE) flows/check_pending.tcl build/lib/left_out.txt build/lib/left_out_ss_r_100.txt build/lib/left_out_ss_r_125.txt signoff/pending
 	$(FUGUE) flows/abc_read.tcl build/lib/fugue_tt_r_25.lib build/lib/fugue_tt_r_25.sample.lib
 	$(FUGUE) flows/yosys_map.tcl build/lib/fugue_tt_r_25.lib reports/yosys_map.md make release
 	signoff run signoff/noise-release.toml --release

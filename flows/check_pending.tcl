@@ -1,5 +1,5 @@
 # Pending list against the build
-# flows/check_pending.tcl LEFT-OUT ?PENDING?   the build's left-out set
+# flows/check_pending.tcl LEFT-OUT ... ?PENDING?   the builds' left-out sets (.txt)
 # flows/check_pending.tcl --release ?PENDING?  no release while a row stands
 package require fugue
 if {[lindex $argv 0] eq "--release"} {
@@ -16,7 +16,12 @@ if {[lindex $argv 0] eq "--release"} {
     puts "release check: $pending holds no row"
     exit 0
 }
-lassign $argv left pending
+set left [lsearch -all -inline -glob $argv *.txt]
+set pending [lsearch -all -inline -not -glob $argv *.txt]
+if {[llength $pending] > 1 || ![llength $left]} {
+    puts stderr "usage: flows/check_pending.tcl LEFT-OUT.txt ... ?PENDING?"
+    exit 2
+}
 if {$pending eq ""} { set pending signoff/pending }
 if {[catch {fugue::pending::problems $pending $left} bad]} {
     puts stderr "pending check: $bad"
@@ -26,4 +31,4 @@ if {[llength $bad]} {
     foreach b $bad { puts stderr "pending check: $b" }
     exit 1
 }
-puts "pending check: left-out set equals the left_out rows of $pending; no accuracy gate stands on it"
+puts "pending check: the left-out sets of [join $left {, }] equal the left_out rows of $pending; no accuracy gate stands on it"

@@ -41,21 +41,24 @@ proc fugue::pending::rows {path} {
     return $out
 }
 
-# List the problems of pending file PATH against the left-out set in LEFTFILE
-proc fugue::pending::problems {path leftfile} {
+# List the problems of pending file PATH against the left-out sets in
+# LEFTFILES, the builds that together make what the list speaks for
+proc fugue::pending::problems {path leftfiles} {
     variable gates
     set rows [rows $path]
-    if {![file readable $leftfile]} { fugue::fail "left-out set $leftfile: missing (was the model built?)" }
 
-    # Read the build's left-out set
+    # Read the builds' left-out sets
     set built {}
-    set n 0
-    foreach l [split [fugue::util::read_file $leftfile] \n] {
-        incr n
-        set l [string trim $l]
-        if {$l eq ""} { continue }
-        if {![left_key $l]} { fugue::fail "$leftfile:$n: not a left-out key: '$l'" }
-        lappend built $l
+    foreach leftfile $leftfiles {
+        if {![file readable $leftfile]} { fugue::fail "left-out set $leftfile: missing (was the model built?)" }
+        set n 0
+        foreach l [split [fugue::util::read_file $leftfile] \n] {
+            incr n
+            set l [string trim $l]
+            if {$l eq ""} { continue }
+            if {![left_key $l]} { fugue::fail "$leftfile:$n: not a left-out key: '$l'" }
+            lappend built $l
+        }
     }
 
     # Check each row

@@ -88,4 +88,15 @@ test pending-committed {the committed signoff/pending reads, a row for each line
     list [expr {$lines > 0 && [llength $rows] == $lines}] [lsearch -all -glob $bad *gate*]
 } -result {1 {}}
 
+test pending-two-builds {the left-out sets of two builds together equal the list; either alone does not} -body {
+    set la [pf left_tt "left_out:noise/C/E1\n"]
+    set lb [pf left_ss "fugue:liberty:C/tt_r_25/present\n"]
+    list [fugue::pending::problems $good [list $la $lb]] [llength [fugue::pending::problems $good [list $la]]] \
+        [llength [fugue::pending::problems $good [list $lb]]]
+} -result {{} 1 1}
+
+test pending-two-builds-missing {a second left-out set that is missing fails, naming it} -body {
+    fugue::pending::problems $good [list $left1 [file join $::dir nofile.txt]]
+} -returnCodes error -match glob -result {*nofile.txt: missing*}
+
 cleanupTests
