@@ -536,7 +536,11 @@ where it misleads a reader and changes no model.
        from tt_r_25). ``make`` builds the seed first, a missing seed
        library is an error, and the seed's digest goes into the library's
        header and the baseline.
-     - Not built (``unbuilt:corner/ss``).
+     - ``tests/seed.test`` seed-order-independent (one seeded table alike
+       after a cold solve of another and without it), seed-missing-file and
+       the garbled seeds; ``make corners`` builds ss_r_100 before ss_r_125
+       seeded from it, and the library names the seed's file and sha256.
+       The baseline does not exist yet (``unbuilt:baseline``).
    * - G2
      - ICGx2's GCLK falls on CLK's falling edge. Timed from CLK's rising
        crossing, its arrival holds half a period (500 ps), so a 20 % error
@@ -574,7 +578,11 @@ where it misleads a reader and changes no model.
      - The corner sample is DFFHQNx1 alone at ss_r_125, whole, its
        constraint searches seeded from the tt_r_25 tables that CI has just
        built, counted at 400 CPU s.
-     - Not built (``unbuilt:corner/ci_sample``).
+     - Stage corner_sample of the CI run (``flows/six_cells.tcl -corner SS
+       -temp 125 -cells DFFHQNx1_ASAP7_75t_R -only timing -seed
+       build/lib/fugue_tt_r_25.lib``) and ``signoff run
+       signoff/corner_sample.toml``; a local run at 5ff965b took 330 CPU s
+       and signed off.
    * - G5
      - Three whole SS corners with their bench and sign-off take about two
        hours of runs before any rerun (``make lib`` at TT takes 1,950 s on
@@ -582,7 +590,9 @@ where it misleads a reader and changes no model.
      - medium
      - The SS issue builds ss_r_100 and ss_r_125 with the bench and the CI
        sample, and ss_r_m40 goes with the FF corners.
-     - Not built (``unbuilt:corner/ss``, ``unbuilt:temp/-40..125``).
+     - ``flows/six_cells.tcl -corner SS -temp 100`` took 4,440 CPU s
+       (19 minutes on 6 cores) and ``-temp 125`` seeded from it 4,771 CPU s
+       (``reports/corners.md``); ss_r_m40 stays on signoff/pending.
    * - H1
      - rise_capacitance_range and fall_capacitance_range had two equal ends
        wherever a pin edge has one event (INVx1/A, BUFx2/A and the CLK pins
