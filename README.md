@@ -29,7 +29,11 @@ logical effort (g and p) of each clocked arc. Everything not built yet stands on
                   # the tests of tests/lib and the shift register's case on
                   # the sample (what CI runs), and a table of each stage's
                   # wall and CPU seconds
-    make release  # the whole library afresh, signed off with --release, its
+    make corners  # the whole library at TT 25, SS 100 C and SS 125 C (seeded
+                  # from SS 100 C), read across corners by OpenSTA and signed
+                  # off by signoff/fugue-release.toml, noise-release.toml and
+                  # effort-release.toml
+    make release  # the release corners afresh, signed off with --release, their
                   # reports rewritten; it fails while signoff/pending holds a row
     make test     # the tests alone
     make test-lib # the tests that read build/lib/fugue_tt_r_25.lib
@@ -512,6 +516,34 @@ the clock pins' capacitance at the upper end of their range; signoff/paths.toml
 is not in `make check`, and `unbuilt:timed_paths` in signoff/pending gives
 the cause with its figures. The read-back moves GCLK's fall by up to
 0.608 ps (`miss:sdf/shreg8/readback`).
+
+## Corners
+
+A library at another corner is the same session with another kit corner
+and temperature:
+
+    bin/fugue flows/six_cells.tcl -corner SS -temp 100
+    bin/fugue flows/six_cells.tcl -corner SS -temp 125 -seed build/lib/fugue_ss_r_100.lib
+
+With no `-vdd` the supply is the kit's nominal voltage of that corner (0.63 V
+at SS). Each run writes `build/lib/fugue_CORNER.lib` with its own header,
+`effort_CORNER.tsv`, its saved session and left-out set, named by corner as
+`ss_r_100`. A negative temperature is spelled with m (`ss_r_m40`) and a
+fraction with p (`tt_r_25p5`). The seed corner is named on the command line
+and never taken from what the session solved before. An output edge's
+transient runs at least the kit's delay plus transition of that arc past the
+input ramp, because the fixed window sized for TT ends too early at SS for a
+weak output at a large load.
+
+The release configurations hold tt_r_25, ss_r_100 and ss_r_125, each with its
+own library. ss_r_125 says `unlike_kit`, because the kit's SS tables are at
+100 C, and its tables are still simulated again by signoff's arcs check. The
+benches read each corner's files through `{corner}` in their paths, which
+they take from `$SIGNOFF_CORNER`. `tests/corners` reads the three libraries
+in one OpenSTA session. CI runs a corner sample, DFFHQNx1 alone at SS 125 C
+seeded from the TT library it has just built, signed off by
+`signoff/corner_sample.toml`. `reports/corners.md` compares the corners and
+the seeded searches with cold ones.
 
 ## Sign-off
 
