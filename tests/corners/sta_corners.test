@@ -30,7 +30,7 @@ proc pulse_table {lib cell pin kind} {
     fugue::fail "$lib: no min_pulse_width $kind on $cell/$pin"
 }
 
-test corners-sta-one-session {OpenSTA reads the three corners' libraries in one session with define_corners; DFFHQNx1's CLK to QN delay and CLK's high pulse width at a 23 ps slew off the grid are each corner's own tables, and SS is slower than TT} -body {
+test corners-sta-one-session {OpenSTA reads the three corners' libraries in one session with define_corners; DFFHQNx1's CLK to QN delay and CLK's high pulse width at a 23 ps clock transition, off the grid, are each corner's own tables, and SS is slower than TT} -body {
     foreach lib $libs {
         if {![file readable $lib]} { fugue::fail "no library $lib: make corners builds it" }
     }
@@ -38,7 +38,7 @@ test corners-sta-one-session {OpenSTA reads the three corners' libraries in one 
     set L [list "define_corners $corners"]
     foreach c $corners lib $libs { lappend L "read_liberty -corner $c $lib" }
     lappend L "read_verilog $chain2" "link_design chain2" "create_clock -name CLK -period 500 \[get_ports CLK\]" \
-        "set_input_transition 23 \[all_inputs\]" "report_wns -digits 4"
+        "set_input_transition 23 \[all_inputs\]" "set_clock_transition 23 \[get_clocks CLK\]" "report_wns -digits 4"
     foreach c $corners {
         lappend L "puts \"corner $c\"" \
             "report_dcalc -corner $c -from \[get_pins xff0/CLK\] -to \[get_pins xff0/QN\] -max -digits 6" \
@@ -75,7 +75,7 @@ test corners-sta-one-session {OpenSTA reads the three corners' libraries in one 
         set d [lindex [fugue::interp::bilinear [dict get $t slews] [dict get $t loads] [dict get $t values] \
             [dict get $got $c slew] [dict get $got $c load]] 0]
         lassign [pulse_table $lib DFFHQNx1_ASAP7_75t_R CLK rise_constraint] xs ys
-        set p [lindex [fugue::interp::bilinear $xs {0} [lmap y $ys { list $y }] 23e-12 0] 0]
+        set p [lindex [fugue::interp::bilinear $xs {0} [lmap y $ys { list $y }] [dict get $got $c slew] 0] 0]
         puts [format "  %s: CLK to QN rise %.4f ps (tables %.4f ps at %.3f ps and %.4f fF), high pulse %.4f ps (table %.4f ps)" $c \
             [expr {[dict get $got $c delay] * 1e12}] [expr {$d * 1e12}] [expr {[dict get $got $c slew] * 1e12}] \
             [expr {[dict get $got $c load] * 1e15}] [expr {[dict get $got $c pulse] * 1e12}] [expr {$p * 1e12}]]
@@ -85,7 +85,8 @@ test corners-sta-one-session {OpenSTA reads the three corners' libraries in one 
     }
     lassign $rows tt s100 s125
     lassign $pulses ptt p100 p125
-    list $warnings $ok [expr {$s100 > $tt && $s125 > $tt}] [expr {$p100 > $ptt && $p125 > $ptt}]
-} -result {0 1 1 1}
+    set offgrid [expr {abs([dict get $got tt_r_25 slew] - 23e-12) < 1e-15}]
+    list $warnings $ok [expr {$s100 > $tt && $s125 > $tt}] [expr {$p100 > $ptt && $p125 > $ptt}] $offgrid
+} -result {0 1 1 1 1}
 
 cleanupTests
