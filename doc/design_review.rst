@@ -14,7 +14,7 @@ energy and constraint tests, G1 to G5 from the fifth round (corners,
 timed paths, SDF and the budget), H1 to H3 from a review of main at
 7e9aa39 (capacitance ranges, the 2-core budget and the reports), K1
 and K2 from the collapse of the shift register's noise model, and K3
-and K4 from its timed paths and SDF. A part that is
+and K4 from its timed paths and SDF, and K5 from the SS corners. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -739,6 +739,23 @@ where it misleads a reader and changes no model.
        written with both.
      - ``make paths``; ``tests/paths.test`` paths-sta-chain2 reads back
        within 0.0005 ps where every arc has both edges.
+
+   * - K5
+     - The transient of an event ran a fixed window sized for TT (200 ps
+       and 30 ps a fF past the ramp). At SS 100 C NAND2xp33's output, A
+       falling at 23 fF, had not reached 90 % when it ended and the
+       transition measure failed; at TT the same edge ended inside the
+       window but its rise_power at the largest loads was cut short, up
+       to 6 % low.
+     - high
+     - An output edge's transient runs at least the kit's delay plus
+       transition of its arc past the input ramp; the kit's tables size
+       the window only. 12 of 1421 grid points of the TT sample's
+       switching events get a longer one, and the committed sample Liberty
+       was written again.
+     - ``tests/noise_tail.test`` tail-window-slow-corner and
+       tail-window-tt-kept; signoff's rebuilt check of
+       ``lib/fugue_tt_r_25.sample.lib`` in the CI run.
 
 Notes
 -----

@@ -102,6 +102,50 @@ if {[catch {
         lappend L [format "| %s | %d | %.0f | %d | %.0f |" $c [dict get $s runs] [dict get $s cpu] [dict get $s cons_runs] [dict get $s cons_cpu]]
     }
 
+    # Sign-off figures of the release configurations
+    package require json
+    lappend L "" "## Sign-off" ""
+    lappend L "| configuration | verdict | figures |" "|---|---|---|"
+    set arcs [dict create]
+    foreach cfg {fugue-release noise-release effort-release} {
+        set path build/signoff/$cfg/report.json
+        if {![file readable $path]} { fugue::fail "no $path: run signoff run signoff/$cfg.toml" }
+        set js [json::json2dict [fugue::util::read_file $path]]
+        set figs {}
+        dict for {k v} [dict get $js figures] { lappend figs "$k [format %.4g $v]" }
+        lappend L "| signoff/$cfg.toml | [dict get $js verdict] | [join $figs {, }] |"
+        if {$cfg ne "fugue-release"} { continue }
+        foreach it [dict get $js checks arcs items] {
+            if {![dict exists $it table_ps] || ![regexp {^[^/]+/([^/]+)/(delay|slew)/} [dict get $it name] -> corner]} { continue }
+            set t [dict get $it table_ps]
+            foreach n [dict get $it ngspice_ps] {
+                set r [expr {abs($t - $n) / max(0.05 * abs($n), 2.0)}]
+                if {![dict exists $arcs $corner] || $r > [lindex [dict get $arcs $corner] 0]} { dict set arcs $corner [list $r [dict get $it name]] }
+            }
+        }
+    }
+    # Each corner's own bench figures, from the benches' logs
+    lappend L "" "Each corner's own figures, as its bench printed them (the spec rows above hold the worst of the corners):" ""
+    lappend L "| corner | charge_ratio_worst (event_charge) | error_ratio_worst (effort_error) |" "|---|---|---|"
+    foreach c $corners {
+        set row "| $c |"
+        foreach {cfg bench key} {noise-release noise_unseen charge_ratio_worst effort-release effort_unseen error_ratio_worst} {
+            set log build/signoff/$cfg/spec/$bench/$c/command.log
+            if {![file readable $log] || ![regexp -line "^$key = (\\S+)\$" [fugue::util::read_file $log] -> v]} {
+                fugue::fail "no $key in $log"
+            }
+            append row " $v |"
+        }
+        lappend L $row
+    }
+    lappend L "" "The worst delay or slew of signoff's arcs check at each corner, as a share of its bound (5 % or 2 ps):" ""
+    lappend L "| corner | worst | at |" "|---|---|---|"
+    foreach c $corners {
+        if {![dict exists $arcs $c]} { fugue::fail "signoff's arcs check judged no delay at $c" }
+        lassign [dict get $arcs $c] r at
+        lappend L [format "| %s | %.3f | %s |" $c $r $at]
+    }
+
     # Figures of two cells side by side
     set libs [lmap c $corners { string cat build/lib/fugue_$c.lib }]
     lappend L "" "## DFFHQNx1 and ICGx2 across the corners" ""
