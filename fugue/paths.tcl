@@ -149,7 +149,6 @@ proc fugue::paths::crossings {rows col level t0 t1} {
 # Returns {NET {rise {{ARRIVAL TIME} ...} fall {...}}}.
 proc fugue::paths::arrivals {run ends counts clock w0 w1} {
     set half [expr {[fugue::kitinfo vdd] / 2.0}]
-    set out [dict create]
     set col 0
     foreach e $ends {
         incr col
@@ -161,18 +160,9 @@ proc fugue::paths::arrivals {run ends counts clock w0 w1} {
             if {$n != $want} {
                 fugue::fail "$net: the transistor run crosses 50 % $n times ($edge) in the window, where the schedule has $want edges"
             }
-            set launch [launch_edge [dict get $e kind] $edge]
-            set list {}
-            for {set k 1} {$k <= $want} {incr k} {
-                set m [measure_name $net $edge $k]
-                if {![dict exists $run values $m]} { fugue::fail "$net: no value of the measure $m" }
-                set t [fugue::util::number [dict get $run values $m] "$net: measure $m"]
-                lappend list [list [expr {$t - [launch_time $clock $launch $t]}] $t]
-            }
-            dict set out $net $edge $list
         }
     }
-    return $out
+    return [measured $run $ends $counts $clock]
 }
 
 # ---- pairing and errors ----------------------------------------------------------
@@ -450,8 +440,8 @@ proc fugue::paths::bound {path} {
     fugue::fail "limits $path: no max of path_error"
 }
 
-# Arrivals of the measured crossings of a run, without the count check of
-# arrivals: {NET {rise {{ARRIVAL TIME} ...} fall {...}}}
+# Arrivals of the measured crossings of a run, each less the time of the
+# CLK edge that launches it: {NET {rise {{ARRIVAL TIME} ...} fall {...}}}
 proc fugue::paths::measured {run ends counts clock} {
     set out [dict create]
     foreach e $ends {
