@@ -603,9 +603,11 @@ never writes it.
 | `fugue:liberty:CELL/tt_r_25/present` | a cell whose timing the build left out, with its measured error |
 | `miss:PART` | a figure of the project's own that misses its bound, with the measured worst |
 
-CI fails when the `left_out`, `miss:effort/slope` and `fugue:liberty` rows differ from the set the build left out
-(`build/lib/left_out.txt`), and when an accuracy gate of signoff stands on
-the list.
+CI fails when the `left_out`, `miss:effort/slope` and `fugue:liberty` rows
+differ from what the builds left out together (`build/lib/left_out.txt` and
+the corner sample's `build/corner_sample/left_out_ss_r_125.txt`; `make
+corners` checks the three release corners' sets), and when an accuracy gate
+of signoff stands on the list.
 
 ## Running
 
