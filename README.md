@@ -49,11 +49,12 @@ tables, and DFFHQNx3 and DHLx1 whole, are characterised and signed off by
 `make lib` and `make release` only, while SDFLx1's delay, power and noise
 stay in CI. Grids are never made coarser than the kit's. CI must end within
 38 minutes on 2 cores, which leaves room in the plan's 60 for the parts
-still to come. `.ci/run` at 92f41aa, with the shift register's collapsed
-model, took 37.4 minutes (2,246 s wall, 4,220 CPU s) under `taskset -c 0,1`,
-while the machine's other cores ran a characterisation for part of it, with
-its stage times in `reports/ci_two_cores.md`. At b0ffc5e, the first with the
-shift register's case, it took 39.3 minutes on an otherwise idle machine,
+still to come. `.ci/run` at 4723fbe, with the corner sample, took 41.5
+minutes (2,491 s wall, 4,673 CPU s) under `taskset -c 0,1`, past that
+target (`miss:budget/ci_two_cores`), with its stage times in
+`reports/ci_two_cores.md`; the machine's other cores ran signoff for its
+first 17 minutes. At 92f41aa, before the corner sample, it took 37.4
+minutes, at b0ffc5e, the first with the shift register's case, 39.3 minutes,
 and at 20accc1, before the case, 34.2 minutes. In `make bench` at b0c05ad a
 constraint point took 1.52 CPU s, against 3.07 s at aad3317
 (`reports/bench_timing.md`).
