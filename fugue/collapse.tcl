@@ -309,11 +309,18 @@ proc fugue::collapse::package_deck {what opt circuit sources ic options tstop {m
 
 # Transistor deck of a case: its netlist, sources and initial state
 proc fugue::collapse::transistor_deck {case edges slew states tstop opt {measures ""}} {
+    lassign [case_circuit $case $edges $slew] sources circuit
+    return [package_deck "transistor run of [file tail [dict get $case path]]" $opt $circuit $sources \
+        [ic_lines $case $states] [case_options $case] $tstop $measures]
+}
+
+# Source lines of a case's inputs from EDGES, and the line that includes
+# its netlist from the run folder: {SOURCES CIRCUIT}
+proc fugue::collapse::case_circuit {case edges slew} {
     set sources {}
     dict for {net e} $edges { lappend sources [source_line $net $e $slew] }
     set circuit ".include [fugue::util::relpath [file normalize [dict get $case path]] [file join [fugue::ngspice::rundir] w0]]"
-    return [package_deck "transistor run of [file tail [dict get $case path]]" $opt $circuit [join $sources \n] \
-        [ic_lines $case $states] [case_options $case] $tstop $measures]
+    return [list [join $sources \n] $circuit]
 }
 
 # Run one package deck: its values and its rows {t bvdd bvss ivdd ivss}

@@ -353,6 +353,36 @@ proc fugue::libread::cell_text {path cell} {
     return [list [string range $text $a $j] $a]
 }
 
+# CELL's group of Liberty PATH, its table values kept
+proc fugue::libread::cell_group {path cell} {
+    lassign [cell_text $path $cell] text base
+    if {$text eq ""} { fugue::fail "$path: no cell $cell" }
+    lassign [parse_body $path [tokens $text $base] 0 file {} 1 1 0] top
+    return [lindex [dict get $top groups] 0]
+}
+
+# Two-axis table TB of Liberty PATH in SI, checked against its index:
+# {slews S loads C values {{...} ...}}; WHERE names it in a failure
+proc fugue::libread::table_si {path tb header where} {
+    set ix [table_index $path $tb $header {}]
+    foreach k {index_1 index_2} {
+        if {![dict exists $ix $k]} { fugue::fail "$where: no $k" }
+    }
+    set rows [lmap r [attr $tb values] { numbers $r $where }]
+    if {[llength $rows] != [llength [dict get $ix index_1]]} {
+        fugue::fail "$where: [llength $rows] rows of values for [llength [dict get $ix index_1]] slews"
+    }
+    foreach r $rows {
+        if {[llength $r] != [llength [dict get $ix index_2]]} {
+            fugue::fail "$where: a row of [llength $r] values for [llength [dict get $ix index_2]] loads"
+        }
+    }
+    set ts [dict get $header time_si]
+    return [dict create slews [lmap x [dict get $ix index_1] { expr {$x * $ts} }] \
+        loads [lmap x [dict get $ix index_2] { expr {$x * [dict get $header cap_si]} }] \
+        values [lmap r $rows { lmap x $r { expr {$x * $ts} } }]]
+}
+
 # Read CELL of a kit Liberty without its table values
 proc fugue::libread::cell {path cell header} {
     lassign [cell_text $path $cell] ctext base

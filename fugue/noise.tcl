@@ -86,10 +86,7 @@ proc fugue::noise::kit_window {cell pin out edge slew load} {
     if {![dict exists $kit_windows $key]} {
         set f [fugue::kitdb::lib_of $cell]
         set h [fugue::libread::header $f]
-        lassign [fugue::libread::cell_text $f $cell] text base
-        if {$text eq ""} { fugue::fail "kit Liberty $f: no cell $cell" }
-        lassign [fugue::libread::parse_body $f [fugue::libread::tokens $text $base] 0 file {} 1 1 0] top
-        set g [lindex [dict get $top groups] 0]
+        set g [fugue::libread::cell_group $f $cell]
         set tables {}
         foreach p [fugue::libread::subgroups $g pin] {
             if {[lindex [dict get $p args] 0] ne $out} { continue }
@@ -97,14 +94,9 @@ proc fugue::noise::kit_window {cell pin out edge slew load} {
                 if {[fugue::libread::attr $t related_pin ""] ne $pin} { continue }
                 set pair {}
                 foreach kind [list cell_$edge ${edge}_transition] {
-                    set tb [lindex [fugue::libread::subgroups $t $kind] 0]
-                    if {$tb eq ""} { break }
-                    set ix [fugue::libread::table_index $f $tb $h {}]
-                    if {![dict exists $ix index_1] || ![dict exists $ix index_2]} { break }
-                    set rows [lmap r [fugue::libread::attr $tb values] { fugue::libread::numbers $r "$f: $cell $kind" }]
-                    lappend pair [list [lmap x [dict get $ix index_1] { expr {$x * [dict get $h time_si]} }] \
-                        [lmap x [dict get $ix index_2] { expr {$x * [dict get $h cap_si]} }] \
-                        [lmap r $rows { lmap x $r { expr {$x * [dict get $h time_si]} } }]]
+                    foreach tb [fugue::libread::subgroups $t $kind] {
+                        lappend pair [fugue::libread::table_si $f $tb $h "$f: $cell $kind"]
+                    }
                 }
                 if {[llength $pair] == 2} { lappend tables $pair }
             }
@@ -115,8 +107,8 @@ proc fugue::noise::kit_window {cell pin out edge slew load} {
     foreach pair [dict get $kit_windows $key] {
         set sum 0.0
         foreach tb $pair {
-            lassign $tb xs ys vals
-            set sum [expr {$sum + [lindex [fugue::interp::bilinear $xs $ys $vals $slew $load] 0]}]
+            set sum [expr {$sum + [lindex [fugue::interp::bilinear [dict get $tb slews] [dict get $tb loads] \
+                [dict get $tb values] $slew $load] 0]}]
         }
         set w [expr {max($w, $sum)}]
     }

@@ -3,9 +3,6 @@
 
 namespace eval fugue::paths {
     variable sta_script sta/paths.tcl
-    # transient limits of the reference run, as the collapse's
-    variable maxstep 1e-12
-    variable step_limit 200000
 }
 
 # ---- path ends ---------------------------------------------------------------
@@ -105,16 +102,15 @@ proc fugue::paths::measures {counts td} {
 }
 
 # Deck of CASE as transistors at ideal rails, with the stimulus's sources
-# and initial state, measuring and writing the end nets NETS
+# and initial state and the collapse's maximum step, measuring and writing
+# the end nets NETS
 proc fugue::paths::ideal_deck {case s states opt tstop measures nets} {
-    variable maxstep
-    set sources {}
-    dict for {net e} [fugue::collapse::input_edges $s] { lappend sources [fugue::collapse::source_line $net $e [dict get $s slew]] }
-    set circuit ".include [fugue::util::relpath [file normalize [dict get $case path]] [file join [fugue::ngspice::rundir] w0]]"
+    set maxstep $fugue::collapse::maxstep
+    lassign [fugue::collapse::case_circuit $case [fugue::collapse::input_edges $s] [dict get $s slew]] sources circuit
     lassign [fugue::deck::template ideal_tran] circ point
     set head [fugue::deck::fill $circ [dict create what "transistor run of [file tail [dict get $case path]]" \
         corner [fugue::kitinfo corner_name] header [dict get $opt header] includes [dict get $opt includes] \
-        sources [join $sources \n] circuit $circuit ic [fugue::collapse::ic_lines $case $states] \
+        sources $sources circuit $circuit ic [fugue::collapse::ic_lines $case $states] \
         options [fugue::collapse::case_options $case]]]
     set block [fugue::deck::fill $point [dict create tstep [fugue::util::num [expr {$maxstep / 2.0}]] \
         tstop [fugue::util::num $tstop] maxstep [fugue::util::num $maxstep] measures $measures \
@@ -296,26 +292,12 @@ proc fugue::paths::read_sta {out time_si cap_si pins {count 0}} {
 }
 
 # Run sta/paths.tcl on LIB in DIR as NAME.tcl with the settings EXTRA
-# (sdf_in sdf_out iopath); returns read_sta's dict and the log's path
+# (sdf_in sdf_out iopath); returns read_sta's dict
 proc fugue::paths::sta_run {lib verilog top s case dir name extra {count 0}} {
     variable sta_script
-    fugue::util::need_tool sta
-    if {![file readable $lib]} { fugue::fail "library $lib: missing or unreadable" }
-    if {![file readable $verilog]} { fugue::fail "gate-level netlist $verilog: missing or unreadable" }
-    set h [fugue::libread::header $lib]
-    set time_si [dict get $h time_si]
-    set cap_si [dict get $h cap_si]
-    set dir [file normalize $dir]
-    file mkdir $dir
     set pins [lmap e [ends $case] { string cat [dict get $e inst] / [dict get $e pin] }]
-    set run [file join $dir $name.tcl]
-    fugue::util::write_file $run [fugue::schedule::sta_settings $lib $verilog $top $s $case $time_si $cap_si \
-        $sta_script [concat [list ends $pins] $extra]]
-    puts "paths: sta on $run ([file tail $lib], $top)"
-    flush stdout
-    lassign [fugue::map::run_in $dir {} [list sta -no_init -no_splash -exit $run]] code out ec
-    fugue::util::write_file [file join $dir $name.log] $out
-    if {$code} { fugue::map::exec_failure sta $out $ec }
+    lassign [fugue::schedule::run_sta $lib $verilog $top $s $case $dir $name $sta_script \
+        [concat [list ends $pins] $extra] paths] out time_si cap_si
     return [read_sta $out $time_si $cap_si $pins $count]
 }
 
@@ -372,36 +354,18 @@ proc fugue::paths::sdf_iopath {path inst} {
 # A table KIND (cell_rise or cell_fall) of CELL's PIN related to RELATED in
 # LIB: {slews S loads C values {{...} ...}} in s and F
 proc fugue::paths::lib_table {lib cell pin related kind} {
-    set g [fugue::libread::parse $lib 1]
     set h [fugue::libread::header $lib]
-    foreach c [fugue::libread::subgroups $g cell] {
-        if {[lindex [dict get $c args] 0] ne $cell} { continue }
-        foreach p [fugue::libread::subgroups $c pin] {
-            if {[lindex [dict get $p args] 0] ne $pin} { continue }
-            foreach t [fugue::libread::subgroups $p timing] {
-                if {[fugue::libread::attr $t related_pin ""] ne $related} { continue }
-                foreach tb [fugue::libread::subgroups $t $kind] {
-                    set where "$lib: $cell/$pin $kind"
-                    set ix [fugue::libread::table_index $lib $tb $h {}]
-                    foreach k {index_1 index_2} {
-                        if {![dict exists $ix $k]} { fugue::fail "$where: no $k" }
-                    }
-                    set rows [lmap r [fugue::libread::attr $tb values] { fugue::libread::numbers $r $where }]
-                    if {[llength $rows] != [llength [dict get $ix index_1]]} { fugue::fail "$where: [llength $rows] rows of values for [llength [dict get $ix index_1]] slews" }
-                    foreach r $rows {
-                        if {[llength $r] != [llength [dict get $ix index_2]]} { fugue::fail "$where: a row of [llength $r] values for [llength [dict get $ix index_2]] loads" }
-                    }
-                    set ts [dict get $h time_si]
-                    return [dict create slews [lmap x [dict get $ix index_1] { expr {$x * $ts} }] \
-                        loads [lmap x [dict get $ix index_2] { expr {$x * [dict get $h cap_si]} }] \
-                        values [lmap r $rows { lmap x $r { expr {$x * $ts} } }]]
-                }
+    foreach p [fugue::libread::subgroups [fugue::libread::cell_group $lib $cell] pin] {
+        if {[lindex [dict get $p args] 0] ne $pin} { continue }
+        foreach t [fugue::libread::subgroups $p timing] {
+            if {[fugue::libread::attr $t related_pin ""] ne $related} { continue }
+            foreach tb [fugue::libread::subgroups $t $kind] {
+                return [fugue::libread::table_si $lib $tb $h "$lib: $cell/$pin $kind"]
             }
-            fugue::fail "$lib: $cell/$pin has no $kind related to $related"
         }
-        fugue::fail "$lib: $cell has no pin $pin"
+        fugue::fail "$lib: $cell/$pin has no $kind related to $related"
     }
-    fugue::fail "$lib: no cell $cell"
+    fugue::fail "$lib: $cell has no pin $pin"
 }
 
 # Check the four values of an IOPATH CLK QN against the Liberty's tables
@@ -528,7 +492,8 @@ proc fugue::paths {case args} {
     }
     set sta [paths::sta_arrivals $first $ends $s]
     set rows [paths::pair $ref $sta]
-    set verdict [paths::judge $rows [paths::bound [dict get $o -limits]] [expr {2 * [llength $ends]}]]
+    set bound [paths::bound [dict get $o -limits]]
+    set verdict [paths::judge $rows $bound [expr {2 * [llength $ends]}]]
 
     # The read-back: every arrival within 0.5 ps of the first session
     set back [paths::sta_arrivals $again $ends $s]
@@ -558,7 +523,7 @@ proc fugue::paths {case args} {
         iopath_inst $iopath iopath $io \
         rows $rows package_rows $prows kit_rows $krows sdf $sdf \
         cpu_ideal_s [dict get $ideal values process_cpu_s] cpu_package_s [dict get $pkg values process_cpu_s] \
-        bound [paths::bound [dict get $o -limits]]]
+        bound $bound]
     set ok 1
     foreach row $io { if {![dict get $row ok]} { set ok 0 } }
     dict set r iopath_ok $ok

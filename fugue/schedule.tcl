@@ -437,6 +437,14 @@ proc fugue::schedule::in_unit {x unit} {
 # Arrivals, slews and loads of every instance pin of CASE from one OpenSTA run
 # Returns read_sta's dict, in s and F.
 proc fugue::schedule::sta_times {lib verilog top s case dir} {
+    lassign [run_sta $lib $verilog $top $s $case $dir sta_times "" {} schedule] out time_si cap_si
+    return [read_sta $out $time_si $cap_si [pins_of $case]]
+}
+
+# Run the timing SCRIPT (the schedule's by default) on CASE with LIB in DIR as
+# NAME.tcl after the settings EXTRA, its output in NAME.log beside it; TAG
+# leads the progress line.  Returns {OUTPUT TIME_SI CAP_SI}.
+proc fugue::schedule::run_sta {lib verilog top s case dir name script extra tag} {
     fugue::util::need_tool sta
     if {![file readable $lib]} { fugue::fail "library $lib: missing or unreadable" }
     if {![file readable $verilog]} { fugue::fail "gate-level netlist $verilog: missing or unreadable" }
@@ -445,14 +453,14 @@ proc fugue::schedule::sta_times {lib verilog top s case dir} {
     set cap_si [dict get $h cap_si]
     set dir [file normalize $dir]
     file mkdir $dir
-    set run [file join $dir sta_times.tcl]
-    fugue::util::write_file $run [sta_settings $lib $verilog $top $s $case $time_si $cap_si]
-    puts "schedule: sta on $run ([file tail $lib], $top)"
+    set run [file join $dir $name.tcl]
+    fugue::util::write_file $run [sta_settings $lib $verilog $top $s $case $time_si $cap_si $script $extra]
+    puts "$tag: sta on $run ([file tail $lib], $top)"
     flush stdout
     lassign [fugue::map::run_in $dir {} [list sta -no_init -no_splash -exit $run]] code out ec
+    fugue::util::write_file [file join $dir $name.log] $out
     if {$code} { fugue::map::exec_failure sta $out $ec }
-    fugue::util::write_file [file join $dir sta_times.log] $out
-    return [read_sta $out $time_si $cap_si [pins_of $case]]
+    return [list $out $time_si $cap_si]
 }
 
 # ---- the schedule ------------------------------------------------------------

@@ -1,6 +1,7 @@
-# Design, clock, input ramps and loads of a case, for the scripts that
-# time it.  The script that sources this one sets every variable used here,
-# with times and capacitances in the Liberty's own units.
+# Timing set-up of a case
+
+# The sourcing script sets every variable used here, with times and
+# capacitances in the Liberty's own units.
 
 # Read the design
 read_liberty $liberty

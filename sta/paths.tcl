@@ -1,10 +1,9 @@
-# Timed paths of a case: the max and min arrival of each path end, with
-# the SDF written or read
-# The script that sources this one sets every variable of case_setup.tcl,
-# and ends (the path-end pins), sdf_in (an SDF to read, or ""), sdf_out (an
-# SDF to write, or "") and iopath (an instance whose CLK to QN delay
-# calculation is reported, or "").
+# Timed paths of a case
 
+# Read the design with the settings of the sourcing script: those of
+# case_setup.tcl, the path-end pins ends, the SDF to read (sdf_in) or write
+# (sdf_out), and the instance whose CLK to QN delay calculation is reported
+# (iopath), each "" where unused
 source [file join [file dirname [info script]] case_setup.tcl]
 if {$sdf_in ne ""} {
     read_sdf $sdf_in

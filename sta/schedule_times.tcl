@@ -1,7 +1,7 @@
 # Arrivals, slews and loads of a case
-# The script that sources this one sets every variable of case_setup.tcl
-# and pins, the instance pins to report.
 
+# Read the design with the settings of the sourcing script: those of
+# case_setup.tcl and pins, the instance pins to report
 source [file join [file dirname [info script]] case_setup.tcl]
 
 # Update the timing before any arrival is asked for, because OpenSTA 3.1.0
