@@ -368,9 +368,10 @@ proc fugue::paths::lib_table {lib cell pin related kind} {
     fugue::fail "$lib: $cell has no pin $pin"
 }
 
-# Check the four values of an IOPATH CLK QN against the Liberty's tables
-# interpolated by hand at the slew and load of OpenSTA's delay calculation
-# DCALC (read_sta's dcalc).  Returns rows {edge m sdf hand diff ok}, TOL in s.
+# Check the four values of an IOPATH CLK QN against the Liberty's tables,
+# interpolated bilinearly at the slew and load of OpenSTA's delay
+# calculation DCALC (read_sta's dcalc).  Returns rows {edge m sdf hand diff
+# ok}, TOL in s.
 proc fugue::paths::iopath_check {iopath dcalc tables tol} {
     set rows {}
     foreach edge {rise fall} {
@@ -507,7 +508,7 @@ proc fugue::paths {case args} {
     }
     lassign [fugue::util::worst $rb] rb_worst rb_at
 
-    # The four values of one IOPATH against the tables by hand
+    # The four values of one IOPATH against FUGUE's own interpolation of the tables
     set cell [dict get $c instances $iopath cell]
     set tables [dict create rise [paths::lib_table $lib $cell QN CLK cell_rise] fall [paths::lib_table $lib $cell QN CLK cell_fall]]
     set io [paths::iopath_check [paths::sdf_iopath $sdf $iopath] [dict get $first dcalc] $tables 0.1e-12]
@@ -574,7 +575,7 @@ proc fugue::paths::report {case s lib kitlib r command} {
     }
     lappend L "" "## SDF" ""
     lappend L "OpenSTA wrote [file tail [dict get $r sdf]] from the first session (write_sdf). A fresh session read the netlist and the SDF with [dict get $r sdf_warnings] warning or error lines; its worst arrival differs from the first session's by [format %.3f [expr {[dict get $r readback_worst_s] * 1e12}]] ps ([join [dict get $r readback_at] { }]), against 0.5 ps."
-    lappend L "" "The IOPATH CLK QN of [dict get $r iopath_inst] against FUGUE's cell_rise and cell_fall interpolated by hand at the slew and load of OpenSTA's delay calculation (report_dcalc), within 0.1 ps:" ""
+    lappend L "" "The IOPATH CLK QN of [dict get $r iopath_inst] against FUGUE's cell_rise and cell_fall interpolated by FUGUE (bilinear, as OpenSTA's table look-up) at the slew and load of OpenSTA's delay calculation (report_dcalc), within 0.1 ps:" ""
     lappend L "| edge | analysis | slew (ps) | load (fF) | SDF (ps) | by the tables (ps) | difference (ps) |" "|---|---|---|---|---|---|---|"
     foreach row [dict get $r iopath] {
         lappend L [format "| %s | %s | %.3f | %.4f | %.3f | %.4f | %.4f |" [dict get $row edge] [dict get $row m] \
