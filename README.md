@@ -511,7 +511,7 @@ of OpenSTA's delay calculation. FUGUE writes no SPEF, since nothing is
 extracted.
 
 The timed paths are not signed off. GCLK's rise, max arrival, is 10.90 %
-from the transistor run (`make paths` at 6c0d6d5 on the CI sample), past
+from the transistor run (`make paths` at 9b6f457 on the whole TT library), past
 the 10 % of signoff/paths.limits.toml, because OpenSTA's max analysis takes
 the clock pins' capacitance at the upper end of their range; signoff/paths.toml
 is not in `make check`, and `unbuilt:timed_paths` in signoff/pending gives
