@@ -14,7 +14,8 @@ energy and constraint tests, G1 to G5 from the fifth round (corners,
 timed paths, SDF and the budget), H1 to H3 from a review of main at
 7e9aa39 (capacitance ranges, the 2-core budget and the reports), K1
 and K2 from the collapse of the shift register's noise model, and K3
-and K4 from its timed paths and SDF, and K5 from the SS corners. A part that is
+and K4 from its timed paths and SDF, K5 from the SS corners, and M1 from
+the flops' constraints after a clocked history. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -756,6 +757,12 @@ where it misleads a reader and changes no model.
      - ``tests/noise_tail.test`` tail-window-slow-corner and
        tail-window-tt-kept; signoff's rebuilt check of
        ``lib/fugue_tt_r_25.sample.lib`` in the CI run.
+   * - M1
+     - Constraint trials started from DC; DFFHQNx1 setup at 226.3/226.3 ps
+       was 3.3 ps optimistic.
+     - high
+     - Each point also starts from a clocked history; the worse is kept.
+     - ``tests/lib/flop_history.test``.
 
 Notes
 -----

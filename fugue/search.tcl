@@ -27,6 +27,11 @@ namespace eval fugue::search {
     variable tail_floor 50e-12
     # first trial of each table
     variable starts {setup 20e-12 hold 0.0 pulse 40e-12}
+    # Edges of a clocked history lie this far apart, end to start, and the
+    # free nets are read this long after the last: the window that a
+    # storage node gets to resolve after a clock edge
+    variable history_spacing 200e-12
+    variable rail_margin 1e-3
     variable types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
     # instances simulated by table type, since the last reset (two to a transient)
     variable runs [dict create]
@@ -501,9 +506,10 @@ proc fugue::search::stored {cell s c1} {
 # of the other inputs, SD and SC the constrained and the clock slews.
 # Returns a dict: tref (the time the output delay is taken from), end (the
 # last input edge's end), clock_end (the last clock edge's end), before (the
-# state at the start), expect (the output's final level), crit (capture,
-# keep or pulse), rel and rslew (the relaxed arc {pin output-edge} and its
-# slew, for capture), sources.
+# state at the start), stored (the value the trial's clock edges leave
+# stored), expect (the output's final level), crit (capture, keep or
+# pulse), rel and rslew (the relaxed arc {pin output-edge} and its slew, for
+# capture), sources.
 proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     variable t0
     lassign [pins $cell] clock q out
@@ -559,10 +565,13 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     set own 0
     if {$type eq "min_pulse_width"} {
         lassign [pulse_outcome $cell $before $up] o1 own
+        set a [dict get $before $clock]
+        set qs [dict get [fugue::catalogue::next_state $cell \
+            [fugue::catalogue::next_state $cell $before $clock [expr {!$a}]] $clock $a] $q]
     } else {
         set o1 [dict get [fugue::catalogue::outputs_of $cell $after] $out]
     }
-    set st [dict create end $end clock_end $cend before $before expect $o1 rel "" rslew "" sources $src]
+    set st [dict create end $end clock_end $cend before $before stored $qs expect $o1 rel "" rslew "" sources $src]
     if {$own} {
         dict set st crit pulse
         dict set st tref $tc
@@ -657,10 +666,200 @@ proc fugue::search::pulse_outcome {cell s up} {
     return [list $o 0]
 }
 
+# ---- clocked history ---------------------------------------------------------
+
+# History that leaves a trial's start state
+# A clock pulse from the start's clock level stores the opposite of the
+# value that the trial stores.  Where the start's inputs would store the
+# same value, the fewest of PINS that change it are held at their other
+# level through the pulse and move back after it, in order.  Returns
+# {from moves}: the held state the history starts from and the pins moved.
+proc fugue::search::history {cell pins st} {
+    lassign [pins $cell] clock q
+    set before [dict get $st before]
+    set want [expr {![dict get $st stored]}]
+    set c [dict get $before $clock]
+    set sets [list {}]
+    foreach p $pins {
+        foreach m $sets { lappend sets [concat $m [list $p]] }
+    }
+    foreach moves [lsort -command {apply {{a b} { expr {[llength $a] - [llength $b]}}}} $sets] {
+        set from $before
+        foreach p $moves { dict set from $p [expr {![dict get $before $p]}] }
+        dict set from $q $want
+        if {![fugue::catalogue::consistent $cell $from]} { continue }
+        set s [fugue::catalogue::next_state $cell $from $clock [expr {!$c}]]
+        set s [fugue::catalogue::next_state $cell $s $clock $c]
+        if {[dict get $s $q] != $want} { continue }
+        foreach p $moves { set s [fugue::catalogue::next_state $cell $s $p [dict get $before $p]] }
+        set same 1
+        dict for {k v} $before {
+            if {[dict get $s $k] != $v} { set same 0 }
+        }
+        if {!$same} { continue }
+        set canon [dict create]
+        foreach k [concat [fugue::catalogue::get $cell inputs] [fugue::catalogue::get $cell state]] {
+            dict set canon $k [dict get $from $k]
+        }
+        return [list $canon $moves]
+    }
+    fugue::fail "cell $cell: no clock pulse from {$before} stores $want and returns there"
+}
+
+# Pins a history may move: the constrained pin, or for a pulse every input
+# but the clock
+proc fugue::search::history_pins {cell pin type} {
+    if {$type ne "min_pulse_width"} { return [list $pin] }
+    lassign [pins $cell] clock
+    return [lsearch -all -inline -not -exact [fugue::catalogue::get $cell inputs] $clock]
+}
+
+# Internal nets of the netlist that the catalogue gives no level
+proc fugue::search::free_nets {cell} {
+    set c [fugue::catalogue::get $cell]
+    set ni [fugue::netlist::of $cell]
+    set out {}
+    dict for {net nodes} [dict get $ni nets] {
+        if {$net in [dict get $ni ports] || [dict exists $c nets $net]} { continue }
+        lappend out $net
+    }
+    return $out
+}
+
+# Start level of a free net read at V
+# A level within 1 mV of a rail starts 1 mV inside it.  SDFLx1's net 16
+# started at VDD, with M20 off and its source at VDD, leaves the device's
+# internal drain node singular at the operating point, and 0.1 mV inside
+# VDD converges.
+proc fugue::search::off_rail {v vdd} {
+    variable rail_margin
+    foreach rail [list 0.0 $vdd] inside [list $rail_margin [expr {-$rail_margin}]] {
+        if {abs($v - $rail) < $rail_margin} { return [expr {$rail + $inside}] }
+    }
+    return $v
+}
+
+# Sources of a history from FROM: the clock pulse, then each moved pin
+# Edges are a spacing apart, end to start, and the nets are read a spacing
+# after the last one.  Returns {sources tread}.
+proc fugue::search::history_sources {cell from moves tr} {
+    variable t0
+    variable history_spacing
+    lassign [pins $cell] clock
+    set c [dict get $from $clock]
+    set gap [expr {$tr + $history_spacing}]
+    set ta [expr {$t0 + $tr / 2.0}]
+    set t [expr {$ta + $gap}]
+    set src [dict create $clock [pulse $c [expr {!$c}] $ta $t $tr]]
+    foreach p $moves {
+        set t [expr {$t + $gap}]
+        dict set src $p [edge [dict get $from $p] [expr {![dict get $from $p]}] $t $tr]
+    }
+    foreach p [fugue::catalogue::get $cell inputs] {
+        if {![dict exists $src $p]} { dict set src $p [steady [dict get $from $p]] }
+    }
+    return [list $src [expr {$t + $tr / 2.0 + $history_spacing}]]
+}
+
+# Levels of every free net after each history that the tables of CTXS
+# start from, two histories to a run on the held-start circuit
+# Each run also reads the catalogued nets and the outputs, and a history
+# that leaves one of them more than the glitch limit off its level stops
+# the session.  Returns CTXS with each context's histories: {from moves}
+# -> {net volts}.
+proc fugue::search::histories {ctxs tables} {
+    variable glitch_share
+    set vdd [fugue::kitinfo vdd]
+    set jobs {}
+    set wanted [dict create]
+    dict for {cell ctx} $ctxs {
+        set hs [dict create]
+        dict for {key t} $tables {
+            lassign $key kc tkey edge side
+            if {$kc ne $cell} { continue }
+            lassign $tkey pin type
+            lassign [slews $ctx $tkey 0 0] sd sc
+            set st [stimulus $cell $pin $type $edge $side 0.0 $sd $sc]
+            dict set hs [history $cell [history_pins $cell $pin $type] $st] [dict get $st before]
+        }
+        dict set wanted $cell $hs
+        set tr [fugue::noise::ramp [dict get $ctx history_slew]]
+        set ni [fugue::netlist::of $cell]
+        set outs [fugue::catalogue::get $cell outputs]
+        lassign [fugue::deck::template history] - point
+        set order [dict keys $hs]
+        set points {}
+        for {set n 0} {$n < [llength $order]} {incr n 2} {
+            set pair [list [lindex $order $n] [lindex $order [expr {min($n + 1, [llength $order] - 1)}]]]
+            set alt [dict create cl [dict get $ctx load]]
+            set meas {}
+            set keys {}
+            set saves {}
+            set tstop 0.0
+            foreach h $pair slot {xa xb} {
+                lassign $h from moves
+                lassign [history_sources $cell $from $moves $tr] src tread
+                set tstop [expr {max($tstop, $tread + 1e-12)}]
+                set st [dict create sources $src before $from]
+                set alt [dict merge $alt [instance_params $cell $slot $st]]
+                foreach net [concat [free_nets $cell] [dict keys [fugue::catalogue::get $cell nets]]] {
+                    set k ${slot}_[fugue::deck::param_name $net]
+                    set node "v([fugue::deck::inner [lindex [dict get $ni nets $net] 0] $slot])"
+                    lappend meas "meas tran $k find $node at=[fugue::util::num $tread]"
+                    lappend keys $k
+                    lappend saves $node
+                }
+                foreach o $outs {
+                    lappend meas "meas tran ${slot}_$o find v(${slot}_$o) at=[fugue::util::num $tread]"
+                    lappend keys ${slot}_$o
+                    lappend saves v(${slot}_$o)
+                }
+            }
+            foreach k $keys { lappend meas "echo \"@@ID@ $k = \$&$k\"" }
+            set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+                tstop [fugue::util::num $tstop] maxstep [fugue::util::num [fugue::noise::maxstep $tr]] \
+                saves [join [lsort -unique $saves] { }] measures [join $meas \n]]]
+            set names [lsort -unique [lmap h $pair { fugue::catalogue::state_name $cell [lindex $h 0] }]]
+            lappend points [dict create block $block wave 0 keys $keys label "$cell clocked histories from [join $names { and }]" \
+                pair $pair]
+        }
+        lappend jobs [dict create head [dict get $ctx head] points $points cell $cell]
+    }
+    puts "  constraints: [tcl::mathop::+ {*}[lmap j $jobs { llength [dict get $j points] }]] runs of clocked histories"
+    set res [fugue::ngspice::run [lmap j $jobs { dict create head [dict get $j head] points [lmap p [dict get $j points] { dict remove $p pair }] }]]
+    foreach j $jobs r $res {
+        set cell [dict get $j cell]
+        set levels [dict create]
+        foreach p [dict get $j points] pr $r {
+            set v [dict get $pr values]
+            foreach h [dict get $p pair] slot {xa xb} {
+                set before [dict get $wanted $cell $h]
+                set expect [fugue::catalogue::net_levels $cell $before]
+                set expect [dict merge $expect [fugue::catalogue::outputs_of $cell $before]]
+                dict for {net lv} $expect {
+                    set got [dict get $v ${slot}_[fugue::deck::param_name $net]]
+                    if {abs($got - $lv * $vdd) > $glitch_share * $vdd} {
+                        fugue::fail "$cell: the clocked history from [fugue::catalogue::state_name $cell [lindex $h 0]] leaves net $net at [format %.3f $got] V, not at [expr {$lv * $vdd}] V of [fugue::catalogue::state_name $cell $before]"
+                    }
+                }
+                set free [dict create]
+                foreach net [free_nets $cell] {
+                    dict set free $net [off_rail [dict get $v ${slot}_[fugue::deck::param_name $net]] $vdd]
+                }
+                dict set levels $h $free
+            }
+        }
+        dict set ctxs $cell histories $levels
+    }
+    return $ctxs
+}
+
 # ---- deck ----------------------------------------------------------------
 
 # Deck head and point block of a cell
-proc fugue::search::head {cell opt} {
+# FREE 1 gives every free net of both instances an .ic, for the start that a
+# clocked history leaves.
+proc fugue::search::head {cell opt {free 0}} {
     set c [fugue::catalogue::get $cell]
     set ni [fugue::netlist::of $cell]
     lassign [pins $cell] clock q out
@@ -687,6 +886,15 @@ proc fugue::search::head {cell opt} {
         lassign [fugue::deck::state_lines $cell $ni .ic $x] lines pp
         lappend ic $lines
         foreach p $pp { lappend params "[lindex $p 0]=0" }
+        if {$free} {
+            set items {}
+            foreach net [free_nets $cell] {
+                set p lv_${x}_[fugue::deck::param_name $net]
+                lappend params $p=0
+                foreach node [dict get $ni nets $net] { lappend items "v([fugue::deck::inner $node $x])=\{$p\}" }
+            }
+            lappend ic [fugue::deck::wrap .ic $items]
+        }
     }
     set fields [dict create cell $cell corner [fugue::kitinfo corner_name] \
         header [dict get $opt header] netlist [dict get $opt netlist] \
@@ -698,8 +906,9 @@ proc fugue::search::head {cell opt} {
     return [list [fugue::deck::fill $circ $fields] $point]
 }
 
-# Alter values of one instance
-proc fugue::search::instance_params {cell x st} {
+# Alter values of one instance, with the free nets' LEVELS (volts) where
+# it starts from a clocked history
+proc fugue::search::instance_params {cell x st {levels {}}} {
     set vdd [fugue::kitinfo vdd]
     set alt [dict create]
     dict for {p lv} [dict get $st sources] {
@@ -712,6 +921,9 @@ proc fugue::search::instance_params {cell x st} {
     }
     dict for {o lv} [fugue::catalogue::outputs_of $cell $before] {
         dict set alt lv_${x}_$o [expr {$lv * $vdd}]
+    }
+    dict for {net v} $levels {
+        dict set alt lv_${x}_[fugue::deck::param_name $net] $v
     }
     return $alt
 }
@@ -810,8 +1022,13 @@ proc fugue::search::context {cell opt relaxed load} {
     thresholds
     lassign [pins $cell] clock q out
     lassign [head $cell $opt] h point
-    set ctx [dict create cell $cell head $h point $point relaxed $relaxed load $load \
-        tables [kit_tables $cell] clock $clock out $out]
+    set tables [kit_tables $cell]
+    set ctx [dict create cell $cell head $h head_clocked [lindex [head $cell $opt 1] 0] point $point \
+        relaxed $relaxed load $load tables $tables clock $clock out $out histories {}]
+    # histories at the smallest slew of the cell's tables
+    set slews {}
+    dict for {tkey t} $tables { lappend slews {*}[dict get $t index_1] {*}[dict get $t index_2] }
+    dict set ctx history_slew [tcl::mathfunc::min {*}$slews]
     # window after a data edge later than the clock
     dict set ctx data_tail [expr {max($tail_floor, $tail_share * [scale $ctx])}]
     return $ctx
@@ -865,11 +1082,12 @@ proc fugue::search::scale {ctx} {
 }
 
 # Measure trials, two instances to a transient
-# CTXS maps a cell to its context.  A trial is {cell tkey edge side i j x}
-# with TKEY {pin type}.  Trials of one cell with the same time step share
-# a transient, partnered in order of their windows, and an odd one runs on
-# both instances.  Returns per trial a dict: the stimulus's crit, expect,
-# rel, rslew and tref, with the measured values.
+# CTXS maps a cell to its context.  A trial is {cell tkey edge side i j x
+# ?start?} with TKEY {pin type} and START held (the default) or clocked.
+# Trials of one cell with the same start and time step share a transient,
+# partnered in order of their windows, and an odd one runs on both
+# instances.  Returns per trial a dict: the stimulus's crit, expect, rel,
+# rslew and tref, with the measured values.
 proc fugue::search::measure {ctxs trials} {
     variable runs
     set vdd [fugue::kitinfo vdd]
@@ -879,17 +1097,26 @@ proc fugue::search::measure {ctxs trials} {
     set groups [dict create]
     set k 0
     foreach tr $trials {
-        lassign $tr cell tkey edge side i j x
+        lassign $tr cell tkey edge side i j x start
+        if {$start eq ""} { set start held }
         lassign $tkey pin type
         set ctx [dict get $ctxs $cell]
         lassign [slews $ctx $tkey $i $j] sd sc
         set st [stimulus $cell $pin $type $edge $side $x $sd $sc]
+        set levels {}
+        if {$start eq "clocked"} {
+            set h [history $cell [history_pins $cell $pin $type] $st]
+            if {![dict exists $ctx histories $h]} { fugue::fail "$cell $pin $type $edge: no clocked history from [fugue::catalogue::state_name $cell [lindex $h 0]]" }
+            set levels [dict get $ctx histories $h]
+        } elseif {$start ne "held"} {
+            fugue::fail "start '$start' is not known (held or clocked)"
+        }
         lassign [window $ctx $st $sd $sc] tstop step
-        set label [format "%s %s %s %s%s %d,%d (slews %.4g/%.4g ps) x=%.4g ps" $cell $pin $type $edge \
-            [expr {[dict size $side] ? " [side_name $side]" : ""}] $i $j \
+        set label [format "%s %s %s %s%s %s %d,%d (slews %.4g/%.4g ps) x=%.4g ps" $cell $pin $type $edge \
+            [expr {[dict size $side] ? " [side_name $side]" : ""}] $start $i $j \
             [expr {$sd * 1e12}] [expr {$sc * 1e12}] [expr {$x * 1e12}]]
-        lappend prep [dict create st $st tstop $tstop label $label]
-        dict lappend groups [list $cell [fugue::util::num $step]] [list $tstop $k]
+        lappend prep [dict create st $st tstop $tstop label $label levels $levels]
+        dict lappend groups [list $cell $start [fugue::util::num $step]] [list $tstop $k]
         incr k
     }
 
@@ -898,11 +1125,11 @@ proc fugue::search::measure {ctxs trials} {
     set jidx [dict create]
     set place [dict create]
     dict for {g members} $groups {
-        lassign $g cell step
+        lassign $g cell start step
         set ctx [dict get $ctxs $cell]
-        if {![dict exists $jidx $cell]} {
-            dict set jidx $cell [llength $jobs]
-            lappend jobs [dict create head [dict get $ctx head] points {}]
+        if {![dict exists $jidx [list $cell $start]]} {
+            dict set jidx [list $cell $start] [llength $jobs]
+            lappend jobs [dict create head [dict get $ctx [expr {$start eq "clocked" ? "head_clocked" : "head"}]] points {}]
         }
         set order [lmap m [lsort -real -index 0 $members] { lindex $m 1 }]
         for {set n 0} {$n < [llength $order]} {incr n 2} {
@@ -912,7 +1139,7 @@ proc fugue::search::measure {ctxs trials} {
             set pb [lindex $prep $kb]
             set alt [dict create cl [dict get $ctx load]]
             foreach slot {xa xb} p [list $pa $pb] {
-                set alt [dict merge $alt [instance_params $cell $slot [dict get $p st]]]
+                set alt [dict merge $alt [instance_params $cell $slot [dict get $p st] [dict get $p levels]]]
             }
             set tstop [expr {max([dict get $pa tstop], [dict get $pb tstop])}]
             # a run that stalls is run again at half the step
@@ -925,7 +1152,7 @@ proc fugue::search::measure {ctxs trials} {
             set retry [fugue::deck::fill [dict get $ctx point] [dict replace $fields maxstep [fugue::util::num [expr {$step / 2.0}]]]]
             set label [dict get $pa label]
             if {$kb != $ka} { append label " with [dict get $pb label]" }
-            set ji [dict get $jidx $cell]
+            set ji [dict get $jidx [list $cell $start]]
             set job [lindex $jobs $ji]
             dict lappend job points [dict create block $block retry $retry wave 0 label $label \
                 keys {a_end a_delay a_glitch a_peak b_end b_delay b_glitch b_peak}]
@@ -1007,8 +1234,8 @@ proc fugue::search::evaluate {ctxs trials} {
     set ids {}
     dict for {id x} $trials {
         lassign $id key i j
-        lassign $key cell tkey edge side
-        lappend list [list $cell $tkey $edge $side $i $j $x]
+        lassign $key cell tkey edge side start
+        lappend list [list $cell $tkey $edge $side $i $j $x $start]
         lappend ids $id
     }
     set out [dict create]
@@ -1039,13 +1266,18 @@ proc fugue::search::constraints {specs {seed ""}} {
             dict set ctxs $cell $ctx
             set tables [dict merge $tables [cell_tables $ctx $seed]]
         }
+        set ctxs [histories $ctxs $tables]
         set sol [run $tables [list fugue::search::evaluate $ctxs] \
             [dict create progress fugue::search::progress]]
         assemble $ctxs $tables $sol
     }]
 }
 
-# Search tables of one cell, each side state and edge a table of its own
+# Search tables of one cell, each side state, edge and start a table of
+# its own
+# Each point starts from the state that a clocked history leaves and from
+# the held state, and the table takes the worse.  The clocked start is
+# searched first, because the floating nets that it sets slow the master.
 proc fugue::search::cell_tables {ctx seed} {
     variable starts
     set cell [dict get $ctx cell]
@@ -1054,16 +1286,18 @@ proc fugue::search::cell_tables {ctx seed} {
         lassign $tkey pin type
         set n1 [llength [dict get $t index_1]]
         set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength [dict get $t index_2]]}]
-        set start [dict get $starts [family $type]]
-        foreach side [sides $cell $pin $type] {
-            foreach edge [dict get $t edges] {
-                set key [list $cell $tkey $edge $side]
-                set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}]"
-                set entry [dict create n1 $n1 n2 $n2 \
-                    start $start label $label axes [list [dict get $t index_1] [dict get $t index_2]] \
-                    group [list $cell $tkey $edge]]
-                if {$seed ne ""} { dict set entry corner [corner_seeds $ctx $seed $key] }
-                dict set tables $key $entry
+        set first [dict get $starts [family $type]]
+        foreach start {clocked held} {
+            foreach side [sides $cell $pin $type] {
+                foreach edge [dict get $t edges] {
+                    set key [list $cell $tkey $edge $side $start]
+                    set label "$cell $pin $type $edge[expr {[dict size $side] ? " [side_name $side]" : ""}] $start"
+                    set entry [dict create n1 $n1 n2 $n2 \
+                        start $first label $label axes [list [dict get $t index_1] [dict get $t index_2]] \
+                        group [list $cell $tkey $edge]]
+                    if {$seed ne ""} { dict set entry corner [corner_seeds $ctx $seed $key] }
+                    dict set tables $key $entry
+                }
             }
         }
     }

@@ -1,4 +1,4 @@
-* FUGUE constraint search of {cell} at {corner}
+* FUGUE constraint runs of {cell} at {corner}
 {header}
 .include {netlist}
 {params}

@@ -334,4 +334,20 @@ test constraint-sim-late-resolution {ICGx2 ENA falling 36.6 ps before a 5 ps CLK
     list [expr {$after > 50e-12}] [expr {$rise < $tstop}] [lindex [fugue::search::judge $c $r] 0]
 } -result {1 1 fail}
 
+# ---- clocked histories ----
+
+# ICGx2's histories pair a history that moves the inputs after the pulse
+# with one that does not, so a run must last to the later one's reading.
+# Net 18 lies between M14 and M15, the enable NOR's series pull-up, and ENA
+# and SE falling back pump it over VDD where both ride on it.
+test constraint-sim-histories-gate {ICGx2: 11 clocked histories, each leaving its catalogued nets at their levels; net 18 over VDD after ENA and SE fall back, at VDD where nothing moves} -body {
+    set c [ctx $ICG]
+    set with [fugue::search::histories [dict create $ICG $c] [fugue::search::cell_tables $c ""]]
+    set hs [dict get $with $ICG histories]
+    set both [dict get $hs {{CLK 0 ENA 0 SE 0 IQ 0} {ENA SE}} 18]
+    set none [dict get $hs {{CLK 0 ENA 0 SE 0 IQ 0} {}} 18]
+    puts [format "    %d histories; net 18 %.3f V after ENA and SE fall back, %.3f V with nothing moved" [dict size $hs] $both $none]
+    list [dict size $hs] [expr {$both > 0.75}] [expr {abs($none - [fugue::kitinfo vdd]) < 0.01}]
+} -result {11 1 1}
+
 cleanupTests

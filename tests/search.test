@@ -324,6 +324,82 @@ test search-stimulus-scan-flop {SDFLx1: a rising SI under SE captures on the fal
     plan SDFLx1_ASAP7_75t_R SI setup_falling {D 0 SE 1}
 } -result {capture {CLK fall} {D 0 SE 1 CLK 1 SI 0 IQN 1} 0}
 
+# ---- clocked history ----
+
+# History of the rise or fall test of a table: {from moves}
+proc history_of {cell pin type edge side} {
+    set st [fugue::search::stimulus $cell $pin $type $edge $side 20e-12 1e-11 1e-11]
+    fugue::search::history $cell [fugue::search::history_pins $cell $pin $type] $st
+}
+
+test search-history-flop {DFFHQNx1: before a setup the pulse stores the old value with D as it is; before a hold D is held at its other level through the pulse and rises after it} -body {
+    set c DFFHQNx1_ASAP7_75t_R
+    list [history_of $c D setup_rising rise {}] [history_of $c D hold_rising fall {}]
+} -result {{{CLK 0 D 0 IQN 1} {}} {{CLK 0 D 0 IQN 1} D}}
+
+test search-history-latch {DLLx1: before a setup the pulse closes and reopens on the same D; before a rising hold the pulse stores D high, the opposite of the trial's value, and D falls after it} -body {
+    set c DLLx1_ASAP7_75t_R
+    list [history_of $c D setup_rising rise {}] [history_of $c D hold_rising rise {}]
+} -result {{{CLK 0 D 0 IQ 0} {}} {{CLK 0 D 1 IQ 1} D}}
+
+test search-history-gate-both-inputs {ICGx2 low pulse with ENA and SE high: the pulse stores a disabled gate only with both inputs low, and both move back in order} -body {
+    history_of ICGx2_ASAP7_75t_R CLK min_pulse_width fall {ENA 1 SE 1}
+} -result {{CLK 1 ENA 0 SE 0 IQ 0} {ENA SE}}
+
+test search-history-scan-flop {SDFLx1 pulse with SE high: flipping D changes nothing, so SI is the input held at its other level} -body {
+    history_of SDFLx1_ASAP7_75t_R CLK min_pulse_width rise {D 1 SE 1 SI 1}
+} -result {{CLK 0 D 1 SE 1 SI 0 IQN 1} SI}
+
+test search-history-none-fails {a start that no clock pulse and input moves reach is an error naming it} -body {
+    set st [dict create before {CLK 0 D 1 IQN 1} stored 0]
+    lindex [::t::outcome {fugue::search::history DFFHQNx1_ASAP7_75t_R {} $st}] 1
+} -result {cell DFFHQNx1_ASAP7_75t_R: no clock pulse from {CLK 0 D 1 IQN 1} stores 1 and returns there}
+
+test search-free-nets {DFFHQNx1's free nets are the six stack nodes that the catalogue gives no level} -body {
+    lsort -integer [fugue::search::free_nets DFFHQNx1_ASAP7_75t_R]
+} -result {12 13 14 15 16 17}
+
+test search-history-sources {a hold's history: CLK pulses at 30 ps plus half a ramp, D rises one ramp and 200 ps after the pulse's fall, and the nets are read 200 ps after D's ramp ends} -body {
+    set tr 10e-12
+    lassign [fugue::search::history_sources DFFHQNx1_ASAP7_75t_R {CLK 0 D 0 IQN 1} D $tr] src tread
+    list [lmap v [dict get $src CLK] { format %.4g $v }] [lmap v [dict get $src D] { format %.4g $v }] [format %.4g $tread]
+} -result {{0 1 1 0 3e-11 4e-11 2.4e-10 2.5e-10} {0 1 1 1 4.5e-10 4.6e-10 1.46e-09 2.46e-09} 6.6e-10}
+
+test search-off-rail {free-net levels within 1 mV of a rail start 1 mV inside it, from either side; levels just past 1 mV and pumped ones beyond the rails are kept} -body {
+    lmap v {0.7 0.7000001 0.6991 0.6989 0.0 -0.0009 0.0011 0.83 -0.13} { format %.4f [fugue::search::off_rail $v 0.7] }
+} -result {0.6990 0.6990 0.6990 0.6989 0.0010 0.0010 0.0011 0.8300 -0.1300}
+
+# Two starts of one table whose values cross: the clocked start is later at
+# (0,0), the held one at (0,1)
+proc starts_assembled {order} {
+    set fugue::search::runs [dict create]
+    set ctx [dict create tables [dict create {D hold_rising} [dict create related CLK type hold_rising \
+        edges {fall} index_1 {1e-11 2e-11} index_2 {1e-11 2e-11}]]]
+    set vals [dict create clocked {{7 1} {3 3}} held {{6 2} {3 2}}]
+    set tables [dict create]
+    set sol [dict create tables [dict create]]
+    foreach start $order {
+        set key [list C {D hold_rising} fall {} $start]
+        dict set tables $key [dict create n1 2 n2 2]
+        dict set sol tables $key [dict create values [dict get $vals $start] trials 4]
+    }
+    dict get [lindex [dict get [fugue::search::assemble [dict create C $ctx] $tables $sol] C groups] 0] fall
+}
+
+test search-assemble-worse-start-both-orders {the table holds the later value of the clocked and the held start at each point, whichever comes first} -body {
+    list [starts_assembled {clocked held}] [starts_assembled {held clocked}]
+} -result {{{7 2} {3 3}} {{7 2} {3 3}}}
+
+test search-tables-both-starts {every side state and edge of DFFHQNx1's tables has a clocked and a held start in one group, the clocked ones first (the pulse tables have two side states)} -body {
+    set ctx [dict create cell DFFHQNx1_ASAP7_75t_R tables [fugue::search::kit_tables DFFHQNx1_ASAP7_75t_R]]
+    set tables [fugue::search::cell_tables $ctx ""]
+    set starts [dict create]
+    dict for {key t} $tables { dict lappend starts [dict get $t group] [lindex $key 4] }
+    set groups [lsort -unique [dict values $starts]]
+    list [dict size $tables] $groups
+} -result {16 {{clocked clocked held held} {clocked held}}}
+
+
 test search-criterion-unknown {a criterion name that is not known is an error} -body {
     set info [dict create crit hold expect 0 values [dict create end 0.0 delay 0 glitch 0 peak 0]]
     lindex [::t::outcome {fugue::search::judge [dict create cell C relaxed {}] $info}] 1

@@ -182,7 +182,7 @@ test seed-ratio-pulse-side {pulse-width seeds follow each side's own arc: D low 
 # timed and the slower clock arc here scales the seed.  The seed's cell_rise
 # and cell_fall differ, so a wrong pick gives another ratio.
 test seed-ratio-slower-arc-both-orders {latch setup: relaxed CLK to Q rise 3 and fall 2 times the seed's cell_rise picks rise (ratio 3), rise 2 and fall 3 picks fall (ratio 3 x cell_rise / cell_fall)} -body {
-    set key [list $LAT {D setup_rising} rise {}]
+    set key [list $LAT {D setup_rising} rise {} held]
     set seed [fugue::search::seed_read $SEED]
     set out {}
     foreach {kr kf} {3 2 2 3} {
@@ -299,8 +299,8 @@ proc solved {tables key} {
 
 test seed-order-independent {the flop's setup rise table seeded alone, and again after a cold solve of its hold rise table in the same session: identical values, every point within 0.25 ps} -body {
     set ctx [made_up_ctx $FF 1.3 1.3]
-    set key [list $FF {D setup_rising} rise {}]
-    set other [list $FF {D hold_rising} rise {}]
+    set key [list $FF {D setup_rising} rise {} held]
+    set other [list $FF {D hold_rising} rise {} held]
 
     # seeded alone
     set alone [solved [fugue::search::cell_tables $ctx [fugue::search::seed_read $SEED]] $key]
@@ -359,7 +359,7 @@ test seed-threaded-constraints {fugue::search::constraints with a seed gives eve
     }
     set n 0
     dict for {key t} $::seen { if {[dict exists $t corner]} { incr n } }
-    set want [fugue::search::corner_seeds $ctx [fugue::search::seed_read $SEED] [list $FF {D setup_rising} rise {}]]
+    set want [fugue::search::corner_seeds $ctx [fugue::search::seed_read $SEED] [list $FF {D setup_rising} rise {} held]]
     set got ""
     foreach g [dict get $cons $FF groups] {
         if {[dict get $g type] eq "setup_rising"} { set got [dict get $g rise] }
@@ -560,7 +560,7 @@ test seed-dff-setup-sim {DFFHQNx1 at TT 25, setup of a rising D at 5 ps D and CL
     dict set ctx tables [dict create $tkey [dict merge [dict get $ctx tables $tkey] {index_1 5e-12 index_2 5e-12 edges rise}]]
     set path [file join $::t::root lib fugue_tt_r_25.sample.lib]
     set seed [fugue::search::seed_read $path]
-    set key [list $FF $tkey rise {}]
+    set key [list $FF $tkey rise {} held]
     set tables [fugue::search::cell_tables $ctx $seed]
     set first [lindex [dict get $tables $key corner] 0 0]
 

@@ -206,12 +206,49 @@ test flop-history-library {the written library is there} -body {
     file readable $lib
 } -result 1
 
-# Listed miss: the searches start from the DC operating point, where the
-# stack nodes of the clocked feedback inverters sit at their leakage
-# balance, and the master resolves sooner than after a clocked history.
-# The setup point misses; the hold point is within its bound.
-test flop-history-listed-miss {DFFHQNx1 D fall constraints against direct runs from a clocked history, within 5 % or 2 ps: hold at 320/320 ps passes, setup at 226.3/226.3 ps is a listed miss} -body {
+# Search context of the flop, with the library's CLK to QN delays at the
+# smallest load as the relaxed ones
+proc search_ctx {} {
+    global CELL LOAD
+    set relaxed [dict create]
+    foreach edge {rise fall} {
+        set pairs {}
+        foreach s {5e-12 1e-11 2e-11 4e-11 8e-11 1.6e-10 3.2e-10} { lappend pairs $s [relaxed_at $edge $s] }
+        dict set relaxed [list CLK $edge] $pairs
+    }
+    return [fugue::search::context $CELL [fugue::noise::char_opt $CELL] $relaxed $LOAD]
+}
+
+# The search's clocked start against one transient that runs the same
+# history (5 ps edges 200 ps apart, the nets read 200 ps after D's rise)
+# and then the trial's edges: the hold of D's fall at 320/320 ps, 43 ps
+test flop-history-start-second-simulation {DFFHQNx1 hold fall at 320/320 ps and 43 ps: the clocked start's CLK to QN delay is the direct history run's within 0.1 ps, and the held start's is over 1 ps shorter} -body {
+    set ctx [search_ctx]
+    set key [list $CELL {D hold_rising} fall {} clocked]
+    set ctxs [fugue::search::histories [dict create $CELL $ctx] [dict create $key {}]]
+    set x 43e-12
+    set trials [lmap start {clocked held} { list $CELL {D hold_rising} fall {} 6 6 $x $start }]
+    lassign [fugue::search::measure $ctxs $trials] clocked held
+
+    # the same history by hand, then the trial's edges
+    set tr [fugue::noise::ramp 5e-12]
+    set ta [expr {30e-12 + $tr / 2.0}]
+    set tb [expr {$ta + $tr + 200e-12}]
+    set td [expr {$tb + $tr + 200e-12}]
+    set tread [expr {$td + $tr / 2.0 + 200e-12}]
+    set tc [expr {$tread + [dict get $clocked tref]}]
+    set stim [list {CLK 0 D 0 IQN 1} [list $ta 1 5e-12 $tb 0 5e-12 $tc 1 320e-12] [list $td 1 5e-12 [expr {$tc + $x}] 0 320e-12] $tc]
+    set direct [dict get [lindex [run_stimuli [list $stim] 320e-12 320e-12 "hold fall, direct history"] 0] delay]
+
+    set dc [dict get $clocked values delay]
+    set dh [dict get $held values delay]
+    puts [format "  CLK to QN: clocked start %.3f ps, direct history run %.3f ps, held start %.3f ps" \
+        [expr {$dc * 1e12}] [expr {$direct * 1e12}] [expr {$dh * 1e12}]]
+    list [expr {abs($dc - $direct) <= 0.1e-12}] [expr {$dc - $dh > 1e-12}]
+} -result {1 1}
+
+test flop-history-constraints {DFFHQNx1 D fall constraints against direct runs from a clocked history, within 5 % or 2 ps: hold at 320/320 ps and setup at 226.3/226.3 ps} -body {
     list [compare hold_rising 320e-12 320e-12] [compare setup_rising 226.3e-12 226.3e-12]
-} -result {pass miss}
+} -result {pass pass}
 
 cleanupTests

@@ -104,9 +104,13 @@ sets its level instead. The catalogue lists such nets as `dynamic`, with
 the states in which they float. In those states they start at the level
 that a run of the clock's edge from the other phase (same inputs, same
 stored value, the kit's first clock slew) leaves 160 ps after the edge.
-SDFLx1's scan-mux pull-up stack (nets 16 and 14) is the one case so far.
-While CLK is low with D high and SE low it sits at 0.165 V after the edge
-and at 0.141 V 100 ns later, where the operating point puts it at 0.670 V.
+The catalogue lists SDFLx1's scan-mux pull-up stack (nets 16 and 14) as
+dynamic, and no net of another cell. Every flop, latch and clock gate has
+nodes that float in some states, the stack nodes of its clocked inverters.
+Their events start them at the operating point, and the constraint searches
+start them from a clocked history (see Timing tables). While CLK is low
+with D high and SE low, SDFLx1's stack sits at 0.165 V after the edge and
+at 0.141 V 100 ns later, where the operating point puts it at 0.670 V.
 The D fall in that state draws 0.514 fC from VDD from the clock's level and
 0.149 fC from the operating point's (`tests/sdfl_leak.test`). Signoff's run
 of D's rise plus fall energy gives 0.304 fJ, against FUGUE's 0.3043 fJ
@@ -208,6 +212,29 @@ taken from the delay runs.
 The unconditioned table holds the worst over the side states in which the
 pin can change what is stored (SE's edge only where D and SI differ, ENA's
 only with SE low).
+
+Every point is also searched from two start states, and the table holds the
+worse. The held start is the state held by `.ic` on the catalogued nets,
+with the other nodes at their operating point. The clocked start is the
+state that a running clock leaves. A clock pulse from the trial's starting
+clock level stores the opposite of the value that the trial stores, and
+where the trial's inputs would store the same value, the constrained pin
+(for a pulse width, the fewest inputs that do it) is held at its other
+level through the pulse and moves back after it. The edges have the
+smallest slew of the cell's tables and lie 200 ps apart, end to start. Every
+net that the catalogue gives no level is read 200 ps after the last edge,
+and the clocked trials start it there by `.ic`. A history that leaves a
+catalogued net or the output more than 10 % of VDD off its level stops the
+session. These free nets are the stack nodes of the clocked inverters, and
+a node that no device drives keeps the level that the last edges left for
+microseconds. In DFFHQNx1, after a pulse that stores QN high and D's rise,
+net 13 (between M16 and M17) sits at 0.826 V, where the operating point
+puts it at 0.670 V. A hold of D's fall at 320/320 ps and 43 ps then gives
+CLK to QN 107.96 ps from the clocked start, 107.95 ps in one transient that
+runs the history and the trial, and 106.38 ps from the held start
+(`tests/lib/flop_history.test`). The clocked start is searched first, and
+the held start takes a single trial at its value, as another side state
+does.
 
 Each table point is seeded from its solved neighbours: inside the table on
 the plane through the three points before it, and on the first row or column
