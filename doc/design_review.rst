@@ -14,8 +14,8 @@ energy and constraint tests, G1 to G5 from the fifth round (corners,
 timed paths, SDF and the budget), H1 to H3 from a review of main at
 7e9aa39 (capacitance ranges, the 2-core budget and the reports), K1
 and K2 from the collapse of the shift register's noise model, and K3
-and K4 from its timed paths and SDF, K5 from the SS corners, and M1 from
-the flops' constraints after a clocked history. A part that is
+and K4 from its timed paths and SDF, K5 from the SS corners, and M1 and M2 from
+the flops' constraints and SDFLx1's events after a clocked history. A part that is
 not built yet names its row of ``signoff/pending``. Tests are tcltest cases
 under ``tests/`` (run by ``make test``); "the CI run" is ``make check``, which
 characterises the CI sample afresh and runs ``signoff run`` of
@@ -764,6 +764,12 @@ where it misleads a reader and changes no model.
      - high
      - Each point also starts from a clocked history; the worse is kept.
      - ``tests/lib/flop_history.test``.
+   * - M2
+     - SDFLx1 events started from states no clock edge reaches; SE's quiet
+       rise drew 4.9 times the bound.
+     - high
+     - Every state starts from the storing edge and input moves that reach it.
+     - ``tests/lib/sdfl_history.test``.
 
 Notes
 -----

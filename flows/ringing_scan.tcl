@@ -51,13 +51,18 @@ proc scan_variant {cells variant} {
         set states [fugue::noise::states $cell $opt]
         dict set ctx $cell states $states
 
-        # one job for the events that start dynamic nets, one for the rest
-        foreach dynamic {0 1} {
-            lassign [fugue::noise::head noise_tran $cell $opt $dynamic] head point
+        # one job for each set of preset free nets
+        set sets {}
+        foreach ev [fugue::catalogue::events $cell] {
+            set nets [dict keys [fugue::noise::preset_of $states $cell $ev]]
+            if {$nets ni $sets} { lappend sets $nets }
+        }
+        foreach pinned $sets {
+            lassign [fugue::noise::head noise_tran $cell $opt $pinned] head point
             set pts {}
             foreach ev [fugue::catalogue::events $cell] {
                 set preset [fugue::noise::preset_of $states $cell $ev]
-                if {([dict size $preset] > 0) != $dynamic} { continue }
+                if {[dict keys $preset] ne $pinned} { continue }
                 foreach p [scan_points $cell $ev] {
                     lassign $p slew load
                     lassign [fugue::noise::event_block $cell $point $ev $slew $load 1 1 $preset] block keys tr ts

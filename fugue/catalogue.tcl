@@ -95,14 +95,10 @@ unset _c
 # Scan flop SDFLx1, capturing on the falling clock
 # Net 4 is the inverted clock, 9 the buffered one, 6 the inverted SE; 11
 # and 10 are the master latch, open while CLK is high, 13 and 12 the
-# slave.  Nets 16 and 14 are the scan mux's pull-up stack, which its
-# events start at the level that the falling clock leaves (dynamic).
-# While CLK is low (M22 off) the stack floats where D is high and SE low,
-# or SE and SI are high, and its leakage balance takes microseconds to
-# reach: after CLK falls with D high it sits at 0.165 V and is at 0.141 V
-# 100 ns later, where the DC operating point puts it at 0.670 V.  A D fall
-# then draws 0.514 fC from VDD, where the DC start gave 0.149 fC
-# (tests/sdfl_leak.test; make lib at 81355f8).
+# slave.  Nets 16 and 14 are the scan mux's pull-up stack.  Its events
+# start from a clocked history (event_start), because the stack floats
+# while CLK is low (M22 off) where D is high and SE low, or SE and SI are
+# high, and keeps for microseconds the level that the last edges left it.
 # At the default abstol of 1 pA the time step of this netlist collapses
 # even with every input held: the Newton check on gate currents of a
 # few pA never settles.  10 pA lets it run and is far under the
@@ -138,7 +134,7 @@ fugue::catalogue::define SDFLx1_ASAP7_75t_R {
         12 {IQN}
     }
     arcs {{CLK QN falling_edge non_unate}}
-    dynamic {nets {16 14} floating {!CLK * ((D * !SE) + (SE * SI))}}
+    event_start history
     spice_options {abstol=1e-11 method=gear}
 }
 

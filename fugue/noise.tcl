@@ -12,6 +12,8 @@ namespace eval fugue::noise {
     # centre miss: over half the bound
     variable centre_share 0.5
     variable t0 30e-12
+    # a free net is preset where its history level is this far from its held one
+    variable preset_margin 10e-3
     variable ac_freq 1e9
     # AC sweep, points per decade
     variable ac_sweep {flo 1e3 fhi 1e11 decade 2}
@@ -177,16 +179,16 @@ proc fugue::noise::kit_axes {cell ev} {
 # ---- decks ---------------------------------------------------------------
 
 # Deck head of a template
-# DYNAMIC adds the .ic of the cell's dynamic nets (events from a state in
-# which they float).
-proc fugue::noise::head {tmpl cell opt {dynamic 0}} {
+# PINNED names free nets that take an .ic, for events that start from a
+# clocked history.
+proc fugue::noise::head {tmpl cell opt {pinned {}}} {
     set c [fugue::catalogue::get $cell]
     set ni [fugue::netlist::of $cell]
     set params {}
     set src {}
     foreach p [dict get $c inputs] {
         lappend params v0_$p v1_$p
-        if {$tmpl in {noise_tran preset}} {
+        if {$tmpl eq "noise_tran"} {
             lappend src "v$p $p 0 pwl(0 \{v0_$p\} \{t0\} \{v0_$p\} \{t0+tr\} \{v1_$p\})"
         } else {
             lappend src "v$p $p 0 \{v0_$p\}"
@@ -196,8 +198,8 @@ proc fugue::noise::head {tmpl cell opt {dynamic 0}} {
     foreach o [dict get $c outputs] { lappend loads "cl_$o $o 0 \{cl\}" }
     lassign [fugue::deck::state_lines $cell $ni .ic] iclines icparams
     foreach pp $icparams { lappend params [lindex $pp 0] }
-    if {$tmpl eq "noise_tran" && $dynamic} {
-        lassign [dynamic_lines $cell $ni] dlines dparams
+    if {$tmpl eq "noise_tran" && [llength $pinned]} {
+        lassign [dynamic_lines $cell $ni $pinned] dlines dparams
         if {$dlines ne ""} { append iclines \n $dlines }
         lappend params {*}$dparams
     }
@@ -366,140 +368,112 @@ proc fugue::noise::per_state {cell head point fields keys what {alone 0}} {
 }
 
 # Leakage and state check, held start
-# A cell's dynamic nets are measured too, and each state gets the levels
-# that its events start them at (preset).
+# The free nets of a cell whose events start from a clocked history are
+# read too (held), and each state gets the levels that its events start
+# them at (preset).
 proc fugue::noise::states {cell opt} {
     lassign [head state $cell $opt] h point
     lassign [level_measures $cell 190e-12 tran] mlines mkeys
-    lassign [dynamic_measures $cell 190e-12] dlines dkeys
-    if {$dlines ne ""} { append mlines \n $dlines }
+    set free [expr {[dynamic $cell] ? [fugue::search::free_nets $cell] : {}}]
+    set ni [fugue::netlist::of $cell]
+    set fkeys {}
+    foreach net $free {
+        set k free_[fugue::deck::param_name $net]
+        append mlines "\nmeas tran x_$k find v([fugue::deck::inner [lindex [dict get $ni nets $net] 0]]) at=190p"
+        append mlines "\necho \"@@ID@ $k = \$&x_$k\""
+        lappend fkeys $k
+    }
     set out [dict create]
     foreach r [per_state $cell $h $point [dict create tstop 200p tfrom 100p measures $mlines] \
-            [concat ivdd ivss $mkeys $dkeys] state] {
+            [concat ivdd ivss $mkeys $fkeys] state] {
         lassign $r s v label
         set bad [check_levels $cell $s $v]
         if {$bad ne ""} {
             fugue::fail "$label: the state does not hold: $bad"
         }
         set held [dict create]
-        foreach k $dkeys { dict set held [string range $k 4 end] [dict get $v $k] }
+        foreach net $free k $fkeys { dict set held $net [dict get $v $k] }
         dict set out [fugue::catalogue::state_name $cell $s] [dict create state $s \
             ivdd [dict get $v ivdd] ivss [dict get $v ivss] held $held]
     }
     return [presets $cell $opt $out]
 }
 
-# ---- dynamic nets ----------------------------------------------------------
+# ---- clocked starts ----------------------------------------------------------
 
-# Dynamic nets of a cell and the condition under which they float
+# Whether the cell's events start from a clocked history
 proc fugue::noise::dynamic {cell} {
     set c [fugue::catalogue::get $cell]
-    if {![dict exists $c dynamic]} { return {} }
-    return [list [dict get $c dynamic nets] [dict get $c dynamic floating]]
+    if {![dict exists $c event_start]} { return 0 }
+    switch -- [dict get $c event_start] {
+        history { return 1 }
+        held { return 0 }
+        default { fugue::fail "cell $cell: event_start '[dict get $c event_start]' is not known (history or held)" }
+    }
 }
 
-# .ic lines of the dynamic nets, one level parameter per net
-proc fugue::noise::dynamic_lines {cell netinfo} {
-    lassign [dynamic $cell] nets
+# .ic lines of the free nets NETS, one level parameter per net
+proc fugue::noise::dynamic_lines {cell netinfo nets} {
     set items {}
     set params {}
     foreach net $nets {
-        if {![dict exists $netinfo nets $net]} {
-            fugue::fail "cell $cell: dynamic net '$net' is not a net of the kit netlist"
-        }
-        lappend params lv_$net
+        if {$net ni [fugue::search::free_nets $cell]} { fugue::fail "cell $cell: '$net' is not a free net of the kit netlist" }
+        set p lv_[fugue::deck::param_name $net]
+        lappend params $p
         foreach node [dict get $netinfo nets $net] {
-            lappend items "v([fugue::deck::inner $node])=\{lv_$net\}"
+            lappend items "v([fugue::deck::inner $node])=\{$p\}"
         }
     }
     if {![llength $items]} { return [list "" {}] }
     return [list [fugue::deck::wrap .ic $items] $params]
 }
 
-# Measures of the dynamic nets at time AT
-proc fugue::noise::dynamic_measures {cell at} {
-    lassign [dynamic $cell] nets
-    set ni [fugue::netlist::of $cell]
-    set lines {}
-    set keys {}
-    foreach net $nets {
-        set node [fugue::deck::inner [lindex [dict get $ni nets $net] 0]]
-        lappend lines "meas tran x_dyn_$net find v($node) at=[fugue::util::num $at]"
-        lappend lines "echo \"@@ID@ dyn_$net = \$&x_dyn_$net\""
-        lappend keys dyn_$net
-    }
-    return [list [join $lines \n] $keys]
-}
-
-# Start levels of the dynamic nets in each state
-# Where the nets float, they keep the level of the clock's other phase with
-# the same inputs and stored value, as the last clock edge left them; their
-# own leakage balance takes microseconds to reach.  Elsewhere the state
-# drives them and they are not set (preset {}): an .ic on a net that an on
-# device ties to a rail made the operating point's matrix singular.
+# Start levels of the free nets in each state
+# A cell whose events start from a clocked history gets, in every state,
+# the levels that the history reaching it leaves: the storing clock edge
+# from a held clock, with the fewest inputs that make it store the state's
+# value held at their other level, the clock back where the state has it
+# at the other level, then those inputs to the state's levels
+# (fugue::search::history, at the kit's first clock slew and smallest
+# load).  A node that no device drives keeps the level that those edges
+# left it for microseconds, where the held start would put it at its
+# leakage balance.  Only the nets that the history leaves more than 10 mV
+# from the held start are preset: an .ic on a net that the state drives
+# can make the operating point's matrix singular (SDFLx1 at ss_r_125 in
+# CLK1_D1_SE1_SI0_QN0, nets 14 and 16 both started 1 mV under VDD across
+# the off M18).  Other cells start every event held (preset {}).
 proc fugue::noise::presets {cell opt states} {
-    lassign [dynamic $cell] nets floating
-    if {![llength $nets]} {
-        dict for {name st} $states { dict set states $name preset {} }
+    if {![dynamic $cell]} {
+        dict for {name st} $states {
+            dict set states $name preset {}
+            dict set states $name preset_from {}
+        }
         return $states
     }
     set clock [fugue::catalogue::get $cell clock]
-    set edges {}
+    set q [lindex [fugue::catalogue::get $cell state] 0]
+    set pins [lsearch -all -inline -not -exact [fugue::catalogue::get $cell inputs] $clock]
+    set hs [dict create]
+    set of [dict create]
     dict for {name st} $states {
         set s [dict get $st state]
-        set from $name
-        if {[fugue::catalogue::eval_bool $floating $s]} {
-            set other $s
-            dict set other $clock [expr {1 - [dict get $s $clock]}]
-            set from [fugue::catalogue::state_name $cell $other]
-            if {![dict exists $states $from]} {
-                fugue::fail "cell $cell: state $name has dynamic nets, but $from, its clock's other phase, is not a state of the cell"
-            }
-            if {[fugue::catalogue::eval_bool $floating $other]} {
-                fugue::fail "cell $cell: dynamic nets float in both clock phases of $name"
-            }
-        }
-        dict set states $name preset_from $from
-        dict set states $name preset {}
-        if {$from ne $name} { lappend edges [list $name $from [dict get $states $from state] $s] }
+        set h [fugue::search::history $cell $pins $s [dict get $s $q]]
+        dict set hs $h $s
+        dict set of $name $h
     }
-    if {[llength $edges]} {
-        dict for {name levels} [clock_edge_levels $cell $opt $edges] {
-            dict set states $name preset $levels
+    lassign [kit_slews $cell $clock] slews cmin
+    set levels [fugue::search::history_levels $cell [lindex [fugue::search::head $cell $opt] 0] $cmin [lindex $slews 0] $hs]
+    variable preset_margin
+    dict for {name h} $of {
+        lassign $h from moves back
+        set preset [dict create]
+        dict for {net v} [dict get $levels $h] {
+            if {abs($v - [dict get $states $name held $net]) > $preset_margin} { dict set preset $net $v }
         }
+        dict set states $name preset $preset
+        dict set states $name preset_from [concat [list [fugue::catalogue::state_name $cell $from]] $moves]
     }
     return $states
-}
-
-# Dynamic nets after the clock's edge of each of EDGES {name from before after}
-# The run starts held in FROM and moves the clock at the kit's first clock
-# slew, so the edge's coupling into the floating nets is included.
-proc fugue::noise::clock_edge_levels {cell opt edges} {
-    variable t0
-    lassign [head preset $cell $opt] h point
-    lassign [dynamic_measures $cell [expr {$t0 + 160e-12}]] mlines mkeys
-    set clock [fugue::catalogue::get $cell clock]
-    lassign [kit_slews $cell $clock] slews cmin
-    set slew [lindex $slews 0]
-    set pts {}
-    foreach e $edges {
-        lassign $e name from before after
-        set alt [level_params $cell $before $after]
-        dict set alt tr [ramp $slew]
-        dict set alt cl $cmin
-        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
-            tstop [fugue::util::num [expr {$t0 + 170e-12}]] measures $mlines]]
-        lappend pts [dict create block $block keys $mkeys wave 0 label "$cell clock edge $from to $name"]
-    }
-    set res [lindex [fugue::ngspice::run [list [dict create head $h points $pts]]] 0]
-    set out [dict create]
-    foreach e $edges r $res {
-        set name [lindex $e 0]
-        set levels [dict create]
-        foreach k $mkeys { dict set levels [string range $k 4 end] [dict get $r values $k] }
-        dict set out $name $levels
-    }
-    return $out
 }
 
 # Series R and C of an admittance
@@ -827,7 +801,7 @@ proc fugue::noise::rc_mismatches {par step {limit ""}} {
 
 # Control block of one event point
 # FINE divides the time step, for a second simulation of the same point.
-# PRESET gives the start levels of the cell's dynamic nets (states' preset).
+# PRESET gives the start levels of the free nets (states' preset).
 proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {preset {}}} {
     set c [fugue::catalogue::get $cell]
     variable t0
@@ -838,14 +812,11 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {pr
             [dict get $ev out] [dict get $ev out_edge] $slew $load])}]
     }
     set alt [level_params $cell [dict get $ev before] [dict get $ev after]]
-    lassign [dynamic $cell] nets floating
-    if {[llength $nets] && [fugue::catalogue::eval_bool $floating [dict get $ev before]]} {
-        foreach net $nets {
-            if {![dict exists $preset $net]} {
-                fugue::fail "$cell [dict get $ev name]: no start level for dynamic net $net"
-            }
-            dict set alt lv_$net [dict get $preset $net]
+    dict for {net v} $preset {
+        if {$net ni [fugue::search::free_nets $cell]} {
+            fugue::fail "$cell [dict get $ev name]: start level for '$net', which is not a free net"
         }
+        dict set alt lv_[fugue::deck::param_name $net] $v
     }
     dict set alt slew $slew
     dict set alt tr $tr
@@ -1019,7 +990,7 @@ proc fugue::noise::leakage {states cell ev} {
     return $out
 }
 
-# Start levels of the dynamic nets for event EV (its state's preset)
+# Start levels of the free nets for event EV (its state's preset)
 proc fugue::noise::preset_of {states cell ev} {
     return [dict get $states [fugue::catalogue::state_name $cell [dict get $ev before]] preset]
 }
@@ -1087,7 +1058,7 @@ proc fugue::noise::simulate_once {pts opts ctx stretch retry {fine 1}} {
         lassign $p cell en slew load
         set ev [dict get $ctx $cell events $en]
         set preset [preset_of [dict get $ctx $cell states] $cell $ev]
-        set key [list $cell [expr {[dict size $preset] > 0}]]
+        set key [list $cell [dict keys $preset]]
         if {![dict exists $jidx $key]} {
             lassign [head noise_tran $cell [dict get $opts $cell] [lindex $key 1]] h point
             dict set jidx $key [llength $jobs]

@@ -668,17 +668,30 @@ proc fugue::search::pulse_outcome {cell s up} {
 
 # ---- clocked history ---------------------------------------------------------
 
-# History that leaves a trial's start state
-# A clock pulse from the start's clock level stores the opposite of the
-# value that the trial stores.  Where the start's inputs would store the
-# same value, the fewest of PINS that change it are held at their other
-# level through the pulse and move back after it, in order.  Returns
-# {from moves}: the held state the history starts from and the pins moved.
-proc fugue::search::history {cell pins st} {
+# Clock level that a cell's storing edge ends at: a flop's capturing
+# level, a latch's closed one
+proc fugue::search::store_level {cell} {
+    lassign [pins $cell] clock
+    set c [fugue::catalogue::get $cell]
+    if {[dict get $c kind] eq "flop"} {
+        return [fugue::catalogue::eval_bool [dict get $c ff clocked_on] [dict create $clock 1]]
+    }
+    return [expr {![fugue::catalogue::eval_bool [dict get $c latch enable] [dict create $clock 1]]}]
+}
+
+# History that leaves the state BEFORE
+# The clock is held at the level before the storing edge, and the edge
+# stores WANT.  Where BEFORE's inputs would store another value, the fewest
+# of PINS that change it are held at their other level through the edge.
+# Where BEFORE's clock sits at the other level, the clock then moves back,
+# and last the held PINS move to BEFORE's levels, in order.  A trial's WANT
+# is the opposite of the value that it stores.  Returns {from moves back}:
+# the held state the history starts from, the pins moved, and 1 where the
+# clock moves back.
+proc fugue::search::history {cell pins before want} {
     lassign [pins $cell] clock q
-    set before [dict get $st before]
-    set want [expr {![dict get $st stored]}]
-    set c [dict get $before $clock]
+    set k [store_level $cell]
+    set back [expr {[dict get $before $clock] != $k}]
     set sets [list {}]
     foreach p $pins {
         foreach m $sets { lappend sets [concat $m [list $p]] }
@@ -686,24 +699,25 @@ proc fugue::search::history {cell pins st} {
     foreach moves [lsort -command {apply {{a b} { expr {[llength $a] - [llength $b]}}}} $sets] {
         set from $before
         foreach p $moves { dict set from $p [expr {![dict get $before $p]}] }
+        dict set from $clock [expr {!$k}]
         dict set from $q $want
         if {![fugue::catalogue::consistent $cell $from]} { continue }
-        set s [fugue::catalogue::next_state $cell $from $clock [expr {!$c}]]
-        set s [fugue::catalogue::next_state $cell $s $clock $c]
+        set s [fugue::catalogue::next_state $cell $from $clock $k]
         if {[dict get $s $q] != $want} { continue }
+        if {$back} { set s [fugue::catalogue::next_state $cell $s $clock [expr {!$k}]] }
         foreach p $moves { set s [fugue::catalogue::next_state $cell $s $p [dict get $before $p]] }
         set same 1
-        dict for {k v} $before {
-            if {[dict get $s $k] != $v} { set same 0 }
+        dict for {key v} $before {
+            if {[dict get $s $key] != $v} { set same 0 }
         }
         if {!$same} { continue }
         set canon [dict create]
-        foreach k [concat [fugue::catalogue::get $cell inputs] [fugue::catalogue::get $cell state]] {
-            dict set canon $k [dict get $from $k]
+        foreach key [concat [fugue::catalogue::get $cell inputs] [fugue::catalogue::get $cell state]] {
+            dict set canon $key [dict get $from $key]
         }
-        return [list $canon $moves]
+        return [list $canon $moves $back]
     }
-    fugue::fail "cell $cell: no clock pulse from {$before} stores $want and returns there"
+    fugue::fail "cell $cell: no storing clock edge from held inputs stores $want and leads to {$before}"
 }
 
 # Pins a history may move: the constrained pin, or for a pulse every input
@@ -739,18 +753,23 @@ proc fugue::search::off_rail {v vdd} {
     return $v
 }
 
-# Sources of a history from FROM: the clock pulse, then each moved pin
+# Sources of a history from FROM: the storing clock edge, the clock back
+# where BACK is 1, then each moved pin
 # Edges are a spacing apart, end to start, and the nets are read a spacing
 # after the last one.  Returns {sources tread}.
-proc fugue::search::history_sources {cell from moves tr} {
+proc fugue::search::history_sources {cell from moves back tr} {
     variable t0
     variable history_spacing
     lassign [pins $cell] clock
     set c [dict get $from $clock]
     set gap [expr {$tr + $history_spacing}]
-    set ta [expr {$t0 + $tr / 2.0}]
-    set t [expr {$ta + $gap}]
-    set src [dict create $clock [pulse $c [expr {!$c}] $ta $t $tr]]
+    set t [expr {$t0 + $tr / 2.0}]
+    if {$back} {
+        set src [dict create $clock [pulse $c [expr {!$c}] $t [expr {$t + $gap}] $tr]]
+        set t [expr {$t + $gap}]
+    } else {
+        set src [dict create $clock [edge $c [expr {!$c}] $t $tr]]
+    }
     foreach p $moves {
         set t [expr {$t + $gap}]
         dict set src $p [edge [dict get $from $p] [expr {![dict get $from $p]}] $t $tr]
@@ -762,16 +781,9 @@ proc fugue::search::history_sources {cell from moves tr} {
 }
 
 # Levels of every free net after each history that the tables of CTXS
-# start from, two histories to a run on the held-start circuit
-# Each run also reads the catalogued nets and the outputs, and a history
-# that leaves one of them more than the glitch limit off its level stops
-# the session.  Returns CTXS with each context's histories: {from moves}
+# start from.  Returns CTXS with each context's histories: {from moves}
 # -> {net volts}.
 proc fugue::search::histories {ctxs tables} {
-    variable glitch_share
-    set vdd [fugue::kitinfo vdd]
-    set jobs {}
-    set wanted [dict create]
     dict for {cell ctx} $ctxs {
         set hs [dict create]
         dict for {key t} $tables {
@@ -780,78 +792,86 @@ proc fugue::search::histories {ctxs tables} {
             lassign $tkey pin type
             lassign [slews $ctx $tkey 0 0] sd sc
             set st [stimulus $cell $pin $type $edge $side 0.0 $sd $sc]
-            dict set hs [history $cell [history_pins $cell $pin $type] $st] [dict get $st before]
+            set h [history $cell [history_pins $cell $pin $type] [dict get $st before] [expr {![dict get $st stored]}]]
+            dict set hs $h [dict get $st before]
         }
-        dict set wanted $cell $hs
-        set tr [fugue::noise::ramp [dict get $ctx history_slew]]
-        set ni [fugue::netlist::of $cell]
-        set outs [fugue::catalogue::get $cell outputs]
-        lassign [fugue::deck::template history] - point
-        set order [dict keys $hs]
-        set points {}
-        for {set n 0} {$n < [llength $order]} {incr n 2} {
-            set pair [list [lindex $order $n] [lindex $order [expr {min($n + 1, [llength $order] - 1)}]]]
-            set alt [dict create cl [dict get $ctx load]]
-            set meas {}
-            set keys {}
-            set saves {}
-            set tstop 0.0
-            foreach h $pair slot {xa xb} {
-                lassign $h from moves
-                lassign [history_sources $cell $from $moves $tr] src tread
-                set tstop [expr {max($tstop, $tread + 1e-12)}]
-                set st [dict create sources $src before $from]
-                set alt [dict merge $alt [instance_params $cell $slot $st]]
-                foreach net [concat [free_nets $cell] [dict keys [fugue::catalogue::get $cell nets]]] {
-                    set k ${slot}_[fugue::deck::param_name $net]
-                    set node "v([fugue::deck::inner [lindex [dict get $ni nets $net] 0] $slot])"
-                    lappend meas "meas tran $k find $node at=[fugue::util::num $tread]"
-                    lappend keys $k
-                    lappend saves $node
-                }
-                foreach o $outs {
-                    lappend meas "meas tran ${slot}_$o find v(${slot}_$o) at=[fugue::util::num $tread]"
-                    lappend keys ${slot}_$o
-                    lappend saves v(${slot}_$o)
-                }
-            }
-            foreach k $keys { lappend meas "echo \"@@ID@ $k = \$&$k\"" }
-            set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
-                tstop [fugue::util::num $tstop] maxstep [fugue::util::num [fugue::noise::maxstep $tr]] \
-                saves [join [lsort -unique $saves] { }] measures [join $meas \n]]]
-            set names [lsort -unique [lmap h $pair { fugue::catalogue::state_name $cell [lindex $h 0] }]]
-            lappend points [dict create block $block wave 0 keys $keys label "$cell clocked histories from [join $names { and }]" \
-                pair $pair]
-        }
-        lappend jobs [dict create head [dict get $ctx head] points $points cell $cell]
-    }
-    puts "  constraints: [tcl::mathop::+ {*}[lmap j $jobs { llength [dict get $j points] }]] runs of clocked histories"
-    set res [fugue::ngspice::run [lmap j $jobs { dict create head [dict get $j head] points [lmap p [dict get $j points] { dict remove $p pair }] }]]
-    foreach j $jobs r $res {
-        set cell [dict get $j cell]
-        set levels [dict create]
-        foreach p [dict get $j points] pr $r {
-            set v [dict get $pr values]
-            foreach h [dict get $p pair] slot {xa xb} {
-                set before [dict get $wanted $cell $h]
-                set expect [fugue::catalogue::net_levels $cell $before]
-                set expect [dict merge $expect [fugue::catalogue::outputs_of $cell $before]]
-                dict for {net lv} $expect {
-                    set got [dict get $v ${slot}_[fugue::deck::param_name $net]]
-                    if {abs($got - $lv * $vdd) > $glitch_share * $vdd} {
-                        fugue::fail "$cell: the clocked history from [fugue::catalogue::state_name $cell [lindex $h 0]] leaves net $net at [format %.3f $got] V, not at [expr {$lv * $vdd}] V of [fugue::catalogue::state_name $cell $before]"
-                    }
-                }
-                set free [dict create]
-                foreach net [free_nets $cell] {
-                    dict set free $net [off_rail [dict get $v ${slot}_[fugue::deck::param_name $net]] $vdd]
-                }
-                dict set levels $h $free
-            }
-        }
-        dict set ctxs $cell histories $levels
+        dict set ctxs $cell histories [history_levels $cell [dict get $ctx head] [dict get $ctx load] \
+            [dict get $ctx history_slew] $hs]
     }
     return $ctxs
+}
+
+# Levels of CELL's free nets after each history of HS, {from moves} ->
+# the state it leaves, two histories to a run on the held-start constraint
+# circuit HEAD with LOAD on the outputs and edges of SLEW
+# Each run also reads the catalogued nets and the outputs, and a history
+# that leaves one of them more than the glitch limit off its level stops
+# the session.  Returns {from moves} -> {net volts}.
+proc fugue::search::history_levels {cell head load slew hs} {
+    variable glitch_share
+    set vdd [fugue::kitinfo vdd]
+    set tr [fugue::noise::ramp $slew]
+    set ni [fugue::netlist::of $cell]
+    set outs [fugue::catalogue::get $cell outputs]
+    lassign [fugue::deck::template history] - point
+    set order [dict keys $hs]
+    set points {}
+    set pairs {}
+    for {set n 0} {$n < [llength $order]} {incr n 2} {
+        set pair [list [lindex $order $n] [lindex $order [expr {min($n + 1, [llength $order] - 1)}]]]
+        set alt [dict create cl $load]
+        set meas {}
+        set keys {}
+        set saves {}
+        set tstop 0.0
+        foreach h $pair slot {xa xb} {
+            lassign $h from moves back
+            lassign [history_sources $cell $from $moves $back $tr] src tread
+            set tstop [expr {max($tstop, $tread + 1e-12)}]
+            set alt [dict merge $alt [instance_params $cell $slot [dict create sources $src before $from]]]
+            foreach net [concat [free_nets $cell] [dict keys [fugue::catalogue::get $cell nets]]] {
+                set k ${slot}_[fugue::deck::param_name $net]
+                set node "v([fugue::deck::inner [lindex [dict get $ni nets $net] 0] $slot])"
+                lappend meas "meas tran $k find $node at=[fugue::util::num $tread]"
+                lappend keys $k
+                lappend saves $node
+            }
+            foreach o $outs {
+                lappend meas "meas tran ${slot}_$o find v(${slot}_$o) at=[fugue::util::num $tread]"
+                lappend keys ${slot}_$o
+                lappend saves v(${slot}_$o)
+            }
+        }
+        foreach k $keys { lappend meas "echo \"@@ID@ $k = \$&$k\"" }
+        set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] \
+            tstop [fugue::util::num $tstop] maxstep [fugue::util::num [fugue::noise::maxstep $tr]] \
+            saves [join [lsort -unique $saves] { }] measures [join $meas \n]]]
+        set names [lsort -unique [lmap h $pair { fugue::catalogue::state_name $cell [lindex $h 0] }]]
+        lappend points [dict create block $block wave 0 keys $keys label "$cell clocked histories from [join $names { and }]"]
+        lappend pairs $pair
+    }
+    puts "  $cell: [llength $points] runs of clocked histories"
+    set res [lindex [fugue::ngspice::run [list [dict create head $head points $points]]] 0]
+    set levels [dict create]
+    foreach pr $res pair $pairs {
+        set v [dict get $pr values]
+        foreach h $pair slot {xa xb} {
+            set before [dict get $hs $h]
+            set expect [dict merge [fugue::catalogue::net_levels $cell $before] [fugue::catalogue::outputs_of $cell $before]]
+            dict for {net lv} $expect {
+                set got [dict get $v ${slot}_[fugue::deck::param_name $net]]
+                if {abs($got - $lv * $vdd) > $glitch_share * $vdd} {
+                    fugue::fail "$cell: the clocked history from [fugue::catalogue::state_name $cell [lindex $h 0]] leaves net $net at [format %.3f $got] V, not at [expr {$lv * $vdd}] V of [fugue::catalogue::state_name $cell $before]"
+                }
+            }
+            set free [dict create]
+            foreach net [free_nets $cell] {
+                dict set free $net [off_rail [dict get $v ${slot}_[fugue::deck::param_name $net]] $vdd]
+            }
+            dict set levels $h $free
+        }
+    }
+    return $levels
 }
 
 # ---- deck ----------------------------------------------------------------
@@ -1105,7 +1125,7 @@ proc fugue::search::measure {ctxs trials} {
         set st [stimulus $cell $pin $type $edge $side $x $sd $sc]
         set levels {}
         if {$start eq "clocked"} {
-            set h [history $cell [history_pins $cell $pin $type] $st]
+            set h [history $cell [history_pins $cell $pin $type] [dict get $st before] [expr {![dict get $st stored]}]]
             if {![dict exists $ctx histories $h]} { fugue::fail "$cell $pin $type $edge: no clocked history from [fugue::catalogue::state_name $cell [lindex $h 0]]" }
             set levels [dict get $ctx histories $h]
         } elseif {$start ne "held"} {

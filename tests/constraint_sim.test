@@ -344,8 +344,8 @@ test constraint-sim-histories-gate {ICGx2: 11 clocked histories, each leaving it
     set c [ctx $ICG]
     set with [fugue::search::histories [dict create $ICG $c] [fugue::search::cell_tables $c ""]]
     set hs [dict get $with $ICG histories]
-    set both [dict get $hs {{CLK 0 ENA 0 SE 0 IQ 0} {ENA SE}} 18]
-    set none [dict get $hs {{CLK 0 ENA 0 SE 0 IQ 0} {}} 18]
+    set both [dict get $hs {{CLK 0 ENA 0 SE 0 IQ 0} {ENA SE} 1} 18]
+    set none [dict get $hs {{CLK 0 ENA 0 SE 0 IQ 0} {} 1} 18]
     puts [format "    %d histories; net 18 %.3f V after ENA and SE fall back, %.3f V with nothing moved" [dict size $hs] $both $none]
     list [dict size $hs] [expr {$both > 0.75}] [expr {abs($none - [fugue::kitinfo vdd]) < 0.01}]
 } -result {11 1 1}

@@ -247,7 +247,7 @@ proc point_raw {method} {
     set ctx [ctx_of $CELL $opt]
     set ev [dict get $ctx $CELL events $EVENT]
     set preset [fugue::noise::preset_of [dict get $ctx $CELL states] $CELL $ev]
-    lassign [fugue::noise::head noise_tran $CELL $opt] head point
+    lassign [fugue::noise::head noise_tran $CELL $opt [dict keys $preset]] head point
     lassign [fugue::noise::event_block $CELL $point $ev $SLEW $LOAD 1 1 $preset] block keys tr ts
     set r [lindex [fugue::ngspice::run [list [dict create head $head points [list [dict create block $block keys $keys wave 1 label "$CELL $EVENT $method"]]]]] 0 0]
     lassign [fugue::noise::leakage [dict get $ctx $CELL states] $CELL $ev] lb la
@@ -279,8 +279,8 @@ test point-pumped-node-tail {with the catalogue's Gear, N_M18_s is over 0.15 V a
     set opt [fugue::noise::char_opt $CELL]
     set ctx [ctx_of $CELL $opt]
     set ev [dict get $ctx $CELL events $EVENT]
-    lassign [fugue::noise::head noise_tran $CELL $opt] head point
     set preset [fugue::noise::preset_of [dict get $ctx $CELL states] $CELL $ev]
+    lassign [fugue::noise::head noise_tran $CELL $opt [dict keys $preset]] head point
     lassign [fugue::noise::event_block $CELL $point $ev $SLEW $LOAD 1 1 $preset] block keys tr ts
     set t0 $::fugue::noise::t0
     set from [expr {$ts - 0.1 * ($ts - $t0)}]

@@ -49,7 +49,7 @@ proc d_energy_raw {opt ctx} {
     foreach en {D_rise_CLK0_SE0_SI0_QN0 D_fall_CLK0_SE0_SI0_QN0} {
         set ev [dict get $ctx $CELL events $en]
         set preset [fugue::noise::preset_of $states $CELL $ev]
-        lassign [fugue::noise::head noise_tran $CELL $opt [expr {[dict size $preset] > 0}]] head point
+        lassign [fugue::noise::head noise_tran $CELL $opt [dict keys $preset]] head point
         lassign [fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 1 1 $preset] block keys tr
         set r [lindex [fugue::ngspice::run [list [dict create head $head points \
             [list [dict create block $block keys $keys wave 1 label "$CELL $en raw"]]]]] 0 0]
@@ -84,42 +84,50 @@ proc d_rise_run {} {
     return [dict get [lindex $r 0 0] values]
 }
 
-# Hold CLK low after a falling edge from the high phase with D high, and
-# read the stack node at 100 ns.
-proc after_clock_run {} {
-    global CELL FLOAT
-    lassign [session] opt ctx
-    set st [dict get $ctx $CELL states $FLOAT]
-    set from [dict get $ctx $CELL states [dict get $st preset_from] state]
-    lassign [fugue::noise::head preset $CELL $opt] h point
-    set alt [fugue::noise::level_params $CELL $from [dict get $st state]]
-    dict set alt tr [fugue::noise::ramp 5e-12]
-    dict set alt cl 0.72e-15
-    set m "meas tran x_v find v(xdut.N_M18_s) at=100n\necho \"@@ID@ v = \$&x_v\""
-    set block [fugue::deck::fill $point [dict create alter [fugue::deck::alter_lines $alt] tstop 101n measures $m]]
-    set block [string map {"tran 1p 101n 0 5p" "tran 1n 101n 0 1n"} $block]
-    set r [fugue::ngspice::run [list [dict create head $h points [list [dict create block $block keys v wave 0 label "SDFLx1 after the clock edge"]]]]]
-    return [list [dict get [lindex $r 0 0] values v] [dict get $st held 14]]
+# Net 14 (N_M18_s) at AT from the held state S with CLK falling at 30 ps
+# where S has it high (6.25 ps ramp)
+proc net14_run {s at} {
+    global CELL
+    set ni [fugue::netlist::of $CELL]
+    set opt [fugue::noise::char_opt $CELL]
+    lassign [fugue::deck::state_lines $CELL $ni .ic] ic params
+    set lv [fugue::noise::level_params $CELL $s $s]
+    set pl {}
+    foreach p $params { lappend pl "[lindex $p 0]=[dict get $lv [lindex $p 0]]" }
+    set clk [expr {[dict get $s CLK] ? "vCLK CLK 0 pwl(0 {vdd} 30p {vdd} 36.25p 0)" : "vCLK CLK 0 0"}]
+    set src [list $clk]
+    foreach p {D SE SI} { lappend src "v$p $p 0 [expr {[dict get $s $p] ? {{vdd}} : 0}]" }
+    set head [join [list "* SDFLx1 net 14" [dict get $opt header] ".include [dict get $opt netlist]" \
+        ".param [join $pl { }]" "vdd VDD 0 {vdd}" "vss VSS 0 0" {*}$src \
+        "xdut [join [dict get $ni ports]] $CELL" "cq QN 0 0.72f" $ic \
+        ".option noinit klu [dict get $opt options]" ".control" "{points}" ".endc" ".end"] \n]
+    set step [expr {$at > 1e-9 ? "1n" : "1p"}]
+    set block [join [list "tran 1p [fugue::util::num [expr {$at + 1e-12}]] 0 $step" \
+        "meas tran x_v find v(xdut.N_M18_s) at=[fugue::util::num $at]" "echo \"@@ID@ v = \$&x_v\""] \n]
+    set r [fugue::ngspice::run [list [dict create head $head points [list [dict create block $block keys v wave 0 label "SDFLx1 net 14"]]]]]
+    return [dict get [lindex $r 0 0] values v]
 }
 
 # ---- the stack's start level --------------------------------------------
 
-test sdfl-preset-from-clock-phase {in CLK0_D1_SE0_SI0_QN0 the stack starts at the level that the falling clock leaves, under 0.3 V, where the held DC start puts it over 0.6 V} -body {
+test sdfl-preset-history {in CLK0_D1_SE0_SI0_QN0 CLK's fall from the held high phase with the state's inputs leaves the stack under 0.3 V, where the held DC start puts it over 0.6 V; in CLK0_D1_SE0_SI0_QN1 the fall stores QN high with D low and D rises after it} -body {
     lassign [session] opt ctx
     set st [dict get $ctx $CELL states $FLOAT]
-    puts [format "    net 14: preset %.4f V (from %s), held start %.4f V" \
-        [dict get $st preset 14] [dict get $st preset_from] [dict get $st held 14]]
-    list [dict get $st preset_from] [expr {[dict get $st preset 14] < 0.3}] [expr {[dict get $st held 14] > 0.6}]
-} -result {CLK1_D1_SE0_SI0_QN0 1 1}
+    set other [dict get $ctx $CELL states CLK0_D1_SE0_SI0_QN1]
+    set dc [net14_run {CLK 0 D 1 SE 0 SI 0 IQN 0} 1e-12]
+    puts [format "    net 14: preset %.4f V (history %s), held start %.4f V" [dict get $st preset 14] [dict get $st preset_from] $dc]
+    list [dict get $st preset_from] [dict get $other preset_from] [expr {[dict get $st preset 14] < 0.3}] [expr {$dc > 0.6}]
+} -result {CLK1_D1_SE0_SI0_QN0 {CLK1_D0_SE0_SI0_QN1 D} 1 1}
 
-test sdfl-preset-driven-state {in CLK0_D0_SE0_SI0_QN0 (D low, stack driven by M20) nothing is preset and the held level is within 10 mV of VDD} -body {
+test sdfl-preset-driven-state {in CLK0_D0_SE0_SI0_QN0 (D low, the stack driven by M20) net 14 is held within 10 mV of VDD and not preset, because the history leaves it within 10 mV of that} -body {
     lassign [session] opt ctx
     set st [dict get $ctx $CELL states CLK0_D0_SE0_SI0_QN0]
-    list [dict get $st preset_from] [dict size [dict get $st preset]] [expr {abs([dict get $st held 14] - [fugue::kitinfo vdd]) < 0.01}]
-} -result {CLK0_D0_SE0_SI0_QN0 0 1}
+    list [expr {abs([dict get $st held 14] - [fugue::kitinfo vdd]) < 0.01}] [dict exists $st preset 14]
+} -result {1 0}
 
 test sdfl-stack-stays-low {100 ns after the falling clock edge with D high, the stack node is still under half the held DC level} -body {
-    lassign [after_clock_run] v dc
+    set v [net14_run {CLK 1 D 1 SE 0 SI 0 IQN 0} 100e-9]
+    set dc [net14_run {CLK 0 D 1 SE 0 SI 0 IQN 0} 1e-12]
     puts [format "    N_M18_s %.4f V at 100 ns, held DC start %.4f V" $v $dc]
     expr {$v < 0.5 * $dc}
 } -result 1
@@ -157,29 +165,26 @@ test sdfl-d-energy-second-simulations {D rise plus fall energy at 5 ps, 0.72 fF:
 
 # ---- failures --------------------------------------------------------------
 
-test sdfl-event-without-preset-fails {an SDFLx1 event from a state where its dynamic nets float (D_fall_CLK0_SE0_SI0_QN0), without their start levels, fails naming the net} -body {
-    lassign [fugue::noise::head noise_tran $CELL [fugue::noise::char_opt $CELL] 1] head point
+test noise-preset-held-cell {DFFHQNx1, whose catalogue gives no event_start, starts every event held: each of its 8 states has an empty preset, so its event decks carry no .ic on a free net} -setup {
+    fugue::cells [list DFFHQNx1_ASAP7_75t_R $CELL]
+} -body {
+    set states [fugue::noise::states DFFHQNx1_ASAP7_75t_R [fugue::noise::char_opt DFFHQNx1_ASAP7_75t_R]]
+    list [dict size $states] [lsort -unique [lmap {name st} $states { dict size [dict get $st preset] }]]
+} -result {8 0}
+
+test sdfl-preset-not-free-fails {a start level for a catalogued net (4) in an SDFLx1 event fails naming it, and so does a head that pins it} -body {
+    lassign [fugue::noise::head noise_tran $CELL [fugue::noise::char_opt $CELL] {14}] head point
     foreach ev [fugue::catalogue::events $CELL] {
         if {[dict get $ev name] eq "D_fall_CLK0_SE0_SI0_QN0"} { break }
     }
-    ::t::outcome { fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 }
-} -match glob -result {1 {*no start level for dynamic net 16*} FUGUE}
+    list [lrange [::t::outcome { fugue::noise::event_block $CELL $point $ev 5e-12 0.72e-15 1 1 {14 0.2 4 0.7} }] 0 1] \
+        [lrange [::t::outcome { fugue::noise::head noise_tran $CELL [fugue::noise::char_opt $CELL] {14 4} }] 0 1]
+} -result {{1 {SDFLx1_ASAP7_75t_R D_fall_CLK0_SE0_SI0_QN0: start level for '4', which is not a free net}} {1 {cell SDFLx1_ASAP7_75t_R: '4' is not a free net of the kit netlist}}}
 
-test sdfl-preset-both-phases-fails {dynamic nets that float in both clock phases fail} -setup {
-    set c [fugue::catalogue::get $CELL]
-    fugue::catalogue::define nokit_dyn [dict replace $c dynamic {nets {16 14} floating {CLK + !CLK}}]
+test sdfl-event-start-unknown-fails {an event_start other than history or held fails naming it} -setup {
+    fugue::catalogue::define nokit_start [dict replace [fugue::catalogue::get $CELL] event_start clocked]
 } -body {
-    set states [dict create CLK0_D1_SE0_SI0_QN0 [dict create state {CLK 0 D 1 SE 0 SI 0 IQN 0} held {}] \
-        CLK1_D1_SE0_SI0_QN0 [dict create state {CLK 1 D 1 SE 0 SI 0 IQN 0} held {}]]
-    ::t::outcome { fugue::noise::presets nokit_dyn {} $states }
-} -match glob -result {1 {*float in both clock phases*} FUGUE}
-
-test sdfl-preset-missing-phase-fails {a floating state whose clock's other phase is not a state fails} -setup {
-    set c [fugue::catalogue::get $CELL]
-    fugue::catalogue::define nokit_dyn $c
-} -body {
-    set states [dict create CLK0_D1_SE0_SI0_QN0 [dict create state {CLK 0 D 1 SE 0 SI 0 IQN 0} held {}]]
-    ::t::outcome { fugue::noise::presets nokit_dyn {} $states }
-} -match glob -result {1 {*CLK1_D1_SE0_SI0_QN0, its clock's other phase, is not a state*} FUGUE}
+    ::t::outcome { fugue::noise::dynamic nokit_start }
+} -result {1 {cell nokit_start: event_start 'clocked' is not known (history or held)} FUGUE}
 
 cleanupTests

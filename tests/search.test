@@ -329,31 +329,30 @@ test search-stimulus-scan-flop {SDFLx1: a rising SI under SE captures on the fal
 # History of the rise or fall test of a table: {from moves}
 proc history_of {cell pin type edge side} {
     set st [fugue::search::stimulus $cell $pin $type $edge $side 20e-12 1e-11 1e-11]
-    fugue::search::history $cell [fugue::search::history_pins $cell $pin $type] $st
+    fugue::search::history $cell [fugue::search::history_pins $cell $pin $type] [dict get $st before] [expr {![dict get $st stored]}]
 }
 
-test search-history-flop {DFFHQNx1: before a setup the pulse stores the old value with D as it is; before a hold D is held at its other level through the pulse and rises after it} -body {
+test search-history-flop {DFFHQNx1: before a setup a pulse from CLK low stores the old value with D as it is; before a hold D is held at its other level through the pulse and rises after it} -body {
     set c DFFHQNx1_ASAP7_75t_R
     list [history_of $c D setup_rising rise {}] [history_of $c D hold_rising fall {}]
-} -result {{{CLK 0 D 0 IQN 1} {}} {{CLK 0 D 0 IQN 1} D}}
+} -result {{{CLK 0 D 0 IQN 1} {} 1} {{CLK 0 D 0 IQN 1} D 1}}
 
 test search-history-latch {DLLx1: before a setup the pulse closes and reopens on the same D; before a rising hold the pulse stores D high, the opposite of the trial's value, and D falls after it} -body {
     set c DLLx1_ASAP7_75t_R
     list [history_of $c D setup_rising rise {}] [history_of $c D hold_rising rise {}]
-} -result {{{CLK 0 D 0 IQ 0} {}} {{CLK 0 D 1 IQ 1} D}}
+} -result {{{CLK 0 D 0 IQ 0} {} 1} {{CLK 0 D 1 IQ 1} D 1}}
 
-test search-history-gate-both-inputs {ICGx2 low pulse with ENA and SE high: the pulse stores a disabled gate only with both inputs low, and both move back in order} -body {
+test search-history-gate-both-inputs {ICGx2 low pulse with ENA and SE high: CLK held low, its rise closes the latch on a disabled gate only with both inputs low, and both rise after it in order} -body {
     history_of ICGx2_ASAP7_75t_R CLK min_pulse_width fall {ENA 1 SE 1}
-} -result {{CLK 1 ENA 0 SE 0 IQ 0} {ENA SE}}
+} -result {{CLK 0 ENA 0 SE 0 IQ 0} {ENA SE} 0}
 
-test search-history-scan-flop {SDFLx1 pulse with SE high: flipping D changes nothing, so SI is the input held at its other level} -body {
+test search-history-scan-flop {SDFLx1 high pulse with SE high: CLK held high and its fall captures; flipping D changes nothing, so SI is the input held at its other level} -body {
     history_of SDFLx1_ASAP7_75t_R CLK min_pulse_width rise {D 1 SE 1 SI 1}
-} -result {{CLK 0 D 1 SE 1 SI 0 IQN 1} SI}
+} -result {{CLK 1 D 1 SE 1 SI 0 IQN 1} SI 0}
 
 test search-history-none-fails {a start that no clock pulse and input moves reach is an error naming it} -body {
-    set st [dict create before {CLK 0 D 1 IQN 1} stored 0]
-    lindex [::t::outcome {fugue::search::history DFFHQNx1_ASAP7_75t_R {} $st}] 1
-} -result {cell DFFHQNx1_ASAP7_75t_R: no clock pulse from {CLK 0 D 1 IQN 1} stores 1 and returns there}
+    lindex [::t::outcome {fugue::search::history DFFHQNx1_ASAP7_75t_R {} {CLK 0 D 1 IQN 1} 1}] 1
+} -result {cell DFFHQNx1_ASAP7_75t_R: no storing clock edge from held inputs stores 1 and leads to {CLK 0 D 1 IQN 1}}
 
 test search-free-nets {DFFHQNx1's free nets are the six stack nodes that the catalogue gives no level} -body {
     lsort -integer [fugue::search::free_nets DFFHQNx1_ASAP7_75t_R]
@@ -361,7 +360,7 @@ test search-free-nets {DFFHQNx1's free nets are the six stack nodes that the cat
 
 test search-history-sources {a hold's history: CLK pulses at 30 ps plus half a ramp, D rises one ramp and 200 ps after the pulse's fall, and the nets are read 200 ps after D's ramp ends} -body {
     set tr 10e-12
-    lassign [fugue::search::history_sources DFFHQNx1_ASAP7_75t_R {CLK 0 D 0 IQN 1} D $tr] src tread
+    lassign [fugue::search::history_sources DFFHQNx1_ASAP7_75t_R {CLK 0 D 0 IQN 1} D 1 $tr] src tread
     list [lmap v [dict get $src CLK] { format %.4g $v }] [lmap v [dict get $src D] { format %.4g $v }] [format %.4g $tread]
 } -result {{0 1 1 0 3e-11 4e-11 2.4e-10 2.5e-10} {0 1 1 1 4.5e-10 4.6e-10 1.46e-09 2.46e-09} 6.6e-10}
 

@@ -119,14 +119,10 @@ test sdfl-history-library {the written library is there} -body {
     file readable $lib
 } -result 1
 
-# Listed miss: the events start the floating stack at the level that
-# CLK's fall leaves with the state's own inputs, a fall that stores the
-# opposite value, so no running chip reaches that start.  D's fall passes
-# on VSS.
-test sdfl-history-listed-miss {SDFLx1 SE rise in CLK0 D1 SI0 QN1 at 7.07 ps and D fall in CLK0 SE0 SI1 QN1 at 56.6 ps, each after a capturing CLK fall with D low and D's rise, against the written model within 5 % or 0.1 fC on each rail: both of SE's rails and D's VDD are listed misses} -body {
+test sdfl-history-events {SDFLx1 SE rise in CLK0 D1 SI0 QN1 at 7.07 ps and D fall in CLK0 SE0 SI1 QN1 at 56.6 ps, each after a capturing CLK fall with D low and D's rise, against the written model within 5 % or 0.1 fC on each rail} -body {
     set se [judge_event "SE rise in CLK0 D1 SI0 QN1" {CLK 0 D 1 SE 0 SI 0 IQN 1} {CLK 1 D 0 SE 0 SI 0 IQN 0} D SE 7.07e-12]
     set d [judge_event "D fall in CLK0 SE0 SI1 QN1" {CLK 0 D 1 SE 0 SI 1 IQN 1} {CLK 1 D 0 SE 0 SI 1 IQN 0} D D 56.6e-12]
     concat $se $d
-} -result {miss miss miss pass}
+} -result {pass pass pass pass}
 
 cleanupTests

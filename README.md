@@ -99,30 +99,32 @@ when the cell is loaded.
 Every event starts from its state held by `.ic` on the catalogued nets, and
 the other nodes take their operating point. A node that floats in a state
 is the exception, because its operating point is a leakage balance that
-takes microseconds to reach, and in a clocked design the last clock edge
-sets its level instead. The catalogue lists such nets as `dynamic`, with
-the states in which they float. In those states they start at the level
-that a run of the clock's edge from the other phase (same inputs, same
-stored value, the kit's first clock slew) leaves 160 ps after the edge.
-The catalogue lists SDFLx1's scan-mux pull-up stack (nets 16 and 14) as
-dynamic, and no net of another cell. Every flop, latch and clock gate has
-nodes that float in some states, the stack nodes of its clocked inverters.
-Their events start them at the operating point, and the constraint searches
-start them from a clocked history (see Timing tables). While CLK is low
-with D high and SE low, SDFLx1's stack sits at 0.165 V after the edge and
-at 0.141 V 100 ns later, where the operating point puts it at 0.670 V.
-The D fall in that state draws 0.514 fC from VDD from the clock's level and
-0.149 fC from the operating point's (`tests/sdfl_leak.test`). Signoff's run
-of D's rise plus fall energy gives 0.304 fJ, against FUGUE's 0.3043 fJ
-with the first start (`make lib` at 76b716f) and 0.049 fJ with the second
-(`make lib` at 81355f8).
+takes microseconds to reach, and in a clocked design the last edges set its
+level instead. Every flop, latch and clock gate has such nodes, the stack
+nodes of its clocked inverters. The constraint searches start them from a
+clocked history (see Timing tables), and so do the events of a cell whose
+catalogue entry says `event_start history`, which SDFLx1's does. Each state
+of such a cell is reached as a running chip reaches it. CLK is held high,
+and its fall stores the state's value. Where the state's inputs would store
+another, the fewest of D, SE and SI that change it are held at their other
+level through the edge. In a state with CLK high, CLK then rises, and last
+the held inputs move to the state's levels, each edge 200 ps after the one
+before, at the kit's first clock slew. Every net that the catalogue gives
+no level is read 200 ps after the last edge, and started there by `.ic`
+where that lies more than 10 mV from its level in the held start. An `.ic`
+on a net that the state drives can leave the operating point's matrix
+singular (SDFLx1 at ss_r_125 with nets 14 and 16 both 1 mV under VDD across
+the off M18).
 
-Note that the level is a matter of history, and the rule takes the inputs
-as held through the last clock-high phase. Signoff reaches SE's state
-!CLK * !D * SI * QN another way, with SE rising after the clock edge, so
-the stack is still at VDD when SE falls. Its run gives 0.476 fJ for SE's
-rise plus fall, and FUGUE's table gives 0.610 fJ (0.506 fJ before the
-rule), within signoff's factor of 1.35.
+SDFLx1's scan-mux pull-up stack (nets 16 and 14) floats while CLK is low
+with D high and SE low, or with SE and SI high. With D high and SE low it
+sits at 0.163 V after CLK's fall and at 0.140 V 100 ns later, where the
+operating point puts it at 0.670 V (`tests/sdfl_leak.test`). In
+!CLK * D * !SE * SI * QN, which CLK's fall reaches only with D low and D's
+rise after it, D's fall at 56.6 ps draws 0.102 fC from VDD in a direct
+run of that history and 0.083 fC in the written model, where the level
+of CLK's fall alone gave 0.469 fC (`tests/lib/sdfl_history.test` on the TT
+library that `flows/six_cells.tcl` writes).
 
 Simulator options that a netlist needs are given by the catalogue, and every
 deck of the cell carries them. Every cell runs with Gear integration
@@ -216,22 +218,23 @@ only with SE low).
 Every point is also searched from two start states, and the table holds the
 worse. The held start is the state held by `.ic` on the catalogued nets,
 with the other nodes at their operating point. The clocked start is the
-state that a running clock leaves. A clock pulse from the trial's starting
-clock level stores the opposite of the value that the trial stores, and
-where the trial's inputs would store the same value, the constrained pin
-(for a pulse width, the fewest inputs that do it) is held at its other
-level through the pulse and moves back after it. The edges have the
-smallest slew of the cell's tables and lie 200 ps apart, end to start. Every
-net that the catalogue gives no level is read 200 ps after the last edge,
-and the clocked trials start it there by `.ic`. A history that leaves a
-catalogued net or the output more than 10 % of VDD off its level stops the
-session. These free nets are the stack nodes of the clocked inverters, and
-a node that no device drives keeps the level that the last edges left for
-microseconds. In DFFHQNx1, after a pulse that stores QN high and D's rise,
-net 13 (between M16 and M17) sits at 0.826 V, where the operating point
-puts it at 0.670 V. A hold of D's fall at 320/320 ps and 43 ps then gives
-CLK to QN 107.96 ps from the clocked start, 107.95 ps in one transient that
-runs the history and the trial, and 106.38 ps from the held start
+state that a running clock leaves. The clock is held at the level before
+the storing edge (a flop's capturing edge, a latch's closing one), and that
+edge stores the opposite of the value that the trial stores. Where the
+trial's inputs would store the same value, the constrained pin (for a
+pulse width, the fewest inputs that do it) is held at its other level
+through the edge. Where the trial starts at the clock's other level, the
+clock then moves back, and last the held pins move to the trial's levels.
+The edges have the smallest slew of the cell's tables and lie 200 ps apart,
+end to start. Every net that the catalogue gives no level is read 200 ps
+after the last edge, and the clocked trials start it there by `.ic`, 1 mV
+inside a rail where it sits at one. A history that leaves a catalogued net
+or the output more than 10 % of VDD off its level stops the session. In
+DFFHQNx1, after a pulse that stores QN high and D's rise, net 13 (between
+M16 and M17) sits at 0.826 V, where the operating point puts it at 0.670
+V. A hold of D's fall at 320/320 ps and 43 ps then gives CLK to QN 107.96
+ps from the clocked start, 107.95 ps in one transient that runs the history
+and the trial, and 106.38 ps from the held start
 (`tests/lib/flop_history.test`). The clocked start is searched first, and
 the held start takes a single trial at its value, as another side state
 does.
