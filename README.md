@@ -124,7 +124,12 @@ operating point puts it at 0.670 V (`tests/sdfl_leak.test`). In
 rise after it, D's fall at 56.6 ps draws 0.102 fC from VDD in a direct
 run of that history and 0.083 fC in the written model, where the level
 of CLK's fall alone gave 0.469 fC (`tests/lib/sdfl_history.test` on the TT
-library that `flows/six_cells.tcl` writes).
+library that `flows/six_cells.tcl` writes). Signoff's own runs of rise plus
+fall energy on that library agree. D's in !CLK * !SE * !SI * !QN gives
+0.3042 fJ against FUGUE's 0.306 fJ, and SE's in !CLK * !D * SI * QN, which
+signoff reaches with SE rising after the clock edge, 0.4759 fJ against
+0.4744 fJ, where FUGUE's table gave 0.610 fJ before (`signoff run
+signoff/fugue-full.toml`).
 
 Simulator options that a netlist needs are given by the catalogue, and every
 deck of the cell carries them. Every cell runs with Gear integration
