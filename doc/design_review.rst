@@ -592,9 +592,9 @@ where it misleads a reader and changes no model.
      - The SS issue builds ss_r_100 and ss_r_125 with the bench and the CI
        sample, and ss_r_m40 goes with the FF corners.
      - ``flows/six_cells.tcl -corner SS -temp 100`` took 6,064 CPU s and
-       ``-temp 125`` seeded from it 5,844 CPU s, both with the clocked
-       constraint start (``reports/corners.md``); ss_r_m40 stays on
-       signoff/pending.
+       ``-temp 125`` seeded from it 5,844 CPU s, both from an empty SS
+       result cache with the clocked constraint start at 31be738;
+       ss_r_m40 stays on signoff/pending.
    * - H1
      - rise_capacitance_range and fall_capacitance_range had two equal ends
        wherever a pin edge has one event (INVx1/A, BUFx2/A and the CLK pins
