@@ -781,8 +781,8 @@ proc fugue::search::history_sources {cell from moves back tr} {
 }
 
 # Levels of every free net after each history that the tables of CTXS
-# start from.  Returns CTXS with each context's histories: {from moves}
-# -> {net volts}.
+# start from.  Returns CTXS with each context's histories: {from moves
+# back} -> {net volts}.
 proc fugue::search::histories {ctxs tables} {
     dict for {cell ctx} $ctxs {
         set hs [dict create]
@@ -801,12 +801,12 @@ proc fugue::search::histories {ctxs tables} {
     return $ctxs
 }
 
-# Levels of CELL's free nets after each history of HS, {from moves} ->
-# the state it leaves, two histories to a run on the held-start constraint
-# circuit HEAD with LOAD on the outputs and edges of SLEW
+# Levels of CELL's free nets after each history of HS, {from moves back}
+# -> the state it leaves, two histories to a run on the held-start
+# constraint circuit HEAD with LOAD on the outputs and edges of SLEW
 # Each run also reads the catalogued nets and the outputs, and a history
 # that leaves one of them more than the glitch limit off its level stops
-# the session.  Returns {from moves} -> {net volts}.
+# the session.  Returns {from moves back} -> {net volts}.
 proc fugue::search::history_levels {cell head load slew hs} {
     variable glitch_share
     set vdd [fugue::kitinfo vdd]
