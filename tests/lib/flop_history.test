@@ -230,7 +230,7 @@ test flop-history-start-second-simulation {DFFHQNx1 hold fall at 320/320 ps and 
     set trials [lmap start {clocked held} { list $CELL {D hold_rising} fall {} 6 6 $x $start }]
     lassign [fugue::search::measure $ctxs $trials] clocked held
 
-    # the same history by hand, then the trial's edges
+    # the same history written out here, then the trial's edges
     set tr [fugue::noise::ramp 5e-12]
     set ta [expr {30e-12 + $tr / 2.0}]
     set tb [expr {$ta + $tr + 200e-12}]
