@@ -78,6 +78,22 @@ proc fugue::deck::state_lines {cell netinfo {card .ic} {inst xdut}} {
     return [list [wrap $card $items] $params]
 }
 
+# .ic lines of NETS of instance INST, one level parameter per net
+# The parameter is lv_NET, or lv_INST_NET for an instance other than xdut.
+# Returns {lines params}, lines "" where NETS is empty.
+proc fugue::deck::net_lines {netinfo nets {inst xdut}} {
+    set prefix [expr {$inst eq "xdut" ? "lv_" : "lv_${inst}_"}]
+    set items {}
+    set params {}
+    foreach net $nets {
+        set p $prefix[param_name $net]
+        lappend params $p
+        foreach node [dict get $netinfo nets $net] { lappend items "v([inner $node $inst])=\{$p\}" }
+    }
+    if {![llength $items]} { return [list "" {}] }
+    return [list [wrap .ic $items] $params]
+}
+
 # Parameter declarations at 0
 proc fugue::deck::param_line {names} {
     if {![llength $names]} { return "" }

@@ -414,18 +414,11 @@ proc fugue::noise::dynamic {cell} {
 
 # .ic lines of the free nets NETS, one level parameter per net
 proc fugue::noise::dynamic_lines {cell netinfo nets} {
-    set items {}
-    set params {}
+    set free [fugue::search::free_nets $cell]
     foreach net $nets {
-        if {$net ni [fugue::search::free_nets $cell]} { fugue::fail "cell $cell: '$net' is not a free net of the kit netlist" }
-        set p lv_[fugue::deck::param_name $net]
-        lappend params $p
-        foreach node [dict get $netinfo nets $net] {
-            lappend items "v([fugue::deck::inner $node])=\{$p\}"
-        }
+        if {$net ni $free} { fugue::fail "cell $cell: '$net' is not a free net of the kit netlist" }
     }
-    if {![llength $items]} { return [list "" {}] }
-    return [list [fugue::deck::wrap .ic $items] $params]
+    return [fugue::deck::net_lines $netinfo $nets]
 }
 
 # Start levels of the free nets in each state
@@ -812,8 +805,9 @@ proc fugue::noise::event_block {cell point ev slew load {stretch 1} {fine 1} {pr
             [dict get $ev out] [dict get $ev out_edge] $slew $load])}]
     }
     set alt [level_params $cell [dict get $ev before] [dict get $ev after]]
+    set free [expr {[dict size $preset] ? [fugue::search::free_nets $cell] : {}}]
     dict for {net v} $preset {
-        if {$net ni [fugue::search::free_nets $cell]} {
+        if {$net ni $free} {
             fugue::fail "$cell [dict get $ev name]: start level for '$net', which is not a free net"
         }
         dict set alt lv_[fugue::deck::param_name $net] $v

@@ -564,10 +564,7 @@ proc fugue::search::stimulus {cell pin type edge side x sd sc} {
     set o0 [dict get [fugue::catalogue::outputs_of $cell $before] $out]
     set own 0
     if {$type eq "min_pulse_width"} {
-        lassign [pulse_outcome $cell $before $up] o1 own
-        set a [dict get $before $clock]
-        set qs [dict get [fugue::catalogue::next_state $cell \
-            [fugue::catalogue::next_state $cell $before $clock [expr {!$a}]] $clock $a] $q]
+        lassign [pulse_outcome $cell $before $up] o1 own qs
     } else {
         set o1 [dict get [fugue::catalogue::outputs_of $cell $after] $out]
     }
@@ -652,7 +649,8 @@ proc fugue::search::pulse_stimulus {cell side up x trc} {
     return [list $s $tc $end $src $clock]
 }
 
-# Output after a pulse from state S, and whether it is a pulse of its own
+# Output after a pulse from state S, whether it is a pulse of its own, and
+# the value stored after it
 proc fugue::search::pulse_outcome {cell s up} {
     lassign [pins $cell] clock q out
     set kind [fugue::catalogue::get $cell kind]
@@ -660,10 +658,7 @@ proc fugue::search::pulse_outcome {cell s up} {
     set mid [fugue::catalogue::next_state $cell $s $clock [expr {!$a}]]
     set last [fugue::catalogue::next_state $cell $mid $clock $a]
     set o [dict get [fugue::catalogue::outputs_of $cell $last] $out]
-    if {$kind eq "icg" && $up} {
-        return [list $o 1]
-    }
-    return [list $o 0]
+    return [list $o [expr {$kind eq "icg" && $up}] [dict get $last $q]]
 }
 
 # ---- clocked history ---------------------------------------------------------
@@ -787,8 +782,8 @@ proc fugue::search::histories {ctxs tables} {
     dict for {cell ctx} $ctxs {
         set hs [dict create]
         dict for {key t} $tables {
-            lassign $key kc tkey edge side
-            if {$kc ne $cell} { continue }
+            lassign $key kc tkey edge side start
+            if {$kc ne $cell || $start ne "clocked"} { continue }
             lassign $tkey pin type
             lassign [slews $ctx $tkey 0 0] sd sc
             set st [stimulus $cell $pin $type $edge $side 0.0 $sd $sc]
@@ -907,13 +902,9 @@ proc fugue::search::head {cell opt {free 0}} {
         lappend ic $lines
         foreach p $pp { lappend params "[lindex $p 0]=0" }
         if {$free} {
-            set items {}
-            foreach net [free_nets $cell] {
-                set p lv_${x}_[fugue::deck::param_name $net]
-                lappend params $p=0
-                foreach node [dict get $ni nets $net] { lappend items "v([fugue::deck::inner $node $x])=\{$p\}" }
-            }
-            lappend ic [fugue::deck::wrap .ic $items]
+            lassign [fugue::deck::net_lines $ni [free_nets $cell] $x] lines pp
+            lappend ic $lines
+            foreach p $pp { lappend params $p=0 }
         }
     }
     set fields [dict create cell $cell corner [fugue::kitinfo corner_name] \
@@ -1307,6 +1298,7 @@ proc fugue::search::cell_tables {ctx seed} {
         set n1 [llength [dict get $t index_1]]
         set n2 [expr {$type eq "min_pulse_width" ? 1 : [llength [dict get $t index_2]]}]
         set first [dict get $starts [family $type]]
+        set seeds [dict create]
         foreach start {clocked held} {
             foreach side [sides $cell $pin $type] {
                 foreach edge [dict get $t edges] {
@@ -1315,7 +1307,13 @@ proc fugue::search::cell_tables {ctx seed} {
                     set entry [dict create n1 $n1 n2 $n2 \
                         start $first label $label axes [list [dict get $t index_1] [dict get $t index_2]] \
                         group [list $cell $tkey $edge]]
-                    if {$seed ne ""} { dict set entry corner [corner_seeds $ctx $seed $key] }
+                    # both starts take the same seed rows
+                    if {$seed ne ""} {
+                        if {![dict exists $seeds [list $side $edge]]} {
+                            dict set seeds [list $side $edge] [corner_seeds $ctx $seed $key]
+                        }
+                        dict set entry corner [dict get $seeds [list $side $edge]]
+                    }
                     dict set tables $key $entry
                 }
             }
