@@ -770,6 +770,12 @@ where it misleads a reader and changes no model.
      - high
      - Every state starts from the storing edge and input moves that reach it.
      - ``tests/lib/sdfl_history.test``.
+   * - M3
+     - SDFLx1 NMOS stack nodes outside PM_* subcircuits started at DC; D's
+       quiet rise drew 1.04 of the bound.
+     - medium
+     - Such device nodes are free nets, read after the history.
+     - ``tests/lib/sdfl_history.test``.
 
 Notes
 -----

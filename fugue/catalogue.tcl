@@ -99,6 +99,9 @@ unset _c
 # start from a clocked history (event_start), because the stack floats
 # while CLK is low (M22 off) where D is high and SE low, or SE and SI are
 # high, and keeps for microseconds the level that the last edges left it.
+# The NMOS stack's device nodes noxref_15, noxref_17 and noxref_21 have no
+# PM_* subcircuit and float alike, noxref_15 and noxref_17 with D, SE and
+# CLK low.
 # At the default abstol of 1 pA the time step of this netlist collapses
 # even with every input held: the Newton check on gate currents of a
 # few pA never settles.  10 pA lets it run and is far under the

@@ -52,15 +52,12 @@ proc fugue::netlist::rewrite {l} {
     return $l
 }
 
-# Extract CELL after its PM_* parasitic subcircuits, with its internal nets
-proc fugue::netlist::extract {cell} {
-    set lines [lines_of [fugue::kitinfo netlist]]
-    set top [subckt $lines $cell]
-    if {![llength $top]} {
-        fugue::fail "cell $cell: no .subckt in [fugue::kitinfo netlist]"
-    }
-
-    # Find the PM_* subcircuits and the nodes of each internal net
+# Internal nets and ports of CELL from TOP, its .subckt lines
+# A net is a PM_* subcircuit's net, with that subcircuit's ports as its
+# nodes, or a device node that no PM_* subcircuit and no port holds (in
+# SDFLx1 noxref_15, noxref_17 and noxref_21, between the scan mux's NMOS
+# devices), with itself as its one node.  Returns {nets pms ports}.
+proc fugue::netlist::nets_of {cell top} {
     set pms {}
     set nets [dict create]
     foreach l $top {
@@ -74,6 +71,30 @@ proc fugue::netlist::extract {cell} {
             }
         }
     }
+    set ports [lrange [regexp -all -inline {\S+} [lindex $top 0]] 2 end]
+    set held [dict create]
+    foreach node [concat $ports {*}[dict values $nets]] { dict set held [string tolower $node] 1 }
+    foreach l $top {
+        if {![regexp -nocase {^m} $l]} { continue }
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] < 6} { fugue::fail "cell $cell: device line '$l' has no drain, gate, source, bulk and model" }
+        foreach node [lrange $w 1 4] {
+            if {[dict exists $held [string tolower $node]]} { continue }
+            dict set held [string tolower $node] 1
+            dict set nets $node [list $node]
+        }
+    }
+    return [list $nets $pms $ports]
+}
+
+# Extract CELL after its PM_* parasitic subcircuits, with its internal nets
+proc fugue::netlist::extract {cell} {
+    set lines [lines_of [fugue::kitinfo netlist]]
+    set top [subckt $lines $cell]
+    if {![llength $top]} {
+        fugue::fail "cell $cell: no .subckt in [fugue::kitinfo netlist]"
+    }
+    lassign [nets_of $cell $top] nets pms ports
 
     # Put the PM_* subcircuits first, then the cell
     set out [list "* $cell from [file tail [fugue::kitinfo netlist]]: PM_* subcircuits and the cell;" \
@@ -84,7 +105,6 @@ proc fugue::netlist::extract {cell} {
         foreach l $s { lappend out [rewrite $l] }
     }
     foreach l $top { lappend out [rewrite $l] }
-    set ports [lrange [regexp -all -inline {\S+} [lindex $top 0]] 2 end]
     return [dict create text "[join $out \n]\n" nets $nets ports $ports]
 }
 

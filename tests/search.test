@@ -358,6 +358,27 @@ test search-free-nets {DFFHQNx1's free nets are the six stack nodes that the cat
     lsort -integer [fugue::search::free_nets DFFHQNx1_ASAP7_75t_R]
 } -result {12 13 14 15 16 17}
 
+test search-free-nets-device-nodes {SDFLx1's free nets hold the three device nodes that no PM_* subcircuit holds, each its own one node} -body {
+    set ni [fugue::netlist::of SDFLx1_ASAP7_75t_R]
+    lmap n [lsearch -all -inline [fugue::search::free_nets SDFLx1_ASAP7_75t_R] noxref_*] { list $n [dict get $ni nets $n] }
+} -result {{noxref_15 noxref_15} {noxref_21 noxref_21} {noxref_17 noxref_17}}
+
+test netlist-nets-device-node {a device node outside every PM_* subcircuit and port is a net of its own, whatever its case in other lines; ports and PM_* ports are not} -body {
+    lassign [fugue::netlist::nets_of CELLX {
+        {.subckt CELLX VSS VDD A Y}
+        {x_PM_CELLX%Y vss Y N_M0_d N_M1_d PM_CELLX%Y}
+        {M0 N_M0_d A n1 VSS nmos_rvt L=2e-08 nfin=2}
+        {M2 N1 A vss VSS nmos_rvt L=2e-08 nfin=2}
+        {M1 N_M1_d A VDD VDD pmos_rvt L=2e-08 nfin=2}
+        {.ends}
+    }] nets pms ports
+    list $nets $pms $ports
+} -result {{Y {Y N_M0_d N_M1_d} n1 n1} PM_CELLX%Y {VSS VDD A Y}}
+
+test netlist-nets-garbled-device {a device line without its four nodes and model fails, naming the line} -body {
+    lindex [::t::outcome {fugue::netlist::nets_of CELLX {{.subckt CELLX VSS VDD A Y} {M0 Y A VSS} {.ends}}}] 1
+} -result {cell CELLX: device line 'M0 Y A VSS' has no drain, gate, source, bulk and model}
+
 test search-history-sources {a hold's history: CLK pulses at 30 ps plus half a ramp, D rises one ramp and 200 ps after the pulse's fall, and the nets are read 200 ps after D's ramp ends} -body {
     set tr 10e-12
     lassign [fugue::search::history_sources DFFHQNx1_ASAP7_75t_R {CLK 0 D 0 IQN 1} D 1 $tr] src tread

@@ -125,13 +125,13 @@ test sdfl-history-events {SDFLx1 SE rise in CLK0 D1 SI0 QN1 at 7.07 ps and D fal
     concat $se $d
 } -result {pass pass pass pass}
 
-# Listed miss (signoff/pending miss:noise/sdfl_stack_nodes): in
-# CLK0 D0 SE0 SI1 QN1 the scan mux's NMOS stack nodes between M2, M5 and
-# M6 float, and the event decks start them at the operating point.
-test sdfl-history-stack-listed-miss {SDFLx1 D rise at 56.6 ps and SE rise at 7.07 ps in CLK0 D0 SE0 SI1 QN1, after a CLK fall with D low, SE low and SI high, against the written model within 5 % or 0.1 fC on each rail: VSS misses at both} -body {
+# In CLK0 D0 SE0 SI1 QN1 the scan mux's NMOS stack nodes noxref_15 and
+# noxref_17, which have no PM_* subcircuit, float with M2, M4 and M6 off,
+# at the level that CLK's fall leaves them.
+test sdfl-history-stack {SDFLx1 D rise at 56.6 ps and SE rise at 7.07 ps in CLK0 D0 SE0 SI1 QN1, after a CLK fall with D low, SE low and SI high, against the written model within 5 % or 0.1 fC on each rail} -body {
     set d [judge_event "D rise in CLK0 D0 SE0 SI1 QN1" {CLK 0 D 0 SE 0 SI 1 IQN 1} {CLK 1 D 0 SE 0 SI 1 IQN 1} {} D 56.6e-12]
     set se [judge_event "SE rise in CLK0 D0 SE0 SI1 QN1" {CLK 0 D 0 SE 0 SI 1 IQN 1} {CLK 1 D 0 SE 0 SI 1 IQN 1} {} SE 7.07e-12]
     concat $d $se
-} -result {pass miss pass miss}
+} -result {pass pass pass pass}
 
 cleanupTests

@@ -111,7 +111,10 @@ level through the edge. In a state with CLK high, CLK then rises, and last
 the held inputs move to the state's levels, each edge 200 ps after the one
 before, at the kit's first clock slew. Every net that the catalogue gives
 no level is read 200 ps after the last edge, and started there by `.ic`
-where that lies more than 10 mV from its level in the held start. An `.ic`
+where that lies more than 10 mV from its level in the held start. Those
+nets are the kit netlist's PM_* parasitic subcircuits and the device nodes
+that no such subcircuit holds (SDFLx1's noxref_15, noxref_17 and
+noxref_21). An `.ic`
 on a net that the state drives can leave the operating point's matrix
 singular (SDFLx1 at ss_r_125 with nets 14 and 16 both 1 mV under VDD across
 the off M18).
@@ -124,7 +127,12 @@ operating point puts it at 0.670 V (`tests/sdfl_leak.test`). In
 rise after it, D's fall at 56.6 ps draws 0.102 fC from VDD in a direct
 run of that history and 0.083 fC in the written model, where the level
 of CLK's fall alone gave 0.469 fC (`tests/lib/sdfl_history.test` on the TT
-library that `flows/six_cells.tcl` writes). Signoff's own runs of rise plus
+library that `flows/six_cells.tcl` writes). Its NMOS stack nodes
+noxref_15 and noxref_17 float in !CLK * !D * !SE * SI * QN, where CLK's fall
+leaves them at 0.51 V and the operating point puts them at 0.018 V. From
+there D's rise at 56.6 ps draws 0.286 fC from VSS in a direct run and 0.287
+fC in the written model, and SE's rise at 7.07 ps 0.908 against 0.910 fC
+(the same test). Signoff's own runs of rise plus
 fall energy on that library agree. D's in !CLK * !SE * !SI * !QN gives
 0.3042 fJ against FUGUE's 0.306 fJ, and SE's in !CLK * !D * SI * QN, which
 signoff reaches with SE rising after the clock edge, 0.4759 fJ against
