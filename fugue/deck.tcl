@@ -110,10 +110,13 @@ proc fugue::deck::alter_lines {vals} {
 }
 
 # .nodeset lines, one parameter per net
+# The device nodes outside the PM_* subcircuits take none.  With a nodeset
+# on SDFLx1's three, its SS 100 C operating point in CLK0_D1_SE0_SI0_QN1
+# was singular at n_14_11.
 proc fugue::deck::nodeset_lines {netinfo} {
     set items {}
     set params {}
-    dict for {net nodes} [dict get $netinfo nets] {
+    dict for {net nodes} [nodeset_nets $netinfo] {
         set p "ns_[param_name $net]"
         lappend params $p
         foreach node $nodes {
@@ -130,7 +133,7 @@ proc fugue::deck::nodeset_lines {netinfo} {
 # Copy final net voltages into ns_ parameters
 proc fugue::deck::nodeset_copy {netinfo} {
     set out {}
-    dict for {net nodes} [dict get $netinfo nets] {
+    dict for {net nodes} [nodeset_nets $netinfo] {
         set p [param_name $net]
         set node [lindex $nodes 0]
         set v [expr {$node in [dict get $netinfo ports] ? "v($node)" : "v([inner $node])"}]
@@ -138,6 +141,15 @@ proc fugue::deck::nodeset_copy {netinfo} {
         lappend out "alterparam ns_$p = \$&f_$p"
     }
     return [join $out \n]
+}
+
+# Nets of NETINFO that take a nodeset
+proc fugue::deck::nodeset_nets {netinfo} {
+    set out [dict create]
+    dict for {net nodes} [dict get $netinfo nets] {
+        if {$net ni [dict get $netinfo nodes]} { dict set out $net $nodes }
+    }
+    return $out
 }
 
 proc fugue::deck::param_name {net} {

@@ -56,7 +56,8 @@ proc fugue::netlist::rewrite {l} {
 # A net is a PM_* subcircuit's net, with that subcircuit's ports as its
 # nodes, or a device node that no PM_* subcircuit and no port holds (in
 # SDFLx1 noxref_15, noxref_17 and noxref_21, between the scan mux's NMOS
-# devices), with itself as its one node.  Returns {nets pms ports}.
+# devices), with itself as its one node.  Returns {nets pms ports nodes},
+# NODES naming the nets that are device nodes.
 proc fugue::netlist::nets_of {cell top} {
     set pms {}
     set nets [dict create]
@@ -73,6 +74,7 @@ proc fugue::netlist::nets_of {cell top} {
     }
     set ports [lrange [regexp -all -inline {\S+} [lindex $top 0]] 2 end]
     set held [dict create]
+    set devnodes {}
     foreach node [concat $ports {*}[dict values $nets]] { dict set held [string tolower $node] 1 }
     foreach l $top {
         if {![regexp -nocase {^m} $l]} { continue }
@@ -82,9 +84,10 @@ proc fugue::netlist::nets_of {cell top} {
             if {[dict exists $held [string tolower $node]]} { continue }
             dict set held [string tolower $node] 1
             dict set nets $node [list $node]
+            lappend devnodes $node
         }
     }
-    return [list $nets $pms $ports]
+    return [list $nets $pms $ports $devnodes]
 }
 
 # Extract CELL after its PM_* parasitic subcircuits, with its internal nets
@@ -94,7 +97,7 @@ proc fugue::netlist::extract {cell} {
     if {![llength $top]} {
         fugue::fail "cell $cell: no .subckt in [fugue::kitinfo netlist]"
     }
-    lassign [nets_of $cell $top] nets pms ports
+    lassign [nets_of $cell $top] nets pms ports nodes
 
     # Put the PM_* subcircuits first, then the cell
     set out [list "* $cell from [file tail [fugue::kitinfo netlist]]: PM_* subcircuits and the cell;" \
@@ -105,7 +108,7 @@ proc fugue::netlist::extract {cell} {
         foreach l $s { lappend out [rewrite $l] }
     }
     foreach l $top { lappend out [rewrite $l] }
-    return [dict create text "[join $out \n]\n" nets $nets ports $ports]
+    return [dict create text "[join $out \n]\n" nets $nets ports $ports nodes $nodes]
 }
 
 # Write CELL's netlist under build/netlists/FLAVOUR, once per session
@@ -116,7 +119,7 @@ proc fugue::netlist::of {cell} {
     if {![file exists $path] || [fugue::util::read_file $path] ne [dict get $d text]} {
         fugue::util::write_file $path [dict get $d text]
     }
-    set r [dict create path $path nets [dict get $d nets] ports [dict get $d ports]]
+    set r [dict create path $path nets [dict get $d nets] ports [dict get $d ports] nodes [dict get $d nodes]]
     dict set fugue::S netlists $cell $r
     return $r
 }

@@ -371,9 +371,15 @@ test netlist-nets-device-node {a device node outside every PM_* subcircuit and p
         {M2 N1 A vss VSS nmos_rvt L=2e-08 nfin=2}
         {M1 N_M1_d A VDD VDD pmos_rvt L=2e-08 nfin=2}
         {.ends}
-    }] nets pms ports
-    list $nets $pms $ports
-} -result {{Y {Y N_M0_d N_M1_d} n1 n1} PM_CELLX%Y {VSS VDD A Y}}
+    }] nets pms ports nodes
+    list $nets $pms $ports $nodes
+} -result {{Y {Y N_M0_d N_M1_d} n1 n1} PM_CELLX%Y {VSS VDD A Y} n1}
+
+test netlist-nodeset-nets {SDFLx1's operating-point nodeset leaves out its three device nodes and keeps its PM_* nets} -body {
+    set ni [fugue::netlist::of SDFLx1_ASAP7_75t_R]
+    set ns [dict keys [fugue::deck::nodeset_nets $ni]]
+    list [llength [lsearch -all $ns noxref_*]] [expr {[llength $ns] + 3 == [dict size [dict get $ni nets]]}] [expr {"14" in $ns}]
+} -result {0 1 1}
 
 test netlist-nets-garbled-device {a device line without its four nodes and model fails, naming the line} -body {
     lindex [::t::outcome {fugue::netlist::nets_of CELLX {{.subckt CELLX VSS VDD A Y} {M0 Y A VSS} {.ends}}}] 1
