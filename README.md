@@ -136,7 +136,7 @@ fC in the written model, and SE's rise at 7.07 ps 0.908 against 0.910 fC
 fall energy on that library agree. D's in !CLK * !SE * !SI * !QN gives
 0.3042 fJ against FUGUE's 0.306 fJ, and SE's in !CLK * !D * SI * QN, which
 signoff reaches with SE rising after the clock edge, 0.4759 fJ against
-0.4744 fJ, where FUGUE's table gave 0.610 fJ before (`signoff run
+0.4712 fJ, where FUGUE's table gave 0.610 fJ before (`signoff run
 signoff/fugue-full.toml`).
 
 Simulator options that a netlist needs are given by the catalogue, and every
