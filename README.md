@@ -127,8 +127,8 @@ operating point puts it at 0.670 V (`tests/sdfl_leak.test`). In
 rise after it, D's fall at 56.6 ps draws 0.102 fC from VDD in a direct
 run of that history and 0.083 fC in the written model, where the level
 of CLK's fall alone gave 0.469 fC (`tests/lib/sdfl_history.test` on the TT
-library that `flows/six_cells.tcl` writes). Its NMOS stack nodes
-noxref_15 and noxref_17 float in !CLK * !D * !SE * SI * QN, where CLK's fall
+library that `flows/six_cells.tcl` writes). The scan mux's NMOS stack
+nodes noxref_15 and noxref_17 float in !CLK * !D * !SE * SI * QN, where CLK's fall
 leaves them at 0.51 V and the operating point puts them at 0.018 V. From
 there D's rise at 56.6 ps draws 0.286 fC from VSS in a direct run and 0.287
 fC in the written model, and SE's rise at 7.07 ps 0.908 against 0.910 fC
