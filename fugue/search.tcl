@@ -808,6 +808,8 @@ proc fugue::search::history_levels {cell head load slew hs} {
     set tr [fugue::noise::ramp $slew]
     set ni [fugue::netlist::of $cell]
     set outs [fugue::catalogue::get $cell outputs]
+    set free [free_nets $cell]
+    set read [concat $free [dict keys [fugue::catalogue::get $cell nets]]]
     lassign [fugue::deck::template history] - point
     set order [dict keys $hs]
     set points {}
@@ -824,7 +826,7 @@ proc fugue::search::history_levels {cell head load slew hs} {
             lassign [history_sources $cell $from $moves $back $tr] src tread
             set tstop [expr {max($tstop, $tread + 1e-12)}]
             set alt [dict merge $alt [instance_params $cell $slot [dict create sources $src before $from]]]
-            foreach net [concat [free_nets $cell] [dict keys [fugue::catalogue::get $cell nets]]] {
+            foreach net $read {
                 set k ${slot}_[fugue::deck::param_name $net]
                 set node "v([fugue::deck::inner [lindex [dict get $ni nets $net] 0] $slot])"
                 lappend meas "meas tran $k find $node at=[fugue::util::num $tread]"
@@ -859,11 +861,11 @@ proc fugue::search::history_levels {cell head load slew hs} {
                     fugue::fail "$cell: the clocked history from [fugue::catalogue::state_name $cell [lindex $h 0]] leaves net $net at [format %.3f $got] V, not at [expr {$lv * $vdd}] V of [fugue::catalogue::state_name $cell $before]"
                 }
             }
-            set free [dict create]
-            foreach net [free_nets $cell] {
-                dict set free $net [off_rail [dict get $v ${slot}_[fugue::deck::param_name $net]] $vdd]
+            set start [dict create]
+            foreach net $free {
+                dict set start $net [off_rail [dict get $v ${slot}_[fugue::deck::param_name $net]] $vdd]
             }
-            dict set levels $h $free
+            dict set levels $h $start
         }
     }
     return $levels
